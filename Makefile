@@ -7,8 +7,9 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
+CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane test clean
+.PHONY: all netlist channels lane model test signoff plots clean
 
 all: netlist channels
 
@@ -20,6 +21,29 @@ build/sch/%.spice: cells/%.sch
 	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/sch $<
 	@test -s $@
+
+channels: $(CHANNELS)
+
+$(CHANNELS): model/channel.py
+	$(PYTHON) -m model.channel build/channel
+
+# the whole lane on transistors at one corner
+lane: all
+	@case "$(CHANNEL)" in long) bench=lane ;; short) bench=lane_short ;; \
+	  *) echo "CHANNEL must be long or short"; exit 2 ;; esac; \
+	signoff sim signoff/lane.toml $$bench --corner $(CORNER)
+
+model: all
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+test: all
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	signoff run signoff/lane.toml
+
+plots: all
+	$(PYTHON) -m model.plot_channel doc/channel_loss.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,79 @@
+"""ngspice runs and their output"""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    """Write the kit's OSDI loads and one thread a run beside a deck."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = pdk / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {osdi / name}")
+    pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, log_name=None):
+    """Run a deck in batch in folder; raise on any ngspice error."""
+    folder = pathlib.Path(folder)
+    deck = pathlib.Path(deck)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    for marker in ("Error:", "error:", "no such vector", "Transient solution failed",
+                   "simulation(s) aborted", "doAnalyses: "):
+        if marker in text:
+            raise SpiceError(f"ngspice reported '{marker.strip()}' on {deck.name}; see {log}")
+    return text
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no ngspice output {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(columns) + 1:
+        raise SpiceError(f"{path.name}: {len(header)} columns, expected {len(columns) + 1}")
+    try:
+        data = np.array([[float(item) for item in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SpiceError(f"{path.name}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(columns) + 1:
+        raise SpiceError(f"{path.name}: too short or ragged")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name}: holds a non-finite value")
+    table = {"x": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, index + 1]
+    return table
+
+
+def figures(text):
+    """Pick `name = number` lines out of ngspice's output."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if not name.replace("_", "").isalnum():
+            continue
+        try:
+            found[name] = float(parts[1].split()[0])
+        except (ValueError, IndexError):
+            continue
+    return found

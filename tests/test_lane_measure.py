@@ -1,0 +1,115 @@
+"""Lane word decoding, word timing and code picks"""
+
+import numpy as np
+import pytest
+
+from model import bench, lane, link, measure
+
+VDD = 1.2
+STEP = 5e-12
+
+
+def square(t, period, rise_at, high=VDD):
+    """Clock with rising edges at rise_at + n period, 50 % duty."""
+    phase = ((t - rise_at) % period) / period
+    return np.where(phase < 0.5, high, 0.0)
+
+
+def word_table(words, change_delay=0.3e-9, late=None):
+    """Table of clk250 and the 16 lines; lines change change_delay after each falling edge."""
+    period = 4e-9
+    t = np.arange(0, (len(words) + 2) * period, STEP)
+    table = {"x": t, "clk250": square(t, period, 1e-9)}
+    for line in bench.WORD_LINES:
+        table[line] = np.zeros_like(t)
+    for index, word in enumerate(words):
+        # word index is captured at the rising edge 1 ns + (index + 1) period
+        change = 1e-9 + index * period + period / 2 + change_delay
+        if late is not None and late[0] == index:
+            change += late[1]
+        inside = t >= change
+        for line, bit in zip(bench.WORD_LINES, word):
+            table[line] = np.where(inside, bit * VDD, table[line])
+    return table
+
+
+def test_word_bits_order():
+    print("a word's lines come out oldest first, d0 before d1")
+    word = [1, 0, 0, 0,  0, 0, 0, 1,  0] + [0] * 7
+    table = word_table([word, word])
+    stream, edges = lane.word_bits(table, VDD, 4e-9, 9.5e-9)
+    assert edges.size == 2
+    # d0_3 oldest, then d1_3, d0_2, d1_2, ... d1_0 newest
+    assert list(stream[:8]) == [1, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_word_bits_needs_clock():
+    table = word_table([[0] * 16])
+    table["clk250"] = np.zeros_like(table["x"])
+    with pytest.raises(measure.MeasureError):
+        lane.word_bits(table, VDD, 0, 8e-9)
+
+
+def test_word_timing_known():
+    print("lines 0.3 ns after the falling edge: 1.7 ns setup, 2.3 ns hold")
+    words = [[index % 2] * 16 for index in range(6)]
+    table = word_table(words)
+    setup, hold = lane.word_timing(table, VDD, 2e-9, 24e-9)
+    assert setup == pytest.approx(1.7e-9, abs=20e-12)
+    assert hold == pytest.approx(2.3e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("late", [(1, 1.2e-9), (3, -1.1e-9)])
+def test_word_timing_takes_the_worst_word(late):
+    print(f"one word moved by {late[1] * 1e9:.1f} ns")
+    words = [[index % 2] * 16 for index in range(6)]
+    table = word_table(words, late=late)
+    setup, hold = lane.word_timing(table, VDD, 2e-9, 24e-9)
+    if late[1] > 0:
+        assert setup == pytest.approx(1.7e-9 - late[1], abs=20e-12)
+        assert hold == pytest.approx(2.3e-9, abs=20e-12)
+    else:
+        assert setup == pytest.approx(1.7e-9, abs=20e-12)
+        assert hold == pytest.approx(2.3e-9 + late[1], abs=20e-12)
+
+
+def test_word_timing_without_changes_fails():
+    table = word_table([[0] * 16] * 4)
+    with pytest.raises(measure.MeasureError):
+        lane.word_timing(table, VDD, 2e-9, 14e-9)
+
+
+def test_pick_phase_known():
+    print("a linear interpolator: the code nearest the centre modulo half a period")
+    codes = list(range(0, 64, 4))
+    step = 1e-9 / 64
+    phases = [(0.3e-9 + code * step) % 1e-9 for code in codes]
+    # centre 0.2 ns into the UI: edges at 0.3 ns + k step reach 0.7 ns (= 0.2 + 0.5) at k = 25.6
+    code, table = link.pick_phase(0.2e-9, phases, codes)
+    assert code == 26
+    assert table[26] % 0.5e-9 == pytest.approx(0.2e-9, abs=step)
+
+
+def test_pick_phase_rejects_backwards_steps():
+    codes = list(range(0, 64, 4))
+    phases = [(0.3e-9 + code * 1e-9 / 64) % 1e-9 for code in codes]
+    phases[5], phases[6] = phases[6], phases[5]
+    with pytest.raises(measure.MeasureError):
+        link.pick_phase(0.2e-9, phases, codes)
+
+
+def test_tx_waveform_levels_and_edges():
+    print("transmitter: 1.6 V open-circuit swing, edges centred on bit boundaries")
+    t, v = link.tx_waveform([0, 1, 1, 0], 5e-12)
+    assert v.max() == pytest.approx(0.8)
+    assert v.min() == pytest.approx(-0.8)
+    crossing = t[np.argmax(v > 0)]
+    assert crossing == pytest.approx(500e-12, abs=6e-12)
+    assert v[np.searchsorted(t, 460e-12)] == pytest.approx(-0.8, abs=1e-9)
+    assert v[np.searchsorted(t, 510e-12)] == pytest.approx(1.6 * (40 / 60) - 0.8, abs=0.01)
+
+
+def test_gray_steps_change_one_bit():
+    for code in range(64):
+        changed = link.gray(code) ^ link.gray((code + 1) % 64)
+        assert bin(changed).count("1") == 1

@@ -1,0 +1,200 @@
+"""Eye and bit-error measurement"""
+
+import numpy as np
+import pytest
+
+from model import measure, spice
+
+UI = 500e-12
+
+
+def nrz(bits, amplitude, rise, late_rise=0.0, late_fall=0.0, droop=0.0, step=2e-12):
+    """Differential NRZ with linear edges centred on the bit boundaries.
+
+    late_rise and late_fall move rising and falling edges; droop lowers the
+    first bit after a change (ones by droop when droop > 0, zeros when < 0).
+    """
+    t = np.arange(0, len(bits) * UI, step)
+    v = np.zeros_like(t)
+    levels = np.where(np.asarray(bits) > 0, amplitude, -amplitude).astype(float)
+    for index in range(len(bits)):
+        if index and bits[index] != bits[index - 1]:
+            if droop > 0 and bits[index]:
+                levels[index] -= droop
+            if droop < 0 and not bits[index]:
+                levels[index] -= droop
+    for index, t_bit in enumerate(np.arange(len(bits)) * UI):
+        inside = (t >= t_bit) & (t < t_bit + UI)
+        v[inside] = levels[index]
+    # linear edges
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = index * UI + (late_rise if bits[index] else late_fall)
+        before, after = levels[index - 1], levels[index]
+        span = (t >= edge - rise / 2) & (t < edge + rise / 2)
+        v[span] = before + (after - before) * (t[span] - (edge - rise / 2)) / rise
+        tail = (t >= edge + rise / 2) & (t < (index + 1) * UI)
+        v[tail] = after
+        head = (t >= index * UI) & (t < edge - rise / 2)
+        v[head] = before
+    return t, v
+
+
+def prbs7(count):
+    state = 0x7F
+    out = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return np.array(out)
+
+
+def test_eye_height_and_width_known():
+    print("eye of a clean 200 mV a side NRZ with 100 ps edges")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 100e-12)
+    result = measure.eye(t, v, 2 * UI, 190)
+    assert result["height"] == pytest.approx(0.4, abs=0.005)
+    # zero crossings sit on the boundaries: nearly a full UI is open
+    assert result["width"] == pytest.approx(1.0, abs=0.04)
+
+
+def test_eye_width_from_late_rising_edges():
+    print("rising edges 100 ps late close 0.2 UI")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12, late_rise=100e-12)
+    result = measure.eye(t, v, 2 * UI, 190)
+    assert result["width"] == pytest.approx(0.8, abs=0.04)
+    assert result["height"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_eye_width_from_late_falling_edges():
+    print("falling edges 150 ps late close 0.3 UI")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12, late_fall=150e-12)
+    result = measure.eye(t, v, 2 * UI, 190)
+    assert result["width"] == pytest.approx(0.7, abs=0.04)
+
+
+@pytest.mark.parametrize("droop", [0.05, -0.05])
+def test_eye_height_takes_the_worse_rail(droop):
+    print(f"first bit after a change short by {abs(droop)} V on one rail")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12, droop=droop)
+    result = measure.eye(t, v, 2 * UI, 190)
+    assert result["height"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_eye_closed_reports_zero_height():
+    print("a first bit after a change that crosses zero closes the eye")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12, droop=0.45)
+    result = measure.eye(t, v, 2 * UI, 190, sent=prbs7(127))
+    assert result["height"] == 0.0
+    assert result["width"] == 0.0
+    assert result["opening"] <= 0
+    assert result["alignment"]["errors"] > 0
+
+
+def test_eye_with_sent_bits_matches_decisions():
+    print("an open eye measures the same with the sent bits")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12, droop=0.05)
+    result = measure.eye(t, v, 2 * UI, 190, sent=prbs7(127))
+    assert result["height"] == pytest.approx(0.35, abs=0.005)
+    assert result["alignment"]["errors"] == 0
+
+
+def test_eye_centre_follows_the_edges():
+    print("eye centre moves with a delay of the whole waveform")
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 60e-12)
+    centre = measure.eye(t, v, 2 * UI, 190)["centre"]
+    delayed = measure.eye(t + 120e-12, v, 2 * UI, 190)["centre"]
+    assert (delayed - centre) % UI == pytest.approx(120e-12, abs=12e-12)
+
+
+def test_eye_rejects_bad_waveforms():
+    print("missing, short, non-finite and constant waveforms fail")
+    bits = prbs7(40)
+    t, v = nrz(bits, 0.2, 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t, v, 2 * UI, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t[:1], v[:1], 0, 1)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t, bad, 2 * UI, 30)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t, np.full_like(v, 0.2), 2 * UI, 30)
+
+
+def test_compare_bits_counts_injected_errors():
+    print("three flipped bits in a shifted PRBS7")
+    sent = prbs7(127)
+    received = np.roll(np.tile(sent, 3), -40)[:300].copy()
+    for index in (5, 100, 251):
+        received[index] ^= 1
+    result = measure.compare_bits(sent, received)
+    assert result["errors"] == 3
+    assert result["bits"] == 300
+    assert result["offset"] == 40
+
+
+def test_compare_bits_clean_and_inverted():
+    print("a clean stream has no errors; an inverted one is all errors")
+    sent = prbs7(127)
+    received = np.tile(sent, 2)[3:260]
+    assert measure.compare_bits(sent, received)["errors"] == 0
+    inverted = 1 - received
+    assert measure.compare_bits(sent, inverted)["errors"] > 100
+
+
+def test_compare_bits_rejects_garbage():
+    print("empty and non-binary streams fail")
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits([0, 1], [])
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits([0, 1], [0, 2])
+
+
+@pytest.mark.parametrize("values", [[3.0, 1.0], [1.0, 3.0]])
+def test_worst_in_both_orders(values):
+    print(f"worst of {values}")
+    assert measure.worst(values, "min") == 1.0
+    assert measure.worst(values, "max") == 3.0
+
+
+def test_worst_rejects_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+def test_read_table_known_and_garbled(tmp_path):
+    print("wrdata tables: a good one, a missing one, a garbled one")
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = spice.read_table(good, ["a", "b"])
+    assert table["b"][1] == 4.0
+    assert table["x"][1] == 1e-9
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(tmp_path / "missing.txt", ["a", "b"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a) v(b)\n0 1 2\n1e-9 x 4\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(garbled, ["a", "b"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a)\n0 1\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(short, ["a", "b"])
+
+
+def test_figures_from_output():
+    text = "gain_db = 21.5\nnoise\nsome = text here\nbw_ghz = 2.1e+00\n"
+    found = spice.figures(text)
+    assert found == {"gain_db": 21.5, "bw_ghz": 2.1}
