@@ -1,0 +1,113 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Limiting amplifier cell} -200 -520 0 0 0.4 0.4 {}
+C {ipin.sym} -200 -420 0 0 {name=p1 lab=inp}
+C {ipin.sym} -200 -390 0 0 {name=p2 lab=inn}
+C {opin.sym} -200 -360 0 0 {name=p3 lab=outp}
+C {opin.sym} -200 -330 0 0 {name=p4 lab=outn}
+C {ipin.sym} -200 -300 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -200 -270 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
+T {500 ohm: x near 0.95 V at tt, 0.9 V at ss} -40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=x}
+T {matched to R1} 160 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=y}
+T {12 fingers: gm 4.2 mS at 0.4 mA, tail saturated at ss with 0.85 V input} -40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=s1}
+C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
+T {matched to M1} 160 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
+C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
+C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
+T {16 units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
+C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
+T {500 ohm: output common mode 0.9 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -330 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 500 -270 0 0 {name=l18 lab=outp}
+T {matched to R3} 660 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
+T {14 fingers: gm 5.2 mS, low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
+C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
+C {lab_pin.sym} 520 -70 0 1 {name=l23 lab=s2}
+C {lab_pin.sym} 520 -100 0 1 {name=l24 lab=vss}
+T {matched to M4} 660 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
+C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
+C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
+C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
+T {20 units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
+C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
+T {loop gain -5 dB: 25 % more bandwidth for the gain that 1.2 V allows} 960 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=y}
+C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=outp}
+C {lab_pin.sym} 1020 -70 0 1 {name=l35 lab=sf}
+C {lab_pin.sym} 1020 -100 0 1 {name=l36 lab=vss}
+T {matched to M7} 1160 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=x}
+C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
+C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
+C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
+T {2 units: 0.1 mA} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
+C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
+T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
+T {cross-coupled: about -2C at x and y} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=x}
+C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
+C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
+C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
+T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=y}
+C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
+C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
+C {lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vss}
+T {1 unit: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=sa}
+C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
+T {matched to M12} 1660 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
+C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
+T {13.5 fF: 30 % more chain bandwidth at ss, peaking below 0.1 dB} 1560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
+C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
