@@ -35,12 +35,13 @@ def word_table(words, change_delay=0.3e-9, late=None):
 
 def test_word_bits_order():
     print("a word's lines come out oldest first, d0 before d1")
-    word = [1, 0, 0, 0,  0, 0, 0, 1,  0] + [0] * 7
+    # lines d0_3 d0_2 d0_1 d0_0 d1_3 d1_2 d1_1 d1_0, then the edge lines
+    word = [1, 0, 0, 0,  0, 0, 1, 0] + [0] * 8
     table = word_table([word, word])
     stream, edges = lane.word_bits(table, VDD, 4e-9, 9.5e-9)
     assert edges.size == 2
-    # d0_3 oldest, then d1_3, d0_2, d1_2, ... d1_0 newest
-    assert list(stream[:8]) == [1, 0, 0, 0, 0, 0, 0, 1]
+    # d0_0 oldest, then d1_0, d0_1, d1_1, ... d1_3 newest
+    assert list(stream[:8]) == [0, 0, 0, 1, 0, 0, 1, 0]
 
 
 def test_word_bits_needs_clock():

@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry records a design that did not work on the way, its cause and its fix.
+
+Channels
+--------
+
+Coarse fit grid
+   A uniform 25 MHz grid gave a vector-fit error of 0.06 on the long channel, because the
+   skin effect starts near 0.6 MHz and S21 falls from 0.958 at DC to 0.85 by 10 MHz. The
+   fit now runs on a log grid from 100 kHz to 100 MHz plus 50 MHz steps to 20 GHz, with
+   log-spaced starting poles, and its rms error is about 1e-4 at order 22.
+
+Bulk delay too long
+   Taking out 20 ps more than the wavefront delay left a non-causal remainder and raised
+   the short channel's fit error to 0.17. The bulk delay is now the wavefront delay, from
+   the infinite-frequency permittivity and the external inductance.
+
+Fitted reflections
+   A constant DC reflection added to S11 and S22 made the fit marginally non-passive at
+   DC, passivity enforcement failed, and the long fit diverged. Only transmission is
+   fitted, so the channel subcircuit is exact between 50 ohm ends and reads 1.2 % (short)
+   and 4.2 % (long) low at DC into a high impedance. Both lane ends are 50 ohm a side.
+
+A broken deck that ngspice accepts
+   A resistor with no value does not stop ngspice, so a channel test with such a fault
+   passed. The broken-subcircuit test now names an unknown subcircuit, and the runner
+   also fails when the data stop short of the requested time.
+
+CTLE and offset DAC
+-------------------
+
+Switch resistance left out
+   The first Rs segments were sized as if their switches were ideal, and the code-0 Rs came
+   out near 80 ohm instead of 62 ohm. The switch resistance (about 750 ohm um at 1 V of
+   gate drive) is now taken out of each segment's rppd, and each switch is sized at about
+   15 % of its segment.
+
+Cs too small for the low codes
+   With Cs of 0.4 to 1.0 pF the Rs Cs pole of codes 1 to 3 sat near 2 GHz, so their gain
+   at 1 GHz fell to about 1.4 dB and peaked near 3 GHz. Cs of 1.6 to 2.0 pF gives 9 to
+   11 dB at 1 GHz for every code.
+
+Input pair too small
+   A 30u/0.13u pair needed so much Vgs at 0.85 V of input common mode that the tails left
+   saturation and gm/Id fell to about 8. A 60u/0.13u pair (7.8 um2 a device, more than the
+   4 um2 the offset budget asks for) raises the source node by 60 mV and the code-0 DC gain
+   to 9 dB. The stage-1 tail at ss is still at the edge of saturation.
+
+Peak search in the CTLE bench
+   An exact-match `meas ... when` on sampled AC data found nothing and voided the run. The
+   bench now reads the response at fixed points and takes its maximum with vecmax.
+
+DAC step too large
+   A unit source of w=1u l=2u gave 1.97 mV steps at the LA input. At l=2.7u the step is
+   1.52 mV at tt.
+
+Limiting amplifier
+------------------
+
+Tails in triode
+   In the first cell the gain-pair node sat at 0.71 V and the tails were below their
+   saturation voltage, because 8 um input devices needed about 0.7 V of Vgs with body
+   effect and a shared common-mode resistor added to the drop. The pairs are now 24 and
+   28 um wide, the shared resistor is gone, and each load drops about 0.27 V.
+
+Negative-capacitance tails in triode at ss
+   With 2 um devices and 0.2 mA a side the negative-capacitance tails were in triode, and
+   their current through the gain-pair loads cut the ss chain gain to 20.9 dB. The pair is
+   now 6 um wide with 50 uA tails, and the ss gain is 22.5 dB.
+
+Loop bench without a crossover
+   A phase-margin measurement that looked for the 0 dB point failed the run, because the
+   active-feedback loop gain stays below 0 dB at every corner. The loop benches guard the
+   measurement on the maximum loop gain, and report the gain margin instead.

@@ -1,0 +1,101 @@
+"""Bench around the lane: supply, reference, clocks, codes and pads"""
+
+import numpy as np
+
+CLOCK_PERIOD = 1e-9
+CLOCK_EDGE = 60e-12
+CLOCK_HIGH = 1.05
+CLOCK_LOW = 0.75
+CLOCK_START = 100e-12
+RESET_RELEASE = 4e-9
+PAD_C = 200e-15
+LINE_CM = 0.85
+
+LANE_PORTS = (
+    "rxp rxn ckip ckin ckqp ckqn iref rst_n boost2 boost1 boost0 "
+    "off5 off4 off3 off2 off1 off0 pid5 pid4 pid3 pid2 pid1 pid0 "
+    "pie5 pie4 pie3 pie2 pie1 pie0 "
+    "d0_3 d0_2 d0_1 d0_0 d1_3 d1_2 d1_1 d1_0 e0_3 e0_2 e0_1 e0_0 e1_3 e1_2 e1_1 e1_0 "
+    "clk250 lap lan vdd 0"
+)
+WORD_LINES = ["d0_3", "d0_2", "d0_1", "d0_0", "d1_3", "d1_2", "d1_1", "d1_0",
+              "e0_3", "e0_2", "e0_1", "e0_0", "e1_3", "e1_2", "e1_1", "e1_0"]
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def supply(vdd):
+    """Lane supply, transmitter-side ESD supply and the 50 uA reference."""
+    return "\n".join([
+        "* supply and reference",
+        "vdd vdd 0 {vdd}",
+        "vddtx vddtx 0 {vdd}",
+        "iref vdd iref 50u",
+        "rref vdd iref 1meg",
+    ]) + "\n"
+
+
+def clocks(start=CLOCK_START):
+    """1 GHz I and Q clocks, CML, each side through 50 ohm.
+
+    The I pair's rising zero crossing falls at start + n ns, Q's 250 ps later.
+    """
+    period = CLOCK_PERIOD
+    width = period / 2 - CLOCK_EDGE
+    lines = ["* I and Q clocks"]
+    for name, offset in (("i", 0.0), ("q", period / 4)):
+        first = start + offset - CLOCK_EDGE / 2
+        lines.append(f"vck{name}p ck{name}p_s 0 pulse({CLOCK_LOW} {CLOCK_HIGH} {first:.4e} "
+                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {period:.4e})")
+        lines.append(f"vck{name}n ck{name}n_s 0 pulse({CLOCK_HIGH} {CLOCK_LOW} {first:.4e} "
+                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {period:.4e})")
+        lines.append(f"rck{name}p ck{name}p_s ck{name}p 50")
+        lines.append(f"rck{name}n ck{name}n_s ck{name}n 50")
+    return "\n".join(lines) + "\n"
+
+
+def static_clocks():
+    """Clocks held at one phase for an operating point."""
+    return "\n".join([
+        "* I and Q clocks held",
+        f"vckip ckip 0 {CLOCK_HIGH}", f"vckin ckin 0 {CLOCK_LOW}",
+        f"vckqp ckqp 0 {CLOCK_LOW}", f"vckqn ckqn 0 {CLOCK_HIGH}",
+    ]) + "\n"
+
+
+def codes(boost, offset, pid, pie):
+    """Static code inputs through 100 ohm, as from logic outputs."""
+    lines = ["* codes"]
+    groups = (("boost", boost, 3), ("off", offset, 6), ("pid", gray(pid), 6), ("pie", gray(pie), 6))
+    for prefix, value, width in groups:
+        for position, bit in zip(reversed(range(width)), bits_of(value, width)):
+            net = f"{prefix}{position}"
+            level = "{vdd}" if bit else "0"
+            lines.append(f"v{net} {net}_s 0 {level}")
+            lines.append(f"r{net} {net}_s {net} 100")
+    return "\n".join(lines) + "\n"
+
+
+def reset(release=RESET_RELEASE):
+    return (f"* reset\nvrst rst_n_s 0 pwl(0 0 {release:.3e} 0 {release + 100e-12:.3e} {{vdd}})\n"
+            "rrst rst_n_s rst_n 100\n")
+
+
+def pads(side, p, n, vdd_net):
+    """200 fF pad and the kit's ESD diodes on both legs."""
+    lines = [f"* {side} pads and ESD"]
+    for leg in (p, n):
+        lines.append(f"cpad_{leg} {leg} 0 {PAD_C:.3e}")
+        lines.append(f"xesdp_{leg} {vdd_net} {leg} 0 diodevdd_2kv")
+        lines.append(f"xesdn_{leg} {vdd_net} {leg} 0 diodevss_2kv")
+    return "\n".join(lines) + "\n"
+
+
+def lane():
+    return f"* lane\nxlane {LANE_PORTS} lane_rx\n"

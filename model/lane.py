@@ -1,0 +1,157 @@
+"""Transistor lane through pads and channel"""
+
+import numpy as np
+
+from model import bench, channel, measure, prbs, spice
+from model.corner_env import ROOT
+
+UI = 500e-12
+WORD = 8 * UI
+TX_START = 1e-9
+SETTLE = 8e-9
+COMPARE_WORDS = 32
+FLUSH = 4e-9
+STEP = 10e-12
+
+# demux lines from oldest to newest bit of a word
+ORDER_OLDEST_FIRST = (0, 1, 2, 3)
+
+
+def compare_window(channel_name):
+    """Start and stop of the compared words, and the end of the run."""
+    first = TX_START + channel.delay(channel_name) + SETTLE
+    last = first + COMPARE_WORDS * WORD
+    return first, last, last + FLUSH
+
+
+def write_deck(corner, channel_name, boost, offset, pid, pie):
+    """Whole lane deck with the transmitter, pads, channel legs and codes."""
+    first, last, stop = compare_window(channel_name)
+    bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
+    bits = prbs.prbs7(bit_count)
+    tx_file = corner.folder / "tx.sp"
+    sent, centres = prbs.write_source(tx_file, bits, start=TX_START)
+
+    deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel")
+    deck += f".include {tx_file}\n"
+    deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
+    deck += bench.supply(corner.vdd)
+    deck += bench.clocks()
+    deck += bench.codes(boost, offset, pid, pie)
+    deck += bench.reset()
+    deck += bench.pads("transmit", "txp", "txn", "vddtx")
+    deck += (f"* channel legs\nxchp txp rxp channel_{channel_name}\n"
+             f"xchn txn rxn channel_{channel_name}\n")
+    deck += bench.pads("receive", "rxp", "rxn", "vdd")
+    deck += bench.lane()
+
+    names = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {STEP:.3e} {stop:.4e}",
+               "let la = v(lap) - v(lan)", "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
+    control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
+    control += ["linearize la clk250 clkd idd " + " ".join(bench.WORD_LINES),
+                "wrdata lane.txt " + " ".join(names), ".endc", ".end"]
+    path = corner.folder / f"lane_{channel_name}.sp"
+    path.write_text(deck + "\n".join(control) + "\n")
+    return path, names, sent
+
+
+def word_bits(table, vdd, first, last):
+    """Bits of the data lines at each clk250 rising edge in [first, last)."""
+    from model.frontend import rising_crossings
+    edges = rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = edges[(edges >= first) & (edges < last)]
+    if edges.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
+    stream = []
+    for edge in edges:
+        sample = {line: float(np.interp(edge, table["x"], table[line])) > vdd / 2
+                  for line in bench.WORD_LINES}
+        for position in ORDER_OLDEST_FIRST:
+            stream.append(int(sample[f"d0_{position}"]))
+            stream.append(int(sample[f"d1_{position}"]))
+    return np.array(stream), edges
+
+
+def crossings(t, v, level):
+    """Times where v crosses level in either direction."""
+    t = np.asarray(t)
+    v = np.asarray(v) - level
+    index = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
+    fraction = v[index] / (v[index] - v[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def word_timing(table, vdd, first, last):
+    """Least setup and hold of the 16 lines about clk250's rising edges (s).
+
+    Setup runs from a line's change to the next rising edge, hold from the
+    previous rising edge to the change.
+    """
+    from model.frontend import rising_crossings
+    edges = rising_crossings(table["x"], table["clk250"], vdd / 2)
+    if edges.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges")
+    setup, hold = [], []
+    for line in bench.WORD_LINES:
+        for change in crossings(table["x"], table[line], vdd / 2):
+            if not first <= change < last:
+                continue
+            after = edges[edges > change]
+            before = edges[edges <= change]
+            if after.size and before.size:
+                setup.append(after[0] - change)
+                hold.append(change - before[-1])
+    if not setup:
+        raise measure.MeasureError("no line changed inside the window")
+    return min(setup), min(hold)
+
+
+def evaluate(corner, table, sent, channel_name):
+    """Errors, bits, eye and energy from a finished lane run."""
+    first, last, _ = compare_window(channel_name)
+    received, edges = word_bits(table, corner.vdd, first, last)
+    period = np.asarray(sent[:127])
+    result = measure.compare_bits(period, received)
+
+    # eye at the LA output over the same window, on the transmitter's bit grid
+    start = TX_START + np.ceil((first - TX_START) / UI) * UI
+    n_ui = int((last - start) / UI) - 1
+    eye = measure.eye(table["x"], table["la"], start, n_ui, sent=period)
+
+    # energy on the lane supply
+    inside = (table["x"] >= first) & (table["x"] < last)
+    energy = corner.vdd * float(np.mean(table["idd"][inside])) * UI
+
+    setup, hold = word_timing(table, corner.vdd, first, last)
+
+    # data-clock rising edges inside the window, in the UI
+    from model.frontend import rising_crossings
+    clock = rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
+    clock = clock[(clock >= first) & (clock < last)]
+    if clock.size < 2:
+        raise measure.MeasureError("clkd has fewer than two rising edges in the window")
+    sample = float(np.angle(np.mean(np.exp(2j * np.pi * (clock - TX_START) / UI)))) / (2 * np.pi) * UI % UI
+
+    return {
+        "word_setup_ns": setup * 1e9,
+        "word_hold_ns": hold * 1e9,
+        "errors": result["errors"],
+        "bits": result["bits"],
+        "eye_height_mvppd": eye["height"] * 1e3,
+        "eye_width_ui": eye["width"],
+        "eye_centre": (start + eye["centre"] - TX_START) % UI,
+        "sample": sample,
+        "energy_pj_per_bit": energy * 1e12,
+        "words": int(edges.size),
+    }
+
+
+def run(corner, channel_name, boost, offset, pid, pie):
+    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie)
+    print(f"lane run: {channel_name} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}",
+          flush=True)
+    spice.run(path, corner.folder)
+    table = spice.read_table(corner.folder / "lane.txt", names)
+    return evaluate(corner, table, sent, channel_name)

@@ -1,0 +1,133 @@
+"""Link model: transmitter, channel, CTLE and LA from block runs"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import channel, measure, prbs
+
+UI = 500e-12
+POINTS = 32
+TX_SWING = 1.6
+TX_EDGE = 60e-12
+Z_LEG = 50.0
+
+
+@dataclass
+class FrontEnd:
+    """Small-signal and limiting behaviour of the receive front end at one corner.
+
+    freqs: AC grid (Hz). h_ctle[code]: CTLE output over pad voltage.
+    h_la: LA output over LA input. z_in: differential input impedance of the
+    receiver at the pads. c_tx: pad and ESD capacitance a side at the
+    transmitter. la_x, la_y: static LA transfer (V differential).
+    """
+    freqs: np.ndarray
+    h_ctle: dict
+    h_la: np.ndarray
+    z_in: np.ndarray
+    c_tx: float
+    la_x: np.ndarray
+    la_y: np.ndarray
+
+
+def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
+    """Open-circuit differential transmitter voltage with linear edges.
+
+    Bit k is centred at (k + 0.5) UI; edges are centred on the boundaries.
+    """
+    levels = np.where(np.asarray(bits) > 0, swing / 2, -swing / 2)
+    t = np.arange(int(round(len(bits) * UI / dt))) * dt
+    index = np.minimum((t / UI).astype(int), len(bits) - 1)
+    v = levels[index].astype(float)
+    previous = np.roll(levels, 1)
+    boundary = np.round(t / UI) * UI
+    near = np.abs(t - boundary) < edge / 2
+    k = np.round(t / UI).astype(int) % len(bits)
+    after = levels[k]
+    before = previous[k]
+    ramp = before + (after - before) * ((t - boundary) + edge / 2) / edge
+    v[near] = ramp[near]
+    return t, v
+
+
+def _interp_complex(freqs, h, grid):
+    """Interpolate a response on a log grid in magnitude and unwrapped phase."""
+    magnitude = np.interp(grid, freqs, np.abs(h), left=np.abs(h[0]), right=0.0)
+    phase = np.interp(grid, freqs, np.unwrap(np.angle(h)), left=np.angle(h[0]))
+    return magnitude * np.exp(1j * phase)
+
+
+def pad_transfer(name, front, grid):
+    """Differential pad voltage over transmitter open-circuit voltage."""
+    z_leg = _interp_complex(front.freqs, front.z_in / 2, grid)
+    z_leg[grid > front.freqs[-1]] = z_leg[grid <= front.freqs[-1]][-1]
+    return channel.transfer(name, np.maximum(grid, 1e6), source=Z_LEG, load=z_leg,
+                            pad_source=front.c_tx)
+
+
+def la_output(name, front, code, bits, periods=2):
+    """LA output waveform for a repeated pattern, in steady state.
+
+    The pattern repeats, so one FFT over whole periods gives the periodic
+    response. The linear chain is channel, CTLE and the LA's normalised
+    response; the LA's static curve then limits it.
+    """
+    dt = UI / POINTS
+    pattern = np.tile(bits, periods)
+    t, v_tx = tx_waveform(pattern, dt)
+    grid = np.fft.rfftfreq(t.size, dt)
+
+    h_pad = pad_transfer(name, front, grid)
+    h_ctle = _interp_complex(front.freqs, front.h_ctle[code], grid)
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    ctle_out = np.fft.irfft(np.fft.rfft(v_tx) * h_pad * h_ctle, n=t.size)
+    la_in = np.fft.irfft(np.fft.rfft(v_tx) * h_pad * h_ctle * h_la, n=t.size)
+    gain = np.abs(front.h_la[0])
+    la_out = np.interp(la_in * gain, front.la_x * gain, front.la_y)
+    return t, ctle_out, la_out
+
+
+def eye_at_la(name, front, code, bits):
+    """Eye of the model's LA output over the last period of the pattern."""
+    t, _, la_out = la_output(name, front, code, bits)
+    n_ui = len(bits)
+    t_start = t[-1] + (t[1] - t[0]) - n_ui * UI - UI
+    return measure.eye(t, la_out, t_start, n_ui, sent=np.roll(bits, 0))
+
+
+def pick_boost(name, front, bits):
+    """Boost code with the widest eye at the LA output, height breaking ties."""
+    scores = {}
+    for code in sorted(front.h_ctle):
+        result = eye_at_la(name, front, code, bits)
+        scores[code] = (result["width"], result["height"], result)
+    best = max(scores, key=lambda code: scores[code][:2])
+    return best, scores
+
+
+def pick_phase(centre, phases, codes):
+    """Code whose sampling edge lies nearest the eye centre, modulo half a period.
+
+    centre: eye centre in s, modulo UI. phases: sampling edge times (s,
+    modulo the 1 ns clock period) measured at codes. Returns the code among
+    0..63 after linear interpolation of the unwrapped phase.
+    """
+    codes = np.asarray(codes, dtype=float)
+    phases = np.unwrap(np.asarray(phases) * 2 * np.pi / (2 * UI)) * (2 * UI) / (2 * np.pi)
+    if np.any(np.diff(phases) <= 0):
+        raise measure.MeasureError("interpolator phase does not advance with the code")
+    every = np.arange(64)
+    closed_codes = np.append(codes, codes[0] + 64)
+    closed_phases = np.append(phases, phases[0] + 2 * UI)
+    table = np.interp(every, closed_codes, closed_phases)
+    distance = np.abs(((table - centre) + UI / 2) % UI - UI / 2)
+    return int(np.argmin(distance)), table
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def prbs7_bits():
+    return np.asarray(prbs.prbs7(127))
