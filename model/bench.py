@@ -7,7 +7,8 @@ CLOCK_EDGE = 60e-12
 CLOCK_HIGH = 1.05
 CLOCK_LOW = 0.75
 CLOCK_START = 100e-12
-RESET_RELEASE = 4e-9
+RESET_RELEASE = 6e-9
+SUPPLY_RAMP = 1e-9
 PAD_C = 200e-15
 LINE_CM = 0.85
 
@@ -30,11 +31,16 @@ def bits_of(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def supply(vdd):
-    """Lane supply, transmitter-side ESD supply and the 50 uA reference."""
+def supply(vdd, ramp=False):
+    """Lane supply, transmitter-side ESD supply and the 50 uA reference.
+
+    A transient starts from zero with the supply ramped (uic), because the
+    operating point of the whole lane takes longer than nanoseconds of it.
+    """
+    rail = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" if ramp else "{vdd}"
     return "\n".join([
         "* supply and reference",
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {rail}",
         "vddtx vddtx 0 {vdd}",
         "iref vdd iref 50u",
         "rref vdd iref 1meg",

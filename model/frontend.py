@@ -9,7 +9,7 @@ AC_STOP = 20e9
 AC_POINTS = 20
 PI_CODES = list(range(0, 64, 8))
 PI_DWELL = 5e-9
-PI_SETTLE = 8e-9
+PI_SETTLE = 10e-9
 
 
 def run_ac(corner):
@@ -101,7 +101,7 @@ def run_pi(corner):
     I clock.
     """
     deck = corner.preamble("interpolator phase in the lane")
-    deck += bench.supply(corner.vdd)
+    deck += bench.supply(corner.vdd, ramp=True)
     deck += bench.clocks()
     deck += bench.reset()
     deck += f"vrxp rxp 0 {bench.LINE_CM}\nvrxn rxn 0 {bench.LINE_CM}\n"
@@ -125,7 +125,7 @@ def run_pi(corner):
     deck += bench.lane()
 
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10p {stop:.4e}", "let ck = v(ckip) - v(ckin)",
+               f"tran 10p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
                "let cd = v(xlane.clkd)", "let ce = v(xlane.clke)",
                "linearize", f"wrdata pi_phase.txt ck cd ce", ".endc", ".end"]
     path = corner.folder / "pi_phase.sp"

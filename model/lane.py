@@ -9,6 +9,7 @@ UI = 500e-12
 WORD = 8 * UI
 TX_START = 1e-9
 SETTLE = 8e-9
+FIRST_WORD = 16e-9
 COMPARE_WORDS = 32
 FLUSH = 4e-9
 STEP = 10e-12
@@ -19,7 +20,7 @@ ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 def compare_window(channel_name):
     """Start and stop of the compared words, and the end of the run."""
-    first = TX_START + channel.delay(channel_name) + SETTLE
+    first = max(TX_START + channel.delay(channel_name) + SETTLE, FIRST_WORD)
     last = first + COMPARE_WORDS * WORD
     return first, last, last + FLUSH
 
@@ -35,7 +36,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
     deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel")
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
-    deck += bench.supply(corner.vdd)
+    deck += bench.supply(corner.vdd, ramp=True)
     deck += bench.clocks()
     deck += bench.codes(boost, offset, pid, pie)
     deck += bench.reset()
@@ -47,7 +48,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
 
     names = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {STEP:.3e} {stop:.4e}",
+               f"tran {STEP:.3e} {stop:.4e} uic",
                "let la = v(lap) - v(lan)", "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
     control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
     control += ["linearize la clk250 clkd idd " + " ".join(bench.WORD_LINES),
