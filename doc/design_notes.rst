@@ -74,3 +74,51 @@ Loop bench without a crossover
    A phase-margin measurement that looked for the 0 dB point failed the run, because the
    active-feedback loop gain stays below 0 dB at every corner. The loop benches guard the
    measurement on the maximum loop gain, and report the gain margin instead.
+
+Slicer
+------
+
+NAND latch straight on the StrongARM outputs
+   Every 10 mV decision repeated the previous one. The Miller capacitance of a NAND input
+   depends on the latch state, so the two StrongARM outputs were loaded unequally while
+   they fell together. Inverters now sit between the StrongARM and the latch.
+
+Slow latch at ss
+   A buffer and a NAND latch decided correctly but took 466 ps at ss, leaving d1 almost no
+   setup, and a NOR latch took 442 ps with q rising 100 ps after it fell. High-threshold
+   inverters drive a latch whose two outputs are set at once and held by a weak keeper, and
+   the worst clock-to-output is now 357 ps at ss.
+
+Wider cross-coupled pairs
+   Cross-coupled pairs of 4 and 6 um made the slicer slower at ss (up to 520 ps), and
+   0.5 um reset devices left the reset incomplete so 10 mV decisions failed. The pairs are
+   2 um and the reset devices 1 um.
+
+Demux and divider
+-----------------
+
+Standard-cell flip-flops too costly to simulate
+   Built from the kit's reset flip-flops (34 devices each) and mux cells, the four demuxes
+   and the divider held 1362 devices, more than the rest of the lane, and the whole lane ran
+   at about 26 CPU seconds a nanosecond. Clocked-inverter master-slave flip-flops of 8
+   devices bring them to 440 devices with the same bit order and timing. Their slave
+   outputs are dynamic and refreshed every 1 ns, so the demux needs its clocks running.
+
+clk250 falling too late
+   Three inverters from the counter to clk250 made the lines change 104 to 157 ps before
+   clk250 fell at tt. One inverter from the counter state brings the lines to 29 to 81 ps
+   before the fall over the corners, with 50 % duty.
+
+Uneven line edges at ss
+   A slave's rising output waits for the locally inverted clock, so at ss the rising lines
+   and clk250's fall came 50 to 70 ps after the falling lines. A stronger local clock
+   inverse and line buffers skewed toward the rising edge even them out.
+
+Lane simulation
+---------------
+
+Operating point of the whole lane
+   The DC operating point of the lane took about 4900 Newton iterations, more CPU time than
+   20 ns of the transient, because of the many bistable flip-flop nodes. Every lane
+   transient now starts from zero with the supply ramped over 1 ns (uic), and the reset
+   and the first words fall well before the compared window.

@@ -9,7 +9,7 @@ AC_STOP = 20e9
 AC_POINTS = 20
 PI_CODES = list(range(0, 64, 8))
 PI_DWELL = 5e-9
-PI_SETTLE = 10e-9
+PI_SETTLE = 8e-9
 
 
 def run_ac(corner):
@@ -36,7 +36,9 @@ def run_ac(corner):
              "clk clk clk clk sd0 sd1 se0 se1 lap lan vbn vdd 0 rx_front\n")
 
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-               "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"']
+               "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
+               'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
+               'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"']
     for code in range(8):
         for position, bit in zip((2, 1, 0), bench.bits_of(code, 3)):
             control.append(f"alter vboost{position} dc = {corner.vdd if bit else 0}")
@@ -70,9 +72,10 @@ def run_ac(corner):
             low = freqs < 2e9
             c_tx = float(np.median(table["ytx_im"][low] / (2 * np.pi * freqs[low])))
     found = spice.figures(text)
-    if "ctle_cm_v" not in found:
+    names = ("ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm")
+    if any(name not in found for name in names):
         raise spice.SpiceError("front end operating point missing")
-    return freqs, h_ctle, h_la, z_in, c_tx, found["ctle_cm_v"]
+    return freqs, h_ctle, h_la, z_in, c_tx, {name: found[name] for name in names}
 
 
 def run_la_dc(corner, common_mode):
@@ -93,7 +96,7 @@ def run_la_dc(corner, common_mode):
     return 2 * table["x"], table["y"]
 
 
-def run_pi(corner):
+def run_pi(corner, operating):
     """Sampling-edge times of both interpolators at their loads in the lane.
 
     The pid code steps through PI_CODES with pie sixteen codes ahead; after
@@ -102,6 +105,7 @@ def run_pi(corner):
     """
     deck = corner.preamble("interpolator phase in the lane")
     deck += bench.supply(corner.vdd, ramp=True)
+    deck += start_values(operating)
     deck += bench.clocks()
     deck += bench.reset()
     deck += f"vrxp rxp 0 {bench.LINE_CM}\nvrxn rxn 0 {bench.LINE_CM}\n"
@@ -163,9 +167,20 @@ def last_rise(t, v, level, before):
 def characterise(corner):
     """Run the block runs and return the front end for the model."""
     print("front end ac at 8 boost codes", flush=True)
-    freqs, h_ctle, h_la, z_in, c_tx, common_mode = run_ac(corner)
+    freqs, h_ctle, h_la, z_in, c_tx, operating = run_ac(corner)
     print("la static transfer", flush=True)
-    la_x, la_y = run_la_dc(corner, common_mode)
+    la_x, la_y = run_la_dc(corner, operating["ctle_cm_v"])
     front = link.FrontEnd(freqs=freqs, h_ctle=h_ctle, h_la=h_la, z_in=z_in,
                           c_tx=c_tx, la_x=la_x, la_y=la_y)
-    return front
+    return front, operating
+
+
+def start_values(operating):
+    """Initial voltages of the slow bias and tap nodes for a transient from zero.
+
+    The bias lines carry a few pF of tail gates and decoupling from 50 uA, and
+    the termination tap 2 pF behind 12 kohm, so from zero they take about
+    30 ns to settle. They start at their operating point instead.
+    """
+    return (f".ic v(xlane.vbn)={operating['bias_vbn']:.4f} v(xlane.vbp)={operating['bias_vbp']:.4f} "
+            f"v(iref)={operating['bias_iref']:.4f} v(xlane.xfront.xterm.vcm)={operating['term_vcm']:.4f}\n")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model import bench, channel, measure, prbs, spice
+from model import bench, channel, frontend, measure, prbs, spice
 from model.corner_env import ROOT
 
 UI = 500e-12
@@ -12,7 +12,7 @@ SETTLE = 8e-9
 FIRST_WORD = 16e-9
 COMPARE_WORDS = 32
 FLUSH = 4e-9
-STEP = 10e-12
+STEP = 20e-12
 
 # demux lines from oldest to newest bit of a word
 ORDER_OLDEST_FIRST = (0, 1, 2, 3)
@@ -25,7 +25,7 @@ def compare_window(channel_name):
     return first, last, last + FLUSH
 
 
-def write_deck(corner, channel_name, boost, offset, pid, pie):
+def write_deck(corner, channel_name, boost, offset, pid, pie, operating):
     """Whole lane deck with the transmitter, pads, channel legs and codes."""
     first, last, stop = compare_window(channel_name)
     bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
@@ -37,6 +37,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
     deck += bench.supply(corner.vdd, ramp=True)
+    deck += frontend.start_values(operating)
     deck += bench.clocks()
     deck += bench.codes(boost, offset, pid, pie)
     deck += bench.reset()
@@ -60,8 +61,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
 
 def word_bits(table, vdd, first, last):
     """Bits of the data lines at each clk250 rising edge in [first, last)."""
-    from model.frontend import rising_crossings
-    edges = rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
     edges = edges[(edges >= first) & (edges < last)]
     if edges.size < 2:
         raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
@@ -90,8 +90,7 @@ def word_timing(table, vdd, first, last):
     Setup runs from a line's change to the next rising edge, hold from the
     previous rising edge to the change.
     """
-    from model.frontend import rising_crossings
-    edges = rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
     if edges.size < 2:
         raise measure.MeasureError("clk250 has fewer than two rising edges")
     setup, hold = [], []
@@ -128,8 +127,7 @@ def evaluate(corner, table, sent, channel_name):
     setup, hold = word_timing(table, corner.vdd, first, last)
 
     # data-clock rising edges inside the window, in the UI
-    from model.frontend import rising_crossings
-    clock = rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
+    clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
     clock = clock[(clock >= first) & (clock < last)]
     if clock.size < 2:
         raise measure.MeasureError("clkd has fewer than two rising edges in the window")
@@ -149,8 +147,8 @@ def evaluate(corner, table, sent, channel_name):
     }
 
 
-def run(corner, channel_name, boost, offset, pid, pie):
-    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie)
+def run(corner, channel_name, boost, offset, pid, pie, operating):
+    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie, operating)
     print(f"lane run: {channel_name} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}",
           flush=True)
     spice.run(path, corner.folder)
