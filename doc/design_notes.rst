@@ -122,3 +122,47 @@ Operating point of the whole lane
    20 ns of the transient, because of the many bistable flip-flop nodes. Every lane
    transient now starts from zero with the supply ramped over 1 ns (uic), and the reset
    and the first words fall well before the compared window.
+
+Phase interpolator
+------------------
+
+Standard-cell flip-flops in the code path
+   With the kit's reset flip-flops (34 transistors each) one 276 ns turn of the
+   interpolator bench took 13 CPU minutes, most of it in device evaluation. Single-phase
+   flip-flops of 11 transistors cut it to 3.8 minutes.
+
+Square I and Q at the mixer
+   Buffer outputs loaded only by gates (about 30 ps time constant) fed near-square I and Q
+   to the mixer, so steps ranged from 2.3 to 11.7 degrees and INL was 11.9 degrees. 180 fF
+   on each buffer output rounds the edges so the signals mix like sines, and INL is about
+   6 degrees.
+
+Code-0 phase drift
+   A 6 ns time constant in the coupling network of the CML-to-CMOS converter (40 kohm,
+   150 fF) left the phase 2 to 4 degrees off after start-up. It is now 20 kohm and 100 fF
+   (2 ns).
+
+Wrap never exercised
+   The bench computed the Gray code of step 64 without taking it modulo 64, so the wrap
+   back to code 0 never ran. The step is now taken modulo 64.
+
+Clock stuck at ss
+   Weak cross-coupled keepers between the clk and clkb paths latched at ss and 105 C, where
+   the self-biased stage swings only about 0.2 V either way, and the clock stopped. The
+   keepers are gone and the first two converter stages are twice as wide.
+
+Clock collapse at ss
+   The code flip-flops were first clocked from the self-biased stage, which does not swing
+   rail to rail at ss. The weight bits decayed, the tail current was lost and the clock
+   collapsed. The flip-flops now take their clock from a later stage that swings rail to
+   rail.
+
+Bias start-up
+-------------
+
+Slow bias lines at power-up
+   From a ramped supply the interpolators' clocks did not start for about 30 ns. The vbp
+   line (600 fF of decoupling against vdd plus the PMOS gates) followed the supply up and
+   was pulled down by 50 uA, and the vbn line (about 6 pF of tail gates) was charged by
+   another 50 uA. The two regenerating branches of the bias cell are now four units wide
+   (200 uA each), so vbp settles in about 3 ns and vbn in about 12 ns.

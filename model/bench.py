@@ -34,8 +34,9 @@ def bits_of(value, width):
 def supply(vdd, ramp=False):
     """Lane supply, transmitter-side ESD supply and the 50 uA reference.
 
-    A transient starts from zero with the supply ramped (uic), because the
-    operating point of the whole lane takes longer than nanoseconds of it.
+    A transient starts from zero with the supply ramped (uic), because the DC
+    operating point of the whole lane, with its many flip-flops, costs more
+    than its start-up and does not always converge.
     """
     rail = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" if ramp else "{vdd}"
     return "\n".join([

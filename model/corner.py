@@ -54,14 +54,14 @@ def main(argv):
 
     # sampling phase from the interpolators at their own loads
     print("interpolator phase at its load in the lane", flush=True)
-    data_phase, _ = frontend.run_pi(corner, operating)
+    data_phase, _ = frontend.run_pi(corner)
     centre = (model_eye["centre"]) % link.UI
     pid, table = link.pick_phase(centre, data_phase, frontend.PI_CODES)
     pie = (pid + 16) % 64
     print(f"model eye centre {centre * 1e12:.0f} ps in the UI; pid {pid} samples at "
           f"{table[pid] % link.UI * 1e12:.0f} ps", flush=True)
 
-    result = lane.run(corner, channel_name, boost, OFFSET_ZERO, pid, pie, operating)
+    result = lane.run(corner, channel_name, boost, OFFSET_ZERO, pid, pie)
     print(f"lane: {result['errors']} errors in {result['bits']} bits over {result['words']} words",
           flush=True)
     show("errors", result["errors"])

@@ -9,7 +9,7 @@ AC_STOP = 20e9
 AC_POINTS = 20
 PI_CODES = list(range(0, 64, 8))
 PI_DWELL = 5e-9
-PI_SETTLE = 8e-9
+PI_SETTLE = 20e-9
 
 
 def run_ac(corner):
@@ -96,7 +96,7 @@ def run_la_dc(corner, common_mode):
     return 2 * table["x"], table["y"]
 
 
-def run_pi(corner, operating):
+def run_pi(corner):
     """Sampling-edge times of both interpolators at their loads in the lane.
 
     The pid code steps through PI_CODES with pie sixteen codes ahead; after
@@ -105,7 +105,6 @@ def run_pi(corner, operating):
     """
     deck = corner.preamble("interpolator phase in the lane")
     deck += bench.supply(corner.vdd, ramp=True)
-    deck += start_values(operating)
     deck += bench.clocks()
     deck += bench.reset()
     deck += f"vrxp rxp 0 {bench.LINE_CM}\nvrxn rxn 0 {bench.LINE_CM}\n"
@@ -129,7 +128,7 @@ def run_pi(corner, operating):
     deck += bench.lane()
 
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
+               f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
                "let cd = v(xlane.clkd)", "let ce = v(xlane.clke)",
                "linearize", f"wrdata pi_phase.txt ck cd ce", ".endc", ".end"]
     path = corner.folder / "pi_phase.sp"
@@ -175,12 +174,3 @@ def characterise(corner):
     return front, operating
 
 
-def start_values(operating):
-    """Initial voltages of the slow bias and tap nodes for a transient from zero.
-
-    The bias lines carry a few pF of tail gates and decoupling from 50 uA, and
-    the termination tap 2 pF behind 12 kohm, so from zero they take about
-    30 ns to settle. They start at their operating point instead.
-    """
-    return (f".ic v(xlane.vbn)={operating['bias_vbn']:.4f} v(xlane.vbp)={operating['bias_vbp']:.4f} "
-            f"v(iref)={operating['bias_iref']:.4f} v(xlane.xfront.xterm.vcm)={operating['term_vcm']:.4f}\n")

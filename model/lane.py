@@ -9,7 +9,7 @@ UI = 500e-12
 WORD = 8 * UI
 TX_START = 1e-9
 SETTLE = 8e-9
-FIRST_WORD = 16e-9
+FIRST_WORD = 24e-9
 COMPARE_WORDS = 32
 FLUSH = 4e-9
 STEP = 20e-12
@@ -25,7 +25,7 @@ def compare_window(channel_name):
     return first, last, last + FLUSH
 
 
-def write_deck(corner, channel_name, boost, offset, pid, pie, operating):
+def write_deck(corner, channel_name, boost, offset, pid, pie):
     """Whole lane deck with the transmitter, pads, channel legs and codes."""
     first, last, stop = compare_window(channel_name)
     bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
@@ -37,7 +37,6 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, operating):
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
     deck += bench.supply(corner.vdd, ramp=True)
-    deck += frontend.start_values(operating)
     deck += bench.clocks()
     deck += bench.codes(boost, offset, pid, pie)
     deck += bench.reset()
@@ -147,8 +146,8 @@ def evaluate(corner, table, sent, channel_name):
     }
 
 
-def run(corner, channel_name, boost, offset, pid, pie, operating):
-    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie, operating)
+def run(corner, channel_name, boost, offset, pid, pie):
+    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie)
     print(f"lane run: {channel_name} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}",
           flush=True)
     spice.run(path, corner.folder)

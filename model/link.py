@@ -96,13 +96,26 @@ def eye_at_la(name, front, code, bits):
     return measure.eye(t, la_out, t_start, n_ui, sent=np.roll(bits, 0))
 
 
+def middle_of_best(widths, tolerance=1.5 / POINTS):
+    """Middle code of those whose eye width is within tolerance of the widest.
+
+    The middle of a plateau keeps the pick away from its edges, where the
+    model's error would matter most.
+    """
+    if not widths:
+        raise measure.MeasureError("no boost code to choose from")
+    best = max(widths.values())
+    near = sorted(code for code, width in widths.items() if width >= best - tolerance)
+    return near[(len(near) - 1) // 2]
+
+
 def pick_boost(name, front, bits):
-    """Boost code with the widest eye at the LA output, height breaking ties."""
+    """Boost code in the middle of the widest eyes at the LA output."""
     scores = {}
     for code in sorted(front.h_ctle):
         result = eye_at_la(name, front, code, bits)
         scores[code] = (result["width"], result["height"], result)
-    best = max(scores, key=lambda code: scores[code][:2])
+    best = middle_of_best({code: score[0] for code, score in scores.items()})
     return best, scores
 
 

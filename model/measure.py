@@ -61,10 +61,10 @@ def eye(t, v, t_start, n_ui, ui=UI, points=64, sent=None):
     the decisions are aligned on it and the sent bits classify every UI, so a
     closed eye shows as a negative opening. The opening at every phase is the
     lowest one less the highest zero, and the width is the span in which every
-    one stays above zero and every zero below it. Returns height (V,
-    differential peak-to-peak, the largest opening inside that span), width
-    (UI), centre (s after t_start, within one UI), the opening per column and,
-    with sent, the alignment.
+    one stays above zero and every zero below it. The centre is the middle of
+    that span. Returns height (V, differential peak-to-peak, the opening at
+    the centre), width (UI), centre (s after t_start, within one UI), the
+    opening per column and, with sent, the alignment.
     """
     rows = fold(t, v, t_start, n_ui, ui, points)
     middle = points // 2
@@ -106,6 +106,8 @@ def eye(t, v, t_start, n_ui, ui=UI, points=64, sent=None):
     left, right = _open_run(separated, best)
     if right < left:
         best = int(np.argmax(opening))
+    else:
+        best = (left + right) // 2
     height = float(opening[best])
     result = {
         "height": max(height, 0.0),

@@ -114,3 +114,12 @@ def test_gray_steps_change_one_bit():
     for code in range(64):
         changed = link.gray(code) ^ link.gray((code + 1) % 64)
         assert bin(changed).count("1") == 1
+
+
+def test_middle_of_best_plateau():
+    print("the middle of three equally wide eyes, and a lone best")
+    assert link.middle_of_best({0: 0.0, 3: 0.78, 4: 0.89, 5: 0.89, 6: 0.89, 7: 0.86}) == 5
+    assert link.middle_of_best({0: 0.9, 1: 0.5, 2: 0.4}) == 0
+    assert link.middle_of_best({0: 0.4, 1: 0.5, 2: 0.9}) == 2
+    with pytest.raises(measure.MeasureError):
+        link.middle_of_best({})
