@@ -19,7 +19,44 @@ iref - bias - every tail current
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/lane.toml` (the CI command) on
+the transistor-level schematics of every block, at the corners tt (1.2 V, 27 C), ss (1.14 V,
+105 C) and ff (1.26 V, 0 C). The worst corner is given. No layout is drawn yet, so nothing below
+is extracted. The lane's boost and phase codes are picked on the project's first model (Python,
+from block runs at the same corner), with the offset DAC at zero. Rows that are not built yet are
+listed in `signoff/pending`.
+
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors |
+| Eye height at the LA output, long channel | at least 150 mVppd | 922 mVppd | ss | transistors |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.86 UI | tt | transistors |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.1 pJ/bit | tt | transistors |
+| Model against transistors, eye height | at most 20 % | 6.8 % | ss | model and transistors |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.11 UI | ss | model and transistors |
+| LA gain | at least 20 dB | 22.6 dB | ss | schematic |
+| LA -3 dB bandwidth | at least 1.6 GHz | 3.15 GHz | ss | schematic |
+| LA peaking | at most 1.5 dB | 0.01 dB | ss | schematic |
+| LA limited swing | at least 300 mVppd | 968 mVppd | ss | schematic |
+| CTLE boost, lowest code | at most 3 dB | 0.96 dB | ss | schematic |
+| CTLE boost, highest code | at least 12 dB | 16.5 dB | ss | schematic |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic |
+| Interpolator INL | at most 15 deg | 6.9 deg | ss | schematic |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic |
+| Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 1.97 ns | ss | transistors |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 2.00 ns | ff | transistors |
+
+Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
+compares 256 bits after the channel delay and settling. A short transient proves no low error
+rate, and ngspice's devices are silent in transient, so the bit count is the result.
+
+![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
+
+The eye above was drawn by `python3 -m model.plot_eye RUN long doc/la_eye_long_tt.png` from the
+folder of a `make lane CORNER=tt CHANNEL=long` run. The channel loss plot
+(`doc/channel_loss.png`) is drawn by `make plots`.
 
 ## Getting started
 
