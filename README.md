@@ -55,7 +55,8 @@ rate, and ngspice's devices are silent in transient, so the bit count is the res
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
 The eye above was drawn by `python3 -m model.plot_eye RUN long doc/la_eye_long_tt.png` from the
-folder of a `make lane CORNER=tt CHANNEL=long` run. The channel loss plot
+tt lane folder of that run (`build/signoff/lane/spec/lane/tt`); a `make lane CORNER=tt
+CHANNEL=long` run leaves the same files in its own folder. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
 ## Getting started
