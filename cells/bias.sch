@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {Bias generator} -200 -300 0 0 0.4 0.4 {}
 T {Unit: vbn makes an sg13_lv_nmos of w=4u l=0.5u carry 50 uA; vbp an sg13_lv_pmos of w=8u l=0.5u} -200 -270 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -220 0 0 {name=p1 lab=iref}

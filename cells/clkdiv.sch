@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {Word clock divider} -200 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -320 0 0 {name=p1 lab=clk}
 C {ipin.sym} -200 -290 0 0 {name=p2 lab=rst_n}

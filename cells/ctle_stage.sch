@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {CTLE stage: RC-degenerated NMOS pair, 8 boost codes} -200 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -220 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -190 0 0 {name=p2 lab=inn}

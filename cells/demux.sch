@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {1:4 demux} -200 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -320 0 0 {name=p1 lab=d}
 C {ipin.sym} -200 -290 0 0 {name=p2 lab=clk_capture}

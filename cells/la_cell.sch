@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {Limiting amplifier cell} -200 -520 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -420 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -390 0 0 {name=p2 lab=inn}

@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}

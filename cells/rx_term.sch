@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {Receive termination} -200 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -220 0 0 {name=p1 lab=rxp}
 C {iopin.sym} -200 -190 0 0 {name=p2 lab=rxn}

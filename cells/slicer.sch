@@ -3,7 +3,6 @@ G {}
 K {}
 V {}
 S {}
-E {}
 T {StrongARM slicer with SR latch} -200 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -320 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -290 0 0 {name=p2 lab=inn}

@@ -117,8 +117,9 @@ Second review
      - The phase codes are Gray-coded in the logic, so one bit changes a step and any
        capture sees the old or the new code. Two flip-flops on the interpolator's own
        clock synchronise them before the decode and the final register.
-     - Row pi_step_glitches, with the code arrival time swept across a whole 1 ns clock
-       period.
+     - Row pi_step_glitches: four full turns of the code, each arriving 0.25 ns later in
+       the 1 ns clock period, with 60 ps of skew across the bits. No edge is gained or lost
+       at any corner.
    * - C2
      - After the trim an idle line with 1 mV rms of input noise, or a trim between the d0
        and d1 thresholds, toggles the slicers, so acquisition starts before the far end
@@ -154,4 +155,5 @@ Second review
        the falling edge, taken from block runs at each corner, go into the ports table and
        the flow's constraints.
      - Project rows lane_word_setup and lane_word_hold, measured in the transistor lane at
-       every corner. The flow's constraints come with the logic (pending).
+       every corner: the lines change about 2 ns from either rising edge of clk250. The
+       flow's constraints come with the logic (pending).

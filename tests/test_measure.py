@@ -61,21 +61,14 @@ def test_eye_height_and_width_known():
     assert result["width"] == pytest.approx(1.0, abs=0.04)
 
 
-def test_eye_width_from_late_rising_edges():
-    print("rising edges 100 ps late close 0.2 UI")
+@pytest.mark.parametrize("late_rise, late_fall, width", [(100e-12, 0.0, 0.8), (0.0, 150e-12, 0.7)])
+def test_eye_width_from_late_edges(late_rise, late_fall, width):
+    print(f"rising edges {late_rise * 1e12:.0f} ps and falling edges {late_fall * 1e12:.0f} ps late")
     bits = prbs7(200)
-    t, v = nrz(bits, 0.2, 40e-12, late_rise=100e-12)
+    t, v = nrz(bits, 0.2, 40e-12, late_rise=late_rise, late_fall=late_fall)
     result = measure.eye(t, v, 2 * UI, 190)
-    assert result["width"] == pytest.approx(0.8, abs=0.04)
+    assert result["width"] == pytest.approx(width, abs=0.04)
     assert result["height"] == pytest.approx(0.4, abs=0.005)
-
-
-def test_eye_width_from_late_falling_edges():
-    print("falling edges 150 ps late close 0.3 UI")
-    bits = prbs7(200)
-    t, v = nrz(bits, 0.2, 40e-12, late_fall=150e-12)
-    result = measure.eye(t, v, 2 * UI, 190)
-    assert result["width"] == pytest.approx(0.7, abs=0.04)
 
 
 @pytest.mark.parametrize("droop", [0.05, -0.05])
