@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=xn}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {tail switch} 60 110 0 0 0.2 0.2 {}
+T {clocked tail} 60 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=clk}
