@@ -67,15 +67,6 @@ def clocks(start=CLOCK_START):
     return "\n".join(lines) + "\n"
 
 
-def static_clocks():
-    """Clocks held at one phase for an operating point."""
-    return "\n".join([
-        "* I and Q clocks held",
-        f"vckip ckip 0 {CLOCK_HIGH}", f"vckin ckin 0 {CLOCK_LOW}",
-        f"vckqp ckqp 0 {CLOCK_LOW}", f"vckqn ckqn 0 {CLOCK_HIGH}",
-    ]) + "\n"
-
-
 def codes(boost, offset, pid, pie):
     """Static code inputs through 100 ohm, as from logic outputs."""
     lines = ["* codes"]

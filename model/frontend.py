@@ -113,7 +113,7 @@ def run_pi(corner):
     stop = PI_SETTLE + (len(PI_CODES) - 1) * PI_DWELL + 0.2e-9
     for prefix, offset in (("pid", 0), ("pie", 16)):
         for position in range(6):
-            levels = [((link.gray((code + offset) % 64) >> position) & 1) * corner.vdd
+            levels = [((bench.gray((code + offset) % 64) >> position) & 1) * corner.vdd
                       for code in PI_CODES]
             points = [f"0 {levels[0]:.3f}"]
             for index in range(1, len(levels)):

@@ -32,23 +32,14 @@ class FrontEnd:
 
 
 def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
-    """Open-circuit differential transmitter voltage with linear edges.
+    """Open-circuit differential transmitter voltage, sampled every dt.
 
-    Bit k is centred at (k + 0.5) UI; edges are centred on the boundaries.
+    The bench transmitter's own corners are shifted so that bit k is centred
+    at (k + 0.5) UI.
     """
-    levels = np.where(np.asarray(bits) > 0, swing / 2, -swing / 2)
+    times, values, _ = prbs.waveform(bits, edge=edge, start=UI)
     t = np.arange(int(round(len(bits) * UI / dt))) * dt
-    index = np.minimum((t / UI).astype(int), len(bits) - 1)
-    v = levels[index].astype(float)
-    previous = np.roll(levels, 1)
-    boundary = np.round(t / UI) * UI
-    near = np.abs(t - boundary) < edge / 2
-    k = np.round(t / UI).astype(int) % len(bits)
-    after = levels[k]
-    before = previous[k]
-    ramp = before + (after - before) * ((t - boundary) + edge / 2) / edge
-    v[near] = ramp[near]
-    return t, v
+    return t, swing / 2 * np.interp(t + UI, times, values)
 
 
 def _interp_complex(freqs, h, grid):
@@ -81,19 +72,18 @@ def la_output(name, front, code, bits, periods=2):
     h_pad = pad_transfer(name, front, grid)
     h_ctle = _interp_complex(front.freqs, front.h_ctle[code], grid)
     h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    ctle_out = np.fft.irfft(np.fft.rfft(v_tx) * h_pad * h_ctle, n=t.size)
     la_in = np.fft.irfft(np.fft.rfft(v_tx) * h_pad * h_ctle * h_la, n=t.size)
     gain = np.abs(front.h_la[0])
     la_out = np.interp(la_in * gain, front.la_x * gain, front.la_y)
-    return t, ctle_out, la_out
+    return t, la_out
 
 
 def eye_at_la(name, front, code, bits):
     """Eye of the model's LA output over the last period of the pattern."""
-    t, _, la_out = la_output(name, front, code, bits)
+    t, la_out = la_output(name, front, code, bits)
     n_ui = len(bits)
     t_start = t[-1] + (t[1] - t[0]) - n_ui * UI - UI
-    return measure.eye(t, la_out, t_start, n_ui, sent=np.roll(bits, 0))
+    return measure.eye(t, la_out, t_start, n_ui, sent=bits)
 
 
 def middle_of_best(widths, tolerance=1.5 / POINTS):
@@ -136,11 +126,3 @@ def pick_phase(centre, phases, codes):
     table = np.interp(every, closed_codes, closed_phases)
     distance = np.abs(((table - centre) + UI / 2) % UI - UI / 2)
     return int(np.argmin(distance)), table
-
-
-def gray(code):
-    return code ^ (code >> 1)
-
-
-def prbs7_bits():
-    return np.asarray(prbs.prbs7(127))

@@ -112,7 +112,7 @@ def test_tx_waveform_levels_and_edges():
 
 def test_gray_steps_change_one_bit():
     for code in range(64):
-        changed = link.gray(code) ^ link.gray((code + 1) % 64)
+        changed = bench.gray(code) ^ bench.gray((code + 1) % 64)
         assert bin(changed).count("1") == 1
 
 
