@@ -24,8 +24,8 @@ build/sch/%.spice: cells/%.sch
 
 channels: $(CHANNELS)
 
-$(CHANNELS): model/channel.py
-	$(PYTHON) -m model.channel build/channel
+$(CHANNELS): channel/rlgc.py channel/prbs.py
+	$(PYTHON) -m channel.rlgc build/channel
 
 # the whole lane on transistors at one corner
 lane: all
@@ -43,7 +43,7 @@ signoff: all
 	signoff run signoff/lane.toml
 
 plots: all
-	$(PYTHON) -m model.plot_channel doc/channel_loss.png
+	$(PYTHON) -m channel.plot_loss doc/channel_loss.png
 
 clean:
 	rm -rf build

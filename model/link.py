@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import channel, measure, prbs
+from benches import measure
+from channel import prbs, rlgc
 
 UI = 500e-12
 POINTS = 32
@@ -53,7 +54,7 @@ def pad_transfer(name, front, grid):
     """Differential pad voltage over transmitter open-circuit voltage."""
     z_leg = _interp_complex(front.freqs, front.z_in / 2, grid)
     z_leg[grid > front.freqs[-1]] = z_leg[grid <= front.freqs[-1]][-1]
-    return channel.transfer(name, np.maximum(grid, 1e6), source=Z_LEG, load=z_leg,
+    return rlgc.transfer(name, np.maximum(grid, 1e6), source=Z_LEG, load=z_leg,
                             pad_source=front.c_tx)
 
 

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model import channel
+from channel import rlgc
 
 ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
@@ -13,13 +13,13 @@ ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice no
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     outdir = tmp_path_factory.mktemp("channel")
-    assert channel.main([str(outdir)]) == 0
+    assert rlgc.main([str(outdir)]) == 0
     return outdir
 
 
 def test_loss_at_1ghz():
-    short = channel.loss_db("short")
-    long = channel.loss_db("long")
+    short = rlgc.loss_db("short")
+    long = rlgc.loss_db("long")
     print(f"short {short:.2f} dB, long {long:.2f} dB at 1 GHz")
     assert abs(short - 4.0) < 0.3
     assert abs(long - 16.0) < 0.5
@@ -27,61 +27,61 @@ def test_loss_at_1ghz():
 
 def test_loss_grows_with_frequency():
     freqs = np.array([0.0, 0.1e9, 0.5e9, 1e9, 2e9, 5e9])
-    for name in channel.CHANNELS:
-        loss = -20 * np.log10(abs(channel.s21(name, freqs)))
+    for name in rlgc.CHANNELS:
+        loss = -20 * np.log10(abs(rlgc.s21(name, freqs)))
         assert np.all(np.diff(loss) > 0), name
-    assert channel.loss_db("long", 2e9) > 1.3 * channel.loss_db("long")
+    assert rlgc.loss_db("long", 2e9) > 1.3 * rlgc.loss_db("long")
 
 
 def test_delay():
-    print(f"short {channel.delay('short') * 1e9:.3f} ns, long {channel.delay('long') * 1e9:.3f} ns")
-    assert 1.8e-9 < channel.delay("short") < 2.2e-9
-    assert 30e-9 < channel.delay("long") < 32e-9
+    print(f"short {rlgc.delay('short') * 1e9:.3f} ns, long {rlgc.delay('long') * 1e9:.3f} ns")
+    assert 1.8e-9 < rlgc.delay("short") < 2.2e-9
+    assert 30e-9 < rlgc.delay("long") < 32e-9
 
     # the bulk delay must not cut into the response
-    for name in channel.CHANNELS:
-        t, v = channel.pulse_response(name)
-        assert np.max(np.abs(v[t < channel.delay(name)])) < 1e-3 * v.max()
+    for name in rlgc.CHANNELS:
+        t, v = rlgc.pulse_response(name)
+        assert np.max(np.abs(v[t < rlgc.delay(name)])) < 1e-3 * v.max()
 
 
 def test_pads_add_loss():
-    for name in channel.CHANNELS:
-        bare = channel.loss_db(name)
-        padded = channel.loss_with_pads_db(name)
+    for name in rlgc.CHANNELS:
+        bare = rlgc.loss_db(name)
+        padded = rlgc.loss_with_pads_db(name)
         assert bare < padded < bare + 0.3, name
 
 
 def test_matched_transfer_is_half_s21():
     freqs = np.array([1e6, 1e9, 3e9])
-    for name in channel.CHANNELS:
-        assert np.allclose(2 * channel.transfer(name, freqs), channel.s21(name, freqs))
+    for name in rlgc.CHANNELS:
+        assert np.allclose(2 * rlgc.transfer(name, freqs), rlgc.s21(name, freqs))
 
 
 def test_pulse_response_area():
     # the area of the pulse response is the DC transfer times the bit
     bit_time = 500e-12
-    for name in channel.CHANNELS:
-        t, v = channel.pulse_response(name, bit_time=bit_time)
+    for name in rlgc.CHANNELS:
+        t, v = rlgc.pulse_response(name, bit_time=bit_time)
         step = t[1] - t[0]
-        dc = channel.transfer(name, [0.0])[0].real
+        dc = rlgc.transfer(name, [0.0])[0].real
         assert abs(v.sum() * step / bit_time - dc) < 0.01 * dc, name
 
 
 def test_unknown_channel_fails():
     with pytest.raises(ValueError):
-        channel.s21("medium", [1e9])
+        rlgc.s21("medium", [1e9])
     with pytest.raises(ValueError):
-        channel.s21("short", [-1.0])
+        rlgc.s21("short", [-1.0])
 
 
 def test_fit_size(written):
-    for name in channel.CHANNELS:
+    for name in rlgc.CHANNELS:
         text = (written / f"{name}.sp").read_text()
         assert f".subckt channel_{name} in out" in text
         assert "rel=10" in text
         assert not any(" eq " in f" {line} " for line in text.lower().splitlines())
-    model = channel.fit("long")
-    assert channel.fit_order(model) <= 40
+    model = rlgc.fit("long")
+    assert rlgc.fit_order(model) <= 40
     assert model.is_passive()
 
 
@@ -89,8 +89,8 @@ def test_fit_size(written):
 @pytest.mark.parametrize("name", ["short", "long"])
 def test_spice_matches_ifft(written, name):
     # peak within 1 %, its time within 10 ps, rms error within 0.5 % of the peak
-    t_spice, v_spice, cpu = channel.spice_pulse_response(name, str(written / f"{name}.sp"))
-    t, v = channel.pulse_response(name)
+    t_spice, v_spice, cpu = rlgc.spice_pulse_response(name, str(written / f"{name}.sp"))
+    t, v = rlgc.pulse_response(name)
     window = t <= t_spice[-1]
     t, v = t[window], v[window]
     v_interp = np.interp(t, t_spice, v_spice)
@@ -110,26 +110,26 @@ def test_spice_matches_ifft(written, name):
 
 def test_missing_spice_output_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        channel.read_wrdata(str(tmp_path / "none.txt"))
+        rlgc.read_wrdata(str(tmp_path / "none.txt"))
 
 
 def test_garbled_spice_output_fails(tmp_path):
     path = tmp_path / "bad.txt"
     path.write_text("0 0.1\n1e-12 nan\n")
     with pytest.raises(RuntimeError):
-        channel.read_wrdata(str(path))
+        rlgc.read_wrdata(str(path))
     path.write_text("time v(out)\n0 oops\n")
     with pytest.raises(RuntimeError):
-        channel.read_wrdata(str(path))
+        rlgc.read_wrdata(str(path))
     path.write_text("".join(f"{(9 - index) * 1e-12:g} 0.1\n" for index in range(10)))
     with pytest.raises(RuntimeError):
-        channel.read_wrdata(str(path))
+        rlgc.read_wrdata(str(path))
 
 
 @ngspice
 def test_missing_subcircuit_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        channel.spice_pulse_response("short", str(tmp_path / "short.sp"))
+        rlgc.spice_pulse_response("short", str(tmp_path / "short.sp"))
 
 
 @ngspice
@@ -137,4 +137,4 @@ def test_broken_subcircuit_fails(tmp_path):
     path = tmp_path / "short.sp"
     path.write_text(".subckt channel_other in out\nr1 in out 50\n.ends channel_other\n")
     with pytest.raises(RuntimeError):
-        channel.spice_pulse_response("short", str(path))
+        rlgc.spice_pulse_response("short", str(path))

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from model import bench, lane, link, measure
+from benches import bench, lane, measure
+from model import link
 
 VDD = 1.2
 STEP = 5e-12

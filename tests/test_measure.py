@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import measure, spice
+from benches import measure, spice
 
 UI = 500e-12
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import prbs
+from channel import prbs
 
 
 def test_prbs7_period():

@@ -356,7 +356,7 @@ def _cpu_seconds(log):
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python3 -m model.channel OUTDIR", file=sys.stderr)
+        print("usage: python3 -m channel.rlgc OUTDIR", file=sys.stderr)
         return 2
     outdir = argv[0]
     os.makedirs(outdir, exist_ok=True)

@@ -9,14 +9,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import bench, lane, spice
+from benches import bench, lane, spice
 
 NAMES = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
 
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: python3 -m model.plot_eye RUN_FOLDER CHANNEL OUT.png", file=sys.stderr)
+        print("usage: python3 -m benches.plot_eye RUN_FOLDER CHANNEL OUT.png", file=sys.stderr)
         return 2
     folder, channel_name, out = pathlib.Path(argv[1]), argv[2], pathlib.Path(argv[3])
     table = spice.read_table(folder / "lane.txt", NAMES)

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import channel
+from channel import rlgc
 
 
 def main(argv):
@@ -18,8 +18,8 @@ def main(argv):
     # draw both legs' |S21|
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for name, color in (("short", "tab:blue"), ("long", "tab:red")):
-        loss = 20 * np.log10(np.abs(channel.s21(name, freqs)))
-        at_reference = -channel.loss_db(name)
+        loss = 20 * np.log10(np.abs(rlgc.s21(name, freqs)))
+        at_reference = -rlgc.loss_db(name)
         axes.plot(freqs / 1e9, loss, color=color, label=f"{name}: {at_reference:.1f} dB at 1 GHz")
         axes.plot([1.0], [at_reference], "o", color=color, markersize=4)
         print(f"{name}: |S21| {at_reference:.2f} dB at 1 GHz")

@@ -4,8 +4,10 @@ import sys
 
 import numpy as np
 
-from model import frontend, lane, link, measure, prbs, spice
-from model.corner_env import Corner
+from benches import frontend, lane, measure, spice
+from channel import prbs
+from model import link
+from benches.corner_env import Corner
 
 MODES = {"model": None, "lane": "long", "lane_short": "short"}
 OFFSET_ZERO = 32
@@ -27,7 +29,7 @@ def model_picks(front, channel_name, bits):
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print(f"usage: python3 -m model.corner {{{'|'.join(MODES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m benches.corner {{{'|'.join(MODES)}}}", file=sys.stderr)
         return 2
     mode = argv[1]
     corner = Corner()

@@ -2,8 +2,9 @@
 
 import numpy as np
 
-from model import bench, channel, frontend, measure, prbs, spice
-from model.corner_env import ROOT
+from benches import bench, frontend, measure, spice
+from channel import prbs, rlgc
+from benches.corner_env import ROOT
 
 UI = 500e-12
 WORD = 8 * UI
@@ -20,7 +21,7 @@ ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 def compare_window(channel_name):
     """Start and stop of the compared words, and the end of the run."""
-    first = max(TX_START + channel.delay(channel_name) + SETTLE, FIRST_WORD)
+    first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
     last = first + COMPARE_WORDS * WORD
     return first, last, last + FLUSH
 

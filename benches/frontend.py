@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from model import bench, link, measure, spice
+from benches import bench, measure, spice
+from model import link
 
 AC_START = 10e6
 AC_STOP = 20e9

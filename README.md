@@ -54,7 +54,7 @@ rate, and ngspice's devices are silent in transient, so the bit count is the res
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by `python3 -m model.plot_eye RUN long doc/la_eye_long_tt.png` from the
+The eye above was drawn by `python3 -m benches.plot_eye RUN long doc/la_eye_long_tt.png` from the
 tt lane folder of that run (`build/signoff/lane/spec/lane/tt`); a `make lane CORNER=tt
 CHANNEL=long` run leaves the same files in its own folder. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
@@ -96,8 +96,9 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | hand-written levels above them (`ctle`, `la`, `lane_rx`) |
-| `benches/` | ngspice block benches |
-| `model/` | channels, transmitter, block runs, link model, lane deck and measurements |
+| `channel/` | scikit-rf channels and the bench transmitter |
+| `benches/` | ngspice block benches, and the lane script with its block runs and measurements |
+| `model/` | the link model |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | project tests; `tests/cases/` holds inputs the project writes |
 | `doc/` | design review, design notes and plots |
