@@ -9,7 +9,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model test signoff plots clean
+.PHONY: all netlist channels lane model test signoff plots crossed clean
 
 all: netlist channels
 
@@ -41,6 +41,19 @@ test: all
 
 signoff: all
 	signoff run signoff/lane.toml
+
+# every block's shortest bench at the crossed corners, outside CI
+CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSED_BENCHES = ctle la pi offset
+
+crossed: all
+	@mkdir -p build/crossed
+	@status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  echo "crossed corner $$corner, bench $$bench"; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner \
+	    > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -E '^row |^$$bench ' build/crossed/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 plots: all
 	$(PYTHON) -m channel.plot_loss doc/channel_loss.png

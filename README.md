@@ -89,6 +89,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
 | `make plots` | the channel loss plot |
+| `make crossed` | each block's shortest bench at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
 
 ## Layout of the project
 
