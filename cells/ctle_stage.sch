@@ -14,26 +14,26 @@ C {ipin.sym} -200 -40 0 0 {name=p7 lab=b0}
 C {ipin.sym} -200 -10 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -200 20 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -200 50 0 0 {name=p10 lab=vss}
-T {input pair, 7.8 um2 a device: low offset, and the low Vgs keeps the tail saturated at ss} -20 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 24 um2 a device: l=0.2u has about 70 mV less threshold than 0.13u at ss, so the low side of a full long run keeps its tail saturated} -20 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1 l=0.2u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} -20 -150 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 20 -120 0 0 {name=l13 lab=sa}
 C {lab_pin.sym} 20 -150 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=M2 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=M2 l=0.2u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 180 -150 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 -120 0 0 {name=l17 lab=sb}
 C {lab_pin.sym} 220 -150 0 0 {name=l18 lab=vss}
-T {split tail, 25 bias units a side} -20 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.5u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {split tail, 45 local units of 25 uA a side (1.1 mA)} -20 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.5u w=360u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l19 lab=sa}
-C {lab_pin.sym} -20 100 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} -20 100 0 0 {name=l20 lab=vbl}
 C {lab_pin.sym} 20 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.5u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.5u w=360u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l23 lab=sb}
-C {lab_pin.sym} 180 100 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} 180 100 0 0 {name=l24 lab=vbl}
 C {lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
 T {load 215 ohm sets the output common mode} 380 -240 0 0 0.25 0.25 {}
@@ -218,3 +218,25 @@ C {lab_pin.sym} 1160 960 0 0 {name=l147 lab=b2}
 C {lab_pin.sym} 1160 1000 0 0 {name=l148 lab=b1}
 C {lab_pin.sym} 1160 1040 0 0 {name=l149 lab=b0}
 C {lab_pin.sym} 1280 1000 0 0 {name=l150 lab=gr7}
+T {local bias at a quarter of the vbn current density: vdsat 70 mV lower at ss} -20 1210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l901 lab=pb}
+C {lab_pin.sym} -20 1300 0 0 {name=l902 lab=vbn}
+C {lab_pin.sym} 20 1330 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 1 {name=l905 lab=vdd}
+C {lab_pin.sym} 180 1300 0 0 {name=l906 lab=pb}
+C {lab_pin.sym} 220 1330 0 1 {name=l907 lab=pb}
+C {lab_pin.sym} 220 1300 0 1 {name=l908 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 380 1300 0 0 {name=l910 lab=pb}
+C {lab_pin.sym} 420 1330 0 1 {name=l911 lab=vbl}
+C {lab_pin.sym} 420 1300 0 1 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l913 lab=vbl}
+C {lab_pin.sym} 580 1300 0 0 {name=l914 lab=vbl}
+C {lab_pin.sym} 620 1330 0 1 {name=l915 lab=vss}
+C {lab_pin.sym} 620 1300 0 1 {name=l916 lab=vss}
+T {half a vbn unit: 25 uA} -20 1230 0 0 0.2 0.2 {}

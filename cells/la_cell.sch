@@ -31,10 +31,10 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {16 units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {64 local units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
-C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
 T {500 ohm: output common mode 0.9 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {20 units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=4u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+T {80 local units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
-C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
 T {loop gain -5 dB: 25 % more bandwidth for the gain that 1.2 V allows} 960 -190 0 0 0.2 0.2 {}
@@ -75,38 +75,60 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {2 units: 0.1 mA} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {8 local units: 0.1 mA} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
-C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
 T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
-T {cross-coupled: about -2C at x and y} 1460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled: about -2C at x and y, l=0.25u for a low Vgs at full swing} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=x}
 C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
 T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=y}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vss}
-T {1 unit: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 local units: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=sa}
-C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbl}
 C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
 T {matched to M12} 1660 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
-C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
 T {13.5 fF: 30 % more chain bandwidth at ss, peaking below 0.1 dB} 1560 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
+T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}
+T {half a vbn unit: 25 uA} -40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l901 lab=pb}
+C {lab_pin.sym} -20 520 0 0 {name=l902 lab=vbn}
+C {lab_pin.sym} 20 550 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 1 {name=l905 lab=vdd}
+C {lab_pin.sym} 180 520 0 0 {name=l906 lab=pb}
+C {lab_pin.sym} 220 550 0 1 {name=l907 lab=pb}
+C {lab_pin.sym} 220 520 0 1 {name=l908 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 490 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 380 520 0 0 {name=l910 lab=pb}
+C {lab_pin.sym} 420 550 0 1 {name=l911 lab=vbl}
+C {lab_pin.sym} 420 520 0 1 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 1 {name=l913 lab=vbl}
+C {lab_pin.sym} 580 520 0 0 {name=l914 lab=vbl}
+C {lab_pin.sym} 620 550 0 1 {name=l915 lab=vss}
+C {lab_pin.sym} 620 520 0 1 {name=l916 lab=vss}
