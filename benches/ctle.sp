@@ -1,7 +1,7 @@
-ctle boost at the eight codes
+ctle boost at the eight codes, and tail headroom
 
 .include ../spice/ctle.sp
-.param b2v=0 b1v=0 b0v=0
+.param b2v=0 b1v=0 b0v=0 rtx=50 vdiff=0
 
 * bias
 iref vdd iref 50u
@@ -12,11 +12,12 @@ xbias iref vbn vbp vdd 0 bias
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* 50 ohm differential source at the rx_term common mode
-vinp srcp 0 dc 0.85 ac 0.5
-vinn srcn 0 dc 0.85 ac -0.5
-rinp srcp inp 50
-rinn srcn inn 50
+* bench transmitter, 50 ohm a side at 0.85 V common mode, and the termination
+vinp srcp 0 dc {0.85 + vdiff} ac 0.5
+vinn srcn 0 dc {0.85 - vdiff} ac -0.5
+rinp srcp inp {rtx}
+rinn srcn inn {rtx}
+xterm inp inn vdd 0 rx_term
 
 * boost code
 vb2 b2 0 {vdd*b2v}
@@ -34,6 +35,55 @@ cwla2 lan 0 20f
 xdac outp outn vddc 0 0 0 0 0 vbn vddc 0 offset_dac
 
 .control
+
+* tail headroom at codes 0 and 7: line idle, and a long run at +-0.39 V on the pad
+let worst = 1e6
+let reads = 0
+set worstdev = none
+foreach code 0 7
+ foreach case 0 1 -1
+  let bit = $code/7
+  alterparam b2v = $&bit
+  alterparam b1v = $&bit
+  alterparam b0v = $&bit
+  if $case = 0
+   alterparam rtx = 1e9
+   alterparam vdiff = 0
+  else
+   alterparam rtx = 50
+   alterparam vdiff = {0.39*$case}
+  end
+  reset
+  op
+  let pad = 1000*(v(inp) - v(inn))
+  let padcm = (v(inp) + v(inn))/2
+  echo "code $code, pad $&pad mV about $&padcm V"
+  foreach dev xctle.x1.xm3 xctle.x1.xm4 xctle.x2.xm3 xctle.x2.xm4
+   unlet vds vdsat margin
+   let vds = @n.{$dev}.nsg13_lv_nmos[vds]
+   let vdsat = @n.{$dev}.nsg13_lv_nmos[vdss]
+   let margin = 1000*(vds - vdsat)
+   let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
+   echo "  $dev: vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
+   if margin lt worst
+    let worst = margin
+    set worstdev = "$dev at code $code, pad $&pad mV"
+   end
+  end
+ end
+end
+alterparam rtx = 50
+alterparam vdiff = 0
+
+* every tail read in all six cases, or no figure
+if reads = 24
+ echo "least tail margin at $worstdev"
+ echo "tail_margin_mv = $&worst"
+else
+ echo "tail margin read from $&reads of 24 tails, figure void"
+end
+
+* boost, referred to the pad
 set nonmono = 0
 set prev = -1000
 foreach b2 0 1
@@ -50,7 +100,7 @@ foreach b2 0 1
    let cm = (v(outp) + v(outn))/2
    echo "code $code: ctle and dac supply $&idd mA, output common mode $&cm V"
    ac dec 40 1e6 1e10
-   let h = mag(v(outp) - v(outn))
+   let h = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
 
    * 1 MHz and 1 GHz are points 0 and 120 of the sweep
    let gdc = h[0]

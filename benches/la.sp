@@ -1,6 +1,8 @@
-la response and limiting swing
+la response and limiting swing, driven by the ctle, and tail headroom
 
+.include ../spice/ctle.sp
 .include ../spice/la.sp
+.param bv=0 rtx=50 vdiff=0
 
 * bias
 iref vdd iref 50u
@@ -11,11 +13,19 @@ xbias iref vbn vbp vdd 0 bias
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
-* ctle output resistance at 0.9 V common mode, 1 GHz square of 200 mVppd
-vinp srcp 0 dc 0.9 ac 0.5 pulse(0.85 0.95 0.2n 40p 40p 460p 1n)
-vinn srcn 0 dc 0.9 ac -0.5 pulse(0.95 0.85 0.2n 40p 40p 460p 1n)
-rinp srcp inp 300
-rinn srcn inn 300
+* bench transmitter, 50 ohm a side at 0.85 V common mode, 1 GHz square of 160 mVppd open circuit
+vtxp txp 0 dc {0.85 + vdiff} ac 0.5 pulse({0.85 - 0.04} {0.85 + 0.04} 0.2n 40p 40p 460p 1n)
+vtxn txn 0 dc {0.85 - vdiff} ac -0.5 pulse({0.85 + 0.04} {0.85 - 0.04} 0.2n 40p 40p 460p 1n)
+rtxp txp rxp {rtx}
+rtxn txn rxn {rtx}
+
+* termination and ctle at code 0, so the la sees the ctle's own output common mode and resistance
+xterm rxp rxn vdd 0 rx_term
+vb b 0 {vdd*bv}
+xctle rxp rxn inp inn b b b vbn vdd 0 ctle
+xdac inp inn vdd 0 0 0 0 0 vbn vdd 0 offset_dac
+cwin1 inp 0 10f
+cwin2 inn 0 10f
 
 xla inp inn outp outn vbn vdda 0 la
 
@@ -30,6 +40,54 @@ cwout1 outp 0 20f
 cwout2 outn 0 20f
 
 .control
+
+* tail headroom with the ctle at codes 0 and 7: line idle, and a long run at +-0.39 V on the pad
+let worst = 1e6
+let reads = 0
+set worstdev = none
+foreach code 0 7
+ foreach case 0 1 -1
+  alterparam bv = {$code/7}
+  if $case = 0
+   alterparam rtx = 1e9
+   alterparam vdiff = 0
+  else
+   alterparam rtx = 50
+   alterparam vdiff = {0.39*$case}
+  end
+  reset
+  op
+  let pad = 1000*(v(rxp) - v(rxn))
+  let incm = (v(inp) + v(inn))/2
+  echo "ctle code $code, pad $&pad mV, la input common mode $&incm V"
+  foreach cell x1 x2 x3
+   foreach tail xm3 xm6 xm9 xm12 xm13
+    unlet vds vdsat margin
+    let vds = @n.xla.{$cell}.{$tail}.nsg13_lv_nmos[vds]
+    let vdsat = @n.xla.{$cell}.{$tail}.nsg13_lv_nmos[vdss]
+    let margin = 1000*(vds - vdsat)
+    let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
+    if margin lt worst
+     let worst = margin
+     set worstdev = "$tail of la cell $cell with the ctle at code $code, pad $&pad mV"
+    end
+   end
+  end
+ end
+end
+alterparam bv = 0
+alterparam rtx = 50
+alterparam vdiff = 0
+reset
+
+* every tail read in all six cases, or no figure
+if reads = 90
+ echo "least tail margin at $worstdev"
+ echo "tail_margin_mv = $&worst"
+else
+ echo "tail margin read from $&reads of 90 tails, figure void"
+end
+
 op
 let la_ma = -1000*i(vdda)
 let cell_ma = la_ma/3
@@ -37,11 +95,12 @@ let out_cm = (v(outp) + v(outn))/2
 let in_cm = (v(inp) + v(inn))/2
 echo "la_ma = $&la_ma"
 echo "cell_ma = $&cell_ma"
+echo "in_cm_v = $&in_cm"
 echo "out_cm_v = $&out_cm"
 
-* chain and middle cell response
+* chain and middle cell response, from the la input
 ac dec 100 10meg 40g
-let gain = db(v(outp,outn)/v(srcp,srcn))
+let gain = db(v(outp,outn)/v(inp,inn))
 let gcell = db(v(xla.mid2p,xla.mid2n)/v(xla.mid1p,xla.mid1n))
 let g0 = gain[0]
 let gmax = vecmax(gain)
@@ -73,12 +132,16 @@ echo "cell_peaking_db = $&cpeak"
 * settled levels of the limited output, three periods
 tran 2p 6n
 let vd = v(outp,outn)
+let vi = v(inp,inn)
+meas tran inpp pp vi from=2.5n to=5.5n
 meas tran hi1 avg vd from=2.5n to=2.68n
 meas tran hi2 avg vd from=3.5n to=3.68n
 meas tran hi3 avg vd from=4.5n to=4.68n
 meas tran lo1 avg vd from=3.0n to=3.18n
 meas tran lo2 avg vd from=4.0n to=4.18n
 meas tran lo3 avg vd from=5.0n to=5.18n
+let in_mvpp = 1000*inpp
+echo "la input $&in_mvpp mVppd"
 let swing = 1000*((hi1 + hi2 + hi3) - (lo1 + lo2 + lo3))/3
 echo "swing_mvppd = $&swing"
 .endc
