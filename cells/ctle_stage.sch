@@ -25,13 +25,13 @@ C {lab_pin.sym} 220 -180 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 180 -150 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 -120 0 0 {name=l17 lab=sb}
 C {lab_pin.sym} 220 -150 0 0 {name=l18 lab=vss}
-T {split tail, 45 local units of 25 uA a side (1.1 mA)} -20 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.5u w=360u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {split tail, 41 local units of 25 uA a side, about 1.15 mA at tt} -20 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.5u w=328u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l19 lab=sa}
 C {lab_pin.sym} -20 100 0 0 {name=l20 lab=vbl}
 C {lab_pin.sym} 20 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.5u w=360u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.5u w=328u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l23 lab=sb}
 C {lab_pin.sym} 180 100 0 0 {name=l24 lab=vbl}
 C {lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
@@ -219,12 +219,12 @@ C {lab_pin.sym} 1160 1000 0 0 {name=l148 lab=b1}
 C {lab_pin.sym} 1160 1040 0 0 {name=l149 lab=b0}
 C {lab_pin.sym} 1280 1000 0 0 {name=l150 lab=gr7}
 T {local bias at a quarter of the vbn current density: vdsat 70 mV lower at ss} -20 1210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l901 lab=pb}
 C {lab_pin.sym} -20 1300 0 0 {name=l902 lab=vbn}
 C {lab_pin.sym} 20 1330 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l904 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=M6 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1270 0 1 {name=l905 lab=vdd}
 C {lab_pin.sym} 180 1300 0 0 {name=l906 lab=pb}
 C {lab_pin.sym} 220 1330 0 1 {name=l907 lab=pb}
@@ -239,4 +239,4 @@ C {lab_pin.sym} 620 1270 0 1 {name=l913 lab=vbl}
 C {lab_pin.sym} 580 1300 0 0 {name=l914 lab=vbl}
 C {lab_pin.sym} 620 1330 0 1 {name=l915 lab=vss}
 C {lab_pin.sym} 620 1300 0 1 {name=l916 lab=vss}
-T {half a vbn unit: 25 uA} -20 1230 0 0 0.2 0.2 {}
+T {one vbn unit, mirrored at half into vbl} -20 1230 0 0 0.2 0.2 {}

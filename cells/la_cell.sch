@@ -11,7 +11,7 @@ C {opin.sym} -200 -330 0 0 {name=p4 lab=outn}
 C {ipin.sym} -200 -300 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -200 -270 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
-T {500 ohm: x near 0.95 V at tt, 0.9 V at ss} -40 -390 0 0 0.2 0.2 {}
+T {500 ohm: x near 0.93 V at tt} -40 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=x}
@@ -19,14 +19,14 @@ T {matched to R1} 160 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=y}
-T {12 fingers: gm 4.2 mS at 0.4 mA, tail saturated at ss with 0.85 V input} -40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 fingers: gm 4.9 mS at 0.44 mA, for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=s1}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
 T {matched to M1} 160 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
@@ -45,14 +45,14 @@ T {matched to R3} 660 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
-T {14 fingers: gm 5.2 mS, low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {18 fingers: gm 5.9 mS, low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 520 -70 0 1 {name=l23 lab=s2}
 C {lab_pin.sym} 520 -100 0 1 {name=l24 lab=vss}
 T {matched to M4} 660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
@@ -82,14 +82,14 @@ C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
 T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
-T {cross-coupled: about -2C at x and y, l=0.25u for a low Vgs at full swing} 1460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled: about -2C at x and y, l=0.35u for a low Vgs at full swing} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=x}
 C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
 T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=y}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
@@ -111,13 +111,13 @@ C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}
-T {half a vbn unit: 25 uA} -40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one vbn unit, mirrored at half into vbl} -40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l901 lab=pb}
 C {lab_pin.sym} -20 520 0 0 {name=l902 lab=vbn}
 C {lab_pin.sym} 20 550 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l904 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M15 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l905 lab=vdd}
 C {lab_pin.sym} 180 520 0 0 {name=l906 lab=pb}
 C {lab_pin.sym} 220 550 0 1 {name=l907 lab=pb}
