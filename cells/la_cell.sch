@@ -11,12 +11,12 @@ C {opin.sym} -200 -330 0 0 {name=p4 lab=outn}
 C {ipin.sym} -200 -300 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -200 -270 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
-T {500 ohm: x near 0.93 V at tt} -40 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.9 squares: gain with the low-resistance corner at ss} -40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=x}
 T {matched to R1} 160 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=y}
 T {16 fingers: gm 4.9 mS at 0.44 mA, for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
@@ -31,18 +31,18 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {64 local units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {56 local units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=224u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
-T {500 ohm: output common mode 0.9 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matched to R1: output common mode 0.85 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -330 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 500 -270 0 0 {name=l18 lab=outp}
 T {matched to R3} 660 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
 T {18 fingers: gm 5.9 mS, low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
@@ -57,8 +57,8 @@ C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {80 local units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {70 local units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
