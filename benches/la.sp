@@ -129,17 +129,17 @@ if cbw > 0
 end
 echo "cell_peaking_db = $&cpeak"
 
-* settled levels of the limited output, three periods
+* settled levels of the limited output, three periods, after the 0.2 ns of ctle and la delay
 tran 2p 6n
 let vd = v(outp,outn)
 let vi = v(inp,inn)
 meas tran inpp pp vi from=2.5n to=5.5n
-meas tran hi1 avg vd from=2.5n to=2.68n
-meas tran hi2 avg vd from=3.5n to=3.68n
-meas tran hi3 avg vd from=4.5n to=4.68n
-meas tran lo1 avg vd from=3.0n to=3.18n
-meas tran lo2 avg vd from=4.0n to=4.18n
-meas tran lo3 avg vd from=5.0n to=5.18n
+meas tran hi1 avg vd from=2.72n to=2.9n
+meas tran hi2 avg vd from=3.72n to=3.9n
+meas tran hi3 avg vd from=4.72n to=4.9n
+meas tran lo1 avg vd from=3.22n to=3.4n
+meas tran lo2 avg vd from=4.22n to=4.4n
+meas tran lo3 avg vd from=5.22n to=5.4n
 let in_mvpp = 1000*inpp
 echo "la input $&in_mvpp mVppd"
 let swing = 1000*((hi1 + hi2 + hi3) - (lo1 + lo2 + lo3))/3
