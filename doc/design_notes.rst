@@ -56,6 +56,34 @@ DAC step too large
    A unit source of w=1u l=2u gave 1.97 mV steps at the LA input. At l=2.7u the step is
    1.52 mV at tt.
 
+Tails out of saturation at full swing
+   At ss the stage-1 tails sat 9 mV below their saturation voltage (0.24 V) with the line
+   at 0.85 V, 41 mV below with the line idle at the 0.808 V of the termination, and 103 mV
+   below on the low side at code 7 with a long run of +-0.39 V at the pad. The second stage
+   was 52 mV below. The tails ran at the current density of vbn, and the 60u/0.13u pair
+   needed about 0.6 V of Vgs. At code 7 the large Rs makes the low-side source follow its
+   gate down. Each stage now has a local bias at a quarter of that density (vdsat 0.17 V at
+   ss), and the pair is 120u/0.2u, whose threshold is about 70 mV lower. The least margin
+   is 65 mV at ss, 97 mV at tt and 130 mV at ff (row ctle_tail_margin).
+
+Local bias current low at ss
+   A 2u/0.5u device taking half a unit from vbn gave 10 % less than half at ss, because of
+   its narrow width, and the LA chain gain at ss with low-resistance passives fell to
+   16.5 dB. Each local bias now takes one whole vbn unit and halves it in its PMOS mirror.
+
+Bench without the termination
+   The CTLE bench fed the pair through 50 ohm at 0.85 V with no termination, so it could
+   not show the idle line. It now holds the termination and the bench transmitter, reads
+   the tail margins with the line idle and at +-0.39 V on the pad, and refers the gain to
+   the pad.
+
+Bottom plates of the switched Cs
+   The bottom plates of the Cs segments have no path but their own switch when it is off.
+   The off switch's channel and drain junction hold them at vss, the level they have when
+   the switch is on, so no device was added. A transient at ss (105 C), code 0, with
+   1 us runs of +-0.39 V at the pad keeps every plate between -85 and +72 mV, and the
+   ss boost figures include the off switches' leakage.
+
 Limiting amplifier
 ------------------
 
@@ -74,6 +102,33 @@ Loop bench without a crossover
    A phase-margin measurement that looked for the 0 dB point failed the run, because the
    active-feedback loop gain stays below 0 dB at every corner. The loop benches guard the
    measurement on the maximum loop gain, and report the gain margin instead.
+
+Tails at the edge of saturation behind the CTLE
+   Driven from the CTLE's own output common mode (0.85 V at ss), the first cell's gain-pair
+   tail had 3 mV of margin, the other tails of the chain 33 to 40 mV, and the
+   negative-capacitance tails were 59 mV below their saturation voltage once a long run
+   limited the chain. The tails ran at the vbn density (vdsat 0.24 V at ss) and the
+   6u/0.13u cross-coupled pair needed a high Vgs. Each cell now has a local bias at a
+   quarter of that density, and the cross-coupled pair is 10u/0.35u. The least margin is
+   70 mV at ss (row la_tail_margin).
+
+LA bench at a fixed common mode
+   The LA bench drove the chain at 0.9 V through 300 ohm, while the CTLE delivers 0.85,
+   0.91 and 0.95 V at ss, tt and ff, so it hid most of the headroom loss. The bench now has
+   the termination and the CTLE at code 0 ahead of the chain, and measures the gain from
+   the LA input.
+
+Gain with low-resistance passives at ss
+   With ss transistors and bcs resistors the chain gain was 19.9 dB before the change
+   above and 16.5 dB after it, because the loads are resistors and the tail currents do
+   not follow them. The pairs are now 32 and 36 um wide, the loads 1.9 squares long and the
+   two large tails an eighth smaller. The chain takes 6.1 mA at tt and gives 22.2 dB with
+   ss transistors and bcs resistors.
+
+Swing read on the edges
+   With the CTLE ahead of the chain, its 0.2 ns of added delay put the swing windows on the
+   output edges and the swing read 539 mVppd at ss. The windows now start 0.72 ns into
+   each half period, and the swing reads 1058 mVppd.
 
 Slicer
 ------
