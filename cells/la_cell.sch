@@ -106,7 +106,7 @@ C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
-T {13.5 fF: 30 % more chain bandwidth at ss, peaking below 0.1 dB} 1560 210 0 0 0.2 0.2 {}
+T {13.5 fF: more chain bandwidth at ss, peaking below 0.3 dB} 1560 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
