@@ -9,7 +9,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model test signoff plots clean
+.PHONY: all netlist channels lane model params test signoff plots clean
 
 all: netlist channels
 
@@ -35,6 +35,13 @@ lane: all
 
 model: all
 	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+# model parameters of the typical corner, from the model bench's block runs
+PARAMS_RUN = build/signoff/lane.sim.model/spec/model/tt/params.json
+params: all
+	rm -f $(PARAMS_RUN)
+	signoff sim signoff/lane.toml model --corner tt; status=$$?; \
+	$(PYTHON) -m model.params $(PARAMS_RUN) tests/cases/params_tt.json && exit $$status
 
 test: all
 	$(PYTHON) -m pytest -v tests

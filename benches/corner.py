@@ -1,30 +1,154 @@
-"""Corner run: block runs, model, code pick and the transistor lane"""
+"""Corner run: block runs, training on the model and the transistor lane"""
 
 import sys
 
 import numpy as np
 
 from benches import frontend, lane, measure, spice
-from channel import prbs
-from model import link
 from benches.corner_env import Corner
+from channel import prbs
+from model import bitwise, link, params, statistical
 
 MODES = {"model": None, "lane": "long", "lane_short": "short"}
-OFFSET_ZERO = 32
+PPM = 200.0
+CODES = 64
 
 
 def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def model_picks(front, channel_name, bits):
-    """Boost code and eye of the model on one channel."""
-    boost, scores = link.pick_boost(channel_name, front, bits)
-    for code in sorted(scores):
-        width, height, _ = scores[code]
-        print(f"model {channel_name} channel, boost {code}: eye {height * 1e3:.1f} mVppd, "
-              f"{width:.3f} UI", flush=True)
-    return boost, scores[boost][2]
+def block_runs(corner):
+    """Every block run of the corner, written as the model's parameter file."""
+    values = frontend.parameters(corner)
+    path = params.save_params(corner.folder / "params.json", values)
+    print(f"model parameters written to {path}", flush=True)
+    front = link.front_end(values)
+    boost_db = [20 * np.log10(abs(np.interp(1e9, front.freqs, np.abs(front.h_ctle[code])))
+                              / abs(front.h_ctle[code][0])) for code in range(8)]
+    print("ctle boost by code (dB, schematic): "
+          + ", ".join(f"{code}: {value:.1f}" for code, value in enumerate(boost_db)), flush=True)
+    print("dac step by boost code (mV a code at the LA input, schematic): "
+          + ", ".join(f"{step * 1e3:.3f}" for step in values["dac"]["step_v"]), flush=True)
+    table = values["pi"]
+    print(f"slicer aperture {values['slicer']['aperture_s'][0] * 1e12:.1f} ps, offset "
+          f"{values['slicer']['offset_v'][0] * 1e3:.2f} mV; interpolator latency data "
+          f"{table['data_latency_s'] * 1e9:.2f} ns, edge {table['edge_latency_s'] * 1e9:.2f} ns",
+          flush=True)
+    return path, values
+
+
+def circular_code(mean):
+    """Nearest code to a circular mean given as a float code."""
+    return int(np.round(mean)) % CODES
+
+
+def trained_codes(result):
+    """Boost, offset trim and phases that the training left."""
+    if not result.get("locked"):
+        raise measure.MeasureError("training did not reach PRBS lock")
+    boost = int(result["boost"])
+    offset = int(result["trims"][boost])
+    pid = circular_code(float(result["pid_mean"]))
+    return boost, offset, pid, (pid + 16) % CODES
+
+
+def train(path, channel, ppm, folder, case="train"):
+    from benches import train as driver
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"training on the model: {channel} channel, {ppm:+.0f} ppm, case {case}", flush=True)
+    result = driver.train(path, channel, ppm, folder, seed=1, case=case)
+    locked = bool(result.get("locked"))
+    print(f"  locked {locked}, {result.get('train_us', float('nan')):.2f} us, boost "
+          f"{result.get('boost')}, offset {result.get('offset')}, pid {result.get('pid')}, "
+          f"pid mean {result.get('pid_mean', float('nan')):.2f}, trace {result.get('trace')}",
+          flush=True)
+    return result
+
+
+def model_bench(corner, path, values):
+    """Training at +-200 ppm on both channels, the retrain, and the BER estimate."""
+    failed = []
+    for channel in ("long", "short"):
+        times = []
+        for ppm in (PPM, -PPM):
+            result = train(path, channel, ppm, corner.folder / f"train_{channel}_{ppm:+.0f}")
+            if result.get("locked"):
+                times.append(float(result["train_us"]))
+            else:
+                failed.append(f"{channel} at {ppm:+.0f} ppm")
+        if len(times) == 2:
+            show(f"train_{channel}_us", measure.worst(times, "max"))
+
+    result = train(path, "short", PPM, corner.folder / "retrain", case="retrain")
+    if result.get("locked") and result.get("retrain_us") is not None:
+        show("retrain_us", float(result["retrain_us"]))
+    else:
+        failed.append("retrain after the channel swap")
+
+    # BER estimate on the codes trained at 0 ppm on the long channel
+    result = train(path, "long", 0.0, corner.folder / "train_long_0")
+    if result.get("locked"):
+        boost, offset, pid, pie = trained_codes(result)
+        model = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie)
+        print(f"BER estimate (model, an estimate): long channel, boost {boost}, offset {offset}, "
+              f"pid {pid}; PRBS7 ISI, {statistical.NOISE_V * 1e3:.0f} mV rms input noise, "
+              f"{statistical.JITTER_UI} UI rms random jitter", flush=True)
+        show("ber_log10", statistical.ber_estimate(model))
+    else:
+        failed.append("long channel at 0 ppm")
+    if failed:
+        raise measure.MeasureError("training failed: " + ", ".join(failed))
+
+
+def model_eyes(values, channel_name, boost):
+    """Model eyes at the CTLE output and the LA output over a PRBS7 period."""
+    front = link.front_end(values)
+    bits = np.asarray(prbs.prbs7(127))
+    ctle = link.eye_at(channel_name, front, boost, bits, la=False)
+    la = link.eye_at(channel_name, front, boost, bits)
+    return ctle, la
+
+
+def lane_bench(corner, channel_name, path, values):
+    """Training at 0 ppm, then the transistor lane on the trained codes."""
+    result = train(path, channel_name, 0.0, corner.folder / "train")
+    boost, offset, pid, pie = trained_codes(result)
+    print(f"trained codes: boost {boost}, offset {offset} (the trim of boost {boost}), "
+          f"pid {pid} (circular mean {float(result['pid_mean']):.2f}), pie {pie}", flush=True)
+
+    outcome = lane.run(corner, channel_name, boost, offset, pid, pie)
+    print(f"lane: {outcome['errors']} errors in {outcome['bits']} bits over {outcome['words']} "
+          "words (schematic)", flush=True)
+    for name in ("errors", "bits", "eye_height_mvppd", "eye_width_ui", "energy_pj_per_bit",
+                 "word_setup_ns", "word_hold_ns", "ctle_eye_height_mvppd", "ctle_eye_width_ui"):
+        show(name, outcome[name])
+    show("boost_code", boost)
+    show("offset_code", offset)
+    show("pid_code", pid)
+
+    ctle, la = model_eyes(values, channel_name, boost)
+    show("model_eye_height_mvppd", la["height"] * 1e3)
+    show("model_eye_width_ui", la["width"])
+    show("model_ctle_eye_height_mvppd", ctle["height"] * 1e3)
+    show("model_ctle_eye_width_ui", ctle["width"])
+    if outcome["eye_height_mvppd"] <= 0 or outcome["ctle_eye_height_mvppd"] <= 0:
+        raise measure.MeasureError("transistor eye is closed; the model cannot be compared")
+    show("model_eye_error_pct", percent(la["height"] * 1e3, outcome["eye_height_mvppd"]))
+    show("model_ctle_height_error_pct",
+         percent(ctle["height"] * 1e3, outcome["ctle_eye_height_mvppd"]))
+    show("model_ctle_width_error_pct", percent(ctle["width"], outcome["ctle_eye_width_ui"]))
+    show("model_la_width_error_pct", percent(la["width"], outcome["eye_width_ui"]))
+
+    sample = outcome["sample"]
+    offset_s = abs(((sample - outcome["eye_centre"]) + link.UI / 2) % link.UI - link.UI / 2)
+    show("sampling_offset_ui", offset_s / link.UI)
+
+
+def percent(model, reference):
+    if reference <= 0:
+        raise measure.MeasureError("reference figure must be positive")
+    return 100 * abs(model - reference) / reference
 
 
 def main(argv):
@@ -35,54 +159,11 @@ def main(argv):
     corner = Corner()
     print(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, mode {mode}", flush=True)
     spice.spiceinit(corner.folder)
-    bits = np.asarray(prbs.prbs7(127))
-
-    front, operating = frontend.characterise(corner)
-    boost_db = {code: 20 * np.log10(abs(np.interp(1e9, front.freqs, np.abs(h))) / abs(h[0]))
-                for code, h in front.h_ctle.items()}
-    print("ctle boost by code (dB): " + ", ".join(f"{code}: {boost_db[code]:.1f}"
-                                                for code in sorted(boost_db)), flush=True)
-
+    path, values = block_runs(corner)
     if mode == "model":
-        for channel_name in ("long", "short"):
-            boost, eye = model_picks(front, channel_name, bits)
-            show(f"boost_{channel_name}", boost)
-            show(f"eye_height_{channel_name}_mvppd", eye["height"] * 1e3)
-            show(f"eye_width_{channel_name}_ui", eye["width"])
-        return 0
-
-    channel_name = MODES[mode]
-    boost, model_eye = model_picks(front, channel_name, bits)
-
-    # sampling phase from the interpolators at their own loads
-    print("interpolator phase at its load in the lane", flush=True)
-    data_phase, _ = frontend.run_pi(corner)
-    centre = (model_eye["centre"]) % link.UI
-    pid, table = link.pick_phase(centre, data_phase, frontend.PI_CODES)
-    pie = (pid + 16) % 64
-    print(f"model eye centre {centre * 1e12:.0f} ps in the UI; pid {pid} samples at "
-          f"{table[pid] % link.UI * 1e12:.0f} ps", flush=True)
-
-    result = lane.run(corner, channel_name, boost, OFFSET_ZERO, pid, pie)
-    print(f"lane: {result['errors']} errors in {result['bits']} bits over {result['words']} words",
-          flush=True)
-    show("errors", result["errors"])
-    show("bits", result["bits"])
-    show("boost_code", boost)
-    show("pid_code", pid)
-    show("eye_height_mvppd", result["eye_height_mvppd"])
-    show("eye_width_ui", result["eye_width_ui"])
-    show("energy_pj_per_bit", result["energy_pj_per_bit"])
-    show("word_setup_ns", result["word_setup_ns"])
-    show("word_hold_ns", result["word_hold_ns"])
-    show("model_eye_height_mvppd", model_eye["height"] * 1e3)
-    error = abs(model_eye["height"] * 1e3 - result["eye_height_mvppd"])
-    if result["eye_height_mvppd"] <= 0:
-        raise measure.MeasureError("transistor eye is closed; the model cannot be compared")
-    show("model_eye_error_pct", 100 * error / result["eye_height_mvppd"])
-    sample = result["sample"]
-    offset = abs(((sample - result["eye_centre"]) + link.UI / 2) % link.UI - link.UI / 2)
-    show("sampling_offset_ui", offset / link.UI)
+        model_bench(corner, path, values)
+    else:
+        lane_bench(corner, MODES[mode], path, values)
     return 0
 
 

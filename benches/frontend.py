@@ -3,14 +3,19 @@
 import numpy as np
 
 from benches import bench, measure, spice
-from model import link
+from benches.corner_env import ROOT
+from model import params
 
 AC_START = 10e6
 AC_STOP = 20e9
 AC_POINTS = 20
-PI_CODES = list(range(0, 64, 8))
-PI_DWELL = 5e-9
-PI_SETTLE = 20e-9
+DAC_CODES = (0, 32, 63)
+APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
+APERTURE_RAMP = 200e-12
+APERTURE_SWING = 0.2
+PI_START = 12e-9
+PI_STEP = 4e-9
+PI_SETTLED_EDGES = 2
 
 
 def run_ac(corner):
@@ -39,10 +44,20 @@ def run_ac(corner):
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
                "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
                'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
-               'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"']
+               'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"',
+               "let lacm = (v(lap) + v(lan)) / 2", 'echo "la_cm_v = $&lacm"']
     for code in range(8):
         for position, bit in zip((2, 1, 0), bench.bits_of(code, 3)):
             control.append(f"alter vboost{position} dc = {corner.vdd if bit else 0}")
+
+        # DAC at both ends and at zero, read at the LA input
+        for offset in DAC_CODES:
+            for position, bit in zip(range(5, -1, -1), bench.bits_of(offset, 6)):
+                control.append(f"alter voff{position} dc = {corner.vdd if bit else 0}")
+            control += ["op", "let dv = v(xfront.ctp) - v(xfront.ctn)",
+                        f'echo "dac_{code}_{offset} = $&dv"']
+        for position, bit in zip(range(5, -1, -1), bench.bits_of(32, 6)):
+            control.append(f"alter voff{position} dc = {corner.vdd if bit else 0}")
         control += [
             f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
             "let pad = v(rxp) - v(rxn)",
@@ -73,10 +88,20 @@ def run_ac(corner):
             low = freqs < 2e9
             c_tx = float(np.median(table["ytx_im"][low] / (2 * np.pi * freqs[low])))
     found = spice.figures(text)
-    names = ("ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm")
-    if any(name not in found for name in names):
-        raise spice.SpiceError("front end operating point missing")
+    names = ["ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm", "la_cm_v"]
+    names += [f"dac_{code}_{offset}" for code in range(8) for offset in DAC_CODES]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SpiceError("front end operating point missing: " + ", ".join(missing))
     return freqs, h_ctle, h_la, z_in, c_tx, {name: found[name] for name in names}
+
+
+def dac_steps(operating):
+    """DAC step (V a code, signed, at the LA input) and the LA input at code 32, per boost code."""
+    low, zero, high = DAC_CODES
+    step = [(operating[f"dac_{code}_{high}"] - operating[f"dac_{code}_{low}"]) / (high - low)
+            for code in range(8)]
+    return step, [operating[f"dac_{code}_{zero}"] for code in range(8)]
 
 
 def run_la_dc(corner, common_mode):
@@ -97,52 +122,273 @@ def run_la_dc(corner, common_mode):
     return 2 * table["x"], table["y"]
 
 
-def run_pi(corner):
-    """Sampling-edge times of both interpolators at their loads in the lane.
+def run_slicer(corner, common_mode):
+    """Aperture delay (s) and offset (V at its input) of a slicer, from ramps across its clock edge.
 
-    The pid code steps through PI_CODES with pie sixteen codes ahead; after
-    each dwell the last rising edges of clkd and clke are taken against the
-    I clock.
+    Cycle i of the 1 GHz clock carries a differential ramp of APERTURE_SWING
+    over APERTURE_RAMP that crosses zero APERTURE_DELAYS[i // 2] after the
+    clock's rising crossing; even cycles rise, odd ones fall. The clock
+    comes from a kit inverter, as it does from the interpolator's driver.
     """
-    deck = corner.preamble("interpolator phase in the lane")
+    period = bench.CLOCK_PERIOD
+    first = 2e-9
+    slope = APERTURE_SWING / APERTURE_RAMP
+    points, level = ["0 0"], -APERTURE_SWING / 2
+    schedule = []
+    for index in range(2 * len(APERTURE_DELAYS)):
+        clock = first + index * period
+        delay = APERTURE_DELAYS[index // 2]
+        rising = index % 2 == 0
+        cross = clock + delay
+        start, end = cross - APERTURE_RAMP / 2, cross + APERTURE_RAMP / 2
+        points.append(f"{start:.5e} {level / 2:.4f} {end:.5e} {-level / 2:.4f}")
+        level = -level
+        schedule.append((clock, delay, rising))
+    points[0] = f"0 {-APERTURE_SWING / 4:.4f}"
+    stop = first + len(schedule) * period + period
+
+    deck = corner.preamble("slicer aperture and offset")
+    deck += "vdd vdd 0 {vdd}\n"
+    deck += f"vcm cm 0 {common_mode:.4f}\n"
+    deck += f"vhp hp cm pwl({' '.join(points)})\nvhn cm hn pwl({' '.join(points)})\n"
+    deck += "rinp hp inp 100\nrinn hn inn 100\n"
+    deck += (f"vclk clk_s 0 pulse({corner.vdd:.3f} 0 {first - 100e-12:.4e} 40p 40p "
+             f"{period / 2 - 40e-12:.4e} {period:.4e})\nrclk clk_s clka 100\n")
+    deck += "xinv clk clka vdd 0 sg13g2_inv_4\ncwclk clk 0 30f\n"
+    deck += "xs inp inn clk q qb vdd 0 slicer\n"
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                       f"tran 5p {stop:.4e}", "let vc = v(clk)", "let vq = v(q) - v(qb)",
+                       "wrdata slicer.txt vc vq", ".endc", ".end"]) + "\n"
+    path = corner.folder / "slicer.sp"
+    path.write_text(deck)
+    spice.run(path, corner.folder)
+    table = spice.read_table(corner.folder / "slicer.txt", ["vc", "vq"])
+    return aperture(table["x"], table["vc"], table["vq"], corner.vdd, schedule, slope)
+
+
+def aperture(t, clock, output, vdd, schedule, slope):
+    """Aperture delay and input offset from a ramp schedule (see run_slicer)."""
+    crossings = rising_crossings(t, clock, vdd / 2)
+    flips = {}
+    for rising in (True, False):
+        delays, decisions = [], []
+        for clock_time, delay, ramp_up in schedule:
+            if ramp_up != rising:
+                continue
+            near = crossings[np.abs(crossings - clock_time) < 0.4 * bench.CLOCK_PERIOD]
+            if near.size != 1:
+                raise measure.MeasureError(f"no clock edge near {clock_time:.3e} s")
+            read = near[0] + 0.6 * bench.CLOCK_PERIOD
+            level = float(np.interp(read, t, output))
+            if abs(level) < vdd / 2:
+                raise measure.MeasureError(f"slicer undecided at {read:.3e} s")
+            delays.append(delay - (near[0] - clock_time))
+            decisions.append(int(level > 0))
+        flips[rising] = flip_point(delays, decisions, rising)
+    return (flips[True] + flips[False]) / 2, slope * (flips[True] - flips[False]) / 2
+
+
+def flip_point(delays, decisions, rising):
+    """Delay at which the decision flips: ones below it on a rising ramp, above it on a falling one."""
+    order = np.argsort(delays)
+    delays = np.asarray(delays, dtype=float)[order]
+    decisions = np.asarray(decisions)[order]
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size != 1 or decisions[0] != (1 if rising else 0):
+        raise measure.MeasureError("slicer decisions do not flip exactly once along the ramp delays")
+    index = changes[0]
+    return float((delays[index] + delays[index + 1]) / 2)
+
+
+def clock_tree():
+    """Subcircuit lane_clocks: the lane's clock tree and every stage that it drives.
+
+    It is cut out of lane_rx and rx_front in the lane's own netlist, so it
+    follows their changes: lane_rx without rx_front, plus rx_front's slicers
+    and the wire loads on the LA output. The slicers' inputs lap and lan
+    become ports.
+    """
+    text = (ROOT / "spice/lane_rx.sp").read_text()
+    blocks = {}
+    for name in ("rx_front", "lane_rx"):
+        start = text.index(f".subckt {name} ")
+        end = text.index(f".ends {name}", start)
+        lines = []
+        for line in text[start:end].splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line.strip())
+        blocks[name] = lines[1:]
+    body = ["xbias iref vbn vbp vdd vss bias"]
+    body += [line for line in blocks["lane_rx"] if not line.lower().startswith(("xbias", "xfront"))]
+    body += [line for line in blocks["rx_front"]
+             if line.lower().startswith("xs") or (line.lower().startswith("cw")
+                                                   and line.split()[1] in ("lap", "lan"))]
+    if not any(line.lower().startswith("xpid") for line in body) or len(
+            [line for line in body if line.lower().startswith("xs")]) != 4:
+        raise measure.MeasureError("lane_rx no longer holds the interpolators and four slicers")
+    ports = ("ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
+             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd vss")
+    return "\n".join([f".subckt lane_clocks {ports}"] + body + [".ends lane_clocks"]) + "\n"
+
+
+def gray_pwl(net, codes, arrivals, vdd, edge=50e-12):
+    """Gray-coded code bits as PWL sources through 100 ohm, one code from each arrival on."""
+    lines = []
+    for position in range(6):
+        levels = [((bench.gray(code) >> position) & 1) * vdd for code in codes]
+        points = [f"0 {levels[0]:.3f}"]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                points.append(f"{arrivals[index] - edge / 2:.5e} {levels[index - 1]:.3f} "
+                              f"{arrivals[index] + edge / 2:.5e} {levels[index]:.3f}")
+        name = f"{net}{position}"
+        lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_s {name} 100")
+    return "\n".join(lines) + "\n"
+
+
+def code_schedule():
+    """Codes of the data interpolator and their arrival times; the sweep ends on a wrap."""
+    codes = list(range(64)) + [0]
+    arrivals = [PI_START + index * PI_STEP for index in range(len(codes))]
+    return codes, arrivals
+
+
+def run_pi(corner, common_mode):
+    """Edge times of both interpolators, every code, at their own loads in the lane.
+
+    pid steps one code every PI_STEP with pie sixteen codes ahead. The clock
+    tree is the lane's (lane_clocks), and the slicers' inputs are held
+    100 mV apart about the LA output's common mode, so the slicers and the
+    demuxes switch and load the clocks as they do in the lane.
+    """
+    codes, arrivals = code_schedule()
+    stop = arrivals[-1] + 2 * PI_STEP
+    deck = corner.preamble("interpolator phase tables at the lane's clock loads")
+    deck += clock_tree()
     deck += bench.supply(corner.vdd, ramp=True)
     deck += bench.clocks()
     deck += bench.reset()
-    deck += f"vrxp rxp 0 {bench.LINE_CM}\nvrxn rxn 0 {bench.LINE_CM}\n"
+    deck += (f"vlap lap_s 0 {common_mode + 0.05:.4f}\nvlan lan_s 0 {common_mode - 0.05:.4f}\n"
+             "rlap lap_s lap 100\nrlan lan_s lan 100\n")
+    deck += gray_pwl("pid", codes, arrivals, corner.vdd)
+    deck += gray_pwl("pie", [(code + 16) % 64 for code in codes], arrivals, corner.vdd)
+    deck += ("xclocks ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
+             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 lane_clocks\n")
 
-    # codes stepped through Gray-coded PWL sources
-    stop = PI_SETTLE + (len(PI_CODES) - 1) * PI_DWELL + 0.2e-9
-    for prefix, offset in (("pid", 0), ("pie", 16)):
-        for position in range(6):
-            levels = [((bench.gray((code + offset) % 64) >> position) & 1) * corner.vdd
-                      for code in PI_CODES]
-            points = [f"0 {levels[0]:.3f}"]
-            for index in range(1, len(levels)):
-                change = PI_SETTLE + (index - 1) * PI_DWELL + 0.5e-9
-                points.append(f"{change:.4e} {levels[index - 1]:.3f} "
-                              f"{change + 50e-12:.4e} {levels[index]:.3f}")
-            net = f"{prefix}{position}"
-            deck += f"v{net} {net}_s 0 pwl({' '.join(points)})\nr{net} {net}_s {net} 100\n"
-    deck += "vboost2 boost2 0 0\nvboost1 boost1 0 0\nvboost0 boost0 0 0\n"
-    for position, bit in zip(range(5, -1, -1), bench.bits_of(32, 6)):
-        deck += f"voff{position} off{position} 0 {bit * corner.vdd:.3f}\n"
-    deck += bench.lane()
-
+    names = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
-               "let cd = v(xlane.clkd)", "let ce = v(xlane.clke)",
-               "linearize", f"wrdata pi_phase.txt ck cd ce", ".endc", ".end"]
+               "save ckip ckin clkd clkdb clke clkeb clk250",
+               f"tran 50p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
+               "let cd = v(clkd)", "let cdb = v(clkdb)", "let ce = v(clke)", "let ceb = v(clkeb)",
+               "let c250 = v(clk250)",
+               "wrdata pi_phase.txt " + " ".join(names), "rusage totcputime", ".endc", ".end"]
     path = corner.folder / "pi_phase.sp"
     path.write_text(deck + "\n".join(control) + "\n")
     spice.run(path, corner.folder)
-    table = spice.read_table(corner.folder / "pi_phase.txt", ["ck", "cd", "ce"])
-    half = corner.vdd / 2
-    data, edge = [], []
-    for index in range(len(PI_CODES)):
-        end = PI_SETTLE + index * PI_DWELL
-        data.append(last_rise(table["x"], table["cd"], half, end) % bench.CLOCK_PERIOD)
-        edge.append(last_rise(table["x"], table["ce"], half, end) % bench.CLOCK_PERIOD)
-    return np.array(data), np.array(edge)
+    table = spice.read_table(corner.folder / "pi_phase.txt", names)
+    result = pi_tables(table, corner.vdd, codes, arrivals)
+    result.update(word_clock(table, corner.vdd, arrivals[1]))
+    return result
+
+
+def word_clock(table, vdd, before):
+    """clk250 against clkd while the first code stands: delay, and clkd edges from reset.
+
+    clk250_phase counts the clkd rising edges after reset release up to the
+    one that makes the first clk250 rising edge, less one.
+    """
+    t = table["x"]
+    clkd = rising_crossings(t, table["cd"], vdd / 2)
+    words = rising_crossings(t, table["c250"], vdd / 2)
+    release = bench.RESET_RELEASE + 50e-12
+    words = words[(words > release) & (words < before)]
+    if words.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges before the code sweep")
+    delays = []
+    for word in words:
+        previous = clkd[clkd < word]
+        if previous.size == 0:
+            raise measure.MeasureError("clk250 rises before the first clkd edge")
+        delays.append(word - previous[-1])
+    if np.ptp(delays) > 20e-12 or not 0 < np.median(delays) < 0.8 * bench.CLOCK_PERIOD:
+        raise measure.MeasureError("clk250 does not follow clkd by one steady delay")
+    first = clkd[clkd < words[0]][-1]
+    count = int(np.count_nonzero((clkd > release) & (clkd <= first)))
+    return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
+
+
+def pi_tables(table, vdd, codes, arrivals):
+    """Phase tables of both interpolators and their latencies from a stepped-code run."""
+    t = table["x"]
+    reference = rising_crossings(t, table["ck"], 0.0)
+    result = {}
+    for name, column, offset in (("data_rise", "cd", 0), ("data_fall", "cdb", 0),
+                                 ("edge_rise", "ce", 16), ("edge_fall", "ceb", 16)):
+        edges = rising_crossings(t, table[column], vdd / 2)
+        own = [(code + offset) % 64 for code in codes]
+        phases, latency = phase_table(edges, reference, own, arrivals)
+        result[name + "_s"] = phases
+        result[name + "_latency_s"] = latency
+    return result
+
+
+def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES):
+    """Settled edge phase of every code, and the retiming latency (s).
+
+    codes[i] arrives at arrivals[i]; the first code has stood since long
+    before arrivals[1], so the first move after arrivals[1] gives the latency
+    without ambiguity. Every later code takes effect at the first edge that
+    moves near its arrival plus that latency, and is read on the last edge
+    before the next code takes effect, at least settled_edges edges after its
+    own change. Phases are in s after the reference's rising crossing, in
+    [0, period). The latency is the shortest time from an arrival to its
+    change: a code takes effect on the first edge at least that long after it
+    arrives, as the arrivals fall at every phase of the output clock.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if edges.size < 4 or reference.size < 4:
+        raise measure.MeasureError("too few clock edges to read a phase table")
+    if len(codes) != len(arrivals) or len(codes) < 3:
+        raise measure.MeasureError("codes and arrivals must match, three or more")
+    period = float(np.median(np.diff(reference)))
+    edges = edges[edges > reference[0]]
+    index = np.searchsorted(reference, edges, side="right") - 1
+    phase = (edges - reference[index]) % period
+    step = np.abs((np.diff(phase) + period / 2) % period - period / 2)
+    moved = np.concatenate(([False], step > period / 256))
+
+    # latency from the first step, out of a long steady code
+    first = np.nonzero(moved & (edges > arrivals[1]))[0]
+    if first.size == 0:
+        raise measure.MeasureError("the edge never moved after the first code step")
+    guess = edges[first[0]] - arrivals[1]
+
+    # change of every later code near its arrival plus the latency
+    changes = [None]
+    for position in range(1, len(codes)):
+        after = np.nonzero(moved & (edges > arrivals[position] + guess - 0.75 * period))[0]
+        if after.size == 0:
+            raise measure.MeasureError(f"code {codes[position]} never took effect")
+        changes.append(int(after[0]))
+    latency = min(edges[changes[position]] - arrivals[position]
+                  for position in range(1, len(codes)))
+
+    phases = {}
+    for position in range(len(codes) - 1):
+        read = changes[position + 1] - 1
+        start = 0 if changes[position] is None else changes[position]
+        if read - start < settled_edges:
+            raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
+                                       "edges between its change and the next")
+        phases.setdefault(codes[position], float(phase[read]))
+    missing = sorted(set(range(64)) - set(phases))
+    if missing:
+        raise measure.MeasureError(f"no phase for codes {missing}")
+    return [phases[code] for code in range(64)], float(latency)
 
 
 def rising_crossings(t, v, level):
@@ -156,22 +402,33 @@ def rising_crossings(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def last_rise(t, v, level, before):
-    crossings = rising_crossings(t, v, level)
-    crossings = crossings[crossings < before]
-    if crossings.size == 0:
-        raise measure.MeasureError(f"no rising edge before {before:.3e} s")
-    return float(crossings[-1])
-
-
-def characterise(corner):
-    """Run the block runs and return the front end for the model."""
-    print("front end ac at 8 boost codes", flush=True)
+def parameters(corner):
+    """Run every block run of the corner and return the model's parameters."""
+    print("front end ac at 8 boost codes, DAC at codes 0, 32 and 63", flush=True)
     freqs, h_ctle, h_la, z_in, c_tx, operating = run_ac(corner)
     print("la static transfer", flush=True)
     la_x, la_y = run_la_dc(corner, operating["ctle_cm_v"])
-    front = link.FrontEnd(freqs=freqs, h_ctle=h_ctle, h_la=h_la, z_in=z_in,
-                          c_tx=c_tx, la_x=la_x, la_y=la_y)
-    return front, operating
-
-
+    print("slicer aperture and offset", flush=True)
+    aperture_s, offset_v = run_slicer(corner, operating["la_cm_v"])
+    print("interpolator phase tables, 64 codes on both edges", flush=True)
+    pi = run_pi(corner, operating["la_cm_v"])
+    step, zero = dac_steps(operating)
+    return {
+        "format": params.FORMAT,
+        "generated": (f"generated by python3 -m benches.corner from the block runs at corner "
+                      f"{corner.name}; make params copies the tt file"),
+        "corner": {"name": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp},
+        "ac": {"freqs_hz": freqs,
+               "ctle_re": [h_ctle[code].real for code in range(8)],
+               "ctle_im": [h_ctle[code].imag for code in range(8)],
+               "la_re": h_la.real, "la_im": h_la.imag,
+               "zin_re": z_in.real, "zin_im": z_in.imag, "c_tx_f": c_tx},
+        "la_static": {"x_v": la_x, "y_v": la_y},
+        "slicer": {"names": list(params.SLICERS), "aperture_s": [aperture_s] * 4,
+                   "offset_v": [offset_v] * 4},
+        "dac": {"step_v": step, "zero_v": zero},
+        "pi": {key: pi[key] for key in ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")}
+        | {"data_latency_s": pi["data_rise_latency_s"], "edge_latency_s": pi["edge_rise_latency_s"]},
+        "word": {"clk250_delay_s": pi["clk250_delay_s"], "clk250_phase": pi["clk250_phase"]},
+        "operating": operating,
+    }

@@ -47,12 +47,13 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
     deck += bench.pads("receive", "rxp", "rxn", "vdd")
     deck += bench.lane()
 
-    names = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
+    names = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran {STEP:.3e} {stop:.4e} uic",
-               "let la = v(lap) - v(lan)", "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
+               "let la = v(lap) - v(lan)", "let ctle = v(xlane.xfront.ctp) - v(xlane.xfront.ctn)",
+               "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
     control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
-    control += ["linearize la clk250 clkd idd " + " ".join(bench.WORD_LINES),
+    control += ["linearize la ctle clk250 clkd idd " + " ".join(bench.WORD_LINES),
                 "wrdata lane.txt " + " ".join(names), ".endc", ".end"]
     path = corner.folder / f"lane_{channel_name}.sp"
     path.write_text(deck + "\n".join(control) + "\n")
@@ -119,6 +120,7 @@ def evaluate(corner, table, sent, channel_name):
     start = TX_START + np.ceil((first - TX_START) / UI) * UI
     n_ui = int((last - start) / UI) - 1
     eye = measure.eye(table["x"], table["la"], start, n_ui, sent=period)
+    ctle = measure.eye(table["x"], table["ctle"], start, n_ui, sent=period)
 
     # energy on the lane supply
     inside = (table["x"] >= first) & (table["x"] < last)
@@ -140,6 +142,8 @@ def evaluate(corner, table, sent, channel_name):
         "bits": result["bits"],
         "eye_height_mvppd": eye["height"] * 1e3,
         "eye_width_ui": eye["width"],
+        "ctle_eye_height_mvppd": ctle["height"] * 1e3,
+        "ctle_eye_width_ui": ctle["width"],
         "eye_centre": (start + eye["centre"] - TX_START) % UI,
         "sample": sample,
         "energy_pj_per_bit": energy * 1e12,

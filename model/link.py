@@ -58,72 +58,73 @@ def pad_transfer(name, front, grid):
                             pad_source=front.c_tx)
 
 
-def la_output(name, front, code, bits, periods=2):
+def la_output(name, front, code, bits, periods=2, la=True):
     """LA output waveform for a repeated pattern, in steady state.
 
     The pattern repeats, so one FFT over whole periods gives the periodic
     response. The linear chain is channel, CTLE and the LA's normalised
-    response; the LA's static curve then limits it.
+    response; the LA's static curve then limits it. Without la, the CTLE
+    output is returned instead.
     """
     dt = UI / POINTS
     pattern = np.tile(bits, periods)
     t, v_tx = tx_waveform(pattern, dt)
     grid = np.fft.rfftfreq(t.size, dt)
-
-    h_pad = pad_transfer(name, front, grid)
-    h_ctle = _interp_complex(front.freqs, front.h_ctle[code], grid)
-    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    la_in = np.fft.irfft(np.fft.rfft(v_tx) * h_pad * h_ctle * h_la, n=t.size)
-    gain = np.abs(front.h_la[0])
-    la_out = np.interp(la_in * gain, front.la_x * gain, front.la_y)
-    return t, la_out
+    v = np.fft.irfft(np.fft.rfft(v_tx) * chain(name, front, code, grid, la), n=t.size)
+    return t, (la_static(front, v) if la else v)
 
 
-def eye_at_la(name, front, code, bits):
-    """Eye of the model's LA output over the last period of the pattern."""
-    t, la_out = la_output(name, front, code, bits)
+def eye_at(name, front, code, bits, la=True):
+    """Eye of the model's LA output (or CTLE output) over the last period of the pattern."""
+    t, v = la_output(name, front, code, bits, la=la)
     n_ui = len(bits)
     t_start = t[-1] + (t[1] - t[0]) - n_ui * UI - UI
-    return measure.eye(t, la_out, t_start, n_ui, sent=bits)
+    return measure.eye(t, v, t_start, n_ui, sent=bits)
 
 
-def middle_of_best(widths, tolerance=1.5 / POINTS):
-    """Middle code of those whose eye width is within tolerance of the widest.
+def front_end(params):
+    """FrontEnd from a corner's parameter file."""
+    ac = params["ac"]
+    freqs = np.asarray(ac["freqs_hz"], dtype=float)
+    h_ctle = {code: np.asarray(ac["ctle_re"][code]) + 1j * np.asarray(ac["ctle_im"][code])
+              for code in range(len(ac["ctle_re"]))}
+    return FrontEnd(freqs=freqs, h_ctle=h_ctle,
+                    h_la=np.asarray(ac["la_re"]) + 1j * np.asarray(ac["la_im"]),
+                    z_in=np.asarray(ac["zin_re"]) + 1j * np.asarray(ac["zin_im"]),
+                    c_tx=float(ac["c_tx_f"]),
+                    la_x=np.asarray(params["la_static"]["x_v"], dtype=float),
+                    la_y=np.asarray(params["la_static"]["y_v"], dtype=float))
 
-    The middle of a plateau keeps the pick away from its edges, where the
-    model's error would matter most.
+
+def chain(name, front, code, grid, la=True):
+    """Linear chain from the transmitter's open-circuit voltage to the LA input.
+
+    With la, the LA's normalised response is included, so the LA's static
+    curve applied afterwards gives its output. Without it, the result is the
+    CTLE output.
     """
-    if not widths:
-        raise measure.MeasureError("no boost code to choose from")
-    best = max(widths.values())
-    near = sorted(code for code, width in widths.items() if width >= best - tolerance)
-    return near[(len(near) - 1) // 2]
+    h = pad_transfer(name, front, grid) * _interp_complex(front.freqs, front.h_ctle[code], grid)
+    if la:
+        h = h * _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    return h
 
 
-def pick_boost(name, front, bits):
-    """Boost code in the middle of the widest eyes at the LA output."""
-    scores = {}
-    for code in sorted(front.h_ctle):
-        result = eye_at_la(name, front, code, bits)
-        scores[code] = (result["width"], result["height"], result)
-    best = middle_of_best({code: score[0] for code, score in scores.items()})
-    return best, scores
+def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True):
+    """Response of the chain to one bit of +TX_SWING / 2 whose leading 50 % crossing is at t = 0.
 
-
-def pick_phase(centre, phases, codes):
-    """Code whose sampling edge lies nearest the eye centre, modulo half a period.
-
-    centre: eye centre in s, modulo UI. phases: sampling edge times (s,
-    modulo the 1 ns clock period) measured at codes. Returns the code among
-    0..63 after linear interpolation of the unwrapped phase.
+    Returns (t, p) on a grid of dt that covers the bulk delay and the tail.
     """
-    codes = np.asarray(codes, dtype=float)
-    phases = np.unwrap(np.asarray(phases) * 2 * np.pi / (2 * UI)) * (2 * UI) / (2 * np.pi)
-    if np.any(np.diff(phases) <= 0):
-        raise measure.MeasureError("interpolator phase does not advance with the code")
-    every = np.arange(64)
-    closed_codes = np.append(codes, codes[0] + 64)
-    closed_phases = np.append(phases, phases[0] + 2 * UI)
-    table = np.interp(every, closed_codes, closed_phases)
-    distance = np.abs(((table - centre) + UI / 2) % UI - UI / 2)
-    return int(np.argmin(distance)), table
+    if span is None:
+        span = rlgc.delay(name) + 160e-9
+    count = 1 << int(np.ceil(np.log2(span / dt)))
+    grid = np.fft.rfftfreq(count, dt)
+    spectrum = (TX_SWING / 2 * rlgc.pulse_spectrum(grid, UI, TX_EDGE)
+                * np.exp(1j * np.pi * grid * TX_EDGE))
+    p = np.fft.irfft(spectrum * chain(name, front, code, grid, la), count) / dt
+    return np.arange(count) * dt, p
+
+
+def la_static(front, v_in):
+    """LA output for an LA input, from the static curve."""
+    return np.interp(v_in, front.la_x, front.la_y)
+

@@ -1,4 +1,4 @@
-"""Lane word decoding, word timing and code picks"""
+"""Lane word decoding and word timing"""
 
 import numpy as np
 import pytest
@@ -81,25 +81,6 @@ def test_word_timing_without_changes_fails():
         lane.word_timing(table, VDD, 2e-9, 14e-9)
 
 
-def test_pick_phase_known():
-    print("a linear interpolator: the code nearest the centre modulo half a period")
-    codes = list(range(0, 64, 4))
-    step = 1e-9 / 64
-    phases = [(0.3e-9 + code * step) % 1e-9 for code in codes]
-    # centre 0.2 ns into the UI: edges at 0.3 ns + k step reach 0.7 ns (= 0.2 + 0.5) at k = 25.6
-    code, table = link.pick_phase(0.2e-9, phases, codes)
-    assert code == 26
-    assert table[26] % 0.5e-9 == pytest.approx(0.2e-9, abs=step)
-
-
-def test_pick_phase_rejects_backwards_steps():
-    codes = list(range(0, 64, 4))
-    phases = [(0.3e-9 + code * 1e-9 / 64) % 1e-9 for code in codes]
-    phases[5], phases[6] = phases[6], phases[5]
-    with pytest.raises(measure.MeasureError):
-        link.pick_phase(0.2e-9, phases, codes)
-
-
 def test_tx_waveform_levels_and_edges():
     print("transmitter: 1.6 V open-circuit swing, edges centred on bit boundaries")
     t, v = link.tx_waveform([0, 1, 1, 0], 5e-12)
@@ -115,12 +96,3 @@ def test_gray_steps_change_one_bit():
     for code in range(64):
         changed = bench.gray(code) ^ bench.gray((code + 1) % 64)
         assert bin(changed).count("1") == 1
-
-
-def test_middle_of_best_plateau():
-    print("the middle of three equally wide eyes, and a lone best")
-    assert link.middle_of_best({0: 0.0, 3: 0.78, 4: 0.89, 5: 0.89, 6: 0.89, 7: 0.86}) == 5
-    assert link.middle_of_best({0: 0.9, 1: 0.5, 2: 0.4}) == 0
-    assert link.middle_of_best({0: 0.4, 1: 0.5, 2: 0.9}) == 2
-    with pytest.raises(measure.MeasureError):
-        link.middle_of_best({})

@@ -1,0 +1,96 @@
+"""Statistical eye and BER estimate"""
+
+import numpy as np
+from scipy.special import log_ndtr, logsumexp
+
+from model import bitwise
+
+NOISE_V = 1e-3
+JITTER_UI = 0.02
+JITTER_SPAN = 8
+JITTER_POINTS = 65
+PERIOD_BITS = 127
+
+
+def log10_q(x):
+    """log10 of the Gaussian tail Q(x), exact far into the tail."""
+    return log_ndtr(-np.asarray(x, dtype=float)) / np.log(10)
+
+
+def ber_log10_gaussian(levels, sigma, weights=None):
+    """log10 BER of decisions on signed levels (V, positive when right) in Gaussian noise sigma.
+
+    levels may have a second axis (sampling instants) whose weights sum to one.
+    """
+    levels = np.atleast_2d(np.asarray(levels, dtype=float))
+    if sigma <= 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("noise must be positive and the levels finite")
+    if weights is None:
+        weights = np.ones(levels.shape[1]) / levels.shape[1]
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (levels.shape[1],) or not np.isclose(weights.sum(), 1.0):
+        raise ValueError("one weight for each sampling instant, summing to one")
+    terms = log_ndtr(-levels / sigma) + np.log(weights)[None, :] - np.log(levels.shape[0])
+    return float(logsumexp(terms) / np.log(10))
+
+
+def data_instants(lane):
+    """Sampling instants of d0 and d1 in the lane's next clkd cycle (s)."""
+    saved = (lane.edge, lane.data_phase, lane.pid, lane.pie, [list(q) for q in lane.pending.values()])
+    instants = lane._instants()
+    lane.edge, lane.data_phase, lane.pid, lane.pie = saved[:4]
+    for name, queue in zip(lane.pending, saved[4]):
+        lane.pending[name] = queue
+    order = bitwise.SLICER_ORDER
+    return [instants[order.index("d0")], instants[order.index("d1")]]
+
+
+def signed_levels(lane, instant, offsets):
+    """LA input over one PRBS7 period at instant + offsets, signed by the bit sent.
+
+    The lane must send PRBS7. Each row is one bit of the period, so the rows
+    hold every ISI pattern that PRBS7 makes at this phase. Returns the signed
+    levels and the bits sent (+1, -1).
+    """
+    start, table = lane.pulse(lane.boost)
+    u = (instant - bitwise.TX_START - start) / lane.ui_tx
+    row = int((u - np.floor(u)) * len(table[:, 0]) // 1) % (len(table[:, 0]) - 1)
+    cursor = int(np.argmax(np.abs(table[row])))
+    polarity = np.sign(table[row, cursor])
+    times = instant + np.arange(PERIOD_BITS)[:, None] * lane.ui_tx + offsets[None, :]
+    v = lane.la_input(times.ravel()).reshape(times.shape)
+    newest = np.floor(u).astype(int) + np.arange(PERIOD_BITS)
+    sent = polarity * lane._bits(newest - cursor)
+    return v * sent[:, None], sent
+
+
+def ber_estimate(lane, noise_v=NOISE_V, jitter_ui=JITTER_UI):
+    """log10 BER of the data slicers at the lane's present codes.
+
+    The noise is noise_v rms at the pads, white up to the bit rate and
+    referred through the chain to the LA input. The sampling instant has a
+    Gaussian spread of jitter_ui rms. The slicers decide on the sign of the
+    LA input plus the DAC's offset, as the LA is monotonic.
+    """
+    if lane.source.name != "prbs7":
+        raise ValueError("the estimate runs on PRBS7")
+    sigma = noise_v * bitwise.noise_gain(lane.front, lane.channel, lane.boost)
+    spread = jitter_ui * bitwise.UI
+    if spread > 0:
+        offsets = np.linspace(-JITTER_SPAN, JITTER_SPAN, JITTER_POINTS) * spread
+        weights = np.exp(-0.5 * (offsets / spread) ** 2)
+        weights /= weights.sum()
+    else:
+        offsets, weights = np.zeros(1), None
+    results = [ber_log10_gaussian(signed_levels(lane, instant, offsets)[0], sigma, weights)
+               for instant in data_instants(lane)]
+    return float(logsumexp(np.array(results) * np.log(10)) / np.log(10) - np.log10(len(results)))
+
+
+def inner_eye(lane, points=64):
+    """Inner eye at the LA input across one UI about the d0 instant: (phase in UI, height in V)."""
+    instant = data_instants(lane)[0]
+    offsets = (np.arange(points) / points - 0.5) * lane.ui_tx
+    levels, sent = signed_levels(lane, instant, offsets)
+    ones, zeros = levels[sent > 0], -levels[sent < 0]
+    return offsets / lane.ui_tx, ones.min(axis=0) - zeros.max(axis=0)

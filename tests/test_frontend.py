@@ -1,0 +1,146 @@
+"""Block-run measurements: interpolator tables, slicer aperture, word clock"""
+
+import numpy as np
+import pytest
+
+from benches import bench, frontend, measure
+
+CODE = 1e-9 / 64
+PERIOD = 1e-9
+
+
+def settled_phase(code):
+    return 0.2e-9 + code * CODE
+
+
+def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None):
+    """Edges of an interpolator whose code takes effect latency after it arrives.
+
+    The first edge after each change lands first_error late and the rest are
+    settled, as a CML interpolator's output settles over a few edges.
+    """
+    codes, arrivals = frontend.code_schedule()
+    reference = bench.CLOCK_START + np.arange(300) * PERIOD
+    edges, current, phase, fresh = [], 0, settled_phase(0), False
+    for n in range(300):
+        nominal = bench.CLOCK_START + n * PERIOD + phase
+        while current + 1 < len(codes) and nominal >= arrivals[current + 1] + latency:
+            current += 1
+            phase = settled_phase(0) + current * CODE
+            nominal = bench.CLOCK_START + n * PERIOD + phase
+            fresh = True
+        edges.append(nominal + (first_error if fresh else 0.0))
+        fresh = False
+        if stop_after is not None and nominal > stop_after:
+            break
+    return np.array(edges), reference, codes, arrivals
+
+
+def test_phase_table_reads_settled_edges():
+    print("code steps every 4 ns, 4.3 ns latency, first edge 60 ps late: the table holds "
+          "the settled phase of every code")
+    edges, reference, codes, arrivals = stepped_edges()
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    assert 4.3e-9 <= latency < 4.5e-9
+
+
+def test_phase_table_early_read_would_be_caught():
+    print("the first edge after each change is 60 ps off, so a read right after the change "
+          "differs from the table by 60 ps")
+    edges, reference, codes, arrivals = stepped_edges()
+    table, _ = frontend.phase_table(edges, reference, codes, arrivals)
+    early = edges[np.searchsorted(edges, arrivals[9] + 4.3e-9)]
+    assert (early - bench.CLOCK_START) % PERIOD == pytest.approx(table[8] + CODE + 60e-12, abs=1e-12)
+
+
+def test_phase_table_longer_latency():
+    print("a 6.5 ns latency still reads each code before the next takes effect")
+    edges, reference, codes, arrivals = stepped_edges(latency=6.5e-9)
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    assert table[40] == pytest.approx(settled_phase(40) % PERIOD, abs=1e-12)
+    assert 6.5e-9 <= latency < 6.7e-9
+
+
+def test_phase_table_fails_on_a_short_run():
+    edges, reference, codes, arrivals = stepped_edges(stop_after=150e-9)
+    with pytest.raises(measure.MeasureError):
+        frontend.phase_table(edges, reference, codes, arrivals)
+
+
+def test_phase_table_fails_on_a_stuck_clock():
+    edges, reference, codes, arrivals = stepped_edges()
+    stuck = bench.CLOCK_START + 0.2e-9 + np.arange(300) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        frontend.phase_table(stuck, reference, codes, arrivals)
+
+
+@pytest.mark.parametrize("shuffle", [False, True])
+def test_flip_point_known(shuffle):
+    print("ones below 30 ps on a rising ramp, above 40 ps on a falling one")
+    delays = np.arange(-20, 80, 5) * 1e-12
+    rising = (delays < 30e-12).astype(int)
+    falling = (delays > 40e-12).astype(int)
+    order = np.random.default_rng(3).permutation(delays.size) if shuffle else np.arange(delays.size)
+    assert frontend.flip_point(delays[order], rising[order], True) == pytest.approx(27.5e-12)
+    assert frontend.flip_point(delays[order], falling[order], False) == pytest.approx(42.5e-12)
+
+
+def test_flip_point_rejects_a_swapped_ramp():
+    delays = np.arange(-20, 80, 5) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        frontend.flip_point(delays, (delays < 30e-12).astype(int), False)
+    noisy = (delays < 30e-12).astype(int)
+    noisy[2] = 0
+    with pytest.raises(measure.MeasureError):
+        frontend.flip_point(delays, noisy, True)
+
+
+def test_aperture_and_offset_from_ramps():
+    print("slicer sampling 25 ps after its clock with +2 mV of input offset")
+    vdd, slope, aperture, offset = 1.2, 1e-3 / 1e-12, 25e-12, 2e-3
+    schedule = [(2e-9 + index * PERIOD, frontend.APERTURE_DELAYS[index // 2], index % 2 == 0)
+                for index in range(2 * len(frontend.APERTURE_DELAYS))]
+    t = np.arange(0, schedule[-1][0] + 2e-9, 2e-12)
+    clock = np.where(((t - 2e-9) % PERIOD) < PERIOD / 2, vdd, 0.0)
+    output = np.zeros_like(t)
+    for clock_time, delay, rising in schedule:
+        x = slope * (aperture - delay) * (1 if rising else -1)
+        output[t >= clock_time] = vdd if x + offset > 0 else -vdd
+    found, found_offset = frontend.aperture(t, clock, output, vdd, schedule, slope)
+    assert found == pytest.approx(aperture, abs=3e-12)
+    assert found_offset == pytest.approx(offset, abs=3e-3)
+    assert found_offset > 0
+
+
+def test_word_clock_known():
+    print("clk250 rises 150 ps after every fourth clkd edge, the third after reset release")
+    t = np.arange(0, 30e-9, 5e-12)
+    clkd_edges = bench.CLOCK_START + 0.3e-9 + np.arange(30) * PERIOD
+    cd = np.zeros_like(t)
+    for edge in clkd_edges:
+        cd[(t >= edge) & (t < edge + PERIOD / 2)] = 1.2
+    release = bench.RESET_RELEASE + 50e-12
+    after = clkd_edges[clkd_edges > release]
+    c250 = np.zeros_like(t)
+    for edge in after[2::4]:
+        c250[(t >= edge + 150e-12) & (t < edge + 150e-12 + 2e-9)] = 1.2
+    table = {"x": t, "cd": cd, "c250": c250}
+    found = frontend.word_clock(table, 1.2, 25e-9)
+    assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
+    assert found["clk250_phase"] == 2
+
+
+def test_word_clock_fails_without_clk250():
+    t = np.arange(0, 30e-9, 5e-12)
+    table = {"x": t, "cd": np.where((t % PERIOD) < PERIOD / 2, 1.2, 0.0), "c250": np.zeros_like(t)}
+    with pytest.raises(measure.MeasureError):
+        frontend.word_clock(table, 1.2, 25e-9)
+
+
+def test_clock_tree_is_cut_from_the_lane():
+    text = frontend.clock_tree()
+    assert text.startswith(".subckt lane_clocks ")
+    assert text.count("\nxs") == 4 and "xpid " in text and "xpie " in text and "xdiv " in text
+    assert "xfront" not in text and "rx_front" not in text
