@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 CHANNEL ?= long
+SOURCE ?= schematic
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -9,7 +10,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model params test signoff plots clean
+.PHONY: all netlist channels lane model params eye test signoff plots clean
 
 all: netlist channels
 
@@ -42,6 +43,17 @@ params: all
 	rm -f $(PARAMS_RUN)
 	signoff sim signoff/lane.toml model --corner tt; status=$$?; \
 	$(PYTHON) -m model.params $(PARAMS_RUN) tests/cases/params_tt.json && exit $$status
+
+# LA output eye of the last lane or model run at CORNER
+eye:
+	@case "$(CHANNEL)" in long) bench=lane ;; short) bench=lane_short ;; \
+	  *) echo "CHANNEL must be long or short"; exit 2 ;; esac; \
+	case "$(SOURCE)" in \
+	  schematic) folder=build/signoff/lane.sim.$$bench/spec/$$bench/$(CORNER) ;; \
+	  model) folder=build/signoff/lane.sim.model/spec/model/$(CORNER) ;; \
+	  *) echo "SOURCE must be model or schematic; the extracted LA is not drawn yet"; exit 2 ;; \
+	esac; \
+	$(PYTHON) -m benches.plot_eye $(SOURCE) $$folder $(CHANNEL) build/eye_$(SOURCE)_$(CHANNEL)_$(CORNER).png
 
 test: all
 	$(PYTHON) -m pytest -v tests

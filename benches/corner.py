@@ -1,10 +1,11 @@
 """Corner run: block runs, training on the model and the transistor lane"""
 
+import json
 import sys
 
 import numpy as np
 
-from benches import frontend, lane, measure, spice
+from benches import bench, frontend, lane, measure, spice
 from benches.corner_env import Corner
 from channel import prbs
 from model import bitwise, link, params, statistical
@@ -53,6 +54,13 @@ def trained_codes(result):
     return boost, offset, pid, (pid + 16) % CODES
 
 
+def keep(folder, channel, result):
+    """Write the trained codes beside the corner run, for the eye plot."""
+    codes = {key: result[key] for key in ("boost", "trims", "offset", "pid", "pie", "pid_mean")
+             if key in result}
+    (folder / f"trained_{channel}.json").write_text(json.dumps(codes, indent=1) + "\n")
+
+
 def train(path, channel, ppm, folder, case="train"):
     from benches import train as driver
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,6 +83,7 @@ def model_bench(corner, path, values):
             result = train(path, channel, ppm, corner.folder / f"train_{channel}_{ppm:+.0f}")
             if result.get("locked"):
                 times.append(float(result["train_us"]))
+                keep(corner.folder, channel, result)
             else:
                 failed.append(f"{channel} at {ppm:+.0f} ppm")
         if len(times) == 2:
@@ -89,6 +98,7 @@ def model_bench(corner, path, values):
     # BER estimate on the codes trained at 0 ppm on the long channel
     result = train(path, "long", 0.0, corner.folder / "train_long_0")
     if result.get("locked"):
+        keep(corner.folder, "long", result)
         boost, offset, pid, pie = trained_codes(result)
         model = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie)
         print(f"BER estimate (model, an estimate): long channel, boost {boost}, offset {offset}, "
@@ -110,10 +120,36 @@ def model_eyes(values, channel_name, boost):
     return ctle, la
 
 
+def model_words(values, channel_name, codes, edges, lines):
+    """Data lines of the model against the transistor lane's, word by word, at the same codes.
+
+    The model starts from t = 0 as the deck does, so its clk250 edges must
+    fall on the transistor lane's and its words must hold the same bits.
+    Returns the data lines that differ and the mean clk250 time offset (ns).
+    """
+    boost, offset, pid, pie = codes
+    model = bitwise.Lane(values, channel=channel_name, boost=boost, offset=offset, pid=pid, pie=pie)
+    times, words = [], []
+    while model.time_s < edges[-1] + bitwise.PERIOD:
+        words.append(model.step(boost, offset, bench.gray(pid), bench.gray(pie)))
+        times.append(model.time_s)
+    times = np.array(times)
+    mismatches, offsets = 0, []
+    for edge, word in zip(edges, lines):
+        nearest = int(np.argmin(np.abs(times - edge)))
+        offsets.append(times[nearest] - edge)
+        if abs(offsets[-1]) > 0.4 * bitwise.PERIOD:
+            raise measure.MeasureError(f"no model word within 0.4 ns of the clk250 edge at "
+                                       f"{edge * 1e9:.2f} ns")
+        mismatches += int(np.count_nonzero(np.array(words[nearest][:8]) != word[:8]))
+    return mismatches, float(np.mean(offsets)) * 1e9
+
+
 def lane_bench(corner, channel_name, path, values):
     """Training at 0 ppm, then the transistor lane on the trained codes."""
     result = train(path, channel_name, 0.0, corner.folder / "train")
     boost, offset, pid, pie = trained_codes(result)
+    keep(corner.folder, channel_name, result)
     print(f"trained codes: boost {boost}, offset {offset} (the trim of boost {boost}), "
           f"pid {pid} (circular mean {float(result['pid_mean']):.2f}), pie {pie}", flush=True)
 
@@ -126,6 +162,12 @@ def lane_bench(corner, channel_name, path, values):
     show("boost_code", boost)
     show("offset_code", offset)
     show("pid_code", pid)
+
+    show("edge_order_violations", outcome["edge_order_violations"])
+    mismatches, offset_ns = model_words(values, channel_name, (boost, offset, pid, pie),
+                                        outcome["line_edges"], outcome["lines"])
+    show("model_data_line_mismatches", mismatches)
+    show("model_word_clock_offset_ns", offset_ns)
 
     ctle, la = model_eyes(values, channel_name, boost)
     show("model_eye_height_mvppd", la["height"] * 1e3)

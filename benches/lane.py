@@ -76,6 +76,39 @@ def word_bits(table, vdd, first, last):
     return np.array(stream), edges
 
 
+def word_lines(table, vdd, first, last):
+    """The 16 lines (bench.WORD_LINES order) at each clk250 rising edge in [first, last)."""
+    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = edges[(edges >= first) & (edges < last)]
+    if edges.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
+    lines = np.array([[int(np.interp(edge, table["x"], table[line]) > vdd / 2)
+                       for line in bench.WORD_LINES] for edge in edges])
+    return edges, lines
+
+
+def edge_order_violations(lines):
+    """Edge bits that match neither data bit beside them in the demux order.
+
+    e0_k lies between d0_k and d1_k, e1_k between d1_k and d0_(k+1), and
+    e1_3 before the next word's d0_0. An edge sample on a transition takes
+    one of its neighbours and elsewhere both, so any other value means the
+    edge lines are out of order.
+    """
+    lines = np.asarray(lines)
+    if lines.ndim != 2 or lines.shape[1] != 16 or lines.shape[0] < 2:
+        raise measure.MeasureError("need two or more words of 16 lines")
+    index = {name: position for position, name in enumerate(bench.WORD_LINES)}
+    count = 0
+    for word, following in zip(lines[:-1], lines[1:]):
+        for k in range(4):
+            after = word[index[f"d0_{k + 1}"]] if k < 3 else following[index["d0_0"]]
+            pairs = ((word[index[f"e0_{k}"]], word[index[f"d0_{k}"]], word[index[f"d1_{k}"]]),
+                     (word[index[f"e1_{k}"]], word[index[f"d1_{k}"]], after))
+            count += sum(1 for edge, before, later in pairs if edge not in (before, later))
+    return count
+
+
 def crossings(t, v, level):
     """Times where v crosses level in either direction."""
     t = np.asarray(t)
@@ -127,6 +160,7 @@ def evaluate(corner, table, sent, channel_name):
     energy = corner.vdd * float(np.mean(table["idd"][inside])) * UI
 
     setup, hold = word_timing(table, corner.vdd, first, last)
+    line_edges, lines = word_lines(table, corner.vdd, first, last)
 
     # data-clock rising edges inside the window, in the UI
     clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
@@ -148,6 +182,9 @@ def evaluate(corner, table, sent, channel_name):
         "sample": sample,
         "energy_pj_per_bit": energy * 1e12,
         "words": int(edges.size),
+        "edge_order_violations": edge_order_violations(lines),
+        "line_edges": line_edges,
+        "lines": lines,
     }
 
 

@@ -1,5 +1,6 @@
-"""Eye plot of the LA output from a lane run"""
+"""Eye plot of the LA output, from a lane run or from the model"""
 
+import json
 import pathlib
 import sys
 
@@ -9,38 +10,67 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import bench, lane, spice
+from benches import bench, lane, measure, spice
+from channel import prbs
+from model import link, params
 
-NAMES = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
+NAMES = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
+USAGE = ("usage: python3 -m benches.plot_eye schematic RUN_FOLDER CHANNEL OUT.png\n"
+         "       python3 -m benches.plot_eye model RUN_FOLDER CHANNEL OUT.png")
 
 
-def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m benches.plot_eye RUN_FOLDER CHANNEL OUT.png", file=sys.stderr)
-        return 2
-    folder, channel_name, out = pathlib.Path(argv[1]), argv[2], pathlib.Path(argv[3])
-    table = spice.read_table(folder / "lane.txt", NAMES)
-    first, last, _ = lane.compare_window(channel_name)
-    print(f"folding the LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns")
-
-    # fold two UI a trace on the transmitter's bit grid
-    start = lane.TX_START + np.ceil((first - lane.TX_START) / lane.UI) * lane.UI
+def draw(t, v, start, last, title, out):
+    """Fold two UI a trace on the transmitter's bit grid and write the plot."""
     span = 2 * lane.UI
     step = lane.UI / 64
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    t = start
-    while t + span <= last:
-        grid = np.arange(t, t + span, step)
-        axes.plot((grid - t) * 1e12, np.interp(grid, table["x"], table["la"]) * 1e3,
+    while start + span <= last:
+        grid = np.arange(start, start + span, step)
+        axes.plot((grid - start) * 1e12, np.interp(grid, t, v) * 1e3,
                   color="tab:blue", linewidth=0.5, alpha=0.4)
-        t += span
+        start += span
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("lap - lan (mV)")
-    axes.set_title(f"LA output, {channel_name} channel, transistor lane")
+    axes.set_title(title)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")
+
+
+def schematic(folder, channel_name, out):
+    table = spice.read_table(folder / "lane.txt", NAMES)
+    first, last, _ = lane.compare_window(channel_name)
+    print(f"folding the transistor lane's LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns")
+    start = lane.TX_START + np.ceil((first - lane.TX_START) / lane.UI) * lane.UI
+    draw(table["x"], table["la"], start, last,
+         f"LA output, {channel_name} channel, transistor lane (schematic)", out)
+
+
+def model(folder, channel_name, out):
+    """Model LA output over PRBS7 at the boost code of the corner run's training."""
+    values = params.load_params(folder / "params.json")
+    trained = folder / f"trained_{channel_name}.json"
+    if not trained.is_file():
+        raise measure.MeasureError(f"no training result {trained}; run the model bench first")
+    boost = int(json.loads(trained.read_text())["boost"])
+    front = link.front_end(values)
+    bits = np.asarray(prbs.prbs7(127))
+    t, v = link.la_output(channel_name, front, boost, bits, periods=3)
+    eye = link.eye_at(channel_name, front, boost, bits)
+    print(f"model at boost {boost}: eye {eye['height'] * 1e3:.1f} mVppd, {eye['width']:.3f} UI")
+    draw(t, v, t[-1] - 127 * link.UI, t[-1],
+         f"LA output, {channel_name} channel, model at {values['corner']['name']}, boost {boost}",
+         out)
+
+
+def main(argv):
+    if len(argv) != 5 or argv[1] not in ("schematic", "model"):
+        print(USAGE, file=sys.stderr)
+        return 2
+    source, folder, channel_name, out = argv[1], pathlib.Path(argv[2]), argv[3], pathlib.Path(argv[4])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    (schematic if source == "schematic" else model)(folder, channel_name, out)
     return 0
 
 

@@ -96,3 +96,46 @@ def test_gray_steps_change_one_bit():
     for code in range(64):
         changed = bench.gray(code) ^ bench.gray((code + 1) % 64)
         assert bin(changed).count("1") == 1
+
+
+def demux_words(stream, edge_shift=0):
+    """Words of 16 lines from a stream sampled at twice the bit rate (data, edge, data, ...).
+
+    Edge sample i lies between data bits i and i + 1 and takes the later
+    one, as a sample just past a crossing does.
+    """
+    data = stream[::2]
+    words = []
+    for start in range(0, len(data) - 9, 8):
+        bits = data[start:start + 9]
+        lines = {}
+        for k in range(4):
+            lines[f"d0_{k}"], lines[f"d1_{k}"] = bits[2 * k], bits[2 * k + 1]
+            lines[f"e0_{k}"], lines[f"e1_{k}"] = bits[2 * k + 1], bits[2 * k + 2]
+        if edge_shift:
+            for k in range(4):
+                lines[f"e0_{k}"] = bits[(2 * k + 1 + edge_shift) % 9]
+        words.append([lines[name] for name in bench.WORD_LINES])
+    return np.array(words)
+
+
+def test_edge_order_known():
+    print("edge lines in the demux order match a neighbour; shifted by two bits they do not")
+    stream = np.repeat(np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1] * 8), 2)
+    assert lane.edge_order_violations(demux_words(stream)) == 0
+    assert lane.edge_order_violations(demux_words(stream, edge_shift=3)) > 0
+
+
+def test_edge_order_needs_words():
+    with pytest.raises(measure.MeasureError):
+        lane.edge_order_violations(np.zeros((1, 16), dtype=int))
+    with pytest.raises(measure.MeasureError):
+        lane.edge_order_violations(np.zeros((4, 12), dtype=int))
+
+
+def test_word_lines_in_pin_order():
+    word = [1, 0, 0, 0, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1]
+    table = word_table([word, word])
+    edges, lines = lane.word_lines(table, VDD, 4e-9, 9.5e-9)
+    assert edges.size == 2
+    assert list(lines[1]) == word

@@ -54,7 +54,7 @@ rate, and ngspice's devices are silent in transient, so the bit count is the res
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by `python3 -m benches.plot_eye RUN long doc/la_eye_long_tt.png` from the
+The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png` from the
 tt lane folder of that run (`build/signoff/lane/spec/lane/tt`); a `make lane CORNER=tt
 CHANNEL=long` run leaves the same files in its own folder. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
@@ -84,8 +84,10 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `make netlist` | netlists every cell in `cells/` into `build/sch/` |
 | `make channels` | writes the short and long channel subcircuits into `build/channel/` |
-| `make lane CORNER=tt CHANNEL=long` | block runs, model, code pick and the whole transistor lane at one corner (`CHANNEL=short` runs the short channel) |
-| `make model CORNER=tt` | block runs and the model alone |
+| `make lane CORNER=tt CHANNEL=long` | block runs, training of the logic on the model at 0 ppm, and the whole transistor lane on the trained codes at one corner (`CHANNEL=short` runs the short channel) |
+| `make model CORNER=tt` | block runs, training at +-200 ppm on both channels, retraining after a channel swap and the BER estimate, all on the model |
+| `make params` | the model bench at tt, then a copy of its parameter file to `tests/cases/params_tt.json` |
+| `make eye SOURCE=model\|schematic CORNER=tt` | LA output eye of the last model or lane run at that corner, drawn into `build/` (`CHANNEL=short` for the short channel) |
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
 | `make plots` | the channel loss plot |
