@@ -9,7 +9,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model test signoff plots clean
+.PHONY: all netlist channels lane model test signoff plots clean rtl train logic
 
 all: netlist channels
 
@@ -41,6 +41,28 @@ test: all
 
 signoff: all
 	signoff run signoff/lane.toml
+
+# synthesis to the kit's cells, failing on a latch, a multiple driver or a warning
+# ABC's note that a network it was handed holds no flip-flop is not about the design
+STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+rtl:
+	@mkdir -p build/rtl
+	cp $(STDCELL_LIB) build/rtl/cells.lib
+	yosys -q -l build/rtl/yosys.log rtl/synth.ys
+	@! grep -n 'Warning' build/rtl/yosys.log | grep -v 'ABC: Warning: The network is combinational'
+	@! grep -n 'Latch inferred' build/rtl/yosys.log
+	@! grep -n 'sg13g2_dl' build/rtl/rx_logic.v
+	@grep 'Chip area' build/rtl/stat.txt
+	@echo "rtl: synthesised with no latch, no multiple driver and no warning"
+
+# the sequencer against the model at tt, both signs of the frequency offset
+train:
+	$(PYTHON) -m benches.train --channel $(CHANNEL)
+
+# the logic bench, every case
+logic:
+	$(PYTHON) tests/logic/run.py
 
 plots: all
 	$(PYTHON) -m channel.plot_loss doc/channel_loss.png

@@ -1,0 +1,189 @@
+"""Closed loop of the lane logic around the bit-by-bit model"""
+
+import csv
+
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+WORD_PERIOD_NS = 4
+CFG_PERIOD_NS = 20
+
+STATES = {1: "BIAS", 2: "CAL", 3: "WAIT_DATA", 4: "ACQ", 5: "SEARCH", 6: "LOCK",
+          7: "MISSION", 8: "FAIL"}
+STATES_BY_NAME = {name: code for code, name in STATES.items()}
+MISSION = 7
+FAIL = 8
+
+# register map
+CONTROL, STATUS, CODES, PHASE, ERRORS = 0, 1, 2, 3, 4
+TRIMS = (5, 6, 7, 8)
+FREQ, TRAIN_TIME = 9, 10
+
+
+def ungray(code):
+    value = 0
+    while code:
+        value ^= code
+        code >>= 1
+    return value
+
+
+def status_fields(word):
+    return {
+        "state": word & 0xF,
+        "timeout": (word >> 4) & 0xF,
+        "prbs_lock": (word >> 8) & 1,
+        "prbs31": (word >> 9) & 1,
+        "prbs_lost": (word >> 10) & 1,
+        "cal_fail": (word >> 11) & 1,
+        "clk250_present": (word >> 12) & 1,
+        "watchdog": (word >> 13) & 1,
+        "mission": (word >> 14) & 1,
+    }
+
+
+class Loop:
+    """Drives clk250 and the 16 lines from the model, one model step a cycle."""
+
+    def __init__(self, dut, lane, trace_path=None, trace_every=32):
+        self.dut = dut
+        self.lane = lane
+        self.running = False
+        self.word_clock = True
+        self.cycles = 0
+        self.release_s = None
+        self.state = None
+        self.state_log = []
+        self.monitors = []
+        self.trace_every = trace_every
+        self.trace_file = open(trace_path, "w", newline="") if trace_path else None
+        self.trace = csv.writer(self.trace_file) if self.trace_file else None
+        if self.trace:
+            self.trace.writerow(["time_us", "state", "boost", "offset", "pid", "pie", "prbs_lock"])
+
+    # set-up
+    async def start(self):
+        dut = self.dut
+        dut.clk250.value = 0
+        dut.rst_n.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_wdata.value = 0
+        for name in ("d0", "d1", "e0", "e1"):
+            getattr(dut, name).value = 0
+        Clock(dut.clk_cfg, CFG_PERIOD_NS, unit="ns").start()
+        self.running = True
+        import cocotb
+        self.task = cocotb.start_soon(self._run())
+
+    async def reset(self, hold_ns=100):
+        self.dut.rst_n.value = 0
+        await Timer(hold_ns, unit="ns")
+        self.dut.rst_n.value = 1
+        self.release_s = self.lane.time_s
+        self.state_log = []
+        self.state = None
+
+    def stop(self):
+        self.running = False
+        if self.trace_file:
+            self.trace_file.close()
+            self.trace_file = None
+            self.trace = None
+
+    # one model step a clk250 cycle
+    async def _run(self):
+        dut = self.dut
+        half = WORD_PERIOD_NS / 2
+        while self.running:
+            if not self.word_clock:
+                await Timer(WORD_PERIOD_NS, unit="ns")
+                continue
+            dut.clk250.value = 1
+            await Timer(half, unit="ns")
+            boost = int(dut.boost.value)
+            offset = int(dut.offset.value)
+            pid = int(dut.pid.value)
+            pie = int(dut.pie.value)
+            lines = self.lane.step(boost, offset, pid, pie)
+            dut.clk250.value = 0
+            dut.d0.value = _nibble(lines[0:4])
+            dut.d1.value = _nibble(lines[4:8])
+            dut.e0.value = _nibble(lines[8:12])
+            dut.e1.value = _nibble(lines[12:16])
+            self.cycles += 1
+
+            state = int(dut.control.state.value)
+            if state != self.state:
+                self.state = state
+                self.state_log.append((self.lane.time_s, state))
+            for monitor in self.monitors:
+                monitor(self, boost, offset, pid, pie)
+            if self.trace and self.cycles % self.trace_every == 0:
+                self.trace.writerow([f"{self.lane.time_s * 1e6:.4f}", STATES.get(state, state), boost,
+                                     offset, ungray(pid), ungray(pie),
+                                     int(dut.pattern_check.locked.value)])
+            await Timer(half, unit="ns")
+
+    # model time since the reset release, or since a given model time
+    def elapsed_us(self, since_s=None):
+        start = self.release_s if since_s is None else since_s
+        return (self.lane.time_s - start) * 1e6
+
+    def entered(self, state, since_s=None):
+        """Model time at which the logic first entered a state after since_s."""
+        start = self.release_s if since_s is None else since_s
+        for time_s, logged in self.state_log:
+            if logged == state and time_s >= start:
+                return time_s
+        return None
+
+    async def wait_state(self, states, limit_us, since_s=None):
+        """Wait until one of the states is reached, polled each microsecond of model time."""
+        start = self.lane.time_s
+        while (self.lane.time_s - start) * 1e6 < limit_us:
+            await Timer(1, unit="us")
+            if self.state in states:
+                return self.state
+        return None
+
+    # register block on clk_cfg
+    async def read(self, address):
+        await RisingEdge(self.dut.clk_cfg)
+        self.dut.cfg_addr.value = address
+        await Timer(1, unit="ns")
+        value = self.dut.cfg_rdata.value
+        if not value.is_resolvable:
+            raise ValueError(f"register {address} reads {value}")
+        return int(value)
+
+    async def write(self, address, data):
+        await RisingEdge(self.dut.clk_cfg)
+        self.dut.cfg_addr.value = address
+        self.dut.cfg_wdata.value = data
+        self.dut.cfg_we.value = 1
+        await RisingEdge(self.dut.clk_cfg)
+        self.dut.cfg_we.value = 0
+
+    async def status(self):
+        return status_fields(await self.read(STATUS))
+
+    async def trims(self):
+        values = []
+        for address in TRIMS:
+            word = await self.read(address)
+            values += [word & 0x3F, (word >> 8) & 0x3F]
+        return values
+
+    def margins(self):
+        """Edge margin of each boost code from the last search, in codes."""
+        word = int(self.dut.search.margins.value)
+        return [(word >> (6 * code)) & 0x3F for code in range(8)]
+
+    def phase_code(self):
+        """Phase accumulator as a fractional code (0..64)."""
+        return int(self.dut.loop.phase.value) / (1 << 14)
+
+
+def _nibble(bits):
+    return (bits[0] << 3) | (bits[1] << 2) | (bits[2] << 1) | bits[3]

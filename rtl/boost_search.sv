@@ -1,0 +1,159 @@
+// Boost search by edge margin
+
+module boost_search #(
+  parameter int RELOCK_WORDS = 32,
+  parameter int SETTLE_WORDS = 2,
+  parameter int WINDOW_WORDS = 8,
+  parameter int SCAN_SPAN = 12
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              count_valid,
+  input  logic [4:0]        early_count,
+  input  logic [4:0]        late_count,
+  input  logic [4:0]        transition_count,
+  input  logic              pie_settled,
+  output logic              busy,
+  output logic [2:0]        boost_target,
+  output logic signed [4:0] scan,
+  output logic              vote_enable,
+  output logic              done,
+  output logic              stalled,
+  output logic [2:0]        best,
+  output logic [47:0]       margins
+);
+  typedef enum logic [1:0] {IDLE, RELOCK, SETTLE, COUNT} state_t;
+
+  state_t     state;
+  logic [5:0] words;
+  logic [7:0] early_total, late_total, transition_total;
+  logic [4:0] width;
+  logic [5:0] margin [8];
+  logic       finishing;
+  logic       window_end, crossing;
+
+  assign busy = state != IDLE || finishing;
+  assign vote_enable = state == IDLE || state == RELOCK;
+  assign window_end = count_valid && state == COUNT && words == WINDOW_WORDS - 1;
+  assign crossing = (early_total + 8'(early_count) != 0) && (late_total + 8'(late_count) != 0);
+
+  always_comb
+    for (int b = 0; b < 8; b++)
+      margins[6*b +: 6] = margin[b];
+
+  // Widest margin, the middle of a run of equal ones
+  logic [5:0] top;
+  logic [2:0] first, last, middle;
+
+  always_comb begin
+    top = '0;
+    first = '0;
+    last = '0;
+    for (int b = 0; b < 8; b++)
+      if (margin[b] > top)
+        top = margin[b];
+    for (int b = 7; b >= 0; b--)
+      if (margin[b] == top)
+        first = 3'(b);
+    for (int b = 0; b < 8; b++)
+      if (margin[b] == top)
+        last = 3'(b);
+    middle = 3'((4'(first) + 4'(last)) >> 1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      words <= '0;
+      boost_target <= '0;
+      scan <= '0;
+      width <= '0;
+      early_total <= '0;
+      late_total <= '0;
+      transition_total <= '0;
+      done <= 1'b0;
+      finishing <= 1'b0;
+      stalled <= 1'b0;
+      best <= '0;
+      for (int b = 0; b < 8; b++)
+        margin[b] <= '0;
+    end else begin
+      done <= finishing;
+      finishing <= 1'b0;
+      stalled <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            state <= RELOCK;
+            boost_target <= '0;
+            scan <= '0;
+            words <= '0;
+            for (int b = 0; b < 8; b++)
+              margin[b] <= '0;
+          end
+
+        // Let the loop settle at this boost code
+        RELOCK:
+          if (count_valid) begin
+            words <= words + 6'd1;
+            if (words == RELOCK_WORDS - 1) begin
+              state <= SETTLE;
+              scan <= -5'(SCAN_SPAN);
+              width <= '0;
+              words <= '0;
+            end
+          end
+
+        // Votes masked, the integral path keeps both codes turning
+        SETTLE:
+          if (count_valid) begin
+            if (words < SETTLE_WORDS)
+              words <= words + 6'd1;
+            else if (pie_settled) begin
+              state <= COUNT;
+              words <= '0;
+              early_total <= '0;
+              late_total <= '0;
+              transition_total <= '0;
+            end
+          end
+
+        COUNT:
+          if (count_valid) begin
+            words <= words + 6'd1;
+            early_total <= early_total + 8'(early_count);
+            late_total <= late_total + 8'(late_count);
+            transition_total <= transition_total + 8'(transition_count);
+            if (window_end) begin
+              words <= '0;
+              if (transition_total + 8'(transition_count) == 0) begin
+                state <= IDLE;
+                scan <= '0;
+                stalled <= 1'b1;
+              end else if (scan == 5'(SCAN_SPAN)) begin
+                margin[boost_target] <= 6'd32 - 6'(width) - 6'(crossing);
+                scan <= '0;
+                if (boost_target == 3'd7) begin
+                  state <= IDLE;
+                  finishing <= 1'b1;
+                end else begin
+                  state <= RELOCK;
+                  boost_target <= boost_target + 3'd1;
+                end
+              end else begin
+                state <= SETTLE;
+                width <= width + 5'(crossing);
+                scan <= scan + 5'sd1;
+              end
+            end
+          end
+
+        default:
+          state <= IDLE;
+      endcase
+
+      if (finishing)
+        best <= margin[middle] == top ? middle : first;
+    end
+endmodule

@@ -1,0 +1,80 @@
+// PRBS7 and PRBS31 checker
+
+module prbs_check #(
+  parameter int LOCK_WORDS = 8,
+  parameter int LOSS_WORDS = 4,
+  parameter int SEARCH_WORDS = 16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        word_valid,
+  input  logic [15:0] data_word,
+  input  logic        count_enable,
+  output logic        locked,
+  output logic        prbs31,
+  output logic [15:0] error_count
+);
+  logic [30:0] history;
+  logic [46:0] stream;
+  logic [15:0] error7, error31, error;
+  logic [4:0]  error_sum;
+  logic        clean;
+  logic [3:0]  clean_words;
+  logic [2:0]  bad_words;
+  logic [4:0]  search_words;
+  logic [16:0] error_total;
+
+  // Predict each bit from the received ones, oldest first
+  assign stream = {data_word, history};
+
+  always_comb begin
+    error_sum = '0;
+    for (int i = 0; i < 16; i++) begin
+      error7[i] = stream[31+i] ^ stream[31+i-7] ^ stream[31+i-6];
+      error31[i] = stream[31+i] ^ stream[31+i-31] ^ stream[31+i-28];
+      error[i] = prbs31 ? error31[i] : error7[i];
+      error_sum = error_sum + 5'(error[i]);
+    end
+  end
+
+  assign error_total = 17'(error_count) + 17'(error_sum);
+
+  // A window of zeros matches either polynomial, so it never counts as clean
+  assign clean = (error_sum == 0) && (stream[46:16] != '0);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      locked <= 1'b0;
+      prbs31 <= 1'b0;
+      clean_words <= '0;
+      bad_words <= '0;
+      search_words <= '0;
+      error_count <= '0;
+    end else if (word_valid) begin
+      history <= stream[46:16];
+
+      if (!locked) begin
+        clean_words <= clean ? clean_words + 4'd1 : '0;
+        search_words <= search_words + 5'd1;
+        if (clean && clean_words == LOCK_WORDS - 1) begin
+          locked <= 1'b1;
+          bad_words <= '0;
+        end else if (search_words == SEARCH_WORDS - 1) begin
+          prbs31 <= !prbs31;
+          search_words <= '0;
+          clean_words <= '0;
+        end
+      end else begin
+        bad_words <= clean ? '0 : bad_words + 3'd1;
+        if (!clean && bad_words == LOSS_WORDS - 1) begin
+          locked <= 1'b0;
+          prbs31 <= !prbs31;
+          clean_words <= '0;
+          search_words <= '0;
+        end
+        if (count_enable)
+          error_count <= error_total[16] ? 16'hffff : error_total[15:0];
+      end
+    end
+endmodule
