@@ -39,17 +39,24 @@ def build(folder):
     return runner
 
 
-def run_tests(runner, folder, module, environment, testcase=None):
+def run_tests(runner, folder, module, environment, testcase=None, path=()):
     """Run a cocotb module and return its test cases as (name, passed, message)."""
     folder = Path(folder)
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
-    path = os.pathsep.join([str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
-    runner.test(test_module=module, hdl_toplevel="rx_logic", build_dir=folder / "sim",
-                test_dir=folder, results_xml=str(results), testcase=testcase,
-                extra_env={**environment, "PYTHONPATH": path}, timescale=TIMESCALE,
-                log_file=folder / "sim.log")
+    # the runner takes the environment and the search path from this process
+    saved_environment, saved_path = dict(os.environ), list(sys.path)
+    os.environ.update(environment)
+    sys.path[:0] = [str(entry) for entry in path] + [str(ROOT)]
+    try:
+        runner.test(test_module=module, hdl_toplevel="rx_logic", build_dir=folder / "sim",
+                    test_dir=folder, results_xml=str(results), testcase=testcase,
+                    timescale=TIMESCALE, log_file=folder / "sim.log")
+    finally:
+        os.environ.clear()
+        os.environ.update(saved_environment)
+        sys.path[:] = saved_path
     if not results.exists():
         raise RuntimeError(f"simulation wrote no results, see {folder / 'sim.log'}")
     cases = []

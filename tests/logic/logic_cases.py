@@ -1,0 +1,377 @@
+"""Cases of the lane logic around the bit-by-bit model"""
+
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+
+from benches import logic_loop
+from benches.logic_loop import (CONTROL, FAIL, FREQ, MISSION, STATES_BY_NAME, Loop, ungray)
+from model import bitwise
+
+TRAIN_LIMIT_US = 100
+RETRAIN_LIMIT_US = 40
+CAL = STATES_BY_NAME["CAL"]
+WAIT_DATA = STATES_BY_NAME["WAIT_DATA"]
+ACQ = STATES_BY_NAME["ACQ"]
+
+
+class Checks:
+    """Collects failed checks so that a case reports all of them."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.failed = []
+
+    def expect(self, condition, text):
+        if condition:
+            self.dut._log.info("pass: %s", text)
+        else:
+            self.dut._log.error("FAIL: %s", text)
+            self.failed.append(text)
+
+    def finish(self):
+        assert not self.failed, "; ".join(self.failed)
+
+
+def params():
+    return bitwise.load_params(os.environ["LOGIC_PARAMS"])
+
+
+def far_end_after_calibration(lane, pattern="prbs7"):
+    """Monitor that starts the far end once calibration is over."""
+    def monitor(loop, *codes):
+        if loop.state is not None and loop.state > CAL and lane.pattern == "idle":
+            lane.set_pattern(pattern)
+            loop.monitors.remove(monitor)
+    return monitor
+
+
+async def boot(dut, lane, far_end=True):
+    loop = Loop(dut, lane)
+    if far_end:
+        loop.monitors.append(far_end_after_calibration(lane))
+    await loop.start()
+    await loop.reset()
+    return loop
+
+
+async def check_trained(checks, loop, limit_us=TRAIN_LIMIT_US, label="training"):
+    """Wait for mission and check the codes and status there."""
+    reached = await loop.wait_state({MISSION, FAIL}, limit_us + 20)
+    entered = loop.entered(MISSION)
+    train_us = None if entered is None else (entered - loop.release_s) * 1e6
+    checks.expect(reached == MISSION and train_us is not None and train_us <= limit_us,
+                  f"{label}: PRBS lock in {train_us} us (limit {limit_us} us)")
+    if reached != MISSION:
+        return None
+    await Timer(1, unit="us")
+    dut = loop.dut
+    status = await loop.status()
+    trims = await loop.trims()
+    boost = int(dut.boost.value)
+    pid, pie = ungray(int(dut.pid.value)), ungray(int(dut.pie.value))
+    errors = await loop.read(logic_loop.ERRORS)
+    checks.expect(status["prbs_lock"] and status["mission"] and not status["timeout"],
+                  f"{label}: status shows lock and mission, no time-out ({status})")
+    checks.expect(not status["cal_fail"], f"{label}: calibration passed")
+    checks.expect(int(dut.offset.value) == trims[boost],
+                  f"{label}: offset {int(dut.offset.value)} is the trim of boost {boost} ({trims})")
+    checks.expect((pie - pid) % 64 == 16, f"{label}: pie {pie} is pid {pid} + 16")
+    checks.expect(errors == 0, f"{label}: {errors} PRBS errors after lock")
+    loop.dut._log.info("%s: boost %d, trims %s, pid %d, pie %d, margins %s, %.1f us", label, boost,
+                       trims, pid, pie, loop.margins(), train_us)
+    return train_us
+
+
+async def train_case(dut, channel, ppm):
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel=channel, ppm=ppm, seed=11, pattern="idle")
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop, label=f"{channel} channel at {ppm:+g} ppm")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def train_long_plus(dut):
+    """Training on the long channel at +200 ppm"""
+    await train_case(dut, "long", 200)
+
+
+@cocotb.test()
+async def train_long_minus(dut):
+    """Training on the long channel at -200 ppm"""
+    await train_case(dut, "long", -200)
+
+
+@cocotb.test()
+async def train_short_plus(dut):
+    """Training on the short channel at +200 ppm"""
+    await train_case(dut, "short", 200)
+
+
+@cocotb.test()
+async def train_short_minus(dut):
+    """Training on the short channel at -200 ppm"""
+    await train_case(dut, "short", -200)
+
+
+@cocotb.test()
+async def cal_out_of_range(dut):
+    """An input offset beyond the DAC range: cal_fail, end codes kept, training goes on"""
+    checks = Checks(dut)
+    offset_v = float(os.environ.get("LOGIC_RANGE_OFFSET_V", "0.3"))
+    lane = bitwise.Lane(params(), channel="short", ppm=100, seed=12, pattern="idle",
+                        input_offset_v=offset_v)
+    loop = await boot(dut, lane)
+    reached = await loop.wait_state({WAIT_DATA, ACQ, MISSION, FAIL}, 40)
+    status = await loop.status()
+    trims = await loop.trims()
+    checks.expect(reached is not None and reached != FAIL,
+                  f"training goes on past calibration (state {reached})")
+    checks.expect(status["cal_fail"], "cal_fail is set")
+    checks.expect(status["timeout"] != CAL, "no calibration time-out")
+    checks.expect(all(trim in (0, 63) for trim in trims), f"every trim kept at an end code ({trims})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def cal_live_data(dut):
+    """The far end sends from reset: the check fails, calibration retries, cal_fail on time-out"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=100, seed=13, pattern="prbs7")
+    loop = await boot(dut, lane, far_end=False)
+    starts = []
+
+    def count_starts(loop, *codes):
+        if int(loop.dut.control.start_cal.value):
+            starts.append(loop.lane.time_s)
+
+    loop.monitors.append(count_starts)
+    reached = await loop.wait_state({WAIT_DATA, FAIL}, 60)
+    status = await loop.status()
+    trims = await loop.trims()
+    checks.expect(reached == FAIL, f"calibration stops in FAIL (state {reached})")
+    checks.expect(status["timeout"] == CAL, f"time-out code is calibration ({status['timeout']})")
+    checks.expect(status["cal_fail"], "cal_fail is set")
+    checks.expect(len(starts) >= 3, f"calibration retried ({len(starts)} starts)")
+    checks.expect(all(trim == 32 for trim in trims), f"no trim kept from live data ({trims})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def idle_then_late_far_end(dut):
+    """An idle line with 1 mV rms noise after the trim, the far end starting 20 us late"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=-150, seed=14, pattern="idle", noise_v=1e-3)
+    loop = await boot(dut, lane, far_end=False)
+    reached = await loop.wait_state({WAIT_DATA, FAIL}, 30)
+    checks.expect(reached == WAIT_DATA, f"calibration ends on the idle line (state {reached})")
+    await Timer(20, unit="us")
+    start_s = lane.time_s
+    checks.expect(loop.state == WAIT_DATA and loop.entered(ACQ) is None,
+                  f"no acquisition on idle noise (state {loop.state})")
+    lane.set_pattern("prbs7")
+    reached = await loop.wait_state({MISSION, FAIL}, 80)
+    entered = loop.entered(MISSION, since_s=start_s)
+    late_us = None if entered is None else (entered - start_s) * 1e6
+    checks.expect(reached == MISSION and late_us is not None and late_us <= TRAIN_LIMIT_US,
+                  f"trains once data arrives ({late_us} us)")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def steady_zero(dut):
+    """The far end resets and sends a steady 0 in mission, then returns"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=120, seed=15, pattern="idle")
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop)
+    lane.set_pattern("zeros")
+    zero_s = lane.time_s
+    locks = []
+
+    def watch_lock(loop, *codes):
+        if int(loop.dut.pattern_check.locked.value):
+            locks.append(loop.lane.time_s)
+
+    await Timer(2, unit="us")
+    loop.monitors.append(watch_lock)
+    await Timer(15, unit="us")
+    loop.monitors.remove(watch_lock)
+    checks.expect(not locks, f"no PRBS lock on zeros ({len(locks)} cycles locked)")
+    checks.expect(loop.entered(MISSION, since_s=zero_s + 2e-6) is None and loop.state != MISSION,
+                  f"mission left on zeros (state {loop.state})")
+    checks.expect(loop.entered(STATES_BY_NAME["SEARCH"], since_s=zero_s) is None,
+                  "no boost search on zeros")
+    back_s = lane.time_s
+    lane.set_pattern("prbs7")
+    reached = await loop.wait_state({MISSION, FAIL}, 60)
+    entered = loop.entered(MISSION, since_s=back_s)
+    checks.expect(reached == MISSION and entered is not None,
+                  f"lock again after the far end returns ({None if entered is None else (entered - back_s) * 1e6} us)")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def payload_and_prbs31(dut):
+    """Payload after lock, then PRBS31: CDR keeps tracking, status bit only, checker relocks"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=200, seed=16, pattern="idle")
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop)
+    mission_s = lane.time_s
+    lane.set_pattern("payload")
+    await Timer(8, unit="us")
+    status = await loop.status()
+    checks.expect(status["prbs_lost"] and not status["prbs_lock"], f"payload sets the loss bit ({status})")
+    checks.expect(status["mission"], "payload keeps mission")
+    lane.set_pattern("prbs31")
+    await Timer(3, unit="us")
+    status = await loop.status()
+    checks.expect(status["prbs_lock"] and status["prbs31"], f"checker relocks on PRBS31 ({status})")
+    checks.expect(loop.entered(WAIT_DATA, since_s=mission_s) is None and status["mission"],
+                  "no retrain through payload and pattern change")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def retrain(dut):
+    """Retrain after a loss of lock, and after a swap from the short to the long channel"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="short", ppm=-200, seed=17, pattern="idle")
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop, label="short channel")
+
+    # loss of lock: far end silent
+    loss_s = lane.time_s
+    lane.set_pattern("idle")
+    reached = await loop.wait_state({WAIT_DATA, FAIL}, 5)
+    freq = await loop.read(FREQ)
+    checks.expect(reached == WAIT_DATA, f"a silent far end restarts at acquisition (state {reached})")
+    checks.expect(freq == 0, f"integral path cleared after the loss ({freq})")
+    await Timer(3, unit="us")
+    back_s = lane.time_s
+    lane.set_pattern("prbs7")
+    await loop.wait_state({MISSION, FAIL}, 60)
+    entered = loop.entered(MISSION, since_s=back_s)
+    checks.expect(entered is not None, "lock again after the loss")
+    checks.expect(loop.entered(CAL, since_s=loss_s) is None, "no calibration in the retrain")
+
+    # channel swap, then the retrain command
+    lane.set_channel("long")
+    await Timer(2, unit="us")
+    command_s = lane.time_s
+    await loop.write(CONTROL, 1)
+    await Timer(1, unit="us")
+    await loop.wait_state({MISSION, FAIL}, 60)
+    entered = loop.entered(MISSION, since_s=command_s)
+    retrain_us = None if entered is None else (entered - command_s) * 1e6
+    checks.expect(retrain_us is not None and retrain_us <= RETRAIN_LIMIT_US,
+                  f"retrain on the long channel in {retrain_us} us (limit {RETRAIN_LIMIT_US} us)")
+    checks.expect(loop.entered(ACQ, since_s=command_s) is not None, "the retrain starts at acquisition")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def no_word_clock(dut):
+    """No clk250: status readable on clk_cfg, clock-present bit clear, watchdog fires"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=0, seed=18, pattern="idle")
+    loop = Loop(dut, lane)
+    await loop.start()
+    await loop.reset()
+    await Timer(2, unit="us")
+    status = await loop.status()
+    checks.expect(status["clk250_present"], "clock-present bit set while clk250 runs")
+    loop.word_clock = False
+    await Timer(2, unit="us")
+    status = await loop.status()
+    checks.expect(not status["clk250_present"], "clock-present bit clear without clk250")
+
+    # from reset without any clk250
+    await loop.reset()
+    await Timer(20, unit="us")
+    status = await loop.status()
+    checks.expect(not status["clk250_present"] and not status["watchdog"],
+                  f"status readable without clk250, watchdog not yet fired ({status})")
+    await Timer(110, unit="us")
+    status = await loop.status()
+    checks.expect(status["watchdog"], f"watchdog fired ({status})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def trim_reload(dut):
+    """The trim of the boost code is loaded at every boost change"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=50, seed=19, pattern="idle",
+                        input_offset_v=float(os.environ.get("LOGIC_TRIM_OFFSET_V", "0.02")))
+    loop = await boot(dut, lane)
+    changes = []
+    misses = []
+    watch = {"boost": None, "since": 0}
+
+    def check_reload(loop, boost, offset, pid, pie):
+        dut = loop.dut
+        if int(dut.calibration.busy.value) or loop.state <= CAL:
+            watch["boost"] = None
+            return
+        if boost != watch["boost"]:
+            watch["boost"] = boost
+            watch["since"] = 0
+            changes.append(boost)
+            return
+        watch["since"] += 1
+        if watch["since"] == 80:
+            trims = int(dut.calibration.trims.value)
+            if offset != (trims >> (6 * boost)) & 0x3F:
+                misses.append((boost, offset))
+
+    loop.monitors.append(check_reload)
+    await loop.wait_state({MISSION, FAIL}, TRAIN_LIMIT_US)
+    trims = await loop.trims()
+    checks.expect(len(set(trims)) > 1, f"the trims differ between boost codes ({trims})")
+    checks.expect(len(changes) >= 8, f"{len(changes)} boost changes seen")
+    checks.expect(not misses, f"offset is the trim of the boost code after each change (misses {misses})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """No X or Z on any output after reset"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=0, seed=20, pattern="prbs7")
+    loop = Loop(dut, lane)
+    await loop.start()
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    bad = []
+
+    def sample(label):
+        for name in ("boost", "offset", "pid", "pie", "cfg_rdata"):
+            value = getattr(dut, name).value
+            if not value.is_resolvable:
+                bad.append((label, name, str(value)))
+
+    sample("reset asserted")
+    await Timer(100, unit="ns")
+    dut.rst_n.value = 1
+    loop.release_s = lane.time_s
+    for step in range(400):
+        await Timer(10, unit="ns")
+        dut.cfg_addr.value = step % 16
+        await Timer(1, unit="ns")
+        sample(f"{step * 11} ns after release")
+    checks.expect(not bad, f"outputs resolved after reset ({bad[:4]})")
+    loop.stop()
+    checks.finish()
