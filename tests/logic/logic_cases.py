@@ -11,6 +11,8 @@ from model import bitwise
 
 TRAIN_LIMIT_US = 100
 RETRAIN_LIMIT_US = 40
+RANGE_OFFSET_V = 0.12
+TRIM_OFFSET_V = 0.04
 CAL = STATES_BY_NAME["CAL"]
 WAIT_DATA = STATES_BY_NAME["WAIT_DATA"]
 ACQ = STATES_BY_NAME["ACQ"]
@@ -121,9 +123,8 @@ async def train_short_minus(dut):
 async def cal_out_of_range(dut):
     """An input offset beyond the DAC range: cal_fail, end codes kept, training goes on"""
     checks = Checks(dut)
-    offset_v = float(os.environ.get("LOGIC_RANGE_OFFSET_V", "0.3"))
     lane = bitwise.Lane(params(), channel="short", ppm=100, seed=12, pattern="idle",
-                        input_offset_v=offset_v)
+                        input_offset_v=RANGE_OFFSET_V)
     loop = await boot(dut, lane)
     reached = await loop.wait_state({WAIT_DATA, ACQ, MISSION, FAIL}, 40)
     status = await loop.status()
@@ -314,7 +315,7 @@ async def trim_reload(dut):
     """The trim of the boost code is loaded at every boost change"""
     checks = Checks(dut)
     lane = bitwise.Lane(params(), channel="long", ppm=50, seed=19, pattern="idle",
-                        input_offset_v=float(os.environ.get("LOGIC_TRIM_OFFSET_V", "0.02")))
+                        input_offset_v=TRIM_OFFSET_V)
     loop = await boot(dut, lane)
     changes = []
     misses = []

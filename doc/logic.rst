@@ -1,0 +1,406 @@
+Lane logic
+==========
+
+The lane logic trains the receiver from reset and then recovers the clock. It reads the 16
+slicer lines of the lane at 250 MHz, sets the CTLE boost, the offset DAC and both phase
+interpolators, and reports its state through a small register block. It is synthesisable
+SystemVerilog in ``rtl/``.
+
+Two clocks are used. The word logic runs on ``clk250`` (4 ns, from the lane's divider) and
+assembles one 16-bit data word and 16 edge samples every second cycle (8 ns, 16 UI). The
+register block and a watchdog run on ``clk_cfg`` (50 MHz, from the system), so you can read the
+status even when ``clk250`` never starts. ``rst_n`` is asserted asynchronously and released
+through a two-stage synchroniser in each domain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Use
+   * - ``clk250``
+     - in
+     - word clock from the lane
+   * - ``clk_cfg``
+     - in
+     - register clock from the system, 50 MHz
+   * - ``rst_n``
+     - in
+     - reset, active low, asynchronous assertion
+   * - ``d0[3:0]``, ``d1[3:0]``, ``e0[3:0]``, ``e1[3:0]``
+     - in
+     - slicer lines, changing on the falling edge of ``clk250``; bit 0 is the oldest
+   * - ``boost[2:0]``
+     - out
+     - CTLE code
+   * - ``offset[5:0]``
+     - out
+     - offset DAC code, offset binary, 32 is zero
+   * - ``pid[5:0]``, ``pie[5:0]``
+     - out
+     - data and edge interpolator codes, Gray-coded, straight from flip-flops
+   * - ``cfg_we``, ``cfg_addr[3:0]``, ``cfg_wdata[15:0]``
+     - in
+     - register write, sampled on ``clk_cfg``
+   * - ``cfg_rdata[15:0]``
+     - out
+     - register read data, from ``cfg_addr`` without a clock
+
+Every code moves by at most one step a ``clk250`` cycle, so the lane never sees a jump.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Module
+     - Clock
+     - Function
+   * - ``rx_logic``
+     - both
+     - top, register block, status handshake, clock-present bit and watchdog
+   * - ``deser2``
+     - clk250
+     - pairs two cycles of lines into a data word and an edge word, oldest bit first
+   * - ``sequencer``
+     - clk250
+     - training states and their time-outs, the boost and offset outputs
+   * - ``offset_cal``
+     - clk250
+     - successive approximation of the DAC for each boost code, the check about the trim,
+       and the table of 8 trims
+   * - ``boost_search``
+     - clk250
+     - edge-margin scan at each boost code and the pick
+   * - ``cdr``
+     - clk250
+     - Alexander phase detector, proportional and integral paths, phase accumulator,
+       ``pid`` and ``pie``
+   * - ``prbs_check``
+     - clk250
+     - self-synchronising PRBS7 and PRBS31 checker with an error counter
+   * - ``reset_sync``, ``bit_sync``
+     - either
+     - reset release and two-flip-flop synchronisers
+
+Training
+--------
+
+After reset the sequencer walks through the states below. Each time-out sets the state's code
+in the status register and stops in FAIL, where the CDR keeps tracking until a retrain or a
+reset. The budget column is the time that training on the model takes at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 50 14 18
+
+   * - Code
+     - State
+     - Action
+     - Time-out
+     - Budget
+   * - 1
+     - BIAS
+     - waits for the analog bias to settle, boost 0, DAC at zero
+     - fixed 2 us
+     - 2 us
+   * - 2
+     - CAL
+     - trims the DAC at each of the 8 boost codes with the far end idle
+     - 30 us
+     - 8 us
+   * - 3
+     - WAIT_DATA
+     - at boost 4 and its trim, waits until the line is no longer idle about the trim and
+       carries transitions
+     - 1 ms
+     - under 1 us once data is present
+   * - 4
+     - ACQ
+     - runs the CDR for 512 words (4.1 us) so the integral path finds the frequency offset
+     - 20 us
+     - 4.1 us
+   * - 5
+     - SEARCH
+     - scans the edge margin at each boost code and picks the widest
+     - 60 us
+     - 8 x 2.5 us
+   * - 6
+     - LOCK
+     - sets the chosen boost and its trim, waits 32 words and for PRBS lock
+     - 20 us
+     - 0.3 to 1 us
+   * - 7
+     - MISSION
+     - tracks; a PRBS loss only sets a status bit
+     - none
+     -
+   * - 8
+     - FAIL
+     - the CDR keeps tracking; a retrain command leaves it
+     - none
+     -
+
+A retrain, by command or after a loss of lock, starts at WAIT_DATA and skips calibration, so
+it takes about 30 us.
+
+Offset calibration
+~~~~~~~~~~~~~~~~~~
+
+For each boost code the calibration first finds the DAC's sign from the ones at codes 0 and
+63, unless an earlier code has already shown it. A successive approximation over the 6 bits
+then looks for the code where d0 and d1 together read half ones. Each decision counts 8 words
+(64 bits of each slicer) after the code has arrived and 2 words of settling.
+
+The trim is kept only if it passes a check. At the trim less 8 codes both d0 and d1 must read
+at least 7/8 ones, and at the trim plus 8 at most 1/8 ones, or the reverse for a DAC of the
+other sign. An idle line passes easily, because 8 codes are about 16 mV at the LA input. Live
+data fails, because the signal swamps the DAC span. On a failed check the state waits 64 words
+and calibrates the same code again, and the table entry keeps its reset value of 32. If the
+check still fails when the 30 us time-out expires, ``cal_fail`` is set and the state stops in
+FAIL.
+
+A trim that ends at code 0 or 63 with both slicers still one-sided on both sides means that the
+input offset lies beyond the DAC's range. The end code is kept, ``cal_fail`` is set and
+calibration goes on with the next boost code.
+
+The DAC code always follows the table entry of the current boost code, so every boost change
+also loads that code's trim.
+
+Waiting for data
+~~~~~~~~~~~~~~~~
+
+Acquisition starts only when the same check fails at the acquisition boost code and the line
+has had transitions within the last 64 words. An idle line with noise toggles the slicers at
+the trim, but it cannot toggle them 8 codes away, so it is never taken for data. A far end
+that drives a steady level fails the check but has no transitions, so it is not taken for data
+either.
+
+Clock recovery
+~~~~~~~~~~~~~~
+
+The phase detector compares each edge sample with the data bits on either side of it. When the
+two bits differ, an edge sample equal to the older bit votes early (move later) and one equal
+to the newer bit votes late. The votes of a word are summed, and the sign of the sum steps the
+loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - phase accumulator
+     - 20 bits, 6 integer bits of interpolator code and 14 fraction bits
+   * - proportional step
+     - 0.5 code a word
+   * - integral step
+     - 2^-10 code a word, each word
+   * - integral range
+     - +-0.5 code a word (about +-980 ppm)
+   * - loss of lock
+     - integral path beyond +-300 ppm (0.154 code a word), or 64 words without a transition
+   * - ``pid``
+     - integer part of the accumulator
+   * - ``pie``
+     - ``pid`` + 16 + scan offset
+
+A frequency offset of 200 ppm is 0.1 code a word. While the boost search scans, the votes are
+masked but the integral path keeps both codes turning, so the scan stays on the same edge.
+
+Boost search
+~~~~~~~~~~~~
+
+For each boost code the search lets the loop settle for 32 words with votes on. It then
+masks the votes and steps the edge interpolator from 12 codes before the edge to 12 codes
+after it. At each step it waits 2 words and until ``pie`` has arrived, then counts one PRBS7
+period (8 words). A step at which the edge samples agree sometimes with the older and
+sometimes with the newer bit lies in the crossing region. The margin of the code is 32 codes
+less the number of such steps. The widest margin wins. When several codes share it, the middle
+of the first and last of them is taken if it shares the margin too.
+
+A window without any transition stops the search. It starts again from boost 0 once 16
+words in a row carry transitions, within the state's own time-out.
+
+PRBS checker
+~~~~~~~~~~~~
+
+The checker predicts each bit from the received bits (x^7 + x^6 + 1 or x^31 + x^28 + 1), so it
+synchronises itself in one word. A word is clean when no bit disagrees and the last 31 bits
+are not all zero, because a steady 0 satisfies either polynomial. Eight clean words give lock.
+While unlocked it tries the other polynomial every 16 words. Four words in a row that are not
+clean lose lock, and the checker then tries the other polynomial. Errors are counted only in
+mission, saturating at 65535.
+
+Mission and retraining
+~~~~~~~~~~~~~~~~~~~~~~
+
+In mission the CDR keeps tracking whatever the far end sends. A loss of PRBS lock, from
+payload or a change of pattern, only sets ``prbs_lost``. The lane retrains only on the retrain
+command or on a loss that does not depend on the payload: 64 words without a transition, or
+the integral path beyond +-300 ppm. After such a loss the integral path is cleared first.
+
+Registers
+---------
+
+The register block runs on ``clk_cfg``. The status fields come from the word clock through a
+toggle handshake, so a read returns a consistent snapshot that is at most a few hundred
+nanoseconds old.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 68
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - CONTROL
+     - W
+     - bit 0: retrain (write 1)
+   * - 1
+     - STATUS
+     - R
+     - see below
+   * - 2
+     - CODES
+     - R
+     - [2:0] boost, [13:8] offset
+   * - 3
+     - PHASE
+     - R
+     - [5:0] pid, [13:8] pie, both binary
+   * - 4
+     - ERRORS
+     - R
+     - PRBS bit errors in mission
+   * - 5 to 8
+     - TRIMS
+     - R
+     - trims of boost codes 2n (bits [5:0]) and 2n + 1 (bits [13:8]) at address 5 + n
+   * - 9
+     - FREQ
+     - R
+     - integral path, signed, 2^-14 code a word
+   * - 10
+     - TRAIN_TIME
+     - R
+     - words of 8 ns from reset or from the last retrain to mission
+
+.. list-table:: STATUS
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - Bits
+     - Name
+     - Meaning
+   * - [3:0]
+     - state
+     - state code from the training table
+   * - [7:4]
+     - timeout
+     - code of the state that timed out, 0 if none
+   * - 8
+     - prbs_lock
+     - checker locked
+   * - 9
+     - prbs31
+     - polynomial in use is PRBS31
+   * - 10
+     - prbs_lost
+     - lock was lost since mission was entered
+   * - 11
+     - cal_fail
+     - a trim failed its check or ran out of range
+   * - 12
+     - clk250_present
+     - ``clk250`` toggled within the last 16 ``clk_cfg`` cycles
+   * - 13
+     - watchdog
+     - mission not reached within 120 us of reset or of the last retrain command
+   * - 14
+     - mission
+     - in mission
+
+Synthesis
+---------
+
+``make rtl`` synthesises the logic with Yosys to the kit's standard cells (typical Liberty)
+and fails on a latch, a multiple driver or any warning. The netlist and the cell statistics
+are left in ``build/rtl/``.
+
+Training on the model
+---------------------
+
+``make train CHANNEL=long`` (or ``short``) runs the logic in Icarus against the bit-by-bit model
+with the typical corner's parameters (``tests/cases/params_tt.json``) at +200 and -200 ppm, and
+prints the codes found and the training time. The far end stays idle until calibration ends.
+The benches of the model and the lane call the same driver from Python:
+
+.. code-block:: python
+
+   from benches import train
+   result = train.train(params_path, "long", 0.0, folder)
+
+The result holds ``locked``, ``train_us`` (reset release to PRBS lock, model time),
+``boost``, ``trims``, ``offset``, ``pid``, ``pie``, ``pid_mean`` (circular mean of the phase
+accumulator over 64 words after lock), ``margins``, ``retrain_us`` (for ``case="retrain"``: a
+swap from the short to the given channel after lock, then the retrain command) and ``trace``
+(a CSV of time, state and codes).
+
+Logic bench
+-----------
+
+``make logic`` runs the logic bench, and the command bench ``logic`` of the sign-off
+configuration runs the same script once. The bench closes the loop around the model: at each
+``clk250`` cycle it reads the codes from the logic, steps the model by 8 UI and drives the 16
+lines for the next rising edge. It prints ``cases`` and ``failures``. A case fails on any
+failed check in it and counts as one failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - What it checks
+   * - ``train_long_plus``, ``train_long_minus``
+     - long channel at +200 and -200 ppm: PRBS lock within 100 us of reset, no time-out,
+       cal_fail clear, offset equal to the trim of the chosen boost, ``pie`` = ``pid`` + 16,
+       no PRBS error after lock
+   * - ``train_short_plus``, ``train_short_minus``
+     - the same on the short channel
+   * - ``cal_out_of_range``
+     - an input offset of 0.12 V at the LA input, beyond the DAC: cal_fail set, every trim kept
+       at an end code, no calibration time-out, training goes on
+   * - ``cal_live_data``
+     - the far end sends from reset: calibration retries at least twice, no trim other than 32
+       is kept, and the time-out sets cal_fail and the calibration code and stops in FAIL
+   * - ``idle_then_late_far_end``
+     - 1 mV rms noise on an idle line after the trim: no acquisition for 20 us, then training
+       once the far end sends
+   * - ``steady_zero``
+     - a steady 0 in mission: no PRBS lock and no boost search on it, mission left, and lock
+       again when PRBS7 returns
+   * - ``payload_and_prbs31``
+     - payload after lock sets prbs_lost and keeps mission; after a change to PRBS31 the
+       checker relocks with the PRBS31 bit set, with no retrain at +200 ppm
+   * - ``retrain``
+     - a silent far end in mission restarts at acquisition with the integral path cleared and
+       locks again without calibration; a swap from the short to the long channel and the
+       retrain command lock again within 40 us, starting at acquisition
+   * - ``no_word_clock``
+     - clock-present bit set while ``clk250`` runs and clear after it stops; from reset with no
+       ``clk250`` the status reads without X and the watchdog fires by 130 us
+   * - ``trim_reload``
+     - with a 40 mV input offset the trims differ between boost codes, and after every boost
+       change outside calibration the DAC code equals that code's trim
+   * - ``reset_outputs``
+     - no X or Z on any output, every register address included, while reset is asserted and
+       for 4 us after its release
