@@ -117,7 +117,7 @@ class Loop:
             if state != self.state:
                 self.state = state
                 self.state_log.append((self.lane.time_s, state))
-            for monitor in self.monitors:
+            for monitor in list(self.monitors):
                 monitor(self, boost, offset, pid, pie)
             if self.trace and self.cycles % self.trace_every == 0:
                 self.trace.writerow([f"{self.lane.time_s * 1e6:.4f}", STATES.get(state, state), boost,

@@ -37,6 +37,7 @@ async def train_lane(dut):
     channel = os.environ["TRAIN_CHANNEL"]
     ppm = float(os.environ["TRAIN_PPM"])
     params = bitwise.load_params(os.environ["TRAIN_PARAMS"])
+    # the retrain always swaps from the short to the long channel
     first_channel = "short" if case == "retrain" else channel
     lane = bitwise.Lane(params, channel=first_channel, ppm=ppm, seed=int(os.environ["TRAIN_SEED"]),
                         pattern="idle")
@@ -45,7 +46,7 @@ async def train_lane(dut):
 
     # far end idle until calibration ends
     def far_end(loop, *codes):
-        if loop.state is not None and loop.state > logic_loop.STATES_BY_NAME["CAL"] and lane.pattern == "idle":
+        if loop.state is not None and loop.state > logic_loop.STATES_BY_NAME["CAL"]:
             lane.set_pattern("prbs7")
             loop.monitors.remove(far_end)
 
@@ -61,7 +62,7 @@ async def train_lane(dut):
     dut._log.info("locked %s after %s us", result["locked"], result["train_us"])
 
     if case == "retrain" and result["locked"]:
-        lane.set_channel(channel)
+        lane.set_channel("long")
         await logic_loop.Timer(2, unit="us")
         command_s = lane.time_s
         await loop.write(logic_loop.CONTROL, 1)
@@ -70,7 +71,7 @@ async def train_lane(dut):
         again = loop.entered(MISSION, since_s=command_s)
         result["locked"] = again is not None
         result["retrain_us"] = (again - command_s) * 1e6 if again is not None else None
-        dut._log.info("retrain on the %s channel: %s us", channel, result["retrain_us"])
+        dut._log.info("retrain on the long channel: %s us", result["retrain_us"])
 
     result.update(await collect(loop, dut))
     result["states"] = [[round(time_s * 1e6, 3), logic_loop.STATES.get(state, state)]

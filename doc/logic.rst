@@ -351,9 +351,10 @@ The benches of the model and the lane call the same driver from Python:
 
 The result holds ``locked``, ``train_us`` (reset release to PRBS lock, model time),
 ``boost``, ``trims``, ``offset``, ``pid``, ``pie``, ``pid_mean`` (circular mean of the phase
-accumulator over 64 words after lock), ``margins``, ``retrain_us`` (for ``case="retrain"``: a
-swap from the short to the given channel after lock, then the retrain command) and ``trace``
-(a CSV of time, state and codes).
+accumulator over 64 words after lock), ``margins``, ``retrain_us`` and ``trace`` (a CSV of
+time, state and codes). With ``case="retrain"`` the lane trains on the short channel, the
+channel is swapped to the long one after lock, and ``retrain_us`` runs from the retrain
+command to lock again.
 
 Logic bench
 -----------

@@ -43,7 +43,7 @@ def params():
 def far_end_after_calibration(lane, pattern="prbs7"):
     """Monitor that starts the far end once calibration is over."""
     def monitor(loop, *codes):
-        if loop.state is not None and loop.state > CAL and lane.pattern == "idle":
+        if loop.state is not None and loop.state > CAL:
             lane.set_pattern(pattern)
             loop.monitors.remove(monitor)
     return monitor
