@@ -3,7 +3,7 @@
 import csv
 
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 WORD_PERIOD_NS = 4
 CFG_PERIOD_NS = 20
@@ -94,36 +94,41 @@ class Loop:
     # one model step a clk250 cycle
     async def _run(self):
         dut = self.dut
-        half = WORD_PERIOD_NS / 2
+        clock = dut.clk250
+        boost, offset, pid, pie = dut.boost, dut.offset, dut.pid, dut.pie
+        lines_out = (dut.d0, dut.d1, dut.e0, dut.e1)
+        state_signal = dut.control.state
+        locked_signal = dut.pattern_check.locked
+        word_clock = None
         while self.running:
             if not self.word_clock:
-                await Timer(WORD_PERIOD_NS, unit="ns")
+                if word_clock is not None:
+                    word_clock.cancel()
+                    word_clock = None
+                    clock.value = 0
+                await Timer(WORD_PERIOD_NS * 25, unit="ns")
                 continue
-            dut.clk250.value = 1
-            await Timer(half, unit="ns")
-            boost = int(dut.boost.value)
-            offset = int(dut.offset.value)
-            pid = int(dut.pid.value)
-            pie = int(dut.pie.value)
-            lines = self.lane.step(boost, offset, pid, pie)
-            dut.clk250.value = 0
-            dut.d0.value = _nibble(lines[0:4])
-            dut.d1.value = _nibble(lines[4:8])
-            dut.e0.value = _nibble(lines[8:12])
-            dut.e1.value = _nibble(lines[12:16])
+            if word_clock is None:
+                word_clock = Clock(clock, WORD_PERIOD_NS, unit="ns").start(start_high=True)
+            await FallingEdge(clock)
+
+            # codes presented at the last rising edge, lines for the next one
+            codes = (int(boost.value), int(offset.value), int(pid.value), int(pie.value))
+            lines = self.lane.step(*codes)
+            for index, signal in enumerate(lines_out):
+                signal.value = _nibble(lines[4 * index:4 * index + 4])
             self.cycles += 1
 
-            state = int(dut.control.state.value)
+            state = int(state_signal.value)
             if state != self.state:
                 self.state = state
                 self.state_log.append((self.lane.time_s, state))
             for monitor in list(self.monitors):
-                monitor(self, boost, offset, pid, pie)
+                monitor(self, *codes)
             if self.trace and self.cycles % self.trace_every == 0:
-                self.trace.writerow([f"{self.lane.time_s * 1e6:.4f}", STATES.get(state, state), boost,
-                                     offset, ungray(pid), ungray(pie),
-                                     int(dut.pattern_check.locked.value)])
-            await Timer(half, unit="ns")
+                self.trace.writerow([f"{self.lane.time_s * 1e6:.4f}", STATES.get(state, state),
+                                     codes[0], codes[1], ungray(codes[2]), ungray(codes[3]),
+                                     int(locked_signal.value)])
 
     # model time since the reset release, or since a given model time
     def elapsed_us(self, since_s=None):
