@@ -13,6 +13,7 @@ SPAN = 128
 PERIOD = bench.CLOCK_PERIOD
 TX_START = 1e-9
 CODE_ARRIVAL = 0.2e-9
+RESET_EDGE = 100e-12
 OFFSET_ZERO = 32
 PATTERNS = ("prbs7", "prbs31", "idle", "zeros", "payload")
 CHANNELS = ("short", "long")
@@ -108,11 +109,11 @@ class Lane:
         self.pending = {"data": [], "edge": []}
         self.data_phase = self.data_rise[self.pid]
         self.edge = 0
-        phase = int(params["word"]["clk250_phase"]) % CYCLES
-        first = int(np.ceil((bench.RESET_RELEASE - bench.CLOCK_START) / PERIOD))
-        first += (phase - first) % CYCLES
+        # clk250 first rises from the clkd edge clk250_phase edges after reset release
+        release = bench.RESET_RELEASE + RESET_EDGE / 2
+        after = int(np.floor((release - bench.CLOCK_START - self.data_phase) / PERIOD)) + 1
         self.cycles = {}
-        self._run(first)
+        self._run(after + int(params["word"]["clk250_phase"]) + 1)
         self.time_s = self._clkd(self.edge - 1) + self.clk250_delay
 
     # pattern and channel
