@@ -89,7 +89,7 @@ def model_bench(corner, path, values):
         if len(times) == 2:
             show(f"train_{channel}_us", measure.worst(times, "max"))
 
-    result = train(path, "short", PPM, corner.folder / "retrain", case="retrain")
+    result = train(path, "long", PPM, corner.folder / "retrain", case="retrain")
     if result.get("locked") and result.get("retrain_us") is not None:
         show("retrain_us", float(result["retrain_us"]))
     else:

@@ -1,0 +1,67 @@
+"""Corner run helpers: trained codes and the model's words against a lane's"""
+
+import numpy as np
+import pytest
+
+from benches import bench, corner, measure
+from model import bitwise
+from tests.test_model import flat_params, ideal_channel  # noqa: F401
+
+
+def test_trained_codes_take_the_boost_trim_and_round_the_mean():
+    print("boost 5 takes trim 5; a circular mean of 63.7 rounds to code 0")
+    result = {"locked": True, "boost": 5, "trims": [30, 31, 32, 33, 34, 35, 36, 37],
+              "pid_mean": 63.7}
+    assert corner.trained_codes(result) == (5, 35, 0, 16)
+    result["pid_mean"] = 10.4
+    assert corner.trained_codes(result) == (5, 35, 10, 26)
+
+
+def test_trained_codes_need_lock():
+    with pytest.raises(measure.MeasureError):
+        corner.trained_codes({"locked": False, "boost": 1, "trims": [32] * 8, "pid_mean": 3.0})
+
+
+def test_percent_in_both_orders():
+    assert corner.percent(90.0, 100.0) == pytest.approx(10.0)
+    assert corner.percent(110.0, 100.0) == pytest.approx(10.0)
+    assert corner.percent(100.0, 90.0) == pytest.approx(11.11, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        corner.percent(1.0, 0.0)
+
+
+def model_run(values, codes, steps=40):
+    boost, offset, pid, pie = codes
+    lane = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie)
+    times, words = [], []
+    for _ in range(steps):
+        words.append(lane.step(boost, offset, bench.gray(pid), bench.gray(pie)))
+        times.append(lane.time_s)
+    return np.array(times), np.array(words)
+
+
+def test_model_words_agree_with_themselves(ideal_channel):  # noqa: F811
+    print("the model's own words at its own clk250 edges: no mismatch, no time offset")
+    values = flat_params()
+    codes = (0, 32, 8, 24)
+    times, words = model_run(values, codes)
+    mismatches, offset_ns = corner.model_words(values, "long", codes, times[10:30], words[10:30])
+    assert mismatches == 0
+    assert offset_ns == pytest.approx(0.0, abs=1e-6)
+
+
+def test_model_words_catch_a_word_shift(ideal_channel):  # noqa: F811
+    print("words one clk250 period late against their edges differ")
+    values = flat_params()
+    codes = (0, 32, 8, 24)
+    times, words = model_run(values, codes)
+    mismatches, _ = corner.model_words(values, "long", codes, times[10:30], words[9:29])
+    assert mismatches > 20
+
+
+def test_model_words_fail_off_the_word_clock(ideal_channel):  # noqa: F811
+    values = flat_params()
+    codes = (0, 32, 8, 24)
+    times, words = model_run(values, codes)
+    with pytest.raises(measure.MeasureError):
+        corner.model_words(values, "long", codes, times[10:30] + 2e-9, words[10:30])
