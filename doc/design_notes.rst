@@ -166,3 +166,22 @@ Slow bias lines at power-up
    was pulled down by 50 uA, and the vbn line (about 6 pF of tail gates) was charged by
    another 50 uA. The two regenerating branches of the bias cell are now four units wide
    (200 uA each), so vbp settles in about 3 ns and vbn in about 12 ns.
+
+Link model
+----------
+
+Interpolator table read before settling
+   The first model read each code's phase on the last clkd edge before a 5 ns dwell ended.
+   The code's retiming delays it by about 4.3 ns, so that edge was the first one after the
+   change, before the phase had settled (837 ps against 776 ps settled for code 8 at ss,
+   339 ps against about 290 ps for code 40), and the lane's pid landed up to 60 ps off the
+   eye centre. The sweep now locates each code's change from the latency of the first step,
+   reads the code on the last edge before the next code takes effect, at least two edges
+   after its own change, and covers all 64 codes on both edges of both interpolators.
+
+Eye height at the limited swing
+   The model's agreement was judged on the eye height at the LA output, which is the
+   limited swing (902 to 999 mVppd) in every run with an open eye, so it passed whenever the
+   eye was open. The lane benches now also compare the eye height and width at the LA input
+   (the CTLE output) and the eye width at the LA output.
+
