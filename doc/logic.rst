@@ -384,11 +384,14 @@ failed check in it and counts as one failure.
      - the far end sends from reset: calibration retries at least twice, no trim other than 32
        is kept, and the time-out sets cal_fail and the calibration code and stops in FAIL
    * - ``idle_then_late_far_end``
-     - 1 mV rms noise on an idle line after the trim: no acquisition for 20 us, then training
+     - 1 mV rms noise on an idle line after the trim: no acquisition for 10 us, then training
        once the far end sends
    * - ``steady_zero``
      - a steady 0 in mission: no PRBS lock and no boost search on it, mission left, and lock
        again when PRBS7 returns
+   * - ``zeros_during_search``
+     - a steady 0 for 5 us in the middle of the boost search: the search starts again once
+       data returns, no boost code scores the full margin, and the lane locks
    * - ``payload_and_prbs31``
      - payload after lock sets prbs_lost and keeps mission; after a change to PRBS31 the
        checker relocks with the PRBS31 bit set, with no retrain at +200 ppm

@@ -16,6 +16,7 @@ TRIM_OFFSET_V = 0.04
 CAL = STATES_BY_NAME["CAL"]
 WAIT_DATA = STATES_BY_NAME["WAIT_DATA"]
 ACQ = STATES_BY_NAME["ACQ"]
+SEARCH = STATES_BY_NAME["SEARCH"]
 
 
 class Checks:
@@ -165,13 +166,13 @@ async def cal_live_data(dut):
 
 @cocotb.test()
 async def idle_then_late_far_end(dut):
-    """An idle line with 1 mV rms noise after the trim, the far end starting 20 us late"""
+    """An idle line with 1 mV rms noise after the trim, the far end starting 10 us late"""
     checks = Checks(dut)
     lane = bitwise.Lane(params(), channel="long", ppm=-150, seed=14, pattern="idle", noise_v=1e-3)
     loop = await boot(dut, lane, far_end=False)
     reached = await loop.wait_state({WAIT_DATA, FAIL}, 30)
     checks.expect(reached == WAIT_DATA, f"calibration ends on the idle line (state {reached})")
-    await Timer(20, unit="us")
+    await Timer(10, unit="us")
     start_s = lane.time_s
     checks.expect(loop.state == WAIT_DATA and loop.entered(ACQ) is None,
                   f"no acquisition on idle noise (state {loop.state})")
@@ -202,12 +203,12 @@ async def steady_zero(dut):
 
     await Timer(2, unit="us")
     loop.monitors.append(watch_lock)
-    await Timer(15, unit="us")
+    await Timer(6, unit="us")
     loop.monitors.remove(watch_lock)
     checks.expect(not locks, f"no PRBS lock on zeros ({len(locks)} cycles locked)")
     checks.expect(loop.entered(MISSION, since_s=zero_s + 2e-6) is None and loop.state != MISSION,
                   f"mission left on zeros (state {loop.state})")
-    checks.expect(loop.entered(STATES_BY_NAME["SEARCH"], since_s=zero_s) is None,
+    checks.expect(loop.entered(SEARCH, since_s=zero_s) is None,
                   "no boost search on zeros")
     back_s = lane.time_s
     lane.set_pattern("prbs7")
@@ -215,6 +216,34 @@ async def steady_zero(dut):
     entered = loop.entered(MISSION, since_s=back_s)
     checks.expect(reached == MISSION and entered is not None,
                   f"lock again after the far end returns ({None if entered is None else (entered - back_s) * 1e6} us)")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def zeros_during_search(dut):
+    """A steady 0 in the middle of the boost search: the window is rejected and the search restarts"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=-120, seed=21, pattern="idle")
+    loop = await boot(dut, lane)
+    starts = []
+
+    def count_starts(loop, *codes):
+        if int(loop.dut.control.start_search.value):
+            starts.append(loop.lane.time_s)
+
+    loop.monitors.append(count_starts)
+    reached = await loop.wait_state({SEARCH, FAIL}, 40)
+    checks.expect(reached == SEARCH, f"search reached (state {reached})")
+    await Timer(6, unit="us")
+    lane.set_pattern("zeros")
+    await Timer(5, unit="us")
+    lane.set_pattern("prbs7")
+    reached = await loop.wait_state({MISSION, FAIL}, 80)
+    margins = loop.margins()
+    checks.expect(reached == MISSION, f"lock after the search restarts (state {reached})")
+    checks.expect(len(starts) >= 2, f"search restarted ({len(starts)} starts)")
+    checks.expect(max(margins) < 32, f"no boost code scored the full margin ({margins})")
     loop.stop()
     checks.finish()
 

@@ -11,6 +11,7 @@ from benches import train  # noqa: E402
 
 CASES = ["train_long_plus", "train_long_minus", "train_short_plus", "train_short_minus",
          "cal_out_of_range", "cal_live_data", "idle_then_late_far_end", "steady_zero",
+         "zeros_during_search",
          "payload_and_prbs31", "retrain", "no_word_clock", "trim_reload", "reset_outputs"]
 
 
