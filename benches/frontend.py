@@ -281,7 +281,7 @@ def run_pi(corner, common_mode):
     names = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "save ckip ckin clkd clkdb clke clkeb clk250",
-               f"tran 50p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
+               f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
                "let cd = v(clkd)", "let cdb = v(clkdb)", "let ce = v(clke)", "let ceb = v(clkeb)",
                "let c250 = v(clk250)",
                "wrdata pi_phase.txt " + " ".join(names), "rusage totcputime", ".endc", ".end"]
@@ -338,15 +338,17 @@ def pi_tables(table, vdd, codes, arrivals):
 def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES):
     """Settled edge phase of every code, and the retiming latency (s).
 
-    codes[i] arrives at arrivals[i]; the first code has stood since long
-    before arrivals[1], so the first move after arrivals[1] gives the latency
-    without ambiguity. Every later code takes effect at the first edge that
-    moves near its arrival plus that latency, and is read on the last edge
-    before the next code takes effect, at least settled_edges edges after its
-    own change. Phases are in s after the reference's rising crossing, in
-    [0, period). The latency is the shortest time from an arrival to its
-    change: a code takes effect on the first edge at least that long after it
-    arrives, as the arrivals fall at every phase of the output clock.
+    codes[i] arrives at arrivals[i] and takes effect on the first edge at
+    least the latency after it, so up to one period later than that. The
+    first code has stood since start-up, so its move after arrivals[1] lies
+    within a period of the latency. Every later code whose edge steps by
+    more than half a nominal code within a period of that move gives one
+    sample of the time from arrival to change, and the latency is the
+    shortest of them; the arrivals fall at every phase of the output clock.
+    Each code is then read on the last edge before the next one can take
+    effect, at least settled_edges edges after its own change, because the
+    first edges after a change have not settled. Phases are in s after the
+    reference's rising crossing, in [0, period).
     """
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -359,36 +361,39 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     index = np.searchsorted(reference, edges, side="right") - 1
     phase = (edges - reference[index]) % period
     step = np.abs((np.diff(phase) + period / 2) % period - period / 2)
-    moved = np.concatenate(([False], step > period / 256))
+    moved = np.concatenate(([False], step > period / 128))
+    arrivals = np.asarray(arrivals, dtype=float)
 
-    # latency from the first step, out of a long steady code
+    # first move out of the first code, which has stood since start-up
     first = np.nonzero(moved & (edges > arrivals[1]))[0]
     if first.size == 0:
         raise measure.MeasureError("the edge never moved after the first code step")
-    guess = edges[first[0]] - arrivals[1]
+    anchor = edges[first[0]] - arrivals[1]
 
-    # change of every later code near its arrival plus the latency
-    changes = [None]
-    for position in range(1, len(codes)):
-        after = np.nonzero(moved & (edges > arrivals[position] + guess - 0.75 * period))[0]
-        if after.size == 0:
-            raise measure.MeasureError(f"code {codes[position]} never took effect")
-        changes.append(int(after[0]))
-    latency = min(edges[changes[position]] - arrivals[position]
-                  for position in range(1, len(codes)))
+    # shortest arrival-to-change among the codes that step visibly
+    samples = []
+    for arrival in arrivals[1:]:
+        window = (edges > arrival + anchor - period + period / 50) & (edges < arrival + anchor + period)
+        visible = np.nonzero(moved & window)[0]
+        if visible.size:
+            samples.append(edges[visible[0]] - arrival)
+    if len(samples) < len(codes) // 4:
+        raise measure.MeasureError("too few codes step visibly to find the latency")
+    latency = float(min(samples))
 
+    changes = np.searchsorted(edges, arrivals + latency)
+    changes[0] = 0
     phases = {}
     for position in range(len(codes) - 1):
         read = changes[position + 1] - 1
-        start = 0 if changes[position] is None else changes[position]
-        if read - start < settled_edges:
+        if read - changes[position] < settled_edges or changes[position + 1] >= edges.size:
             raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
                                        "edges between its change and the next")
         phases.setdefault(codes[position], float(phase[read]))
     missing = sorted(set(range(64)) - set(phases))
     if missing:
         raise measure.MeasureError(f"no phase for codes {missing}")
-    return [phases[code] for code in range(64)], float(latency)
+    return [phases[code] for code in range(64)], latency
 
 
 def rising_crossings(t, v, level):
