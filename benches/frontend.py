@@ -13,7 +13,7 @@ DAC_CODES = (0, 32, 63)
 APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
 APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
-PI_START = 12e-9
+PI_START = 16e-9
 PI_STEP = 4e-9
 PI_SETTLED_EDGES = 2
 
@@ -250,8 +250,13 @@ def gray_pwl(net, codes, arrivals, vdd, edge=50e-12):
 
 
 def code_schedule():
-    """Codes of the data interpolator and their arrival times; the sweep ends on a wrap."""
-    codes = list(range(64)) + [0]
+    """Codes of the data interpolator and their arrival times.
+
+    Code 48 stands from start-up, so the step to code 0 moves the edge a
+    quarter period later and marks the latency beyond doubt. The sweep then
+    turns once and ends on the wrap back to code 0.
+    """
+    codes = [48] + list(range(64)) + [0]
     arrivals = [PI_START + index * PI_STEP for index in range(len(codes))]
     return codes, arrivals
 
@@ -336,19 +341,22 @@ def pi_tables(table, vdd, codes, arrivals):
 
 
 def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES):
-    """Settled edge phase of every code, and the retiming latency (s).
+    """Settled edge phase of every code, and the shortest retiming latency (s).
 
-    codes[i] arrives at arrivals[i] and takes effect on the first edge at
-    least the latency after it, so up to one period later than that. The
-    first code has stood since start-up, so its move after arrivals[1] lies
-    within a period of the latency. Every later code whose edge steps by
-    more than half a nominal code within a period of that move gives one
-    sample of the time from arrival to change, and the latency is the
-    shortest of them; the arrivals fall at every phase of the output clock.
-    Each code is then read on the last edge before the next one can take
-    effect, at least settled_edges edges after its own change, because the
-    first edges after a change have not settled. Phases are in s after the
-    reference's rising crossing, in [0, period).
+    codes[i] arrives at arrivals[i] and changes an edge some time later; in
+    the lane's interpolators that time varies with the code by up to about
+    1.5 ns. The first code has stood since start-up and the second lies a
+    quarter period later, so the move after arrivals[1] anchors the search. Each
+    later code whose edge steps by more than half a nominal code from 1.5
+    periods before to a period after the anchor gives one latency sample: the time from arrival to
+    where the changed edge would have come at the old phase (the edge before
+    it plus a period), which does not depend on the size of the step. The
+    latency is the shortest sample. Each code is read on the last edge
+    before the next code could take effect, so never on a changed edge, and
+    at least settled_edges edges after its own earliest change, because the
+    first edges after a change have not settled. A code read twice keeps its
+    later reading. Phases are in s after the reference's rising crossing, in
+    [0, period).
     """
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -370,18 +378,18 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
         raise measure.MeasureError("the edge never moved after the first code step")
     anchor = edges[first[0]] - arrivals[1]
 
-    # shortest arrival-to-change among the codes that step visibly
+    # shortest latency among the codes that step visibly
     samples = []
-    for arrival in arrivals[1:]:
-        window = (edges > arrival + anchor - period + period / 50) & (edges < arrival + anchor + period)
+    for arrival in arrivals[2:]:
+        window = (edges > arrival + anchor - 1.5 * period) & (edges < arrival + anchor + period)
         visible = np.nonzero(moved & window)[0]
         if visible.size:
-            samples.append(edges[visible[0]] - arrival)
+            samples.append(edges[visible[0] - 1] + period - arrival)
     if len(samples) < len(codes) // 4:
         raise measure.MeasureError("too few codes step visibly to find the latency")
     latency = float(min(samples))
 
-    changes = np.searchsorted(edges, arrivals + latency)
+    changes = np.searchsorted(edges, arrivals + latency - period) + 1
     changes[0] = 0
     phases = {}
     for position in range(len(codes) - 1):
@@ -389,7 +397,7 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
         if read - changes[position] < settled_edges or changes[position + 1] >= edges.size:
             raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
                                        "edges between its change and the next")
-        phases.setdefault(codes[position], float(phase[read]))
+        phases[codes[position]] = float(phase[read])
     missing = sorted(set(range(64)) - set(phases))
     if missing:
         raise measure.MeasureError(f"no phase for codes {missing}")
