@@ -125,7 +125,8 @@ def model_words(values, channel_name, codes, edges, lines):
 
     The model starts from t = 0 as the deck does, so its clk250 edges must
     fall on the transistor lane's and its words must hold the same bits.
-    Returns the data lines that differ and the mean clk250 time offset (ns).
+    Returns the data lines that differ, all eight for a clk250 edge with no
+    model word within 0.4 ns, and the mean clk250 time offset (ns).
     """
     boost, offset, pid, pie = codes
     model = bitwise.Lane(values, channel=channel_name, boost=boost, offset=offset, pid=pid, pie=pie)
@@ -139,8 +140,9 @@ def model_words(values, channel_name, codes, edges, lines):
         nearest = int(np.argmin(np.abs(times - edge)))
         offsets.append(times[nearest] - edge)
         if abs(offsets[-1]) > 0.4 * bitwise.PERIOD:
-            raise measure.MeasureError(f"no model word within 0.4 ns of the clk250 edge at "
-                                       f"{edge * 1e9:.2f} ns")
+            # a word the model does not hold counts as wrong on every data line
+            mismatches += 8
+            continue
         mismatches += int(np.count_nonzero(np.array(words[nearest][:8]) != word[:8]))
     return mismatches, float(np.mean(offsets)) * 1e9
 

@@ -59,9 +59,12 @@ def test_model_words_catch_a_word_shift(ideal_channel):  # noqa: F811
     assert mismatches > 20
 
 
-def test_model_words_fail_off_the_word_clock(ideal_channel):  # noqa: F811
+def test_model_words_off_the_word_clock_count_as_wrong(ideal_channel):  # noqa: F811
+    print("clk250 edges 1.5 ns from every model edge: all 8 data lines of 20 words wrong")
     values = flat_params()
     codes = (0, 32, 8, 24)
     times, words = model_run(values, codes)
-    with pytest.raises(measure.MeasureError):
-        corner.model_words(values, "long", codes, times[10:30] + 2e-9, words[10:30])
+    mismatches, offset_ns = corner.model_words(values, "long", codes, times[10:30] + 1.5e-9,
+                                               words[10:30])
+    assert mismatches == 160
+    assert offset_ns == pytest.approx(-1.5, abs=1e-6)
