@@ -66,11 +66,9 @@ def train(path, channel, ppm, folder, case="train"):
     folder.mkdir(parents=True, exist_ok=True)
     print(f"training on the model: {channel} channel, {ppm:+.0f} ppm, case {case}", flush=True)
     result = driver.train(path, channel, ppm, folder, seed=1, case=case)
-    locked = bool(result.get("locked"))
-    print(f"  locked {locked}, {result.get('train_us', float('nan')):.2f} us, boost "
+    print(f"  locked {bool(result.get('locked'))}, {result.get('train_us')} us, boost "
           f"{result.get('boost')}, offset {result.get('offset')}, pid {result.get('pid')}, "
-          f"pid mean {result.get('pid_mean', float('nan')):.2f}, trace {result.get('trace')}",
-          flush=True)
+          f"pid mean {result.get('pid_mean')}, trace {result.get('trace')}", flush=True)
     return result
 
 
