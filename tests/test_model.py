@@ -201,3 +201,18 @@ def test_committed_params_load():
     values = params.load_params("tests/cases/params_tt.json")
     assert values["corner"]["name"] == "tt"
     assert "make params" in values["generated"]
+
+
+def test_bit_by_bit_errors_match_the_estimate(ideal_channel):
+    print("0.8 V levels in 0.3 V rms noise: Q(2.67) = 3.8e-3, counted over 16000 bits")
+    from benches import measure
+    from channel import prbs
+    lane = bitwise.Lane(flat_params(), pid=8, pie=24, noise_v=0.3, seed=5)
+    estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
+    stream = []
+    for _ in range(2000):
+        stream += bitwise.word_stream(lane.step(0, 32, bench.gray(8), bench.gray(24)))
+    result = measure.compare_bits(prbs.prbs7(127), np.array(stream[64:]))
+    rate = result["errors"] / result["bits"]
+    assert estimate == pytest.approx(3.8e-3, rel=0.05)
+    assert rate == pytest.approx(estimate, rel=0.35)
