@@ -370,6 +370,7 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     phase = (edges - reference[index]) % period
     step = np.abs((np.diff(phase) + period / 2) % period - period / 2)
     moved = np.concatenate(([False], step > period / 128))
+    stepped = np.concatenate(([False], step > period / 96))
     arrivals = np.asarray(arrivals, dtype=float)
 
     # first move out of the first code, which has stood since start-up
@@ -382,10 +383,10 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     samples = []
     for arrival in arrivals[2:]:
         window = (edges > arrival + anchor - 1.5 * period) & (edges < arrival + anchor + period)
-        visible = np.nonzero(moved & window)[0]
+        visible = np.nonzero(stepped & window)[0]
         if visible.size:
             samples.append(edges[visible[0] - 1] + period - arrival)
-    if len(samples) < len(codes) // 4:
+    if len(samples) < 8:
         raise measure.MeasureError("too few codes step visibly to find the latency")
     latency = float(min(samples))
 
