@@ -345,18 +345,19 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
 
     codes[i] arrives at arrivals[i] and changes an edge some time later; in
     the lane's interpolators that time varies with the code by up to about
-    1.5 ns. The first code has stood since start-up and the second lies a
-    quarter period later, so the move after arrivals[1] anchors the search. Each
-    later code whose edge steps by more than half a nominal code from 1.5
-    periods before to a period after the anchor gives one latency sample: the time from arrival to
-    where the changed edge would have come at the old phase (the edge before
-    it plus a period), which does not depend on the size of the step. The
-    latency is the shortest sample. Each code is read on the last edge
-    before the next code could take effect, so never on a changed edge, and
-    at least settled_edges edges after its own earliest change, because the
-    first edges after a change have not settled. A code read twice keeps its
-    later reading. Phases are in s after the reference's rising crossing, in
-    [0, period).
+    2 ns. The first code has stood since start-up and the second lies a
+    quarter period later, so the move after arrivals[1] anchors the search.
+    Each later code whose edge steps by more than 2/3 of a nominal code, from
+    1.5 periods before to a period after the anchor, gives one latency
+    sample: the time from arrival to where the changed edge would have come
+    at the old phase (the edge before it plus a period). A settling edge
+    moves by less, and the sample does not depend on the size of the step.
+    The latency is the shortest sample. Each code is read on the last edge
+    before the next code could take effect, so never on a changed edge
+    unless its step is too small to see, and at least settled_edges edges
+    after its own earliest change, because the first edges after a change
+    have not settled. A code read twice keeps its later reading. Phases are
+    in s after the reference's rising crossing, in [0, period).
     """
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)

@@ -175,9 +175,17 @@ Interpolator table read before settling
    The code's retiming delays it by about 4.3 ns, so that edge was the first one after the
    change, before the phase had settled (837 ps against 776 ps settled for code 8 at ss,
    339 ps against about 290 ps for code 40), and the lane's pid landed up to 60 ps off the
-   eye centre. The sweep now locates each code's change from the latency of the first step,
-   reads the code on the last edge before the next code takes effect, at least two edges
-   after its own change, and covers all 64 codes on both edges of both interpolators.
+   eye centre. The sweep now covers all 64 codes on both edges of both interpolators and
+   reads each code on the last edge before the next code can take effect, at least two
+   edges after its own change.
+
+Interpolator latency not one number
+   Reading each code a fixed time after it arrives failed on the lane's clock tree, because
+   the change comes 2.5 to 4.5 ns after the arrival at tt depending on the code, and a few
+   codes (8 of the data interpolator) put out one edge 70 to 110 ps early on the change.
+   The sweep now starts from code 48, so the first step marks where to look, takes the
+   shortest arrival-to-change over the codes that step by more than 2/3 of a code, and
+   reads every code before the next can take effect.
 
 Eye height at the limited swing
    The model's agreement was judged on the eye height at the LA output, which is the
