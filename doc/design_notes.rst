@@ -181,8 +181,8 @@ Interpolator table read before settling
 
 Interpolator latency not one number
    Reading each code a fixed time after it arrives failed on the lane's clock tree, because
-   the change comes 2.5 to 4.5 ns after the arrival at tt depending on the code, and a few
-   codes (8 of the data interpolator) put out one edge 70 to 110 ps early on the change.
+   the change comes 2.5 to 4.5 ns after the arrival at tt depending on the code, and some
+   codes (8 and 24 of the data interpolator) put out one edge 70 to 110 ps early on the change.
    The sweep now starts from code 48, so the first step marks where to look, takes the
    shortest arrival-to-change over the codes that step by more than 2/3 of a code, and
    reads every code before the next can take effect.
