@@ -193,3 +193,23 @@ Eye height at the limited swing
    eye was open. The lane benches now also compare the eye height and width at the LA input
    (the CTLE output) and the eye width at the LA output.
 
+
+Lane logic
+----------
+
+Edge margin one bit short
+   The first boost search kept each code's margin in 5 bits. A code with no step in the
+   crossing region has a margin of 32, which wrapped to 0, so the cleanest code would have
+   lost the search. The margins are now 6 bits wide. The fault was found by reading the code
+   before the first run of the bench.
+
+Synthesis check without the cell library
+   ``make rtl`` first reported every flip-flop output of the mapped netlist as undriven,
+   because Yosys did not know the direction of the kit's cell pins. The script now reads the
+   Liberty file as a library before the design, and the check after mapping passes.
+
+Word clock driven from Python
+   The first closed-loop bench toggled ``clk250`` from the test itself, with two wake-ups a
+   cycle, and one training took 19 s of CPU. The bench now runs ``clk250`` from a cocotb
+   clock and steps the model once on each falling edge, which brought the same training to
+   12 s and the whole bench within about 3 CPU minutes.
