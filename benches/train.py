@@ -116,9 +116,9 @@ def main(argv=None):
         print(f"training on the {args.channel} channel at {ppm:+.0f} ppm in {folder}", flush=True)
         result = train(args.params, args.channel, ppm, folder, seed=args.seed, case=args.case)
         print(f"  locked = {result['locked']}")
-        print(f"  train_us = {result['train_us']}")
-        if args.case == "retrain":
-            print(f"  retrain_us = {result['retrain_us']}")
+        for name in ("train_us", "retrain_us") if args.case == "retrain" else ("train_us",):
+            value = result[name]
+            print(f"  {name} = {'none' if value is None else f'{value:.2f}'}")
         print(f"  boost = {result['boost']}, offset = {result['offset']}, trims = {result['trims']}")
         print(f"  pid = {result['pid']}, pie = {result['pie']}, pid_mean = {result['pid_mean']:.2f}")
         print(f"  trace = {result['trace']}", flush=True)
