@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 CHANNEL ?= long
+SOURCE ?= schematic
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -9,7 +10,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model test signoff plots crossed clean
+.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic
 
 all: netlist channels
 
@@ -36,6 +37,24 @@ lane: all
 model: all
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 
+# model parameters of the typical corner, from the model bench's block runs
+PARAMS_RUN = build/signoff/lane.sim.model/spec/model/tt/params.json
+params: all
+	rm -f $(PARAMS_RUN)
+	signoff sim signoff/lane.toml model --corner tt; status=$$?; \
+	$(PYTHON) -m model.params $(PARAMS_RUN) tests/cases/params_tt.json && exit $$status
+
+# LA output eye of the last lane or model run at CORNER
+eye:
+	@case "$(CHANNEL)" in long) bench=lane ;; short) bench=lane_short ;; \
+	  *) echo "CHANNEL must be long or short"; exit 2 ;; esac; \
+	case "$(SOURCE)" in \
+	  schematic) folder=build/signoff/lane.sim.$$bench/spec/$$bench/$(CORNER) ;; \
+	  model) folder=build/signoff/lane.sim.model/spec/model/$(CORNER) ;; \
+	  *) echo "SOURCE must be model or schematic; the extracted LA is not drawn yet"; exit 2 ;; \
+	esac; \
+	$(PYTHON) -m benches.plot_eye $(SOURCE) $$folder $(CHANNEL) build/eye_$(SOURCE)_$(CHANNEL)_$(CORNER).png
+
 test: all
 	$(PYTHON) -m pytest -v tests
 
@@ -54,6 +73,28 @@ crossed: all
 	    > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
 	  grep -E '^row |^$$bench ' build/crossed/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# synthesis to the kit's cells, failing on a latch, a multiple driver or a warning
+# ABC's note that a network it was handed holds no flip-flop is not about the design
+STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+rtl:
+	@mkdir -p build/rtl
+	cp $(STDCELL_LIB) build/rtl/cells.lib
+	yosys -q -l build/rtl/yosys.log rtl/synth.ys
+	@! grep -n 'Warning' build/rtl/yosys.log | grep -v 'ABC: Warning: The network is combinational'
+	@! grep -n 'Latch inferred' build/rtl/yosys.log
+	@! grep -n 'sg13g2_dl' build/rtl/rx_logic.v
+	@grep 'Chip area' build/rtl/stat.txt
+	@echo "rtl: synthesised with no latch, no multiple driver and no warning"
+
+# the sequencer against the model at tt, both signs of the frequency offset
+train:
+	$(PYTHON) -m benches.train --channel $(CHANNEL)
+
+# the logic bench, every case
+logic:
+	$(PYTHON) tests/logic/run.py
 
 plots: all
 	$(PYTHON) -m channel.plot_loss doc/channel_loss.png

@@ -47,12 +47,13 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
     deck += bench.pads("receive", "rxp", "rxn", "vdd")
     deck += bench.lane()
 
-    names = ["la", "clk250", "clkd", "idd"] + bench.WORD_LINES
+    names = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran {STEP:.3e} {stop:.4e} uic",
-               "let la = v(lap) - v(lan)", "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
+               "let la = v(lap) - v(lan)", "let ctle = v(xlane.xfront.ctp) - v(xlane.xfront.ctn)",
+               "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
     control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
-    control += ["linearize la clk250 clkd idd " + " ".join(bench.WORD_LINES),
+    control += ["linearize la ctle clk250 clkd idd " + " ".join(bench.WORD_LINES),
                 "wrdata lane.txt " + " ".join(names), ".endc", ".end"]
     path = corner.folder / f"lane_{channel_name}.sp"
     path.write_text(deck + "\n".join(control) + "\n")
@@ -73,6 +74,39 @@ def word_bits(table, vdd, first, last):
             stream.append(int(sample[f"d0_{position}"]))
             stream.append(int(sample[f"d1_{position}"]))
     return np.array(stream), edges
+
+
+def word_lines(table, vdd, first, last):
+    """The 16 lines (bench.WORD_LINES order) at each clk250 rising edge in [first, last)."""
+    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = edges[(edges >= first) & (edges < last)]
+    if edges.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
+    lines = np.array([[int(np.interp(edge, table["x"], table[line]) > vdd / 2)
+                       for line in bench.WORD_LINES] for edge in edges])
+    return edges, lines
+
+
+def edge_order_violations(lines):
+    """Edge bits that match neither data bit beside them in the demux order.
+
+    e0_k lies between d0_k and d1_k, e1_k between d1_k and d0_(k+1), and
+    e1_3 before the next word's d0_0. An edge sample on a transition takes
+    one of its neighbours and elsewhere both, so any other value means the
+    edge lines are out of order.
+    """
+    lines = np.asarray(lines)
+    if lines.ndim != 2 or lines.shape[1] != 16 or lines.shape[0] < 2:
+        raise measure.MeasureError("need two or more words of 16 lines")
+    index = {name: position for position, name in enumerate(bench.WORD_LINES)}
+    count = 0
+    for word, following in zip(lines[:-1], lines[1:]):
+        for k in range(4):
+            after = word[index[f"d0_{k + 1}"]] if k < 3 else following[index["d0_0"]]
+            pairs = ((word[index[f"e0_{k}"]], word[index[f"d0_{k}"]], word[index[f"d1_{k}"]]),
+                     (word[index[f"e1_{k}"]], word[index[f"d1_{k}"]], after))
+            count += sum(1 for edge, before, later in pairs if edge not in (before, later))
+    return count
 
 
 def crossings(t, v, level):
@@ -119,12 +153,14 @@ def evaluate(corner, table, sent, channel_name):
     start = TX_START + np.ceil((first - TX_START) / UI) * UI
     n_ui = int((last - start) / UI) - 1
     eye = measure.eye(table["x"], table["la"], start, n_ui, sent=period)
+    ctle = measure.eye(table["x"], table["ctle"], start, n_ui, sent=period)
 
     # energy on the lane supply
     inside = (table["x"] >= first) & (table["x"] < last)
     energy = corner.vdd * float(np.mean(table["idd"][inside])) * UI
 
     setup, hold = word_timing(table, corner.vdd, first, last)
+    line_edges, lines = word_lines(table, corner.vdd, first, last)
 
     # data-clock rising edges inside the window, in the UI
     clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
@@ -140,10 +176,15 @@ def evaluate(corner, table, sent, channel_name):
         "bits": result["bits"],
         "eye_height_mvppd": eye["height"] * 1e3,
         "eye_width_ui": eye["width"],
+        "ctle_eye_height_mvppd": ctle["height"] * 1e3,
+        "ctle_eye_width_ui": ctle["width"],
         "eye_centre": (start + eye["centre"] - TX_START) % UI,
         "sample": sample,
         "energy_pj_per_bit": energy * 1e12,
         "words": int(edges.size),
+        "edge_order_violations": edge_order_violations(lines),
+        "line_edges": line_edges,
+        "lines": lines,
     }
 
 

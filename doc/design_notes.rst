@@ -221,3 +221,50 @@ Slow bias lines at power-up
    was pulled down by 50 uA, and the vbn line (about 6 pF of tail gates) was charged by
    another 50 uA. The two regenerating branches of the bias cell are now four units wide
    (200 uA each), so vbp settles in about 3 ns and vbn in about 12 ns.
+
+Link model
+----------
+
+Interpolator table read before settling
+   The first model read each code's phase on the last clkd edge before a 5 ns dwell ended.
+   The code's retiming delays it by about 4.3 ns, so that edge was the first one after the
+   change, before the phase had settled (837 ps against 776 ps settled for code 8 at ss,
+   339 ps against about 290 ps for code 40), and the lane's pid landed up to 60 ps off the
+   eye centre. The sweep now covers all 64 codes on both edges of both interpolators and
+   reads each code on the last edge before the next code can take effect, at least two
+   edges after its own change.
+
+Interpolator latency not one number
+   Reading each code a fixed time after it arrives failed on the lane's clock tree, because
+   the change comes 2.5 to 4.5 ns after the arrival at tt depending on the code, and some
+   codes (8 and 24 of the data interpolator) put out one edge 70 to 110 ps early on the change.
+   The sweep now starts from code 48, so the first step marks where to look, takes the
+   shortest arrival-to-change over the codes that step by more than 2/3 of a code, and
+   reads every code before the next can take effect.
+
+Eye height at the limited swing
+   The model's agreement was judged on the eye height at the LA output, which is the
+   limited swing (902 to 999 mVppd) in every run with an open eye, so it passed whenever the
+   eye was open. The lane benches now also compare the eye height and width at the LA input
+   (the CTLE output) and the eye width at the LA output.
+
+
+Lane logic
+----------
+
+Edge margin one bit short
+   The first boost search kept each code's margin in 5 bits. A code with no step in the
+   crossing region has a margin of 32, which wrapped to 0, so the cleanest code would have
+   lost the search. The margins are now 6 bits wide. The fault was found by reading the code
+   before the first run of the bench.
+
+Synthesis check without the cell library
+   ``make rtl`` first reported every flip-flop output of the mapped netlist as undriven,
+   because Yosys did not know the direction of the kit's cell pins. The script now reads the
+   Liberty file as a library before the design, and the check after mapping passes.
+
+Word clock driven from Python
+   The first closed-loop bench toggled ``clk250`` from the test itself, with two wake-ups a
+   cycle, and one training took 19 s of CPU. The bench now runs ``clk250`` from a cocotb
+   clock and steps the model once on each falling edge, which brought the same training to
+   12 s and the whole bench within about 3 CPU minutes.

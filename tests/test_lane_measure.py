@@ -1,4 +1,4 @@
-"""Lane word decoding, word timing and code picks"""
+"""Lane word decoding and word timing"""
 
 import numpy as np
 import pytest
@@ -81,25 +81,6 @@ def test_word_timing_without_changes_fails():
         lane.word_timing(table, VDD, 2e-9, 14e-9)
 
 
-def test_pick_phase_known():
-    print("a linear interpolator: the code nearest the centre modulo half a period")
-    codes = list(range(0, 64, 4))
-    step = 1e-9 / 64
-    phases = [(0.3e-9 + code * step) % 1e-9 for code in codes]
-    # centre 0.2 ns into the UI: edges at 0.3 ns + k step reach 0.7 ns (= 0.2 + 0.5) at k = 25.6
-    code, table = link.pick_phase(0.2e-9, phases, codes)
-    assert code == 26
-    assert table[26] % 0.5e-9 == pytest.approx(0.2e-9, abs=step)
-
-
-def test_pick_phase_rejects_backwards_steps():
-    codes = list(range(0, 64, 4))
-    phases = [(0.3e-9 + code * 1e-9 / 64) % 1e-9 for code in codes]
-    phases[5], phases[6] = phases[6], phases[5]
-    with pytest.raises(measure.MeasureError):
-        link.pick_phase(0.2e-9, phases, codes)
-
-
 def test_tx_waveform_levels_and_edges():
     print("transmitter: 1.6 V open-circuit swing, edges centred on bit boundaries")
     t, v = link.tx_waveform([0, 1, 1, 0], 5e-12)
@@ -117,10 +98,44 @@ def test_gray_steps_change_one_bit():
         assert bin(changed).count("1") == 1
 
 
-def test_middle_of_best_plateau():
-    print("the middle of three equally wide eyes, and a lone best")
-    assert link.middle_of_best({0: 0.0, 3: 0.78, 4: 0.89, 5: 0.89, 6: 0.89, 7: 0.86}) == 5
-    assert link.middle_of_best({0: 0.9, 1: 0.5, 2: 0.4}) == 0
-    assert link.middle_of_best({0: 0.4, 1: 0.5, 2: 0.9}) == 2
+def demux_words(stream, edge_shift=0):
+    """Words of 16 lines from a stream sampled at twice the bit rate (data, edge, data, ...).
+
+    Edge sample i lies between data bits i and i + 1 and takes the later
+    one, as a sample just past a crossing does.
+    """
+    data = stream[::2]
+    words = []
+    for start in range(0, len(data) - 9, 8):
+        bits = data[start:start + 9]
+        lines = {}
+        for k in range(4):
+            lines[f"d0_{k}"], lines[f"d1_{k}"] = bits[2 * k], bits[2 * k + 1]
+            lines[f"e0_{k}"], lines[f"e1_{k}"] = bits[2 * k + 1], bits[2 * k + 2]
+        if edge_shift:
+            for k in range(4):
+                lines[f"e0_{k}"] = bits[(2 * k + 1 + edge_shift) % 9]
+        words.append([lines[name] for name in bench.WORD_LINES])
+    return np.array(words)
+
+
+def test_edge_order_known():
+    print("edge lines in the demux order match a neighbour; shifted by two bits they do not")
+    stream = np.repeat(np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1] * 8), 2)
+    assert lane.edge_order_violations(demux_words(stream)) == 0
+    assert lane.edge_order_violations(demux_words(stream, edge_shift=3)) > 0
+
+
+def test_edge_order_needs_words():
     with pytest.raises(measure.MeasureError):
-        link.middle_of_best({})
+        lane.edge_order_violations(np.zeros((1, 16), dtype=int))
+    with pytest.raises(measure.MeasureError):
+        lane.edge_order_violations(np.zeros((4, 12), dtype=int))
+
+
+def test_word_lines_in_pin_order():
+    word = [1, 0, 0, 0, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1]
+    table = word_table([word, word])
+    edges, lines = lane.word_lines(table, VDD, 4e-9, 9.5e-9)
+    assert edges.size == 2
+    assert list(lines[1]) == word
