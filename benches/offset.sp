@@ -5,7 +5,11 @@ offset trim with mismatch at boost codes 0 and 7
 .include ../spice/lane_rx.sp
 
 * The trim is a successive approximation on the DAC from the ones count of d0 and d1 together,
-* four decisions of each slicer a step, as the calibration logic does it. The residual of each
+* two decisions of each slicer a step, as the calibration logic does it. A bit is kept unless
+* more than half the decisions are ones, so the trim lands just below the flip of the slicer
+* that flips last and the other slicer's own offset pulls its residual back toward zero. The
+* search ends one step below a flip at most, so the residual also holds up to a whole step
+* and never only half of one. The residual of each
 * slicer is then found by a slow differential ramp on the line (0.4 mV/ns at the LA input), as
 * the LA input deviation from its idle value midway between the last zero and the first one
 * decision. The offset before trim is that flip point plus the DAC shift from code 32 to the
@@ -131,7 +135,7 @@ foreach boost 0 7
    meas tran q1 find v(sd1) at=$t
    let ones = ones + (q1 gt $half)
   end
-  if ones < 2
+  if ones le 2
    set bit$k = 1
   else
    alter voff$k dc = 0

@@ -15,8 +15,8 @@ C {ipin.sym} -200 -10 0 0 {name=p8 lab=c0}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -200 50 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p11 lab=vss}
-T {unit source about 3.9 uA from vbn, 3 um2 for matching} -20 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=2.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit source about 5.3 uA from vbn, 2 mV a code at the LA input, 1.9 um2 for matching} -20 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=1.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l12 lab=t0}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=vss}
@@ -36,7 +36,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 50 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix
 C {lab_pin.sym} 10 -400 0 0 {name=l24 lab=c0}
 C {lab_pin.sym} 90 -400 0 0 {name=l25 lab=cb0}
 T {bit 1: 2 units} 280 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=2.7u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=1.9u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l26 lab=t1}
 C {lab_pin.sym} 280 100 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 320 130 0 0 {name=l28 lab=vss}
@@ -55,7 +55,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 350 -400 0 0 {name=x2 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 310 -400 0 0 {name=l38 lab=c1}
 C {lab_pin.sym} 390 -400 0 0 {name=l39 lab=cb1}
 T {bit 2: 4 units} 580 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2.7u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=1.9u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l40 lab=t2}
 C {lab_pin.sym} 580 100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l42 lab=vss}
@@ -74,7 +74,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 650 -400 0 0 {name=x3 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 610 -400 0 0 {name=l52 lab=c2}
 C {lab_pin.sym} 690 -400 0 0 {name=l53 lab=cb2}
 T {bit 3: 8 units} 880 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M10 l=2.7u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M10 l=1.9u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l54 lab=t3}
 C {lab_pin.sym} 880 100 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 920 130 0 0 {name=l56 lab=vss}
@@ -93,7 +93,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 -400 0 0 {name=x4 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 910 -400 0 0 {name=l66 lab=c3}
 C {lab_pin.sym} 990 -400 0 0 {name=l67 lab=cb3}
 T {bit 4: 16 units} 1180 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M13 l=2.7u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M13 l=1.9u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l68 lab=t4}
 C {lab_pin.sym} 1180 100 0 0 {name=l69 lab=vbn}
 C {lab_pin.sym} 1220 130 0 0 {name=l70 lab=vss}
@@ -112,7 +112,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 -400 0 0 {name=x5 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1210 -400 0 0 {name=l80 lab=c4}
 C {lab_pin.sym} 1290 -400 0 0 {name=l81 lab=cb4}
 T {bit 5: 32 units} 1480 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=2.7u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=1.9u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l82 lab=t5}
 C {lab_pin.sym} 1480 100 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1520 130 0 0 {name=l84 lab=vss}
@@ -131,7 +131,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1550 -400 0 0 {name=x6 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1510 -400 0 0 {name=l94 lab=c5}
 C {lab_pin.sym} 1590 -400 0 0 {name=l95 lab=cb5}
 T {one unit always on outp, so code 32 is zero} 1780 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M20 l=2.7u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M20 l=1.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l96 lab=t6}
 C {lab_pin.sym} 1780 100 0 0 {name=l97 lab=vbn}
 C {lab_pin.sym} 1820 130 0 0 {name=l98 lab=vss}
