@@ -8,13 +8,13 @@ offset trim with mismatch at boost codes 0 and 7
 * two decisions of each slicer a step, as the calibration logic does it. A bit is kept unless
 * more than half the decisions are ones, so the trim lands just below the flip of the slicer
 * that flips last and the other slicer's own offset pulls its residual back toward zero. The
-* search ends one step below a flip at most, so the residual also holds up to a whole step
-* and never only half of one. The residual of each
-* slicer is then found by a slow differential ramp on the line (0.4 mV/ns at the LA input), as
-* the LA input deviation from its idle value midway between the last zero and the first one
-* decision. The offset before trim is that flip point plus the DAC shift from code 32 to the
-* trim, both read at the LA input in the same run, with its sign flipped so that it is the
-* equivalent source in series with the LA input.
+* search stops up to one whole step below a flip, not half of one.
+* A slow differential ramp on the line (0.25 mV/ns at the LA input) then finds where each slicer
+* flips at the trim. benches/offset_trim.py (post) takes the LA input midway between the last
+* zero and the first one decision, less its idle value, as the residual. The offset before trim
+* is that flip point plus the DAC shift from code 32 to the trim, both read at the LA input in
+* this run, with its sign turned so that it is a source in series with the LA input. The ramp
+* runs from -6 to +4 mV because the search leaves the last slicer to flip above zero.
 
 .param vcm = {vdd*32.4/45.6}
 
@@ -34,8 +34,9 @@ cpadp rxp 0 200f
 cpadn rxn 0 200f
 
 * complementary 1 GHz data clocks, 40 ps edges through 50 ohm
+* clkdb starts low so that no slicer is evaluating in the operating point
 vckd ckds 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
-vckdb ckdbs 0 pulse({vdd} 0 0.2n 40p 40p 460p 1n)
+vckdb ckdbs 0 pulse(0 {vdd} 0.7n 40p 40p 460p 1n)
 rckd ckds clkd 50
 rckdb ckdbs clkdb 50
 
@@ -67,13 +68,13 @@ cwd1 sd1 0 5f
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 option noinit
 op
 set vsup = $&v(vdd)
 let halfsup = $vsup/2
 set half = $&halfsup
-set worst = 0
-set gbest = 0
 
 foreach boost 0 7
  if $boost = 0
@@ -144,51 +145,22 @@ foreach boost 0 7
  let code = 32*$bit5 + 16*$bit4 + 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
  echo "trim_c{$boost} = $&code"
  op
- let vd = v(xfront.ctp) - v(xfront.ctn)
- set vtrim = $&vd
- let shift = 1000*($vtrim - $vmid)
- set shift = $&shift
+ let vd = 1000*(v(xfront.ctp) - v(xfront.ctn))
+ let shift = vd - 1000*$vmid
+ echo "idle_c{$boost}_mv = $&vd"
+ echo "shift_c{$boost}_mv = $&shift"
 
- * residual by a rising ramp of +-5 mV at the LA input over 25 ns
- let ramp = 2.5m/$gain
- let ramplo = -ramp
- alter @vldp[pwl] = [ 0 $&ramplo 0.3n $&ramplo 25.3n $&ramp ]
- alter @vldn[pwl] = [ 0 $&ramplo 0.3n $&ramplo 25.3n $&ramp ]
- tran 50p 25.5n
- meas tran rise0_c$boost when v(sd0)=$half rise=1
- meas tran rise1_c$boost when v(sd1)=$half rise=1
- let edge0 = 0.2n + floor((rise0_c$boost - 0.2n)/1n)*1n - 0.5n
- let edge1 = 0.7n + floor((rise1_c$boost - 0.7n)/1n)*1n - 0.5n
+ * rising ramp from -6 to +4 mV at the LA input over 40 ns for the residual
+ let ramphi = 2m/$gain
+ let ramplo = -3m/$gain
+ alter @vldp[pwl] = [ 0 $&ramplo 0.3n $&ramplo 40.3n $&ramphi ]
+ alter @vldn[pwl] = [ 0 $&ramplo 0.3n $&ramplo 40.3n $&ramphi ]
+ tran 50p 40.5n
  let vla = v(xfront.ctp) - v(xfront.ctn)
- meas tran vflip0_c$boost find vla at=$&edge0
- meas tran vflip1_c$boost find vla at=$&edge1
- let res0 = 1000*(vflip0_c$boost - $vtrim)
- let res1 = 1000*(vflip1_c$boost - $vtrim)
- echo "residual_d0_c{$boost}_mv = $&res0"
- echo "residual_d1_c{$boost}_mv = $&res1"
- let worst = max($worst, max(abs(res0), abs(res1)))
- set worst = $&worst
+ wrdata ramp_c{$boost}.txt v(sd0) v(sd1) vla
  alter @vldp[pwl] = [ 0 0 1n 0 ]
  alter @vldn[pwl] = [ 0 0 1n 0 ]
-
- * offset before trim, as a series source at the LA input
- let pre = -((res0 + res1)/2 + $shift)
- echo "pretrim_c{$boost}_mv = $&pre"
- if pre > 0
-  let ratio = pre/$down
- else
-  let ratio = pre/$up
- end
- if $gain > $gbest
-  set gbest = $gain
-  set pick = $&pre
-  set pickratio = $&ratio
- end
 end
-
-echo "residual_mv = $worst"
-echo "pretrim_mv = $pick"
-echo "pretrim_over_range = $pickratio"
 .endc
 
 .end

@@ -4,6 +4,10 @@ K {}
 V {}
 S {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
+T {Each code up pulls one unit more from outn and one less from outp, so it raises ctp - ctn and lap - lan.
+Step at the LA input, boost code 0 / 7: tt 2.00 / 2.14 mV, ss 1.89 / 2.02, ff 2.05 / 2.18,
+ss_cold 2.09 / 2.22, ff_hot_low 1.71 / 1.84, ss_bcs 1.59 / 1.68, ff_wcs 2.42 / 2.61 (code 63: 31 steps up, code 0: 32 down).
+A CTLE load 20 % lower still leaves 40 mV up at ss_bcs; 20 % higher gives 3.1 mV steps at ff_wcs.} -200 -360 0 0 0.25 0.25 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=c5}

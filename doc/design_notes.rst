@@ -56,6 +56,23 @@ DAC step too large
    A unit source of w=1u l=2u gave 1.97 mV steps at the LA input. At l=2.7u the step is
    1.52 mV at tt.
 
+DAC range short of the chain's offset
+   With the CTLE in the offset bench, the offset before trim at boost code 0 came to 11.1 to
+   11.8 mV sigma at the LA input, mostly from the rppd loads, against 4.7 to 5.0 mV for the
+   LA, DAC and one slicer alone. The 1.52 mV steps gave only 44 to 48 mV on the DAC's positive
+   side (31 steps), and mean plus 3 sigma reached 0.80 of that half range against 0.75. The
+   unit sources are now w=1u l=1.9u, about 5.3 uA, which gives 2.0 mV steps, 62 mV up and
+   64 mV down at tt, for 0.09 mA more.
+
+Trim one step from a flip, not half
+   A successive approximation on slicer decisions stops on the last code below a flip, so
+   the residual after trim can reach a whole step and not half of one. With d0 and d1
+   counted together, keeping a bit while fewer than half the decisions were ones stopped the
+   search below the slicer that flips first, and the other slicer kept the step plus the
+   difference of the two (2.2 mV with 1.5 mV steps). A bit is now kept unless more than half
+   the decisions are ones, so the search stops below the slicer that flips last and the
+   difference of the two pulls the other one back toward zero.
+
 Limiting amplifier
 ------------------
 
@@ -93,6 +110,20 @@ Wider cross-coupled pairs
    Cross-coupled pairs of 4 and 6 um made the slicer slower at ss (up to 520 ps), and
    0.5 um reset devices left the reset incomplete so 10 mV decisions failed. The pairs are
    2 um and the reset devices 1 um.
+
+Data slicers' own offsets left in the trim
+   Each slicer's own offset is about 14 mV sigma at its input (20 samples at tt), set by the
+   0.26 um2 latch pairs more than by the 1 um2 input pair. Through the LA's gain of about 13
+   that is about 1 mV at the LA input, so d0 and d1 differ there by about 1.4 mV sigma and one
+   trim can't zero both. A 4 um latch pair, an 8 um input pair, both together, wider output
+   inverters, and stronger tails and reset devices gave 11 to 15 mV sigma in the same 20
+   samples, and every version below 12 mV was 3 to 5 ps slower at ss. The cell is unchanged,
+   and the residual after trim stays above 2 mV in some samples (see the offset bench).
+
+Edge slicers left untrimmed
+   e0 and e1 are not trimmed and feed the boost search. At ss the LA output crosses zero at
+   about 10 mV/ps, so 3 sigma of a slicer's own offset (46 mV) moves the measured crossing
+   by about 5 ps, a third of one interpolator step. Their latch pairs were not enlarged.
 
 Demux and divider
 -----------------
