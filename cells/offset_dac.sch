@@ -5,9 +5,10 @@ V {}
 S {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
 T {Each code up pulls one unit more from outn and one less from outp, so it raises ctp - ctn and lap - lan.
-Step at the LA input, boost code 0 / 7: tt 2.00 / 2.14 mV, ss 1.89 / 2.02, ff 2.05 / 2.18,
-ss_cold 2.09 / 2.22, ff_hot_low 1.71 / 1.84, ss_bcs 1.59 / 1.68, ff_wcs 2.42 / 2.61 (code 63: 31 steps up, code 0: 32 down).
-A CTLE load 20 % lower still leaves 40 mV up at ss_bcs; 20 % higher gives 3.1 mV steps at ff_wcs.} -200 -360 0 0 0.25 0.25 {}
+Step at the LA input, boost code 0 / 7: tt 1.67 / 1.78 mV, ss 1.57 / 1.68, ff 1.69 / 1.80,
+ss_cold 1.78 / 1.88, ff_hot_low 1.40 / 1.50, ss_bcs 1.33 / 1.40, ff_wcs 2.00 / 2.16 (code 63: 31 steps up, code 0: 32 down).
+The trim can end a whole step from a flip, so the step stays under 2 mV in the CI corners.
+A CTLE load 20 % lower leaves 41 mV up at tt; 20 % higher gives 2.2 mV steps at ff.} -200 -360 0 0 0.25 0.25 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=c5}
@@ -19,8 +20,8 @@ C {ipin.sym} -200 -10 0 0 {name=p8 lab=c0}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -200 50 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p11 lab=vss}
-T {unit source about 5.3 uA from vbn, 2 mV a code at the LA input, 1.9 um2 for matching} -20 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=1.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit source about 4.4 uA from vbn, 2.4 um2 for matching} -20 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l12 lab=t0}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=vss}
@@ -40,7 +41,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 50 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix
 C {lab_pin.sym} 10 -400 0 0 {name=l24 lab=c0}
 C {lab_pin.sym} 90 -400 0 0 {name=l25 lab=cb0}
 T {bit 1: 2 units} 280 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=1.9u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=2.4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l26 lab=t1}
 C {lab_pin.sym} 280 100 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 320 130 0 0 {name=l28 lab=vss}
@@ -59,7 +60,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 350 -400 0 0 {name=x2 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 310 -400 0 0 {name=l38 lab=c1}
 C {lab_pin.sym} 390 -400 0 0 {name=l39 lab=cb1}
 T {bit 2: 4 units} 580 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=1.9u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2.4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l40 lab=t2}
 C {lab_pin.sym} 580 100 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 620 130 0 0 {name=l42 lab=vss}
@@ -78,7 +79,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 650 -400 0 0 {name=x3 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 610 -400 0 0 {name=l52 lab=c2}
 C {lab_pin.sym} 690 -400 0 0 {name=l53 lab=cb2}
 T {bit 3: 8 units} 880 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M10 l=1.9u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M10 l=2.4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l54 lab=t3}
 C {lab_pin.sym} 880 100 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 920 130 0 0 {name=l56 lab=vss}
@@ -97,7 +98,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 -400 0 0 {name=x4 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 910 -400 0 0 {name=l66 lab=c3}
 C {lab_pin.sym} 990 -400 0 0 {name=l67 lab=cb3}
 T {bit 4: 16 units} 1180 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M13 l=1.9u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M13 l=2.4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l68 lab=t4}
 C {lab_pin.sym} 1180 100 0 0 {name=l69 lab=vbn}
 C {lab_pin.sym} 1220 130 0 0 {name=l70 lab=vss}
@@ -116,7 +117,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1250 -400 0 0 {name=x5 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1210 -400 0 0 {name=l80 lab=c4}
 C {lab_pin.sym} 1290 -400 0 0 {name=l81 lab=cb4}
 T {bit 5: 32 units} 1480 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=1.9u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=2.4u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l82 lab=t5}
 C {lab_pin.sym} 1480 100 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1520 130 0 0 {name=l84 lab=vss}
@@ -135,7 +136,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1550 -400 0 0 {name=x6 VDD=vdd VSS=vss pref
 C {lab_pin.sym} 1510 -400 0 0 {name=l94 lab=c5}
 C {lab_pin.sym} 1590 -400 0 0 {name=l95 lab=cb5}
 T {one unit always on outp, so code 32 is zero} 1780 10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M20 l=1.9u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M20 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l96 lab=t6}
 C {lab_pin.sym} 1780 100 0 0 {name=l97 lab=vbn}
 C {lab_pin.sym} 1820 130 0 0 {name=l98 lab=vss}

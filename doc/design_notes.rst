@@ -60,9 +60,11 @@ DAC range short of the chain's offset
    With the CTLE in the offset bench, the offset before trim at boost code 0 came to 11.1 to
    11.8 mV sigma at the LA input, mostly from the rppd loads, against 4.7 to 5.0 mV for the
    LA, DAC and one slicer alone. The 1.52 mV steps gave only 44 to 48 mV on the DAC's positive
-   side (31 steps), and mean plus 3 sigma reached 0.80 of that half range against 0.75. The
-   unit sources are now w=1u l=1.9u, about 5.3 uA, which gives 2.0 mV steps, 62 mV up and
-   64 mV down at tt, for 0.09 mA more.
+   side (31 steps), and mean plus 3 sigma reached 0.80 of that half range against 0.75. Unit
+   sources of w=1u l=1.9u gave 2.0 mV steps and 62 mV up at tt, but the trim can stop a
+   whole step from a flip (below), and three of 17 samples at tt then kept 2.15 to 2.36 mV.
+   The unit sources are now w=1u l=2.4u: 1.67 mV steps and 52 mV up at tt, and at most
+   1.80 mV a step at ss and ff, for 0.03 mA more than at first.
 
 Trim one step from a flip, not half
    A successive approximation on slicer decisions stops on the last code below a flip, so
