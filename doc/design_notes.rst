@@ -119,8 +119,11 @@ Data slicers' own offsets left in the trim
    that is about 1 mV at the LA input, so d0 and d1 differ there by about 1.4 mV sigma and one
    trim can't zero both. A 4 um latch pair, an 8 um input pair, both together, wider output
    inverters, and stronger tails and reset devices gave 11 to 15 mV sigma in the same 20
-   samples, and every version below 12 mV was 3 to 5 ps slower at ss. The cell is unchanged,
-   and the residual after trim stays above 2 mV in some samples (see the offset bench).
+   samples, and every version below 12 mV was 3 to 5 ps slower at ss. The cell is unchanged.
+   At ss two of 20 samples keep 2.5 and 2.9 mV after trim, where d0 and d1 differ by 2.6 and
+   3.9 mV at the LA input. A common trim can split such a difference only if each data
+   slicer's own offset comes down to about 8 mV sigma, or if each data slicer gets a trim
+   of its own.
 
 Edge slicers left untrimmed
    e0 and e1 are not trimmed and feed the boost search. At ss the LA output crosses zero at
