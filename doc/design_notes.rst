@@ -64,7 +64,10 @@ DAC range short of the chain's offset
    sources of w=1u l=1.9u gave 2.0 mV steps and 62 mV up at tt, but the trim can stop a
    whole step from a flip (below), and three of 17 samples at tt then kept 2.15 to 2.36 mV.
    The unit sources are now w=1u l=2.4u: 1.67 mV steps and 52 mV up at tt, and at most
-   1.80 mV a step at ss and ff, for 0.03 mA more than at first.
+   1.80 mV a step at ss and ff, for 0.03 mA more than at first. One ff sample of 20 still
+   keeps 2.06 mV at boost code 7, trimmed to code 31 where the step to code 32 is 1.84 mV
+   on average and wider at the carry, and the ramp reads to 0.13 mV. The offset before trim
+   is 7.1 to 7.7 mV sigma in the offset bench, which leaves room for steps near 1.5 mV.
 
 Trim one step from a flip, not half
    A successive approximation on slicer decisions stops on the last code below a flip, so
