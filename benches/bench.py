@@ -11,6 +11,8 @@ RESET_RELEASE = 6e-9
 SUPPLY_RAMP = 1e-9
 PAD_C = 200e-15
 LINE_CM = 0.85
+LINE_LOAD = "sg13g2_dlygate4sd1_1"
+CLOCK_LOAD = "sg13g2_inv_1"
 
 LANE_PORTS = (
     "rxp rxn ckip ckin ckqp ckqn iref rst_n boost2 boost1 boost0 "
@@ -96,4 +98,17 @@ def pads(side, p, n, vdd_net):
 
 
 def lane():
-    return f"* lane\nxlane {LANE_PORTS} lane_rx\n"
+    """The lane, with the logic's first flip-flops as its load.
+
+    Every line ends on a flip-flop's D pin, and clk250 on the clock pins of
+    those 16 flip-flops. A whole sg13g2_dfrbp_1 a line would add 544 devices
+    to the lane, so kit cells whose input is the same pair of gates stand in:
+    sg13g2_dlygate4sd1_1 for D (0.42/0.42 um, 1.49 fF against 1.55 fF in the
+    typical Liberty) and sg13g2_inv_1 for CLK (0.74/1.12 um, 2.87 fF against
+    2.80 fF).
+    """
+    lines = ["* lane", f"xlane {LANE_PORTS} lane_rx", "* logic inputs on the lines and clk250"]
+    for line in WORD_LINES:
+        lines.append(f"xd_{line} {line}_q {line} vdd 0 {LINE_LOAD}")
+        lines.append(f"xck_{line} {line}_ck clk250 vdd 0 {CLOCK_LOAD}")
+    return "\n".join(lines) + "\n"
