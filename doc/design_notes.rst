@@ -157,6 +157,31 @@ Clock collapse at ss
    collapsed. The flip-flops now take their clock from a later stage that swings rail to
    rail.
 
+Ideal clock loads in the bench
+   The interpolator bench loaded clk and clkb with an ideal 60 fF each and judged only
+   clk's rising edge, while in the lane clkd carries about 130 fF of gates and wire and
+   clkdb about 46 fF, and slicer d1 and the e1 demux sample on clkdb's rising edge. The
+   bench now loads the outputs with the lane's own slicers, demuxes, divider and clock
+   wire capacitors, and judges the rising edges of both. The d0, d1 and e0 demuxes load
+   clk alike, so one demux of multiplicity 3 stands for them. At tt the INL is 6.1 degrees
+   on clk and 5.1 degrees on clkb.
+
+Bench run time
+   Four turns of 64 codes (1075 ns of transient) took about 18 CPU minutes a corner with
+   the 60 fF loads. The real loads raise the cost of a nanosecond about 2.5 times, so the
+   bench now runs one turn of 4.25 ns steps (290 ns). Successive codes arrive 0, 0.25,
+   0.5 and 0.75 ns into the input period, and since the output turns once over the 64
+   codes, the arrivals also sweep the whole period of the interpolator's own clock. The
+   run takes 12.4 CPU minutes at tt. A shorter step does not leave a settled edge, because
+   the first moved edge comes 2.5 to 4.4 ns after a code arrives and the phase is read
+   from the edge 1 ns after the next code arrives.
+
+Measure inside a crossing
+   An ngspice measure of the form "when v=level rise=1 td=t" returned a time of about
+   -0.9 s when t fell in the time step that holds the crossing. Each phase measure is now
+   repeated 60 ps later when its result comes before its start, and the run is voided
+   when a turn's first or last edge still does.
+
 Bias start-up
 -------------
 
