@@ -6,11 +6,12 @@ pi interpolator phase sweep and code stepping at the data clock's loads
 * 0.5 and 0.75 ns into the 1 ns input period, and since the output itself turns once over the
 * 64 codes, the arrivals also sweep the whole period of the interpolator's own clock.
 
-.param tc=4.25e-9 t0=10e-9 tr=50e-12
+.param tc=4.25e-9 t0=16e-9 tr=50e-12
 
 * supply the interpolator on its own source, and bias it from the bench reference
-vdd vdd 0 {vdd}
-vpi vddpi 0 {vdd}
+* start from zero with the supplies ramped, since the loads' flip-flops leave no DC solution at ss
+vdd vdd 0 pwl(0 0 1n {vdd})
+vpi vddpi 0 pwl(0 0 1n {vdd})
 iref vdd iref 50u
 rref vdd iref 1meg
 xb iref vbn vbp vdd 0 bias
@@ -65,16 +66,18 @@ rrst srst rst_n 100
 
 .control
 save v(clk) v(clkb) v(ckip) v(ckin) v(vdd) i(vpi)
-let tz = 290.25n
-tran 20p $&tz
+let tz = 296.25n
+let tend = 0
+tran 20p $&tz uic
+let tend = vecmax(time)
 let vi = v(ckip) - v(ckin)
 let vh = vecmax(v(vdd)) / 2
 let period = 1n
 let tstep = 4.25n
-let start = 10n
+let start = 16n
 
 * read the supply current of the interpolator alone
-meas tran iavg avg i(vpi) from=5n to=$&tz > /dev/null
+meas tran iavg avg i(vpi) from=$&start to=$&tz > /dev/null
 let idd = -1000 * iavg
 
 let worst_inl = 0
@@ -238,7 +241,10 @@ while moved = 0
 end
 let k = k - 1
 
-* void every figure when a clock stopped or an edge fell outside its window
+* void every figure when the transient fell short, a clock stopped or an edge fell outside its window
+if tend < tz - 1p
+  let broken = 1
+end
 if broken = 1
   let worst_inl = 1000
   let worst_mono = 64
