@@ -176,6 +176,25 @@ Bench run time
    the first moved edge comes 2.5 to 4.4 ns after a code arrives and the phase is read
    from the edge 1 ns after the next code arrives.
 
+No operating point with the loads at ss_cold
+   With the demuxes and the divider on its outputs, the bench's DC operating point failed
+   at ss_cold (gmin and source stepping both gave up), and the control section then
+   printed figures of zero from no transient. The bench now ramps its supplies over 1 ns
+   and starts without an operating point, as the lane does, steps the code from 16 ns,
+   where the clock has run since about 8 ns at ss_cold, and voids every figure when the
+   transient stops short.
+
+Lost clkb edges at the largest weight change
+   At ss_cold and ss_bcs clkb lost a rising edge at the steps from code 7 to 8, 23 to 24,
+   39 to 40 and 55 to 56 (four a turn at ss_cold, two at ss_bcs), and clk moved about
+   20 degrees for one cycle. There the 8-unit group turns toward Q while the three smaller
+   groups turn back, and the weights switched only 40 ps before clk's rising edge at
+   ss_cold. The group's sel line came from a minimum inverter loaded by 16 um of steering
+   gates and rose slowly, so for a while neither half of that steering pair conducted
+   fully. The select inverters are now sized with their groups (8, 4, 2 and 1 times), and
+   a probe of the 7 to 8 step at ss_cold keeps every edge, with clkb about 25 degrees
+   early for that one cycle.
+
 Measure inside a crossing
    An ngspice measure of the form "when v=level rise=1 td=t" returned a time of about
    -0.9 s when t fell in the time step that holds the crossing. Each phase measure is now
