@@ -172,9 +172,10 @@ Bench run time
    bench now runs one turn of 4.25 ns steps (290 ns). Successive codes arrive 0, 0.25,
    0.5 and 0.75 ns into the input period, and since the output turns once over the 64
    codes, the arrivals also sweep the whole period of the interpolator's own clock. The
-   run takes 12.4 CPU minutes at tt. A shorter step does not leave a settled edge, because
-   the first moved edge comes 2.5 to 4.4 ns after a code arrives and the phase is read
-   from the edge 1 ns after the next code arrives.
+   run takes 8.4 to 12.4 CPU minutes a corner on a shared machine (296 ns of transient,
+   about 2.5 CPU seconds a nanosecond), against 6 minutes aimed for. A shorter step does
+   not leave a settled edge, because the first moved edge comes 2.5 to 4.4 ns after a code
+   arrives and the phase is read from the edge 1 ns after the next code arrives.
 
 No operating point with the loads at ss_cold
    With the demuxes and the divider on its outputs, the bench's DC operating point failed
@@ -191,9 +192,11 @@ Lost clkb edges at the largest weight change
    groups turn back, and the weights switched only 40 ps before clk's rising edge at
    ss_cold. The group's sel line came from a minimum inverter loaded by 16 um of steering
    gates and rose slowly, so for a while neither half of that steering pair conducted
-   fully. The select inverters are now sized with their groups (8, 4, 2 and 1 times), and
-   a probe of the 7 to 8 step at ss_cold keeps every edge, with clkb about 25 degrees
-   early for that one cycle.
+   fully. The select inverters are now sized with their groups (8, 4, 2 and 1 times). A
+   probe of the 7 to 8 step at ss_cold then keeps every edge, with clkb about 25 degrees
+   early for that one cycle, but the whole turn at ss_cold still loses two clkb edges, so
+   this failure is not yet fixed. The weights should switch further from the mixer's
+   crossings at the slow corners.
 
 Measure inside a crossing
    An ngspice measure of the form "when v=level rise=1 td=t" returned a time of about
