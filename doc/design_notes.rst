@@ -163,8 +163,8 @@ Ideal clock loads in the bench
    clkdb about 46 fF, and slicer d1 and the e1 demux sample on clkdb's rising edge. The
    bench now loads the outputs with the lane's own slicers, demuxes, divider and clock
    wire capacitors, and judges the rising edges of both. The d0, d1 and e0 demuxes load
-   clk alike, so one demux of multiplicity 3 stands for them. At tt the INL is 6.1 degrees
-   on clk and 5.1 degrees on clkb.
+   clk alike, so one demux of multiplicity 3 stands for them. At tt the INL is 6.0 degrees
+   on clk and 5.0 degrees on clkb.
 
 Bench run time
    Four turns of 64 codes (1075 ns of transient) took about 18 CPU minutes a corner with
