@@ -251,6 +251,53 @@ Clock collapse at ss
    collapsed. The flip-flops now take their clock from a later stage that swings rail to
    rail.
 
+Ideal clock loads in the bench
+   The interpolator bench loaded clk and clkb with an ideal 60 fF each and judged only
+   clk's rising edge, while in the lane clkd carries about 130 fF of gates and wire and
+   clkdb about 46 fF, and slicer d1 and the e1 demux sample on clkdb's rising edge. The
+   bench now loads the outputs with the lane's own slicers, demuxes, divider and clock
+   wire capacitors, and judges the rising edges of both. The d0, d1 and e0 demuxes load
+   clk alike, so one demux of multiplicity 3 stands for them. At tt the INL is 6.0 degrees
+   on clk and 5.0 degrees on clkb.
+
+Bench run time
+   Four turns of 64 codes (1075 ns of transient) took about 18 CPU minutes a corner with
+   the 60 fF loads. The real loads raise the cost of a nanosecond about 2.5 times, so the
+   bench now runs one turn of 4.25 ns steps (290 ns). Successive codes arrive 0, 0.25,
+   0.5 and 0.75 ns into the input period, and since the output turns once over the 64
+   codes, the arrivals also sweep the whole period of the interpolator's own clock. The
+   run takes 8.4 to 12.4 CPU minutes a corner on a shared machine (296 ns of transient,
+   about 2.5 CPU seconds a nanosecond), against 6 minutes aimed for. A shorter step does
+   not leave a settled edge, because the first moved edge comes 2.5 to 4.4 ns after a code
+   arrives and the phase is read from the edge 1 ns after the next code arrives.
+
+No operating point with the loads at ss_cold
+   With the demuxes and the divider on its outputs, the bench's DC operating point failed
+   at ss_cold (gmin and source stepping both gave up), and the control section then
+   printed figures of zero from no transient. The bench now ramps its supplies over 1 ns
+   and starts without an operating point, as the lane does, steps the code from 16 ns,
+   where the clock has run since about 8 ns at ss_cold, and voids every figure when the
+   transient stops short.
+
+Lost clkb edges at the largest weight change
+   At ss_cold and ss_bcs clkb lost a rising edge at the steps from code 7 to 8, 23 to 24,
+   39 to 40 and 55 to 56 (four a turn at ss_cold, two at ss_bcs), and clk moved about
+   20 degrees for one cycle. There the 8-unit group turns toward Q while the three smaller
+   groups turn back, and the weights switched only 40 ps before clk's rising edge at
+   ss_cold. The group's sel line came from a minimum inverter loaded by 16 um of steering
+   gates and rose slowly, so for a while neither half of that steering pair conducted
+   fully. The select inverters are now sized with their groups (8, 4, 2 and 1 times). A
+   probe of the 7 to 8 step at ss_cold then keeps every edge, with clkb about 25 degrees
+   early for that one cycle, but the whole turn at ss_cold still loses two clkb edges, so
+   this failure is not yet fixed. The weights should switch further from the mixer's
+   crossings at the slow corners.
+
+Measure inside a crossing
+   An ngspice measure of the form "when v=level rise=1 td=t" returned a time of about
+   -0.9 s when t fell in the time step that holds the crossing. Each phase measure is now
+   repeated 60 ps later when its result comes before its start, and the run is voided
+   when a turn's first or last edge still does.
+
 Bias start-up
 -------------
 
