@@ -1,0 +1,92 @@
+Crossed corners
+===============
+
+The lane is signed off at three corners: tt (1.2 V, 27 C, typical passives), ss (1.14 V,
+105 C, slow passives) and ff (1.26 V, 0 C, fast passives). The specification's ranges also
+allow the crossings of those corners, so each block's shortest bench was run once at four more
+corners, outside CI. They are defined in ``benches/crossed.toml``, and ``make crossed`` runs
+every bench at every one of them.
+
+============ ======= ======== ======= ===========
+Corner       Process Supply   Temp    Passives
+============ ======= ======== ======= ===========
+ss_cold      ss      1.14 V   0 C     slow (wcs)
+ff_hot_low   ff      1.14 V   105 C   fast (bcs)
+ss_bcs       ss      1.14 V   105 C   fast (bcs)
+ff_wcs       ff      1.26 V   0 C     slow (wcs)
+============ ======= ======== ======= ===========
+
+Every figure below is from the schematic. The CTLE and LA benches cover rx_term, bias,
+ctle_stage and la_cell. The interpolator bench covers pi at its real loads (slicers, demux and
+divider). The offset bench covers offset_dac and the data slicers in the whole front end.
+
+CTLE and LA
+-----------
+
+Each bench was run once at each corner with ``signoff sim benches/crossed.toml ctle`` and
+``... la``. The tt, ss and ff lines are from the same benches at the signed-off corners.
+
+============ ============ ========== ========== ======= ====== ======= ======== ==========
+Corner       Boost min /  Steps not  CTLE tail  LA gain LA BW  Peaking Swing    LA tail
+             max (dB)     rising     margin     (dB)    (GHz)  (dB)    (mVppd)  margin
+============ ============ ========== ========== ======= ====== ======= ======== ==========
+tt           0.35 / 17.41 0          97 mV      29.6    2.92   0.07    1122     130 mV
+ss           0.60 / 16.82 0          65 mV      26.9    2.53   0.16    1058     70 mV
+ff           0.12 / 17.10 0          130 mV     31.5    3.26   0.02    1226     174 mV
+ss_cold      0.65 / 18.00 0          65 mV      29.9    2.75   0.18    968      105 mV
+ff_hot_low   0.19 / 15.65 0          136 mV     25.9    2.76   0.01    1126     111 mV
+ss_bcs       0.35 / 14.86 0          81 mV      22.2    2.58   0.04    891      133 mV
+ff_wcs       0.38 / 19.35 0          114 mV     35.0    3.35   0.26    1408     96 mV
+============ ============ ========== ========== ======= ====== ======= ======== ==========
+
+Every row holds at every crossed corner. One miss was mended on the way: right after the
+tail-headroom repair the LA chain gain at ss_bcs was 16.5 dB (19.9 dB in the first design),
+because the low-resistance passives cut the load resistance. Wider pairs and 1.9-square loads
+bring it to 22.2 dB.
+
+Interpolator
+------------
+
+One turn of 65 code steps with the real loads, ``signoff sim benches/crossed.toml pi``.
+
+============ ============== ============ =========== ======== ========
+Corner       INL clk / clkb Steps not    Clock edges Duty     Delay
+             (deg)          advancing    lost        (%)      (ps)
+============ ============== ============ =========== ======== ========
+tt           6.01 / 5.01    0            0           53.8     399
+ss           6.64 / 4.80    0            0           52.3     557
+ff           5.92 / 5.07    0            0           47.0     284
+ss_cold      4.15 / 3.42    0            **2**       67.2     618
+ff_hot_low   6.86 / 5.54    0            0           55.0     329
+ss_bcs       6.86 / 4.77    0            0           52.4     524
+ff_wcs       4.73 / 4.41    0            0           47.2     333
+============ ============== ============ =========== ======== ========
+
+The ff_hot_low and ff_wcs lines were run before the select inverters were resized (below) and
+were not run again.
+
+At ss_cold, and before the mend at ss_bcs, clkb lost edges at the steps 7 to 8, 23 to 24, 39
+to 40 and 55 to 56, where the eight-unit weight group turns from I to Q. At ss_cold the weights
+switch only about 40 ps before the rising edge of clk. The select inverters are now sized with
+their weight groups (8, 4, 2 and 1 units), which mends ss_bcs and halves the loss at ss_cold
+(4 to 2 edges a turn). The remaining fix is to time the weight switching further from the
+mixer's crossings at the slow corners. Until then the ss_cold case stays on the pending list.
+
+Offset trim
+-----------
+
+Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``.
+
+============ =============== =============== ============== ============== ===========
+Corner       Residual (mV)   Before trim     Over half      DAC step code  DAC range
+                             (mV)            range          0 / 7 (mV)     up (mV)
+============ =============== =============== ============== ============== ===========
+ss_cold      1.47 to 1.60    -15.8 to -12.5  -0.28 to -0.22 1.82 / 1.93    57
+ff_hot_low   0.60 to 1.28    -14.9 to -12.5  -0.33 to -0.28 1.44 / 1.54    45
+ss_bcs       0.47 to **2.03** -14.1 to -12.8 -0.33 to -0.31 1.36 / 1.44    42
+ff_wcs       1.91 to 1.92    -17.7 to -12.6  -0.28 to -0.20 2.05 / 2.22    64
+============ =============== =============== ============== ============== ===========
+
+The residual misses by 0.03 mV in one sample at ss_bcs, for the same reason as at ss: the
+data slicers' own offsets differ by more than one common trim can split (see the design notes,
+Offset DAC and slicers). It stays on the pending list with offset_residual.
