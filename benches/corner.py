@@ -118,16 +118,24 @@ def model_eyes(values, channel_name, boost):
     return ctle, la
 
 
-def model_words(values, channel_name, codes, edges, lines):
+def model_words(values, channel_name, codes, edges, lines, word_clkd):
     """Data lines of the model against the transistor lane's, word by word, at the same codes.
 
-    The model starts from t = 0 as the deck does, so its clk250 edges must
-    fall on the transistor lane's and its words must hold the same bits.
+    The model starts from t = 0 as the deck does. The divider's phase (which
+    clkd edges make clk250) follows the clocks' start-up, which the model
+    does not hold, so it is taken from the clkd edges before the lane's
+    clk250 edges (word_clkd). The model's clk250 edges must then fall on the
+    transistor lane's and its words must hold the same bits.
     Returns the data lines that differ, all eight for a clk250 edge with no
     model word within 0.4 ns, and the mean clk250 time offset (ns).
     """
     boost, offset, pid, pie = codes
-    model = bitwise.Lane(values, channel=channel_name, boost=boost, offset=offset, pid=pid, pie=pie)
+    phase = values["pi"]["data_rise_s"][pid]
+    index = np.round((np.asarray(word_clkd) - bench.CLOCK_START - phase) / bitwise.PERIOD)
+    if np.ptp(index % bitwise.CYCLES) != 0:
+        raise measure.MeasureError("the lane's clk250 does not follow every fourth clkd edge")
+    model = bitwise.Lane(values, channel=channel_name, boost=boost, offset=offset, pid=pid, pie=pie,
+                         word_phase=int(index[0]) % bitwise.CYCLES)
     times, words = [], []
     while model.time_s < edges[-1] + bitwise.PERIOD:
         words.append(model.step(boost, offset, bench.gray(pid), bench.gray(pie)))
@@ -165,7 +173,8 @@ def lane_bench(corner, channel_name, path, values):
 
     show("edge_order_violations", outcome["edge_order_violations"])
     mismatches, offset_ns = model_words(values, channel_name, (boost, offset, pid, pie),
-                                        outcome["line_edges"], outcome["lines"])
+                                        outcome["line_edges"], outcome["lines"],
+                                        outcome["word_clkd"])
     show("model_data_line_mismatches", mismatches)
     show("model_word_clock_offset_ns", offset_ns)
 

@@ -161,6 +161,8 @@ def evaluate(corner, table, sent, channel_name):
 
     setup, hold = word_timing(table, corner.vdd, first, last)
     line_edges, lines = word_lines(table, corner.vdd, first, last)
+    data_clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
+    word_clkd = [float(data_clock[data_clock < edge][-1]) for edge in line_edges]
 
     # data-clock rising edges inside the window, in the UI
     clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
@@ -184,6 +186,7 @@ def evaluate(corner, table, sent, channel_name):
         "words": int(edges.size),
         "edge_order_violations": edge_order_violations(lines),
         "line_edges": line_edges,
+        "word_clkd": np.array(word_clkd),
         "lines": lines,
     }
 

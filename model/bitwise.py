@@ -65,7 +65,7 @@ class Lane:
 
     def __init__(self, params, channel="long", ppm=0.0, seed=1, slicer_offset_v=(0, 0, 0, 0),
                  input_offset_v=0.0, noise_v=0.0, jitter_ui=0.0, pattern="prbs7",
-                 boost=0, offset=OFFSET_ZERO, pid=0, pie=16):
+                 boost=0, offset=OFFSET_ZERO, pid=0, pie=16, word_phase=None):
         self.params = params
         self.front = link.front_end(params)
         self.ui_tx = UI / (1 + ppm * 1e-6)
@@ -112,8 +112,13 @@ class Lane:
         # clk250 first rises from the clkd edge clk250_phase edges after reset release
         release = bench.RESET_RELEASE + RESET_EDGE / 2
         after = int(np.floor((release - bench.CLOCK_START - self.data_phase) / PERIOD)) + 1
+        first = after + int(params["word"]["clk250_phase"])
+
+        # the divider's phase follows the clock's start-up, so a run may impose it
+        if word_phase is not None:
+            first += (int(word_phase) - first) % CYCLES
         self.cycles = {}
-        self._run(after + int(params["word"]["clk250_phase"]) + 1)
+        self._run(first + 1)
         self.time_s = self._clkd(self.edge - 1) + self.clk250_delay
 
     # pattern and channel

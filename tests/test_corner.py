@@ -30,23 +30,28 @@ def test_percent_in_both_orders():
         corner.percent(1.0, 0.0)
 
 
-def model_run(values, codes, steps=40):
+def model_run(values, codes, steps=40, word_phase=None):
+    """clk250 edges, words and the clkd edges before them, from the model."""
     boost, offset, pid, pie = codes
-    lane = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie)
+    lane = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie,
+                        word_phase=word_phase)
     times, words = [], []
     for _ in range(steps):
         words.append(lane.step(boost, offset, bench.gray(pid), bench.gray(pie)))
         times.append(lane.time_s)
-    return np.array(times), np.array(words)
+    times = np.array(times)
+    return times, np.array(words), times - values["word"]["clk250_delay_s"]
 
 
 def test_model_words_agree_with_themselves(ideal_channel):  # noqa: F811
     print("the model's own words at its own clk250 edges: no mismatch, no time offset")
     values = flat_params()
     codes = (0, 32, 8, 24)
-    times, words = model_run(values, codes)
-    mismatches, offset_ns = corner.model_words(values, "long", codes, times[10:30], words[10:30])
-    assert mismatches == 0
+    for phase in range(4):
+        times, words, clkd = model_run(values, codes, word_phase=phase)
+        mismatches, offset_ns = corner.model_words(values, "long", codes, times[10:30],
+                                                   words[10:30], clkd[10:30])
+        assert mismatches == 0
     assert offset_ns == pytest.approx(0.0, abs=1e-6)
 
 
@@ -54,8 +59,8 @@ def test_model_words_catch_a_word_shift(ideal_channel):  # noqa: F811
     print("words one clk250 period late against their edges differ")
     values = flat_params()
     codes = (0, 32, 8, 24)
-    times, words = model_run(values, codes)
-    mismatches, _ = corner.model_words(values, "long", codes, times[10:30], words[9:29])
+    times, words, clkd = model_run(values, codes)
+    mismatches, _ = corner.model_words(values, "long", codes, times[10:30], words[9:29], clkd[10:30])
     assert mismatches > 20
 
 
@@ -63,8 +68,8 @@ def test_model_words_off_the_word_clock_count_as_wrong(ideal_channel):  # noqa: 
     print("clk250 edges 1.5 ns from every model edge: all 8 data lines of 20 words wrong")
     values = flat_params()
     codes = (0, 32, 8, 24)
-    times, words = model_run(values, codes)
+    times, words, clkd = model_run(values, codes)
     mismatches, offset_ns = corner.model_words(values, "long", codes, times[10:30] + 1.5e-9,
-                                               words[10:30])
+                                               words[10:30], clkd[10:30])
     assert mismatches == 160
     assert offset_ns == pytest.approx(-1.5, abs=1e-6)
