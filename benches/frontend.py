@@ -206,7 +206,9 @@ def clock_tree():
     It is cut out of lane_rx and rx_front in the lane's own netlist, so it
     follows their changes: lane_rx without rx_front, plus rx_front's slicers
     and the wire loads on the LA output. The slicers' inputs lap and lan
-    become ports.
+    become ports. The three demuxes clocked on clkd alone load it as one
+    demux of three times the size (m=3), which costs a third of their
+    simulation time.
     """
     text = (ROOT / "spice/lane_rx.sp").read_text()
     blocks = {}
@@ -228,6 +230,14 @@ def clock_tree():
     if not any(line.lower().startswith("xpid") for line in body) or len(
             [line for line in body if line.lower().startswith("xs")]) != 4:
         raise measure.MeasureError("lane_rx no longer holds the interpolators and four slicers")
+
+    # fold the demuxes with equal clock pins into one of three times the size
+    demuxes = [line for line in body if line.lower().startswith("xdm")]
+    same = [line for line in demuxes if line.split()[2:4] == ["clkd", "clkd"]]
+    if len(demuxes) != 4 or len(same) != 3:
+        raise measure.MeasureError("lane_rx no longer clocks three demuxes on clkd alone")
+    body = [line for line in body if line not in same[1:]]
+    body[body.index(same[0])] = same[0] + " m=3"
     ports = ("ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
              "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd vss")
     return "\n".join([f".subckt lane_clocks {ports}"] + body + [".ends lane_clocks"]) + "\n"
