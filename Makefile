@@ -10,7 +10,7 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic
+.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot
 
 all: netlist channels
 
@@ -91,6 +91,13 @@ rtl:
 # the sequencer against the model at tt, both signs of the frequency offset
 train:
 	$(PYTHON) -m benches.train --channel $(CHANNEL)
+
+# training trace of the long channel at tt and +200 ppm, for the documents
+TRAINING_TRACE = build/train/long_train_+200ppm/trace.csv
+
+training-plot:
+	$(PYTHON) -m benches.train --channel long --ppm 200
+	$(PYTHON) -m benches.plot_training $(TRAINING_TRACE) doc/training_long_tt.png
 
 # the logic bench, every case
 logic:
