@@ -28,10 +28,10 @@ First review
      - The first CTLE pair is about 4 um2 a device, the DAC spans +-48 mV at the LA input,
        and calibration keeps one trim for each of the 8 boost codes, loaded with every
        boost change.
-     - Pair size and DAC span are in the first-cut cells. The trim table and the offset
-       bench (CTLE, LA, DAC and both data slicers at the lowest and highest codes, rows
-       offset_residual and offset_dac_cover) are not built yet and stand on the pending
-       list, as does the logic case that checks the table is loaded.
+     - The offset bench (CTLE, LA, DAC and both data slicers with the kit's mismatch,
+       trimmed at boost codes 0 and 7, rows offset_residual and offset_dac_cover) and the
+       logic case trim_reload, which checks that the table is loaded at every boost change.
+       The DAC now spans +52 and -53 mV at tt (see L3 below).
    * - R2
      - After lock the far end sends payload or changes from PRBS7 to PRBS31. The checker
        loses lock, the boost search restarts with the CDR frozen, lock never returns, and
@@ -40,8 +40,8 @@ First review
      - A mission state keeps the CDR tracking and turns a PRBS loss into a status bit only.
        The checker tries the other polynomial. Retraining starts only on command or on a
        loss that does not depend on the payload, and the CDR keeps running in FAIL.
-     - Logic cases with payload after lock and with a pattern change (not built yet,
-       pending).
+     - Logic case payload_and_prbs31: the CDR keeps tracking and the checker locks again
+       on PRBS31.
    * - R3
      - Reset while the far end sends: the ones count stays near 50 % at every DAC code, the
        successive approximation follows the pattern to any code with cal_fail clear, and a
@@ -50,7 +50,7 @@ First review
      - After the search, d0 and d1 must read near 0 % ones at the trim less 8 codes and
        near 100 % at the trim plus 8, or the state waits and retries and sets cal_fail on
        its time-out.
-     - Logic case with the far end sending during calibration (not built yet, pending).
+     - Logic case cal_live_data.
    * - R4
      - Lane codes frozen from a run with a frequency offset land anywhere in the UI, and a
        single frozen sample of a dithering loop carries its dither. One shared phase table
@@ -61,8 +61,10 @@ First review
        load inside the lane, and the demux bit order is taken from the transistors. The
        mean of the phase accumulator over 64 words replaces the single sample once the
        logic exists.
-     - Rows model_eye_agreement and sampling_offset (stretch), printed at every corner by
-       the lane bench.
+     - The lane bench trains the logic on the model at 0 ppm and takes pid as the
+       circular mean of the accumulator over 64 words. Rows model_eye_agreement,
+       model_ctle_eye_height, model_ctle_eye_width, model_la_eye_width,
+       model_word_agreement and sampling_offset (stretch), at every corner.
    * - R5
      - A binary phase code stepping from 31 to 32 with skew between its bits briefly selects
        63 or 0, half a period away, and a runt clock makes the divider slip.
@@ -71,7 +73,7 @@ First review
        flip-flops on the interpolator's own output clock, decoded, and registered again on
        the edge opposite the active one (see also C1).
      - Row pi_step_glitches: every code stepped with the wrap, 60 ps of skew between the
-       bits, clock edges counted.
+       bits, clock edges counted on both outputs.
    * - R6
      - Walking the edge interpolator out and back with a full freeze takes 4.5 to 5.6 us a
        boost code, so a retrain takes 41 to 50 us against 40 us.
@@ -79,22 +81,24 @@ First review
      - Only the phase detector's votes are masked during the scan while the integral path
        keeps both codes turning, and each code is swept once from -12 to +12: about 2.4 us
        a code.
-     - Rows training_long, training_short and retrain_time (not built yet, pending).
+     - Rows training_long and training_short (34.4 us at tt on the model) and the stretch
+       row retrain_time (24.6 us). A boost code takes about 2.5 us.
    * - R7
      - With iref open there is no data clock and so no clk250, so the sequencer, its
        time-outs and the register block all stop and no status can be read.
      - moderate
      - The register block and a watchdog run on clk_cfg from the system, with a
        clk250-present status bit.
-     - Logic case with no word clock (not built yet, pending).
+     - Logic case no_word_clock.
    * - R8
      - Trimming on d0 alone leaves d1's own offset divided by the LA gain, about 1.8 mV sigma
        with small slicer pairs, so a quarter of lanes exceed 2 mV on half the bits.
      - moderate
      - Calibration counts d0 and d1 together, and the slicer input pairs are about 1 um2 a
        device.
-     - Slicer pair size is in the first-cut cell. Row offset_residual, worst of both data
-       slicers, comes with the offset bench (pending).
+     - Row offset_residual, worst of both data slicers. It is met at tt and missed at ss
+       and ff, where the two data slicers' own offsets differ by more than one trim can
+       split (see L3).
 
 Second review
 -------------
@@ -117,9 +121,10 @@ Second review
      - The phase codes are Gray-coded in the logic, so one bit changes a step and any
        capture sees the old or the new code. Two flip-flops on the interpolator's own
        clock synchronise them before the decode and the final register.
-     - Row pi_step_glitches: four full turns of the code, each arriving 0.25 ns later in
-       the 1 ns clock period, with 60 ps of skew across the bits. No edge is gained or lost
-       at any corner.
+     - Row pi_step_glitches: one turn of the code at 4.25 ns a step, so the codes arrive
+       at four places in the 1 ns clock period, with 60 ps of skew across the bits and the
+       edges of clk and clkb counted. No edge is gained or lost at tt, ss or ff. Two clkb
+       edges are lost at the crossed corner ss_cold (pending, see doc/corners.rst).
    * - C2
      - After the trim an idle line with 1 mV rms of input noise, or a trim between the d0
        and d1 thresholds, toggles the slicers, so acquisition starts before the far end
@@ -127,7 +132,7 @@ Second review
      - serious
      - Rule for the sequencer: acquisition starts only when ones still appear at the trim
        less 8 codes and zeros at the trim plus 8, which idle noise cannot produce.
-     - Logic case with a noisy idle line and a late far end (not built yet, pending).
+     - Logic case idle_then_late_far_end.
    * - C3
      - A far end that resets and drives a steady 0 keeps a self-synchronising PRBS7 checker
        locked, and scores every boost code the full margin because there is no crossing to
@@ -136,7 +141,7 @@ Second review
      - Rule for the logic: a scan window without transitions is rejected and the search
        restarts when data returns, and a word never counts as clean while the checker's
        history is all zeros.
-     - Logic case with a steady 0 after lock (not built yet, pending).
+     - Logic cases steady_zero and zeros_during_search.
    * - C4
      - A loss of lock through the integral path beyond 300 ppm restarts at the boost
        search, which keeps the integral path turning both codes at the old rate, so the
@@ -144,7 +149,9 @@ Second review
      - moderate
      - Rule for the sequencer: every retrain restarts at CDR acquisition, and the integral
        path is cleared first when the cause was a loss of lock.
-     - Logic case with a loss of lock and a new far end at 0 ppm (not built yet, pending).
+     - Logic case retrain. The model cannot change its frequency offset during a run, so
+       the far end returns at the same offset, and the case checks that the integral path
+       reads zero and that no calibration runs.
    * - C5
      - Demux lines that change on the rising edge of clk250 race the logic's capture on the
        same edge once the routed clock tree adds 0.2 to 0.6 ns, and no input delay bounds
@@ -156,4 +163,118 @@ Second review
        the flow's constraints.
      - Project rows lane_word_setup and lane_word_hold, measured in the transistor lane at
        every corner: the lines change about 2 ns from either rising edge of clk250. The
-       flow's constraints come with the logic (pending).
+       flow's input constraints are not built yet (pending).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed by rerunning its benches and by decks of its own at
+ss, tt and ff. Each finding below has a row, a test or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss the first CTLE stage's tails sat 9 mV below their saturation voltage with the
+       line at 0.85 V, 41 mV below with the line idle at 0.808 V, and 103 mV below at code 7
+       with a long run of +-0.39 V at the pad. The first LA cell's tail had 3 mV behind the
+       CTLE's own common mode, and the negative-capacitance tails -59 mV in a long run.
+     - serious
+     - Every CTLE and LA cell biases its tails from a local line at a quarter of the vbn
+       current density (vdsat 0.17 V at ss). The CTLE pair is 120u/0.2u, with a lower
+       threshold, and the negative-capacitance pair 10u/0.35u.
+     - Rows ctle_tail_margin and la_tail_margin (at least 50 mV), read from the operating
+       point at codes 0 and 7 with the line idle and at +-0.39 V on the pad: least 65 and
+       70 mV at ss. Tests of the margin reader.
+   * - L2
+     - The la bench drove the LA at 0.9 V, while the CTLE delivers 0.852 V at ss, so it
+       hid most of the LA's headroom.
+     - moderate
+     - The la bench holds the termination and the CTLE at code 0 ahead of the LA.
+     - Bench la, every LA row and la_tail_margin. The crossed corner ss_bcs then showed a
+       chain gain of 16.5 dB, mended to 22.2 dB with wider pairs and longer loads.
+   * - L3
+     - With the CTLE in the offset bench the DAC's 44 to 48 mV on its positive side left
+       the cover at 0.80 against 0.75. The trim can also stop a whole step from a flip,
+       not half of one.
+     - serious
+     - DAC unit sources at l=2.4u (1.67 mV steps, +52 and -53 mV at tt). The search keeps a
+       bit unless more than half of the d0 and d1 decisions are ones, exactly as offset_cal
+       does.
+     - Row offset_dac_cover, met at tt, ss and ff (mean less 3 sigma -0.53). Row
+       offset_residual is met at tt (1.85 mV worst) and missed at ss (2.91 mV) and ff
+       (2.06 mV): the two data slicers' own offsets differ by up to 3.9 mV at the LA input,
+       which one common trim cannot split. It stays pending.
+   * - L4
+     - The interpolator bench loaded clk and clkb with an ideal 60 fF and judged only clk,
+       while clkd carries about 130 fF and clkdb about 46 fF of real stages.
+     - moderate
+     - The bench loads both outputs with the lane's slicers, demuxes, divider and wire, and
+       judges the rising edges of both. One turn with four arrival phases replaces four
+       turns.
+     - Rows pi_inl, pi_monotonic and pi_step_glitches on both outputs. Tests of the bench's
+       own measurement on synthetic clocks.
+   * - L5
+     - The edge slicers are not trimmed, and their own offset (14 mV sigma) feeds the boost
+       search.
+     - minor
+     - None needed. Three sigma moves the measured crossing by about 5 ps at ss, under the
+       10 ps that would call for a larger latch pair. The model takes an offset for each
+       slicer.
+     - The slicer offset sweep recorded in the design notes (Slicer), and the model's
+       slicer_offset_v parameter, which the logic bench uses.
+   * - L6
+     - The switched-Cs bottom plates have no DC path while their switch is off.
+     - minor
+     - None needed. The off switch's channel and junction hold each plate at vss.
+     - A 3 us transient at ss and 105 C with 1 us runs of +-0.39 V at the pad kept every
+       plate between -85 and +72 mV.
+   * - L7
+     - The bench and the model lived together in one folder.
+     - minor
+     - Channels and transmitter in channel/, the lane script, block runs and measurements
+       in benches/, and the link model in model/.
+     - The project tests, run after the move.
+   * - L8
+     - The model's interpolator table took the first edge after a code took effect, 60 ps
+       off the settled phase at ss, so the lane's pid landed up to 0.12 UI off the eye
+       centre.
+     - serious
+     - Every code of both interpolators is read on the last edge before the next code can
+       act, at least two edges after its own change, at all 64 codes on both edges, in the
+       lane's clock tree. The latency varies with the code by about 2 ns.
+     - A test that feeds a synthetic clock whose edge moves late and checks the table read.
+       Stretch row sampling_offset.
+   * - L9
+     - The LA output eye height is the limited swing in every run, so model_eye_agreement
+       passed whenever the eye was open.
+     - moderate
+     - The lane bench prints the eye height and width at the CTLE output and the eye width
+       at the LA output from the model and the transistors.
+     - Project rows model_ctle_eye_height, model_ctle_eye_width and model_la_eye_width
+       (within 20 %), and model_word_agreement (the model's data lines against the lane's).
+   * - L10
+     - The 16 demux lines and clk250 drove no load in the lane deck.
+     - moderate
+     - Each line drives the input of a kit delay gate (the same input pair as a flip-flop's
+       D pin), and clk250 drives 16 kit inverters (the same as a clock pin).
+     - Rows lane_word_setup and lane_word_hold in the loaded lane.
+   * - L11
+     - The locked limits of the drawn LA chain had no copy in the project.
+     - minor
+     - Copied beside the lane's limits.
+     - The lock check of every sign-off run.
+   * - L12
+     - At ss_cold clkb loses an edge at the steps where the eight-unit weight group turns
+       from I to Q, because the weights switch about 40 ps before the rising edge of clk.
+     - serious
+     - Select inverters sized with their weight groups, which mends ss_bcs and halves the
+       loss at ss_cold. Timing the weight switching further from the mixer's crossings is
+       still open.
+     - The crossed-corner run of the pi bench (doc/corners.rst). Pending.
