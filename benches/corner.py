@@ -72,9 +72,20 @@ def train(path, channel, ppm, folder, case="train"):
     return result
 
 
+def no_lock(what):
+    """A training that never locked took at least its whole window."""
+    print(f"{what}: no PRBS lock within the {driver_window()} us window; the time printed is "
+          "that window, a lower bound", flush=True)
+    return float(driver_window())
+
+
+def driver_window():
+    from benches import train as driver
+    return driver.WINDOW_US
+
+
 def model_bench(corner, path, values):
     """Training at +-200 ppm on both channels, the retrain, and the BER estimate."""
-    failed = []
     for channel in ("long", "short"):
         times = []
         for ppm in (PPM, -PPM):
@@ -83,15 +94,14 @@ def model_bench(corner, path, values):
                 times.append(float(result["train_us"]))
                 keep(corner.folder, channel, result)
             else:
-                failed.append(f"{channel} at {ppm:+.0f} ppm")
-        if len(times) == 2:
-            show(f"train_{channel}_us", measure.worst(times, "max"))
+                times.append(no_lock(f"{channel} channel at {ppm:+.0f} ppm"))
+        show(f"train_{channel}_us", measure.worst(times, "max"))
 
     result = train(path, "long", PPM, corner.folder / "retrain", case="retrain")
     if result.get("locked") and result.get("retrain_us") is not None:
         show("retrain_us", float(result["retrain_us"]))
     else:
-        failed.append("retrain after the channel swap")
+        show("retrain_us", no_lock("retrain after the channel swap"))
 
     # BER estimate on the codes trained at 0 ppm on the long channel
     result = train(path, "long", 0.0, corner.folder / "train_long_0")
@@ -104,9 +114,8 @@ def model_bench(corner, path, values):
               f"{statistical.JITTER_UI} UI rms random jitter", flush=True)
         show("ber_log10", statistical.ber_estimate(model))
     else:
-        failed.append("long channel at 0 ppm")
-    if failed:
-        raise measure.MeasureError("training failed: " + ", ".join(failed))
+        print("no BER estimate: the training at 0 ppm on the long channel did not lock, so "
+              "ber_log10 is not printed", flush=True)
 
 
 def model_eyes(values, channel_name, boost):

@@ -14,6 +14,9 @@ RTL = ["sync.sv", "deser2.sv", "cdr.sv", "prbs_check.sv", "offset_cal.sv", "boos
 CODES = 64
 TIMESCALE = ("1ns", "1ps")
 
+# model time a training or a retrain may take before it counts as not locked
+WINDOW_US = 150
+
 
 def circular_mean(codes, period=CODES):
     """Mean of phase codes on a circle of the given period, as a code in [0, period)."""

@@ -9,7 +9,7 @@ from benches import logic_loop, train
 from benches.logic_loop import MISSION, Loop, ungray
 from model import bitwise
 
-LIMIT_US = 150
+LIMIT_US = train.WINDOW_US
 MEAN_WORDS = 64
 
 

@@ -73,3 +73,30 @@ def test_model_words_off_the_word_clock_count_as_wrong(ideal_channel):  # noqa: 
                                                words[10:30], clkd[10:30])
     assert mismatches == 160
     assert offset_ns == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_training_without_lock_prints_its_window(monkeypatch, capsys, tmp_path):
+    print("the long channel locks at +200 ppm only, the short channel at both signs")
+
+    def fake_train(path, channel, ppm, folder, case="train"):
+        if case == "retrain":
+            return {"locked": False, "retrain_us": None}
+        if channel == "long" and ppm < 0:
+            return {"locked": False, "train_us": None}
+        if ppm == 0:
+            return {"locked": False, "train_us": None}
+        return {"locked": True, "train_us": 30.0 if ppm > 0 else 40.0, "boost": 3,
+                "trims": [32] * 8, "offset": 32, "pid": 1, "pie": 17, "pid_mean": 1.0}
+
+    class Place:
+        folder = tmp_path
+
+    monkeypatch.setattr(corner, "train", fake_train)
+    corner.model_bench(Place(), None, None)
+    printed = capsys.readouterr().out
+    window = corner.driver_window()
+    assert window > 100
+    assert f"train_long_us = {window:.4g}" in printed
+    assert "train_short_us = 40" in printed
+    assert f"retrain_us = {window:.4g}" in printed
+    assert "ber_log10" not in printed.replace("ber_log10 is not printed", "")
