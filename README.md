@@ -72,8 +72,9 @@ make test
 whole transistor lane through the long channel at the typical corner. `make test` runs the
 project's own tests (pytest) on the measurement code, the channels and the transmitter.
 
-You need the tools that the machine image provides: ngspice, xschem, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`. `signoff` is the
+You need the tools that the machine image provides: ngspice, xschem, Icarus Verilog, Yosys, the
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb
+among them), and `signoff`. `signoff` is the
 project's sign-off tool, and the project needs it. `signoff run signoff/lane.toml` judges every
 row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
@@ -88,6 +89,10 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make model CORNER=tt` | block runs, training at +-200 ppm on both channels, retraining after a channel swap and the BER estimate, all on the model |
 | `make params` | the model bench at tt, then a copy of its parameter file to `tests/cases/params_tt.json` |
 | `make eye SOURCE=model\|schematic CORNER=tt` | LA output eye of the last model or lane run at that corner, drawn into `build/` (`CHANNEL=short` for the short channel) |
+| `make rtl` | synthesis of the logic to the kit's standard cells with Yosys, failing on a latch, a multiple driver or a warning |
+| `make train CHANNEL=short\|long` | the logic's sequencer against the model at tt (`tests/cases/params_tt.json`), at +200 and -200 ppm, printing the codes found and the training time |
+| `make logic` | the logic bench (cocotb on Icarus), every case |
+| `make training-plot` | a training at tt on the long channel, and its trace as `doc/training_long_tt.png` |
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
 | `make plots` | the channel loss plot |
@@ -101,7 +106,8 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `spice/` | hand-written levels above them (`ctle`, `la`, `lane_rx`) |
 | `channel/` | scikit-rf channels and the bench transmitter |
 | `benches/` | ngspice block benches, and the lane script with its block runs and measurements |
-| `model/` | the link model |
+| `model/` | the link model: linear chain, bit-by-bit and statistical |
+| `rtl/` | the training logic in SystemVerilog |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `tests/` | project tests; `tests/cases/` holds inputs the project writes |
-| `doc/` | design review, design notes and plots |
+| `tests/` | project tests, the logic bench under `tests/logic/`, planted faults under `tests/faults/`; `tests/cases/` holds inputs the project writes |
+| `doc/` | design review, design notes, crossed corners, the logic's and the model's guides, and plots |
