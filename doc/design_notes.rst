@@ -354,3 +354,41 @@ Word clock driven from Python
    cycle, and one training took 19 s of CPU. The bench now runs ``clk250`` from a cocotb
    clock and steps the model once on each falling edge, which brought the same training to
    12 s and the whole bench within about 3 CPU minutes.
+
+Run time
+--------
+
+CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
+machine. The lane, lane_short and model figures are from ``signoff sim`` runs of commit
+4afbdd1 (``/usr/bin/time``, user time of the whole command), the others from the block runs
+recorded above.
+
+================= ============== ============ ===================================================
+Bench             Runs in CI     CPU min a    Where the time goes
+                                 run
+================= ============== ============ ===================================================
+ctle              3              0.2          AC at eight codes and four operating points
+la                3              0.2          AC, operating points and a 6 ns transient
+pi                3              10.5 to 11.6 one turn of 65 steps of 4.25 ns, real loads
+offset            60             1.1 to 1.7   two trims and two 40 ns ramps of the front end
+logic             1              3.1          14 cases of the RTL in Icarus around the model
+model             3              20 to 24     interpolator tables 17, six trainings 2, rest 2
+lane              3              38 to 42     interpolator tables 17, training 1, lane deck 20
+lane_short        1              40           as lane
+================= ============== ============ ===================================================
+
+With the planted faults (the CTLE decode fault reruns ctle, the logic fault the logic bench, and
+the crossed CTLE outputs the model bench at every corner) a whole ``signoff run`` comes to about
+420 CPU minutes, against the 200 that CI may take. Two costs set it.
+
+Interpolator tables in every corner run
+   Each of the seven corner runs (model and lane at three corners, lane_short at tt) reads the
+   phase of all 64 codes of both interpolators on both edges in the lane's clock tree, and the
+   clock tree with its slicers, demuxes and divider simulates at about 4 CPU seconds a
+   nanosecond. A code needs about 4 ns to take effect and settle, so the 288 ns sweep costs
+   about 17 CPU minutes, against the 3 minutes of block runs that the plan assumed. Folding
+   the three demuxes that share clkd into one of three times the size saved a fifth of it.
+
+Lane deck
+   The transistor deck of about 170 ns costs about 20 CPU minutes, twice the plan's 10, with
+   the kit cells that now load the 16 lines and clk250.

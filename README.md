@@ -19,34 +19,53 @@ iref - bias - every tail current
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lane.toml` (the CI command) on
-the transistor-level schematics of every block, at the corners tt (1.2 V, 27 C), ss (1.14 V,
-105 C) and ff (1.26 V, 0 C). The worst corner is given. No layout is drawn yet, so nothing below
-is extracted. The lane's boost and phase codes are picked on the project's first model (Python,
-from block runs at the same corner), with the offset DAC at zero. Rows that are not built yet are
-listed in `signoff/pending`.
+Every figure below is from the transistor-level schematics of every block, at the corners tt
+(1.2 V, 27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. No
+layout is drawn yet, so nothing below is extracted. Each figure was made by `signoff sim
+signoff/lane.toml BENCH --corner C` on the commit named in the last column, whose cells and
+benches are those of this tree for that bench, and `signoff run signoff/lane.toml` (CI) judges
+them all again. The lane trains itself: the logic (rtl/) trains on the bit-by-bit model built
+from the same corner's block runs, at 0 ppm with the model's bits, clocks and bulk delay
+aligned to the transistor deck, and the transistor lane runs on the boost, trim and phases
+that it found. Rows not met or not built yet are listed in `signoff/pending`.
 
-| Row | Limit | Result | Worst at | Source |
-|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors |
-| Eye height at the LA output, long channel | at least 150 mVppd | 922 mVppd | ss | transistors |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.86 UI | tt | transistors |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.1 pJ/bit | tt | transistors |
-| Model against transistors, eye height | at most 20 % | 6.8 % | ss | model and transistors |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.11 UI | ss | model and transistors |
-| LA gain | at least 20 dB | 22.6 dB | ss | schematic |
-| LA -3 dB bandwidth | at least 1.6 GHz | 3.15 GHz | ss | schematic |
-| LA peaking | at most 1.5 dB | 0.01 dB | ss | schematic |
-| LA limited swing | at least 300 mVppd | 968 mVppd | ss | schematic |
-| CTLE boost, lowest code | at most 3 dB | 0.96 dB | ss | schematic |
-| CTLE boost, highest code | at least 12 dB | 16.5 dB | ss | schematic |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic |
-| Interpolator INL | at most 15 deg | 6.9 deg | ss | schematic |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic |
-| Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 1.97 ns | ss | transistors |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 2.00 ns | ff | transistors |
+| Row | Limit | Result | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 4afbdd1 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 4afbdd1 |
+| Eye height at the LA output, long channel | at least 150 mVppd | RESULT_EYE_H | CORNER_EYE_H | transistors | lane, 4afbdd1 |
+| Eye width at the LA output, long channel | at least 0.5 UI | RESULT_EYE_W | CORNER_EYE_W | transistors | lane, 4afbdd1 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.36 pJ/bit | tt | transistors | lane, 4afbdd1 |
+| Model against transistors, eye height at the LA output | at most 20 % | RESULT_AGREE | CORNER_AGREE | model and transistors | lane, 4afbdd1 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | RESULT_CTLE_H | CORNER_CTLE_H | model and transistors | lane, 4afbdd1 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 4afbdd1 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | RESULT_SAMPLE | CORNER_SAMPLE | model and transistors | lane, 4afbdd1 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, 4afbdd1 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.47 us | tt | model | model, 4afbdd1 |
+| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | ff | model | model, 4afbdd1 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-182.5 | ff | model, an estimate | model, 4afbdd1 |
+| Logic bench failures | 0 | 0 of 14 cases | | RTL in Icarus | logic, 509e661 |
+| LA gain | at least 20 dB | 26.9 dB | ss | schematic | la, 1c3b315 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.53 GHz | ss | schematic | la, 1c3b315 |
+| LA peaking | at most 1.5 dB | 0.16 dB | ss | schematic | la, 1c3b315 |
+| LA limited swing | at least 300 mVppd | 1058 mVppd | ss | schematic | la, 1c3b315 |
+| LA tail margin above saturation (project row) | at least 50 mV | 70 mV | ss | schematic | la, 1c3b315 |
+| CTLE boost, lowest code | at most 3 dB | 0.60 dB | ss | schematic | ctle, 1c3b315 |
+| CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, 1c3b315 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 1c3b315 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, 1c3b315 |
+| Interpolator INL, clk and clkb | at most 15 deg | 6.64 deg | ss | schematic | pi, ac53302 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, ac53302 |
+| Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic | pi, ac53302 |
+OFFSET_ROWS
+| Demux lines to clk250 rising edge, setup | at least 1 ns | SETUP | CORNER_SETUP | transistors | lane, 4afbdd1 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | HOLD | CORNER_HOLD | transistors | lane, 4afbdd1 |
+
+The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
+0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
+the CTLE output is 1083 mVppd against 774 mVppd on transistors, because the first CTLE stage
+limits on the short channel's 0.39 V peak while the model's CTLE is linear. That comparison is
+printed by lane_short and held to no row. The crossed corners are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
 compares 256 bits after the channel delay and settling. A short transient proves no low error
@@ -54,10 +73,16 @@ rate, and ngspice's devices are silent in transient, so the bit count is the res
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png` from the
-tt lane folder of that run (`build/signoff/lane/spec/lane/tt`); a `make lane CORNER=tt
-CHANNEL=long` run leaves the same files in its own folder. The channel loss plot
+The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png`
+from the tt lane folder of the lane run of 4afbdd1 (`build/signoff/lane.sim.lane/spec/lane/tt`).
+`make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
+
+![Training trace, long channel, tt, +200 ppm](doc/training_long_tt.png)
+
+The training trace above was drawn by `make training-plot`: the logic trains against the model
+with the committed tt parameters on the long channel at +200 ppm, through calibration of all
+eight trims, CDR acquisition, the boost search and PRBS lock.
 
 ## Getting started
 
