@@ -76,6 +76,8 @@ Offset trim
 -----------
 
 Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``.
+These runs were made on the front end before the CTLE and LA tail-headroom repair, which
+raised the LA gain, and were not made again.
 
 ============ =============== =============== ============== ============== ===========
 Corner       Residual (mV)   Before trim     Over half      DAC step code  DAC range
@@ -87,6 +89,7 @@ ss_bcs       0.47 to **2.03** -14.1 to -12.8 -0.33 to -0.31 1.36 / 1.44    42
 ff_wcs       1.91 to 1.92    -17.7 to -12.6  -0.28 to -0.20 2.05 / 2.22    64
 ============ =============== =============== ============== ============== ===========
 
-The residual misses by 0.03 mV in one sample at ss_bcs, for the same reason as at ss: the
-data slicers' own offsets differ by more than one common trim can split (see the design notes,
-Offset DAC and slicers). It stays on the pending list with offset_residual.
+The residual missed by 0.03 mV in one sample at ss_bcs, because the data slicers' own offsets
+differed by more than one common trim can split (see the design notes, Slicer). At ss the same
+cause gave 2.91 mV before the repair and 1.89 mV after it. The ss_bcs case stays on the
+pending list until it is run again.

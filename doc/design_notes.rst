@@ -181,7 +181,10 @@ Data slicers' own offsets left in the trim
    At ss two of 20 samples keep 2.5 and 2.9 mV after trim, where d0 and d1 differ by 2.6 and
    3.9 mV at the LA input. A common trim can split such a difference only if each data
    slicer's own offset comes down to about 8 mV sigma, or if each data slicer gets a trim
-   of its own.
+   of its own. Those runs were made on the front end before the tail-headroom repair, which
+   raised the LA chain gain at ss from 22.6 to 26.9 dB and divides the slicers' offsets by
+   more. On the current front end the worst residual of 20 samples is 1.85, 1.89 and 1.83 mV
+   at tt, ss and ff.
 
 Edge slicers left untrimmed
    e0 and e1 are not trimmed and feed the boost search. At ss the LA output crosses zero at

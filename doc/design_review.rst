@@ -96,9 +96,8 @@ First review
      - moderate
      - Calibration counts d0 and d1 together, and the slicer input pairs are about 1 um2 a
        device.
-     - Row offset_residual, worst of both data slicers. It is met at tt and missed at ss
-       and ff, where the two data slicers' own offsets differ by more than one trim can
-       split (see L3).
+     - Row offset_residual, worst of both data slicers: 1.89 mV worst of 20 samples at ss
+       (see L3).
 
 Second review
 -------------
@@ -207,10 +206,10 @@ ss, tt and ff. Each finding below has a row, a test or a recorded run.
      - DAC unit sources at l=2.4u (1.67 mV steps, +52 and -53 mV at tt). The search keeps a
        bit unless more than half of the d0 and d1 decisions are ones, exactly as offset_cal
        does.
-     - Row offset_dac_cover, met at tt, ss and ff (mean less 3 sigma -0.53). Row
-       offset_residual is met at tt (1.85 mV worst) and missed at ss (2.91 mV) and ff
-       (2.06 mV): the two data slicers' own offsets differ by up to 3.9 mV at the LA input,
-       which one common trim cannot split. It stays pending.
+     - Rows offset_dac_cover (mean less 3 sigma -0.56 at ss) and offset_residual (1.85,
+       1.89 and 1.83 mV worst of 20 samples at tt, ss and ff). Before the tail-headroom
+       repair raised the LA gain, the residual was 2.91 mV at ss, because the two data
+       slicers' own offsets at the LA input differed by more than one trim can split.
    * - L4
      - The interpolator bench loaded clk and clkb with an ideal 60 fF and judged only clk,
        while clkd carries about 130 fF and clkdb about 46 fF of real stages.

@@ -33,13 +33,13 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 4afbdd1 |
 | PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 4afbdd1 |
-| Eye height at the LA output, long channel | at least 150 mVppd | RESULT_EYE_H | CORNER_EYE_H | transistors | lane, 4afbdd1 |
-| Eye width at the LA output, long channel | at least 0.5 UI | RESULT_EYE_W | CORNER_EYE_W | transistors | lane, 4afbdd1 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 981 mVppd | ss | transistors | lane, 4afbdd1 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, 4afbdd1 |
 | Lane energy on the analog supply | at most 30 pJ/bit | 10.36 pJ/bit | tt | transistors | lane, 4afbdd1 |
-| Model against transistors, eye height at the LA output | at most 20 % | RESULT_AGREE | CORNER_AGREE | model and transistors | lane, 4afbdd1 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | RESULT_CTLE_H | CORNER_CTLE_H | model and transistors | lane, 4afbdd1 |
+| Model against transistors, eye height at the LA output | at most 20 % | 7.7 % | ss | model and transistors | lane, 4afbdd1 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, 4afbdd1 |
 | Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 4afbdd1 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | RESULT_SAMPLE | CORNER_SAMPLE | model and transistors | lane, 4afbdd1 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.105 UI | ss | model and transistors | lane, 4afbdd1 |
 | Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, 4afbdd1 |
 | Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.47 us | tt | model | model, 4afbdd1 |
 | Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | ff | model | model, 4afbdd1 |
@@ -57,9 +57,11 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 | Interpolator INL, clk and clkb | at most 15 deg | 6.64 deg | ss | schematic | pi, ac53302 |
 | Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, ac53302 |
 | Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic | pi, ac53302 |
-OFFSET_ROWS
-| Demux lines to clk250 rising edge, setup | at least 1 ns | SETUP | CORNER_SETUP | transistors | lane, 4afbdd1 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | HOLD | CORNER_HOLD | transistors | lane, 4afbdd1 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.89 mV | ss | schematic | offset, e64866b |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.56 | ss | schematic | offset, e64866b |
+| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, e64866b |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.09 ns | ff | transistors | lane, 4afbdd1 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 4afbdd1 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
