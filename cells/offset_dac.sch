@@ -5,10 +5,10 @@ V {}
 S {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
 T {Each code up pulls one unit more from outn and one less from outp, so it raises ctp - ctn and lap - lan.
-Step at the LA input, boost code 0 / 7: tt 1.67 / 1.78 mV, ss 1.57 / 1.68, ff 1.69 / 1.80,
-ss_cold 1.78 / 1.88, ff_hot_low 1.40 / 1.50, ss_bcs 1.33 / 1.40, ff_wcs 2.00 / 2.16 (code 63: 31 steps up, code 0: 32 down).
+Measured step at the LA input, boost code 0 / 7: tt 1.67 / 1.78 mV, ss 1.57 / 1.68, ff 1.69 / 1.80,
+crossed corners ss_cold 1.78 / 1.88, ff_hot_low 1.40 / 1.50, ss_bcs 1.33 / 1.40, ff_wcs 2.00 / 2.16 (code 63: 31 steps up, code 0: 32 down).
 The trim can end a whole step from a flip, so the step stays under 2 mV in the CI corners.
-A CTLE load 20 % lower leaves 41 mV up at tt; 20 % higher gives 2.2 mV steps at ff.} -200 -360 0 0 0.25 0.25 {}
+With a CTLE load 20 % lower 41 mV are left up at tt, and 20 % higher gives 2.2 mV steps at ff.} -200 -360 0 0 0.25 0.25 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=c5}
