@@ -1,5 +1,7 @@
 """Bench around the lane: supply, reference, clocks, codes and pads"""
 
+import math
+
 import numpy as np
 
 CLOCK_PERIOD = 1e-9
@@ -7,9 +9,14 @@ CLOCK_EDGE = 60e-12
 CLOCK_HIGH = 1.05
 CLOCK_LOW = 0.75
 CLOCK_START = 100e-12
+CLOCK_SLOPE = (CLOCK_HIGH - CLOCK_LOW) / CLOCK_EDGE
 RESET_RELEASE = 6e-9
 SUPPLY_RAMP = 1e-9
 PAD_C = 200e-15
+
+# transient accuracy of the clocked decks: edge times move by under 0.5 ps against
+# ngspice's defaults, for a fifth less run time
+TRAN_OPTIONS = ".options reltol=3e-3 klu\n"
 LINE_CM = 0.85
 LINE_LOAD = "sg13g2_dlygate4sd1_1"
 CLOCK_LOAD = "sg13g2_inv_1"
@@ -54,18 +61,21 @@ def clocks(start=CLOCK_START):
     """1 GHz I and Q clocks, CML, each side through 50 ohm.
 
     The I pair's rising zero crossing falls at start + n ns, Q's 250 ps later.
+    Each side is a smooth tanh of a sine whose slope at the crossing is that
+    of a 60 ps linear edge. A pulse source would do, but each of its corners
+    is a breakpoint after which ngspice restarts with a small step, and those
+    cost the lane deck a quarter of its run time.
     """
-    period = CLOCK_PERIOD
-    width = period / 2 - CLOCK_EDGE
+    swing = (CLOCK_HIGH - CLOCK_LOW) / 2
+    middle = (CLOCK_HIGH + CLOCK_LOW) / 2
+    sharpness = CLOCK_SLOPE * CLOCK_PERIOD / (2 * math.pi * swing)
     lines = ["* I and Q clocks"]
-    for name, offset in (("i", 0.0), ("q", period / 4)):
-        first = start + offset - CLOCK_EDGE / 2
-        lines.append(f"vck{name}p ck{name}p_s 0 pulse({CLOCK_LOW} {CLOCK_HIGH} {first:.4e} "
-                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {period:.4e})")
-        lines.append(f"vck{name}n ck{name}n_s 0 pulse({CLOCK_HIGH} {CLOCK_LOW} {first:.4e} "
-                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.4e} {period:.4e})")
-        lines.append(f"rck{name}p ck{name}p_s ck{name}p 50")
-        lines.append(f"rck{name}n ck{name}n_s ck{name}n 50")
+    for name, offset in (("i", 0.0), ("q", CLOCK_PERIOD / 4)):
+        for side, sign in (("p", "+"), ("n", "-")):
+            lines.append(f"bck{name}{side} ck{name}{side}_s 0 v = {middle:.3f} {sign} {swing:.3f}"
+                         f"*tanh({sharpness:.4f}*sin({2 * math.pi / CLOCK_PERIOD:.6e}"
+                         f"*(time - {start + offset:.4e})))")
+            lines.append(f"rck{name}{side} ck{name}{side}_s ck{name}{side} 50")
     return "\n".join(lines) + "\n"
 
 

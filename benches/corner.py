@@ -1,6 +1,7 @@
 """Corner run: block runs, training on the model and the transistor lane"""
 
 import json
+import multiprocessing
 import sys
 
 import numpy as np
@@ -62,14 +63,32 @@ def keep(folder, channel, result):
 
 
 def train(path, channel, ppm, folder, case="train"):
+    return train_all(path, [(channel, ppm, folder, case)])[0]
+
+
+def _train_one(job):
     from benches import train as driver
+    path, channel, ppm, folder, case = job
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"training on the model: {channel} channel, {ppm:+.0f} ppm, case {case}", flush=True)
-    result = driver.train(path, channel, ppm, folder, seed=1, case=case)
-    print(f"  locked {bool(result.get('locked'))}, {result.get('train_us')} us, boost "
-          f"{result.get('boost')}, offset {result.get('offset')}, pid {result.get('pid')}, "
-          f"pid mean {result.get('pid_mean')}, trace {result.get('trace')}", flush=True)
-    return result
+    return driver.train(path, channel, ppm, folder, seed=1, case=case)
+
+
+def train_all(path, jobs):
+    """Trainings (channel, ppm, folder, case) on the model, each in a process of its own."""
+    for channel, ppm, folder, case in jobs:
+        print(f"training on the model: {channel} channel, {ppm:+.0f} ppm, case {case}", flush=True)
+    work = [(path,) + tuple(job) for job in jobs]
+    if len(work) == 1:
+        results = [_train_one(work[0])]
+    else:
+        with multiprocessing.get_context("fork").Pool(len(work)) as pool:
+            results = pool.map(_train_one, work)
+    for (channel, ppm, folder, case), result in zip(jobs, results):
+        print(f"  {channel} channel, {ppm:+.0f} ppm, case {case}: locked "
+              f"{bool(result.get('locked'))}, {result.get('train_us')} us, boost "
+              f"{result.get('boost')}, offset {result.get('offset')}, pid {result.get('pid')}, "
+              f"pid mean {result.get('pid_mean')}, trace {result.get('trace')}", flush=True)
+    return results
 
 
 def no_lock(what):
@@ -86,10 +105,17 @@ def driver_window():
 
 def model_bench(corner, path, values):
     """Training at +-200 ppm on both channels, the retrain, and the BER estimate."""
+    jobs = [(channel, ppm, corner.folder / f"train_{channel}_{ppm:+.0f}", "train")
+            for channel in ("long", "short") for ppm in (PPM, -PPM)]
+    jobs.append(("long", PPM, corner.folder / "retrain", "retrain"))
+    jobs.append(("long", 0.0, corner.folder / "train_long_0", "train"))
+    results = train_all(path, jobs)
+
     for channel in ("long", "short"):
         times = []
-        for ppm in (PPM, -PPM):
-            result = train(path, channel, ppm, corner.folder / f"train_{channel}_{ppm:+.0f}")
+        for (name, ppm, _, case), result in zip(jobs[:4], results[:4]):
+            if name != channel:
+                continue
             if result.get("locked"):
                 times.append(float(result["train_us"]))
                 keep(corner.folder, channel, result)
@@ -97,14 +123,14 @@ def model_bench(corner, path, values):
                 times.append(no_lock(f"{channel} channel at {ppm:+.0f} ppm"))
         show(f"train_{channel}_us", measure.worst(times, "max"))
 
-    result = train(path, "long", PPM, corner.folder / "retrain", case="retrain")
+    result = results[4]
     if result.get("locked") and result.get("retrain_us") is not None:
         show("retrain_us", float(result["retrain_us"]))
     else:
         show("retrain_us", no_lock("retrain after the channel swap"))
 
     # BER estimate on the codes trained at 0 ppm on the long channel
-    result = train(path, "long", 0.0, corner.folder / "train_long_0")
+    result = results[5]
     if result.get("locked"):
         keep(corner.folder, "long", result)
         boost, offset, pid, pie = trained_codes(result)

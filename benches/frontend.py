@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches import bench, measure, spice
+from benches import bench, cache, measure, spice
 from benches.corner_env import ROOT
 from model import params
 
@@ -14,8 +14,11 @@ APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
 APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
 PI_START = 16e-9
+PI_LATER_START = 10e-9
 PI_STEP = 4e-9
 PI_SETTLED_EDGES = 2
+PI_PIECES = ((0, 32), (32, 64))
+PI_COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
 
 
 def run_ac(corner):
@@ -74,7 +77,7 @@ def run_ac(corner):
     control += [".endc", ".end"]
     path = corner.folder / "front_ac.sp"
     path.write_text(deck + "\n".join(control) + "\n")
-    text = spice.run(path, corner.folder)
+    text = cache.run("front_ac", path, corner.folder)
 
     h_ctle = {}
     for code in range(8):
@@ -116,7 +119,7 @@ def run_la_dc(corner, common_mode):
                        "wrdata la_dc.txt y", ".endc", ".end"]) + "\n"
     path = corner.folder / "la_dc.sp"
     path.write_text(deck)
-    spice.run(path, corner.folder)
+    cache.run("la_dc", path, corner.folder)
     table = spice.read_table(corner.folder / "la_dc.txt", ["y"])
     # differential input is twice the swept source
     return 2 * table["x"], table["y"]
@@ -161,7 +164,7 @@ def run_slicer(corner, common_mode):
                        "wrdata slicer.txt vc vq", ".endc", ".end"]) + "\n"
     path = corner.folder / "slicer.sp"
     path.write_text(deck)
-    spice.run(path, corner.folder)
+    cache.run("slicer", path, corner.folder)
     table = spice.read_table(corner.folder / "slicer.txt", ["vc", "vq"])
     return aperture(table["x"], table["vc"], table["vq"], corner.vdd, schedule, slope)
 
@@ -259,29 +262,25 @@ def gray_pwl(net, codes, arrivals, vdd, edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-def code_schedule():
-    """Codes of the data interpolator and their arrival times.
+def code_schedule(first=0, last=64, start=PI_START):
+    """Codes of the data interpolator and their arrival times, for the codes first to last - 1.
 
-    Code 48 stands from start-up, so the step to code 0 moves the edge a
-    quarter period later and marks the latency beyond doubt. The sweep then
-    turns once and ends on the wrap back to code 0.
+    The code a quarter turn before first stands from start-up, so the step
+    to first moves the edge a quarter period later and marks the latency
+    beyond doubt. The sweep then ends on code last, which is only read as
+    the end of the one before it (code 64 is the wrap back to code 0).
     """
-    codes = [48] + list(range(64)) + [0]
-    arrivals = [PI_START + index * PI_STEP for index in range(len(codes))]
+    codes = [(first - 16) % 64] + list(range(first, last)) + [last % 64]
+    arrivals = [start + index * PI_STEP for index in range(len(codes))]
     return codes, arrivals
 
 
-def run_pi(corner, common_mode):
-    """Edge times of both interpolators, every code, at their own loads in the lane.
-
-    pid steps one code every PI_STEP with pie sixteen codes ahead. The clock
-    tree is the lane's (lane_clocks), and the slicers' inputs are held
-    100 mV apart about the LA output's common mode, so the slicers and the
-    demuxes switch and load the clocks as they do in the lane.
-    """
-    codes, arrivals = code_schedule()
+def pi_deck(corner, common_mode, first, last, start):
+    """Deck of one piece of the code sweep in the lane's clock tree."""
+    codes, arrivals = code_schedule(first, last, start)
     stop = arrivals[-1] + 2 * PI_STEP
-    deck = corner.preamble("interpolator phase tables at the lane's clock loads")
+    deck = corner.preamble(f"interpolator phase tables at the lane's clock loads, codes {first} "
+                           f"to {last - 1}")
     deck += clock_tree()
     deck += bench.supply(corner.vdd, ramp=True)
     deck += bench.clocks()
@@ -292,20 +291,53 @@ def run_pi(corner, common_mode):
     deck += gray_pwl("pie", [(code + 16) % 64 for code in codes], arrivals, corner.vdd)
     deck += ("xclocks ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
              "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 lane_clocks\n")
-
-    names = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
+    deck += bench.TRAN_OPTIONS
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "save ckip ckin clkd clkdb clke clkeb clk250",
                f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
                "let cd = v(clkd)", "let cdb = v(clkdb)", "let ce = v(clke)", "let ceb = v(clkeb)",
                "let c250 = v(clk250)",
-               "wrdata pi_phase.txt " + " ".join(names), "rusage totcputime", ".endc", ".end"]
-    path = corner.folder / "pi_phase.sp"
+               f"wrdata pi_phase_{first}.txt " + " ".join(PI_COLUMNS), "rusage totcputime",
+               ".endc", ".end"]
+    path = corner.folder / f"pi_phase_{first}.sp"
     path.write_text(deck + "\n".join(control) + "\n")
-    spice.run(path, corner.folder)
-    table = spice.read_table(corner.folder / "pi_phase.txt", names)
-    result = pi_tables(table, corner.vdd, codes, arrivals)
-    result.update(word_clock(table, corner.vdd, arrivals[1]))
+    return path, codes, arrivals
+
+
+def run_pi(corner, common_mode):
+    """Edge times of both interpolators, every code, at their own loads in the lane.
+
+    pid steps one code every PI_STEP with pie sixteen codes ahead. The clock
+    tree is the lane's (lane_clocks), and the slicers' inputs are held
+    100 mV apart about the LA output's common mode, so the slicers and the
+    demuxes switch and load the clocks as they do in the lane. The sweep is
+    cut into pieces that run side by side, each from its own start-up, and
+    only the first piece starts early enough to show the word clock.
+    """
+    pieces = []
+    for index, (first, last) in enumerate(PI_PIECES):
+        start = PI_START if index == 0 else PI_LATER_START
+        pieces.append((first, last) + pi_deck(corner, common_mode, first, last, start))
+    cache.run_many([(f"pi_phase_{first}", path) for first, last, path, _, _ in pieces],
+                   corner.folder)
+
+    result = {}
+    for index, (first, last, path, codes, arrivals) in enumerate(pieces):
+        table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", PI_COLUMNS)
+        part = pi_tables(table, corner.vdd, codes, arrivals, range(first, last))
+        for name, value in part.items():
+            if name.endswith("_latency_s"):
+                result[name] = min(result.get(name, value), value)
+            else:
+                result.setdefault(name, {}).update(value)
+        if index == 0:
+            result.update(word_clock(table, corner.vdd, arrivals[1]))
+    for name in ("data_rise", "data_fall", "edge_rise", "edge_fall"):
+        phases = result[name + "_s"]
+        missing = sorted(set(range(64)) - set(phases))
+        if missing:
+            raise measure.MeasureError(f"{name}: no phase for codes {missing}")
+        result[name + "_s"] = [phases[code] for code in range(64)]
     return result
 
 
@@ -335,8 +367,8 @@ def word_clock(table, vdd, before):
     return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
 
 
-def pi_tables(table, vdd, codes, arrivals):
-    """Phase tables of both interpolators and their latencies from a stepped-code run."""
+def pi_tables(table, vdd, codes, arrivals, read=range(64)):
+    """Phase of each code read (a dict by code) on both edges of both interpolators, and latencies."""
     t = table["x"]
     reference = rising_crossings(t, table["ck"], 0.0)
     result = {}
@@ -344,13 +376,15 @@ def pi_tables(table, vdd, codes, arrivals):
                                  ("edge_rise", "ce", 16), ("edge_fall", "ceb", 16)):
         edges = rising_crossings(t, table[column], vdd / 2)
         own = [(code + offset) % 64 for code in codes]
-        phases, latency = phase_table(edges, reference, own, arrivals)
-        result[name + "_s"] = phases
+        expected = [(code + offset) % 64 for code in read]
+        phases, latency = phase_table(edges, reference, own, arrivals, expected=expected)
+        result[name + "_s"] = dict(zip(expected, phases))
         result[name + "_latency_s"] = latency
     return result
 
 
-def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES):
+def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES,
+                expected=range(64)):
     """Settled edge phase of every code, and the shortest retiming latency (s).
 
     codes[i] arrives at arrivals[i] and changes an edge some time later; in
@@ -367,7 +401,8 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     unless its step is too small to see, and at least settled_edges edges
     after its own earliest change, because the first edges after a change
     have not settled. A code read twice keeps its later reading. Phases are
-    in s after the reference's rising crossing, in [0, period).
+    in s after the reference's rising crossing, in [0, period), one for
+    each code of expected in its order.
     """
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -410,10 +445,10 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
             raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
                                        "edges between its change and the next")
         phases[codes[position]] = float(phase[read])
-    missing = sorted(set(range(64)) - set(phases))
+    missing = sorted(set(expected) - set(phases))
     if missing:
         raise measure.MeasureError(f"no phase for codes {missing}")
-    return [phases[code] for code in range(64)], latency
+    return [phases[code] for code in expected], latency
 
 
 def rising_crossings(t, v, level):

@@ -46,6 +46,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
              f"xchn txn rxn channel_{channel_name}\n")
     deck += bench.pads("receive", "rxp", "rxn", "vdd")
     deck += bench.lane()
+    deck += bench.TRAN_OPTIONS
 
     names = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
     control = [".control", "set wr_singlescale", "set wr_vecnames",

@@ -16,13 +16,15 @@ iref vdd iref 50u
 rref vdd iref 1meg
 xb iref vbn vbp vdd 0 bias
 
-* drive I and Q at 0.9 V common mode, 0.6 Vppd, 40 ps edges, 50 ohm a side
-vckip sip 0 pulse(0.75 1.05 0.2n 40p 40p 460p 1n)
-vckin sin 0 pulse(1.05 0.75 0.2n 40p 40p 460p 1n)
+* drive I and Q at 0.9 V common mode, 0.6 Vppd, 50 ohm a side, I rising through zero at 0.22 ns
+* smooth sources with the crossing slope of 60 ps linear edges: a pulse's corners are breakpoints
+* that cost the run a quarter of its time
+bckip sip 0 v = 0.9 + 0.15*tanh(5.3052*sin(6.283185e9*(time - 0.22e-9)))
+bckin sin 0 v = 0.9 - 0.15*tanh(5.3052*sin(6.283185e9*(time - 0.22e-9)))
 rckip sip ckip 50
 rckin sin ckin 50
-vckqp sqp 0 pulse(0.75 1.05 0.45n 40p 40p 460p 1n)
-vckqn sqn 0 pulse(1.05 0.75 0.45n 40p 40p 460p 1n)
+bckqp sqp 0 v = 0.9 + 0.15*tanh(5.3052*sin(6.283185e9*(time - 0.47e-9)))
+bckqn sqn 0 v = 0.9 - 0.15*tanh(5.3052*sin(6.283185e9*(time - 0.47e-9)))
 rckqp sqp ckqp 50
 rckqn sqn ckqn 50
 
@@ -63,6 +65,9 @@ rlan slan lan 100
 * release the divider's reset after the bias has settled
 vrst srst 0 pwl(0 0 6n 0 6.1n {vdd})
 rrst srst rst_n 100
+
+* edge times within 0.5 ps of ngspice's default tolerances
+.options reltol=3e-3 klu
 
 .control
 save v(clk) v(clkb) v(ckip) v(ckin) v(vdd) i(vpi)

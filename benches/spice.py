@@ -30,13 +30,18 @@ def run(deck, folder, log_name=None):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    check_log(text, result.returncode, deck.name, log)
+    return text
+
+
+def check_log(text, returncode, label, log):
+    """Raise on a non-zero exit or an error that ngspice only reports in its output."""
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited {returncode} on {label}; see {log}")
     for marker in ("Error:", "error:", "no such vector", "Transient solution failed",
                    "simulation(s) aborted", "doAnalyses: "):
         if marker in text:
-            raise SpiceError(f"ngspice reported '{marker.strip()}' on {deck.name}; see {log}")
-    return text
+            raise SpiceError(f"ngspice reported '{marker.strip()}' on {label}; see {log}")
 
 
 def read_table(path, columns):

@@ -91,7 +91,10 @@ def test_training_without_lock_prints_its_window(monkeypatch, capsys, tmp_path):
     class Place:
         folder = tmp_path
 
-    monkeypatch.setattr(corner, "train", fake_train)
+    def fake_train_all(path, jobs):
+        return [fake_train(path, channel, ppm, folder, case) for channel, ppm, folder, case in jobs]
+
+    monkeypatch.setattr(corner, "train_all", fake_train_all)
     corner.model_bench(Place(), None, None)
     printed = capsys.readouterr().out
     window = corner.driver_window()

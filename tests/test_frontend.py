@@ -16,13 +16,14 @@ def settled_phase(code, uneven=False):
     return 0.2e-9 + code * CODE
 
 
-def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=False):
+def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=False,
+                  piece=(0, 64, frontend.PI_START)):
     """Edges of an interpolator whose code takes effect latency after it arrives.
 
     The first edge after each change lands first_error late and the rest are
     settled, as a CML interpolator's output settles over a few edges.
     """
-    codes, arrivals = frontend.code_schedule()
+    codes, arrivals = frontend.code_schedule(*piece)
     reference = bench.CLOCK_START + np.arange(300) * PERIOD
     edges, current, phase, fresh = [], 0, settled_phase(codes[0], uneven), False
     for n in range(300):
@@ -79,6 +80,26 @@ def test_phase_table_longer_latency():
     table, latency = frontend.phase_table(edges, reference, codes, arrivals)
     assert table[40] == pytest.approx(settled_phase(40) % PERIOD, abs=1e-12)
     assert 6.2e-9 < latency < 6.7e-9
+
+
+def test_code_schedule_of_a_piece():
+    codes, arrivals = frontend.code_schedule(32, 64, 10e-9)
+    assert codes == [16] + list(range(32, 64)) + [0]
+    assert arrivals[0] == 10e-9 and arrivals[1] - arrivals[0] == pytest.approx(frontend.PI_STEP)
+
+
+def test_phase_table_of_a_piece():
+    print("the second half of the turn, from its own start-up, reads codes 32 to 63 only")
+    edges, reference, codes, arrivals = stepped_edges(piece=(32, 64, 10e-9))
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals,
+                                          expected=range(32, 64))
+    expected = [settled_phase(code) % PERIOD for code in range(32, 64)]
+    assert len(table) == 32
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    # half a turn sees edges over half a period only, so its shortest sample lies within it
+    assert 4.29e-9 < latency < 4.3e-9 + PERIOD / 2 + 50e-12
+    with pytest.raises(measure.MeasureError):
+        frontend.phase_table(edges, reference, codes, arrivals, expected=range(30, 64))
 
 
 def test_phase_table_fails_on_a_short_run():
