@@ -14,7 +14,7 @@ APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
 APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
 PI_START = 16e-9
-PI_LATER_START = 10e-9
+PI_LATER_START = 12e-9
 PI_STEP = 4e-9
 PI_SETTLED_EDGES = 2
 PI_PIECES = ((0, 32), (32, 64))
@@ -321,23 +321,13 @@ def run_pi(corner, common_mode):
     cache.run_many([(f"pi_phase_{first}", path) for first, last, path, _, _ in pieces],
                    corner.folder)
 
-    result = {}
-    for index, (first, last, path, codes, arrivals) in enumerate(pieces):
+    tables = []
+    for first, last, path, codes, arrivals in pieces:
         table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", PI_COLUMNS)
-        part = pi_tables(table, corner.vdd, codes, arrivals, range(first, last))
-        for name, value in part.items():
-            if name.endswith("_latency_s"):
-                result[name] = min(result.get(name, value), value)
-            else:
-                result.setdefault(name, {}).update(value)
-        if index == 0:
-            result.update(word_clock(table, corner.vdd, arrivals[1]))
-    for name in ("data_rise", "data_fall", "edge_rise", "edge_fall"):
-        phases = result[name + "_s"]
-        missing = sorted(set(range(64)) - set(phases))
-        if missing:
-            raise measure.MeasureError(f"{name}: no phase for codes {missing}")
-        result[name + "_s"] = [phases[code] for code in range(64)]
+        tables.append((table, codes, arrivals, range(first, last)))
+    result = pi_tables(tables, corner.vdd)
+    first_table, _, first_arrivals, _ = tables[0]
+    result.update(word_clock(first_table, corner.vdd, first_arrivals[1]))
     return result
 
 
@@ -367,18 +357,41 @@ def word_clock(table, vdd, before):
     return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
 
 
-def pi_tables(table, vdd, codes, arrivals, read=range(64)):
-    """Phase of each code read (a dict by code) on both edges of both interpolators, and latencies."""
-    t = table["x"]
-    reference = rising_crossings(t, table["ck"], 0.0)
+PI_OUTPUTS = (("data_rise", "cd", 0), ("data_fall", "cdb", 0), ("edge_rise", "ce", 16),
+              ("edge_fall", "ceb", 16))
+
+
+def pi_tables(pieces, vdd):
+    """Phase tables of both interpolators on both edges, and their latencies, from the pieces.
+
+    pieces holds (table, codes, arrivals, read) for each piece of the sweep.
+    The latency of an output is the shortest of its samples over all pieces,
+    as one whole turn would give it, and every piece is read with it.
+    """
+    found = []
+    for table, codes, arrivals, read in pieces:
+        reference = rising_crossings(table["x"], table["ck"], 0.0)
+        found.append([(rising_crossings(table["x"], table[column], vdd / 2), reference)
+                      for _, column, _ in PI_OUTPUTS])
     result = {}
-    for name, column, offset in (("data_rise", "cd", 0), ("data_fall", "cdb", 0),
-                                 ("edge_rise", "ce", 16), ("edge_fall", "ceb", 16)):
-        edges = rising_crossings(t, table[column], vdd / 2)
-        own = [(code + offset) % 64 for code in codes]
-        expected = [(code + offset) % 64 for code in read]
-        phases, latency = phase_table(edges, reference, own, arrivals, expected=expected)
-        result[name + "_s"] = dict(zip(expected, phases))
+    for number, (name, _, offset) in enumerate(PI_OUTPUTS):
+        samples = []
+        for (table, codes, arrivals, read), outputs in zip(pieces, found):
+            own = [(code + offset) % 64 for code in codes]
+            samples += latency_samples(*outputs[number], own, arrivals)
+        if len(samples) < 8:
+            raise measure.MeasureError(f"{name}: too few codes step visibly to find the latency")
+        latency = float(min(samples))
+        phases = {}
+        for (table, codes, arrivals, read), outputs in zip(pieces, found):
+            own = [(code + offset) % 64 for code in codes]
+            expected = [(code + offset) % 64 for code in read]
+            phases.update(zip(expected, read_phases(*outputs[number], own, arrivals, latency,
+                                                    expected=expected)))
+        missing = sorted(set(range(64)) - set(phases))
+        if missing:
+            raise measure.MeasureError(f"{name}: no phase for codes {missing}")
+        result[name + "_s"] = [phases[code] for code in range(64)]
         result[name + "_latency_s"] = latency
     return result
 
@@ -390,7 +403,9 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     codes[i] arrives at arrivals[i] and changes an edge some time later; in
     the lane's interpolators that time varies with the code by up to about
     2 ns. The first code has stood since start-up and the second lies a
-    quarter period later, so the move after arrivals[1] anchors the search.
+    quarter period later, so the quarter-period step after arrivals[1]
+    anchors the search. The smallest move would not do, because at ss the
+    edge before a step can come up to 35 ps early.
     Each later code whose edge steps by more than 2/3 of a nominal code, from
     1.5 periods before to a period after the anchor, gives one latency
     sample: the time from arrival to where the changed edge would have come
@@ -404,38 +419,55 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     in s after the reference's rising crossing, in [0, period), one for
     each code of expected in its order.
     """
+    samples = latency_samples(edges, reference, codes, arrivals)
+    if len(samples) < 8:
+        raise measure.MeasureError("too few codes step visibly to find the latency")
+    latency = float(min(samples))
+    return read_phases(edges, reference, codes, arrivals, latency, settled_edges, expected), latency
+
+
+def _phases(edges, reference):
+    """Edges after the first reference edge, their phase (s) and the reference period."""
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
     if edges.size < 4 or reference.size < 4:
         raise measure.MeasureError("too few clock edges to read a phase table")
-    if len(codes) != len(arrivals) or len(codes) < 3:
-        raise measure.MeasureError("codes and arrivals must match, three or more")
     period = float(np.median(np.diff(reference)))
     edges = edges[edges > reference[0]]
     index = np.searchsorted(reference, edges, side="right") - 1
-    phase = (edges - reference[index]) % period
+    return edges, (edges - reference[index]) % period, period
+
+
+def latency_samples(edges, reference, codes, arrivals):
+    """Retiming latency samples of a stepped-code run (see phase_table)."""
+    if len(codes) != len(arrivals) or len(codes) < 3:
+        raise measure.MeasureError("codes and arrivals must match, three or more")
+    edges, phase, period = _phases(edges, reference)
     step = np.abs((np.diff(phase) + period / 2) % period - period / 2)
-    moved = np.concatenate(([False], step > period / 128))
     stepped = np.concatenate(([False], step > period / 96))
     arrivals = np.asarray(arrivals, dtype=float)
 
-    # first move out of the first code, which has stood since start-up
-    first = np.nonzero(moved & (edges > arrivals[1]))[0]
+    # quarter-period step out of the first code, which has stood since start-up
+    first = np.nonzero((step > period / 8) & (edges[1:] > arrivals[1]))[0]
     if first.size == 0:
-        raise measure.MeasureError("the edge never moved after the first code step")
-    anchor = edges[first[0]] - arrivals[1]
+        raise measure.MeasureError("the edge never stepped a quarter period after the first code")
+    anchor = edges[first[0] + 1] - arrivals[1]
 
-    # shortest latency among the codes that step visibly
+    # codes that step visibly
     samples = []
     for arrival in arrivals[2:]:
         window = (edges > arrival + anchor - 1.5 * period) & (edges < arrival + anchor + period)
         visible = np.nonzero(stepped & window)[0]
         if visible.size:
-            samples.append(edges[visible[0] - 1] + period - arrival)
-    if len(samples) < 8:
-        raise measure.MeasureError("too few codes step visibly to find the latency")
-    latency = float(min(samples))
+            samples.append(float(edges[visible[0] - 1] + period - arrival))
+    return samples
 
+
+def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SETTLED_EDGES,
+                expected=range(64)):
+    """Phase of each code of expected, read with the given latency (see phase_table)."""
+    edges, phase, period = _phases(edges, reference)
+    arrivals = np.asarray(arrivals, dtype=float)
     changes = np.searchsorted(edges, arrivals + latency - period) + 1
     changes[0] = 0
     phases = {}
@@ -448,7 +480,7 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     missing = sorted(set(expected) - set(phases))
     if missing:
         raise measure.MeasureError(f"no phase for codes {missing}")
-    return [phases[code] for code in expected], latency
+    return [phases[code] for code in expected]
 
 
 def rising_crossings(t, v, level):

@@ -37,6 +37,7 @@ def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=Fa
             fresh = True
         edges.append(nominal + (first_error if fresh else 0.0))
         fresh = False
+
         if stop_after is not None and nominal > stop_after:
             break
     return np.array(edges), reference, codes, arrivals
