@@ -362,9 +362,8 @@ Run time
 --------
 
 CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
-machine. The lane, lane_short and model figures are from ``signoff sim`` runs of commit
-4afbdd1 (``/usr/bin/time``, user time of the whole command), the others from the block runs
-recorded above.
+machine, from ``signoff sim`` runs of commit 0849132 and the runs after it named in the README
+(``/usr/bin/time``, user time of the whole command).
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
@@ -372,26 +371,38 @@ Bench             Runs in CI     CPU min a    Where the time goes
 ================= ============== ============ ===================================================
 ctle              3              0.2          AC at eight codes and four operating points
 la                3              0.2          AC, operating points and a 6 ns transient
-pi                3              10.5 to 11.6 one turn of 65 steps of 4.25 ns, real loads
-offset            60             1.1 to 1.7   two trims and two 40 ns ramps of the front end
+pi                3              8.7          one turn of 65 steps of 4.25 ns, real loads
+offset            60             OFFSET_CPU
 logic             1              3.1          14 cases of the RTL in Icarus around the model
-model             3              20 to 24     interpolator tables 17, six trainings 2, rest 2
-lane              3              38 to 42     interpolator tables 17, training 1, lane deck 20
-lane_short        1              40           as lane
+model             3              17           interpolator tables 15, six trainings 1, rest 1
+lane              3              12           training 0.3, lane deck 11.5, tables reused
+lane_short        1              11           as lane
 ================= ============== ============ ===================================================
 
-With the planted faults (the CTLE decode fault reruns ctle, the logic fault the logic bench, and
-the crossed CTLE outputs the model bench at every corner) a whole ``signoff run`` comes to about
-420 CPU minutes, against the 200 that CI may take. Two costs set it.
+The corner's block runs (front-end AC, LA transfer, slicer aperture and the interpolator tables)
+are the same circuit in the model, lane and lane_short benches, so each is simulated once a corner.
+A block run's deck is made self-contained (the project's include files inlined, and only the
+subcircuits that it reaches kept) and hashed, and the first bench to need it simulates it under a
+lock in ``build/cache/ngspice`` while the others wait and then copy its output. The model bench's
+figure above includes the tables, and the lane benches' figures are those of a run that found them
+simulated. A planted fault that leaves a block run's circuit alone reuses that run too, and one
+that changes it simulates it again.
 
-Interpolator tables in every corner run
-   Each of the seven corner runs (model and lane at three corners, lane_short at tt) reads the
-   phase of all 64 codes of both interpolators on both edges in the lane's clock tree, and the
-   clock tree with its slicers, demuxes and divider simulates at about 4 CPU seconds a
-   nanosecond. A code needs about 4 ns to take effect and settle, so the 288 ns sweep costs
-   about 17 CPU minutes, against the 3 minutes of block runs that the plan assumed. Folding
-   the three demuxes that share clkd into one of three times the size saved a fifth of it.
+Interpolator tables
+   The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
+   nanosecond, and a code needs about 4 ns to take effect and settle, so the 64 codes cost about
+   15 CPU minutes a corner. The turn is cut in two halves that run side by side from their own
+   start-up, which costs 10 % more CPU and halves the time before the lane deck can start. The
+   latency is taken over both halves, as one whole turn gives it. Each half's search is anchored
+   on the quarter-period step out of its first code, because at ss the edge before a step can
+   come up to 35 ps early and the smallest move would anchor it an edge too soon.
 
-Lane deck
-   The transistor deck of about 170 ns costs about 20 CPU minutes, twice the plan's 10, with
-   the kit cells that now load the 16 lines and clk250.
+Clock sources and tolerance
+   Every corner of a pulse source is a transient breakpoint, after which ngspice restarts with a
+   small step, and the four clock sources put eight of them into every nanosecond. The clocks of
+   the lane deck, the interpolator tables and the pi bench are now a tanh of a sine with the
+   crossing slope of the former 60 ps edges, which cut the lane deck's run time by 26 %. A
+   relative tolerance of 3e-3 with the KLU solver cut another 19 %, and moved the edges of clkd,
+   the CTLE output and the LA output by less than 0.5 ps over 40 ns of the lane (tt, short
+   channel). With both, the lane deck of about 170 ns takes about 11.5 CPU minutes.
+

@@ -33,13 +33,17 @@ Interpolator code sweep       rising-edge phase of clkd, clkdb, clke and clkeb a
 
 The interpolator sweep runs the lane's own clock tree (both interpolators, the four slicers, the
 demuxes and the divider, cut out of ``lane_rx``) with pid stepping one code every 4 ns and pie
-16 codes ahead. It starts from code 48, which has stood since start-up, so the step to code 0
-marks where to look for every later change. At tt the data interpolator's edge changes 2.5 to
-4.5 ns after a code arrives, depending on the code, and the first edge after a change can be off
-by up to 100 ps (a short edge at some codes), the second by 10 ps and the third by 4 ps. Each code
-is therefore read on the last edge before the next code can take effect, at least two edges after
-its own change. The latency in the parameter file is the shortest one seen, and the model applies
-a code from the first edge at least that long after it arrives.
+16 codes ahead. The turn is run in two halves side by side, codes 0 to 31 and 32 to 63. Each
+half starts from the code a quarter turn before its first one, which has stood since start-up,
+so the quarter-period step to its first code marks where to look for every later change. At tt
+the data interpolator's edge changes 2.5 to 4.5 ns after a code arrives, depending on the code,
+and the first edge after a change can be off by up to 100 ps (a short edge at some codes), the
+second by 10 ps and the third by 4 ps. Each code is therefore read on the last edge before the
+next code can take effect, at least two edges after its own change. The latency in the parameter
+file is the shortest one seen in both halves, and the model applies a code from the first edge
+at least that long after it arrives. At ss the edge before a change can come 15 to 35 ps early,
+and one to three codes of a table can be read on such an edge (steps that do not advance in the
+table, up to about 20 ps off).
 
 The slicer deck drives one slicer with a differential ramp across its clock edge, rising in
 even cycles and falling in odd ones, at a range of delays. The delay at which the decision
