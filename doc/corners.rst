@@ -63,7 +63,9 @@ ff_wcs       4.73 / 4.41    0            0           47.2     333
 ============ ============== ============ =========== ======== ========
 
 The ff_hot_low and ff_wcs lines were run before the select inverters were resized (below) and
-were not run again.
+were not run again. With the smooth clock sources of the benches (commit 0849132) the pi bench
+gave at tt 5.97 / 5.14 degrees, at ss 6.54 / 4.81, at ff 5.64 / 4.84, at ss_cold 4.38 / 3.63 with
+2 clkb edges lost, and at ss_bcs 6.71 / 4.83 with none lost.
 
 At ss_cold, and before the mend at ss_bcs, clkb lost edges at the steps 7 to 8, 23 to 24, 39
 to 40 and 55 to 56, where the eight-unit weight group turns from I to Q. At ss_cold the weights
