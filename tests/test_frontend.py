@@ -184,3 +184,42 @@ def test_clock_tree_is_cut_from_the_lane():
     assert text.startswith(".subckt lane_clocks ")
     assert text.count("\nxs") == 4 and "xpid " in text and "xpie " in text and "xdiv " in text
     assert "xfront" not in text and "rx_front" not in text
+
+
+def square_wave(t, rises, high=1.2):
+    """Clock with its rising edges at rises and a 50 % duty cycle."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + PERIOD / 2)] = high
+    return v
+
+
+def piece_table(first, last, start, latency=4.3e-9):
+    """Waveforms of one piece of the sweep on all four outputs, with their schedule."""
+    codes, arrivals = frontend.code_schedule(first, last, start)
+    t = np.arange(0, arrivals[-1] + 2 * frontend.PI_STEP, 1e-12)
+    table = {"x": t, "ck": np.sin(2 * np.pi * (t - bench.CLOCK_START) / PERIOD)}
+    for _, column, offset in frontend.PI_OUTPUTS:
+        edges, _, _, _ = stepped_edges(latency=latency, piece=(first, last, start))
+        # the edge interpolator's codes lie 16 ahead, a quarter period later
+        table[column] = square_wave(t, edges + offset * CODE)
+    return table, codes, arrivals, range(first, last)
+
+
+def test_pi_tables_join_two_pieces():
+    print("two halves of the turn give every code of all four outputs and one latency")
+    pieces = [piece_table(0, 32, frontend.PI_START), piece_table(32, 64, frontend.PI_LATER_START)]
+    result = frontend.pi_tables(pieces, 1.2)
+    expected = np.array([settled_phase(code) % PERIOD for code in range(64)])
+    for name in ("data_rise", "data_fall", "edge_rise", "edge_fall"):
+        assert len(result[name + "_s"]) == 64
+        # the edge outputs' edges lie a quarter period later against the same arrivals
+        assert 4.29e-9 < result[name + "_latency_s"] < 4.5e-9 + (0.25e-9 if "edge" in name else 0)
+    assert np.max(np.abs(np.array(result["data_rise_s"]) - expected)) < 2e-12
+    assert np.max(np.abs(np.array(result["edge_rise_s"]) - expected)) < 2e-12
+
+
+def test_pi_tables_fail_without_a_half():
+    pieces = [piece_table(0, 32, frontend.PI_START)]
+    with pytest.raises(measure.MeasureError):
+        frontend.pi_tables(pieces, 1.2)
