@@ -4,17 +4,23 @@ offset trim with mismatch at boost codes 0 and 7
 .include ../spice/la.sp
 .include ../spice/lane_rx.sp
 
-* The trim is a successive approximation on the DAC from the ones count of d0 and d1 together,
-* two decisions of each slicer a step, as the calibration logic does it. A bit is kept unless
-* more than half the decisions are ones, so the trim lands just below the flip of the slicer
-* that flips last and the other slicer's own offset pulls its residual back toward zero. The
-* search stops up to one whole step below a flip, not half of one.
-* A slow differential ramp on the line (0.25 mV/ns at the LA input) then finds where each slicer
-* flips at the trim. benches/offset_trim.py (post) takes the LA input midway between the last
-* zero and the first one decision, less its idle value, as the residual. The offset before trim
-* is that flip point plus the DAC shift from code 32 to the trim, both read at the LA input in
-* this run, with its sign turned so that it is a source in series with the LA input. The ramp
-* runs from -6 to +4 mV because the search leaves the last slicer to flip above zero.
+* The trim is a successive approximation on the DAC from d0 and d1 decisions, as the
+* calibration logic does it. A bit is kept unless more than half the decisions are ones, so
+* the trim lands just below the flip of the slicer that flips last, and the other slicer's own
+* offset pulls its residual back toward zero. The search stops up to one whole step below a
+* flip, not half of one. Each step takes the first decision of each slicer after the
+* operating point, or, where the LA output at DC is more than 100 mV from zero (about seven
+* sigma of a slicer's own offset), both decisions from its sign.
+* Each slicer's flip at the trim is then bracketed to 0.24 mV by bisection on a DC line level,
+* one short transient from the operating point a probe, starting from the bracket that the
+* search's decisions give. Every decision is logged with the LA input that it saw.
+* benches/offset_trim.py (post) replays the search, takes each flip as the middle of its
+* bracket less the idle LA input at the trim, and the offset before trim as that flip plus
+* the DAC shift from code 32 to the trim, with its sign turned so that it is a source in
+* series with the LA input.
+* A decision is read as the sign across the StrongARM outputs 10 ps before its clock falls.
+* The SR output follows it but takes up to 0.47 ns at ss, and reading it would need each
+* transient to run 0.45 ns longer.
 
 .param vcm = {vdd*32.4/45.6}
 
@@ -24,17 +30,21 @@ iref vdd iref 50u
 rref vdd iref 1meg
 xbias iref vbn vbp vdd 0 bias
 
-* idle line at the termination's common mode, pads' 50 ohm, ramp source for the residual
+* idle line at the termination's common mode, pads' 50 ohm, probe levels on the line
 vcm cm 0 {vcm}
-vldp lp cm dc 0 pwl(0 0 1n 0)
-vldn cm ln dc 0 pwl(0 0 1n 0)
+vldp lp cm 0
+vldn cm ln 0
 rsp lp rxp 50
 rsn ln rxn 50
 cpadp rxp 0 200f
 cpadn rxn 0 200f
 
 * complementary 1 GHz data clocks, 40 ps edges through 50 ohm
-* clkdb starts low so that no slicer is evaluating in the operating point
+* clkdb starts low so that no slicer is evaluating in the operating point.
+* The pulse corners are kept as breakpoints. Smooth tanh clocks with no corners let ngspice
+* step across a clock edge in one 50 ps step, which moved a slicer's flip by 0.1 mV and
+* stopped one transient in 20 samples with a timestep too small, and resolving the edges
+* with a 10 ps step limit cost 75 % more than the pulses on these short transients.
 vckd ckds 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
 vckdb ckdbs 0 pulse(0 {vdd} 0.7n 40p 40p 460p 1n)
 rckd ckds clkd 50
@@ -66,15 +76,15 @@ xld1n sd1l sd1 0 0 sg13_lv_nmos w=0.4u l=0.13u
 cwd0 sd0 0 5f
 cwd1 sd1 0 5f
 
+* Every operating point of this deck fails the direct Newton attempt, and gmin stepping takes
+* three to four times as many iterations as source stepping at ff, so both are skipped.
+.options noopiter gminsteps=0
+
 .control
 set noaskquit
-set wr_singlescale
-set wr_vecnames
 option noinit
-op
-set vsup = $&v(vdd)
-let halfsup = $vsup/2
-set half = $&halfsup
+let vsup = @vdd[dc]
+set vsup = $&vsup
 
 foreach boost 0 7
  if $boost = 0
@@ -87,23 +97,39 @@ foreach boost 0 7
   end
  end
 
- * DAC at its middle and its ends, at the LA input
+ * DAC at code 32, and the CTLE DC gain from 1 mV on the line
  foreach k 4 3 2 1 0
   alter voff$k dc = 0
  end
  alter voff5 dc = $vsup
+ destroy all
  op
- let vd = v(xfront.ctp) - v(xfront.ctn)
- set vmid = $&vd
+ let mid = v(xfront.ctp) - v(xfront.ctn)
+ set vmid = $&mid
+ let lamid = 1000*(v(lap) - v(lan))
+ set lamid = $&lamid
+ alter vldp dc = 0.5m
+ alter vldn dc = 0.5m
+ destroy all
+ op
+ let gain = (v(xfront.ctp) - v(xfront.ctn) - $vmid)/1m
+ set gain = $&gain
+ echo "ctle_dc_gain_c{$boost} = $gain"
+ alter vldp dc = 0
+ alter vldn dc = 0
+
+ * DAC at its ends, at the LA input
  foreach k 5 4 3 2 1 0
   alter voff$k dc = $vsup
  end
+ destroy all
  op
  let up = 1000*(v(xfront.ctp) - v(xfront.ctn) - $vmid)
  set up = $&up
  foreach k 5 4 3 2 1 0
   alter voff$k dc = 0
  end
+ destroy all
  op
  let down = 1000*($vmid - v(xfront.ctp) + v(xfront.ctn))
  set down = $&down
@@ -112,54 +138,186 @@ foreach boost 0 7
  echo "dac_down_c{$boost}_mv = $down"
  echo "dac_step_c{$boost}_mv = $&step"
 
- * CTLE DC gain from the line source at code 32
- alter voff5 dc = $vsup
- dc vldp -1m 1m 2m
- let gain = (v(xfront.ctp)[1] - v(xfront.ctn)[1] - v(xfront.ctp)[0] + v(xfront.ctn)[0])/2m
- set gain = $&gain
- echo "ctle_dc_gain_c{$boost} = $gain"
-
  * successive approximation from the MSB
- foreach k 5 4 3 2 1 0
-  set bit$k = 0
-  alter voff$k dc = 0
- end
+ * The last three steps are nearly always near a flip, so they skip the operating point of
+ * their own and go straight to a transient.
+ * z0, z1: highest LA input (mV) where d0, d1 decided zero; o0, o1: lowest where one
+ set z0 = -1000
+ set z1 = -1000
+ set o0 = 1000
+ set o1 = 1000
+ set code = 0
+ set idle = 1e6
  foreach k 5 4 3 2 1 0
   alter voff$k dc = $vsup
-  tran 50p 2.7n
-  let ones = 0
-  foreach t 1.1n 2.1n
-   meas tran q0 find v(sd0) at=$t
-   let ones = ones + (q0 gt $half)
+  let trial = $code + 2^$k
+  set trial = $&trial
+  set ran = 0
+  if $k = 5
+   let vla = 1000*$vmid
+   let vlo = $lamid
+  else
+   if $k gt 2
+    destroy all
+    op
+    let vla = 1000*(v(xfront.ctp) - v(xfront.ctn))
+    let vlo = 1000*(v(lap) - v(lan))
+   else
+    let vla = 0
+    let vlo = 0
+   end
   end
-  foreach t 1.6n 2.6n
-   meas tran q1 find v(sd1) at=$t
-   let ones = ones + (q1 gt $half)
+  set vla = $&vla
+  set vlo = $&vlo
+  set s0 = -
+  set s1 = -
+  if abs($vlo) lt 100
+   destroy all
+   tran 50p 1.2n 0 50p
+   set ran = 1
+   let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
+   let vlo = 1000*(v(lap)[0] - v(lan)[0])
+   set vla = $&vla
+   set vlo = $&vlo
+   let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
+   let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
+   meas tran s0 find sa0 at=0.69n
+   meas tran s1 find sa1 at=1.19n
+   set s0 = $&s0
+   set s1 = $&s1
   end
-  if ones le 2
-   set bit$k = 1
+  if $ran = 1
+   let one0 = $s0 gt 0
+   let one1 = $s1 gt 0
+  else
+   let one0 = $vlo gt 0
+   let one1 = $vlo gt 0
+  end
+  echo "decision c$boost search dac $trial aim_mv 0 vla_mv $vla la_mv $vlo s0 $s0 s1 $s1"
+  if one0
+   if $vla lt $o0
+    set o0 = $vla
+   end
+  else
+   if $vla gt $z0
+    set z0 = $vla
+   end
+  end
+  if one1
+   if $vla lt $o1
+    set o1 = $vla
+   end
+  else
+   if $vla gt $z1
+    set z1 = $vla
+   end
+  end
+  let ones = one0 + one1
+  if ones le 1
+   set code = $trial
+   set idle = $vla
   else
    alter voff$k dc = 0
   end
  end
- let code = 32*$bit5 + 16*$bit4 + 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
- echo "trim_c{$boost} = $&code"
- op
- let vd = 1000*(v(xfront.ctp) - v(xfront.ctn))
- let shift = vd - 1000*$vmid
- echo "idle_c{$boost}_mv = $&vd"
+ echo "trim_c{$boost} = $code"
+
+ * idle LA input at the trim, from the search's own step where there was one
+ if $idle gt 1e5
+  destroy all
+  op
+  let vd = 1000*(v(xfront.ctp) - v(xfront.ctn))
+  set idle = $&vd
+ end
+ let shift = $idle - 1000*$vmid
+ echo "idle_c{$boost}_mv = $idle"
  echo "shift_c{$boost}_mv = $&shift"
 
- * rising ramp from -6 to +4 mV at the LA input over 40 ns for the residual
- let ramphi = 2m/$gain
- let ramplo = -3m/$gain
- alter @vldp[pwl] = [ 0 $&ramplo 0.3n $&ramplo 40.3n $&ramphi ]
- alter @vldn[pwl] = [ 0 $&ramplo 0.3n $&ramplo 40.3n $&ramphi ]
- tran 50p 40.5n
- let vla = v(xfront.ctp) - v(xfront.ctn)
- wrdata ramp_c{$boost}.txt v(sd0) v(sd1) vla
- alter @vldp[pwl] = [ 0 0 1n 0 ]
- alter @vldn[pwl] = [ 0 0 1n 0 ]
+ * brackets relative to the idle input
+ let lo0 = $z0 - $idle
+ let hi0 = $o0 - $idle
+ let lo1 = $z1 - $idle
+ let hi1 = $o1 - $idle
+ set lo0 = $&lo0
+ set hi0 = $&hi0
+ set lo1 = $&lo1
+ set hi1 = $&hi1
+
+ * bisection of the wider bracket on a DC line level
+ * A missing side is sought 4 mV beyond the other. A probe that only d0 needs stops
+ * after d0's decision.
+ repeat 12
+  let w0 = $hi0 - $lo0
+  let w1 = $hi1 - $lo1
+  if w0 le 0.24
+   if w1 le 0.24
+    break
+   end
+  end
+  let pick1 = w1 gt w0
+  if pick1
+   let target = ($lo1 + $hi1)/2
+   if $lo1 lt -500
+    let target = $hi1 - 4
+   end
+   if $hi1 gt 500
+    let target = $lo1 + 4
+   end
+  else
+   let target = ($lo0 + $hi0)/2
+   if $lo0 lt -500
+    let target = $hi0 - 4
+   end
+   if $hi0 gt 500
+    let target = $lo0 + 4
+   end
+  end
+  let need1 = pick1 + (w1 gt 0.24)*(target gt $lo1)*(target lt $hi1)
+  set target = $&target
+  set need1 = $&need1
+  let line = $target/(2000*$gain)
+  alter vldp dc = $&line
+  alter vldn dc = $&line
+  destroy all
+  if $need1 gt 0
+   tran 50p 1.2n 0 50p
+   let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
+   meas tran s1 find sa1 at=1.19n
+   set s1 = $&s1
+  else
+   tran 50p 0.7n 0 50p
+   set s1 = -
+  end
+  let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
+  meas tran s0 find sa0 at=0.69n
+  set s0 = $&s0
+  let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
+  let vlo = 1000*(v(lap)[0] - v(lan)[0])
+  let offset = vla - $idle
+  echo "decision c$boost probe dac $code aim_mv $target vla_mv $&vla la_mv $&vlo s0 $s0 s1 $s1"
+  if $s0 gt 0
+   if offset lt $hi0
+    set hi0 = $&offset
+   end
+  else
+   if offset gt $lo0
+    set lo0 = $&offset
+   end
+  end
+  if $need1 gt 0
+   if $s1 gt 0
+    if offset lt $hi1
+     set hi1 = $&offset
+    end
+   else
+    if offset gt $lo1
+     set lo1 = $&offset
+    end
+   end
+  end
+ end
+ alter vldp dc = 0
+ alter vldn dc = 0
 end
 .endc
 

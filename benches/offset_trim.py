@@ -3,37 +3,103 @@
 import os
 import pathlib
 import sys
-
-import numpy as np
+from dataclasses import dataclass
 
 from benches import spice
 
 BOOST_CODES = (0, 7)
-PERIOD = 1e-9
-# rising edges of clkd and clkdb in the deck
-FIRST_EDGE = {"d0": 0.2e-9, "d1": 0.7e-9}
+SLICERS = ("d0", "d1")
+DAC_BITS = 6
+# LA output at DC beyond which the deck takes a decision from its sign
+DC_MARGIN_MV = 100.0
+# widest flip bracket accepted
+RESOLUTION_MV = 0.25
+# least StrongARM output difference at the end of evaluation that counts as a decision
+RESOLVED_V = 0.001
+FIELDS = ["dac", "aim_mv", "vla_mv", "la_mv", "s0", "s1"]
 
 
-def decisions(t, q, first_edge, period, level):
-    """Decision of each clock edge, read just before the next edge."""
-    edges = np.arange(first_edge, t[-1] - period, period)
-    if edges.size < 3:
-        raise spice.SpiceError("ramp too short for three decisions")
-    return edges, np.interp(edges + 0.9 * period, t, q) > level
+@dataclass
+class Decision:
+    kind: str
+    dac: int
+    aim_mv: float
+    vla_mv: float
+    la_mv: float
+    split: dict
 
 
-def flip_input(t, q, vla, first_edge, period, level):
-    """LA input midway between the last zero and the first one on a rising ramp."""
-    edges, ones = decisions(t, q, first_edge, period, level)
-    found = np.flatnonzero(ones)
-    if found.size == 0:
-        raise spice.SpiceError("slicer never decides one on the ramp")
-    first = found[0]
-    if first == 0:
-        raise spice.SpiceError("slicer decides one from the start of the ramp")
-    if not ones[first:].all():
-        raise spice.SpiceError("slicer decisions on the ramp are not monotonic")
-    return float(np.interp(edges[first] - period / 2, t, vla))
+def parse_decisions(text):
+    """Decision lines of the deck, by boost code, in the order they were made."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "decision":
+            continue
+        garbled = spice.SpiceError(f"garbled decision line: {line.strip()}")
+        if len(words) != 15 or words[3::2] != FIELDS or words[2] not in ("search", "probe"):
+            raise garbled
+        if not words[1].startswith("c"):
+            raise garbled
+        try:
+            boost = int(words[1][1:])
+            dac = int(words[4])
+            aim_mv, vla_mv, la_mv = (float(words[index]) for index in (6, 8, 10))
+            split = {slicer: None if value == "-" else float(value)
+                     for slicer, value in zip(SLICERS, (words[12], words[14]))}
+        except ValueError:
+            raise garbled from None
+        found.setdefault(boost, []).append(Decision(words[2], dac, aim_mv, vla_mv, la_mv, split))
+    return found
+
+
+def decided_one(decision, slicer):
+    """One or zero for a slicer, from its StrongARM outputs or from the LA output at DC."""
+    split = decision.split[slicer]
+    if split is None:
+        if abs(decision.la_mv) < DC_MARGIN_MV:
+            raise spice.SpiceError(f"no {slicer} decision at DAC code {decision.dac} "
+                                   f"with the LA output {decision.la_mv:.1f} mV from zero")
+        return decision.la_mv > 0
+    if abs(split) < RESOLVED_V:
+        raise spice.SpiceError(f"{slicer} undecided ({1000 * split:.2f} mV across its "
+                               f"StrongARM) at DAC code {decision.dac}")
+    return split > 0
+
+
+def replay_search(decisions):
+    """Trim that the logic's rule gives from the search's decisions."""
+    steps = [decision for decision in decisions if decision.kind == "search"]
+    if len(steps) != DAC_BITS:
+        raise spice.SpiceError(f"{len(steps)} search steps, expected {DAC_BITS}")
+    code = 0
+    for bit, step in zip(range(DAC_BITS - 1, -1, -1), steps):
+        trial = code + 2 ** bit
+        if step.dac != trial:
+            raise spice.SpiceError(f"search tried DAC code {step.dac} where {trial} was due")
+        ones = sum(decided_one(step, slicer) for slicer in SLICERS)
+        if 2 * ones <= len(SLICERS):
+            code = trial
+    return code
+
+
+def flip_bracket(decisions, slicer, idle_mv):
+    """Highest LA input with a zero and lowest with a one, from the idle input, in mV."""
+    zeros, ones = [], []
+    for decision in decisions:
+        if decision.kind == "probe" and decision.split[slicer] is None:
+            continue
+        offset = decision.vla_mv - idle_mv
+        (ones if decided_one(decision, slicer) else zeros).append(offset)
+    if not zeros or not ones:
+        raise spice.SpiceError(f"{slicer} decided only {'ones' if ones else 'zeros'}")
+    low, high = max(zeros), min(ones)
+    if low >= high:
+        raise spice.SpiceError(f"{slicer} decisions are not monotonic "
+                               f"(zero at {low:.3f} mV, one at {high:.3f} mV)")
+    if high - low > RESOLUTION_MV:
+        raise spice.SpiceError(f"{slicer} flip bracketed to {high - low:.3f} mV only")
+    return low, high
 
 
 def pretrim(residuals_mv, shift_mv):
@@ -65,50 +131,55 @@ def summarise(codes):
             "pretrim_code": best}
 
 
-def read_run(folder, vdd):
-    """Figures and ramp waveforms that the deck left in its folder."""
-    folder = pathlib.Path(folder)
-    log = folder / "run.log"
+def read_run(folder):
+    """Figures and decisions that the deck left in its log."""
+    log = pathlib.Path(folder) / "run.log"
     if not log.is_file():
         raise spice.SpiceError(f"no log {log}")
-    found = spice.figures(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    found = spice.figures(text)
+    decisions = parse_decisions(text)
     codes = {}
     for boost in BOOST_CODES:
         names = {key: f"{key}_c{boost}{unit}" for key, unit in
                  (("dac_up", "_mv"), ("dac_down", "_mv"), ("ctle_dc_gain", ""),
-                  ("idle", "_mv"), ("shift", "_mv"))}
+                  ("idle", "_mv"), ("shift", "_mv"), ("trim", ""))}
         missing = [name for name in names.values() if name not in found]
         if missing:
             raise spice.SpiceError("offset bench printed no " + ", ".join(missing))
-        table = spice.read_table(folder / f"ramp_c{boost}.txt", ["sd0", "sd1", "vla"])
-        residuals = []
-        for slicer in ("d0", "d1"):
-            flip = flip_input(table["x"], table["s" + slicer], table["vla"],
-                              FIRST_EDGE[slicer], PERIOD, vdd / 2)
-            residuals.append(1000 * flip - found[names["idle"]])
+        if boost not in decisions:
+            raise spice.SpiceError(f"offset bench logged no decision at boost code {boost}")
+        trim = replay_search(decisions[boost])
+        if trim != found[names["trim"]]:
+            raise spice.SpiceError(f"boost code {boost}: trim {found[names['trim']]:g} printed, "
+                                   f"{trim} from the search's decisions")
+        brackets = [flip_bracket(decisions[boost], slicer, found[names["idle"]])
+                    for slicer in SLICERS]
         codes[boost] = {"gain": found[names["ctle_dc_gain"]], "up_mv": found[names["dac_up"]],
                         "down_mv": found[names["dac_down"]], "shift_mv": found[names["shift"]],
-                        "residuals_mv": residuals}
+                        "residuals_mv": [(low + high) / 2 for low, high in brackets],
+                        "widths_mv": [high - low for low, high in brackets]}
     return codes
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("offset_trim: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    if not folder:
+        print("offset_trim: SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
     try:
-        codes = read_run(folder, float(vdd))
+        codes = read_run(folder)
         result = summarise(codes)
     except (spice.SpiceError, ValueError) as error:
         print(f"offset_trim: {error}", file=sys.stderr)
         return 1
     for boost, code in codes.items():
-        for slicer, value in zip(("d0", "d1"), code["residuals_mv"]):
+        for slicer, value in zip(SLICERS, code["residuals_mv"]):
             print(f"residual_{slicer}_c{boost}_mv = {value:.3f}")
         print(f"pretrim_c{boost}_mv = {pretrim(code['residuals_mv'], code['shift_mv']):.3f}")
     print(f"offset before trim taken at boost code {result['pretrim_code']}")
+    widest = max(width for code in codes.values() for width in code["widths_mv"])
+    print(f"residual_bracket_mv = {widest:.4f}")
     for name in ("residual_mv", "pretrim_mv", "pretrim_over_range"):
         print(f"{name} = {result[name]:.4f}")
     return 0
