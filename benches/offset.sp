@@ -8,9 +8,9 @@ offset trim with mismatch at boost codes 0 and 7
 * calibration logic does it. A bit is kept unless more than half the decisions are ones, so
 * the trim lands just below the flip of the slicer that flips last, and the other slicer's own
 * offset pulls its residual back toward zero. The search stops up to one whole step below a
-* flip, not half of one. Each step takes the first decision of each slicer after the
-* operating point, or, where the LA output at DC is more than 100 mV from zero (about seven
-* sigma of a slicer's own offset), both decisions from its sign.
+* flip, not half of one. Each step takes one decision of each slicer, or, where the LA output
+* at DC is more than 100 mV from zero (about seven sigma of a slicer's own offset), both
+* decisions from its sign.
 * Each slicer's flip at the trim is then bracketed to 0.24 mV by bisection on a DC line level,
 * one short transient from the operating point a probe, starting from the bracket that the
 * search's decisions give. Every decision is logged with the LA input that it saw.
@@ -19,8 +19,7 @@ offset trim with mismatch at boost codes 0 and 7
 * the DAC shift from code 32 to the trim, with its sign turned so that it is a source in
 * series with the LA input.
 * A decision is read as the sign across the StrongARM outputs 10 ps before its clock falls.
-* The SR output follows it but takes up to 0.47 ns at ss, and reading it would need each
-* transient to run 0.45 ns longer.
+* The SR output follows it but takes up to 0.47 ns at ss.
 
 .param vcm = {vdd*32.4/45.6}
 
@@ -40,13 +39,15 @@ cpadp rxp 0 200f
 cpadn rxn 0 200f
 
 * complementary 1 GHz data clocks, 40 ps edges through 50 ohm
-* clkdb starts low so that no slicer is evaluating in the operating point.
-* The pulse corners are kept as breakpoints. Smooth tanh clocks with no corners let ngspice
-* step across a clock edge in one 50 ps step, which moved a slicer's flip by 0.1 mV and
-* stopped one transient in 20 samples with a timestep too small, and resolving the edges
-* with a 10 ps step limit cost 75 % more than the pulses on these short transients.
-vckd ckds 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
-vckdb ckdbs 0 pulse(0 {vdd} 0.7n 40p 40p 460p 1n)
+* Each decision is taken on a slicer's second evaluation, with the other slicer's reset edge at
+* its sampling edge as in mission. The first evaluation after the operating point flips up to
+* 0.3 mV lower at the LA input at ss, because the slicer starts fully reset. clkd's first high
+* phase is cut to 0.15 ns to save a period, and both clocks start low, so no slicer evaluates
+* in the operating point. The corners are kept as breakpoints: smooth tanh clocks let ngspice step
+* across an edge in one 50 ps step, which moved a flip by 0.1 mV and stopped one transient in
+* 20 samples with a timestep too small.
+vckd ckds 0 pwl(0 0 0.01n 0 0.05n {vdd} 0.2n {vdd} 0.24n 0 0.7n 0 0.74n {vdd} 1.2n {vdd} 1.24n 0 1.7n 0 1.74n {vdd})
+vckdb ckdbs 0 pwl(0 0 0.2n 0 0.24n {vdd} 0.7n {vdd} 0.74n 0 1.2n 0 1.24n {vdd} 1.7n {vdd} 1.74n 0)
 rckd ckds clkd 50
 rckdb ckdbs clkdb 50
 
@@ -173,7 +174,7 @@ foreach boost 0 7
   set s1 = -
   if abs($vlo) lt 100
    destroy all
-   tran 50p 1.2n 0 50p
+   tran 50p 1.7n 0 50p
    set ran = 1
    let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
    let vlo = 1000*(v(lap)[0] - v(lan)[0])
@@ -181,8 +182,8 @@ foreach boost 0 7
    set vlo = $&vlo
    let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
    let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
-   meas tran s0 find sa0 at=0.69n
-   meas tran s1 find sa1 at=1.19n
+   meas tran s0 find sa0 at=1.19n
+   meas tran s1 find sa1 at=1.69n
    set s0 = $&s0
    set s1 = $&s1
   end
@@ -244,8 +245,8 @@ foreach boost 0 7
  set hi1 = $&hi1
 
  * bisection of the wider bracket on a DC line level
- * A missing side is sought 4 mV beyond the other. A probe that only d0 needs stops
- * after d0's decision.
+ * A missing side is sought 4 mV beyond the other. A probe that one slicer alone needs stops
+ * after that slicer's decision, and for d1 the two clocks swap.
  repeat 12
   let w0 = $hi0 - $lo0
   let w1 = $hi1 - $lo1
@@ -272,36 +273,55 @@ foreach boost 0 7
     let target = $lo0 + 4
    end
   end
+  let need0 = 1 - pick1 + (w0 gt 0.24)*(target gt $lo0)*(target lt $hi0)
   let need1 = pick1 + (w1 gt 0.24)*(target gt $lo1)*(target lt $hi1)
   set target = $&target
+  set need0 = $&need0
   set need1 = $&need1
   let line = $target/(2000*$gain)
   alter vldp dc = $&line
   alter vldn dc = $&line
   destroy all
-  if $need1 gt 0
+  set s0 = -
+  set s1 = -
+  if $need0 gt 0
+   if $need1 gt 0
+    tran 50p 1.7n 0 50p
+    let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
+    let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
+    meas tran s0 find sa0 at=1.19n
+    meas tran s1 find sa1 at=1.69n
+    set s0 = $&s0
+    set s1 = $&s1
+   else
+    tran 50p 1.2n 0 50p
+    let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
+    meas tran s0 find sa0 at=1.19n
+    set s0 = $&s0
+   end
+  else
+   alter @vckd[pwl] = [ 0 0 0.2n 0 0.24n $vsup 0.7n $vsup 0.74n 0 1.2n 0 1.24n $vsup 1.7n $vsup 1.74n 0 ]
+   alter @vckdb[pwl] = [ 0 0 0.01n 0 0.05n $vsup 0.2n $vsup 0.24n 0 0.7n 0 0.74n $vsup 1.2n $vsup 1.24n 0 1.7n 0 1.74n $vsup ]
    tran 50p 1.2n 0 50p
    let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
    meas tran s1 find sa1 at=1.19n
    set s1 = $&s1
-  else
-   tran 50p 0.7n 0 50p
-   set s1 = -
+   alter @vckd[pwl] = [ 0 0 0.01n 0 0.05n $vsup 0.2n $vsup 0.24n 0 0.7n 0 0.74n $vsup 1.2n $vsup 1.24n 0 1.7n 0 1.74n $vsup ]
+   alter @vckdb[pwl] = [ 0 0 0.2n 0 0.24n $vsup 0.7n $vsup 0.74n 0 1.2n 0 1.24n $vsup 1.7n $vsup 1.74n 0 ]
   end
-  let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
-  meas tran s0 find sa0 at=0.69n
-  set s0 = $&s0
   let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
   let vlo = 1000*(v(lap)[0] - v(lan)[0])
   let offset = vla - $idle
   echo "decision c$boost probe dac $code aim_mv $target vla_mv $&vla la_mv $&vlo s0 $s0 s1 $s1"
-  if $s0 gt 0
-   if offset lt $hi0
-    set hi0 = $&offset
-   end
-  else
-   if offset gt $lo0
-    set lo0 = $&offset
+  if $need0 gt 0
+   if $s0 gt 0
+    if offset lt $hi0
+     set hi0 = $&offset
+    end
+   else
+    if offset gt $lo0
+     set lo0 = $&offset
+    end
    end
   end
   if $need1 gt 0
