@@ -42,8 +42,8 @@ cpadn rxn 0 200f
 * Each decision is taken on a slicer's second evaluation, with the other slicer's reset edge at
 * its sampling edge as in mission. The first evaluation after the operating point flips up to
 * 0.3 mV lower at the LA input at ss, because the slicer starts fully reset. clkd's first high
-* phase is cut to 0.15 ns to save a period, and both clocks start low, so no slicer evaluates
-* in the operating point. The corners are kept as breakpoints: smooth tanh clocks let ngspice step
+* phase is cut to about 0.2 ns to save a period, and both clocks start low, so no slicer
+* evaluates in the operating point. The corners are kept as breakpoints: smooth tanh clocks let ngspice step
 * across an edge in one 50 ps step, which moved a flip by 0.1 mV and stopped one transient in
 * 20 samples with a timestep too small.
 vckd ckds 0 pwl(0 0 0.01n 0 0.05n {vdd} 0.2n {vdd} 0.24n 0 0.7n 0 0.74n {vdd} 1.2n {vdd} 1.24n 0 1.7n 0 1.74n {vdd})

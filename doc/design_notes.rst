@@ -106,6 +106,43 @@ Trim one step from a flip, not half
    the decisions are ones, so the search stops below the slicer that flips last and the
    difference of the two pulls the other one back toward zero.
 
+Offset bench too slow for CI
+   The offset bench took 1.1 to 1.7 CPU minutes a run, about 93 CPU minutes for its 60 runs
+   against the 200 that the whole of CI may take. At each boost code it ran six 2.7 ns
+   transients for the search and a 40 ns ramp at 0.25 mV/ns for the flips, and each of its
+   25 operating points spent 100 iterations on a direct Newton attempt that never converged
+   before gmin stepping, which itself takes three to four times as many iterations as source
+   stepping at ff. The flips are now bracketed to 0.24 mV by bisection on DC line levels,
+   starting from the bracket that the search's own decisions give, with one transient of 1.2
+   or 1.7 ns from the operating point a probe (three to eight probes a code). A search step
+   whose LA output at DC is more than 100 mV from zero takes its decisions from the sign,
+   operating points go straight to source stepping, and each decision is read on the
+   StrongARM outputs, because the SR output takes up to 0.47 ns at ss. A run takes about 6000
+   to 8000 Newton iterations against 22000 to 26000, and 0.41 to 0.49 CPU minutes (Run time).
+   On the same 20 samples the trims are unchanged at tt and at 38 of 40 codes at ss, and the
+   residuals differ from the ramp's by -0.05 mV on average and by 0.24 mV at most, within the
+   ramp's 0.25 mV decision spacing. At the other two ss codes the slicer that flips last sat
+   about 0.1 mV above the next code's input, where the ramp bench's search, which also counted
+   first evaluations (below), had dropped the bit, and the trim is now one code higher.
+
+First decision after the operating point
+   The first version of the faster bench read each slicer's first evaluation after the
+   operating point. At ss that evaluation flips up to 0.3 mV lower at the LA input than with
+   the clocks running, and the residuals read up to 0.33 mV below the ramp's. A slicer that
+   evaluated 0.5 ns earlier does not start from the fully reset state of the operating point,
+   and the other slicer's reset edge at each sampling edge moves the flip by another 0.13 mV.
+   Every transient now starts with a clkd phase of about 0.2 ns, and each slicer decides on its
+   second evaluation, with the other slicer's reset edge at its sampling edge.
+
+Smooth clocks and looser tolerances in the offset bench
+   The tanh clocks that cut the lane's run time let ngspice step across a clock edge in one
+   50 ps step in these short transients. That moved a flip by 0.1 mV and stopped one of 20 tt
+   samples with a timestep too small, and a 10 ps step limit that resolves the edges took
+   nearly twice the time of pulse clocks. reltol=3e-3 saved 8 to 10 % of the iterations and
+   moved flips by up to 0.2 mV at ss, and KLU saved about 1 %, because device evaluation takes
+   nearly nine tenths of each iteration. The bench keeps pulse-edged clocks and the default
+   tolerances.
+
 Limiting amplifier
 ------------------
 
@@ -183,8 +220,8 @@ Data slicers' own offsets left in the trim
    slicer's own offset comes down to about 8 mV sigma, or if each data slicer gets a trim
    of its own. Those runs were made on the front end before the tail-headroom repair, which
    raised the LA chain gain at ss from 22.6 to 26.9 dB and divides the slicers' offsets by
-   more. On the current front end the worst residual of 20 samples is 1.85, 1.89 and 1.83 mV
-   at tt, ss and ff.
+   more. On the current front end the worst residual of 20 samples is 1.73, 1.53 and 1.77 mV
+   at tt, ss and ff (1.85, 1.89 and 1.83 mV with the earlier ramp bench).
 
 Edge slicers left untrimmed
    e0 and e1 are not trimmed and feed the boost search. At ss the LA output crosses zero at
@@ -363,8 +400,10 @@ Run time
 
 CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
 machine. The lane, lane_short and model figures are from ``signoff sim`` runs of commit
-4afbdd1 (``/usr/bin/time``, user time of the whole command), the others from the block runs
-recorded above.
+4afbdd1 (``/usr/bin/time``, user time of the whole command), the offset figure from
+``signoff sim`` runs of commit b7805c5 at tt, ss and ff measured the same way (20 samples each,
+three at a time, on a machine shared with other jobs), the others from the block runs recorded
+above.
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
@@ -373,7 +412,7 @@ Bench             Runs in CI     CPU min a    Where the time goes
 ctle              3              0.2          AC at eight codes and four operating points
 la                3              0.2          AC, operating points and a 6 ns transient
 pi                3              10.5 to 11.6 one turn of 65 steps of 4.25 ns, real loads
-offset            60             1.1 to 1.7   two trims and two 40 ns ramps of the front end
+offset            60             0.41 to 0.49 two trims, each 6 to 12 transients of 1.2 or 1.7 ns
 logic             1              3.1          14 cases of the RTL in Icarus around the model
 model             3              20 to 24     interpolator tables 17, six trainings 2, rest 2
 lane              3              38 to 42     interpolator tables 17, training 1, lane deck 20
@@ -382,7 +421,9 @@ lane_short        1              40           as lane
 
 With the planted faults (the CTLE decode fault reruns ctle, the logic fault the logic bench, and
 the crossed CTLE outputs the model bench at every corner) a whole ``signoff run`` comes to about
-420 CPU minutes, against the 200 that CI may take. Two costs set it.
+355 CPU minutes, against the 200 that CI may take. The offset bench's 60 runs take 27 CPU
+minutes (9.2 at tt, 9.8 at ss and 8.2 at ff), against 32 CPU minutes for the 20 tt samples of
+the earlier ramp bench measured the same way. Two costs set the rest.
 
 Interpolator tables in every corner run
    Each of the seven corner runs (model and lane at three corners, lane_short at tt) reads the

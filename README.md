@@ -57,9 +57,9 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 | Interpolator INL, clk and clkb | at most 15 deg | 6.64 deg | ss | schematic | pi, ac53302 |
 | Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, ac53302 |
 | Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic | pi, ac53302 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.89 mV | ss | schematic | offset, e64866b |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.56 | ss | schematic | offset, e64866b |
-| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, e64866b |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, b7805c5 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, b7805c5 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, b7805c5 |
 | Demux lines to clk250 rising edge, setup | at least 1 ns | 2.09 ns | ff | transistors | lane, 4afbdd1 |
 | Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 4afbdd1 |
 
