@@ -106,6 +106,43 @@ Trim one step from a flip, not half
    the decisions are ones, so the search stops below the slicer that flips last and the
    difference of the two pulls the other one back toward zero.
 
+Offset bench too slow for CI
+   The offset bench took 1.1 to 1.7 CPU minutes a run, about 93 CPU minutes for its 60 runs
+   against the 200 that the whole of CI may take. At each boost code it ran six 2.7 ns
+   transients for the search and a 40 ns ramp at 0.25 mV/ns for the flips, and each of its
+   25 operating points spent 100 iterations on a direct Newton attempt that never converged
+   before gmin stepping, which itself takes three to four times as many iterations as source
+   stepping at ff. The flips are now bracketed to 0.24 mV by bisection on DC line levels,
+   starting from the bracket that the search's own decisions give, with one transient of 1.2
+   or 1.7 ns from the operating point a probe (three to eight probes a code). A search step
+   whose LA output at DC is more than 100 mV from zero takes its decisions from the sign,
+   operating points go straight to source stepping, and each decision is read on the
+   StrongARM outputs, because the SR output takes up to 0.47 ns at ss. A run takes about 6000
+   to 8000 Newton iterations against 22000 to 26000, and 0.41 to 0.49 CPU minutes (Run time).
+   On the same 20 samples the trims are unchanged at tt and at 38 of 40 codes at ss, and the
+   residuals differ from the ramp's by -0.05 mV on average and by 0.24 mV at most, within the
+   ramp's 0.25 mV decision spacing. At the other two ss codes the slicer that flips last sat
+   about 0.1 mV above the next code's input, where the ramp bench's search, which also counted
+   first evaluations (below), had dropped the bit, and the trim is now one code higher.
+
+First decision after the operating point
+   The first version of the faster bench read each slicer's first evaluation after the
+   operating point. At ss that evaluation flips up to 0.3 mV lower at the LA input than with
+   the clocks running, and the residuals read up to 0.33 mV below the ramp's. A slicer that
+   evaluated 0.5 ns earlier does not start from the fully reset state of the operating point,
+   and the other slicer's reset edge at each sampling edge moves the flip by another 0.13 mV.
+   Every transient now starts with a clkd phase of about 0.2 ns, and each slicer decides on its
+   second evaluation, with the other slicer's reset edge at its sampling edge.
+
+Smooth clocks and looser tolerances in the offset bench
+   The tanh clocks that cut the lane's run time let ngspice step across a clock edge in one
+   50 ps step in these short transients. That moved a flip by 0.1 mV and stopped one of 20 tt
+   samples with a timestep too small, and a 10 ps step limit that resolves the edges took
+   nearly twice the time of pulse clocks. reltol=3e-3 saved 8 to 10 % of the iterations and
+   moved flips by up to 0.2 mV at ss, and KLU saved about 1 %, because device evaluation takes
+   nearly nine tenths of each iteration. The bench keeps pulse-edged clocks and the default
+   tolerances.
+
 Limiting amplifier
 ------------------
 
@@ -183,8 +220,8 @@ Data slicers' own offsets left in the trim
    slicer's own offset comes down to about 8 mV sigma, or if each data slicer gets a trim
    of its own. Those runs were made on the front end before the tail-headroom repair, which
    raised the LA chain gain at ss from 22.6 to 26.9 dB and divides the slicers' offsets by
-   more. On the current front end the worst residual of 20 samples is 1.85, 1.89 and 1.83 mV
-   at tt, ss and ff.
+   more. On the current front end the worst residual of 20 samples is 1.73, 1.53 and 1.77 mV
+   at tt, ss and ff (1.85, 1.89 and 1.83 mV with the earlier ramp bench).
 
 Edge slicers left untrimmed
    e0 and e1 are not trimmed and feed the boost search. At ss the LA output crosses zero at
@@ -362,8 +399,10 @@ Run time
 --------
 
 CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
-machine, from ``signoff sim`` runs of commit 0849132 and the runs after it named in the README
-(``/usr/bin/time``, user time of the whole command).
+machine, from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command): the
+lane, lane_short, model and pi figures from runs of commits 0849132 and cedd317 named in the
+README, the offset figure from runs of commit b7805c5 at tt, ss and ff (20 samples each, three at
+a time, on a machine shared with other jobs), the others from the block runs recorded above.
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
@@ -372,7 +411,7 @@ Bench             Runs in CI     CPU min a    Where the time goes
 ctle              3              0.2          AC at eight codes and four operating points
 la                3              0.2          AC, operating points and a 6 ns transient
 pi                3              8.7          one turn of 65 steps of 4.25 ns, real loads
-offset            60             OFFSET_CPU
+offset            60             0.41 to 0.49 two trims, each 6 to 12 transients of 1.2 or 1.7 ns
 logic             1              3.1          14 cases of the RTL in Icarus around the model
 model             3              17           interpolator tables 15, six trainings 1, rest 1
 lane              3              12           training 0.3, lane deck 11.5, tables reused
@@ -387,6 +426,9 @@ lock in ``build/cache/ngspice`` while the others wait and then copy its output. 
 figure above includes the tables, and the lane benches' figures are those of a run that found them
 simulated. A planted fault that leaves a block run's circuit alone reuses that run too, and one
 that changes it simulates it again.
+
+The offset bench's 60 runs take 27 CPU minutes (9.2 at tt, 9.8 at ss and 8.2 at ff), against 32
+CPU minutes for the 20 tt samples of the earlier ramp bench measured the same way.
 
 Interpolator tables
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
