@@ -77,21 +77,21 @@ mixer's crossings at the slow corners. Until then the ss_cold case stays on the 
 Offset trim
 -----------
 
-Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``.
-These runs were made on the front end before the CTLE and LA tail-headroom repair, which
-raised the LA gain, and were not made again.
+Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``,
+with the bisection search of commit b7805c5 on the current front end.
 
-============ =============== =============== ============== ============== ===========
-Corner       Residual (mV)   Before trim     Over half      DAC step code  DAC range
-                             (mV)            range          0 / 7 (mV)     up (mV)
-============ =============== =============== ============== ============== ===========
-ss_cold      1.47 to 1.60    -15.8 to -12.5  -0.28 to -0.22 1.82 / 1.93    57
-ff_hot_low   0.60 to 1.28    -14.9 to -12.5  -0.33 to -0.28 1.44 / 1.54    45
-ss_bcs       0.47 to **2.03** -14.1 to -12.8 -0.33 to -0.31 1.36 / 1.44    42
-ff_wcs       1.91 to 1.92    -17.7 to -12.6  -0.28 to -0.20 2.05 / 2.22    64
-============ =============== =============== ============== ============== ===========
+============ =============== ============== ===========
+Corner       Residual (mV)   DAC step code  DAC range
+                             0 / 7 (mV)     up (mV)
+============ =============== ============== ===========
+ss_cold      1.55 to 1.74    1.78 / 1.92    55 to 56
+ff_hot_low   0.09 to 1.19    1.41 / 1.53    43 to 44
+ss_bcs       0.91 to 1.11    1.34 / 1.43    41 to 42
+ff_wcs       1.86 to **2.12** 2.00 / 2.20   62 to 63
+============ =============== ============== ===========
 
-The residual missed by 0.03 mV in one sample at ss_bcs, because the data slicers' own offsets
-differed by more than one common trim can split (see the design notes, Slicer). At ss the same
-cause gave 2.91 mV before the repair and 1.89 mV after it. The ss_bcs case stays on the
-pending list until it is run again.
+At ff_wcs the residual misses by 0.12 mV in one sample. The DAC step at code 7 is 2.2 mV there,
+so a trim that stops one whole step below the flip of the slicer that flips last leaves more than
+2 mV. The ramp bench gave 2.29 mV on the same sample, so the miss is the design's and not the
+bench's. The case stays on the pending list until the step at the fast, low-resistance corner
+is reduced.

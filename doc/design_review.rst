@@ -96,7 +96,7 @@ First review
      - moderate
      - Calibration counts d0 and d1 together, and the slicer input pairs are about 1 um2 a
        device.
-     - Row offset_residual, worst of both data slicers: 1.89 mV worst of 20 samples at ss
+     - Row offset_residual, worst of both data slicers: 1.77 mV worst of 20 samples at ff
        (see L3).
 
 Second review
@@ -206,8 +206,9 @@ ss, tt and ff. Each finding below has a row, a test or a recorded run.
      - DAC unit sources at l=2.4u (1.67 mV steps, +52 and -53 mV at tt). The search keeps a
        bit unless more than half of the d0 and d1 decisions are ones, exactly as offset_cal
        does.
-     - Rows offset_dac_cover (mean less 3 sigma -0.56 at ss) and offset_residual (1.85,
-       1.89 and 1.83 mV worst of 20 samples at tt, ss and ff). Before the tail-headroom
+     - Rows offset_dac_cover (mean less 3 sigma -0.55 at ss) and offset_residual (1.73,
+       1.53 and 1.77 mV worst of 20 samples at tt, ss and ff, bisection search of commit
+       b7805c5). Before the tail-headroom
        repair raised the LA gain, the residual was 2.91 mV at ss, because the two data
        slicers' own offsets at the LA input differed by more than one trim can split.
    * - L4
