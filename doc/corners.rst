@@ -93,5 +93,5 @@ ff_wcs       1.86 to **2.12** 2.00 / 2.20   62 to 63
 At ff_wcs the residual misses by 0.12 mV in one sample. The DAC step at code 7 is 2.2 mV there,
 so a trim that stops one whole step below the flip of the slicer that flips last leaves more than
 2 mV. The ramp bench gave 2.29 mV on the same sample, so the miss is the design's and not the
-bench's. The case stays on the pending list until the step at the fast, low-resistance corner
+bench's. The case stays on the pending list until the step at fast transistors with wcs passives
 is reduced.
