@@ -91,10 +91,12 @@ def train_all(path, jobs):
     return results
 
 
-def no_lock(what):
+def no_lock(what, result=None):
     """A training that never locked took at least its whole window."""
-    print(f"{what}: no PRBS lock within the {driver_window()} us window; the time printed is "
-          "that window, a lower bound", flush=True)
+    failed = None if result is None else result.get("fail_us")
+    reason = "" if failed is None else f" (the logic stopped in FAIL at {failed:.1f} us)"
+    print(f"{what}: no PRBS lock within the {driver_window()} us window{reason}; the time "
+          "printed is that window, a lower bound", flush=True)
     return float(driver_window())
 
 
@@ -113,21 +115,21 @@ def model_bench(corner, path, values):
 
     for channel in ("long", "short"):
         times = []
-        for (name, ppm, _, case), result in zip(jobs[:4], results[:4]):
+        for (name, ppm, _, _), result in zip(jobs[:4], results[:4]):
             if name != channel:
                 continue
             if result.get("locked"):
                 times.append(float(result["train_us"]))
                 keep(corner.folder, channel, result)
             else:
-                times.append(no_lock(f"{channel} channel at {ppm:+.0f} ppm"))
+                times.append(no_lock(f"{channel} channel at {ppm:+.0f} ppm", result))
         show(f"train_{channel}_us", measure.worst(times, "max"))
 
     result = results[4]
     if result.get("locked") and result.get("retrain_us") is not None:
         show("retrain_us", float(result["retrain_us"]))
     else:
-        show("retrain_us", no_lock("retrain after the channel swap"))
+        show("retrain_us", no_lock("retrain after the channel swap", result))
 
     # BER estimate on the codes trained at 0 ppm on the long channel
     result = results[5]

@@ -6,7 +6,7 @@ import os
 import cocotb
 
 from benches import logic_loop, train
-from benches.logic_loop import MISSION, Loop, ungray
+from benches.logic_loop import FAIL, MISSION, Loop, ungray
 from model import bitwise
 
 LIMIT_US = train.WINDOW_US
@@ -55,10 +55,13 @@ async def train_lane(dut):
     await loop.reset()
     dut._log.info("reset released, training on the %s channel at %+g ppm", first_channel, ppm)
 
-    reached = await loop.wait_state({MISSION}, LIMIT_US)
+    # FAIL holds until a reset or a retrain, so a training that reaches it can stop there
+    reached = await loop.wait_state({MISSION, FAIL}, LIMIT_US)
     entered = loop.entered(MISSION)
     result["locked"] = reached == MISSION
     result["train_us"] = (entered - loop.release_s) * 1e6 if entered is not None else None
+    failed = loop.entered(FAIL)
+    result["fail_us"] = (failed - loop.release_s) * 1e6 if reached == FAIL else None
     dut._log.info("locked %s after %s us", result["locked"], result["train_us"])
 
     if case == "retrain" and result["locked"]:

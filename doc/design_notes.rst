@@ -430,6 +430,14 @@ that changes it simulates it again.
 The offset bench's 60 runs take 27 CPU minutes (9.2 at tt, 9.8 at ss and 8.2 at ff), against 32
 CPU minutes for the 20 tt samples of the earlier ramp bench measured the same way.
 
+A clean-clone run of ``.ci/run`` at commit 1c91b1d on this machine's 8 cores took 30.3 minutes
+and 183 CPU minutes (``/usr/bin/time``, user and system time of the whole run): 0.7 minutes of
+set-up and tests, 24.9 minutes of the specification's rows and 4.8 minutes of planted faults.
+The crossed CTLE outputs rerun the model bench at every corner, where every training ran out its
+150 us window although the logic had stopped in FAIL at about 54 us. FAIL holds until a reset or
+a retrain, so a training now stops when the logic reaches it and prints the window as before,
+which took that model run at tt from 268 to 160 CPU seconds.
+
 Interpolator tables
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
    nanosecond, and a code needs about 4 ns to take effect and settle, so the 64 codes cost about

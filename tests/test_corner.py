@@ -103,3 +103,13 @@ def test_training_without_lock_prints_its_window(monkeypatch, capsys, tmp_path):
     assert "train_short_us = 40" in printed
     assert f"retrain_us = {window:.4g}" in printed
     assert "ber_log10" not in printed.replace("ber_log10 is not printed", "")
+
+
+def test_no_lock_names_the_fail_state(capsys):
+    print("a training that stopped in FAIL still prints the whole window, and says where it stopped")
+    window = corner.driver_window()
+    assert corner.no_lock("long channel", {"locked": False, "fail_us": 54.2}) == window
+    printed = capsys.readouterr().out
+    assert "stopped in FAIL at 54.2 us" in printed and f"{window} us window" in printed
+    assert corner.no_lock("long channel", {"locked": False, "fail_us": None}) == window
+    assert "FAIL" not in capsys.readouterr().out
