@@ -438,6 +438,15 @@ The crossed CTLE outputs rerun the model bench at every corner, where every trai
 a retrain, so a training now stops when the logic reaches it and prints the window as before,
 which took that model run at tt from 268 to 160 CPU seconds.
 
+The clean-clone run of commit 4cbf27c, with that stop, took 33.4 minutes and 184 CPU minutes:
+0.7 minutes of set-up and tests, 27.6 minutes of the specification's rows and 4.8 minutes of
+planted faults. The CPU time is within the 200 minutes that CI may take, and the wall time is
+over its 30 minutes. The rows end with the lane decks, which cannot start before the corner's
+interpolator tables are read, and the tables run while the pi bench and the offset samples
+share the cores. The faults end with the logic fault's bench (4.8 minutes at two cores), since
+the model runs of the crossed CTLE outputs now take 2.7 minutes. The two runs also show that
+the wall time varies by about 3 minutes between runs of nearly the same tree on this machine.
+
 Interpolator tables
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
    nanosecond, and a code needs about 4 ns to take effect and settle, so the 64 codes cost about
