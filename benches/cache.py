@@ -35,21 +35,10 @@ def _blocks(text):
     return subckts, outside
 
 
-def _joined(lines):
-    """Logical lines, with continuation lines joined and comments dropped."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    return joined
-
-
 def _called(lines):
     """Subcircuit names that instance lines call."""
     names = set()
-    for line in _joined(lines):
+    for line in spice.logical_lines(lines):
         if line[0].lower() != "x":
             continue
         words = [word for word in line.split()[1:] if "=" not in word]

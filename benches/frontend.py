@@ -218,13 +218,7 @@ def clock_tree():
     for name in ("rx_front", "lane_rx"):
         start = text.index(f".subckt {name} ")
         end = text.index(f".ends {name}", start)
-        lines = []
-        for line in text[start:end].splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            elif line.strip() and not line.startswith("*"):
-                lines.append(line.strip())
-        blocks[name] = lines[1:]
+        blocks[name] = spice.logical_lines(text[start:end].splitlines())[1:]
     body = ["xbias iref vbn vbp vdd vss bias"]
     body += [line for line in blocks["lane_rx"] if not line.lower().startswith(("xbias", "xfront"))]
     body += [line for line in blocks["rx_front"]
@@ -379,9 +373,7 @@ def pi_tables(pieces, vdd):
         for (table, codes, arrivals, read), outputs in zip(pieces, found):
             own = [(code + offset) % 64 for code in codes]
             samples += latency_samples(*outputs[number], own, arrivals)
-        if len(samples) < 8:
-            raise measure.MeasureError(f"{name}: too few codes step visibly to find the latency")
-        latency = float(min(samples))
+        latency = shortest_latency(samples, name)
         phases = {}
         for (table, codes, arrivals, read), outputs in zip(pieces, found):
             own = [(code + offset) % 64 for code in codes]
@@ -419,11 +411,15 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     in s after the reference's rising crossing, in [0, period), one for
     each code of expected in its order.
     """
-    samples = latency_samples(edges, reference, codes, arrivals)
-    if len(samples) < 8:
-        raise measure.MeasureError("too few codes step visibly to find the latency")
-    latency = float(min(samples))
+    latency = shortest_latency(latency_samples(edges, reference, codes, arrivals))
     return read_phases(edges, reference, codes, arrivals, latency, settled_edges, expected), latency
+
+
+def shortest_latency(samples, name="the edge"):
+    """Latency from its samples, of which eight or more are needed."""
+    if len(samples) < 8:
+        raise measure.MeasureError(f"{name}: too few codes step visibly to find the latency")
+    return float(min(samples))
 
 
 def _phases(edges, reference):

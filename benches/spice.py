@@ -44,6 +44,17 @@ def check_log(text, returncode, label, log):
             raise SpiceError(f"ngspice reported '{marker.strip()}' on {label}; see {log}")
 
 
+def logical_lines(lines):
+    """Netlist lines with continuation lines joined, and blanks and comments dropped."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
 def read_table(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
