@@ -6,12 +6,12 @@ import sys
 
 import numpy as np
 
-from benches import bench, frontend, lane, measure, spice
+from benches import bench, frontend, lane, measure, pi_turn, spice
 from benches.corner_env import Corner
 from channel import prbs
 from model import bitwise, link, params, statistical
 
-MODES = {"model": None, "lane": "long", "lane_short": "short"}
+MODES = {"model": None, "lane": "long", "lane_short": "short", "pi": None}
 PPM = 200.0
 CODES = 64
 
@@ -233,6 +233,23 @@ def lane_bench(corner, channel_name, path, values):
     show("sampling_offset_ui", offset_s / link.UI)
 
 
+def pi_bench(corner):
+    """Both interpolators over a turn of codes, from the corner's phase-table run."""
+    print("front end operating point, for the slicers' common mode", flush=True)
+    operating = frontend.run_ac(corner)[-1]
+    print("interpolator code sweep in the lane's clock tree, 60 ps of skew between code bits",
+          flush=True)
+    pieces = frontend.pi_pieces(corner, operating["la_cm_v"])
+    tables = frontend.pi_tables(pieces, corner.vdd)
+    figures = pi_turn.turn_figures(pieces, tables, corner.vdd)
+    for name, value in figures.items():
+        show(name, value)
+    show("delay_ps", tables["data_rise_s"][0] * 1e12)
+    show("clkdb_delay_ps", tables["data_fall_s"][0] * 1e12)
+    show("data_latency_ns", tables["data_rise_latency_s"] * 1e9)
+    show("edge_latency_ns", tables["edge_rise_latency_s"] * 1e9)
+
+
 def percent(model, reference):
     if reference <= 0:
         raise measure.MeasureError("reference figure must be positive")
@@ -247,6 +264,9 @@ def main(argv):
     corner = Corner()
     print(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, mode {mode}", flush=True)
     spice.spiceinit(corner.folder)
+    if mode == "pi":
+        pi_bench(corner)
+        return 0
     path, values = block_runs(corner)
     if mode == "model":
         model_bench(corner, path, values)

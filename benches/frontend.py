@@ -15,9 +15,11 @@ APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
 PI_START = 16e-9
 PI_LATER_START = 12e-9
-PI_STEP = 4e-9
+PI_STEP = 4.25e-9
+PI_BIT_SKEW = 12e-12
 PI_SETTLED_EDGES = 2
-PI_PIECES = ((0, 32), (32, 64))
+PI_TAIL = 2e-9
+PI_PIECES = ((0, 16), (16, 32), (32, 48), (48, 64))
 PI_COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
 
 
@@ -240,16 +242,21 @@ def clock_tree():
     return "\n".join([f".subckt lane_clocks {ports}"] + body + [".ends lane_clocks"]) + "\n"
 
 
-def gray_pwl(net, codes, arrivals, vdd, edge=50e-12):
-    """Gray-coded code bits as PWL sources through 100 ohm, one code from each arrival on."""
+def gray_pwl(net, codes, arrivals, vdd, edge=50e-12, skew=PI_BIT_SKEW):
+    """Gray-coded code bits as PWL sources through 100 ohm, one code from each arrival on.
+
+    Bit b changes b * skew after the arrival, so the bits of a code spread
+    over 5 * skew as they would from unmatched wires.
+    """
     lines = []
     for position in range(6):
         levels = [((bench.gray(code) >> position) & 1) * vdd for code in codes]
         points = [f"0 {levels[0]:.3f}"]
         for index in range(1, len(levels)):
             if levels[index] != levels[index - 1]:
-                points.append(f"{arrivals[index] - edge / 2:.5e} {levels[index - 1]:.3f} "
-                              f"{arrivals[index] + edge / 2:.5e} {levels[index]:.3f}")
+                time = arrivals[index] + position * skew
+                points.append(f"{time - edge / 2:.5e} {levels[index - 1]:.3f} "
+                              f"{time + edge / 2:.5e} {levels[index]:.3f}")
         name = f"{net}{position}"
         lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
         lines.append(f"r{name} {name}_s {name} 100")
@@ -272,7 +279,7 @@ def code_schedule(first=0, last=64, start=PI_START):
 def pi_deck(corner, common_mode, first, last, start):
     """Deck of one piece of the code sweep in the lane's clock tree."""
     codes, arrivals = code_schedule(first, last, start)
-    stop = arrivals[-1] + 2 * PI_STEP
+    stop = arrivals[-1] + 2 * PI_STEP + PI_TAIL
     deck = corner.preamble(f"interpolator phase tables at the lane's clock loads, codes {first} "
                            f"to {last - 1}")
     deck += clock_tree()
@@ -298,15 +305,18 @@ def pi_deck(corner, common_mode, first, last, start):
     return path, codes, arrivals
 
 
-def run_pi(corner, common_mode):
+def pi_pieces(corner, common_mode):
     """Edge times of both interpolators, every code, at their own loads in the lane.
 
-    pid steps one code every PI_STEP with pie sixteen codes ahead. The clock
+    pid steps one code every PI_STEP with pie sixteen codes ahead, and the
+    step is a quarter of an input period longer than four periods, so
+    successive codes arrive at four phases of the input clock. The clock
     tree is the lane's (lane_clocks), and the slicers' inputs are held
     100 mV apart about the LA output's common mode, so the slicers and the
     demuxes switch and load the clocks as they do in the lane. The sweep is
     cut into pieces that run side by side, each from its own start-up, and
     only the first piece starts early enough to show the word clock.
+    Returns (table, codes, arrivals, codes read) for each piece.
     """
     pieces = []
     for index, (first, last) in enumerate(PI_PIECES):
@@ -319,8 +329,14 @@ def run_pi(corner, common_mode):
     for first, last, path, codes, arrivals in pieces:
         table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", PI_COLUMNS)
         tables.append((table, codes, arrivals, range(first, last)))
-    result = pi_tables(tables, corner.vdd)
-    first_table, _, first_arrivals, _ = tables[0]
+    return tables
+
+
+def run_pi(corner, common_mode):
+    """Phase tables and latencies of both interpolators, and the word clock (see pi_pieces)."""
+    pieces = pi_pieces(corner, common_mode)
+    result = pi_tables(pieces, corner.vdd)
+    first_table, _, first_arrivals, _ = pieces[0]
     result.update(word_clock(first_table, corner.vdd, first_arrivals[1]))
     return result
 
@@ -393,17 +409,21 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     """Settled edge phase of every code, and the shortest retiming latency (s).
 
     codes[i] arrives at arrivals[i] and changes an edge some time later; in
-    the lane's interpolators that time varies with the code by up to about
-    2 ns. The first code has stood since start-up and the second lies a
-    quarter period later, so the quarter-period step after arrivals[1]
-    anchors the search. The smallest move would not do, because at ss the
-    edge before a step can come up to 35 ps early.
-    Each later code whose edge steps by more than 2/3 of a nominal code, from
-    1.5 periods before to a period after the anchor, gives one latency
-    sample: the time from arrival to where the changed edge would have come
-    at the old phase (the edge before it plus a period). A settling edge
-    moves by less, and the sample does not depend on the size of the step.
-    The latency is the shortest sample. Each code is read on the last edge
+    the lane's interpolators that time varies with the code by about a
+    period. The first code has stood since start-up and the second lies a
+    quarter period later, so the first two edges after arrivals[1] that lie
+    within 1/16 period of that new phase anchor the search. A jump of 16
+    codes, with its bits skewed, can throw the edges about for a few cycles
+    before they settle there.
+    Each later code whose edge steps later by more than 2/3 of a nominal
+    code, from 1.5 periods before to a period after the anchor, gives one
+    latency sample: the time from arrival to where the changed edge would
+    have come at the old phase (the edge two before it plus two periods).
+    A settling edge moves by less, and the sample does not depend on the
+    size of the step. The edge just before a change can come up to 35 ps
+    early (at ss) as the weights start to switch, so it neither counts as a
+    step nor dates one, and no code is read on it.
+    The latency is the shortest sample. Each code is read on the second edge
     before the next code could take effect, so never on a changed edge
     unless its step is too small to see, and at least settled_edges edges
     after its own earliest change, because the first edges after a change
@@ -422,7 +442,7 @@ def shortest_latency(samples, name="the edge"):
     return float(min(samples))
 
 
-def _phases(edges, reference):
+def edge_phases(edges, reference):
     """Edges after the first reference edge, their phase (s) and the reference period."""
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -438,37 +458,54 @@ def latency_samples(edges, reference, codes, arrivals):
     """Retiming latency samples of a stepped-code run (see phase_table)."""
     if len(codes) != len(arrivals) or len(codes) < 3:
         raise measure.MeasureError("codes and arrivals must match, three or more")
-    edges, phase, period = _phases(edges, reference)
-    step = np.abs((np.diff(phase) + period / 2) % period - period / 2)
-    stepped = np.concatenate(([False], step > period / 96))
+    edges, phase, period = edge_phases(edges, reference)
+    signed = (np.diff(phase) + period / 2) % period - period / 2
+    stepped = np.concatenate(([False], signed > period / 96))
     arrivals = np.asarray(arrivals, dtype=float)
 
     # quarter-period step out of the first code, which has stood since start-up
-    first = np.nonzero((step > period / 8) & (edges[1:] > arrivals[1]))[0]
+    standing = np.nonzero(edges <= arrivals[1])[0]
+    if standing.size == 0:
+        raise measure.MeasureError("no edge before the first code step")
+    target = (phase[standing[-1]] + period / 4) % period
+    near = np.abs((phase - target + period / 2) % period - period / 2) < period / 16
+    first = np.nonzero(near[:-1] & near[1:] & (edges[:-1] > arrivals[1]))[0]
     if first.size == 0:
-        raise measure.MeasureError("the edge never stepped a quarter period after the first code")
-    anchor = edges[first[0] + 1] - arrivals[1]
+        raise measure.MeasureError("the edge never settled a quarter period after the first code")
+    anchor = edges[first[0]] - arrivals[1]
 
     # codes that step visibly
     samples = []
     for arrival in arrivals[2:]:
         window = (edges > arrival + anchor - 1.5 * period) & (edges < arrival + anchor + period)
         visible = np.nonzero(stepped & window)[0]
-        if visible.size:
-            samples.append(float(edges[visible[0] - 1] + period - arrival))
+        if visible.size and visible[0] >= 2:
+            samples.append(float(edges[visible[0] - 2] + 2 * period - arrival))
     return samples
+
+
+def change_indices(edges, arrivals, latency, period):
+    """Index of the first edge that can show each code; the first code's is 0.
+
+    An edge can show a code when the edge two before it, plus two periods,
+    lies at or after the code's arrival plus the latency, as the latency
+    samples are taken. The edge just before is not used, because it can
+    come early as the weights start to switch.
+    """
+    times = np.asarray(arrivals, dtype=float) + latency - 2 * period - 1e-12
+    changes = np.searchsorted(edges, times) + 2
+    changes[0] = 0
+    return changes
 
 
 def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SETTLED_EDGES,
                 expected=range(64)):
     """Phase of each code of expected, read with the given latency (see phase_table)."""
-    edges, phase, period = _phases(edges, reference)
-    arrivals = np.asarray(arrivals, dtype=float)
-    changes = np.searchsorted(edges, arrivals + latency - period) + 1
-    changes[0] = 0
+    edges, phase, period = edge_phases(edges, reference)
+    changes = change_indices(edges, arrivals, latency, period)
     phases = {}
     for position in range(len(codes) - 1):
-        read = changes[position + 1] - 1
+        read = changes[position + 1] - 2
         if read - changes[position] < settled_edges or changes[position + 1] >= edges.size:
             raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
                                        "edges between its change and the next")
@@ -488,6 +525,10 @@ def rising_crossings(t, v, level):
         return np.array([])
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def falling_crossings(t, v, level):
+    return rising_crossings(t, -np.asarray(v), -level)
 
 
 def parameters(corner):

@@ -17,11 +17,13 @@ def settled_phase(code, uneven=False):
 
 
 def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=False,
-                  piece=(0, 64, frontend.PI_START)):
+                  piece=(0, 64, frontend.PI_START), precursor=0.0):
     """Edges of an interpolator whose code takes effect latency after it arrives.
 
     The first edge after each change lands first_error late and the rest are
-    settled, as a CML interpolator's output settles over a few edges.
+    settled, as a CML interpolator's output settles over a few edges. The
+    edge before each change comes precursor early, as the weights start to
+    switch.
     """
     codes, arrivals = frontend.code_schedule(*piece)
     reference = bench.CLOCK_START + np.arange(300) * PERIOD
@@ -36,6 +38,8 @@ def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=Fa
             nominal = bench.CLOCK_START + n * PERIOD + phase
             fresh = True
         edges.append(nominal + (first_error if fresh else 0.0))
+        if fresh and len(edges) > 1:
+            edges[-2] -= precursor
         fresh = False
 
         if stop_after is not None and nominal > stop_after:
@@ -44,7 +48,7 @@ def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=Fa
 
 
 def test_phase_table_reads_settled_edges():
-    print("code steps every 4 ns, 4.3 ns latency, first edge 60 ps late: the table holds "
+    print("code steps every 4.25 ns, 4.3 ns latency, first edge 60 ps late: the table holds "
           "the settled phase of every code")
     edges, reference, codes, arrivals = stepped_edges()
     table, latency = frontend.phase_table(edges, reference, codes, arrivals)
@@ -61,6 +65,44 @@ def test_phase_table_early_read_would_be_caught():
     # codes[9] is code 8
     early = edges[np.searchsorted(edges, arrivals[9] + 4.3e-9)]
     assert (early - bench.CLOCK_START) % PERIOD == pytest.approx(table[8] + 60e-12, abs=1e-12)
+
+
+def test_phase_table_skips_the_edge_before_a_change():
+    print("the edge before every change comes 25 ps early: the table and the latency ignore it")
+    edges, reference, codes, arrivals = stepped_edges(precursor=25e-12)
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    assert 4.29e-9 < latency < 4.5e-9
+
+
+def test_latency_anchor_survives_a_disturbed_quarter_step():
+    print("two edges thrown 130 and 540 ps early before the quarter step settles leave the "
+          "latency and the table as they were")
+    edges, reference, codes, arrivals = stepped_edges()
+    changed = int(np.searchsorted(edges, arrivals[1] + 4.3e-9))
+    edges[changed - 2] -= 130e-12
+    edges[changed - 1] -= 540e-12
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    assert 4.29e-9 < latency < 4.5e-9
+
+
+def test_code_bits_carry_their_skew():
+    print("bit b of a code changes b x 12 ps after the code arrives, 60 ps from g0 to g5")
+    codes, arrivals = [0, 1, 2, 31, 32], [0.0, 10e-9, 20e-9, 30e-9, 40e-9]
+    text = frontend.gray_pwl("pid", codes, arrivals, 1.2, edge=0.0)
+    changes = {}
+    for line in text.splitlines():
+        if line.startswith("vpid"):
+            values = [float(item) for item in line.split("pwl(")[1].rstrip(")").split()]
+            changes[int(line.split()[0][4:])] = values[2::4]
+    # gray codes 0, 1, 3, 16 and 48
+    assert changes[0] == pytest.approx([10e-9, 30e-9])
+    assert changes[1] == pytest.approx([20e-9 + 12e-12, 30e-9 + 12e-12])
+    assert changes[4] == pytest.approx([30e-9 + 48e-12])
+    assert changes[5] == pytest.approx([40e-9 + 60e-12])
 
 
 def test_phase_table_uneven_steps():

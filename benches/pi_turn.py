@@ -1,0 +1,138 @@
+"""Interpolator figures over a turn of codes"""
+
+import numpy as np
+
+from benches import frontend, measure
+
+CODES = 64
+NARROW = 250e-12
+
+# output, table column, phase table and code offset of each interpolator output
+OUTPUTS = (("clkd", "cd", "data_rise", 0), ("clkdb", "cdb", "data_fall", 0),
+           ("clke", "ce", "edge_rise", 16), ("clkeb", "ceb", "edge_fall", 16))
+
+
+def wrapped(step, period):
+    """Phase step wrapped into (-period/2, period/2]."""
+    return period / 2 - (period / 2 - np.asarray(step, dtype=float)) % period
+
+
+def checked(phases, period):
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (CODES,) or not np.all(np.isfinite(phases)):
+        raise measure.MeasureError(f"a phase table needs {CODES} finite phases")
+    if not period > 0:
+        raise measure.MeasureError("the period must be positive")
+    return phases
+
+
+def turn(phases, period):
+    """Phases of codes 0 to 64 unwrapped along the codes, code 64 being code 0 a turn on."""
+    phases = checked(phases, period)
+    steps = wrapped(np.diff(np.append(phases, phases[0])), period)
+    return phases[0] + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def inl_deg(phases, period):
+    """Largest distance of codes 0 to 63 from their best-fit line (degrees)."""
+    unwrapped = turn(phases, period)[:CODES] / period * 360
+    codes = np.arange(CODES)
+    fit = np.polyval(np.polyfit(codes, unwrapped, 1), codes)
+    return float(np.max(np.abs(unwrapped - fit)))
+
+
+def nonmonotonic_steps(phases, period):
+    """Steps of the turn, wrap included, whose edge does not move later."""
+    return int(np.count_nonzero(np.diff(turn(phases, period)) <= 0))
+
+
+def drift(phases, codes, period):
+    """Phase moved (s) while the code walks along codes, one wrapped step at a time."""
+    phases = checked(phases, period)
+    codes = [int(code) % CODES for code in codes]
+    return float(np.sum(wrapped(np.diff(phases[codes]), period)))
+
+
+def window_edges(rises, falls, shift, period):
+    """Edges gained or lost between the first and last rise, and pulses narrower than NARROW.
+
+    The rises span the window, in which the phase moves by shift (s), so
+    (last - first - shift) / period input periods pass and each must give
+    exactly one rise. Returns (gained or lost, narrow pulses, duty cycles in %,
+    shortest high or low time in s).
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise measure.MeasureError("a window needs two rising edges or more")
+    expected = int(np.round((rises[-1] - rises[0] - shift) / period))
+    narrow, duty, shortest = 0, [], np.inf
+    for rise, following in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"no single fall between the rises at {rise:.4e} s "
+                                       f"and {following:.4e} s")
+        high, low = inside[0] - rise, following - inside[0]
+        narrow += int(high < NARROW) + int(low < NARROW)
+        duty.append(100 * high / (following - rise))
+        shortest = min(shortest, high, low)
+    return abs(rises.size - 1 - expected), narrow, duty, shortest
+
+
+def piece_window(t, wave, reference, arrivals, latency, vdd):
+    """Rises and falls of one output from its piece's first read code to the end of the run.
+
+    The window opens on the edge where the piece's first code is read (the
+    step into it from the start-up code is no step of the turn) and closes
+    on the last rise whose pulse is whole, which must lie at least
+    PI_SETTLED_EDGES after the last code's earliest change.
+    """
+    rises = frontend.rising_crossings(t, wave, vdd / 2)
+    falls = frontend.falling_crossings(t, wave, vdd / 2)
+    edges, _, period = frontend.edge_phases(rises, reference)
+    changes = frontend.change_indices(edges, arrivals, latency, period)
+    first, last = changes[2] - 1, edges.size - 2
+    if last < changes[-1] + frontend.PI_SETTLED_EDGES:
+        raise measure.MeasureError("the run ends before the last code has settled")
+    return edges[first:last + 1], falls, period
+
+
+def turn_figures(pieces, tables, vdd):
+    """INL, steps that do not advance, and edges gained or lost, on every output.
+
+    pieces are the block run's (table, codes, arrivals, codes read) and
+    tables the phase tables and latencies read from them
+    (frontend.pi_tables). The pieces together step every code of the turn
+    once, the wrap included.
+    """
+    result, duty, shortest = {}, [], np.inf
+    for output, column, key, offset in OUTPUTS:
+        phases = tables[key + "_s"]
+        lost = narrow = 0
+        cycles = []
+        period = None
+        for table, codes, arrivals, _ in pieces:
+            reference = frontend.rising_crossings(table["x"], table["ck"], 0.0)
+            rises, falls, period = piece_window(table["x"], table[column], reference, arrivals,
+                                                tables[key + "_latency_s"], vdd)
+            own = [(code + offset) % CODES for code in codes]
+            found = window_edges(rises, falls, drift(phases, own[1:], period), period)
+            lost += found[0]
+            narrow += found[1]
+            cycles += found[2]
+            shortest = min(shortest, found[3])
+        duty.append(float(np.median(cycles)))
+        result[f"{output}_inl_deg"] = inl_deg(phases, period)
+        result[f"{output}_nonmonotonic_steps"] = nonmonotonic_steps(phases, period)
+        result[f"{output}_edges_lost"] = lost + narrow
+    names = [output for output, _, _, _ in OUTPUTS]
+    result["inl_deg"] = measure.worst([result[f"{name}_inl_deg"] for name in names], "max")
+    result["nonmonotonic_steps"] = measure.worst(
+        [result[f"{name}_nonmonotonic_steps"] for name in names], "max")
+    result["clock_edges_lost"] = measure.worst([result[f"{name}_edges_lost"] for name in names],
+                                               "max")
+
+    # median duty cycle of the output farthest from 50 %
+    result["duty_pct"] = duty[int(np.argmax(np.abs(np.asarray(duty) - 50)))]
+    result["shortest_pulse_ps"] = shortest * 1e12
+    return result
