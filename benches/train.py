@@ -42,9 +42,10 @@ def build(folder):
     return runner
 
 
-def run_tests(runner, folder, module, environment, testcase=None, path=()):
+def run_tests(runner, folder, module, environment, testcase=None, path=(), build_dir=None):
     """Run a cocotb module and return its test cases as (name, passed, message)."""
     folder = Path(folder)
+    build_dir = folder / "sim" if build_dir is None else Path(build_dir)
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
@@ -53,7 +54,7 @@ def run_tests(runner, folder, module, environment, testcase=None, path=()):
     os.environ.update(environment)
     sys.path[:0] = [str(entry) for entry in path] + [str(ROOT)]
     try:
-        runner.test(test_module=module, hdl_toplevel="rx_logic", build_dir=folder / "sim",
+        runner.test(test_module=module, hdl_toplevel="rx_logic", build_dir=build_dir,
                     test_dir=folder, results_xml=str(results), testcase=testcase,
                     timescale=TIMESCALE, log_file=folder / "sim.log")
     finally:

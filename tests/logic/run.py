@@ -1,18 +1,30 @@
 """Logic bench: every case of the lane logic around the bit-by-bit model"""
 
+import multiprocessing
 import os
 import sys
+from multiprocessing.connection import wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
 from benches import train  # noqa: E402
+from benches.logic_bench import CASES, GROUPS, check_groups, merge, module_cases, report  # noqa: E402
 
-CASES = ["train_long_plus", "train_long_minus", "train_short_plus", "train_short_minus",
-         "cal_out_of_range", "cal_live_data", "idle_then_late_far_end", "steady_zero",
-         "zeros_during_search",
-         "payload_and_prbs31", "retrain", "no_word_clock", "trim_reload", "reset_outputs"]
+
+def run_group(connection, runner, folder, build_dir, names, params):
+    # The runner ends with SystemExit when the simulator fails, so every exception goes back
+    # to the parent as text.
+    try:
+        results = train.run_tests(runner, folder, "logic_cases", {"LOGIC_PARAMS": str(params)},
+                                  testcase=list(names), path=[HERE], build_dir=build_dir)
+        connection.send(("done", results))
+    except BaseException as error:
+        connection.send(("error", f"{type(error).__name__}: {error}, see {folder / 'sim.log'}"))
+    finally:
+        connection.close()
 
 
 def main():
@@ -22,22 +34,73 @@ def main():
     if not params.is_file():
         print(f"missing model parameters {params}", file=sys.stderr)
         return 1
+
+    # check the groups against the bench's list and the cocotb module
+    try:
+        check_groups(GROUPS, CASES)
+        defined = module_cases(HERE / "logic_cases.py")
+    except (OSError, SyntaxError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    if sorted(defined) != sorted(CASES):
+        print(f"cases of logic_cases.py {defined} differ from the bench's list {CASES}",
+              file=sys.stderr)
+        return 1
+
     print(f"building the logic for Icarus in {folder}", flush=True)
     runner = train.build(folder)
-    print(f"running {len(CASES)} cases on the model with {params.name}", flush=True)
-    results = train.run_tests(runner, folder, "logic_cases", {"LOGIC_PARAMS": str(params.resolve())},
-                              path=[Path(__file__).resolve().parent])
-    names = [name for name, _, _ in results]
-    if sorted(names) != sorted(CASES):
-        print(f"cases run {names} differ from the bench's list {CASES}", file=sys.stderr)
+
+    # start one process a group, all on the one build
+    print(f"running {len(CASES)} cases in {len(GROUPS)} groups on the model with {params.name}",
+          flush=True)
+    context = multiprocessing.get_context("fork")
+    processes, readers = [], {}
+    for number, names in enumerate(GROUPS, start=1):
+        group_folder = folder / f"group{number}"
+        group_folder.mkdir(exist_ok=True)
+        reader, writer = context.Pipe(duplex=False)
+        process = context.Process(target=run_group, name=f"logic group {number}",
+                                  args=(writer, runner, group_folder, folder / "sim", names,
+                                        params.resolve()))
+        process.start()
+        writer.close()
+        processes.append(process)
+        readers[reader] = number
+        print(f"group {number} in {group_folder}: {', '.join(names)}", flush=True)
+
+    # collect each group as it ends
+    outcomes = {}
+    while readers:
+        for reader in wait(list(readers)):
+            number = readers.pop(reader)
+            try:
+                outcomes[number] = reader.recv()
+            except EOFError:
+                outcomes[number] = ("error", "the process ended without results")
+            reader.close()
+            status, value = outcomes[number]
+            if status == "done":
+                failed = sum(not passed for _, passed, _ in value)
+                print(f"group {number} done: {len(value)} cases, {failed} failed", flush=True)
+            else:
+                print(f"group {number} did not finish: {value}", flush=True)
+    for process in processes:
+        process.join()
+
+    # merge in the bench's order
+    errors = [f"group {number}: {value}" for number, (status, value) in sorted(outcomes.items())
+              if status != "done"]
+    errors += [f"group {number}: process exit code {process.exitcode}"
+               for number, process in enumerate(processes, start=1) if process.exitcode != 0]
+    if errors:
+        print("\n".join(errors), file=sys.stderr)
         return 1
-    failures = 0
-    for name, passed, message in results:
-        first_line = str(message).strip().splitlines()[0] if message else ""
-        print(f"{name}: {'pass' if passed else 'FAIL ' + first_line}", flush=True)
-        failures += not passed
-    print(f"cases = {len(results)}")
-    print(f"failures = {failures}")
+    try:
+        results = merge(CASES, GROUPS, [outcomes[number][1] for number in range(1, len(GROUPS) + 1)])
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print("\n".join(report(results)), flush=True)
     return 0
 
 

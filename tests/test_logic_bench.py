@@ -1,0 +1,114 @@
+"""Case groups and merged printout of the logic bench"""
+
+import random
+from pathlib import Path
+
+import pytest
+
+from benches.logic_bench import CASES, GROUPS, check_groups, merge, module_cases, report
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def passing(group):
+    return [(name, True, None) for name in group]
+
+
+def test_every_case_in_exactly_one_group():
+    check_groups(GROUPS, CASES)
+    names = [name for group in GROUPS for name in group]
+    assert sorted(names) == sorted(CASES)
+    assert len(names) == len(set(names)) == 14
+    assert len(GROUPS) == 4
+
+
+def test_bench_list_matches_the_cocotb_module():
+    assert sorted(module_cases(ROOT / "tests" / "logic" / "logic_cases.py")) == sorted(CASES)
+
+
+def test_group_lists_with_a_case_missing_repeated_or_unknown_fail():
+    short = [list(group) for group in GROUPS]
+    short[2].remove("payload_and_prbs31")
+    with pytest.raises(ValueError, match="in no group: payload_and_prbs31"):
+        check_groups(short, CASES)
+    twice = [list(group) for group in GROUPS]
+    twice[0].append("retrain")
+    with pytest.raises(ValueError, match="more than one group: retrain"):
+        check_groups(twice, CASES)
+    extra = [list(group) for group in GROUPS]
+    extra[3].append("train_medium")
+    with pytest.raises(ValueError, match="not a case of the bench: train_medium"):
+        check_groups(extra, CASES)
+    with pytest.raises(ValueError, match="empty"):
+        check_groups([*GROUPS, []], CASES)
+
+
+def test_merge_prints_in_bench_order_from_any_result_order():
+    generator = random.Random(3)
+    group_results = []
+    for group in GROUPS:
+        results = [(name, name not in ("steady_zero", "retrain"),
+                    None if name not in ("steady_zero", "retrain")
+                    else f"{name} check failed\nTraceback line")
+                   for name in group]
+        generator.shuffle(results)
+        group_results.append(list(reversed(results)))
+    lines = report(merge(CASES, GROUPS, group_results))
+    assert lines[:len(CASES)] == [
+        f"{name}: FAIL {name} check failed" if name in ("steady_zero", "retrain")
+        else f"{name}: pass" for name in CASES]
+    assert lines[len(CASES):] == ["cases = 14", "failures = 2"]
+
+
+def test_merge_fails_on_a_missing_case():
+    group_results = [passing(group) for group in GROUPS]
+    group_results[1] = [result for result in group_results[1] if result[0] != "steady_zero"]
+    with pytest.raises(ValueError, match="group 2: no result for steady_zero"):
+        merge(CASES, GROUPS, group_results)
+
+
+def test_merge_fails_on_a_duplicated_case():
+    group_results = [passing(group) for group in GROUPS]
+    group_results[0].append(("retrain", True, None))
+    with pytest.raises(ValueError, match="group 1: run more than once: retrain"):
+        merge(CASES, GROUPS, group_results)
+
+
+def test_merge_fails_on_a_case_run_in_two_groups():
+    group_results = [passing(group) for group in GROUPS]
+    group_results[3].append(("retrain", True, None))
+    with pytest.raises(ValueError, match="group 4: not of this group: retrain"):
+        merge(CASES, GROUPS, group_results)
+
+
+def test_merge_fails_on_an_empty_or_lost_group():
+    group_results = [passing(group) for group in GROUPS]
+    group_results[2] = []
+    with pytest.raises(ValueError, match="group 3: no result"):
+        merge(CASES, GROUPS, group_results)
+    with pytest.raises(ValueError, match="3 group results for 4 groups"):
+        merge(CASES, GROUPS, group_results[:3])
+
+
+def test_failure_without_a_message_still_counts():
+    lines = report([("reset_outputs", False, "  \n"), ("no_word_clock", True, None)])
+    assert lines == ["reset_outputs: FAIL no message", "no_word_clock: pass",
+                     "cases = 2", "failures = 1"]
+
+
+def test_module_cases_reads_only_cocotb_tests(tmp_path):
+    source = tmp_path / "cases.py"
+    source.write_text("import cocotb\n\n"
+                      "async def helper(dut):\n    pass\n\n"
+                      "@cocotb.test()\nasync def first(dut):\n    pass\n\n"
+                      "@cocotb.test\nasync def second(dut):\n    pass\n")
+    assert module_cases(source) == ["first", "second"]
+
+
+def test_module_cases_refuses_a_garbled_module(tmp_path):
+    source = tmp_path / "cases.py"
+    source.write_text("@cocotb.test()\nasync def first(dut)\n")
+    with pytest.raises(SyntaxError):
+        module_cases(source)
+    with pytest.raises(OSError):
+        module_cases(tmp_path / "missing.py")

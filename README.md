@@ -118,7 +118,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make eye SOURCE=model\|schematic CORNER=tt` | LA output eye of the last model or lane run at that corner, drawn into `build/` (`CHANNEL=short` for the short channel) |
 | `make rtl` | synthesis of the logic to the kit's standard cells with Yosys, failing on a latch, a multiple driver or a warning |
 | `make train CHANNEL=short\|long` | the logic's sequencer against the model at tt (`tests/cases/params_tt.json`), at +200 and -200 ppm, printing the codes found and the training time |
-| `make logic` | the logic bench (cocotb on Icarus), every case |
+| `make logic` | the logic bench (cocotb on Icarus), every case, in four Icarus runs side by side on one build |
 | `make training-plot` | a training at tt on the long channel, and its trace as `doc/training_long_tt.png` |
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
