@@ -311,6 +311,34 @@ Bench run time
    not leave a settled edge, because the first moved edge comes 2.5 to 4.4 ns after a code
    arrives and the phase is read from the edge 1 ns after the next code arrives.
 
+One run for the rows and the model's tables
+   The pi bench and the model's phase tables simulated nearly the same clock tree, about 26
+   and 45 CPU minutes of every CI. The tables now run one turn of 4.25 ns steps with 60 ps
+   of skew between the code bits, in four pieces side by side, and the pi bench reads its
+   rows from that run. INL and steps that do not advance come from the phase tables of all
+   four outputs (clkd, clkdb, clke and clkeb). Edges gained or lost, and pulses shorter
+   than 250 ps, are counted on each output from the edge where a piece's first code is
+   read to the end of the piece. The jump from each piece's start-up code is not a step of
+   the turn and is left out, and the four pieces hold every step once, the wrap included.
+   The run takes about 19 CPU minutes at tt, and the pi bench costs nothing more where the
+   model or lane bench of its corner has already run it.
+
+Table read on the edge before a change
+   At ss the edge before a change comes up to 35 ps early. The tables were read on the last
+   edge before the next code could act, which is that early edge wherever the next change
+   comes at the shortest latency. Three codes of the clkd table at ss then stepped back,
+   and its INL read 8.3 degrees against 6.7. A latency sample also took such an edge for a
+   change (2.93 ns against 3.38 ns on clke at ss). A change now counts only where the edge
+   moves later, it is dated from the edge two before it, and each code is read on the
+   second edge before the next code can act.
+
+Latency anchor after the jump of 16 codes
+   At tt the jump into code 32 threw three edges about before they settled (one 125 ps and
+   two about 545 ps early), and the first step larger than 1/8 period anchored the search
+   there, 2.3 ns too early. A 1.7 ns latency sample followed, which left too few edges
+   between codes and stopped the read. The anchor is now the first two edges that settle
+   within 1/16 period of the new phase.
+
 No operating point with the loads at ss_cold
    With the demuxes and the divider on its outputs, the bench's DC operating point failed
    at ss_cold (gmin and source stepping both gave up), and the control section then

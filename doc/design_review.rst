@@ -73,7 +73,7 @@ First review
        flip-flops on the interpolator's own output clock, decoded, and registered again on
        the edge opposite the active one (see also C1).
      - Row pi_step_glitches: every code stepped with the wrap, 60 ps of skew between the
-       bits, clock edges counted on both outputs.
+       bits, clock edges counted on the outputs of both interpolators.
    * - R6
      - Walking the edge interpolator out and back with a full freeze takes 4.5 to 5.6 us a
        boost code, so a retrain takes 41 to 50 us against 40 us.
@@ -120,10 +120,11 @@ Second review
      - The phase codes are Gray-coded in the logic, so one bit changes a step and any
        capture sees the old or the new code. Two flip-flops on the interpolator's own
        clock synchronise them before the decode and the final register.
-     - Row pi_step_glitches: one turn of the code at 4.25 ns a step, so the codes arrive
-       at four places in the 1 ns clock period, with 60 ps of skew across the bits and the
-       edges of clk and clkb counted. No edge is gained or lost at tt, ss or ff. Two clkb
-       edges are lost at the crossed corner ss_cold (pending, see doc/corners.rst).
+     - Row pi_step_glitches: one turn of the code at 4.25 ns a step in the lane's clock
+       tree, so the codes arrive at four places in the 1 ns clock period, with 60 ps of
+       skew across the bits and the rising edges of clkd, clkdb, clke and clkeb counted. No
+       edge is gained or lost at tt, ss or ff. The crossed corners are in
+       doc/corners.rst.
    * - C2
      - After the trim an idle line with 1 mV rms of input noise, or a trim between the d0
        and d1 thresholds, toggles the slicers, so acquisition starts before the far end
@@ -217,9 +218,11 @@ ss, tt and ff. Each finding below has a row, a test or a recorded run.
      - moderate
      - The bench loads both outputs with the lane's slicers, demuxes, divider and wire, and
        judges the rising edges of both. One turn with four arrival phases replaces four
-       turns.
-     - Rows pi_inl, pi_monotonic and pi_step_glitches on both outputs. Tests of the bench's
-       own measurement on synthetic clocks.
+       turns. The rows are now read from the model's interpolator code sweep, which runs
+       the lane's own clock tree, so both interpolators are judged and the clock tree is
+       simulated once a corner.
+     - Rows pi_inl, pi_monotonic and pi_step_glitches on all four outputs. Tests of the
+       measurement on synthetic clock-tree runs (tests/test_pi_turn.py).
    * - L5
      - The edge slicers are not trimmed, and their own offset (14 mV sigma) feeds the boost
        search.

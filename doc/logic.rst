@@ -365,6 +365,11 @@ configuration runs the same script once. The bench closes the loop around the mo
 lines for the next rising edge. It prints ``cases`` and ``failures``. A case fails on any
 failed check in it and counts as one failure.
 
+The logic is compiled once, and the cases run in four fixed groups side by side, each an Icarus
+run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group4`` of the run folder
+(about 72 s of wall time on four free cores against 222 s in one run). A group that crashes or
+writes no results, or a case that is missing or run twice, fails the bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 76

@@ -32,18 +32,25 @@ Interpolator code sweep       rising-edge phase of clkd, clkdb, clke and clkeb a
 ============================  ==========================================================
 
 The interpolator sweep runs the lane's own clock tree (both interpolators, the four slicers, the
-demuxes and the divider, cut out of ``lane_rx``) with pid stepping one code every 4 ns and pie
-16 codes ahead. The turn is run in two halves side by side, codes 0 to 31 and 32 to 63. Each
-half starts from the code a quarter turn before its first one, which has stood since start-up,
-so the quarter-period step to its first code marks where to look for every later change. At tt
-the data interpolator's edge changes 2.5 to 4.5 ns after a code arrives, depending on the code,
-and the first edge after a change can be off by up to 100 ps (a short edge at some codes), the
-second by 10 ps and the third by 4 ps. Each code is therefore read on the last edge before the
-next code can take effect, at least two edges after its own change. The latency in the parameter
-file is the shortest one seen in both halves, and the model applies a code from the first edge
-at least that long after it arrives. At ss the edge before a change can come 15 to 35 ps early,
-and one to three codes of a table can be read on such an edge (steps that do not advance in the
-table, up to about 20 ps off).
+demuxes and the divider, cut out of ``lane_rx``) with pid stepping one code every 4.25 ns and pie
+16 codes ahead. The bits of each code change 12 ps apart (60 ps from g0 to g5), and since a step
+is a quarter period longer than four periods, successive codes arrive at four places in the input
+clock's period. The same run gives the interpolator rows (pi bench), so the turn also holds the
+wrap from code 63 to 0. It is cut into four pieces that run side by side, codes 0 to 15, 16 to
+31, 32 to 47 and 48 to 63. Each piece starts from the code a quarter turn before its first one,
+which has stood since start-up, and the first two edges that settle within 1/16 period of the
+new phase mark where to look for every later change. This jump of 16 codes can throw the edges
+about for a few cycles first (at tt, in the piece from code 32, one edge came 125 ps early and
+the next two about 545 ps early).
+
+At tt the data interpolator's edge changes 2.5 to 4.3 ns after a code arrives, depending on where
+the code arrives against the interpolator's own clock. The first edge after a change can be off by
+up to 100 ps (a short edge at some codes), the second by 10 ps and the third by 4 ps, and the edge
+just before a change can come early (up to 35 ps at ss) as the weights start to switch. A change is
+therefore dated from the edge two before it, and a code is read on the second edge before the next
+code can take effect, at least two edges after its own change. The latency in the parameter file
+is the shortest one seen over the turn, and the model applies a code from the first edge at least
+that long after it arrives.
 
 The slicer deck drives one slicer with a differential ramp across its clock edge, rising in
 even cycles and falling in odd ones, at a range of delays. The delay at which the decision
