@@ -427,10 +427,12 @@ Run time
 --------
 
 CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
-machine, from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command): the
-lane, lane_short, model and pi figures from runs of commits 0849132 and cedd317 named in the
-README, the offset figure from runs of commit b7805c5 at tt, ss and ff (20 samples each, three at
-a time, on a machine shared with other jobs), the others from the block runs recorded above.
+machine, from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command, and the
+ngspice processes' own CPU time for the lane decks): the pi, model, lane and lane_short figures
+from runs of commit 7479e4d at tt, ss and ff, the logic figure from a run of commit 102edca on
+four cores, the offset figure from runs of commit b7805c5 at tt, ss and ff (20 samples each,
+three at a time, on a machine shared with other jobs), the others from the block runs recorded
+above.
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
@@ -438,58 +440,65 @@ Bench             Runs in CI     CPU min a    Where the time goes
 ================= ============== ============ ===================================================
 ctle              3              0.2          AC at eight codes and four operating points
 la                3              0.2          AC, operating points and a 6 ns transient
-pi                3              8.7          one turn of 65 steps of 4.25 ns, real loads
+pi                3              19           interpolator code sweep, four pieces of 4.8 (tt)
 offset            60             0.41 to 0.49 two trims, each 6 to 12 transients of 1.2 or 1.7 ns
-logic             1              3.1          14 cases of the RTL in Icarus around the model
-model             3              17           interpolator tables 15, six trainings 1, rest 1
-lane              3              12           training 0.3, lane deck 11.5, tables reused
-lane_short        1              11           as lane
+logic             1              4.1          14 cases of the RTL in Icarus, four groups
+model             3              2            six trainings 1, rest 1, code sweep reused
+lane              3              12 to 15     training 0.3, lane deck 11 (ss) to 14.3 (ff)
+lane_short        1              12           as lane
 ================= ============== ============ ===================================================
 
-The corner's block runs (front-end AC, LA transfer, slicer aperture and the interpolator tables)
-are the same circuit in the model, lane and lane_short benches, so each is simulated once a corner.
-A block run's deck is made self-contained (the project's include files inlined, and only the
-subcircuits that it reaches kept) and hashed, and the first bench to need it simulates it under a
-lock in ``build/cache/ngspice`` while the others wait and then copy its output. The model bench's
-figure above includes the tables, and the lane benches' figures are those of a run that found them
-simulated. A planted fault that leaves a block run's circuit alone reuses that run too, and one
-that changes it simulates it again.
+The corner's block runs (front-end AC, LA transfer, slicer aperture and the interpolator code
+sweep) are the same circuit in the pi, model, lane and lane_short benches, so each is simulated
+once a corner. A block run's deck is made self-contained (the project's include files inlined,
+and only the subcircuits that it reaches kept) and hashed, and the first bench to need it
+simulates it under a lock in ``build/cache/ngspice`` while the others wait and then copy its
+output. The pi bench's figure above is that of the sweep, and the other benches' figures are
+those of runs that found it simulated. A planted fault that leaves a block run's circuit alone
+reuses that run too, and one that changes it simulates it again.
 
 The offset bench's 60 runs take 27 CPU minutes (9.2 at tt, 9.8 at ss and 8.2 at ff), against 32
 CPU minutes for the 20 tt samples of the earlier ramp bench measured the same way.
 
-A clean-clone run of ``.ci/run`` at commit 1c91b1d on this machine's 8 cores took 30.3 minutes
-and 183 CPU minutes (``/usr/bin/time``, user and system time of the whole run): 0.7 minutes of
-set-up and tests, 24.9 minutes of the specification's rows and 4.8 minutes of planted faults.
-The crossed CTLE outputs rerun the model bench at every corner, where every training ran out its
-150 us window although the logic had stopped in FAIL at about 54 us. FAIL holds until a reset or
-a retrain, so a training now stops when the logic reaches it and prints the window as before,
-which took that model run at tt from 268 to 160 CPU seconds.
-
-The clean-clone run of commit 4cbf27c, with that stop, took 33.4 minutes and 184 CPU minutes:
-0.7 minutes of set-up and tests, 27.6 minutes of the specification's rows and 4.8 minutes of
-planted faults. The CPU time is within the 200 minutes that CI may take, and the wall time is
-over its 30 minutes. The rows end with the lane decks, which cannot start before the corner's
-interpolator tables are read, and the tables run while the pi bench and the offset samples
-share the cores. The faults end with the logic fault's bench (4.8 minutes at two cores), since
-the model runs of the crossed CTLE outputs now take 2.7 minutes. The two runs also show that
-the wall time varies by about 3 minutes between runs of nearly the same tree on this machine.
-
-Interpolator tables
+Interpolator code sweep
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
-   nanosecond, and a code needs about 4 ns to take effect and settle, so the 64 codes cost about
-   15 CPU minutes a corner. The turn is cut in two halves that run side by side from their own
-   start-up, which costs 10 % more CPU and halves the time before the lane deck can start. The
-   latency is taken over both halves, as one whole turn gives it. Each half's search is anchored
-   on the quarter-period step out of its first code, because at ss the edge before a step can
-   come up to 35 ps early and the smallest move would anchor it an edge too soon.
+   nanosecond, and a code needs a little over 4 ns to take effect and settle, so the 64 codes
+   cost about 19 CPU minutes a corner. The turn is cut in four pieces that run side by side
+   from their own start-up, which costs about a quarter more CPU than one run and shortens
+   the time before the lane deck can start to about 5 minutes on free cores. The latency is
+   taken over all pieces, as one whole turn gives it. Until commit 7479e4d the pi bench ran
+   its own turn of nearly the same clock tree (8.7 CPU minutes a corner), beside a sweep in
+   two halves for the model (15).
 
 Clock sources and tolerance
    Every corner of a pulse source is a transient breakpoint, after which ngspice restarts with a
    small step, and the four clock sources put eight of them into every nanosecond. The clocks of
-   the lane deck, the interpolator tables and the pi bench are now a tanh of a sine with the
-   crossing slope of the former 60 ps edges, which cut the lane deck's run time by 26 %. A
-   relative tolerance of 3e-3 with the KLU solver cut another 19 %, and moved the edges of clkd,
-   the CTLE output and the LA output by less than 0.5 ps over 40 ns of the lane (tt, short
-   channel). With both, the lane deck of about 170 ns takes about 11.5 CPU minutes.
+   the lane deck and the interpolator code sweep are a tanh of a sine with the crossing slope of
+   the former 60 ps edges, which cut the lane deck's run time by 26 %. A relative tolerance of
+   3e-3 with the KLU solver cut another 19 %, and moved the edges of clkd, the CTLE output and
+   the LA output by less than 0.5 ps over 40 ns of the lane (tt, short channel). With both, the
+   lane deck of about 170 ns takes 11 to 14.5 CPU minutes.
 
+Training that reaches FAIL
+   The crossed CTLE outputs (a planted fault) rerun the model bench at every corner, where
+   every training ran out its 150 us window although the logic had stopped in FAIL at about
+   54 us. FAIL holds until a reset or a retrain, so a training now stops when the logic
+   reaches it and prints the window as before, which took that model run at tt from 268 to
+   160 CPU seconds.
+
+Logic bench
+   The 14 cases run in four fixed groups side by side on one Icarus build, which takes the
+   bench from 222 s to 72 s of wall time on four free cores for about 15 % more CPU time. The
+   planted fault on the phase detector reruns this bench at the end of CI.
+
+Continuous integration
+   A clean-clone run of ``.ci/run`` at commit 4cbf27c on this machine's 8 cores took 33.4
+   minutes and 184 CPU minutes (``/usr/bin/time``, user and system time of the whole run): 0.7
+   minutes of set-up and tests, 27.6 minutes of the specification's rows and 4.8 minutes of
+   planted faults. The rows ended with the lane decks, which cannot start before the corner's
+   interpolator tables are read, and the tables ran while the pi bench and the offset samples
+   shared the cores. The faults ended with the logic fault's bench (4.8 minutes at two cores).
+   A run of commit 1c91b1d before it took 30.3 minutes, so the wall time varies by about 3
+   minutes between runs of nearly the same tree on this machine. Those are the two things
+   changed since: the pi bench reads the model's code sweep, and the logic bench runs its
+   cases side by side.

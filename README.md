@@ -31,20 +31,20 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 0849132 (tt, ff), cedd317 (ss) |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, cedd317 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 981 mVppd | ss | transistors | lane, cedd317 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, cedd317 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.33 pJ/bit | tt | transistors | lane, 0849132 |
-| Model against transistors, eye height at the LA output | at most 20 % | 7.6 % | ss | model and transistors | lane, cedd317 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, cedd317 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 0849132 (tt, ff), cedd317 (ss) |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.104 UI | ss | model and transistors | lane, cedd317 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, cedd317 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, 0849132 (ff), cedd317 (tt) |
-| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | tt | model | model, cedd317 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-181.5 | ff | model, an estimate | model, 0849132 |
-| Logic bench failures | 0 | 0 of 14 cases | | RTL in Icarus | logic, 03c751a |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 7479e4d |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 7479e4d |
+| Eye height at the LA output, long channel | at least 150 mVppd | 981 mVppd | ss | transistors | lane, 7479e4d |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, 7479e4d |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.33 pJ/bit | tt | transistors | lane, 7479e4d |
+| Model against transistors, eye height at the LA output | at most 20 % | 7.6 % | ss | model and transistors | lane, 7479e4d |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, 7479e4d |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 7479e4d |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.104 UI | ss | model and transistors | lane, 7479e4d |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | ff | model | model, 7479e4d |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.46 us | tt, ff | model | model, 7479e4d |
+| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | ss | model | model, 7479e4d |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-181.3 | ff | model, an estimate | model, 7479e4d |
+| Logic bench failures | 0 | 0 of 14 cases | | RTL in Icarus | logic, 646a989 |
 | LA gain | at least 20 dB | 26.9 dB | ss | schematic | la, 1c3b315 |
 | LA -3 dB bandwidth | at least 1.6 GHz | 2.53 GHz | ss | schematic | la, 1c3b315 |
 | LA peaking | at most 1.5 dB | 0.16 dB | ss | schematic | la, 1c3b315 |
@@ -54,20 +54,20 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 | CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, 1c3b315 |
 | CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 1c3b315 |
 | CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, 1c3b315 |
-| Interpolator INL, clk and clkb | at most 15 deg | 6.54 deg | ss | schematic | pi, 0849132 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 0849132 |
-| Data-clock edges lost while stepping codes | 0 | 0 | every corner | schematic | pi, 0849132 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.41 deg | tt | schematic | pi, 7479e4d |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 7479e4d |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, 7479e4d |
 | Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, b7805c5 |
 | Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, b7805c5 |
 | Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, b7805c5 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 0849132 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, cedd317 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 7479e4d |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 7479e4d |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
-the CTLE output is 1083 mVppd against 774 mVppd on transistors, because the first CTLE stage
-limits on the short channel's 0.39 V peak while the model's CTLE is linear. That comparison is
-printed by lane_short and held to no row. The crossed corners are in `doc/corners.rst`.
+the CTLE output is 1420 mVppd against 854 mVppd on transistors (boost code 1, lane_short run of
+7479e4d), because the first CTLE stage limits on the short channel's 0.39 V peak while the
+model's CTLE is linear. That comparison is printed by lane_short and held to no row. The crossed corners are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
 compares 256 bits after the channel delay and settling. A short transient proves no low error
