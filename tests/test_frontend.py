@@ -47,10 +47,12 @@ def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=Fa
     return np.array(edges), reference, codes, arrivals
 
 
-def test_phase_table_reads_settled_edges():
-    print("code steps every 4.25 ns, 4.3 ns latency, first edge 60 ps late: the table holds "
-          "the settled phase of every code")
-    edges, reference, codes, arrivals = stepped_edges()
+@pytest.mark.parametrize("precursor", [0.0, 25e-12])
+def test_phase_table_reads_settled_edges(precursor):
+    print(f"code steps every 4.25 ns, 4.3 ns latency, first edge 60 ps late, the edge before "
+          f"each change {precursor * 1e12:.0f} ps early: the table holds the settled phase of "
+          "every code")
+    edges, reference, codes, arrivals = stepped_edges(precursor=precursor)
     table, latency = frontend.phase_table(edges, reference, codes, arrivals)
     expected = [(settled_phase(code)) % PERIOD for code in range(64)]
     assert np.max(np.abs(np.array(table) - expected)) < 1e-12
@@ -65,15 +67,6 @@ def test_phase_table_early_read_would_be_caught():
     # codes[9] is code 8
     early = edges[np.searchsorted(edges, arrivals[9] + 4.3e-9)]
     assert (early - bench.CLOCK_START) % PERIOD == pytest.approx(table[8] + 60e-12, abs=1e-12)
-
-
-def test_phase_table_skips_the_edge_before_a_change():
-    print("the edge before every change comes 25 ps early: the table and the latency ignore it")
-    edges, reference, codes, arrivals = stepped_edges(precursor=25e-12)
-    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
-    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
-    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
-    assert 4.29e-9 < latency < 4.5e-9
 
 
 def test_latency_anchor_survives_a_disturbed_quarter_step():
