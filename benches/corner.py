@@ -240,9 +240,13 @@ def pi_bench(corner):
     print("interpolator code sweep in the lane's clock tree, 60 ps of skew between code bits",
           flush=True)
     pieces = frontend.pi_pieces(corner, operating["la_cm_v"])
+
+    # count edges first, since a lost edge can leave a phase table unreadable
+    latencies = frontend.pi_latencies(pieces, corner.vdd)
+    for name, value in pi_turn.edge_counts(pieces, latencies, corner.vdd).items():
+        show(name, value)
     tables = frontend.pi_tables(pieces, corner.vdd)
-    figures = pi_turn.turn_figures(pieces, tables, corner.vdd)
-    for name, value in figures.items():
+    for name, value in pi_turn.phase_figures(tables, bench.CLOCK_PERIOD).items():
         show(name, value)
     show("delay_ps", tables["data_rise_s"][0] * 1e12)
     show("clkdb_delay_ps", tables["data_fall_s"][0] * 1e12)

@@ -371,31 +371,54 @@ PI_OUTPUTS = (("data_rise", "cd", 0), ("data_fall", "cdb", 0), ("edge_rise", "ce
               ("edge_fall", "ceb", 16))
 
 
-def pi_tables(pieces, vdd):
-    """Phase tables of both interpolators on both edges, and their latencies, from the pieces.
-
-    pieces holds (table, codes, arrivals, read) for each piece of the sweep.
-    The latency of an output is the shortest of its samples over all pieces,
-    as one whole turn would give it, and every piece is read with it.
-    """
+def pi_edges(pieces, vdd):
+    """Rising edges of each output and of the I clock in each piece, as (edges, reference)."""
     found = []
     for table, codes, arrivals, read in pieces:
         reference = rising_crossings(table["x"], table["ck"], 0.0)
         found.append([(rising_crossings(table["x"], table[column], vdd / 2), reference)
                       for _, column, _ in PI_OUTPUTS])
-    result = {}
+    return found
+
+
+def pi_latencies(pieces, vdd):
+    """Shortest latency of each output over all pieces, as one whole turn would give it."""
+    latencies = {}
     for number, (name, _, offset) in enumerate(PI_OUTPUTS):
         samples = []
-        for (table, codes, arrivals, read), outputs in zip(pieces, found):
+        for (table, codes, arrivals, read), outputs in zip(pieces, pi_edges(pieces, vdd)):
             own = [(code + offset) % 64 for code in codes]
             samples += latency_samples(*outputs[number], own, arrivals)
-        latency = shortest_latency(samples, name)
-        phases = {}
+        latencies[name] = shortest_latency(samples, name)
+    return latencies
+
+
+def pi_tables(pieces, vdd):
+    """Phase tables of both interpolators on both edges, and their latencies, from the pieces.
+
+    pieces holds (table, codes, arrivals, read) for each piece of the sweep.
+    Every piece is read with the output's latency over all pieces. A code
+    that one piece ends on, settled, is read there rather than after the
+    next piece's start-up jump.
+    """
+    found = pi_edges(pieces, vdd)
+    latencies = pi_latencies(pieces, vdd)
+    result = {}
+    for number, (name, _, offset) in enumerate(PI_OUTPUTS):
+        latency = latencies[name]
+        phases, finals = {}, {}
         for (table, codes, arrivals, read), outputs in zip(pieces, found):
             own = [(code + offset) % 64 for code in codes]
             expected = [(code + offset) % 64 for code in read]
             phases.update(zip(expected, read_phases(*outputs[number], own, arrivals, latency,
                                                     expected=expected)))
+            final = final_phase(*outputs[number], arrivals, latency)
+            if final is not None:
+                finals[own[-1]] = final
+
+        # each piece's first code follows its start-up jump, the last code of the piece before
+        # one step
+        phases.update(finals)
         missing = sorted(set(range(64)) - set(phases))
         if missing:
             raise measure.MeasureError(f"{name}: no phase for codes {missing}")
@@ -423,11 +446,12 @@ def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGE
     size of the step. The edge just before a change can come up to 35 ps
     early (at ss) as the weights start to switch, so it neither counts as a
     step nor dates one, and no code is read on it.
-    The latency is the shortest sample. Each code is read on the second edge
-    before the next code could take effect, so never on a changed edge
-    unless its step is too small to see, and at least settled_edges edges
-    after its own earliest change, because the first edges after a change
-    have not settled. A code read twice keeps its later reading. Phases are
+    The latency is the shortest sample. Each code is read two edges before
+    the next code's change where that is seen within two edges of its
+    earliest place, and two edges before that place where it is not, so
+    never on a changed edge unless its step is too small to see, and at
+    least settled_edges edges after its own earliest change, because the
+    first edges after a change have not settled. A code read twice keeps its later reading. Phases are
     in s after the reference's rising crossing, in [0, period), one for
     each code of expected in its order.
     """
@@ -454,16 +478,13 @@ def edge_phases(edges, reference):
     return edges, (edges - reference[index]) % period, period
 
 
-def latency_samples(edges, reference, codes, arrivals):
-    """Retiming latency samples of a stepped-code run (see phase_table)."""
-    if len(codes) != len(arrivals) or len(codes) < 3:
-        raise measure.MeasureError("codes and arrivals must match, three or more")
-    edges, phase, period = edge_phases(edges, reference)
-    signed = (np.diff(phase) + period / 2) % period - period / 2
-    stepped = np.concatenate(([False], signed > period / 96))
-    arrivals = np.asarray(arrivals, dtype=float)
+def wrapped_steps(phase, period):
+    """Phase step into each edge from the one before, in (-period/2, period/2]; 0 for the first."""
+    return np.concatenate(([0.0], period / 2 - (period / 2 - np.diff(phase)) % period))
 
-    # quarter-period step out of the first code, which has stood since start-up
+
+def settled_anchor(edges, phase, arrivals, period):
+    """Index of the first of two edges after arrivals[1] within 1/16 period of the new phase."""
     standing = np.nonzero(edges <= arrivals[1])[0]
     if standing.size == 0:
         raise measure.MeasureError("no edge before the first code step")
@@ -472,7 +493,19 @@ def latency_samples(edges, reference, codes, arrivals):
     first = np.nonzero(near[:-1] & near[1:] & (edges[:-1] > arrivals[1]))[0]
     if first.size == 0:
         raise measure.MeasureError("the edge never settled a quarter period after the first code")
-    anchor = edges[first[0]] - arrivals[1]
+    return int(first[0])
+
+
+def latency_samples(edges, reference, codes, arrivals):
+    """Retiming latency samples of a stepped-code run (see phase_table)."""
+    if len(codes) != len(arrivals) or len(codes) < 3:
+        raise measure.MeasureError("codes and arrivals must match, three or more")
+    edges, phase, period = edge_phases(edges, reference)
+    stepped = wrapped_steps(phase, period) > period / 96
+    arrivals = np.asarray(arrivals, dtype=float)
+
+    # quarter-period step out of the first code, which has stood since start-up
+    anchor = edges[settled_anchor(edges, phase, arrivals, period)] - arrivals[1]
 
     # codes that step visibly
     samples = []
@@ -490,12 +523,29 @@ def change_indices(edges, arrivals, latency, period):
     An edge can show a code when the edge two before it, plus two periods,
     lies at or after the code's arrival plus the latency, as the latency
     samples are taken. The edge just before is not used, because it can
-    come early as the weights start to switch.
+    come early as the weights start to switch. Edges a period apart differ
+    by a period here, so a quarter period of margin takes in a few ps of
+    settling on the edge that set the shortest latency.
     """
-    times = np.asarray(arrivals, dtype=float) + latency - 2 * period - 1e-12
+    times = np.asarray(arrivals, dtype=float) + latency - 2 * period - period / 4
     changes = np.searchsorted(edges, times) + 2
     changes[0] = 0
     return changes
+
+
+def read_indices(phase, changes, period):
+    """Edge on which each code but the last is read (see phase_table).
+
+    A code is read two edges before the next code's change, so never on the
+    early edge before it. Where the next change is not seen within two
+    edges of its earliest place, its earliest place stands for it.
+    """
+    stepped = wrapped_steps(phase, period) > period / 96
+    reads = []
+    for following in changes[1:]:
+        seen = np.nonzero(stepped[following:following + 3])[0]
+        reads.append(int(following + (seen[0] if seen.size else 0) - 2))
+    return reads
 
 
 def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SETTLED_EDGES,
@@ -503,9 +553,10 @@ def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SET
     """Phase of each code of expected, read with the given latency (see phase_table)."""
     edges, phase, period = edge_phases(edges, reference)
     changes = change_indices(edges, arrivals, latency, period)
+    reads = read_indices(phase, changes, period)
     phases = {}
     for position in range(len(codes) - 1):
-        read = changes[position + 1] - 2
+        read = reads[position]
         if read - changes[position] < settled_edges or changes[position + 1] >= edges.size:
             raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
                                        "edges between its change and the next")
@@ -514,6 +565,26 @@ def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SET
     if missing:
         raise measure.MeasureError(f"no phase for codes {missing}")
     return [phases[code] for code in expected]
+
+
+def final_phase(edges, reference, arrivals, latency, settled_edges=PI_SETTLED_EDGES):
+    """Phase of the last code of a run on its last whole edge, or None if it may not have settled.
+
+    The last code is one step from the code before it, so this reading is
+    cleaner than the one after a piece's start-up jump.
+    """
+    edges, phase, period = edge_phases(edges, reference)
+    last = edges.size - 2
+    if last < last_change(edges, phase, arrivals, latency, period) + settled_edges:
+        return None
+    return float(phase[last])
+
+
+def last_change(edges, phase, arrivals, latency, period):
+    """Index of the last code's change: seen within two edges of its earliest place, or the latest."""
+    earliest = change_indices(edges, arrivals, latency, period)[-1]
+    seen = np.nonzero(wrapped_steps(phase, period)[earliest:earliest + 3] > period / 96)[0]
+    return int(earliest + (seen[0] if seen.size else 2))
 
 
 def rising_crossings(t, v, level):

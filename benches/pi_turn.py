@@ -46,13 +46,6 @@ def nonmonotonic_steps(phases, period):
     return int(np.count_nonzero(np.diff(turn(phases, period)) <= 0))
 
 
-def drift(phases, codes, period):
-    """Phase moved (s) while the code walks along codes, one wrapped step at a time."""
-    phases = checked(phases, period)
-    codes = [int(code) % CODES for code in codes]
-    return float(np.sum(wrapped(np.diff(phases[codes]), period)))
-
-
 def window_edges(rises, falls, shift, period):
     """Edges gained or lost between the first and last rise, and pulses narrower than NARROW.
 
@@ -79,60 +72,70 @@ def window_edges(rises, falls, shift, period):
     return abs(rises.size - 1 - expected), narrow, duty, shortest
 
 
-def piece_window(t, wave, reference, arrivals, latency, vdd):
-    """Rises and falls of one output from its piece's first read code to the end of the run.
+def piece_window(t, wave, reference, codes, arrivals, latency, vdd):
+    """Rises and falls of one output from its piece's first code to the end of the run.
 
-    The window opens on the edge where the piece's first code is read (the
-    step into it from the start-up code is no step of the turn) and closes
-    on the last rise whose pulse is whole, which must lie at least
-    PI_SETTLED_EDGES after the last code's earliest change.
+    The window opens where the jump from the start-up code has settled (that
+    jump is no step of the turn), and closes on the last rise whose pulse is
+    whole, at least two edges after the last code's latest change seen or
+    expected. Over the window the code walks from codes[1] to codes[-1], so
+    the phase moves by that many codes give or take the INL; the measured
+    move is taken within half a period of it. No phase table is used, so a
+    run that loses edges is still counted. Returns the rises, the falls, the
+    period and the phase moved (s).
     """
     rises = frontend.rising_crossings(t, wave, vdd / 2)
     falls = frontend.falling_crossings(t, wave, vdd / 2)
-    edges, _, period = frontend.edge_phases(rises, reference)
-    changes = frontend.change_indices(edges, arrivals, latency, period)
-    first, last = changes[2] - 1, edges.size - 2
-    if last < changes[-1] + frontend.PI_SETTLED_EDGES:
+    edges, phase, period = frontend.edge_phases(rises, reference)
+    first = frontend.settled_anchor(edges, phase, arrivals, period)
+    last = edges.size - 2
+    if last < frontend.last_change(edges, phase, arrivals, latency,
+                                   period) + frontend.PI_SETTLED_EDGES:
         raise measure.MeasureError("the run ends before the last code has settled")
-    return edges[first:last + 1], falls, period
+    nominal = ((codes[-1] - codes[1]) % CODES) * period / CODES
+    shift = nominal + wrapped(phase[last] - phase[first] - nominal, period)
+    return edges[first:last + 1], falls, period, float(shift)
 
 
-def turn_figures(pieces, tables, vdd):
-    """INL, steps that do not advance, and edges gained or lost, on every output.
+def edge_counts(pieces, latencies, vdd):
+    """Edges gained or lost and pulses shorter than NARROW on every output, over the turn.
 
-    pieces are the block run's (table, codes, arrivals, codes read) and
-    tables the phase tables and latencies read from them
-    (frontend.pi_tables). The pieces together step every code of the turn
-    once, the wrap included.
+    pieces are the block run's (table, codes, arrivals, codes read), which
+    together step every code of the turn once, the wrap included, and
+    latencies the shortest latency of each output (s). Also gives the
+    median duty cycle farthest from 50 % and the shortest pulse.
     """
     result, duty, shortest = {}, [], np.inf
     for output, column, key, offset in OUTPUTS:
-        phases = tables[key + "_s"]
         lost = narrow = 0
         cycles = []
-        period = None
         for table, codes, arrivals, _ in pieces:
             reference = frontend.rising_crossings(table["x"], table["ck"], 0.0)
-            rises, falls, period = piece_window(table["x"], table[column], reference, arrivals,
-                                                tables[key + "_latency_s"], vdd)
             own = [(code + offset) % CODES for code in codes]
-            found = window_edges(rises, falls, drift(phases, own[1:], period), period)
+            rises, falls, period, shift = piece_window(table["x"], table[column], reference, own,
+                                                       arrivals, latencies[key], vdd)
+            found = window_edges(rises, falls, shift, period)
             lost += found[0]
             narrow += found[1]
             cycles += found[2]
             shortest = min(shortest, found[3])
         duty.append(float(np.median(cycles)))
-        result[f"{output}_inl_deg"] = inl_deg(phases, period)
-        result[f"{output}_nonmonotonic_steps"] = nonmonotonic_steps(phases, period)
         result[f"{output}_edges_lost"] = lost + narrow
+    result["clock_edges_lost"] = measure.worst(
+        [result[f"{output}_edges_lost"] for output, _, _, _ in OUTPUTS], "max")
+    result["duty_pct"] = duty[int(np.argmax(np.abs(np.asarray(duty) - 50)))]
+    result["shortest_pulse_ps"] = shortest * 1e12
+    return result
+
+
+def phase_figures(tables, period):
+    """INL and steps that do not advance on every output, from the phase tables."""
+    result = {}
+    for output, _, key, _ in OUTPUTS:
+        result[f"{output}_inl_deg"] = inl_deg(tables[key + "_s"], period)
+        result[f"{output}_nonmonotonic_steps"] = nonmonotonic_steps(tables[key + "_s"], period)
     names = [output for output, _, _, _ in OUTPUTS]
     result["inl_deg"] = measure.worst([result[f"{name}_inl_deg"] for name in names], "max")
     result["nonmonotonic_steps"] = measure.worst(
         [result[f"{name}_nonmonotonic_steps"] for name in names], "max")
-    result["clock_edges_lost"] = measure.worst([result[f"{name}_edges_lost"] for name in names],
-                                               "max")
-
-    # median duty cycle of the output farthest from 50 %
-    result["duty_pct"] = duty[int(np.argmax(np.abs(np.asarray(duty) - 50)))]
-    result["shortest_pulse_ps"] = shortest * 1e12
     return result

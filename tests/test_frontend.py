@@ -17,20 +17,21 @@ def settled_phase(code, uneven=False):
 
 
 def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=False,
-                  piece=(0, 64, frontend.PI_START), precursor=0.0):
+                  piece=(0, 64, frontend.PI_START), precursor=0.0, late=lambda code: 0.0):
     """Edges of an interpolator whose code takes effect latency after it arrives.
 
     The first edge after each change lands first_error late and the rest are
     settled, as a CML interpolator's output settles over a few edges. The
     edge before each change comes precursor early, as the weights start to
-    switch.
+    switch. late(code) adds to the latency of that code.
     """
     codes, arrivals = frontend.code_schedule(*piece)
     reference = bench.CLOCK_START + np.arange(300) * PERIOD
     edges, current, phase, fresh = [], 0, settled_phase(codes[0], uneven), False
     for n in range(300):
         nominal = bench.CLOCK_START + n * PERIOD + phase
-        while current + 1 < len(codes) and nominal >= arrivals[current + 1] + latency:
+        while (current + 1 < len(codes)
+               and nominal >= arrivals[current + 1] + latency + late(codes[current + 1])):
             current += 1
             # the edge moves forward by the step modulo a period
             step = (settled_phase(codes[current], uneven) - settled_phase(codes[current - 1], uneven))
@@ -53,6 +54,16 @@ def test_phase_table_reads_settled_edges(precursor):
           f"each change {precursor * 1e12:.0f} ps early: the table holds the settled phase of "
           "every code")
     edges, reference, codes, arrivals = stepped_edges(precursor=precursor)
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    assert 4.29e-9 < latency < 4.5e-9
+
+
+def test_phase_table_follows_late_changes():
+    print("codes 20 to 40 change up to 1.9 ns later than the rest: each is still read settled")
+    edges, reference, codes, arrivals = stepped_edges(
+        late=lambda code: max(0.0, 1.9e-9 - abs(code - 30) * 0.19e-9), precursor=25e-12)
     table, latency = frontend.phase_table(edges, reference, codes, arrivals)
     expected = [(settled_phase(code)) % PERIOD for code in range(64)]
     assert np.max(np.abs(np.array(table) - expected)) < 1e-12

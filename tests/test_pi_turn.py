@@ -22,18 +22,25 @@ def swapped(code):
     return 0.2e-9 + code * CODE
 
 
-def rises_of(phase, codes, arrivals, stop):
-    """Rising edges of an output whose code takes effect LATENCY after it arrives."""
-    edges, current, shift, n = [], 0, phase(codes[0]), 0
+def rises_of(phase, codes, arrivals, stop, jump=()):
+    """Rising edges of an output whose code takes effect LATENCY after it arrives.
+
+    The edges after the start-up jump to codes[1] land jump[i] late while
+    they settle.
+    """
+    edges, current, shift, n, since = [], 0, phase(codes[0]), 0, None
     while True:
         nominal = bench.CLOCK_START + n * PERIOD + shift
         while current + 1 < len(codes) and nominal >= arrivals[current + 1] + LATENCY:
             current += 1
             shift += pi_turn.wrapped(phase(codes[current]) - phase(codes[current - 1]), PERIOD)
             nominal = bench.CLOCK_START + n * PERIOD + shift
+            since = 0 if current == 1 else None
         if nominal > stop - PERIOD:
             return np.array(edges)
-        edges.append(nominal)
+        error = jump[since] if since is not None and since < len(jump) else 0.0
+        edges.append(nominal + error)
+        since = None if since is None else since + 1
         n += 1
 
 
@@ -46,7 +53,7 @@ def wave(t, rises, falls):
     return np.interp(t, times, levels)
 
 
-def pieces_of(phases, lose=None, glitch=None):
+def pieces_of(phases, lose=None, glitch=None, jump=()):
     """Synthetic runs of every piece of the turn: phases maps each output to its phase(code).
 
     lose drops the rising edge of (output, piece) nearest to the middle of
@@ -61,7 +68,7 @@ def pieces_of(phases, lose=None, glitch=None):
         table = {"x": t, "ck": np.sin(2 * np.pi * (t - bench.CLOCK_START) / PERIOD)}
         for output, column, _, offset in pi_turn.OUTPUTS:
             own = [(code + offset) % 64 for code in codes]
-            rises = rises_of(phases.get(output, bow(0.0)), own, arrivals, stop)
+            rises = rises_of(phases.get(output, bow(0.0)), own, arrivals, stop, jump)
             falls = rises + PERIOD / 2
             middle = int(np.argmin(np.abs(rises - (arrivals[0] + stop) / 2)))
             if lose == (output, index):
@@ -77,7 +84,8 @@ def pieces_of(phases, lose=None, glitch=None):
 
 def figures(pieces):
     tables = frontend.pi_tables(pieces, VDD)
-    return pi_turn.turn_figures(pieces, tables, VDD)
+    latencies = frontend.pi_latencies(pieces, VDD)
+    return pi_turn.edge_counts(pieces, latencies, VDD) | pi_turn.phase_figures(tables, PERIOD)
 
 
 @pytest.fixture(scope="module")
@@ -132,6 +140,14 @@ def test_glitch_counts():
     assert found["clkdb_edges_lost"] >= 2
     assert found["clkd_edges_lost"] == 0
     assert found["shortest_pulse_ps"] < 150
+
+
+def test_first_code_of_a_piece_is_read_where_the_piece_before_ends():
+    print("edges settling 12, 8 and 4 ps late after each start-up jump leave the table exact")
+    pieces = pieces_of({}, jump=(12e-12, 8e-12, 4e-12))
+    tables = frontend.pi_tables(pieces, VDD)
+    for code in (0, 16, 32, 48):
+        assert tables["data_rise_s"][code] == pytest.approx(bow(0.0)(code), abs=0.5e-12)
 
 
 def test_run_ending_early_fails():
