@@ -47,32 +47,31 @@ bring it to 22.2 dB.
 Interpolator
 ------------
 
-One turn of 65 code steps with the real loads, ``signoff sim benches/crossed.toml pi``.
+One turn of 64 code steps, the wrap included, in the lane's clock tree (both interpolators, the
+slicers, the demuxes and the divider), ``signoff sim benches/crossed.toml pi``, with the bench of
+commit 1b90135. The tt, ss and ff lines are from the same bench at the signed-off corners.
 
-============ ============== ============ =========== ======== ========
-Corner       INL clk / clkb Steps not    Clock edges Duty     Delay
-             (deg)          advancing    lost        (%)      (ps)
-============ ============== ============ =========== ======== ========
-tt           6.01 / 5.01    0            0           53.8     399
-ss           6.64 / 4.80    0            0           52.3     557
-ff           5.92 / 5.07    0            0           47.0     284
-ss_cold      4.15 / 3.42    0            **2**       67.2     618
-ff_hot_low   6.86 / 5.54    0            0           55.0     329
-ss_bcs       6.86 / 4.77    0            0           52.4     524
-ff_wcs       4.73 / 4.41    0            0           47.2     333
-============ ============== ============ =========== ======== ========
+============ ========================= ========== =========== ========== ========
+Corner       INL clkd / clkdb /        Steps not  Clock edges Shortest   Delay
+             clke / clkeb (deg)        advancing  lost        pulse (ps) (ps)
+============ ========================= ========== =========== ========== ========
+tt           5.99 / 4.92 / 5.98 / 5.24 0          0           421        397
+ss           6.70 / 4.74 / 6.94 / 4.73 0          0           299        554
+ff           5.18 / 4.72 / 5.11 / 4.68 0          0           433        284
+ss_cold      not read                  not read   **2**       251        not read
+ff_hot_low   6.95 / 5.37 / 6.95 / 5.19 0          0           406        329
+ss_bcs       6.86 / 4.60 / 6.83 / 4.63 0          0           309        523
+ff_wcs       4.20 / 3.79 / 4.43 / 4.13 0          0           441        333
+============ ========================= ========== =========== ========== ========
 
-The ff_hot_low and ff_wcs lines were run before the select inverters were resized (below) and
-were not run again. With the smooth clock sources of the benches (commit 0849132) the pi bench
-gave at tt 5.97 / 5.14 degrees, at ss 6.54 / 4.81, at ff 5.64 / 4.84, at ss_cold 4.38 / 3.63 with
-2 clkb edges lost, and at ss_bcs 6.71 / 4.83 with none lost.
-
-At ss_cold, and before the mend at ss_bcs, clkb lost edges at the steps 7 to 8, 23 to 24, 39
-to 40 and 55 to 56, where the eight-unit weight group turns from I to Q. At ss_cold the weights
-switch only about 40 ps before the rising edge of clk. The select inverters are now sized with
-their weight groups (8, 4, 2 and 1 units), which mends ss_bcs and halves the loss at ss_cold
-(4 to 2 edges a turn). The remaining fix is to time the weight switching further from the
-mixer's crossings at the slow corners. Until then the ss_cold case stays on the pending list.
+At ss_cold clkdb and clkeb each lose two rising edges a turn, and the phase tables cannot be read
+where the edges are lost, so the INL is not measured there. The pi bench's own turn of the earlier
+benches lost edges at the steps 7 to 8, 23 to 24, 39 to 40 and 55 to 56, where the eight-unit
+weight group turns from I to Q, and at ss_cold the weights switch only about 40 ps before the
+rising edge of clk. The select inverters are now sized with their weight groups (8, 4, 2 and 1
+units), which mended ss_bcs and halved the loss at ss_cold (4 to 2 edges a turn). The remaining
+fix is to time the weight switching further from the mixer's crossings at the slow corners. Until
+then the ss_cold case stays on the pending list.
 
 Offset trim
 -----------
@@ -80,15 +79,15 @@ Offset trim
 Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``,
 with the bisection search of commit b7805c5 on the current front end.
 
-============ =============== ============== ===========
-Corner       Residual (mV)   DAC step code  DAC range
-                             0 / 7 (mV)     up (mV)
-============ =============== ============== ===========
-ss_cold      1.55 to 1.74    1.78 / 1.92    55 to 56
-ff_hot_low   0.09 to 1.19    1.41 / 1.53    43 to 44
-ss_bcs       0.91 to 1.11    1.34 / 1.43    41 to 42
-ff_wcs       1.86 to **2.12** 2.00 / 2.20   62 to 63
-============ =============== ============== ===========
+============ ================ ============== ===========
+Corner       Residual (mV)    DAC step code  DAC range
+                              0 / 7 (mV)     up (mV)
+============ ================ ============== ===========
+ss_cold      1.55 to 1.74     1.78 / 1.92    55 to 56
+ff_hot_low   0.09 to 1.19     1.41 / 1.53    43 to 44
+ss_bcs       0.91 to 1.11     1.34 / 1.43    41 to 42
+ff_wcs       1.86 to **2.12** 2.00 / 2.20    62 to 63
+============ ================ ============== ===========
 
 At ff_wcs the residual misses by 0.12 mV in one sample. The DAC step at code 7 is 2.2 mV there,
 so a trim that stops one whole step below the flip of the slicer that flips last leaves more than

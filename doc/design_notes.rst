@@ -329,8 +329,16 @@ Table read on the edge before a change
    comes at the shortest latency. Three codes of the clkd table at ss then stepped back,
    and its INL read 8.3 degrees against 6.7. A latency sample also took such an edge for a
    change (2.93 ns against 3.38 ns on clke at ss). A change now counts only where the edge
-   moves later, it is dated from the edge two before it, and each code is read on the
-   second edge before the next code can act.
+   moves later, it is dated from the edge two before it, and each code is read two edges
+   before the next change.
+
+Codes that change late
+   A code's change can come up to two edges after its earliest place (at ff), so a read two
+   edges before the next code's earliest change could still fall on a settling edge, and the
+   first code of each piece settles slowly after the start-up jump. Each code is now read two
+   edges before the next change where that change is seen, and each piece's first code is
+   taken from the end of the piece before. The INL at tt went from 7.41 to 5.99 degrees,
+   against 5.97 on the pi bench's own turn before the two runs were joined.
 
 Latency anchor after the jump of 16 codes
    At tt the jump into code 32 threw three edges about before they settled (one 125 ps and

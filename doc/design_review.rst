@@ -280,4 +280,5 @@ ss, tt and ff. Each finding below has a row, a test or a recorded run.
      - Select inverters sized with their weight groups, which mends ss_bcs and halves the
        loss at ss_cold. Timing the weight switching further from the mixer's crossings is
        still open.
-     - The crossed-corner run of the pi bench (doc/corners.rst). Pending.
+     - The crossed-corner run of the pi bench (doc/corners.rst): at ss_cold clkdb and clkeb
+       each lose two edges a turn. Pending.

@@ -47,10 +47,13 @@ At tt the data interpolator's edge changes 2.5 to 4.3 ns after a code arrives, d
 the code arrives against the interpolator's own clock. The first edge after a change can be off by
 up to 100 ps (a short edge at some codes), the second by 10 ps and the third by 4 ps, and the edge
 just before a change can come early (up to 35 ps at ss) as the weights start to switch. A change is
-therefore dated from the edge two before it, and a code is read on the second edge before the next
-code can take effect, at least two edges after its own change. The latency in the parameter file
-is the shortest one seen over the turn, and the model applies a code from the first edge at least
-that long after it arrives.
+therefore dated from the edge two before it. The latency in the parameter file is the shortest one
+seen over the turn, and the model applies a code from the first edge at least that long after it
+arrives. A code is read two edges before the next code's change where that change is seen within
+two edges of its earliest place (at ff some codes change two edges late), and two edges before
+that place where it is not, at least two edges after its own change. The first code of each piece
+follows the start-up jump, so it is read instead on the last edge of the piece before, which ends
+on it one step from the code before.
 
 The slicer deck drives one slicer with a differential ramp across its clock edge, rising in
 even cycles and falling in odd ones, at a range of delays. The delay at which the decision

@@ -54,9 +54,9 @@ that it found. Rows not met or not built yet are listed in `signoff/pending`.
 | CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, 1c3b315 |
 | CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 1c3b315 |
 | CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, 1c3b315 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.41 deg | tt | schematic | pi, 7479e4d |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 7479e4d |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, 7479e4d |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 6.94 deg | ss | schematic | pi, 1b90135 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 1b90135 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, 1b90135 |
 | Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, b7805c5 |
 | Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, b7805c5 |
 | Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, b7805c5 |
