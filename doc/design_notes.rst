@@ -487,6 +487,13 @@ Clock sources and tolerance
    the LA output by less than 0.5 ps over 40 ns of the lane (tt, short channel). With both, the
    lane deck of about 170 ns takes 11 to 14.5 CPU minutes.
 
+Largest time step
+   ngspice takes the transient's print step (20 ps) as its largest time step, and the code
+   sweep and the lane deck run at about that step throughout (5080 points over 99 ns in a
+   piece of the sweep). A piece run at tt with a largest step of 50 ps took 25 % less CPU, but
+   its clkd and clkdb edges moved by up to 83 and 111 ps (13 and 14 ps rms), so the tolerance
+   alone does not hold the edges and the 20 ps step stays.
+
 Training that reaches FAIL
    The crossed CTLE outputs (a planted fault) rerun the model bench at every corner, where
    every training ran out its 150 us window although the logic had stopped in FAIL at about
