@@ -155,10 +155,11 @@ def model_eyes(values, channel_name, boost):
     return ctle, la
 
 
-def model_words(values, channel_name, codes, edges, lines, word_clkd):
+def model_words(values, channel_name, codes, edges, lines, word_clkd, first_bit=0):
     """Data lines of the model against the transistor lane's, word by word, at the same codes.
 
-    The model starts from t = 0 as the deck does. The divider's phase (which
+    The model starts from t = 0 as the deck does, first_bit bits into the
+    PRBS7 stream as the deck's transmitter. The divider's phase (which
     clkd edges make clk250) follows the clocks' start-up, which the model
     does not hold, so it is taken from the clkd edges before the lane's
     clk250 edges (word_clkd). The model's clk250 edges must then fall on the
@@ -172,7 +173,7 @@ def model_words(values, channel_name, codes, edges, lines, word_clkd):
     if np.ptp(index % bitwise.CYCLES) != 0:
         raise measure.MeasureError("the lane's clk250 does not follow every fourth clkd edge")
     model = bitwise.Lane(values, channel=channel_name, boost=boost, offset=offset, pid=pid, pie=pie,
-                         word_phase=int(index[0]) % bitwise.CYCLES)
+                         word_phase=int(index[0]) % bitwise.CYCLES, first_bit=first_bit)
     times, words = [], []
     while model.time_s < edges[-1] + bitwise.PERIOD:
         words.append(model.step(boost, offset, bench.gray(pid), bench.gray(pie)))
@@ -209,11 +210,15 @@ def lane_bench(corner, channel_name, path, values):
     show("pid_code", pid)
 
     show("edge_order_violations", outcome["edge_order_violations"])
-    mismatches, offset_ns = model_words(values, channel_name, (boost, offset, pid, pie),
-                                        outcome["line_edges"], outcome["lines"],
-                                        outcome["word_clkd"])
+    mismatches, offsets = 0, []
+    for piece, found in enumerate(outcome["pieces"]):
+        missed, offset_ns = model_words(values, channel_name, (boost, offset, pid, pie),
+                                        found["line_edges"], found["lines"], found["word_clkd"],
+                                        first_bit=piece * lane.PIECE_WORDS * lane.WORD_BITS)
+        mismatches += missed
+        offsets.append(offset_ns)
     show("model_data_line_mismatches", mismatches)
-    show("model_word_clock_offset_ns", offset_ns)
+    show("model_word_clock_offset_ns", float(np.mean(offsets)))
 
     ctle, la = model_eyes(values, channel_name, boost)
     show("model_eye_height_mvppd", la["height"] * 1e3)

@@ -12,6 +12,9 @@ TX_START = 1e-9
 SETTLE = 8e-9
 FIRST_WORD = 24e-9
 COMPARE_WORDS = 32
+LANE_PIECES = 2
+PIECE_WORDS = COMPARE_WORDS // LANE_PIECES
+WORD_BITS = 8
 FLUSH = 4e-9
 STEP = 20e-12
 
@@ -20,21 +23,28 @@ ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 
 def compare_window(channel_name):
-    """Start and stop of the compared words, and the end of the run."""
+    """Start and stop of one piece's compared words, and the end of its run."""
     first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
-    last = first + COMPARE_WORDS * WORD
+    last = first + PIECE_WORDS * WORD
     return first, last, last + FLUSH
 
 
-def write_deck(corner, channel_name, boost, offset, pid, pie):
-    """Whole lane deck with the transmitter, pads, channel legs and codes."""
+def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0):
+    """Whole lane deck of one piece with the transmitter, pads, channel legs and codes.
+
+    The compared words are cut into LANE_PIECES runs of the same window,
+    side by side. Piece k's transmitter starts k * PIECE_WORDS words into
+    the PRBS7 stream, so its window holds the bits that one long run would
+    compare k * PIECE_WORDS words later, on the same word clock.
+    """
     first, last, stop = compare_window(channel_name)
+    skip = piece * PIECE_WORDS * WORD_BITS
     bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
-    bits = prbs.prbs7(bit_count)
-    tx_file = corner.folder / "tx.sp"
+    bits = prbs.prbs7(bit_count + skip)[skip:]
+    tx_file = corner.folder / f"tx_{piece}.sp"
     sent, centres = prbs.write_source(tx_file, bits, start=TX_START)
 
-    deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel")
+    deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel, piece {piece}")
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
     deck += bench.supply(corner.vdd, ramp=True)
@@ -55,8 +65,8 @@ def write_deck(corner, channel_name, boost, offset, pid, pie):
                "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
     control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
     control += ["linearize la ctle clk250 clkd idd " + " ".join(bench.WORD_LINES),
-                "wrdata lane.txt " + " ".join(names), ".endc", ".end"]
-    path = corner.folder / f"lane_{channel_name}.sp"
+                f"wrdata lane_{piece}.txt " + " ".join(names), ".endc", ".end"]
+    path = corner.folder / f"lane_{channel_name}_{piece}.sp"
     path.write_text(deck + "\n".join(control) + "\n")
     return path, names, sent
 
@@ -143,40 +153,56 @@ def word_timing(table, vdd, first, last):
     return min(setup), min(hold)
 
 
-def evaluate(corner, table, sent, channel_name):
-    """Errors, bits, eye and energy from a finished lane run."""
+def evaluate(corner, tables, sents, channel_name):
+    """Errors, bits, eye and energy from the finished pieces of a lane run."""
     first, last, _ = compare_window(channel_name)
-    received, edges = word_bits(table, corner.vdd, first, last)
-    period = np.asarray(sent[:127])
-    result = measure.compare_bits(period, received)
-
-    # eye at the LA output over the same window, on the transmitter's bit grid
     start = TX_START + np.ceil((first - TX_START) / UI) * UI
     n_ui = int((last - start) / UI) - 1
-    eye = measure.eye(table["x"], table["la"], start, n_ui, sent=period)
-    ctle = measure.eye(table["x"], table["ctle"], start, n_ui, sent=period)
+    errors = bits = words = violations = 0
+    la_rows, ctle_rows, supply, clock, setups, holds, pieces = [], [], [], [], [], [], []
+    for table, sent in zip(tables, sents):
+        received, edges = word_bits(table, corner.vdd, first, last)
+        result = measure.compare_bits(np.asarray(sent[:127]), received)
+        errors += result["errors"]
+        bits += result["bits"]
+        words += int(edges.size)
 
-    # energy on the lane supply
-    inside = (table["x"] >= first) & (table["x"] < last)
-    energy = corner.vdd * float(np.mean(table["idd"][inside])) * UI
+        # LA and CTLE output on the transmitter's bit grid, for one eye over the pieces
+        la_rows.append(measure.fold(table["x"], table["la"], start, n_ui))
+        ctle_rows.append(measure.fold(table["x"], table["ctle"], start, n_ui))
 
-    setup, hold = word_timing(table, corner.vdd, first, last)
-    line_edges, lines = word_lines(table, corner.vdd, first, last)
-    data_clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
-    word_clkd = [float(data_clock[data_clock < edge][-1]) for edge in line_edges]
+        inside = (table["x"] >= first) & (table["x"] < last)
+        supply.append(table["idd"][inside])
 
-    # data-clock rising edges inside the window, in the UI
-    clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
-    clock = clock[(clock >= first) & (clock < last)]
-    if clock.size < 2:
-        raise measure.MeasureError("clkd has fewer than two rising edges in the window")
+        setup, hold = word_timing(table, corner.vdd, first, last)
+        setups.append(setup)
+        holds.append(hold)
+        line_edges, lines = word_lines(table, corner.vdd, first, last)
+        violations += edge_order_violations(lines)
+        data_clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
+        word_clkd = [float(data_clock[data_clock < edge][-1]) for edge in line_edges]
+        pieces.append({"line_edges": line_edges, "word_clkd": np.array(word_clkd),
+                       "lines": lines})
+
+        # data-clock rising edges inside the window, in the UI
+        inside_clock = data_clock[(data_clock >= first) & (data_clock < last)]
+        if inside_clock.size < 2:
+            raise measure.MeasureError("clkd has fewer than two rising edges in the window")
+        clock.append(inside_clock)
+
+    # every piece's transmitter runs the same PRBS7 period from its own start
+    period = np.asarray(sents[0][:127])
+    eye = measure.eye_of(la_rows, sent=period)
+    ctle = measure.eye_of(ctle_rows, sent=period)
+    energy = corner.vdd * float(np.mean(np.concatenate(supply))) * UI
+    clock = np.concatenate(clock)
     sample = float(np.angle(np.mean(np.exp(2j * np.pi * (clock - TX_START) / UI)))) / (2 * np.pi) * UI % UI
 
     return {
-        "word_setup_ns": setup * 1e9,
-        "word_hold_ns": hold * 1e9,
-        "errors": result["errors"],
-        "bits": result["bits"],
+        "word_setup_ns": min(setups) * 1e9,
+        "word_hold_ns": min(holds) * 1e9,
+        "errors": errors,
+        "bits": bits,
         "eye_height_mvppd": eye["height"] * 1e3,
         "eye_width_ui": eye["width"],
         "ctle_eye_height_mvppd": ctle["height"] * 1e3,
@@ -184,18 +210,19 @@ def evaluate(corner, table, sent, channel_name):
         "eye_centre": (start + eye["centre"] - TX_START) % UI,
         "sample": sample,
         "energy_pj_per_bit": energy * 1e12,
-        "words": int(edges.size),
-        "edge_order_violations": edge_order_violations(lines),
-        "line_edges": line_edges,
-        "word_clkd": np.array(word_clkd),
-        "lines": lines,
+        "words": words,
+        "edge_order_violations": violations,
+        "pieces": pieces,
     }
 
 
 def run(corner, channel_name, boost, offset, pid, pie):
-    path, names, sent = write_deck(corner, channel_name, boost, offset, pid, pie)
-    print(f"lane run: {channel_name} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}",
-          flush=True)
-    spice.run(path, corner.folder)
-    table = spice.read_table(corner.folder / "lane.txt", names)
-    return evaluate(corner, table, sent, channel_name)
+    """The lane deck's pieces side by side, then their evaluation."""
+    decks = [write_deck(corner, channel_name, boost, offset, pid, pie, piece)
+             for piece in range(LANE_PIECES)]
+    print(f"lane run: {channel_name} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}, "
+          f"{LANE_PIECES} pieces of {PIECE_WORDS} words side by side", flush=True)
+    spice.run_many([path for path, _, _ in decks], corner.folder)
+    tables = [spice.read_table(corner.folder / f"lane_{piece}.txt", names)
+              for piece, (_, names, _) in enumerate(decks)]
+    return evaluate(corner, tables, [sent for _, _, sent in decks], channel_name)

@@ -66,14 +66,31 @@ def eye(t, v, t_start, n_ui, ui=UI, points=64, sent=None):
     the centre), width (UI), centre (s after t_start, within one UI), the
     opening per column and, with sent, the alignment.
     """
-    rows = fold(t, v, t_start, n_ui, ui, points)
+    return eye_of([fold(t, v, t_start, n_ui, ui, points)], ui, sent)
+
+
+def eye_of(blocks, ui=UI, sent=None):
+    """Eye over several folded runs of the same bit grid (see eye).
+
+    Each block holds rows of one UI from fold, all with the same number of
+    points and the same phase against the bit grid. The centre comes from
+    the crossings of every block, and with sent each block is aligned on it
+    on its own. The alignment returned is the first block's, and
+    alignments holds every block's.
+    """
+    if not blocks:
+        raise MeasureError("no waveform to take an eye of")
+    points = blocks[0].shape[1]
+    if any(rows.ndim != 2 or rows.shape[1] != points or rows.shape[0] < 2 for rows in blocks):
+        raise MeasureError("eye blocks must be rows of one UI, two or more, of one width")
     middle = points // 2
 
     # put the centre in the middle of the widest span without crossings
-    flat = rows.reshape(-1)
     crossing = np.zeros(points)
-    changes = np.nonzero(np.signbit(flat[1:]) != np.signbit(flat[:-1]))[0] + 1
-    np.add.at(crossing, changes % points, 1)
+    for rows in blocks:
+        flat = rows.reshape(-1)
+        changes = np.nonzero(np.signbit(flat[1:]) != np.signbit(flat[:-1]))[0] + 1
+        np.add.at(crossing, changes % points, 1)
     quiet = crossing <= crossing.min()
     run, best_run, best_end = 0, 0, 0
     for index in range(2 * points):
@@ -83,19 +100,25 @@ def eye(t, v, t_start, n_ui, ui=UI, points=64, sent=None):
     centre = int(best_end - (best_run - 1) / 2) % points
 
     # decide every bit at the centre
-    window, shift = _window(rows, centre)
-    decided = (window[:, middle] > 0).astype(int)
-    if decided.all() or not decided.any():
-        raise MeasureError("waveform holds one level only")
-    ones = decided.astype(bool)
-    alignment = None
-    if sent is not None:
-        alignment = compare_bits(sent, decided)
-        sent_bits = np.asarray(sent)
-        index = (np.arange(decided.size) + alignment["offset"]) % sent_bits.size
-        ones = sent_bits[index].astype(bool)
-        if ones.all() or not ones.any():
-            raise MeasureError("sent bits hold one level only")
+    windows, classes, alignments = [], [], []
+    for rows in blocks:
+        window, shift = _window(rows, centre)
+        decided = (window[:, middle] > 0).astype(int)
+        if decided.all() or not decided.any():
+            raise MeasureError("waveform holds one level only")
+        ones = decided.astype(bool)
+        if sent is not None:
+            alignment = compare_bits(sent, decided)
+            sent_bits = np.asarray(sent)
+            index = (np.arange(decided.size) + alignment["offset"]) % sent_bits.size
+            ones = sent_bits[index].astype(bool)
+            if ones.all() or not ones.any():
+                raise MeasureError("sent bits hold one level only")
+            alignments.append(alignment)
+        windows.append(window)
+        classes.append(ones)
+    window = np.concatenate(windows)
+    ones = np.concatenate(classes)
 
     # opening at every phase, and where zero still separates the levels
     low_one = window[ones].min(axis=0)
@@ -116,8 +139,9 @@ def eye(t, v, t_start, n_ui, ui=UI, points=64, sent=None):
         "centre": ((shift + best + 0.5) % points) * ui / points,
         "columns": opening,
     }
-    if alignment is not None:
-        result["alignment"] = alignment
+    if alignments:
+        result["alignment"] = alignments[0]
+        result["alignments"] = alignments
     return result
 
 

@@ -19,16 +19,18 @@ USAGE = ("usage: python3 -m benches.plot_eye schematic RUN_FOLDER CHANNEL OUT.pn
          "       python3 -m benches.plot_eye model RUN_FOLDER CHANNEL OUT.png")
 
 
-def draw(t, v, start, last, title, out):
-    """Fold two UI a trace on the transmitter's bit grid and write the plot."""
+def draw(traces, start, last, title, out):
+    """Fold each (t, v) trace two UI at a time on the transmitter's bit grid and write the plot."""
     span = 2 * lane.UI
     step = lane.UI / 64
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    while start + span <= last:
-        grid = np.arange(start, start + span, step)
-        axes.plot((grid - start) * 1e12, np.interp(grid, t, v) * 1e3,
-                  color="tab:blue", linewidth=0.5, alpha=0.4)
-        start += span
+    for t, v in traces:
+        begin = start
+        while begin + span <= last:
+            grid = np.arange(begin, begin + span, step)
+            axes.plot((grid - begin) * 1e12, np.interp(grid, t, v) * 1e3,
+                      color="tab:blue", linewidth=0.5, alpha=0.4)
+            begin += span
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("lap - lan (mV)")
     axes.set_title(title)
@@ -39,11 +41,13 @@ def draw(t, v, start, last, title, out):
 
 
 def schematic(folder, channel_name, out):
-    table = spice.read_table(folder / "lane.txt", NAMES)
+    tables = [spice.read_table(folder / f"lane_{piece}.txt", NAMES)
+              for piece in range(lane.LANE_PIECES)]
     first, last, _ = lane.compare_window(channel_name)
-    print(f"folding the transistor lane's LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns")
+    print(f"folding the transistor lane's LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns "
+          f"in each of {lane.LANE_PIECES} pieces")
     start = lane.TX_START + np.ceil((first - lane.TX_START) / lane.UI) * lane.UI
-    draw(table["x"], table["la"], start, last,
+    draw([(table["x"], table["la"]) for table in tables], start, last,
          f"LA output, {channel_name} channel, transistor lane (schematic)", out)
 
 
@@ -59,7 +63,7 @@ def model(folder, channel_name, out):
     t, v = link.la_output(channel_name, front, boost, bits, periods=3)
     eye = link.eye_at(channel_name, front, boost, bits)
     print(f"model at boost {boost}: eye {eye['height'] * 1e3:.1f} mVppd, {eye['width']:.3f} UI")
-    draw(t, v, t[-1] - 127 * link.UI, t[-1],
+    draw([(t, v)], t[-1] - 127 * link.UI, t[-1],
          f"LA output, {channel_name} channel, model at {values['corner']['name']}, boost {boost}",
          out)
 

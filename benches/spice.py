@@ -34,6 +34,32 @@ def run(deck, folder, log_name=None):
     return text
 
 
+def run_many(decks, folder):
+    """Run decks side by side in batch in folder; raise on any ngspice error in any of them."""
+    folder = pathlib.Path(folder)
+    running = []
+    for deck in decks:
+        deck = pathlib.Path(deck)
+        log = folder / deck.with_suffix(".log").name
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        running.append((deck, log, handle, process))
+    texts, failures = [], []
+    for deck, log, handle, process in running:
+        code = process.wait()
+        handle.close()
+        text = log.read_text(errors="replace")
+        try:
+            check_log(text, code, deck.name, log)
+        except SpiceError as error:
+            failures.append(str(error))
+        texts.append(text)
+    if failures:
+        raise SpiceError("; ".join(failures))
+    return texts
+
+
 def check_log(text, returncode, label, log):
     """Raise on a non-zero exit or an error that ngspice only reports in its output."""
     if returncode != 0:

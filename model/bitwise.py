@@ -65,7 +65,7 @@ class Lane:
 
     def __init__(self, params, channel="long", ppm=0.0, seed=1, slicer_offset_v=(0, 0, 0, 0),
                  input_offset_v=0.0, noise_v=0.0, jitter_ui=0.0, pattern="prbs7",
-                 boost=0, offset=OFFSET_ZERO, pid=0, pie=16, word_phase=None):
+                 boost=0, offset=OFFSET_ZERO, pid=0, pie=16, word_phase=None, first_bit=0):
         self.params = params
         self.front = link.front_end(params)
         self.ui_tx = UI / (1 + ppm * 1e-6)
@@ -99,9 +99,12 @@ class Lane:
         self.boost = int(boost)
         self.offset = int(offset)
 
-        # far-end bits, held at the first level before TX_START as the bench transmitter is
+        # far-end bits, held at the first level before TX_START as the bench transmitter is;
+        # the pattern starts first_bit bits into its stream, as a piece of the lane deck does
         self.levels = np.zeros(0)
         self.source = PatternSource(pattern, seed)
+        if first_bit:
+            self.source.take(int(first_bit))
 
         # clocks: clkd edge n of the data clock, and the codes in effect
         self.pid = int(pid)

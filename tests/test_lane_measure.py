@@ -1,9 +1,11 @@
 """Lane word decoding and word timing"""
 
+import shutil
+
 import numpy as np
 import pytest
 
-from benches import bench, lane, measure
+from benches import bench, lane, measure, spice
 from model import link
 
 VDD = 1.2
@@ -139,3 +141,16 @@ def test_word_lines_in_pin_order():
     edges, lines = lane.word_lines(table, VDD, 4e-9, 9.5e-9)
     assert edges.size == 2
     assert list(lines[1]) == word
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_decks_side_by_side_fail_on_any_error(tmp_path):
+    print("two decks run side by side; one with an unknown model fails the pair")
+    good = tmp_path / "good.sp"
+    good.write_text("good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n")
+    bad = tmp_path / "bad.sp"
+    bad.write_text("bad deck\nv1 a 0 1\nq1 a a 0 nosuchmodel\n.control\nop\n.endc\n.end\n")
+    texts = spice.run_many([good], tmp_path)
+    assert spice.figures(texts[0])["va"] == pytest.approx(1.0)
+    with pytest.raises(spice.SpiceError):
+        spice.run_many([good, bad], tmp_path)

@@ -191,3 +191,29 @@ def test_figures_from_output():
     text = "gain_db = 21.5\nnoise\nsome = text here\nbw_ghz = 2.1e+00\n"
     found = spice.figures(text)
     assert found == {"gain_db": 21.5, "bw_ghz": 2.1}
+
+
+@pytest.mark.parametrize("worse_first", [False, True])
+def test_eye_of_pieces_takes_the_worse_piece(worse_first):
+    print("two runs of the same PRBS7, one with 50 mV of droop, give the eye of the worse one "
+          "in either order")
+    bits = prbs7(300)
+    clean = nrz(bits, 0.2, 40e-12)
+    drooped = nrz(bits[128:], 0.2, 40e-12, droop=0.05)
+    blocks = [measure.fold(*clean, 2 * UI, 120), measure.fold(*drooped, 2 * UI, 120)]
+    if worse_first:
+        blocks.reverse()
+    result = measure.eye_of(blocks, sent=prbs7(127))
+    assert result["height"] == pytest.approx(0.35, abs=0.005)
+    assert [found["errors"] for found in result["alignments"]] == [0, 0]
+    offsets = sorted(found["offset"] for found in result["alignments"])
+    assert offsets[1] - offsets[0] == 1
+
+
+def test_eye_of_rejects_mismatched_blocks():
+    bits = prbs7(200)
+    t, v = nrz(bits, 0.2, 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_of([])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_of([measure.fold(t, v, 2 * UI, 60), measure.fold(t, v, 2 * UI, 60, points=32)])

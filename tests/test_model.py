@@ -216,3 +216,15 @@ def test_bit_by_bit_errors_match_the_estimate(ideal_channel):
     rate = result["errors"] / result["bits"]
     assert estimate == pytest.approx(3.8e-3, rel=0.05)
     assert rate == pytest.approx(estimate, rel=0.35)
+
+
+def test_first_bit_starts_the_pattern_later(ideal_channel):
+    print("a lane 128 bits into the PRBS7 stream gives the words of one from the start "
+          "16 words later")
+    words = {}
+    for first_bit in (0, 128):
+        lane = bitwise.Lane(flat_params(), pid=8, pie=24, first_bit=first_bit)
+        words[first_bit] = [lane.step(0, 32, bench.gray(8), bench.gray(24))[:8]
+                            for _ in range(40)]
+    assert words[128][8:24] == words[0][24:40]
+    assert words[128][8:24] != words[0][8:24]
