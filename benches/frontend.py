@@ -19,7 +19,7 @@ PI_STEP = 4.25e-9
 PI_BIT_SKEW = 12e-12
 PI_SETTLED_EDGES = 2
 PI_TAIL = 2e-9
-PI_PIECES = ((0, 16), (16, 32), (32, 48), (48, 64))
+PI_PIECES = ((0, 32), (32, 64))
 PI_COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
 
 

@@ -314,14 +314,15 @@ Bench run time
 One run for the rows and the model's tables
    The pi bench and the model's phase tables simulated nearly the same clock tree, about 26
    and 45 CPU minutes of every CI. The tables now run one turn of 4.25 ns steps with 60 ps
-   of skew between the code bits, in four pieces side by side, and the pi bench reads its
+   of skew between the code bits, in two halves side by side, and the pi bench reads its
    rows from that run. INL and steps that do not advance come from the phase tables of all
    four outputs (clkd, clkdb, clke and clkeb). Edges gained or lost, and pulses shorter
-   than 250 ps, are counted on each output from the edge where a piece's first code is
-   read to the end of the piece. The jump from each piece's start-up code is not a step of
-   the turn and is left out, and the four pieces hold every step once, the wrap included.
-   The run takes about 19 CPU minutes at tt, and the pi bench costs nothing more where the
-   model or lane bench of its corner has already run it.
+   than 250 ps, are counted on each output from where the jump from a half's start-up code
+   has settled to the end of the half, without the phase tables, so that a run which loses
+   edges is still counted. The jump is not a step of the turn and is left out, and the two
+   halves hold every step once, the wrap included.
+   The pi bench costs nothing more where the model or lane bench of its corner has already
+   run the sweep.
 
 Table read on the edge before a change
    At ss the edge before a change comes up to 35 ps early. The tables were read on the last
@@ -337,8 +338,9 @@ Codes that change late
    edges before the next code's earliest change could still fall on a settling edge, and the
    first code of each piece settles slowly after the start-up jump. Each code is now read two
    edges before the next change where that change is seen, and each piece's first code is
-   taken from the end of the piece before. The INL at tt went from 7.41 to 5.99 degrees,
-   against 5.97 on the pi bench's own turn before the two runs were joined.
+   taken from the end of the piece before. With the sweep then in four pieces, the INL at tt
+   went from 7.41 to 5.99 degrees, against 5.97 on the pi bench's own turn before the two
+   runs were joined.
 
 Latency anchor after the jump of 16 codes
    At tt the jump into code 32 threw three edges about before they settled (one 125 ps and
@@ -434,13 +436,14 @@ Word clock driven from Python
 Run time
 --------
 
-CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz
-machine, from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command, and the
-ngspice processes' own CPU time for the lane decks): the pi, model, lane and lane_short figures
-from runs of commit 7479e4d at tt, ss and ff, the logic figure from a run of commit 102edca on
-four cores, the offset figure from runs of commit b7805c5 at tt, ss and ff (20 samples each,
-three at a time, on a machine shared with other jobs), the others from the block runs recorded
-above.
+CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz machine,
+from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command, and the ngspice
+processes' own CPU time for the deck pieces): the model figure from runs of commit 7479e4d, the pi
+figure from runs of the halves at tt, ss and ff (three at once), the lane and lane_short figures
+from runs of commit 5f665d5 (eight deck pieces on the 8 cores at once), the logic figure from a run
+of commit 102edca on four cores, the offset figure from runs of commit b7805c5 at tt, ss and ff (20
+samples each, three at a time, on a machine shared with other jobs), the others from the block runs
+recorded above.
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
@@ -448,12 +451,12 @@ Bench             Runs in CI     CPU min a    Where the time goes
 ================= ============== ============ ===================================================
 ctle              3              0.2          AC at eight codes and four operating points
 la                3              0.2          AC, operating points and a 6 ns transient
-pi                3              19           interpolator code sweep, four pieces of 4.8 (tt)
+pi                3              16           interpolator code sweep, two halves of 7.8
 offset            60             0.41 to 0.49 two trims, each 6 to 12 transients of 1.2 or 1.7 ns
 logic             1              4.1          14 cases of the RTL in Icarus, four groups
 model             3              2            six trainings 1, rest 1, code sweep reused
-lane              3              12 to 15     training 0.3, lane deck 11 (ss) to 14.3 (ff)
-lane_short        1              12           as lane
+lane              3              15 to 20     training 0.3, two deck pieces of 7.5 to 9.5
+lane_short        1              16           as lane, two pieces of 7.5
 ================= ============== ============ ===================================================
 
 The corner's block runs (front-end AC, LA transfer, slicer aperture and the interpolator code
@@ -471,12 +474,27 @@ CPU minutes for the 20 tt samples of the earlier ramp bench measured the same wa
 Interpolator code sweep
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
    nanosecond, and a code needs a little over 4 ns to take effect and settle, so the 64 codes
-   cost about 19 CPU minutes a corner. The turn is cut in four pieces that run side by side
-   from their own start-up, which costs about a quarter more CPU than one run and shortens
-   the time before the lane deck can start to about 5 minutes on free cores. The latency is
-   taken over all pieces, as one whole turn gives it. Until commit 7479e4d the pi bench ran
-   its own turn of nearly the same clock tree (8.7 CPU minutes a corner), beside a sweep in
-   two halves for the model (15).
+   cost about 16 CPU minutes a corner. The turn is cut in two halves that run side by side
+   from their own start-up. The latency is taken over both halves, as one whole turn gives
+   it. Until commit 7479e4d the pi bench ran its own turn of nearly the same clock tree (8.7
+   CPU minutes a corner) beside the halves for the model. That commit cut the sweep in four
+   pieces (19 CPU minutes a corner at tt), but with the pi bench gone the six halves of the
+   three corners and the offset samples fill the 8 cores as the twelve pieces did, so the
+   lane decks start about as early (9 minutes into the rows of a clean-clone run of d2da5fe)
+   and the halves save 15 % of the sweep's CPU time. The halves gave the same INL as the
+   quarters within 0.1 degree at tt, ss and ff.
+
+Lane deck in two pieces
+   The lane decks were the last runs of the rows. At ff the deck of about 170 ns took 14.5 CPU
+   minutes after 9 minutes of code sweep, while the other cores had run out of work. The 32
+   compared words now run as two decks of 16 words side by side (108 ns each on the long
+   channel). The second deck's transmitter starts 128 bits into the PRBS7 stream, so its
+   window holds the bits that one long deck compares 16 words later, on the same word clock.
+   Each piece repeats the channel delay and the settling, which costs about 30 % more CPU
+   (about 4 CPU minutes a lane run), and the lane ends about 5 minutes sooner. The eye is
+   taken over both pieces at one centre, and the errors, bits, lines and edge-order counts
+   are summed. On the lane runs of commit 5f665d5 every lane row held at tt, ss and ff, with
+   the eye height within 6 mVppd and the model agreement within 0.7 % of one long deck.
 
 Clock sources and tolerance
    Every corner of a pulse source is a transient breakpoint, after which ngspice restarts with a
@@ -484,8 +502,8 @@ Clock sources and tolerance
    the lane deck and the interpolator code sweep are a tanh of a sine with the crossing slope of
    the former 60 ps edges, which cut the lane deck's run time by 26 %. A relative tolerance of
    3e-3 with the KLU solver cut another 19 %, and moved the edges of clkd, the CTLE output and
-   the LA output by less than 0.5 ps over 40 ns of the lane (tt, short channel). With both, the
-   lane deck of about 170 ns takes 11 to 14.5 CPU minutes.
+   the LA output by less than 0.5 ps over 40 ns of the lane (tt, short channel). With both, a
+   lane deck of about 170 ns took 11 to 14.5 CPU minutes.
 
 Largest time step
    ngspice takes the transient's print step (20 ps) as its largest time step, and the code

@@ -36,12 +36,12 @@ demuxes and the divider, cut out of ``lane_rx``) with pid stepping one code ever
 16 codes ahead. The bits of each code change 12 ps apart (60 ps from g0 to g5), and since a step
 is a quarter period longer than four periods, successive codes arrive at four places in the input
 clock's period. The same run gives the interpolator rows (pi bench), so the turn also holds the
-wrap from code 63 to 0. It is cut into four pieces that run side by side, codes 0 to 15, 16 to
-31, 32 to 47 and 48 to 63. Each piece starts from the code a quarter turn before its first one,
+wrap from code 63 to 0. It is cut into two halves that run side by side, codes 0 to 31 and 32 to
+63. Each half starts from the code a quarter turn before its first one,
 which has stood since start-up, and the first two edges that settle within 1/16 period of the
 new phase mark where to look for every later change. This jump of 16 codes can throw the edges
-about for a few cycles first (at tt, in the piece from code 32, one edge came 125 ps early and
-the next two about 545 ps early).
+about for a few cycles first (at tt, in a piece of an earlier cut that started at code 32, one
+edge came 125 ps early and the next two about 545 ps early).
 
 At tt the data interpolator's edge changes 2.5 to 4.3 ns after a code arrives, depending on where
 the code arrives against the interpolator's own clock. The first edge after a change can be off by
@@ -51,8 +51,8 @@ therefore dated from the edge two before it. The latency in the parameter file i
 seen over the turn, and the model applies a code from the first edge at least that long after it
 arrives. A code is read two edges before the next code's change where that change is seen within
 two edges of its earliest place (at ff some codes change two edges late), and two edges before
-that place where it is not, at least two edges after its own change. The first code of each piece
-follows the start-up jump, so it is read instead on the last edge of the piece before, which ends
+that place where it is not, at least two edges after its own change. The first code of each half
+follows the start-up jump, so it is read instead on the last edge of the other half, which ends
 on it one step from the code before.
 
 The slicer deck drives one slicer with a differential ramp across its clock edge, rising in

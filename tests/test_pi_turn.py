@@ -10,6 +10,7 @@ CODE = PERIOD / 64
 LATENCY = 4.3e-9
 RAMP = 10e-12
 VDD = 1.2
+LAST = len(frontend.PI_PIECES) - 1
 
 
 def bow(amplitude_deg):
@@ -126,7 +127,7 @@ def test_swapped_codes_step_back_once():
     assert found["nonmonotonic_steps"] == 1
 
 
-@pytest.mark.parametrize("output, piece", [("clkd", 1), ("clkeb", 3)])
+@pytest.mark.parametrize("output, piece", [("clkd", 0), ("clkeb", LAST)])
 def test_lost_edge_counts_once(output, piece):
     print(f"a rising edge of {output} left out in piece {piece} counts as one lost edge")
     found = figures(pieces_of({}, lose=(output, piece)))
@@ -136,7 +137,7 @@ def test_lost_edge_counts_once(output, piece):
 
 def test_glitch_counts():
     print("a 100 ps pulse on clkdb counts as a gained edge and narrow pulses")
-    found = figures(pieces_of({}, glitch=("clkdb", 2)))
+    found = figures(pieces_of({}, glitch=("clkdb", LAST)))
     assert found["clkdb_edges_lost"] >= 2
     assert found["clkd_edges_lost"] == 0
     assert found["shortest_pulse_ps"] < 150
@@ -152,10 +153,10 @@ def test_first_code_of_a_piece_is_read_where_the_piece_before_ends():
 
 def test_run_ending_early_fails():
     pieces = pieces_of({})
-    table, codes, arrivals, read = pieces[2]
+    table, codes, arrivals, read = pieces[LAST]
     keep = table["x"] < arrivals[-1] + 2e-9
     short = {name: values[keep] for name, values in table.items()}
-    pieces[2] = (short, codes, arrivals, read)
+    pieces[LAST] = (short, codes, arrivals, read)
     with pytest.raises(measure.MeasureError):
         figures(pieces)
 

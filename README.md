@@ -67,11 +67,14 @@ The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of inp
 0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
 the CTLE output is 1420 mVppd against 854 mVppd on transistors (boost code 1, lane_short run of
 7479e4d), because the first CTLE stage limits on the short channel's 0.39 V peak while the
-model's CTLE is linear. That comparison is printed by lane_short and held to no row. The crossed corners are in `doc/corners.rst`.
+model's CTLE is linear. That comparison is printed by lane_short and held to no row. The crossed
+corners are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
-compares 256 bits after the channel delay and settling. A short transient proves no low error
-rate, and ngspice's devices are silent in transient, so the bit count is the result.
+compares 256 bits after the channel delay and settling, in two decks of 128 bits that run side by
+side. The second deck's transmitter starts 128 bits into the PRBS7 stream, so its window holds the
+bits that one long deck would compare 16 words later. A short transient proves no low error rate,
+and ngspice's devices are silent in transient, so the bit count is the result.
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
