@@ -79,7 +79,7 @@ and ngspice's devices are silent in transient, so the bit count is the result.
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
 The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png`
-from the tt folder of the lane run of 5f665d5 (both deck pieces, 252 UI).
+from the tt folder of the lane run of 5f665d5 (both deck pieces).
 `make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
