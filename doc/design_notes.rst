@@ -491,10 +491,13 @@ Lane deck in two pieces
    channel). The second deck's transmitter starts 128 bits into the PRBS7 stream, so its
    window holds the bits that one long deck compares 16 words later, on the same word clock.
    Each piece repeats the channel delay and the settling, which costs about 30 % more CPU
-   (about 4 CPU minutes a lane run), and the lane ends about 5 minutes sooner. The eye is
-   taken over both pieces at one centre, and the errors, bits, lines and edge-order counts
-   are summed. On the lane runs of commit 5f665d5 every lane row held at tt, ss and ff, with
-   the eye height within 6 mVppd and the model agreement within 0.7 % of one long deck.
+   (about 4 CPU minutes a lane run). The eye is taken over both pieces at one centre, and
+   the errors, bits, lines and edge-order counts are summed. On the lane runs of commit
+   5f665d5 every lane row held at tt, ss and ff, with the eye height within 6 mVppd and the
+   model agreement within 0.7 % of one long deck. In CI the eight pieces share the cores
+   with the offset samples, the model benches and the logic bench, so the rows end only
+   about a minute sooner (below). The pieces keep the lane deck off the end of the rows
+   should it grow, at the cost of CPU time.
 
 Clock sources and tolerance
    Every corner of a pulse source is a transient breakpoint, after which ngspice restarts with a
@@ -525,13 +528,24 @@ Logic bench
    planted fault on the phase detector reruns this bench at the end of CI.
 
 Continuous integration
-   A clean-clone run of ``.ci/run`` at commit 4cbf27c on this machine's 8 cores took 33.4
-   minutes and 184 CPU minutes (``/usr/bin/time``, user and system time of the whole run): 0.7
-   minutes of set-up and tests, 27.6 minutes of the specification's rows and 4.8 minutes of
-   planted faults. The rows ended with the lane decks, which cannot start before the corner's
-   interpolator tables are read, and the tables ran while the pi bench and the offset samples
-   shared the cores. The faults ended with the logic fault's bench (4.8 minutes at two cores).
-   A run of commit 1c91b1d before it took 30.3 minutes, so the wall time varies by about 3
-   minutes between runs of nearly the same tree on this machine. Those are the two things
-   changed since: the pi bench reads the model's code sweep, and the logic bench runs its
-   cases side by side.
+   Clean-clone runs of ``.ci/run`` on this machine's 8 cores (``/usr/bin/time``, user and
+   system time of the whole run, HOME unset):
+
+   ========= ====================================== ======= ========= ======== ========
+   Commit    What had changed                       Rows    Faults    Wall     CPU
+   ========= ====================================== ======= ========= ======== ========
+   1c91b1d   shared block runs, smooth clocks       24.9    4.8       30.3     183
+   4cbf27c   a training stops at FAIL               27.6    4.8       33.4     184
+   17fb11d   two review mends, no change of run     30.5    5.1       36.4     198
+   d2da5fe   pi rows from the sweep in quarters,    24.6    2.9       28.1     178
+             logic cases side by side
+   ca72fcc   sweep in halves, lane deck in two      23.8    2.7       27.1     181
+             pieces
+   ========= ====================================== ======= ========= ======== ========
+
+   Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
+   of set-up and tests besides. The rows start with the corners' code sweeps (about 9
+   minutes, the six halves and the offset samples on the 8 cores) and end with the lane
+   decks, and the faults end with the crossed CTLE outputs' model benches. The machine's own
+   speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
+   minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
