@@ -48,26 +48,28 @@ def stepped_edges(latency=4.3e-9, first_error=60e-12, stop_after=None, uneven=Fa
     return np.array(edges), reference, codes, arrivals
 
 
+def assert_settled_table(edges, reference, codes, arrivals):
+    """The table holds every code's settled phase, and the latency is the 4.3 ns set."""
+    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
+    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
+    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
+    assert 4.29e-9 < latency < 4.5e-9
+
+
 @pytest.mark.parametrize("precursor", [0.0, 25e-12])
 def test_phase_table_reads_settled_edges(precursor):
     print(f"code steps every 4.25 ns, 4.3 ns latency, first edge 60 ps late, the edge before "
           f"each change {precursor * 1e12:.0f} ps early: the table holds the settled phase of "
           "every code")
     edges, reference, codes, arrivals = stepped_edges(precursor=precursor)
-    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
-    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
-    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
-    assert 4.29e-9 < latency < 4.5e-9
+    assert_settled_table(edges, reference, codes, arrivals)
 
 
 def test_phase_table_follows_late_changes():
     print("codes 20 to 40 change up to 1.9 ns later than the rest: each is still read settled")
     edges, reference, codes, arrivals = stepped_edges(
         late=lambda code: max(0.0, 1.9e-9 - abs(code - 30) * 0.19e-9), precursor=25e-12)
-    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
-    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
-    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
-    assert 4.29e-9 < latency < 4.5e-9
+    assert_settled_table(edges, reference, codes, arrivals)
 
 
 def test_phase_table_early_read_would_be_caught():
@@ -87,10 +89,7 @@ def test_latency_anchor_survives_a_disturbed_quarter_step():
     changed = int(np.searchsorted(edges, arrivals[1] + 4.3e-9))
     edges[changed - 2] -= 130e-12
     edges[changed - 1] -= 540e-12
-    table, latency = frontend.phase_table(edges, reference, codes, arrivals)
-    expected = [(settled_phase(code)) % PERIOD for code in range(64)]
-    assert np.max(np.abs(np.array(table) - expected)) < 1e-12
-    assert 4.29e-9 < latency < 4.5e-9
+    assert_settled_table(edges, reference, codes, arrivals)
 
 
 def test_code_bits_carry_their_skew():
