@@ -541,6 +541,8 @@ Continuous integration
              logic cases side by side
    ca72fcc   sweep in halves, lane deck in two      23.8    2.7       27.1     181
              pieces
+   8094e7c   model parameters of the typical        24.1    2.4       27.0     179
+             corner regenerated, docs
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
