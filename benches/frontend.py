@@ -478,9 +478,20 @@ def edge_phases(edges, reference):
     return edges, (edges - reference[index]) % period, period
 
 
-def wrapped_steps(phase, period):
-    """Phase step into each edge from the one before, in (-period/2, period/2]; 0 for the first."""
-    return np.concatenate(([0.0], period / 2 - (period / 2 - np.diff(phase)) % period))
+def wrap(step, period):
+    """Phase step wrapped into (-period/2, period/2]."""
+    return period / 2 - (period / 2 - np.asarray(step, dtype=float)) % period
+
+
+def stepped_later(phase, period):
+    """Edges that come more than 2/3 of a nominal code later than the edge before."""
+    return np.concatenate(([False], wrap(np.diff(phase), period) > period / 96))
+
+
+def seen_change(stepped, earliest, otherwise):
+    """Index of a change seen within two edges of its earliest place, else earliest + otherwise."""
+    seen = np.nonzero(stepped[earliest:earliest + 3])[0]
+    return int(earliest + (seen[0] if seen.size else otherwise))
 
 
 def settled_anchor(edges, phase, arrivals, period):
@@ -489,7 +500,7 @@ def settled_anchor(edges, phase, arrivals, period):
     if standing.size == 0:
         raise measure.MeasureError("no edge before the first code step")
     target = (phase[standing[-1]] + period / 4) % period
-    near = np.abs((phase - target + period / 2) % period - period / 2) < period / 16
+    near = np.abs(wrap(phase - target, period)) < period / 16
     first = np.nonzero(near[:-1] & near[1:] & (edges[:-1] > arrivals[1]))[0]
     if first.size == 0:
         raise measure.MeasureError("the edge never settled a quarter period after the first code")
@@ -501,7 +512,7 @@ def latency_samples(edges, reference, codes, arrivals):
     if len(codes) != len(arrivals) or len(codes) < 3:
         raise measure.MeasureError("codes and arrivals must match, three or more")
     edges, phase, period = edge_phases(edges, reference)
-    stepped = wrapped_steps(phase, period) > period / 96
+    stepped = stepped_later(phase, period)
     arrivals = np.asarray(arrivals, dtype=float)
 
     # quarter-period step out of the first code, which has stood since start-up
@@ -540,12 +551,8 @@ def read_indices(phase, changes, period):
     early edge before it. Where the next change is not seen within two
     edges of its earliest place, its earliest place stands for it.
     """
-    stepped = wrapped_steps(phase, period) > period / 96
-    reads = []
-    for following in changes[1:]:
-        seen = np.nonzero(stepped[following:following + 3])[0]
-        reads.append(int(following + (seen[0] if seen.size else 0) - 2))
-    return reads
+    stepped = stepped_later(phase, period)
+    return [seen_change(stepped, following, 0) - 2 for following in changes[1:]]
 
 
 def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SETTLED_EDGES,
@@ -583,8 +590,7 @@ def final_phase(edges, reference, arrivals, latency, settled_edges=PI_SETTLED_ED
 def last_change(edges, phase, arrivals, latency, period):
     """Index of the last code's change: seen within two edges of its earliest place, or the latest."""
     earliest = change_indices(edges, arrivals, latency, period)[-1]
-    seen = np.nonzero(wrapped_steps(phase, period)[earliest:earliest + 3] > period / 96)[0]
-    return int(earliest + (seen[0] if seen.size else 2))
+    return seen_change(stepped_later(phase, period), earliest, 2)
 
 
 def rising_crossings(t, v, level):

@@ -12,11 +12,6 @@ OUTPUTS = (("clkd", "cd", "data_rise", 0), ("clkdb", "cdb", "data_fall", 0),
            ("clke", "ce", "edge_rise", 16), ("clkeb", "ceb", "edge_fall", 16))
 
 
-def wrapped(step, period):
-    """Phase step wrapped into (-period/2, period/2]."""
-    return period / 2 - (period / 2 - np.asarray(step, dtype=float)) % period
-
-
 def checked(phases, period):
     phases = np.asarray(phases, dtype=float)
     if phases.shape != (CODES,) or not np.all(np.isfinite(phases)):
@@ -29,7 +24,7 @@ def checked(phases, period):
 def turn(phases, period):
     """Phases of codes 0 to 64 unwrapped along the codes, code 64 being code 0 a turn on."""
     phases = checked(phases, period)
-    steps = wrapped(np.diff(np.append(phases, phases[0])), period)
+    steps = frontend.wrap(np.diff(np.append(phases, phases[0])), period)
     return phases[0] + np.concatenate(([0.0], np.cumsum(steps)))
 
 
@@ -93,7 +88,7 @@ def piece_window(t, wave, reference, codes, arrivals, latency, vdd):
                                    period) + frontend.PI_SETTLED_EDGES:
         raise measure.MeasureError("the run ends before the last code has settled")
     nominal = ((codes[-1] - codes[1]) % CODES) * period / CODES
-    shift = nominal + wrapped(phase[last] - phase[first] - nominal, period)
+    shift = nominal + frontend.wrap(phase[last] - phase[first] - nominal, period)
     return edges[first:last + 1], falls, period, float(shift)
 
 

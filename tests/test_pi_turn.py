@@ -34,7 +34,7 @@ def rises_of(phase, codes, arrivals, stop, jump=()):
         nominal = bench.CLOCK_START + n * PERIOD + shift
         while current + 1 < len(codes) and nominal >= arrivals[current + 1] + LATENCY:
             current += 1
-            shift += pi_turn.wrapped(phase(codes[current]) - phase(codes[current - 1]), PERIOD)
+            shift += frontend.wrap(phase(codes[current]) - phase(codes[current - 1]), PERIOD)
             nominal = bench.CLOCK_START + n * PERIOD + shift
             since = 0 if current == 1 else None
         if nominal > stop - PERIOD:
