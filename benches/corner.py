@@ -250,7 +250,7 @@ def pi_bench(corner):
     latencies = frontend.pi_latencies(pieces, corner.vdd)
     for name, value in pi_turn.edge_counts(pieces, latencies, corner.vdd).items():
         show(name, value)
-    tables = frontend.pi_tables(pieces, corner.vdd)
+    tables = frontend.pi_tables(pieces, corner.vdd, latencies)
     for name, value in pi_turn.phase_figures(tables, bench.CLOCK_PERIOD).items():
         show(name, value)
     show("delay_ps", tables["data_rise_s"][0] * 1e12)

@@ -381,28 +381,32 @@ def pi_edges(pieces, vdd):
     return found
 
 
-def pi_latencies(pieces, vdd):
-    """Shortest latency of each output over all pieces, as one whole turn would give it."""
+def pi_latencies(pieces, vdd, found=None):
+    """Shortest latency of each output over all pieces, as one whole turn would give it.
+
+    found holds the pieces' edges from pi_edges where they are already taken.
+    """
+    found = pi_edges(pieces, vdd) if found is None else found
     latencies = {}
     for number, (name, _, offset) in enumerate(PI_OUTPUTS):
         samples = []
-        for (table, codes, arrivals, read), outputs in zip(pieces, pi_edges(pieces, vdd)):
+        for (table, codes, arrivals, read), outputs in zip(pieces, found):
             own = [(code + offset) % 64 for code in codes]
             samples += latency_samples(*outputs[number], own, arrivals)
         latencies[name] = shortest_latency(samples, name)
     return latencies
 
 
-def pi_tables(pieces, vdd):
+def pi_tables(pieces, vdd, latencies=None):
     """Phase tables of both interpolators on both edges, and their latencies, from the pieces.
 
     pieces holds (table, codes, arrivals, read) for each piece of the sweep.
-    Every piece is read with the output's latency over all pieces. A code
-    that one piece ends on, settled, is read there rather than after the
-    next piece's start-up jump.
+    Every piece is read with the output's latency over all pieces (from
+    pi_latencies, taken here unless given). A code that one piece ends on,
+    settled, is read there rather than after the next piece's start-up jump.
     """
     found = pi_edges(pieces, vdd)
-    latencies = pi_latencies(pieces, vdd)
+    latencies = pi_latencies(pieces, vdd, found) if latencies is None else latencies
     result = {}
     for number, (name, _, offset) in enumerate(PI_OUTPUTS):
         latency = latencies[name]

@@ -84,8 +84,8 @@ def pieces_of(phases, lose=None, glitch=None, jump=()):
 
 
 def figures(pieces):
-    tables = frontend.pi_tables(pieces, VDD)
     latencies = frontend.pi_latencies(pieces, VDD)
+    tables = frontend.pi_tables(pieces, VDD, latencies)
     return pi_turn.edge_counts(pieces, latencies, VDD) | pi_turn.phase_figures(tables, PERIOD)
 
 
