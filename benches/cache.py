@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import tempfile
 
 from benches import spice
@@ -136,21 +135,15 @@ def run_many(jobs, folder):
             work = pathlib.Path(tempfile.mkdtemp(prefix=digest + ".", dir=CACHE))
             shutil.copy(folder / ".spiceinit", work / ".spiceinit")
             (work / "deck.sp").write_text(text)
-            log = open(work / "deck.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            running.append((name, digest, work, log, process))
+            running.append((digest, work, ("deck.sp", work, work / "deck.log",
+                                           f"{name} (run {digest})")))
             print(f"{name}: simulating as run {digest}", flush=True)
 
         failures = []
-        for name, digest, work, log, process in running:
-            code = process.wait()
-            log.close()
-            try:
-                spice.check_log((work / "deck.log").read_text(errors="replace"), code,
-                                f"{name} (run {digest})", work / "deck.log")
-            except spice.SpiceError as error:
-                failures.append(str(error))
+        outcomes = spice.side_by_side([job for _, _, job in running])
+        for (digest, work, _), outcome in zip(running, outcomes):
+            if isinstance(outcome, spice.SpiceError):
+                failures.append(str(outcome))
                 continue
             (work / "done").write_text(digest + "\n")
             work.rename(CACHE / digest)

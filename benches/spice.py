@@ -26,38 +26,47 @@ def run(deck, folder, log_name=None):
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck)
     log = folder / (log_name or deck.with_suffix(".log").name)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    check_log(text, result.returncode, deck.name, log)
-    return text
+    outcome = side_by_side([(deck, folder, log, deck.name)])[0]
+    if isinstance(outcome, SpiceError):
+        raise outcome
+    return outcome
 
 
 def run_many(decks, folder):
     """Run decks side by side in batch in folder; raise on any ngspice error in any of them."""
     folder = pathlib.Path(folder)
+    jobs = [(deck, folder, folder / pathlib.Path(deck).with_suffix(".log").name,
+             pathlib.Path(deck).name) for deck in decks]
+    outcomes = side_by_side(jobs)
+    failures = [str(outcome) for outcome in outcomes if isinstance(outcome, SpiceError)]
+    if failures:
+        raise SpiceError("; ".join(failures))
+    return outcomes
+
+
+def side_by_side(jobs):
+    """Run (deck, folder, log, label) jobs at once in batch.
+
+    Returns each job's log text, or the SpiceError that its run gave, so
+    that the caller can keep the runs that finished.
+    """
     running = []
-    for deck in decks:
-        deck = pathlib.Path(deck)
-        log = folder / deck.with_suffix(".log").name
+    for deck, folder, log, label in jobs:
         handle = open(log, "w")
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
-        running.append((deck, log, handle, process))
-    texts, failures = [], []
-    for deck, log, handle, process in running:
+        running.append((log, label, handle, process))
+    outcomes = []
+    for log, label, handle, process in running:
         code = process.wait()
         handle.close()
-        text = log.read_text(errors="replace")
+        text = pathlib.Path(log).read_text(errors="replace")
         try:
-            check_log(text, code, deck.name, log)
+            check_log(text, code, label, log)
+            outcomes.append(text)
         except SpiceError as error:
-            failures.append(str(error))
-        texts.append(text)
-    if failures:
-        raise SpiceError("; ".join(failures))
-    return texts
+            outcomes.append(error)
+    return outcomes
 
 
 def check_log(text, returncode, label, log):
