@@ -543,6 +543,8 @@ Continuous integration
              pieces
    8094e7c   model parameters of the typical        24.1    2.4       27.0     179
              corner regenerated, docs
+   7df9fdc   three review mends of the sweep        24.2    2.7       27.4     180
+             reader and the deck launcher
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes

@@ -31,42 +31,42 @@ in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, ca72fcc |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, ca72fcc |
-| Eye height at the LA output, long channel | at least 150 mVppd | 975 mVppd | ss | transistors | lane, ca72fcc |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, ca72fcc |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.33 pJ/bit | tt | transistors | lane, ca72fcc |
-| Model against transistors, eye height at the LA output | at most 20 % | 8.3 % | ss | model and transistors | lane, ca72fcc |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, ca72fcc |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, ca72fcc |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.104 UI | ss | model and transistors | lane, ca72fcc |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, ca72fcc |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.47 us | tt | model | model, ca72fcc |
-| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | tt | model | model, ca72fcc |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-181.3 | ff | model, an estimate | model, ca72fcc |
-| Logic bench failures | 0 | 0 of 14 cases |  | RTL in Icarus | logic, ca72fcc |
-| LA gain | at least 20 dB | 26.9 dB | ss | schematic | la, ca72fcc |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.53 GHz | ss | schematic | la, ca72fcc |
-| LA peaking | at most 1.5 dB | 0.16 dB | ss | schematic | la, ca72fcc |
-| LA limited swing | at least 300 mVppd | 1058 mVppd | ss | schematic | la, ca72fcc |
-| LA tail margin above saturation (project row) | at least 50 mV | 70 mV | ss | schematic | la, ca72fcc |
-| CTLE boost, lowest code | at most 3 dB | 0.60 dB | ss | schematic | ctle, ca72fcc |
-| CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, ca72fcc |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, ca72fcc |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, ca72fcc |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 6.93 deg | ss | schematic | pi, ca72fcc |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, ca72fcc |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, ca72fcc |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, ca72fcc |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, ca72fcc |
-| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, ca72fcc |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, ca72fcc |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, ca72fcc |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 7df9fdc |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 7df9fdc |
+| Eye height at the LA output, long channel | at least 150 mVppd | 975 mVppd | ss | transistors | lane, 7df9fdc |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, 7df9fdc |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.33 pJ/bit | tt | transistors | lane, 7df9fdc |
+| Model against transistors, eye height at the LA output | at most 20 % | 8.3 % | ss | model and transistors | lane, 7df9fdc |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, 7df9fdc |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 7df9fdc |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.104 UI | ss | model and transistors | lane, 7df9fdc |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, 7df9fdc |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.47 us | tt | model | model, 7df9fdc |
+| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | tt | model | model, 7df9fdc |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-181.3 | ff | model, an estimate | model, 7df9fdc |
+| Logic bench failures | 0 | 0 of 14 cases |  | RTL in Icarus | logic, 7df9fdc |
+| LA gain | at least 20 dB | 26.9 dB | ss | schematic | la, 7df9fdc |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.53 GHz | ss | schematic | la, 7df9fdc |
+| LA peaking | at most 1.5 dB | 0.16 dB | ss | schematic | la, 7df9fdc |
+| LA limited swing | at least 300 mVppd | 1058 mVppd | ss | schematic | la, 7df9fdc |
+| LA tail margin above saturation (project row) | at least 50 mV | 70 mV | ss | schematic | la, 7df9fdc |
+| CTLE boost, lowest code | at most 3 dB | 0.60 dB | ss | schematic | ctle, 7df9fdc |
+| CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, 7df9fdc |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 7df9fdc |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, 7df9fdc |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 6.93 deg | ss | schematic | pi, 7df9fdc |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 7df9fdc |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, 7df9fdc |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, 7df9fdc |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, 7df9fdc |
+| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, 7df9fdc |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 7df9fdc |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 7df9fdc |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
 the CTLE output is 1420 mVppd against 848 mVppd on transistors (boost code 1, lane_short in the
-CI run of ca72fcc), because the first CTLE stage limits on the short channel's 0.39 V peak while the
+CI run of 7df9fdc), because the first CTLE stage limits on the short channel's 0.39 V peak while the
 model's CTLE is linear. That comparison is printed by lane_short and held to no row. The crossed
 corners are in `doc/corners.rst`.
 
