@@ -62,7 +62,7 @@ signoff: all
 	signoff run signoff/lane.toml
 
 # every block's shortest bench at the crossed corners, outside CI
-CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs ss_high
 CROSSED_BENCHES = ctle la pi offset
 
 crossed: all
