@@ -11,7 +11,7 @@ from benches.corner_env import Corner
 from channel import prbs
 from model import bitwise, link, params, statistical
 
-MODES = {"model": None, "lane": "long", "lane_short": "short", "pi": None}
+MODES = {"model": None, "lane": "long", "lane_short": "short"}
 PPM = 200.0
 CODES = 64
 
@@ -20,9 +20,9 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def block_runs(corner):
+def block_runs(corner, swept=None):
     """Every block run of the corner, written as the model's parameter file."""
-    values = frontend.parameters(corner)
+    values = frontend.parameters(corner, swept)
     path = params.save_params(corner.folder / "params.json", values)
     print(f"model parameters written to {path}", flush=True)
     front = link.front_end(values)
@@ -238,25 +238,25 @@ def lane_bench(corner, channel_name, path, values):
     show("sampling_offset_ui", offset_s / link.UI)
 
 
-def pi_bench(corner):
-    """Both interpolators over a turn of codes, from the corner's phase-table run."""
-    print("front end operating point, for the slicers' common mode", flush=True)
-    operating = frontend.run_ac(corner)[-1]
-    print("interpolator code sweep in the lane's clock tree, 60 ps of skew between code bits",
+def pi_edges(pieces, vdd):
+    """Edges gained or lost on every interpolator output over the turn (schematic)."""
+    print("interpolator edges over the turn, counted before the phase tables are read",
           flush=True)
-    pieces = frontend.pi_pieces(corner, operating["la_cm_v"])
+    for name, value in pi_turn.edge_counts(pieces, vdd).items():
+        show(f"pi_{name}", value)
 
-    # count edges first, since a lost edge can leave a phase table unreadable
-    latencies = frontend.pi_latencies(pieces, corner.vdd)
-    for name, value in pi_turn.edge_counts(pieces, latencies, corner.vdd).items():
-        show(name, value)
-    tables = frontend.pi_tables(pieces, corner.vdd, latencies)
+
+def pi_figures(values):
+    """INL and steps of both interpolators over the turn, from the phase tables (schematic)."""
+    table = values["pi"]
+    tables = {key: table[key] for key in ("data_rise_s", "data_fall_s", "edge_rise_s",
+                                          "edge_fall_s")}
     for name, value in pi_turn.phase_figures(tables, bench.CLOCK_PERIOD).items():
-        show(name, value)
-    show("delay_ps", tables["data_rise_s"][0] * 1e12)
-    show("clkdb_delay_ps", tables["data_fall_s"][0] * 1e12)
-    show("data_latency_ns", tables["data_rise_latency_s"] * 1e9)
-    show("edge_latency_ns", tables["edge_rise_latency_s"] * 1e9)
+        show(f"pi_{name}", value)
+    show("pi_delay_ps", table["data_rise_s"][0] * 1e12)
+    show("pi_clkdb_delay_ps", table["data_fall_s"][0] * 1e12)
+    show("pi_data_latency_ns", table["data_latency_s"] * 1e9)
+    show("pi_edge_latency_ns", table["edge_latency_s"] * 1e9)
 
 
 def percent(model, reference):
@@ -273,14 +273,13 @@ def main(argv):
     corner = Corner()
     print(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, mode {mode}", flush=True)
     spice.spiceinit(corner.folder)
-    if mode == "pi":
-        pi_bench(corner)
+    if mode == "model":
+        path, values = block_runs(corner, lambda pieces: pi_edges(pieces, corner.vdd))
+        pi_figures(values)
+        model_bench(corner, path, values)
         return 0
     path, values = block_runs(corner)
-    if mode == "model":
-        model_bench(corner, path, values)
-    else:
-        lane_bench(corner, MODES[mode], path, values)
+    lane_bench(corner, MODES[mode], path, values)
     return 0
 
 

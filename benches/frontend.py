@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from benches import bench, cache, measure, spice
-from benches.corner_env import ROOT
+from benches import bench, measure, pi_sweep, spice
 from model import params
 
 AC_START = 10e6
@@ -13,14 +12,6 @@ DAC_CODES = (0, 32, 63)
 APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
 APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
-PI_START = 16e-9
-PI_LATER_START = 12e-9
-PI_STEP = 4.25e-9
-PI_BIT_SKEW = 12e-12
-PI_SETTLED_EDGES = 2
-PI_TAIL = 2e-9
-PI_PIECES = ((0, 32), (32, 64))
-PI_COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"]
 
 
 def run_ac(corner):
@@ -79,7 +70,7 @@ def run_ac(corner):
     control += [".endc", ".end"]
     path = corner.folder / "front_ac.sp"
     path.write_text(deck + "\n".join(control) + "\n")
-    text = cache.run("front_ac", path, corner.folder)
+    text = spice.run(path, corner.folder)
 
     h_ctle = {}
     for code in range(8):
@@ -109,8 +100,8 @@ def dac_steps(operating):
     return step, [operating[f"dac_{code}_{zero}"] for code in range(8)]
 
 
-def run_la_dc(corner, common_mode):
-    """Static transfer of the LA chain about the CTLE's output common mode."""
+def la_dc_deck(corner, common_mode):
+    """Deck of the LA chain's static transfer about the CTLE's output common mode."""
     deck = corner.preamble("la static transfer")
     deck += bench.supply(corner.vdd)
     deck += "xb iref vbn vbp vdd 0 bias\n"
@@ -121,14 +112,18 @@ def run_la_dc(corner, common_mode):
                        "wrdata la_dc.txt y", ".endc", ".end"]) + "\n"
     path = corner.folder / "la_dc.sp"
     path.write_text(deck)
-    cache.run("la_dc", path, corner.folder)
+    return path
+
+
+def read_la_dc(corner):
+    """Static transfer of the LA chain, input and output differential (V)."""
     table = spice.read_table(corner.folder / "la_dc.txt", ["y"])
     # differential input is twice the swept source
     return 2 * table["x"], table["y"]
 
 
-def run_slicer(corner, common_mode):
-    """Aperture delay (s) and offset (V at its input) of a slicer, from ramps across its clock edge.
+def slicer_deck(corner, common_mode):
+    """Deck of a slicer's aperture and offset, with its ramp schedule and slope.
 
     Cycle i of the 1 GHz clock carries a differential ramp of APERTURE_SWING
     over APERTURE_RAMP that crosses zero APERTURE_DELAYS[i // 2] after the
@@ -166,14 +161,18 @@ def run_slicer(corner, common_mode):
                        "wrdata slicer.txt vc vq", ".endc", ".end"]) + "\n"
     path = corner.folder / "slicer.sp"
     path.write_text(deck)
-    cache.run("slicer", path, corner.folder)
+    return path, schedule, slope
+
+
+def read_slicer(corner, schedule, slope):
+    """Aperture delay (s) and offset (V at its input) of the slicer run."""
     table = spice.read_table(corner.folder / "slicer.txt", ["vc", "vq"])
     return aperture(table["x"], table["vc"], table["vq"], corner.vdd, schedule, slope)
 
 
 def aperture(t, clock, output, vdd, schedule, slope):
     """Aperture delay and input offset from a ramp schedule (see run_slicer)."""
-    crossings = rising_crossings(t, clock, vdd / 2)
+    crossings = measure.rising_crossings(t, clock, vdd / 2)
     flips = {}
     for rising in (True, False):
         delays, decisions = [], []
@@ -205,425 +204,31 @@ def flip_point(delays, decisions, rising):
     return float((delays[index] + delays[index + 1]) / 2)
 
 
-def clock_tree():
-    """Subcircuit lane_clocks: the lane's clock tree and every stage that it drives.
+def parameters(corner, swept=None):
+    """Run every block run of the corner; return the model's parameters.
 
-    It is cut out of lane_rx and rx_front in the lane's own netlist, so it
-    follows their changes: lane_rx without rx_front, plus rx_front's slicers
-    and the wire loads on the LA output. The slicers' inputs lap and lan
-    become ports. The three demuxes clocked on clkd alone load it as one
-    demux of three times the size (m=3), which costs a third of their
-    simulation time.
+    swept, where given, is called with the code sweep's pieces before the
+    phase tables are read from them, since a lost edge can leave a table
+    unreadable.
     """
-    text = (ROOT / "spice/lane_rx.sp").read_text()
-    blocks = {}
-    for name in ("rx_front", "lane_rx"):
-        start = text.index(f".subckt {name} ")
-        end = text.index(f".ends {name}", start)
-        blocks[name] = spice.logical_lines(text[start:end].splitlines())[1:]
-    body = ["xbias iref vbn vbp vdd vss bias"]
-    body += [line for line in blocks["lane_rx"] if not line.lower().startswith(("xbias", "xfront"))]
-    body += [line for line in blocks["rx_front"]
-             if line.lower().startswith("xs") or (line.lower().startswith("cw")
-                                                   and line.split()[1] in ("lap", "lan"))]
-    if not any(line.lower().startswith("xpid") for line in body) or len(
-            [line for line in body if line.lower().startswith("xs")]) != 4:
-        raise measure.MeasureError("lane_rx no longer holds the interpolators and four slicers")
-
-    # fold the demuxes with equal clock pins into one of three times the size
-    demuxes = [line for line in body if line.lower().startswith("xdm")]
-    same = [line for line in demuxes if line.split()[2:4] == ["clkd", "clkd"]]
-    if len(demuxes) != 4 or len(same) != 3:
-        raise measure.MeasureError("lane_rx no longer clocks three demuxes on clkd alone")
-    body = [line for line in body if line not in same[1:]]
-    body[body.index(same[0])] = same[0] + " m=3"
-    ports = ("ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
-             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd vss")
-    return "\n".join([f".subckt lane_clocks {ports}"] + body + [".ends lane_clocks"]) + "\n"
-
-
-def gray_pwl(net, codes, arrivals, vdd, edge=50e-12, skew=PI_BIT_SKEW):
-    """Gray-coded code bits as PWL sources through 100 ohm, one code from each arrival on.
-
-    Bit b changes b * skew after the arrival, so the bits of a code spread
-    over 5 * skew as they would from unmatched wires.
-    """
-    lines = []
-    for position in range(6):
-        levels = [((bench.gray(code) >> position) & 1) * vdd for code in codes]
-        points = [f"0 {levels[0]:.3f}"]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                time = arrivals[index] + position * skew
-                points.append(f"{time - edge / 2:.5e} {levels[index - 1]:.3f} "
-                              f"{time + edge / 2:.5e} {levels[index]:.3f}")
-        name = f"{net}{position}"
-        lines.append(f"v{name} {name}_s 0 pwl({' '.join(points)})")
-        lines.append(f"r{name} {name}_s {name} 100")
-    return "\n".join(lines) + "\n"
-
-
-def code_schedule(first=0, last=64, start=PI_START):
-    """Codes of the data interpolator and their arrival times, for the codes first to last - 1.
-
-    The code a quarter turn before first stands from start-up, so the step
-    to first moves the edge a quarter period later and marks the latency
-    beyond doubt. The sweep then ends on code last, which is only read as
-    the end of the one before it (code 64 is the wrap back to code 0).
-    """
-    codes = [(first - 16) % 64] + list(range(first, last)) + [last % 64]
-    arrivals = [start + index * PI_STEP for index in range(len(codes))]
-    return codes, arrivals
-
-
-def pi_deck(corner, common_mode, first, last, start):
-    """Deck of one piece of the code sweep in the lane's clock tree."""
-    codes, arrivals = code_schedule(first, last, start)
-    stop = arrivals[-1] + 2 * PI_STEP + PI_TAIL
-    deck = corner.preamble(f"interpolator phase tables at the lane's clock loads, codes {first} "
-                           f"to {last - 1}")
-    deck += clock_tree()
-    deck += bench.supply(corner.vdd, ramp=True)
-    deck += bench.clocks()
-    deck += bench.reset()
-    deck += (f"vlap lap_s 0 {common_mode + 0.05:.4f}\nvlan lan_s 0 {common_mode - 0.05:.4f}\n"
-             "rlap lap_s lap 100\nrlan lan_s lan 100\n")
-    deck += gray_pwl("pid", codes, arrivals, corner.vdd)
-    deck += gray_pwl("pie", [(code + 16) % 64 for code in codes], arrivals, corner.vdd)
-    deck += ("xclocks ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
-             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 lane_clocks\n")
-    deck += bench.TRAN_OPTIONS
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "save ckip ckin clkd clkdb clke clkeb clk250",
-               f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
-               "let cd = v(clkd)", "let cdb = v(clkdb)", "let ce = v(clke)", "let ceb = v(clkeb)",
-               "let c250 = v(clk250)",
-               f"wrdata pi_phase_{first}.txt " + " ".join(PI_COLUMNS), "rusage totcputime",
-               ".endc", ".end"]
-    path = corner.folder / f"pi_phase_{first}.sp"
-    path.write_text(deck + "\n".join(control) + "\n")
-    return path, codes, arrivals
-
-
-def pi_pieces(corner, common_mode):
-    """Edge times of both interpolators, every code, at their own loads in the lane.
-
-    pid steps one code every PI_STEP with pie sixteen codes ahead, and the
-    step is a quarter of an input period longer than four periods, so
-    successive codes arrive at four phases of the input clock. The clock
-    tree is the lane's (lane_clocks), and the slicers' inputs are held
-    100 mV apart about the LA output's common mode, so the slicers and the
-    demuxes switch and load the clocks as they do in the lane. The sweep is
-    cut into pieces that run side by side, each from its own start-up, and
-    only the first piece starts early enough to show the word clock.
-    Returns (table, codes, arrivals, codes read) for each piece.
-    """
-    pieces = []
-    for index, (first, last) in enumerate(PI_PIECES):
-        start = PI_START if index == 0 else PI_LATER_START
-        pieces.append((first, last) + pi_deck(corner, common_mode, first, last, start))
-    cache.run_many([(f"pi_phase_{first}", path) for first, last, path, _, _ in pieces],
-                   corner.folder)
-
-    tables = []
-    for first, last, path, codes, arrivals in pieces:
-        table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", PI_COLUMNS)
-        tables.append((table, codes, arrivals, range(first, last)))
-    return tables
-
-
-def run_pi(corner, common_mode):
-    """Phase tables and latencies of both interpolators, and the word clock (see pi_pieces)."""
-    pieces = pi_pieces(corner, common_mode)
-    result = pi_tables(pieces, corner.vdd)
-    first_table, _, first_arrivals, _ = pieces[0]
-    result.update(word_clock(first_table, corner.vdd, first_arrivals[1]))
-    return result
-
-
-def word_clock(table, vdd, before):
-    """clk250 against clkd while the first code stands: delay, and clkd edges from reset.
-
-    clk250_phase counts the clkd rising edges after reset release up to the
-    one that makes the first clk250 rising edge, less one.
-    """
-    t = table["x"]
-    clkd = rising_crossings(t, table["cd"], vdd / 2)
-    words = rising_crossings(t, table["c250"], vdd / 2)
-    release = bench.RESET_RELEASE + 50e-12
-    words = words[(words > release) & (words < before)]
-    if words.size < 2:
-        raise measure.MeasureError("clk250 has fewer than two rising edges before the code sweep")
-    delays = []
-    for word in words:
-        previous = clkd[clkd < word]
-        if previous.size == 0:
-            raise measure.MeasureError("clk250 rises before the first clkd edge")
-        delays.append(word - previous[-1])
-    if np.ptp(delays) > 20e-12 or not 0 < np.median(delays) < 0.8 * bench.CLOCK_PERIOD:
-        raise measure.MeasureError("clk250 does not follow clkd by one steady delay")
-    first = clkd[clkd < words[0]][-1]
-    count = int(np.count_nonzero((clkd > release) & (clkd <= first)))
-    return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
-
-
-PI_OUTPUTS = (("data_rise", "cd", 0), ("data_fall", "cdb", 0), ("edge_rise", "ce", 16),
-              ("edge_fall", "ceb", 16))
-
-
-def pi_edges(pieces, vdd):
-    """Rising edges of each output and of the I clock in each piece, as (edges, reference)."""
-    found = []
-    for table, codes, arrivals, read in pieces:
-        reference = rising_crossings(table["x"], table["ck"], 0.0)
-        found.append([(rising_crossings(table["x"], table[column], vdd / 2), reference)
-                      for _, column, _ in PI_OUTPUTS])
-    return found
-
-
-def pi_latencies(pieces, vdd, found=None):
-    """Shortest latency of each output over all pieces, as one whole turn would give it.
-
-    found holds the pieces' edges from pi_edges where they are already taken.
-    """
-    found = pi_edges(pieces, vdd) if found is None else found
-    latencies = {}
-    for number, (name, _, offset) in enumerate(PI_OUTPUTS):
-        samples = []
-        for (table, codes, arrivals, read), outputs in zip(pieces, found):
-            own = [(code + offset) % 64 for code in codes]
-            samples += latency_samples(*outputs[number], own, arrivals)
-        latencies[name] = shortest_latency(samples, name)
-    return latencies
-
-
-def pi_tables(pieces, vdd, latencies=None):
-    """Phase tables of both interpolators on both edges, and their latencies, from the pieces.
-
-    pieces holds (table, codes, arrivals, read) for each piece of the sweep.
-    Every piece is read with the output's latency over all pieces (from
-    pi_latencies, taken here unless given). A code that one piece ends on,
-    settled, is read there rather than after the next piece's start-up jump.
-    """
-    found = pi_edges(pieces, vdd)
-    latencies = pi_latencies(pieces, vdd, found) if latencies is None else latencies
-    result = {}
-    for number, (name, _, offset) in enumerate(PI_OUTPUTS):
-        latency = latencies[name]
-        phases, finals = {}, {}
-        for (table, codes, arrivals, read), outputs in zip(pieces, found):
-            own = [(code + offset) % 64 for code in codes]
-            expected = [(code + offset) % 64 for code in read]
-            phases.update(zip(expected, read_phases(*outputs[number], own, arrivals, latency,
-                                                    expected=expected)))
-            final = final_phase(*outputs[number], arrivals, latency)
-            if final is not None:
-                finals[own[-1]] = final
-
-        # each piece's first code follows its start-up jump, the last code of the piece before
-        # one step
-        phases.update(finals)
-        missing = sorted(set(range(64)) - set(phases))
-        if missing:
-            raise measure.MeasureError(f"{name}: no phase for codes {missing}")
-        result[name + "_s"] = [phases[code] for code in range(64)]
-        result[name + "_latency_s"] = latency
-    return result
-
-
-def phase_table(edges, reference, codes, arrivals, settled_edges=PI_SETTLED_EDGES,
-                expected=range(64)):
-    """Settled edge phase of every code, and the shortest retiming latency (s).
-
-    codes[i] arrives at arrivals[i] and changes an edge some time later; in
-    the lane's interpolators that time varies with the code by about a
-    period. The first code has stood since start-up and the second lies a
-    quarter period later, so the first two edges after arrivals[1] that lie
-    within 1/16 period of that new phase anchor the search. A jump of 16
-    codes, with its bits skewed, can throw the edges about for a few cycles
-    before they settle there.
-    Each later code whose edge steps later by more than 2/3 of a nominal
-    code, from 1.5 periods before to a period after the anchor, gives one
-    latency sample: the time from arrival to where the changed edge would
-    have come at the old phase (the edge two before it plus two periods).
-    A settling edge moves by less, and the sample does not depend on the
-    size of the step. The edge just before a change can come up to 35 ps
-    early (at ss) as the weights start to switch, so it neither counts as a
-    step nor dates one, and no code is read on it.
-    The latency is the shortest sample. Each code is read two edges before
-    the next code's change where that is seen within two edges of its
-    earliest place, and two edges before that place where it is not, so
-    never on a changed edge unless its step is too small to see, and at
-    least settled_edges edges after its own earliest change, because the
-    first edges after a change have not settled. A code read twice keeps its later reading. Phases are
-    in s after the reference's rising crossing, in [0, period), one for
-    each code of expected in its order.
-    """
-    latency = shortest_latency(latency_samples(edges, reference, codes, arrivals))
-    return read_phases(edges, reference, codes, arrivals, latency, settled_edges, expected), latency
-
-
-def shortest_latency(samples, name="the edge"):
-    """Latency from its samples, of which eight or more are needed."""
-    if len(samples) < 8:
-        raise measure.MeasureError(f"{name}: too few codes step visibly to find the latency")
-    return float(min(samples))
-
-
-def edge_phases(edges, reference):
-    """Edges after the first reference edge, their phase (s) and the reference period."""
-    edges = np.asarray(edges, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if edges.size < 4 or reference.size < 4:
-        raise measure.MeasureError("too few clock edges to read a phase table")
-    period = float(np.median(np.diff(reference)))
-    edges = edges[edges > reference[0]]
-    index = np.searchsorted(reference, edges, side="right") - 1
-    return edges, (edges - reference[index]) % period, period
-
-
-def wrap(step, period):
-    """Phase step wrapped into (-period/2, period/2]."""
-    return period / 2 - (period / 2 - np.asarray(step, dtype=float)) % period
-
-
-def stepped_later(phase, period):
-    """Edges that come more than 2/3 of a nominal code later than the edge before."""
-    return np.concatenate(([False], wrap(np.diff(phase), period) > period / 96))
-
-
-def seen_change(stepped, earliest, otherwise):
-    """Index of a change seen within two edges of its earliest place, else earliest + otherwise."""
-    seen = np.nonzero(stepped[earliest:earliest + 3])[0]
-    return int(earliest + (seen[0] if seen.size else otherwise))
-
-
-def settled_anchor(edges, phase, arrivals, period):
-    """Index of the first of two edges after arrivals[1] within 1/16 period of the new phase."""
-    standing = np.nonzero(edges <= arrivals[1])[0]
-    if standing.size == 0:
-        raise measure.MeasureError("no edge before the first code step")
-    target = (phase[standing[-1]] + period / 4) % period
-    near = np.abs(wrap(phase - target, period)) < period / 16
-    first = np.nonzero(near[:-1] & near[1:] & (edges[:-1] > arrivals[1]))[0]
-    if first.size == 0:
-        raise measure.MeasureError("the edge never settled a quarter period after the first code")
-    return int(first[0])
-
-
-def latency_samples(edges, reference, codes, arrivals):
-    """Retiming latency samples of a stepped-code run (see phase_table)."""
-    if len(codes) != len(arrivals) or len(codes) < 3:
-        raise measure.MeasureError("codes and arrivals must match, three or more")
-    edges, phase, period = edge_phases(edges, reference)
-    stepped = stepped_later(phase, period)
-    arrivals = np.asarray(arrivals, dtype=float)
-
-    # quarter-period step out of the first code, which has stood since start-up
-    anchor = edges[settled_anchor(edges, phase, arrivals, period)] - arrivals[1]
-
-    # codes that step visibly
-    samples = []
-    for arrival in arrivals[2:]:
-        window = (edges > arrival + anchor - 1.5 * period) & (edges < arrival + anchor + period)
-        visible = np.nonzero(stepped & window)[0]
-        if visible.size and visible[0] >= 2:
-            samples.append(float(edges[visible[0] - 2] + 2 * period - arrival))
-    return samples
-
-
-def change_indices(edges, arrivals, latency, period):
-    """Index of the first edge that can show each code; the first code's is 0.
-
-    An edge can show a code when the edge two before it, plus two periods,
-    lies at or after the code's arrival plus the latency, as the latency
-    samples are taken. The edge just before is not used, because it can
-    come early as the weights start to switch. Edges a period apart differ
-    by a period here, so a quarter period of margin takes in a few ps of
-    settling on the edge that set the shortest latency.
-    """
-    times = np.asarray(arrivals, dtype=float) + latency - 2 * period - period / 4
-    changes = np.searchsorted(edges, times) + 2
-    changes[0] = 0
-    return changes
-
-
-def read_indices(phase, changes, period):
-    """Edge on which each code but the last is read (see phase_table).
-
-    A code is read two edges before the next code's change, so never on the
-    early edge before it. Where the next change is not seen within two
-    edges of its earliest place, its earliest place stands for it.
-    """
-    stepped = stepped_later(phase, period)
-    return [seen_change(stepped, following, 0) - 2 for following in changes[1:]]
-
-
-def read_phases(edges, reference, codes, arrivals, latency, settled_edges=PI_SETTLED_EDGES,
-                expected=range(64)):
-    """Phase of each code of expected, read with the given latency (see phase_table)."""
-    edges, phase, period = edge_phases(edges, reference)
-    changes = change_indices(edges, arrivals, latency, period)
-    reads = read_indices(phase, changes, period)
-    phases = {}
-    for position in range(len(codes) - 1):
-        read = reads[position]
-        if read - changes[position] < settled_edges or changes[position + 1] >= edges.size:
-            raise measure.MeasureError(f"code {codes[position]}: fewer than {settled_edges} "
-                                       "edges between its change and the next")
-        phases[codes[position]] = float(phase[read])
-    missing = sorted(set(expected) - set(phases))
-    if missing:
-        raise measure.MeasureError(f"no phase for codes {missing}")
-    return [phases[code] for code in expected]
-
-
-def final_phase(edges, reference, arrivals, latency, settled_edges=PI_SETTLED_EDGES):
-    """Phase of the last code of a run on its last whole edge, or None if it may not have settled.
-
-    The last code is one step from the code before it, so this reading is
-    cleaner than the one after a piece's start-up jump.
-    """
-    edges, phase, period = edge_phases(edges, reference)
-    last = edges.size - 2
-    if last < last_change(edges, phase, arrivals, latency, period) + settled_edges:
-        return None
-    return float(phase[last])
-
-
-def last_change(edges, phase, arrivals, latency, period):
-    """Index of the last code's change: seen within two edges of its earliest place, or the latest."""
-    earliest = change_indices(edges, arrivals, latency, period)[-1]
-    return seen_change(stepped_later(phase, period), earliest, 2)
-
-
-def rising_crossings(t, v, level):
-    t = np.asarray(t)
-    v = np.asarray(v)
-    above = v > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if index.size == 0:
-        return np.array([])
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
-
-def falling_crossings(t, v, level):
-    return rising_crossings(t, -np.asarray(v), -level)
-
-
-def parameters(corner):
-    """Run every block run of the corner and return the model's parameters."""
     print("front end ac at 8 boost codes, DAC at codes 0, 32 and 63", flush=True)
     freqs, h_ctle, h_la, z_in, c_tx, operating = run_ac(corner)
-    print("la static transfer", flush=True)
-    la_x, la_y = run_la_dc(corner, operating["ctle_cm_v"])
-    print("slicer aperture and offset", flush=True)
-    aperture_s, offset_v = run_slicer(corner, operating["la_cm_v"])
-    print("interpolator phase tables, 64 codes on both edges", flush=True)
-    pi = run_pi(corner, operating["la_cm_v"])
+    print("la static transfer, slicer aperture and the interpolator code sweep in "
+          f"{len(pi_sweep.PIECES)} pieces, side by side", flush=True)
+    la_deck = la_dc_deck(corner, operating["ctle_cm_v"])
+    slicer_path, schedule, slope = slicer_deck(corner, operating["la_cm_v"])
+    made = pi_sweep.decks(corner, operating["la_cm_v"])
+    spice.run_many([la_deck, slicer_path] + [path for path, _, _ in made], corner.folder)
+    la_x, la_y = read_la_dc(corner)
+    aperture_s, offset_v = read_slicer(corner, schedule, slope)
+    pieces = pi_sweep.read_pieces(corner, made)
+    if swept is not None:
+        swept(pieces)
+    pi = pi_sweep.tables(pieces, corner.vdd)
+    first_table, _, first_arrivals = pieces[0]
+    pi.update(pi_sweep.word_clock(first_table, corner.vdd, first_arrivals[1]))
     step, zero = dac_steps(operating)
-    return {
+    values = {
         "format": params.FORMAT,
         "generated": (f"generated by python3 -m benches.corner from the block runs at corner "
                       f"{corner.name}; make params copies the tt file"),
@@ -642,3 +247,4 @@ def parameters(corner):
         "word": {"clk250_delay_s": pi["clk250_delay_s"], "clk250_phase": pi["clk250_phase"]},
         "operating": operating,
     }
+    return values

@@ -73,7 +73,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0):
 
 def word_bits(table, vdd, first, last):
     """Bits of the data lines at each clk250 rising edge in [first, last)."""
-    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = measure.rising_crossings(table["x"], table["clk250"], vdd / 2)
     edges = edges[(edges >= first) & (edges < last)]
     if edges.size < 2:
         raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
@@ -89,7 +89,7 @@ def word_bits(table, vdd, first, last):
 
 def word_lines(table, vdd, first, last):
     """The 16 lines (bench.WORD_LINES order) at each clk250 rising edge in [first, last)."""
-    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = measure.rising_crossings(table["x"], table["clk250"], vdd / 2)
     edges = edges[(edges >= first) & (edges < last)]
     if edges.size < 2:
         raise measure.MeasureError("clk250 has fewer than two rising edges in the window")
@@ -135,7 +135,7 @@ def word_timing(table, vdd, first, last):
     Setup runs from a line's change to the next rising edge, hold from the
     previous rising edge to the change.
     """
-    edges = frontend.rising_crossings(table["x"], table["clk250"], vdd / 2)
+    edges = measure.rising_crossings(table["x"], table["clk250"], vdd / 2)
     if edges.size < 2:
         raise measure.MeasureError("clk250 has fewer than two rising edges")
     setup, hold = [], []
@@ -179,7 +179,7 @@ def evaluate(corner, tables, sents, channel_name):
         holds.append(hold)
         line_edges, lines = word_lines(table, corner.vdd, first, last)
         violations += edge_order_violations(lines)
-        data_clock = frontend.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
+        data_clock = measure.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
         word_clkd = [float(data_clock[data_clock < edge][-1]) for edge in line_edges]
         pieces.append({"line_edges": line_edges, "word_clkd": np.array(word_clkd),
                        "lines": lines})

@@ -182,3 +182,19 @@ def worst(values, pick):
     if pick == "max":
         return max(values)
     raise MeasureError(f"unknown pick {pick}")
+
+
+def rising_crossings(t, v, level):
+    """Times where v rises through level, interpolated within the time step."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        return np.array([])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def falling_crossings(t, v, level):
+    return rising_crossings(t, -np.asarray(v), -level)

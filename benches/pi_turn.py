@@ -2,14 +2,11 @@
 
 import numpy as np
 
-from benches import frontend, measure
+from benches import measure, pi_sweep
 
-CODES = 64
+CODES = pi_sweep.CODES
 NARROW = 250e-12
-
-# output, table column, phase table and code offset of each interpolator output
-OUTPUTS = (("clkd", "cd", "data_rise", 0), ("clkdb", "cdb", "data_fall", 0),
-           ("clke", "ce", "edge_rise", 16), ("clkeb", "ceb", "edge_fall", 16))
+OUTPUTS = pi_sweep.OUTPUTS
 
 
 def checked(phases, period):
@@ -24,7 +21,7 @@ def checked(phases, period):
 def turn(phases, period):
     """Phases of codes 0 to 64 unwrapped along the codes, code 64 being code 0 a turn on."""
     phases = checked(phases, period)
-    steps = frontend.wrap(np.diff(np.append(phases, phases[0])), period)
+    steps = pi_sweep.wrap(np.diff(np.append(phases, phases[0])), period)
     return phases[0] + np.concatenate(([0.0], np.cumsum(steps)))
 
 
@@ -67,48 +64,45 @@ def window_edges(rises, falls, shift, period):
     return abs(rises.size - 1 - expected), narrow, duty, shortest
 
 
-def piece_window(t, wave, reference, codes, arrivals, latency, vdd):
-    """Rises and falls of one output from its piece's first code to the end of the run.
+def piece_window(t, wave, reference, codes, arrivals, vdd):
+    """Rises and falls of one output from its piece's first step to the end of the run.
 
-    The window opens where the jump from the start-up code has settled (that
-    jump is no step of the turn), and closes on the last rise whose pulse is
-    whole, at least two edges after the last code's latest change seen or
-    expected. Over the window the code walks from codes[1] to codes[-1], so
+    The window opens on the last rise before the first code step arrives,
+    while the start-up code stands, and closes on the last rise whose pulse
+    is whole. Over the window the code walks from codes[0] to codes[-1], so
     the phase moves by that many codes give or take the INL; the measured
     move is taken within half a period of it. No phase table is used, so a
     run that loses edges is still counted. Returns the rises, the falls, the
     period and the phase moved (s).
     """
-    rises = frontend.rising_crossings(t, wave, vdd / 2)
-    falls = frontend.falling_crossings(t, wave, vdd / 2)
-    edges, phase, period = frontend.edge_phases(rises, reference)
-    first = frontend.settled_anchor(edges, phase, arrivals, period)
+    rises = measure.rising_crossings(t, wave, vdd / 2)
+    falls = measure.falling_crossings(t, wave, vdd / 2)
+    edges, phase, period = pi_sweep.edge_phases(rises, reference)
+    first = int(np.searchsorted(edges, arrivals[1])) - 1
     last = edges.size - 2
-    if last < frontend.last_change(edges, phase, arrivals, latency,
-                                   period) + frontend.PI_SETTLED_EDGES:
-        raise measure.MeasureError("the run ends before the last code has settled")
-    nominal = ((codes[-1] - codes[1]) % CODES) * period / CODES
-    shift = nominal + frontend.wrap(phase[last] - phase[first] - nominal, period)
+    if first < 0 or last <= first:
+        raise measure.MeasureError("no window of rises around the code steps")
+    nominal = ((codes[-1] - codes[0]) % CODES) * period / CODES
+    shift = nominal + pi_sweep.wrap(phase[last] - phase[first] - nominal, period)
     return edges[first:last + 1], falls, period, float(shift)
 
 
-def edge_counts(pieces, latencies, vdd):
+def edge_counts(pieces, vdd):
     """Edges gained or lost and pulses shorter than NARROW on every output, over the turn.
 
-    pieces are the block run's (table, codes, arrivals, codes read), which
-    together step every code of the turn once, the wrap included, and
-    latencies the shortest latency of each output (s). Also gives the
-    median duty cycle farthest from 50 % and the shortest pulse.
+    pieces are the sweep's (table, codes, arrivals), which together step
+    every code of the turn once, the wrap included. Also gives the median
+    duty cycle farthest from 50 % and the shortest pulse.
     """
     result, duty, shortest = {}, [], np.inf
     for output, column, key, offset in OUTPUTS:
         lost = narrow = 0
         cycles = []
-        for table, codes, arrivals, _ in pieces:
-            reference = frontend.rising_crossings(table["x"], table["ck"], 0.0)
+        for table, codes, arrivals in pieces:
+            reference = measure.rising_crossings(table["x"], table["ck"], 0.0)
             own = [(code + offset) % CODES for code in codes]
             rises, falls, period, shift = piece_window(table["x"], table[column], reference, own,
-                                                       arrivals, latencies[key], vdd)
+                                                       arrivals, vdd)
             found = window_edges(rises, falls, shift, period)
             lost += found[0]
             narrow += found[1]

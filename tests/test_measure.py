@@ -217,3 +217,14 @@ def test_eye_of_rejects_mismatched_blocks():
         measure.eye_of([])
     with pytest.raises(measure.MeasureError):
         measure.eye_of([measure.fold(t, v, 2 * UI, 60), measure.fold(t, v, 2 * UI, 60, points=32)])
+
+
+def test_crossings_known():
+    print("a 1 GHz triangle crosses 0.6 V rising at 0.25 ns and falling at 0.75 ns each period")
+    t = np.arange(0, 3e-9 + 1e-12, 10e-12)
+    v = 1.2 * (1 - np.abs((t % 1e-9) / 0.5e-9 - 1))
+    rises = measure.rising_crossings(t, v, 0.6)
+    falls = measure.falling_crossings(t, v, 0.6)
+    assert np.allclose(rises, [0.25e-9, 1.25e-9, 2.25e-9], atol=0.2e-12)
+    assert np.allclose(falls, [0.75e-9, 1.75e-9, 2.75e-9], atol=0.2e-12)
+    assert measure.rising_crossings(t, np.zeros_like(t), 0.6).size == 0

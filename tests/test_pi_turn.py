@@ -1,47 +1,59 @@
-"""Interpolator figures over a turn, on synthetic clock-tree runs"""
+"""Interpolator code sweep and its figures, on synthetic clock-tree runs"""
 
 import numpy as np
 import pytest
 
-from benches import bench, frontend, measure, pi_turn
+from benches import bench, measure, pi_sweep, pi_turn
 
 PERIOD = 1e-9
 CODE = PERIOD / 64
-LATENCY = 4.3e-9
 RAMP = 10e-12
 VDD = 1.2
-LAST = len(frontend.PI_PIECES) - 1
+ARRIVAL = 60e-12
+LAST = len(pi_sweep.PIECES) - 1
+
+
+def line(code):
+    return (0.2e-9 + code * CODE) % PERIOD
 
 
 def bow(amplitude_deg):
-    return lambda code: code * CODE + 0.2e-9 + amplitude_deg / 360 * PERIOD * np.sin(
+    return lambda code: 0.2e-9 + code * CODE + amplitude_deg / 360 * PERIOD * np.sin(
         2 * np.pi * code / 64) ** 2
 
 
 def swapped(code):
-    code = {20: 21, 21: 20}.get(code, code)
-    return 0.2e-9 + code * CODE
+    return 0.2e-9 + {20: 21, 21: 20}.get(code, code) * CODE
 
 
-def rises_of(phase, codes, arrivals, stop, jump=()):
-    """Rising edges of an output whose code takes effect LATENCY after it arrives.
+def emit(phase_of, codes, arrivals, stop, latency, share, start=None):
+    """Rising edges of an output that shows code k on the latency-th edge after its arrival.
 
-    The edges after the start-up jump to codes[1] land jump[i] late while
-    they settle.
+    Edge 0 is the first edge after the arrival. The edge that first shows a
+    step moves by share of it, and the next by all of it. With start given,
+    the output is clkd and steps the sequencer: from start on, every second
+    edge sends the next code, ARRIVAL after the edge, into arrivals.
     """
-    edges, current, shift, n, since = [], 0, phase(codes[0]), 0, None
+    edges, shown, phase, n, after, counted = [], 0, phase_of(codes[0]), 0, {}, 0
     while True:
-        nominal = bench.CLOCK_START + n * PERIOD + shift
-        while current + 1 < len(codes) and nominal >= arrivals[current + 1] + LATENCY:
-            current += 1
-            shift += frontend.wrap(phase(codes[current]) - phase(codes[current - 1]), PERIOD)
-            nominal = bench.CLOCK_START + n * PERIOD + shift
-            since = 0 if current == 1 else None
+        nominal = bench.CLOCK_START + n * PERIOD + phase
         if nominal > stop - PERIOD:
             return np.array(edges)
-        error = jump[since] if since is not None and since < len(jump) else 0.0
-        edges.append(nominal + error)
-        since = None if since is None else since + 1
+        for index in range(1, len(arrivals)):
+            if index not in after and nominal > arrivals[index]:
+                after[index] = n
+        time = nominal
+        following = shown + 1
+        if following < len(codes) and after.get(following) == n - latency:
+            moved = phase + pi_sweep.wrap(phase_of(codes[following]) - phase_of(codes[shown]),
+                                          PERIOD)
+            time = nominal + share * (moved - phase)
+            phase, shown = moved, following
+        if start is not None and time > start and len(arrivals) < len(codes):
+            counted += 1
+            if counted % 2 == 1:
+                arrivals.append(time + ARRIVAL)
+        edges.append(time)
         n += 1
 
 
@@ -54,24 +66,47 @@ def wave(t, rises, falls):
     return np.interp(t, times, levels)
 
 
-def pieces_of(phases, lose=None, glitch=None, jump=()):
-    """Synthetic runs of every piece of the turn: phases maps each output to its phase(code).
+def code_pins(t, codes, arrivals):
+    """Gray code bits of the data interpolator, each bit switching at its step's arrival."""
+    pins = {}
+    for bit in range(6):
+        times, levels = [0.0], [VDD * (bench.gray(codes[0]) >> bit & 1)]
+        for code, arrival in zip(codes[1:], arrivals[1:]):
+            level = VDD * (bench.gray(code) >> bit & 1)
+            if level != levels[-1]:
+                times += [arrival - RAMP, arrival + RAMP]
+                levels += [levels[-1], level]
+        pins[f"p{bit}"] = np.interp(t, times, levels)
+    return pins
+
+
+def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None):
+    """Synthetic runs of every piece of the sweep: phases maps an output to its phase(code).
 
     lose drops the rising edge of (output, piece) nearest to the middle of
-    its run; glitch adds a 100 ps pulse there instead.
+    its run; glitch adds a 100 ps pulse there instead. latencies gives an
+    output a latency of its own.
     """
     pieces = []
-    for index, (first, last) in enumerate(frontend.PI_PIECES):
-        start = frontend.PI_START if index == 0 else frontend.PI_LATER_START
-        codes, arrivals = frontend.code_schedule(first, last, start)
-        stop = arrivals[-1] + 2 * frontend.PI_STEP + frontend.PI_TAIL
+    latencies = latencies or {}
+    for index, (first, last) in enumerate(pi_sweep.PIECES):
+        start = pi_sweep.START if index == 0 else pi_sweep.LATER_START
+        codes = pi_sweep.schedule(first, last)
+        stop = start + ((last - first) * pi_sweep.STEP_PERIODS
+                        + pi_sweep.TAIL_PERIODS) * PERIOD
         t = np.arange(0.0, stop, 1e-12)
-        table = {"x": t, "ck": np.sin(2 * np.pi * (t - bench.CLOCK_START) / PERIOD)}
-        for output, column, _, offset in pi_turn.OUTPUTS:
+        table = {"x": t, "ck": np.sin(2 * np.pi * (t - bench.CLOCK_START) / PERIOD),
+                 "c250": np.zeros_like(t)}
+        arrivals = [0.0]
+        for output, column, _, offset in pi_sweep.OUTPUTS:
             own = [(code + offset) % 64 for code in codes]
-            rises = rises_of(phases.get(output, bow(0.0)), own, arrivals, stop, jump)
+            phase_of = phases.get(output, line)
+            if column in ("cdb", "ceb"):
+                phase_of = (lambda base: lambda code: (base(code) + PERIOD / 2) % PERIOD)(phase_of)
+            rises = emit(phase_of, own, arrivals, stop, latencies.get(output, latency), share,
+                         start if column == "cd" else None)
             falls = rises + PERIOD / 2
-            middle = int(np.argmin(np.abs(rises - (arrivals[0] + stop) / 2)))
+            middle = int(np.argmin(np.abs(rises - (start + stop) / 2)))
             if lose == (output, index):
                 rises, falls = np.delete(rises, middle), np.delete(falls, middle)
             if glitch == (output, index):
@@ -79,19 +114,24 @@ def pieces_of(phases, lose=None, glitch=None, jump=()):
                 rises = np.sort(np.append(rises, extra))
                 falls = np.sort(np.append(falls, extra + 0.1e-9))
             table[column] = wave(t, rises, falls)
-        pieces.append((table, codes, arrivals, range(first, last)))
+        table.update(code_pins(t, codes, arrivals))
+        pieces.append((table, codes, pi_sweep.arrivals(table, codes, VDD)))
     return pieces
 
 
 def figures(pieces):
-    latencies = frontend.pi_latencies(pieces, VDD)
-    tables = frontend.pi_tables(pieces, VDD, latencies)
-    return pi_turn.edge_counts(pieces, latencies, VDD) | pi_turn.phase_figures(tables, PERIOD)
+    tables = pi_sweep.tables(pieces, VDD)
+    return pi_turn.edge_counts(pieces, VDD) | pi_turn.phase_figures(tables, PERIOD)
 
 
 @pytest.fixture(scope="module")
-def ideal():
-    return figures(pieces_of({}))
+def ideal_pieces():
+    return pieces_of({})
+
+
+@pytest.fixture(scope="module")
+def ideal(ideal_pieces):
+    return figures(ideal_pieces)
 
 
 def expected_inl(phase):
@@ -107,6 +147,40 @@ def test_ideal_turn(ideal):
     assert ideal["clock_edges_lost"] == 0
     assert ideal["duty_pct"] == pytest.approx(50, abs=0.5)
     assert ideal["shortest_pulse_ps"] == pytest.approx(500, abs=20)
+
+
+def test_tables_and_latency_known(ideal_pieces):
+    print("every code read at its settled phase; clkd shows a code 3 edges after the first "
+          "edge that follows its arrival")
+    tables = pi_sweep.tables(ideal_pieces, VDD)
+    for code in (0, 1, 31, 32, 33, 63):
+        assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
+        assert tables["edge_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
+        assert tables["data_fall_s"][code] == pytest.approx(
+            (line(code) + PERIOD / 2) % PERIOD, abs=0.5e-12)
+    # from the arrival 60 ps after a clkd edge to the third edge after the next, which has
+    # moved on by two codes meanwhile, less half a period
+    assert tables["data_rise_latency_s"] == pytest.approx(
+        4 * PERIOD - ARRIVAL + 2 * CODE - PERIOD / 2, abs=5e-12)
+
+
+@pytest.mark.parametrize("latency", [2, 3, 4])
+def test_latency_found_whatever_its_parity(latency):
+    print(f"a latency of {latency} edges, with steps two edges apart, reads every code "
+          "where it settles, not one code early or late")
+    tables = pi_sweep.tables(pieces_of({}, latency=latency), VDD)
+    for code in (1, 2, 40, 63):
+        assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
+    # the edges move on by a few codes while the code passes the pipeline
+    delay = (latency + 1) * PERIOD - ARRIVAL - PERIOD / 2
+    assert delay < tables["data_rise_latency_s"] < delay + 4 * CODE
+
+
+def test_partial_first_edge_is_not_read():
+    print("the first edge showing a step moves by 60 % of it; the table reads the next edge")
+    tables = pi_sweep.tables(pieces_of({}, share=0.6), VDD)
+    for code in (1, 17, 50):
+        assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
 
 
 @pytest.mark.parametrize("data, edge", [(4.0, 8.0), (8.0, 4.0)])
@@ -130,35 +204,58 @@ def test_swapped_codes_step_back_once():
 @pytest.mark.parametrize("output, piece", [("clkd", 0), ("clkeb", LAST)])
 def test_lost_edge_counts_once(output, piece):
     print(f"a rising edge of {output} left out in piece {piece} counts as one lost edge")
-    found = figures(pieces_of({}, lose=(output, piece)))
+    found = pi_turn.edge_counts(pieces_of({}, lose=(output, piece)), VDD)
     assert found[f"{output}_edges_lost"] == 1
     assert found["clock_edges_lost"] == 1
 
 
 def test_glitch_counts():
     print("a 100 ps pulse on clkdb counts as a gained edge and narrow pulses")
-    found = figures(pieces_of({}, glitch=("clkdb", LAST)))
+    found = pi_turn.edge_counts(pieces_of({}, glitch=("clkdb", LAST)), VDD)
     assert found["clkdb_edges_lost"] >= 2
     assert found["clkd_edges_lost"] == 0
     assert found["shortest_pulse_ps"] < 150
 
 
-def test_first_code_of_a_piece_is_read_where_the_piece_before_ends():
-    print("edges settling 12, 8 and 4 ps late after each start-up jump leave the table exact")
-    pieces = pieces_of({}, jump=(12e-12, 8e-12, 4e-12))
-    tables = frontend.pi_tables(pieces, VDD)
-    for code in (0, 16, 32, 48):
-        assert tables["data_rise_s"][code] == pytest.approx(bow(0.0)(code), abs=0.5e-12)
-
-
-def test_run_ending_early_fails():
-    pieces = pieces_of({})
-    table, codes, arrivals, read = pieces[LAST]
+def test_run_ending_early_fails(ideal_pieces):
+    table, codes, arrivals = ideal_pieces[LAST]
     keep = table["x"] < arrivals[-1] + 2e-9
     short = {name: values[keep] for name, values in table.items()}
-    pieces[LAST] = (short, codes, arrivals, read)
     with pytest.raises(measure.MeasureError):
-        figures(pieces)
+        pi_sweep.tables([ideal_pieces[0], (short, codes, arrivals)], VDD)
+
+
+def test_missing_piece_fails(ideal_pieces):
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.tables(ideal_pieces[:1], VDD)
+
+
+def test_stuck_clock_fails(ideal_pieces):
+    table, codes, arrivals = ideal_pieces[0]
+    stuck = dict(table, cd=np.zeros_like(table["x"]))
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.tables([(stuck, codes, arrivals), ideal_pieces[1]], VDD)
+
+
+def test_code_pins_must_follow_the_schedule(ideal_pieces):
+    table, codes, arrivals = ideal_pieces[0]
+    print("pins that skip a step, flip the wrong bit or start on another code fail")
+    skipped = dict(table, p0=np.full_like(table["x"], table["p0"][0]))
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.arrivals(skipped, codes, VDD)
+    wrong = dict(table, p0=table["p1"], p1=table["p0"])
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.arrivals(wrong, codes, VDD)
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.arrivals(table, [(code + 1) % 64 for code in codes], VDD)
+
+
+def test_arrivals_known(ideal_pieces):
+    table, codes, arrivals = ideal_pieces[0]
+    steps = np.diff(arrivals[1:])
+    assert arrivals[0] == 0.0 and len(arrivals) == len(codes)
+    assert arrivals[1] > pi_sweep.START
+    assert np.allclose(steps[1:], 2 * PERIOD + CODE, atol=3e-12)
 
 
 @pytest.mark.parametrize("phases", [np.full(63, 1e-10), np.append(np.full(63, 1e-10), np.nan)])
@@ -182,3 +279,47 @@ def test_window_counts_against_the_drift():
     assert (lost, narrow) == (0, 0)
     lost, _, _, _ = pi_turn.window_edges(rises, rises + 0.5e-9, 0.0, PERIOD)
     assert lost == 1
+
+
+def test_word_clock_known():
+    print("clk250 rises 150 ps after every fourth clkd edge, the third after reset release")
+    t = np.arange(0, 30e-9, 5e-12)
+    clkd_edges = bench.CLOCK_START + 0.3e-9 + np.arange(30) * PERIOD
+    cd = np.zeros_like(t)
+    for edge in clkd_edges:
+        cd[(t >= edge) & (t < edge + PERIOD / 2)] = 1.2
+    release = bench.RESET_RELEASE + 50e-12
+    after = clkd_edges[clkd_edges > release]
+    c250 = np.zeros_like(t)
+    for edge in after[2::4]:
+        c250[(t >= edge + 150e-12) & (t < edge + 150e-12 + 2e-9)] = 1.2
+    table = {"x": t, "cd": cd, "c250": c250}
+    found = pi_sweep.word_clock(table, 1.2, 25e-9)
+    assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
+    assert found["clk250_phase"] == 2
+
+
+def test_word_clock_fails_without_clk250():
+    t = np.arange(0, 30e-9, 5e-12)
+    table = {"x": t, "cd": np.where((t % PERIOD) < PERIOD / 2, 1.2, 0.0), "c250": np.zeros_like(t)}
+    with pytest.raises(measure.MeasureError):
+        pi_sweep.word_clock(table, 1.2, 25e-9)
+
+
+def test_clock_tree_is_cut_from_the_lane():
+    text = pi_sweep.clock_tree()
+    assert text.startswith(".subckt lane_clocks ")
+    assert text.count("\nxs") == 4 and "xpid " in text and "xpie " in text and "xdiv " in text
+    assert "xbias " in text and "xfront" not in text and "rx_front" not in text
+
+
+def test_sequencer_steps_on_clkd():
+    print("the bench logic counts from the piece's first code for pid and sixteen ahead for pie")
+    text = pi_sweep.sequencer(5, 32, pi_sweep.START, VDD)
+    assert "asense_clk [clkd] [clk_d] sense" in text
+    assert text.count("d_dff") == 13
+    assert "pid_flop0 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
+    assert "pie_flop4 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
+    assert "pie_flop0 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
+    assert "pid_flop2 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
+    assert "pid_flop1 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)" in text

@@ -1,0 +1,330 @@
+"""Interpolator code sweep in the lane's clock tree"""
+
+import numpy as np
+
+from benches import bench, measure, spice
+from benches.corner_env import ROOT
+
+CODES = 64
+STEP_PERIODS = 2
+START = 16e-9
+LATER_START = 12e-9
+TAIL_PERIODS = 7
+PIECES = ((0, 32), (32, 64))
+ARRIVAL = 40e-12
+BIT_SKEW = 12e-12
+BIT_EDGE = 50e-12
+# A looser relative tolerance than the lane's costs 29 % less run time and moves the tables by
+# 0.8 ps on average and 1.7 ps at most against reltol=3e-3 (codes 0 to 32 at tt).
+OPTIONS = ".options reltol=1e-2 klu\n"
+COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"] + [f"p{bit}" for bit in range(6)]
+
+# output, table column, phase table and code offset of each interpolator output
+OUTPUTS = (("clkd", "cd", "data_rise", 0), ("clkdb", "cdb", "data_fall", 0),
+           ("clke", "ce", "edge_rise", 16), ("clkeb", "ceb", "edge_fall", 16))
+
+
+def clock_tree():
+    """Subcircuit lane_clocks: the lane's clock tree and every stage that it drives.
+
+    It is cut out of lane_rx and rx_front in the lane's own netlist, so it
+    follows their changes: lane_rx without rx_front, plus rx_front's slicers
+    and the wire loads on the LA output. The slicers' inputs lap and lan
+    become ports. The three demuxes clocked on clkd alone load it as one
+    demux of three times the size (m=3), which costs a third of their
+    simulation time.
+    """
+    text = (ROOT / "spice/lane_rx.sp").read_text()
+    blocks = {}
+    for name in ("rx_front", "lane_rx"):
+        start = text.index(f".subckt {name} ")
+        end = text.index(f".ends {name}", start)
+        blocks[name] = spice.logical_lines(text[start:end].splitlines())[1:]
+    body = [line for line in blocks["lane_rx"] if not line.lower().startswith("xfront")]
+    body += [line for line in blocks["rx_front"]
+             if line.lower().startswith("xs") or (line.lower().startswith("cw")
+                                                   and line.split()[1] in ("lap", "lan"))]
+    if not any(line.lower().startswith("xbias") for line in body):
+        raise measure.MeasureError("lane_rx no longer holds the bias cell")
+    if not any(line.lower().startswith("xpid") for line in body) or len(
+            [line for line in body if line.lower().startswith("xs")]) != 4:
+        raise measure.MeasureError("lane_rx no longer holds the interpolators and four slicers")
+
+    # fold the demuxes with equal clock pins into one of three times the size
+    demuxes = [line for line in body if line.lower().startswith("xdm")]
+    same = [line for line in demuxes if line.split()[2:4] == ["clkd", "clkd"]]
+    if len(demuxes) != 4 or len(same) != 3:
+        raise measure.MeasureError("lane_rx no longer clocks three demuxes on clkd alone")
+    body = [line for line in body if line not in same[1:]]
+    body[body.index(same[0])] = same[0] + " m=3"
+    ports = ("ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
+             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd vss")
+    return "\n".join([f".subckt lane_clocks {ports}"] + body + [".ends lane_clocks"]) + "\n"
+
+
+def bits(value):
+    return [(value >> position) & 1 for position in range(6)]
+
+
+def sequencer(first, steps, start, vdd):
+    """Bench logic that steps pid from first, and pie sixteen codes ahead, on clkd.
+
+    clkd is sensed without load. From start on, a divider steps a binary
+    counter for each interpolator every STEP_PERIODS clkd edges, and its Gray
+    code drives the code pins through 100 ohm with BIT_EDGE edges, bit b
+    ARRIVAL + b * BIT_SKEW after the clkd edge, as from the logic's flip-flops
+    behind unmatched wires. Every code then reaches each interpolator at one
+    phase of its own clock, so its latency is a whole number of edges.
+    """
+    # the last step comes on the clkd edge before stop and the one after stop would be the next
+    stop = start + (steps * STEP_PERIODS - 0.5) * bench.CLOCK_PERIOD
+    lines = ["* code sequencer on clkd",
+             f".model sense adc_bridge(in_low={vdd / 2 - 0.05:.3f} in_high={vdd / 2 + 0.05:.3f} "
+             "rise_delay=1e-12 fall_delay=1e-12)",
+             ".model gate_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+             ".model gate_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)",
+             ".model gate_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+             f".model drive dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} "
+             f"t_rise={BIT_EDGE:.3e} t_fall={BIT_EDGE:.3e})",
+             f"ven step_en 0 pwl(0 0 {start:.4e} 0 {start + 10e-12:.4e} {vdd:.3f} "
+             f"{stop:.4e} {vdd:.3f} {stop + 10e-12:.4e} 0)",
+             "asense_clk [clkd] [clk_d] sense", "asense_en [step_en] [en_d] sense",
+             "aen_inv en_d en_n gate_inv",
+             ".model divider d_dff(clk_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)",
+             "adiv half_n clk_d NULL en_n half half_n divider"]
+    if STEP_PERIODS != 2:
+        raise measure.MeasureError("the sequencer divides clkd by two")
+    for prefix, code in (("pid", first % CODES), ("pie", (first + 16) % CODES)):
+        initial = bits(code)
+        for position in range(6):
+            lines.append(f".model {prefix}_flop{position} d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 "
+                         f"ic={initial[position]})")
+            lines.append(f".model {prefix}_delay{position} d_buffer(rise_delay="
+                         f"{ARRIVAL + position * BIT_SKEW:.4e} fall_delay="
+                         f"{ARRIVAL + position * BIT_SKEW:.4e})")
+
+        # synchronous binary counter
+        lines.append(f"a{prefix}_b0 {prefix}_b0_n half NULL NULL {prefix}_b0 {prefix}_b0_n "
+                     f"{prefix}_flop0")
+        for position in range(1, 6):
+            lower = " ".join(f"{prefix}_b{index}" for index in range(position))
+            if position == 1:
+                lines.append(f"a{prefix}_c1 [{lower} {lower}] {prefix}_c1 gate_and")
+            else:
+                lines.append(f"a{prefix}_c{position} [{lower}] {prefix}_c{position} gate_and")
+            lines.append(f"a{prefix}_t{position} [{prefix}_b{position} {prefix}_c{position}] "
+                         f"{prefix}_n{position} gate_xor")
+            lines.append(f"a{prefix}_b{position} {prefix}_n{position} half NULL NULL "
+                         f"{prefix}_b{position} NULL {prefix}_flop{position}")
+
+        # Gray code to the pins
+        for position in range(6):
+            if position < 5:
+                lines.append(f"a{prefix}_g{position} [{prefix}_b{position} "
+                             f"{prefix}_b{position + 1}] {prefix}_g{position} gate_xor")
+            else:
+                lines.append(f"a{prefix}_g5 [{prefix}_b5 {prefix}_b5] {prefix}_g5 gate_and")
+            lines.append(f"a{prefix}_d{position} {prefix}_g{position} {prefix}_s{position} "
+                         f"{prefix}_delay{position}")
+            lines.append(f"a{prefix}_v{position} [{prefix}_s{position}] [{prefix}{position}_v] "
+                         "drive")
+            lines.append(f"r{prefix}{position} {prefix}{position}_v {prefix}{position} 100")
+    return "\n".join(lines) + "\n"
+
+
+def schedule(first, last):
+    """Codes of one piece: first stands from start-up, then one step a code up to last."""
+    return [code % CODES for code in range(first, last + 1)]
+
+
+def deck(corner, common_mode, first, last, start):
+    """Deck of one piece of the code sweep."""
+    steps = last - first
+    stop = start + (steps * STEP_PERIODS + TAIL_PERIODS) * bench.CLOCK_PERIOD
+    text = corner.preamble(f"interpolator phase tables at the lane's clock loads, codes {first} "
+                           f"to {last}")
+    text += clock_tree()
+    text += bench.supply(corner.vdd, ramp=True)
+    text += bench.clocks()
+    text += bench.reset()
+    text += (f"vlap lap_s 0 {common_mode + 0.05:.4f}\nvlan lan_s 0 {common_mode - 0.05:.4f}\n"
+             "rlap lap_s lap 100\nrlan lan_s lan 100\n")
+    text += sequencer(first, steps, start, corner.vdd)
+    text += ("xclocks ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
+             "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 "
+             "lane_clocks\n")
+    text += OPTIONS
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               "save ckip ckin clkd clkdb clke clkeb clk250 "
+               + " ".join(f"pid{bit}" for bit in range(6)),
+               f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
+               "let cd = v(clkd)", "let cdb = v(clkdb)", "let ce = v(clke)", "let ceb = v(clkeb)",
+               "let c250 = v(clk250)"]
+    control += [f"let p{bit} = v(pid{bit})" for bit in range(6)]
+    control += [f"wrdata pi_phase_{first}.txt " + " ".join(COLUMNS), "rusage totcputime",
+                ".endc", ".end"]
+    path = corner.folder / f"pi_phase_{first}.sp"
+    path.write_text(text + "\n".join(control) + "\n")
+    return path
+
+
+def decks(corner, common_mode):
+    """Decks of every piece, as (path, first code, last code)."""
+    made = []
+    for index, (first, last) in enumerate(PIECES):
+        made.append((deck(corner, common_mode, first, last, START if index == 0 else LATER_START),
+                     first, last))
+    return made
+
+
+def read_pieces(corner, made):
+    """Tables of the pieces after their runs, as (table, codes, arrivals)."""
+    pieces = []
+    for path, first, last in made:
+        table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", COLUMNS)
+        codes = schedule(first, last)
+        pieces.append((table, codes, arrivals(table, codes, corner.vdd)))
+    return pieces
+
+
+def arrivals(table, codes, vdd):
+    """Time at which each code of the piece reached the data interpolator's pins.
+
+    The first code stands from start-up (time 0). Each step flips one Gray
+    bit, and the pins must hold the Gray code of each code in turn.
+    """
+    t = table["x"]
+    flips = []
+    for bit in range(6):
+        wave = table[f"p{bit}"]
+        if (wave[0] > vdd / 2) != bool(bench.gray(codes[0]) >> bit & 1):
+            raise measure.MeasureError(f"pid bit {bit} does not start at code {codes[0]}")
+        flips += [(time, bit) for time in measure.rising_crossings(t, wave, vdd / 2)]
+        flips += [(time, bit) for time in measure.falling_crossings(t, wave, vdd / 2)]
+    flips.sort()
+    if len(flips) != len(codes) - 1:
+        raise measure.MeasureError(f"{len(flips)} code bit changes for {len(codes) - 1} steps")
+    times = [0.0]
+    for (time, bit), previous, code in zip(flips, codes[:-1], codes[1:]):
+        if bench.gray(previous) ^ bench.gray(code) != 1 << bit:
+            raise measure.MeasureError(f"the step to code {code} flipped bit {bit}")
+        times.append(float(time))
+    return times
+
+
+def wrap(step, period):
+    """Phase step wrapped into (-period/2, period/2]."""
+    return period / 2 - (period / 2 - np.asarray(step, dtype=float)) % period
+
+
+def edge_phases(edges, reference):
+    """Edges after the first reference edge, their phase (s) and the reference period."""
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if edges.size < 4 or reference.size < 4:
+        raise measure.MeasureError("too few clock edges to read a phase table")
+    period = float(np.median(np.diff(reference)))
+    edges = edges[edges > reference[0]]
+    index = np.searchsorted(reference, edges, side="right") - 1
+    return edges, (edges - reference[index]) % period, period
+
+
+def latency_edges(edges, phase, period, arrivals):
+    """Edges from a code's arrival to the first edge that shows it (the first after it is 0).
+
+    The codes reach the interpolator at one phase of its own clock, so the
+    latency is the same for every step. Codes stand STEP_PERIODS edges, and
+    the edges that show a step are those whose jump is largest over all
+    steps. Of those, the latency is the first at which the first step has
+    moved the phase by 40 % of a nominal code from where the start-up code
+    stood, because until then the phase stands still.
+    """
+    jumps = np.concatenate(([0.0], wrap(np.diff(phase), period)))
+    firsts = np.searchsorted(edges, arrivals[1:])
+    if firsts[0] < 1 or firsts[-1] + STEP_PERIODS >= edges.size:
+        raise measure.MeasureError("the run does not hold the edges around every step")
+    medians = [float(np.median(jumps[firsts + shift])) for shift in range(STEP_PERIODS)]
+    parity = int(np.argmax(medians))
+    standing = phase[firsts[0] - 1]
+    for latency in range(parity, 3 * STEP_PERIODS + parity, STEP_PERIODS):
+        if wrap(phase[firsts[0] + latency] - standing, period) > 0.4 * period / CODES:
+            return latency
+    raise measure.MeasureError("the first step never shows on the edges")
+
+
+def read_codes(edges, reference, codes, arrivals):
+    """Settled phase of every code of a piece, and its latency from arrival to the edge (s).
+
+    Each code is read on the edge after the one that first shows it, which
+    is the last edge before the next code shows, and the last code likewise.
+    The first code has stood since start-up. The latency is the median time
+    from an arrival to the edge that first shows the code.
+    """
+    edges, phase, period = edge_phases(edges, reference)
+    latency = latency_edges(edges, phase, period, arrivals)
+    shows = np.searchsorted(edges, arrivals[1:]) + latency
+    if shows[-1] + 1 >= edges.size:
+        raise measure.MeasureError("the run ends before the last code has settled")
+    if np.any(np.diff(shows) < 2):
+        raise measure.MeasureError("a code shows on fewer than two edges")
+    reads = np.concatenate(([shows[0] - 1], shows + 1))
+    delay = float(np.median(edges[shows] - np.asarray(arrivals[1:])))
+    return [float(phase[read]) for read in reads], delay
+
+
+def output_edges(table, column, vdd):
+    """Rising edges of one output and of the I clock."""
+    return (measure.rising_crossings(table["x"], table[column], vdd / 2),
+            measure.rising_crossings(table["x"], table["ck"], 0.0))
+
+
+def tables(pieces, vdd):
+    """Phase tables of both interpolators on both edges and their latencies, from the pieces.
+
+    Every code is read after a one-code step. The code a piece starts on
+    has stood since start-up and is read at the end of the piece before.
+    A latency is the time from a code's arrival to the first clkd or clke
+    edge that shows it, less half a period: the model applies a code on the
+    first edge at least that long after it arrives, so an arrival up to half
+    a period either side of the bench's takes effect on the same edge.
+    """
+    result = {}
+    for output, column, key, offset in OUTPUTS:
+        phases, delays = {}, []
+        for table, codes, times in pieces:
+            own = [(code + offset) % CODES for code in codes]
+            read, delay = read_codes(*output_edges(table, column, vdd), own, times)
+            phases.update(zip(own[1:], read[1:]))
+            delays.append(delay)
+        missing = sorted(set(range(CODES)) - set(phases))
+        if missing:
+            raise measure.MeasureError(f"{output}: no phase for codes {missing}")
+        result[key + "_s"] = [phases[code] for code in range(CODES)]
+        result[key + "_latency_s"] = min(delays) - bench.CLOCK_PERIOD / 2
+    return result
+
+
+def word_clock(table, vdd, before):
+    """clk250 against clkd while the first code stands: delay, and clkd edges from reset.
+
+    clk250_phase counts the clkd rising edges after reset release up to the
+    one that makes the first clk250 rising edge, less one.
+    """
+    t = table["x"]
+    clkd = measure.rising_crossings(t, table["cd"], vdd / 2)
+    words = measure.rising_crossings(t, table["c250"], vdd / 2)
+    release = bench.RESET_RELEASE + 50e-12
+    words = words[(words > release) & (words < before)]
+    if words.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two rising edges before the code sweep")
+    delays = []
+    for word in words:
+        previous = clkd[clkd < word]
+        if previous.size == 0:
+            raise measure.MeasureError("clk250 rises before the first clkd edge")
+        delays.append(word - previous[-1])
+    if np.ptp(delays) > 20e-12 or not 0 < np.median(delays) < 0.8 * bench.CLOCK_PERIOD:
+        raise measure.MeasureError("clk250 does not follow clkd by one steady delay")
+    first = clkd[clkd < words[0]][-1]
+    count = int(np.count_nonzero((clkd > release) & (clkd <= first)))
+    return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
