@@ -219,24 +219,46 @@ C {lab_pin.sym} 1160 1000 0 0 {name=l148 lab=b1}
 C {lab_pin.sym} 1160 1040 0 0 {name=l149 lab=b0}
 C {lab_pin.sym} 1280 1000 0 0 {name=l150 lab=gr7}
 T {local bias at a quarter of the vbn current density: vdsat 70 mV lower at ss} -20 1210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l901 lab=pb}
-C {lab_pin.sym} -20 1300 0 0 {name=l902 lab=vbn}
-C {lab_pin.sym} 20 1330 0 1 {name=l903 lab=vss}
-C {lab_pin.sym} 20 1300 0 1 {name=l904 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=M6 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l905 lab=vdd}
-C {lab_pin.sym} 180 1300 0 0 {name=l906 lab=pb}
-C {lab_pin.sym} 220 1330 0 1 {name=l907 lab=pb}
-C {lab_pin.sym} 220 1300 0 1 {name=l908 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l909 lab=vdd}
-C {lab_pin.sym} 380 1300 0 0 {name=l910 lab=pb}
-C {lab_pin.sym} 420 1330 0 1 {name=l911 lab=vbl}
-C {lab_pin.sym} 420 1300 0 1 {name=l912 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=l913 lab=vbl}
-C {lab_pin.sym} 580 1300 0 0 {name=l914 lab=vbl}
-C {lab_pin.sym} 620 1330 0 1 {name=l915 lab=vss}
-C {lab_pin.sym} 620 1300 0 1 {name=l916 lab=vss}
-T {one vbn unit, mirrored at half into vbl} -20 1230 0 0 0.2 0.2 {}
+T {one vbn unit, mirrored at half into vbl. A wide device stacked on each copy's gate holds the copy's drain near 0.2 V, so the unit does not follow vdd.} -20 1230 0 0 0.2 0.2 {}
+T {4.6 um: 50 uA at the 0.2 V that the stack leaves it} -20 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M5 l=0.5u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 1320 0 1 {name=l901 lab=nb}
+C {lab_pin.sym} 0 1350 0 0 {name=l902 lab=vbn}
+C {lab_pin.sym} 40 1380 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 40 1350 0 1 {name=l904 lab=vss}
+T {stacked on the same gate} -20 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1510 0 0 {name=M9 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 1480 0 1 {name=l905 lab=pb}
+C {lab_pin.sym} 0 1510 0 0 {name=l906 lab=vbn}
+C {lab_pin.sym} 40 1540 0 1 {name=l907 lab=nb}
+C {lab_pin.sym} 40 1510 0 1 {name=l908 lab=vss}
+T {two units, the diode} 180 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1350 0 0 {name=M6 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1320 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 200 1350 0 0 {name=l910 lab=pb}
+C {lab_pin.sym} 240 1380 0 1 {name=l911 lab=pc}
+C {lab_pin.sym} 240 1350 0 1 {name=l912 lab=vdd}
+T {stacked on the same gate} 180 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1510 0 0 {name=M10 l=1u w=20u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1480 0 1 {name=l913 lab=pc}
+C {lab_pin.sym} 200 1510 0 0 {name=l914 lab=pb}
+C {lab_pin.sym} 240 1540 0 1 {name=l915 lab=pb}
+C {lab_pin.sym} 240 1510 0 1 {name=l916 lab=vdd}
+T {one unit, 25 uA} 380 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1350 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1320 0 1 {name=l917 lab=vdd}
+C {lab_pin.sym} 400 1350 0 0 {name=l918 lab=pb}
+C {lab_pin.sym} 440 1380 0 1 {name=l919 lab=pd}
+C {lab_pin.sym} 440 1350 0 1 {name=l920 lab=vdd}
+T {stacked on the same gate} 380 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1510 0 0 {name=M18 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1480 0 1 {name=l921 lab=pd}
+C {lab_pin.sym} 400 1510 0 0 {name=l922 lab=pb}
+C {lab_pin.sym} 440 1540 0 1 {name=l923 lab=vbl}
+C {lab_pin.sym} 440 1510 0 1 {name=l924 lab=vdd}
+T {tail reference, the tails' length} 580 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1350 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1320 0 1 {name=l925 lab=vbl}
+C {lab_pin.sym} 600 1350 0 0 {name=l926 lab=vbl}
+C {lab_pin.sym} 640 1380 0 1 {name=l927 lab=vss}
+C {lab_pin.sym} 640 1350 0 1 {name=l928 lab=vss}

@@ -111,24 +111,46 @@ C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}
-T {one vbn unit, mirrored at half into vbl} -40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l901 lab=pb}
-C {lab_pin.sym} -20 520 0 0 {name=l902 lab=vbn}
-C {lab_pin.sym} 20 550 0 1 {name=l903 lab=vss}
-C {lab_pin.sym} 20 520 0 1 {name=l904 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M15 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 1 {name=l905 lab=vdd}
-C {lab_pin.sym} 180 520 0 0 {name=l906 lab=pb}
-C {lab_pin.sym} 220 550 0 1 {name=l907 lab=pb}
-C {lab_pin.sym} 220 520 0 1 {name=l908 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 490 0 1 {name=l909 lab=vdd}
-C {lab_pin.sym} 380 520 0 0 {name=l910 lab=pb}
-C {lab_pin.sym} 420 550 0 1 {name=l911 lab=vbl}
-C {lab_pin.sym} 420 520 0 1 {name=l912 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 490 0 1 {name=l913 lab=vbl}
-C {lab_pin.sym} 580 520 0 0 {name=l914 lab=vbl}
-C {lab_pin.sym} 620 550 0 1 {name=l915 lab=vss}
-C {lab_pin.sym} 620 520 0 1 {name=l916 lab=vss}
+T {one vbn unit, mirrored at half into vbl. A wide device stacked on each copy's gate holds the copy's drain near 0.2 V, so the unit does not follow vdd.} -40 440 0 0 0.2 0.2 {}
+T {4.6 um: 50 uA at the 0.2 V that the stack leaves it} -40 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M14 l=0.5u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l901 lab=nb}
+C {lab_pin.sym} -20 560 0 0 {name=l902 lab=vbn}
+C {lab_pin.sym} 20 590 0 1 {name=l903 lab=vss}
+C {lab_pin.sym} 20 560 0 1 {name=l904 lab=vss}
+T {stacked on the same gate} -40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M18 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l905 lab=pb}
+C {lab_pin.sym} -20 720 0 0 {name=l906 lab=vbn}
+C {lab_pin.sym} 20 750 0 1 {name=l907 lab=nb}
+C {lab_pin.sym} 20 720 0 1 {name=l908 lab=vss}
+T {two units, the diode} 160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 560 0 0 {name=M15 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 180 560 0 0 {name=l910 lab=pb}
+C {lab_pin.sym} 220 590 0 1 {name=l911 lab=pc}
+C {lab_pin.sym} 220 560 0 1 {name=l912 lab=vdd}
+T {stacked on the same gate} 160 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=M19 l=1u w=20u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 690 0 1 {name=l913 lab=pc}
+C {lab_pin.sym} 180 720 0 0 {name=l914 lab=pb}
+C {lab_pin.sym} 220 750 0 1 {name=l915 lab=pb}
+C {lab_pin.sym} 220 720 0 1 {name=l916 lab=vdd}
+T {one unit, 25 uA} 360 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l917 lab=vdd}
+C {lab_pin.sym} 380 560 0 0 {name=l918 lab=pb}
+C {lab_pin.sym} 420 590 0 1 {name=l919 lab=pd}
+C {lab_pin.sym} 420 560 0 1 {name=l920 lab=vdd}
+T {stacked on the same gate} 360 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M20 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 690 0 1 {name=l921 lab=pd}
+C {lab_pin.sym} 380 720 0 0 {name=l922 lab=pb}
+C {lab_pin.sym} 420 750 0 1 {name=l923 lab=vbl}
+C {lab_pin.sym} 420 720 0 1 {name=l924 lab=vdd}
+T {tail reference, the tails' length} 560 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 530 0 1 {name=l925 lab=vbl}
+C {lab_pin.sym} 580 560 0 0 {name=l926 lab=vbl}
+C {lab_pin.sym} 620 590 0 1 {name=l927 lab=vss}
+C {lab_pin.sym} 620 560 0 1 {name=l928 lab=vss}
