@@ -1,7 +1,7 @@
 ctle boost at the eight codes, and tail headroom
 
 .include ../spice/ctle.sp
-.param b2v=0 b1v=0 b0v=0 rtx=50 vdiff=0
+.param b2v=0 b1v=0 b0v=0 rtx=50 vdiff=0 dhv=1 dlv=0
 
 * bias
 iref vdd iref 50u
@@ -31,56 +31,64 @@ xla outp outn lap lan vbn vdd 0 la_cell
 cwla1 lap 0 20f
 cwla2 lan 0 20f
 
-* offset DAC at code 32
-xdac outp outn vddc 0 0 0 0 0 vbn vddc 0 offset_dac
+* offset DAC, code 32 unless the headroom loop sets it
+vdh dh 0 {vdd*dhv}
+vdl dl 0 {vdd*dlv}
+xdac outp outn dh dl dl dl dl dl vbn vddc 0 offset_dac
 
 .control
 
-* tail headroom at codes 0 and 7: line idle, and a long run at +-0.39 V on the pad
+* tail headroom at codes 0 and 7 with the dac at codes 0, 32 and 63: line idle, and a long run at +-0.39 V on the pad
 let worst = 1e6
 let reads = 0
 set worstdev = none
 foreach code 0 7
- foreach case 0 1 -1
-  let bit = $code/7
-  alterparam b2v = $&bit
-  alterparam b1v = $&bit
-  alterparam b0v = $&bit
-  if $case = 0
-   alterparam rtx = 1e9
-   alterparam vdiff = 0
-  else
-   alterparam rtx = 50
-   alterparam vdiff = {0.39*$case}
-  end
-  reset
-  op
-  let pad = 1000*(v(inp) - v(inn))
-  let padcm = (v(inp) + v(inn))/2
-  echo "code $code, pad $&pad mV about $&padcm V"
-  foreach dev xctle.x1.xm3 xctle.x1.xm4 xctle.x2.xm3 xctle.x2.xm4
-   unlet vds vdsat margin
-   let vds = @n.{$dev}.nsg13_lv_nmos[vds]
-   let vdsat = @n.{$dev}.nsg13_lv_nmos[vdss]
-   let margin = 1000*(vds - vdsat)
-   let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
-   echo "  $dev: vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
-   if margin lt worst
-    let worst = margin
-    set worstdev = "$dev at code $code, pad $&pad mV"
+ foreach dac 0 32 63
+  foreach case 0 1 -1
+   let bit = $code/7
+   alterparam b2v = $&bit
+   alterparam b1v = $&bit
+   alterparam b0v = $&bit
+   alterparam dhv = {floor($dac/32)}
+   alterparam dlv = {floor($dac/63)}
+   if $case = 0
+    alterparam rtx = 1e9
+    alterparam vdiff = 0
+   else
+    alterparam rtx = 50
+    alterparam vdiff = {0.39*$case}
+   end
+   reset
+   op
+   let pad = 1000*(v(inp) - v(inn))
+   let padcm = (v(inp) + v(inn))/2
+   echo "code $code, dac code $dac, pad $&pad mV about $&padcm V"
+   foreach dev xctle.x1.xm3 xctle.x1.xm4 xctle.x2.xm3 xctle.x2.xm4
+    unlet vds vdsat margin
+    let vds = @n.{$dev}.nsg13_lv_nmos[vds]
+    let vdsat = @n.{$dev}.nsg13_lv_nmos[vdss]
+    let margin = 1000*(vds - vdsat)
+    let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
+    echo "  $dev: vds $&vds V, vdsat $&vdsat V, margin $&margin mV"
+    if margin lt worst
+     let worst = margin
+     set worstdev = "$dev at code $code, dac code $dac, pad $&pad mV"
+    end
    end
   end
  end
 end
 alterparam rtx = 50
 alterparam vdiff = 0
+alterparam dhv = 1
+alterparam dlv = 0
 
-* every tail read in all six cases, or no figure
-if reads = 24
+* every tail read in all 18 cases, or no figure
+if reads = 72
  echo "least tail margin at $worstdev"
  echo "tail_margin_mv = $&worst"
 else
- echo "tail margin read from $&reads of 24 tails, figure void"
+ echo "tail margin read from $&reads of 72 tails, figure void"
 end
 
 * boost, referred to the pad

@@ -1,8 +1,8 @@
-la response and limiting swing, driven by the ctle, and tail headroom
+la response and limiting swing, driven by the ctle, and saturation headroom
 
 .include ../spice/ctle.sp
 .include ../spice/la.sp
-.param bv=0 rtx=50 vdiff=0
+.param bv=0 rtx=50 vdiff=0 dhv=1 dlv=0
 
 * bias
 iref vdd iref 50u
@@ -19,11 +19,13 @@ vtxn txn 0 dc {0.85 - vdiff} ac -0.5 pulse({0.85 + 0.04} {0.85 - 0.04} 0.2n 40p 
 rtxp txp rxp {rtx}
 rtxn txn rxn {rtx}
 
-* termination and ctle at code 0, so the la sees the ctle's own output common mode and resistance
+* termination, ctle at code 0 and dac at code 32, so the la sees the ctle's own output common mode and resistance
 xterm rxp rxn vdd 0 rx_term
 vb b 0 {vdd*bv}
 xctle rxp rxn inp inn b b b vbn vdd 0 ctle
-xdac inp inn vdd 0 0 0 0 0 vbn vdd 0 offset_dac
+vdh dh 0 {vdd*dhv}
+vdl dl 0 {vdd*dlv}
+xdac inp inn dh dl dl dl dl dl vbn vdd 0 offset_dac
 cwin1 inp 0 10f
 cwin2 inn 0 10f
 
@@ -41,51 +43,58 @@ cwout2 outn 0 20f
 
 .control
 
-* tail headroom with the ctle at codes 0 and 7: line idle, and a long run at +-0.39 V on the pad
+* saturation headroom of the tails, the active-feedback pairs and the negative-capacitance pairs
+* with the ctle at codes 0 and 7 and the dac at codes 0, 32 and 63: line idle, and a long run at +-0.39 V on the pad
 let worst = 1e6
 let reads = 0
 set worstdev = none
 foreach code 0 7
- foreach case 0 1 -1
-  alterparam bv = {$code/7}
-  if $case = 0
-   alterparam rtx = 1e9
-   alterparam vdiff = 0
-  else
-   alterparam rtx = 50
-   alterparam vdiff = {0.39*$case}
-  end
-  reset
-  op
-  let pad = 1000*(v(rxp) - v(rxn))
-  let incm = (v(inp) + v(inn))/2
-  echo "ctle code $code, pad $&pad mV, la input common mode $&incm V"
-  foreach cell x1 x2 x3
-   foreach tail xm3 xm6 xm9 xm12 xm13
-    unlet vds vdsat margin
-    let vds = @n.xla.{$cell}.{$tail}.nsg13_lv_nmos[vds]
-    let vdsat = @n.xla.{$cell}.{$tail}.nsg13_lv_nmos[vdss]
-    let margin = 1000*(vds - vdsat)
-    let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
-    if margin lt worst
-     let worst = margin
-     set worstdev = "$tail of la cell $cell with the ctle at code $code, pad $&pad mV"
+ foreach dac 0 32 63
+  foreach case 0 1 -1
+   alterparam bv = {$code/7}
+   alterparam dhv = {floor($dac/32)}
+   alterparam dlv = {floor($dac/63)}
+   if $case = 0
+    alterparam rtx = 1e9
+    alterparam vdiff = 0
+   else
+    alterparam rtx = 50
+    alterparam vdiff = {0.39*$case}
+   end
+   reset
+   op
+   let pad = 1000*(v(rxp) - v(rxn))
+   let incm = (v(inp) + v(inn))/2
+   echo "ctle code $code, dac code $dac, pad $&pad mV, la input common mode $&incm V"
+   foreach cell x1 x2 x3
+    foreach dev xm3 xm6 xm9 xm12 xm13 xm7 xm8 xm10 xm11
+     unlet vds vdsat margin
+     let vds = @n.xla.{$cell}.{$dev}.nsg13_lv_nmos[vds]
+     let vdsat = @n.xla.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
+     let margin = 1000*(vds - vdsat)
+     let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
+     if margin lt worst
+      let worst = margin
+      set worstdev = "$dev of la cell $cell with the ctle at code $code, dac code $dac, pad $&pad mV"
+     end
     end
    end
   end
  end
 end
 alterparam bv = 0
+alterparam dhv = 1
+alterparam dlv = 0
 alterparam rtx = 50
 alterparam vdiff = 0
 reset
 
-* every tail read in all six cases, or no figure
-if reads = 90
- echo "least tail margin at $worstdev"
+* every device read in all 18 cases, or no figure
+if reads = 486
+ echo "least saturation margin at $worstdev"
  echo "tail_margin_mv = $&worst"
 else
- echo "tail margin read from $&reads of 90 tails, figure void"
+ echo "saturation margin read from $&reads of 486 devices, figure void"
 end
 
 op

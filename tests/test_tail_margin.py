@@ -1,4 +1,4 @@
-"""Tail margin read by the CTLE and LA benches"""
+"""Saturation margin read by the CTLE and LA benches"""
 
 import os
 import re
@@ -12,16 +12,16 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.te
 
 
 def margin_block(bench):
-    """The bench's control lines from the tail headroom loop to the printed figure."""
+    """The bench's control lines from the headroom loop to the printed figure."""
     text = (ROOT / "benches" / bench).read_text()
-    start = text.index("* tail headroom")
+    start = re.search(r"^\* \w+ headroom", text, re.M).start()
     stop = text.index("figure void", start)
     stop = text.index("\nend\n", stop) + len("\nend\n")
     return text[start:stop]
 
 
 def tails(prefix, cells, names, drains, missing=()):
-    """Tail devices with their drains held by sources, under the bench's instance names."""
+    """Devices with their drains held by sources, under the bench's instance names."""
     lines = []
     for cell in cells:
         devices = [name for name in names if f"{prefix}.{cell}.{name}" not in missing]
@@ -48,14 +48,14 @@ def run_block(tmp_path, bench, prefix, cells, names, drains, missing=()):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {KIT}/osdi/psp103.osdi\nosdi {KIT}/osdi/psp103_nqs.osdi\n")
     deck = ["tail margin test", f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
-            ".param vdd=1.2 b2v=0 b1v=0 b0v=0 bv=0 rtx=50 vdiff=0",
+            ".param vdd=1.2 b2v=0 b1v=0 b0v=0 bv=0 rtx=50 vdiff=0 dhv=1 dlv=0",
             "vg g 0 0.5", "vp inp 0 0.85", "vn inn 0 0.85", "vrp rxp 0 0.85", "vrn rxn 0 0.85"]
     deck += tails(prefix, cells, names, drains, missing)
     deck += [".control", margin_block(bench),
              f"op\nlet vdsat = @n.{prefix}.{cells[0]}.{names[0]}.nsg13_lv_nmos[vdss]",
              'echo "reference vdsat = $&vdsat"', ".endc", ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    print(f"running the {bench} margin block on {len(cells) * len(names) - len(missing)} tails")
+    print(f"running the {bench} margin block on {len(cells) * len(names) - len(missing)} devices")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=300)
     assert result.returncode == 0, result.stderr[-2000:]
@@ -67,15 +67,17 @@ def figure(output, name):
     return float(found[-1]) if found else None
 
 
+# bench, instance, cells, devices read in each cell, reads over every case, what a read counts
 BENCHES = [
-    ("ctle.sp", "xctle", ["x1", "x2"], ["xm3", "xm4"], 24),
-    ("la.sp", "xla", ["x1", "x2", "x3"], ["xm3", "xm6", "xm9", "xm12", "xm13"], 90),
+    ("ctle.sp", "xctle", ["x1", "x2"], ["xm3", "xm4"], 72, "tails"),
+    ("la.sp", "xla", ["x1", "x2", "x3"],
+     ["xm3", "xm6", "xm9", "xm12", "xm13", "xm7", "xm8", "xm10", "xm11"], 486, "devices"),
 ]
 
 
-@pytest.mark.parametrize("bench, prefix, cells, names, count", BENCHES)
+@pytest.mark.parametrize("bench, prefix, cells, names, count, kind", BENCHES)
 @pytest.mark.parametrize("low", ["first", "last"])
-def test_least_margin_in_mv(tmp_path, bench, prefix, cells, names, count, low):
+def test_least_margin_in_mv(tmp_path, bench, prefix, cells, names, count, kind, low):
     target = f"{prefix}.{cells[0]}.{names[0]}" if low == "first" else f"{prefix}.{cells[-1]}.{names[-1]}"
     output = run_block(tmp_path, bench, prefix, cells, names, {target: 0.30})
     vdsat = figure(output, "reference vdsat")
@@ -83,13 +85,13 @@ def test_least_margin_in_mv(tmp_path, bench, prefix, cells, names, count, low):
     margin = figure(output, "tail_margin_mv")
     assert margin == pytest.approx(1000 * (0.30 - vdsat), abs=0.5)
     cell, name = target.split(".")[1:]
-    assert re.search(rf"least tail margin at .*{name}\b.*{cell}\b|least tail margin at {re.escape(target)}\b",
+    assert re.search(rf"least \w+ margin at .*{name}\b.*{cell}\b|least \w+ margin at {re.escape(target)}\b",
                      output)
 
 
-@pytest.mark.parametrize("bench, prefix, cells, names, count", BENCHES)
-def test_missing_tail_voids(tmp_path, bench, prefix, cells, names, count):
+@pytest.mark.parametrize("bench, prefix, cells, names, count, kind", BENCHES)
+def test_missing_device_voids(tmp_path, bench, prefix, cells, names, count, kind):
     missing = {f"{prefix}.{cells[-1]}.{names[-1]}"}
     output = run_block(tmp_path, bench, prefix, cells, names, {}, missing)
     assert figure(output, "tail_margin_mv") is None
-    assert f"of {count} tails, figure void" in output
+    assert f"of {count} {kind}, figure void" in output
