@@ -25,7 +25,7 @@ C {lab_pin.sym} 220 -180 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 180 -150 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 -120 0 0 {name=l17 lab=sb}
 C {lab_pin.sym} 220 -150 0 0 {name=l18 lab=vss}
-T {split tail, 41 local units of 25 uA a side, about 1.15 mA at tt} -20 10 0 0 0.25 0.25 {}
+T {split tail, 41 local units of 25 uA a side, 1.04 mA (stage 1) and 1.11 mA (stage 2) at tt} -20 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M3 l=0.5u w=328u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l19 lab=sa}
 C {lab_pin.sym} -20 100 0 0 {name=l20 lab=vbl}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 40 1320 0 1 {name=l901 lab=nb}
 C {lab_pin.sym} 0 1350 0 0 {name=l902 lab=vbn}
 C {lab_pin.sym} 40 1380 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 40 1350 0 1 {name=l904 lab=vss}
-T {stacked on the same gate} -20 1430 0 0 0.2 0.2 {}
+T {stacked on the same gate, ten times wider: holds the copy near 0.19 V} -20 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 1510 0 0 {name=M9 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 1480 0 1 {name=l905 lab=pb}
 C {lab_pin.sym} 0 1510 0 0 {name=l906 lab=vbn}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 240 1320 0 1 {name=l909 lab=vdd}
 C {lab_pin.sym} 200 1350 0 0 {name=l910 lab=pb}
 C {lab_pin.sym} 240 1380 0 1 {name=l911 lab=pc}
 C {lab_pin.sym} 240 1350 0 1 {name=l912 lab=vdd}
-T {stacked on the same gate} 180 1430 0 0 0.2 0.2 {}
+T {stacked on the same gate, five times wider: holds the copy near 0.16 V} 180 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 1510 0 0 {name=M10 l=1u w=20u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 1480 0 1 {name=l913 lab=pc}
 C {lab_pin.sym} 200 1510 0 0 {name=l914 lab=pb}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 440 1320 0 1 {name=l917 lab=vdd}
 C {lab_pin.sym} 400 1350 0 0 {name=l918 lab=pb}
 C {lab_pin.sym} 440 1380 0 1 {name=l919 lab=pd}
 C {lab_pin.sym} 440 1350 0 1 {name=l920 lab=vdd}
-T {stacked on the same gate} 380 1430 0 0 0.2 0.2 {}
+T {stacked on the same gate, five times wider: holds the copy near 0.16 V} 380 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1510 0 0 {name=M18 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1480 0 1 {name=l921 lab=pd}
 C {lab_pin.sym} 400 1510 0 0 {name=l922 lab=pb}

@@ -11,7 +11,7 @@ C {opin.sym} -200 -330 0 0 {name=p4 lab=outn}
 C {ipin.sym} -200 -300 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -200 -270 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
-T {1.9 squares: gain with the low-resistance corner at ss} -40 -390 0 0 0.2 0.2 {}
+T {1.9 squares, 560 ohm: gain with the low-resistance corner at ss} -40 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=x}
@@ -19,7 +19,7 @@ T {matched to R1} 160 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=y}
-T {16 fingers: gm 4.9 mS at 0.44 mA, for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
+T {16 fingers: gm 4.2 mS at 0.35 mA (3.7 mS at ss), for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {56 local units: 0.8 mA} 60 10 0 0 0.2 0.2 {}
+T {56 local units: 0.70 mA} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=224u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
@@ -45,7 +45,7 @@ T {matched to R3} 660 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
-T {18 fingers: gm 5.9 mS, low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
+T {18 fingers: gm 5.1 mS at 0.44 mA (4.5 mS at ss), low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {70 local units: 1 mA, about 1 Vppd limited} 560 10 0 0 0.2 0.2 {}
+T {70 local units: 0.875 mA, about 1.1 Vppd limited} 560 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l901 lab=nb}
 C {lab_pin.sym} -20 560 0 0 {name=l902 lab=vbn}
 C {lab_pin.sym} 20 590 0 1 {name=l903 lab=vss}
 C {lab_pin.sym} 20 560 0 1 {name=l904 lab=vss}
-T {stacked on the same gate} -40 640 0 0 0.2 0.2 {}
+T {stacked on the same gate, ten times wider: holds the copy near 0.19 V} -40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M18 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l905 lab=pb}
 C {lab_pin.sym} -20 720 0 0 {name=l906 lab=vbn}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 220 530 0 1 {name=l909 lab=vdd}
 C {lab_pin.sym} 180 560 0 0 {name=l910 lab=pb}
 C {lab_pin.sym} 220 590 0 1 {name=l911 lab=pc}
 C {lab_pin.sym} 220 560 0 1 {name=l912 lab=vdd}
-T {stacked on the same gate} 160 640 0 0 0.2 0.2 {}
+T {stacked on the same gate, five times wider: holds the copy near 0.16 V} 160 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=M19 l=1u w=20u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 690 0 1 {name=l913 lab=pc}
 C {lab_pin.sym} 180 720 0 0 {name=l914 lab=pb}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 420 530 0 1 {name=l917 lab=vdd}
 C {lab_pin.sym} 380 560 0 0 {name=l918 lab=pb}
 C {lab_pin.sym} 420 590 0 1 {name=l919 lab=pd}
 C {lab_pin.sym} 420 560 0 1 {name=l920 lab=vdd}
-T {stacked on the same gate} 360 640 0 0 0.2 0.2 {}
+T {stacked on the same gate, five times wider: holds the copy near 0.16 V} 360 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M20 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 690 0 1 {name=l921 lab=pd}
 C {lab_pin.sym} 380 720 0 0 {name=l922 lab=pb}
