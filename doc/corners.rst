@@ -23,26 +23,51 @@ divider). The offset bench covers offset_dac and the data slicers in the whole f
 CTLE and LA
 -----------
 
-Each bench was run once at each corner with ``signoff sim benches/crossed.toml ctle`` and
-``... la``. The tt, ss and ff lines are from the same benches at the signed-off corners.
+Each bench was run once at each corner, with ``signoff sim signoff/lane.toml ctle --corner C``
+and ``... la --corner C`` at tt, ss and ff, and with ``signoff sim benches/crossed.toml ctle
+--corner C`` and ``... la --corner C`` at the crossed corners, ss_high (ss at 1.26 V and 105 C)
+among them. The first table is from commit 5d7ae8f, before the bias copies were stacked.
 
-============ ============ ========== ========== ======= ====== ======= ======== ==========
-Corner       Boost min /  Steps not  CTLE tail  LA gain LA BW  Peaking Swing    LA tail
-             max (dB)     rising     margin     (dB)    (GHz)  (dB)    (mVppd)  margin
-============ ============ ========== ========== ======= ====== ======= ======== ==========
-tt           0.35 / 17.41 0          97 mV      29.6    2.92   0.07    1122     130 mV
-ss           0.60 / 16.82 0          65 mV      26.9    2.53   0.16    1058     70 mV
-ff           0.12 / 17.10 0          130 mV     31.5    3.26   0.02    1226     174 mV
-ss_cold      0.65 / 18.00 0          65 mV      29.9    2.75   0.18    968      105 mV
-ff_hot_low   0.19 / 15.65 0          136 mV     25.9    2.76   0.01    1126     111 mV
-ss_bcs       0.35 / 14.86 0          81 mV      22.2    2.58   0.04    891      133 mV
-ff_wcs       0.38 / 19.35 0          114 mV     35.0    3.35   0.26    1408     96 mV
-============ ============ ========== ========== ======= ====== ======= ======== ==========
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
+Corner       Boost min /   Steps not  CTLE tail  LA gain LA BW  Peaking Swing    LA          LA
+             max (dB)      rising     margin     (dB)    (GHz)  (dB)    (mVppd)  margin      (mA)
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
+tt           0.35 / 17.41  0          97 mV      29.6    2.92   0.07    1122     129 mV      6.10
+ss           0.61 / 16.82  0          65 mV      26.9    2.53   0.16    1058     70 mV       5.33
+ff           0.12 / 17.10  0          130 mV     31.5    3.26   0.02    1226     174 mV      7.28
+ss_cold      0.65 / 18.00  0          65 mV      29.9    2.75   0.18    968      105 mV      4.84
+ff_hot_low   0.19 / 15.65  0          136 mV     25.9    2.76   0.01    1126     111 mV      6.83
+ss_bcs       0.35 / 14.86  0          81 mV      22.2    2.58   0.04    891      133 mV      5.45
+ff_wcs       0.38 / 19.35  0          114 mV     35.0    3.35   0.26    1408     96 mV       7.09
+ss_high      0.48 / 17.32  0          58 mV      29.1    2.74   0.21    1209     107 mV      6.06
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
 
-Every row holds at every crossed corner. One miss was mended on the way: right after the
-tail-headroom repair the LA chain gain at ss_bcs was 16.5 dB (19.9 dB in the first design),
-because the low-resistance passives cut the load resistance. Wider pairs and 1.9-square loads
-bring it to 22.2 dB.
+The second table is from commit 8437d69. The bias cell and the local bias of every CTLE stage
+and LA cell have a wide device stacked on each copy's gate, so the units no longer follow the
+supply, and the LA takes 5.6 mA at tt against 6.1 mA. The LA margin column now covers the
+active-feedback and negative-capacitance pairs as well as the tails, with the offset DAC at codes
+0, 32 and 63, and the CTLE margin covers the DAC at the same codes.
+
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
+Corner       Boost min /   Steps not  CTLE tail  LA gain LA BW  Peaking Swing    LA          LA
+             max (dB)      rising     margin     (dB)    (GHz)  (dB)    (mVppd)  margin      (mA)
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
+tt           0.38 / 17.13  0          110 mV     28.0    2.77   0.06    1031     **-36 mV**  5.64
+ss           0.61 / 16.78  0          66 mV      26.7    2.52   0.16    1047     **-62 mV**  5.28
+ff           0.17 / 16.64  0          155 mV     28.5    2.93   0.00    1043     **-56 mV**  6.23
+ss_cold      0.65 / 18.01  0          64 mV      30.0    2.76   0.18    972      **41 mV**   4.86
+ff_hot_low   0.23 / 15.34  0          154 mV     23.8    2.61   0.01    1015     **-130 mV** 6.20
+ss_bcs       0.35 / 14.82  0          83 mV      22.0    2.57   0.04    881      **-2 mV**   5.40
+ff_wcs       0.42 / 18.84  0          139 mV     32.4    2.98   0.14    1210     **-116 mV** 6.08
+ss_high      0.50 / 17.06  0          70 mV      27.9    2.63   0.19    1132     **-77 mV**  5.69
+============ ============= ========== ========== ======= ====== ======= ======== =========== =======
+
+The CTLE tail margin at ss_high rose from 58 to 70 mV and is now above that at ss (66 mV). The
+LA margin is not met at any corner. At tt, ss, ff and ss_high the least margin is M11 of the
+third cell in a long run (-0.39 V on the pad) at CTLE code 0 with the DAC at code 0, and every
+cell that limits puts its negative-capacitance pair 55 to 63 mV below saturation at ss (design
+notes, Negative-capacitance pairs in triode when a cell limits). The third cell's swing is still
+about 1.05 Vppd at ss. Every other row holds at every corner.
 
 Interpolator
 ------------

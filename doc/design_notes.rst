@@ -80,9 +80,27 @@ Bench without the termination
 Bottom plates of the switched Cs
    The bottom plates of the Cs segments have no path but their own switch when it is off.
    The off switch's channel and drain junction hold them at vss, the level they have when
-   the switch is on, so no device was added. A transient at ss (105 C), code 0, with
+   the switch is on, so no bleeder was added. A transient at ss (105 C), code 0, with
    1 us runs of +-0.39 V at the pad keeps every plate between -85 and +72 mV, and the
-   ss boost figures include the off switches' leakage.
+   ss boost figures include the off switches' leakage. Cold junctions leak least, so the
+   same check was run at ss_cold (0 C) for codes 4, 5 and 6, where one or two segments
+   of each stage are off: the CTLE bench's circuit with its pad sources swapped for 1 us
+   runs of +-0.39 V, 4.5 us at a 1 ns step, on the cells of commit c7ed535. The floating
+   plates follow the source node (0.20 to 0.23 V of movement in stage 1) and stay between
+   -0.22 and +0.23 V, far inside the 1.2 V rating of the switch, and their drain junctions
+   never forward-bias.
+
+Tails that follow the supply
+   A supply step from 1.14 to 1.26 V at ss raised the local bias unit from 24.9 to 27.2 uA
+   and the tails by 13 to 14 %, and the stage-1 tail margin at code 7 with a long run fell
+   from 65 to 58 mV (ss_high). Every copying device had its drain on a node that moves with
+   vdd: 5 % came from the bias cell's copies, 4 % from the local NMOS copy of vbn and the
+   PMOS mirror, and 4 to 5 % from the tails' own drains, which follow the common mode.
+   Longer channels help little in this kit (3.3 % of current per 0.1 V of drain at
+   l=0.5u, 1.7 % at l=2u), so each copy now has a wide device stacked on its gate
+   (see Supply steps under Bias). The unit moves 2.0 % over the same step and the tails
+   8 %, and the stage-1 margin is 70 mV at ss_high against 66 mV at ss (crossed corners,
+   commit 8437d69).
 
 DAC range short of the chain's offset
    With the CTLE in the offset bench, the offset before trim at boost code 0 came to 11.1 to
@@ -188,6 +206,26 @@ Swing read on the edges
    With the CTLE ahead of the chain, its 0.2 ns of added delay put the swing windows on the
    output edges and the swing read 539 mVppd at ss. The windows now start 0.72 ns into
    each half period, and the swing reads 1058 mVppd.
+
+Negative-capacitance pairs in triode when a cell limits
+   The margin row now also reads the active-feedback pairs (M7, M8) and the
+   negative-capacitance pairs (M10, M11) of every cell, with the offset DAC at codes 0,
+   32 and 63. Every cell that limits puts its negative-capacitance device 55 to 63 mV
+   below saturation at ss. That is cell 3 with the line idle and the DAC at either end,
+   cells 2 and 3 in every long run, and cell 1 in a long run at code 0 (4 mV below at
+   code 7 with the DAC at code 63). The device's margin is its Vgs less vdsat (288 mV at
+   ss) less the limited x to y swing (351 mV), and its tail's margin falls by every mV
+   that a larger Vgs gives it, so both can hold 50 mV only if the x and y swing falls by
+   about 90 mV in every cell. The active-feedback pairs keep at least 74 mV. The row is
+   not met.
+
+Third cell sized for the slicers
+   The third cell hands the slicers about 1.05 Vppd at ss. Halving its output tail
+   (M6 at 0.44 mA) gives 456 mVppd and 23.6 dB at ss, but 18.6 dB with low-resistance
+   passives (ss_bcs). Pairs M4 and M5 of 72 um bring ss_bcs back to 20.0 dB and cut its
+   bandwidth from 2.58 to 2.16 GHz, and the negative-capacitance pair still limits at
+   -7 mV there. These were trial netlists with a separate third cell. The cells are
+   unchanged until a third-cell variant can be sized for gain and bandwidth together.
 
 Slicer
 ------
@@ -385,6 +423,18 @@ Slow bias lines at power-up
    was pulled down by 50 uA, and the vbn line (about 6 pF of tail gates) was charged by
    another 50 uA. The two regenerating branches of the bias cell are now four units wide
    (200 uA each), so vbp settles in about 3 ns and vbn in about 12 ns.
+
+Supply steps
+   From 1.14 to 1.26 V at ss the bias cell's copy of iref and its PMOS copy gained 4 % and
+   1 %, because their drains sit on vbp and vbn while the devices that they copy are
+   diodes. Each copy, and the diode that it copies where that diode is internal, now has a
+   device ten times wider stacked on the same gate (NMOS 40u/1u, PMOS 40u/0.5u), which
+   holds the copy's drain near 0.2 V. vbn moves 1.1 % over the step, and in a 2 ns supply
+   ramp of the LA bench's circuit at ss vbn comes within 1 % in 5.4 ns against 10 ns. The local bias of
+   each CTLE stage and LA cell has the same stack. Its NMOS copy of vbn runs at 0.19 V of
+   drain against the 0.5 V of the vbn diode, so it is 4.6 um wide to carry the unit
+   (24.6, 24.9 and 25.5 uA at ss, tt and ff). vbp is no longer the gate voltage of a lone
+   8u/0.5u PMOS, and no cell uses it.
 
 Link model
 ----------
