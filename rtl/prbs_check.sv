@@ -10,13 +10,14 @@ module prbs_check #(
   input  logic        word_valid,
   input  logic [15:0] data_word,
   input  logic        count_enable,
+  input  logic        clear_count,
   output logic        locked,
   output logic        prbs31,
   output logic [15:0] error_count
 );
   logic [30:0] history;
   logic [46:0] stream;
-  logic [15:0] error7, error31, error;
+  logic [15:0] predicted, error;
   logic [4:0]  error_sum;
   logic        clean;
   logic [3:0]  clean_words;
@@ -24,15 +25,20 @@ module prbs_check #(
   logic [4:0]  search_words;
   logic [16:0] error_total;
 
-  // Predict each bit from the received ones, oldest first
+  // Predict each bit, oldest first. Unlocked, the taps are the received bits, so the checker
+  // finds the sequence by itself. Locked, history holds predicted bits only, so an error is
+  // counted once and not again at each tap. PRBS7 then uses x^28 + x^24 + 1, the fourth
+  // power of its polynomial, whose taps all lie in history.
   assign stream = {data_word, history};
 
   always_comb begin
     error_sum = '0;
     for (int i = 0; i < 16; i++) begin
-      error7[i] = stream[31+i] ^ stream[31+i-7] ^ stream[31+i-6];
-      error31[i] = stream[31+i] ^ stream[31+i-31] ^ stream[31+i-28];
-      error[i] = prbs31 ? error31[i] : error7[i];
+      if (locked)
+        predicted[i] = prbs31 ? history[i] ^ history[i+3] : history[i+3] ^ history[i+7];
+      else
+        predicted[i] = prbs31 ? stream[i] ^ stream[i+3] : stream[24+i] ^ stream[25+i];
+      error[i] = data_word[i] ^ predicted[i];
       error_sum = error_sum + 5'(error[i]);
     end
   end
@@ -51,30 +57,35 @@ module prbs_check #(
       bad_words <= '0;
       search_words <= '0;
       error_count <= '0;
-    end else if (word_valid) begin
-      history <= stream[46:16];
+    end else begin
+      if (clear_count)
+        error_count <= '0;
 
-      if (!locked) begin
-        clean_words <= clean ? clean_words + 4'd1 : '0;
-        search_words <= search_words + 5'd1;
-        if (clean && clean_words == LOCK_WORDS - 1) begin
-          locked <= 1'b1;
-          bad_words <= '0;
-        end else if (search_words == SEARCH_WORDS - 1) begin
-          prbs31 <= !prbs31;
-          search_words <= '0;
-          clean_words <= '0;
+      if (word_valid) begin
+        history <= locked ? {predicted, history[30:16]} : stream[46:16];
+
+        if (!locked) begin
+          clean_words <= clean ? clean_words + 4'd1 : '0;
+          search_words <= search_words + 5'd1;
+          if (clean && clean_words == LOCK_WORDS - 1) begin
+            locked <= 1'b1;
+            bad_words <= '0;
+          end else if (search_words == SEARCH_WORDS - 1) begin
+            prbs31 <= !prbs31;
+            search_words <= '0;
+            clean_words <= '0;
+          end
+        end else begin
+          bad_words <= clean ? '0 : bad_words + 3'd1;
+          if (!clean && bad_words == LOSS_WORDS - 1) begin
+            locked <= 1'b0;
+            prbs31 <= !prbs31;
+            clean_words <= '0;
+            search_words <= '0;
+          end
+          if (count_enable && !clear_count)
+            error_count <= error_total[16] ? 16'hffff : error_total[15:0];
         end
-      end else begin
-        bad_words <= clean ? '0 : bad_words + 3'd1;
-        if (!clean && bad_words == LOSS_WORDS - 1) begin
-          locked <= 1'b0;
-          prbs31 <= !prbs31;
-          clean_words <= '0;
-          search_words <= '0;
-        end
-        if (count_enable)
-          error_count <= error_total[16] ? 16'hffff : error_total[15:0];
       end
     end
 endmodule

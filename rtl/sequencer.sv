@@ -5,12 +5,16 @@ module sequencer #(
   parameter int CAL_TIMEOUT = 3750,
   parameter int RETRY_WORDS = 64,
   parameter int WAIT_TIMEOUT = 125000,
-  parameter int ACQ_WORDS = 512,
+  parameter int PHASE_WORDS = 64,
+  parameter int ACQ_WORDS = 768,
+  parameter int SETTLE_DELTA = 96,
   parameter int ACQ_TIMEOUT = 2500,
   parameter int SEARCH_TIMEOUT = 7500,
   parameter int RETURN_WORDS = 16,
   parameter int LOCK_SETTLE = 32,
   parameter int LOCK_TIMEOUT = 2500,
+  parameter int RETRAIN_LIMIT = 3,
+  parameter int STABLE_WORDS = 65535,
   parameter logic [2:0] ACQ_BOOST = 3'd4
 ) (
   input  logic        clk,
@@ -21,10 +25,17 @@ module sequencer #(
   // loop and checker
   input  logic [4:0]  transition_count,
   input  logic        quiet,
+  input  logic        signal_lost,
   input  logic        freq_over,
+  input  logic signed [14:0] freq_mean,
+  input  logic        mean_valid,
   input  logic        prbs_locked,
   output logic        vote_enable,
+  output logic        fast,
+  output logic        hold,
   output logic        clear_freq,
+  output logic        load_freq,
+  output logic signed [14:0] freq_load,
 
   // offset calibration
   input  logic        cal_busy,
@@ -48,13 +59,15 @@ module sequencer #(
   output logic [2:0]  boost,
   output logic [5:0]  offset,
   output logic [3:0]  state_code,
-  output logic [3:0]  timeout_code,
+  output logic [3:0]  fail_code,
+  output logic [1:0]  retrains,
   output logic        cal_fail,
   output logic        prbs_lost,
   output logic        mission,
   output logic [15:0] train_words
 );
   localparam logic [1:0] PASS = 2'd0, RANGE_FAIL = 2'd2;
+  localparam logic [3:0] FREQ_LOST = 4'd9, SIGNAL_GONE = 4'd10;
 
   typedef enum logic [3:0] {
     BIAS = 4'd1, CAL = 4'd2, WAIT_DATA = 4'd3, ACQ = 4'd4,
@@ -65,10 +78,13 @@ module sequencer #(
   logic [16:0] timer;
   logic [9:0]  words;
   logic [2:0]  cal_boost;
-  logic        pending, retrying;
+  logic        pending, retrying, recalibrating;
   logic [2:0]  boost_target, locked_boost;
   logic [5:0]  offset_target;
   logic [16:0] timeout;
+  logic signed [14:0] freq_start;
+  logic [14:0] freq_change;
+  logic signed [15:0] freq_pair;
 
   assign state_code = state;
   assign mission = state == MISSION;
@@ -93,6 +109,17 @@ module sequencer #(
     endcase
     offset_target = cal_busy ? cal_code : trim;
     vote_enable = state == SEARCH ? search_vote_enable : (state == ACQ || state == LOCK || state == MISSION || state == FAIL);
+    fast = state == ACQ;
+    hold = state == SEARCH || (state == ACQ && words < 10'(PHASE_WORDS));
+  end
+
+  // Change of the integral path's mean from the window before, and the mean of both
+  assign freq_pair = 16'(freq_mean) + 16'(freq_start);
+
+  always_comb begin
+    freq_change = 15'(freq_mean - freq_start);
+    if (freq_change[14])
+      freq_change = -freq_change;
   end
 
   // Step each code one step a cycle
@@ -119,6 +146,29 @@ module sequencer #(
     retrying <= 1'b0;
   endtask
 
+  task automatic calibrate(input logic after_loss);
+    enter(CAL);
+    cal_boost <= '0;
+    cal_fail <= 1'b0;
+    recalibrating <= after_loss;
+  endtask
+
+  // Retrain after a loss unless the bound is reached
+  task automatic lose(input logic signal, input logic recalibrate);
+    clear_freq <= 1'b1;
+    if (retrains == 2'(RETRAIN_LIMIT)) begin
+      enter(FAIL);
+      fail_code <= signal ? SIGNAL_GONE : FREQ_LOST;
+    end else begin
+      retrains <= retrains + 2'd1;
+      train_words <= '0;
+      if (recalibrate)
+        calibrate(1'b1);
+      else
+        enter(WAIT_DATA);
+    end
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= BIAS;
@@ -127,17 +177,23 @@ module sequencer #(
       cal_boost <= '0;
       pending <= 1'b0;
       retrying <= 1'b0;
+      recalibrating <= 1'b0;
       locked_boost <= ACQ_BOOST;
-      timeout_code <= '0;
+      fail_code <= '0;
+      retrains <= '0;
+      freq_start <= '0;
       cal_fail <= 1'b0;
       prbs_lost <= 1'b0;
       train_words <= '0;
       clear_freq <= 1'b0;
+      load_freq <= 1'b0;
+      freq_load <= '0;
       start_cal <= 1'b0;
       start_check <= 1'b0;
       start_search <= 1'b0;
     end else begin
       clear_freq <= 1'b0;
+      load_freq <= 1'b0;
       start_cal <= 1'b0;
       start_check <= 1'b0;
       start_search <= 1'b0;
@@ -147,16 +203,30 @@ module sequencer #(
       if (word_valid && timer != '1)
         timer <= timer + 17'd1;
 
-      if (retrain && state > CAL) begin
-        enter(WAIT_DATA);
-        timeout_code <= '0;
+      // A command starts from calibration when that has not finished
+      if (retrain) begin
+        fail_code <= '0;
+        retrains <= '0;
         train_words <= '0;
+        clear_freq <= 1'b1;
+        if (state == BIAS)
+          enter(BIAS);
+        else if (state == CAL || (state == FAIL && fail_code == CAL))
+          calibrate(1'b0);
+        else
+          enter(WAIT_DATA);
       end else if (state != BIAS && state != MISSION && state != FAIL && timer >= timeout) begin
         enter(FAIL);
-        timeout_code <= state;
+        fail_code <= state;
         if (state == CAL)
           cal_fail <= 1'b1;
-      end else
+      end else if (freq_over && state >= ACQ && state <= MISSION)
+        lose(1'b0, 1'b0);
+      else if (signal_lost && (state == LOCK || state == MISSION))
+        lose(1'b1, 1'b1);
+      else if (quiet && (state == ACQ || state == MISSION))
+        lose(1'b1, 1'b0);
+      else
         case (state)
           BIAS:
             if (word_valid && timer == 17'(BIAS_WORDS - 1))
@@ -180,10 +250,14 @@ module sequencer #(
               if (cal_result == PASS || cal_result == RANGE_FAIL) begin
                 if (cal_result == RANGE_FAIL)
                   cal_fail <= 1'b1;
-                if (cal_boost == 3'd7)
+                if (cal_boost == 3'd7) begin
                   enter(WAIT_DATA);
-                else
+                  recalibrating <= 1'b0;
+                end else
                   cal_boost <= cal_boost + 3'd1;
+              end else if (recalibrating) begin
+                enter(WAIT_DATA);
+                recalibrating <= 1'b0;
               end else begin
                 retrying <= 1'b1;
                 words <= '0;
@@ -203,19 +277,20 @@ module sequencer #(
                 enter(ACQ);
             end
 
-          ACQ:
-            if (quiet)
-              enter(WAIT_DATA);
-            else if (word_valid) begin
-              words <= words == 10'(ACQ_WORDS - 1) ? words : words + 10'd1;
-              if (freq_over) begin
-                clear_freq <= 1'b1;
-                words <= '0;
-              end else if (words == 10'(ACQ_WORDS - 1)) begin
+          // Find the phase, then the frequency at the fast gain until its mean stops moving
+          ACQ: begin
+            if (word_valid && words != 10'(ACQ_WORDS))
+              words <= words + 10'd1;
+            if (mean_valid) begin
+              freq_start <= freq_mean;
+              if (words == 10'(ACQ_WORDS) && freq_change <= 15'(SETTLE_DELTA)) begin
+                load_freq <= 1'b1;
+                freq_load <= freq_pair[15:1];
                 enter(SEARCH);
                 start_search <= 1'b1;
               end
             end
+          end
 
           // A window without transitions restarts the search once data returns
           SEARCH:
@@ -244,14 +319,18 @@ module sequencer #(
               end
             end
 
-          // Keep tracking, retrain only on a loss that the payload cannot cause
-          MISSION:
-            if (quiet || freq_over) begin
-              clear_freq <= 1'b1;
-              enter(WAIT_DATA);
-              train_words <= '0;
-            end else if (!prbs_locked)
+          // Keep tracking, clear the bound once mission has held
+          MISSION: begin
+            if (!prbs_locked)
               prbs_lost <= 1'b1;
+            if (timer == 17'(STABLE_WORDS))
+              retrains <= '0;
+          end
+
+          // Keep the integral path within its range
+          FAIL:
+            if (freq_over)
+              clear_freq <= 1'b1;
 
           default: ;
         endcase
