@@ -4,18 +4,20 @@ import ast
 from collections import Counter
 from pathlib import Path
 
-CASES = ["train_long_plus", "train_long_minus", "train_short_plus", "train_short_minus",
-         "cal_out_of_range", "cal_live_data", "idle_then_late_far_end", "steady_zero",
-         "zeros_during_search",
-         "payload_and_prbs31", "retrain", "no_word_clock", "trim_reload", "reset_outputs"]
+CASES = ["train_long_plus", "train_long_minus", "train_long_zero", "train_short_plus",
+         "train_short_minus", "cal_out_of_range", "cal_live_data", "idle_then_late_far_end",
+         "steady_zero", "zeros_during_search", "payload_and_prbs31", "retrain", "no_word_clock",
+         "trim_reload", "reset_outputs", "error_count", "watchdog_after_retrain", "retrain_bound",
+         "idle_noise_loss", "retrain_in_calibration"]
 
-# Four Icarus runs side by side. The split is fixed, balanced by each case's simulation
-# time in one serial run (55 to 56 CPU seconds a group out of 222).
+# Four Icarus runs side by side. The split is fixed and balanced by each case's run time with
+# the four groups sharing two cores.
 GROUPS = [
-    ["zeros_during_search", "retrain"],
-    ["train_long_plus", "cal_out_of_range", "steady_zero", "reset_outputs"],
-    ["train_long_minus", "idle_then_late_far_end", "payload_and_prbs31"],
-    ["train_short_plus", "train_short_minus", "cal_live_data", "no_word_clock", "trim_reload"],
+    ["retrain", "idle_noise_loss", "train_short_minus", "cal_out_of_range", "reset_outputs"],
+    ["steady_zero", "train_long_plus", "idle_then_late_far_end", "error_count"],
+    ["zeros_during_search", "train_long_minus", "payload_and_prbs31", "trim_reload"],
+    ["train_short_plus", "watchdog_after_retrain", "cal_live_data", "train_long_zero",
+     "retrain_bound", "no_word_clock", "retrain_in_calibration"],
 ]
 
 

@@ -13,11 +13,13 @@ STATES = {1: "BIAS", 2: "CAL", 3: "WAIT_DATA", 4: "ACQ", 5: "SEARCH", 6: "LOCK",
 STATES_BY_NAME = {name: code for code, name in STATES.items()}
 MISSION = 7
 FAIL = 8
+FAIL_CODES = {9: "frequency", 10: "signal"}
 
 # register map
 CONTROL, STATUS, CODES, PHASE, ERRORS = 0, 1, 2, 3, 4
 TRIMS = (5, 6, 7, 8)
-FREQ, TRAIN_TIME = 9, 10
+FREQ, TRAIN_TIME, RETRAINS = 9, 10, 11
+RETRAIN_COMMAND, CLEAR_ERRORS = 1, 2
 
 
 def ungray(code):
@@ -31,7 +33,7 @@ def ungray(code):
 def status_fields(word):
     return {
         "state": word & 0xF,
-        "timeout": (word >> 4) & 0xF,
+        "fail_code": (word >> 4) & 0xF,
         "prbs_lock": (word >> 8) & 1,
         "prbs31": (word >> 9) & 1,
         "prbs_lost": (word >> 10) & 1,
@@ -55,6 +57,8 @@ class Loop:
         self.state = None
         self.state_log = []
         self.monitors = []
+        self.errors_left = 0
+        self.error_spacing = 1
         self.trace_every = trace_every
         self.trace_file = open(trace_path, "w", newline="") if trace_path else None
         self.trace = csv.writer(self.trace_file) if self.trace_file else None
@@ -115,6 +119,9 @@ class Loop:
             # codes presented at the last rising edge, lines for the next one
             codes = (int(boost.value), int(offset.value), int(pid.value), int(pie.value))
             lines = self.lane.step(*codes)
+            if self.errors_left and self.cycles % self.error_spacing == 0:
+                lines[0] ^= 1
+                self.errors_left -= 1
             for index, signal in enumerate(lines_out):
                 signal.value = _nibble(lines[4 * index:4 * index + 4])
             self.cycles += 1
@@ -129,6 +136,15 @@ class Loop:
                 self.trace.writerow([f"{self.lane.time_s * 1e6:.4f}", STATES.get(state, state),
                                      codes[0], codes[1], ungray(codes[2]), ungray(codes[3]),
                                      int(locked_signal.value)])
+
+    def inject_errors(self, count, spacing_words):
+        """Invert one d0 bit every spacing_words words, count times."""
+        self.error_spacing = 2 * int(spacing_words)
+        self.errors_left = int(count)
+
+    async def errors_injected(self):
+        while self.errors_left:
+            await Timer(100, unit="ns")
 
     # model time since the reset release, or since a given model time
     def elapsed_us(self, since_s=None):

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -42,6 +43,18 @@ def build(folder):
     return runner
 
 
+def case_filter(names):
+    """Test filter that selects exactly the named cases of a module.
+
+    The runner's own testcase argument matches names by their ending, so retrain would also
+    select watchdog_after_retrain.
+    """
+    names = [names] if isinstance(names, str) else list(names)
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise ValueError(f"case names must be non-empty strings: {names}")
+    return r"\.(" + "|".join(re.escape(name) for name in names) + r")$"
+
+
 def run_tests(runner, folder, module, environment, testcase=None, path=(), build_dir=None):
     """Run a cocotb module and return its test cases as (name, passed, message)."""
     folder = Path(folder)
@@ -55,7 +68,8 @@ def run_tests(runner, folder, module, environment, testcase=None, path=(), build
     sys.path[:0] = [str(entry) for entry in path] + [str(ROOT)]
     try:
         runner.test(test_module=module, hdl_toplevel="rx_logic", build_dir=build_dir,
-                    test_dir=folder, results_xml=str(results), testcase=testcase,
+                    test_dir=folder, results_xml=str(results),
+                    test_filter=None if testcase is None else case_filter(testcase),
                     timescale=TIMESCALE, log_file=folder / "sim.log")
     finally:
         os.environ.clear()

@@ -1,11 +1,13 @@
 """Case groups and merged printout of the logic bench"""
 
 import random
+import re
 from pathlib import Path
 
 import pytest
 
 from benches.logic_bench import CASES, GROUPS, check_groups, merge, module_cases, report
+from benches.train import case_filter
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +20,7 @@ def test_every_case_in_exactly_one_group():
     check_groups(GROUPS, CASES)
     names = [name for group in GROUPS for name in group]
     assert sorted(names) == sorted(CASES)
-    assert len(names) == len(set(names)) == 14
+    assert len(names) == len(set(names)) == 20
     assert len(GROUPS) == 4
 
 
@@ -57,7 +59,7 @@ def test_merge_prints_in_bench_order_from_any_result_order():
     assert lines[:len(CASES)] == [
         f"{name}: FAIL {name} check failed" if name in ("steady_zero", "retrain")
         else f"{name}: pass" for name in CASES]
-    assert lines[len(CASES):] == ["cases = 14", "failures = 2"]
+    assert lines[len(CASES):] == ["cases = 20", "failures = 2"]
 
 
 def test_merge_fails_on_a_missing_case():
@@ -112,3 +114,19 @@ def test_module_cases_refuses_a_garbled_module(tmp_path):
         module_cases(source)
     with pytest.raises(OSError):
         module_cases(tmp_path / "missing.py")
+
+
+def test_case_filter_selects_whole_names_only():
+    pattern = re.compile(case_filter(["retrain", "steady_zero"]))
+    selected = [name for name in CASES if pattern.search(f"logic_cases.{name}")]
+    assert selected == ["steady_zero", "retrain"]
+    assert not pattern.search("logic_cases.watchdog_after_retrain")
+    assert not pattern.search("logic_cases.retrain_bound")
+    assert re.compile(case_filter("retrain_bound")).search("logic_cases.retrain_bound")
+
+
+def test_case_filter_refuses_no_names():
+    with pytest.raises(ValueError):
+        case_filter([])
+    with pytest.raises(ValueError):
+        case_filter(["retrain", ""])

@@ -6,17 +6,34 @@ import cocotb
 from cocotb.triggers import Timer
 
 from benches import logic_loop
-from benches.logic_loop import (CONTROL, FAIL, FREQ, MISSION, STATES_BY_NAME, Loop, ungray)
+from benches.logic_loop import (CLEAR_ERRORS, CONTROL, ERRORS, FAIL, FREQ, MISSION, RETRAIN_COMMAND,
+                                 RETRAINS, STATES_BY_NAME, Loop, ungray)
 from model import bitwise
 
 TRAIN_LIMIT_US = 100
 RETRAIN_LIMIT_US = 40
 RANGE_OFFSET_V = 0.12
 TRIM_OFFSET_V = 0.04
+BIAS = STATES_BY_NAME["BIAS"]
 CAL = STATES_BY_NAME["CAL"]
 WAIT_DATA = STATES_BY_NAME["WAIT_DATA"]
 ACQ = STATES_BY_NAME["ACQ"]
 SEARCH = STATES_BY_NAME["SEARCH"]
+LOCK = STATES_BY_NAME["LOCK"]
+
+# integral path in 2^-14 code a word for 1 ppm: 16 UI a word, 32 codes a UI, slower far end positive
+FREQ_PER_PPM = -16 * 32 * 2 ** 14 * 1e-6
+FREQ_TOLERANCE = 0.03 * 200 * abs(FREQ_PER_PPM)
+
+# widest edge margin of the long channel's scan at 0 ppm on the typical corner's parameters,
+# and the loss allowed at +-200 ppm, where the interpolator's code steps widen the crossing by one
+LONG_MARGIN = 29
+MARGIN_LOSS = 2
+FAIL_FREQUENCY = 9
+FAIL_SIGNAL = 10
+RETRAIN_LIMIT = 3
+ERROR_BURST = 80
+ERROR_SPACING_WORDS = 8
 
 
 class Checks:
@@ -75,8 +92,8 @@ async def check_trained(checks, loop, limit_us=TRAIN_LIMIT_US, label="training")
     boost = int(dut.boost.value)
     pid, pie = ungray(int(dut.pid.value)), ungray(int(dut.pie.value))
     errors = await loop.read(logic_loop.ERRORS)
-    checks.expect(status["prbs_lock"] and status["mission"] and not status["timeout"],
-                  f"{label}: status shows lock and mission, no time-out ({status})")
+    checks.expect(status["prbs_lock"] and status["mission"] and not status["fail_code"],
+                  f"{label}: status shows lock and mission, no fail code ({status})")
     checks.expect(not status["cal_fail"], f"{label}: calibration passed")
     checks.expect(int(dut.offset.value) == trims[boost],
                   f"{label}: offset {int(dut.offset.value)} is the trim of boost {boost} ({trims})")
@@ -87,11 +104,40 @@ async def check_trained(checks, loop, limit_us=TRAIN_LIMIT_US, label="training")
     return train_us
 
 
+def watch_search(loop):
+    """Monitor that keeps the integral path as it is held through the boost search."""
+    seen = {"freq": None}
+
+    def monitor(loop, *codes):
+        if loop.state == SEARCH:
+            seen["freq"] = loop.dut.loop.freq.value.to_signed()
+    loop.monitors.append(monitor)
+    return seen
+
+
+def check_scan(checks, loop, seen, ppm, label):
+    """The integral path settled before the search, and the picked boost keeps its margin."""
+    expected = FREQ_PER_PPM * ppm
+    freq = seen["freq"]
+    checks.expect(freq is not None and abs(freq - expected) <= FREQ_TOLERANCE,
+                  f"{label}: integral path {freq} in the search, {expected:.0f} expected "
+                  f"(within {FREQ_TOLERANCE:.0f})")
+    margins = loop.margins()
+    boost = int(loop.dut.control.locked_boost.value)
+    checks.expect(margins[boost] >= LONG_MARGIN - MARGIN_LOSS,
+                  f"{label}: boost {boost} picked with margin {margins[boost]} "
+                  f"(at least {LONG_MARGIN - MARGIN_LOSS}, margins {margins})")
+
+
 async def train_case(dut, channel, ppm):
     checks = Checks(dut)
     lane = bitwise.Lane(params(), channel=channel, ppm=ppm, seed=11, pattern="idle")
     loop = await boot(dut, lane)
-    await check_trained(checks, loop, label=f"{channel} channel at {ppm:+g} ppm")
+    seen = watch_search(loop)
+    label = f"{channel} channel at {ppm:+g} ppm"
+    await check_trained(checks, loop, label=label)
+    if channel == "long":
+        check_scan(checks, loop, seen, ppm, label)
     loop.stop()
     checks.finish()
 
@@ -106,6 +152,12 @@ async def train_long_plus(dut):
 async def train_long_minus(dut):
     """Training on the long channel at -200 ppm"""
     await train_case(dut, "long", -200)
+
+
+@cocotb.test()
+async def train_long_zero(dut):
+    """Training on the long channel at 0 ppm, the reference for the scan margins"""
+    await train_case(dut, "long", 0)
 
 
 @cocotb.test()
@@ -133,7 +185,7 @@ async def cal_out_of_range(dut):
     checks.expect(reached is not None and reached != FAIL,
                   f"training goes on past calibration (state {reached})")
     checks.expect(status["cal_fail"], "cal_fail is set")
-    checks.expect(status["timeout"] != CAL, "no calibration time-out")
+    checks.expect(status["fail_code"] != CAL, "no calibration time-out")
     checks.expect(all(trim in (0, 63) for trim in trims), f"every trim kept at an end code ({trims})")
     loop.stop()
     checks.finish()
@@ -156,7 +208,7 @@ async def cal_live_data(dut):
     status = await loop.status()
     trims = await loop.trims()
     checks.expect(reached == FAIL, f"calibration stops in FAIL (state {reached})")
-    checks.expect(status["timeout"] == CAL, f"time-out code is calibration ({status['timeout']})")
+    checks.expect(status["fail_code"] == CAL, f"fail code is calibration ({status['fail_code']})")
     checks.expect(status["cal_fail"], "cal_fail is set")
     checks.expect(len(starts) >= 3, f"calibration retried ({len(starts)} starts)")
     checks.expect(all(trim == 32 for trim in trims), f"no trim kept from live data ({trims})")
@@ -403,5 +455,173 @@ async def reset_outputs(dut):
         await Timer(1, unit="ns")
         sample(f"{step * 11} ns after release")
     checks.expect(not bad, f"outputs resolved after reset ({bad[:4]})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def error_count(dut):
+    """Single bit errors count once in PRBS7 and PRBS31, and the count clears"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="short", ppm=100, seed=22, pattern="idle")
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop, label="short channel")
+
+    # one burst of single errors on each pattern
+    for pattern in ("prbs7", "prbs31"):
+        if pattern == "prbs31":
+            lane.set_pattern("prbs31")
+            await Timer(3, unit="us")
+            status = await loop.status()
+            checks.expect(status["prbs_lock"] and status["prbs31"] and status["mission"],
+                          f"checker relocks on PRBS31 in mission ({status})")
+        await loop.write(CONTROL, CLEAR_ERRORS)
+        await Timer(1, unit="us")
+        cleared = await loop.read(ERRORS)
+        checks.expect(cleared == 0, f"{pattern}: error count cleared ({cleared})")
+        loop.inject_errors(ERROR_BURST, ERROR_SPACING_WORDS)
+        await loop.errors_injected()
+        await Timer(1, unit="us")
+        errors = await loop.read(ERRORS)
+        status = await loop.status()
+        checks.expect(errors == ERROR_BURST,
+                      f"{pattern}: {ERROR_BURST} single errors count {errors}")
+        checks.expect(status["prbs_lock"] and status["mission"],
+                      f"{pattern}: lock and mission kept through the errors ({status})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def watchdog_after_retrain(dut):
+    """The watchdog fires without clk250 and clears when a retrain command reaches mission"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=-100, seed=23, pattern="idle")
+    loop = Loop(dut, lane)
+    loop.monitors.append(far_end_after_calibration(lane))
+    loop.word_clock = False
+    await loop.start()
+    await loop.reset()
+    await Timer(125, unit="us")
+    status = await loop.status()
+    checks.expect(status["watchdog"] and not status["clk250_present"],
+                  f"watchdog fired without clk250 ({status})")
+
+    # clock back, then the retrain command
+    loop.word_clock = True
+    await Timer(1, unit="us")
+    command_s = lane.time_s
+    await loop.write(CONTROL, RETRAIN_COMMAND)
+    await Timer(1, unit="us")
+    status = await loop.status()
+    checks.expect(not status["watchdog"], f"the retrain command clears the watchdog ({status})")
+    reached = await loop.wait_state({MISSION, FAIL}, TRAIN_LIMIT_US)
+    await Timer(1, unit="us")
+    status = await loop.status()
+    checks.expect(reached == MISSION and loop.entered(MISSION, since_s=command_s) is not None,
+                  f"mission reached after the command (state {reached})")
+    checks.expect(status["mission"] and not status["watchdog"],
+                  f"watchdog clear in mission ({status})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def retrain_bound(dut):
+    """At -300 ppm the frequency limit trips, the retrains are bounded and the lane stops in FAIL"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=-300, seed=24, pattern="idle")
+    loop = await boot(dut, lane)
+    reached = await loop.wait_state({FAIL}, TRAIN_LIMIT_US)
+    status = await loop.status()
+    retrains = await loop.read(RETRAINS)
+    waits = sum(1 for _, state in loop.state_log if state == WAIT_DATA)
+    missions = sum(1 for _, state in loop.state_log if state == MISSION)
+    checks.expect(reached == FAIL, f"FAIL within {TRAIN_LIMIT_US} us of reset (state {reached})")
+    checks.expect(status["fail_code"] == FAIL_FREQUENCY,
+                  f"fail code {status['fail_code']} is the frequency limit ({FAIL_FREQUENCY})")
+    checks.expect(retrains == RETRAIN_LIMIT and waits == RETRAIN_LIMIT + 1,
+                  f"{retrains} retrains counted and {waits} waits for data "
+                  f"(limit {RETRAIN_LIMIT} retrains after the first training)")
+    checks.expect(missions <= RETRAIN_LIMIT + 1, f"mission entered {missions} times")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def idle_noise_loss(dut):
+    """An idle line with 1 mV rms noise after lock is a loss of signal: recalibrate, retrain on return"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=150, seed=25, pattern="idle", noise_v=1e-3)
+    loop = await boot(dut, lane)
+    await check_trained(checks, loop)
+    idle_s = lane.time_s
+    lane.set_pattern("idle")
+    await Timer(3, unit="us")
+    checks.expect(loop.state != MISSION and loop.entered(CAL, since_s=idle_s) is not None,
+                  f"mission left for calibration on the idle line (state {loop.state})")
+    reached = await loop.wait_state({WAIT_DATA, FAIL}, 15)
+    await Timer(4, unit="us")
+    status = await loop.status()
+    checks.expect(reached == WAIT_DATA and loop.state == WAIT_DATA,
+                  f"calibrated and waiting for data on the idle line (state {loop.state})")
+    checks.expect(not status["cal_fail"] and not status["fail_code"],
+                  f"calibration passed on the idle line ({status})")
+    back_s = lane.time_s
+    lane.set_pattern("prbs7")
+    reached = await loop.wait_state({MISSION, FAIL}, RETRAIN_LIMIT_US)
+    entered = loop.entered(MISSION, since_s=back_s)
+    again_us = None if entered is None else (entered - back_s) * 1e6
+    checks.expect(reached == MISSION and again_us is not None and again_us <= RETRAIN_LIMIT_US,
+                  f"lock again {again_us} us after the far end returns (limit {RETRAIN_LIMIT_US} us)")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def retrain_in_calibration(dut):
+    """Retrain commands in BIAS, in CAL and after a calibration time-out each restart calibration"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="short", ppm=-100, seed=26, pattern="prbs7", noise_v=1e-3)
+    loop = await boot(dut, lane, far_end=False)
+
+    # in BIAS: the bias wait starts again
+    await Timer(1, unit="us")
+    bias_s = lane.time_s
+    await loop.write(CONTROL, RETRAIN_COMMAND)
+    await loop.wait_state({CAL}, 5)
+    entered = loop.entered(CAL)
+    checks.expect(entered is not None and (entered - bias_s) * 1e6 >= 2,
+                  f"calibration starts 2 us after the command in BIAS "
+                  f"({None if entered is None else (entered - bias_s) * 1e6} us)")
+
+    # in CAL, live data from the far end: the time-out runs from the command
+    await Timer(3, unit="us")
+    cal_s = lane.time_s
+    await loop.write(CONTROL, RETRAIN_COMMAND)
+    reached = await loop.wait_state({FAIL}, 40)
+    failed = loop.entered(FAIL)
+    status = await loop.status()
+    checks.expect(reached == FAIL and failed is not None and (failed - cal_s) * 1e6 >= 30,
+                  f"calibration time-out 30 us after the command in CAL "
+                  f"({None if failed is None else (failed - cal_s) * 1e6} us)")
+    checks.expect(status["fail_code"] == CAL and status["cal_fail"],
+                  f"calibration time-out and cal_fail ({status})")
+
+    # after the time-out, with the far end idle: calibration again, then training
+    lane.set_pattern("idle")
+    await Timer(1, unit="us")
+    command_s = lane.time_s
+    await loop.write(CONTROL, RETRAIN_COMMAND)
+    reached = await loop.wait_state({WAIT_DATA, FAIL}, 15)
+    status = await loop.status()
+    trims = await loop.trims()
+    checks.expect(loop.entered(CAL, since_s=command_s) is not None and reached == WAIT_DATA,
+                  f"the command after the time-out calibrates again (state {reached})")
+    checks.expect(not status["cal_fail"] and not status["fail_code"],
+                  f"cal_fail and the fail code cleared ({status}, trims {trims})")
+    lane.set_pattern("prbs7")
+    reached = await loop.wait_state({MISSION, FAIL}, TRAIN_LIMIT_US)
+    checks.expect(reached == MISSION, f"mission after the calibration (state {reached})")
     loop.stop()
     checks.finish()
