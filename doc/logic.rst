@@ -81,10 +81,11 @@ Modules
    * - ``cdr``
      - clk250
      - Alexander phase detector, proportional and integral paths, phase accumulator,
-       ``pid`` and ``pie``
+       ``pid`` and ``pie``, the loss-of-signal windows
    * - ``prbs_check``
      - clk250
-     - self-synchronising PRBS7 and PRBS31 checker with an error counter
+     - PRBS7 and PRBS31 checker, self-synchronising until lock and free-running after it,
+       with an error counter
    * - ``reset_sync``, ``bit_sync``
      - either
      - reset release and two-flip-flop synchronisers
@@ -93,8 +94,9 @@ Training
 --------
 
 After reset the sequencer walks through the states below. Each time-out sets the state's code
-in the status register and stops in FAIL, where the CDR keeps tracking until a retrain or a
-reset. The budget column is the time that training on the model takes at the typical corner.
+as the fail code in the status register and stops in FAIL, where the CDR keeps tracking until a
+retrain command or a reset. The budget column is the time that training on the model takes at
+the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +125,13 @@ reset. The budget column is the time that training on the model takes at the typ
      - under 1 us once data is present
    * - 4
      - ACQ
-     - runs the CDR for 512 words (4.1 us) so the integral path finds the frequency offset
+     - finds the phase, then the frequency offset at the fast integral gain until the
+       integral path has settled
      - 20 us
-     - 4.1 us
+     - 6.1 us
    * - 5
      - SEARCH
-     - scans the edge margin at each boost code and picks the widest
+     - holds the integral path, scans the edge margin at each boost code and picks the widest
      - 60 us
      - 8 x 2.5 us
    * - 6
@@ -147,8 +150,29 @@ reset. The budget column is the time that training on the model takes at the typ
      - none
      -
 
-A retrain, by command or after a loss of lock, starts at WAIT_DATA and skips calibration, so
-it takes about 30 us.
+A retrain command clears the fail code and the retrain count and is taken in every state.
+In BIAS it starts the bias wait again. In CAL, or in FAIL after a calibration time-out, it
+calibrates every boost code again and clears ``cal_fail``, so you should idle the far end
+before you send it. Anywhere else it starts at WAIT_DATA and keeps the trims, so a retrain
+takes about 26 us. The lane also retrains by itself after a loss of lock (see Mission and
+retraining below).
+
+The fail code in STATUS tells why the lane stopped in FAIL:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Fail code
+     - Cause
+   * - 0
+     - none
+   * - 2 to 6
+     - the state of that code timed out
+   * - 9
+     - the integral path passed the frequency limit after the last retrain the bound allows
+   * - 10
+     - the signal was lost after the last retrain the bound allows
 
 Offset calibration
 ~~~~~~~~~~~~~~~~~~
@@ -201,18 +225,41 @@ loop.
    * - proportional step
      - 0.5 code a word
    * - integral step
-     - 2^-10 code a word, each word
+     - 2^-10 code a word, each word, and 2^-8 in ACQ
    * - integral range
      - +-0.5 code a word (about +-980 ppm)
-   * - loss of lock
-     - integral path beyond +-300 ppm (0.154 code a word), or 64 words without a transition
+   * - frequency limit
+     - integral path beyond +-300 ppm (0.154 code a word), tested in ACQ, SEARCH, LOCK and
+       MISSION
+   * - loss of signal
+     - more than 64 strays in a window of 64 words, or 64 words without a transition
    * - ``pid``
      - integer part of the accumulator
    * - ``pie``
      - ``pid`` + 16 + scan offset
 
-A frequency offset of 200 ppm is 0.1 code a word. While the boost search scans, the votes are
-masked but the integral path keeps both codes turning, so the scan stays on the same edge.
+A frequency offset of 200 ppm is 0.1 code a word (1678 in the FREQ register). Acquisition
+holds the integral path for its first 64 words, so that the phase is found by the proportional
+path alone and the integral path is not wound up by the first phase error. The integral path
+then runs at four times its normal gain, and its mean is taken over windows of 128 words. From
+word 768 on, acquisition ends at the first window whose mean lies within 96 (about 11 ppm) of
+the window before, and the mean of these two windows is loaded into the integral path. On the
+model this happens at word 768 and leaves the integral path within 1 % of the far end's offset
+at +-200 ppm.
+
+The integral path is held at that value through the whole boost search. The votes still step
+the proportional path while the loop settles at each boost code, and both codes keep turning
+at the far end's rate while the votes are masked, so the scan stays on the same edge. An error
+in the integral path would move the edge by its error times the 270 words of a scan, and the
+margins would shrink with it. From LOCK on the integral path runs at its normal gain.
+
+A stray is an edge sample between two equal data bits that differs from them. A live signal
+with the loop in lock has almost none, because the edge samples inside a run lie well inside
+the eye. An idle line with noise toggles every slicer at random, so about a quarter of the
+edge samples are strays (some 250 in a window of 64 words). The stray windows restart while
+the votes are masked, and only LOCK and MISSION act on them. Note that two data slicers held
+apart by their offsets on an idle line read as a clock pattern without strays. The trim
+brings d0 and d1 together to within the noise, so this is not seen on the model.
 
 Boost search
 ~~~~~~~~~~~~
@@ -231,20 +278,57 @@ words in a row carry transitions, within the state's own time-out.
 PRBS checker
 ~~~~~~~~~~~~
 
-The checker predicts each bit from the received bits (x^7 + x^6 + 1 or x^31 + x^28 + 1), so it
-synchronises itself in one word. A word is clean when no bit disagrees and the last 31 bits
-are not all zero, because a steady 0 satisfies either polynomial. Eight clean words give lock.
-While unlocked it tries the other polynomial every 16 words. Four words in a row that are not
-clean lose lock, and the checker then tries the other polynomial. Errors are counted only in
-mission, saturating at 65535.
+While unlocked, the checker predicts each bit from the received bits (x^7 + x^6 + 1 or
+x^31 + x^28 + 1), so it synchronises itself in one word. A word is clean when no bit disagrees
+and the last 31 bits are not all zero, because a steady 0 satisfies either polynomial. Eight
+clean words give lock. While unlocked it tries the other polynomial every 16 words.
+
+At lock the last 31 bits are loaded into a generator that then runs free, and each received
+bit is compared with it. An error in the stream is therefore counted once. A self-synchronising
+checker would count it again at each tap, three times in all. PRBS7 is generated with
+x^28 + x^24 + 1, the fourth power of its polynomial, so that all 16 bits of a word come from
+bits already held. Four words in a row that are not clean lose lock, and the checker then tries
+the other polynomial, so a slip of the stream costs at most four words of errors.
+
+Errors are counted while the checker is locked and the lane is in mission. Writing bit 1 of
+CONTROL clears the count. The count stops at 65535, which takes 33 ms at a bit error ratio of
+1e-3 and 33 s at 1e-6.
 
 Mission and retraining
 ~~~~~~~~~~~~~~~~~~~~~~
 
 In mission the CDR keeps tracking whatever the far end sends. A loss of PRBS lock, from
-payload or a change of pattern, only sets ``prbs_lost``. The lane retrains only on the retrain
-command or on a loss that does not depend on the payload: 64 words without a transition, or
-the integral path beyond +-300 ppm. After such a loss the integral path is cleared first.
+payload or a change of pattern, only sets ``prbs_lost``. The lane retrains by itself only on a
+loss that does not depend on the payload, and the integral path is cleared first:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 24 40
+
+   * - Loss
+     - Tested in
+     - Retrain from
+   * - integral path beyond the frequency limit
+     - ACQ, SEARCH, LOCK, MISSION
+     - WAIT_DATA
+   * - 64 words without a transition
+     - ACQ, MISSION
+     - WAIT_DATA
+   * - more than 64 strays in a window of 64 words
+     - LOCK, MISSION
+     - CAL
+
+A line that carries strays is idle with noise, which is the line that calibration needs, so
+the lane calibrates every boost code again and then waits in WAIT_DATA until the far end
+sends. If the far end returns before calibration ends, the check about the trim fails, the
+codes not yet done keep their earlier trims, and the lane goes on at WAIT_DATA. A line without
+transitions may be a far end that drives a steady level, on which calibration would fail, so
+that loss keeps the trims.
+
+At most 3 of these retrains are made. The fourth loss stops the lane in FAIL with fail code 9
+(frequency) or 10 (signal). The count is cleared by a reset, by the retrain command and after
+65535 words (524 us) in mission, and it can be read at address 11. Near the frequency limit
+the lane therefore stops within a few microseconds instead of retraining forever.
 
 Registers
 ---------
@@ -264,7 +348,7 @@ nanoseconds old.
    * - 0
      - CONTROL
      - W
-     - bit 0: retrain (write 1)
+     - bit 0: retrain, bit 1: clear the error count (write 1)
    * - 1
      - STATUS
      - R
@@ -280,7 +364,7 @@ nanoseconds old.
    * - 4
      - ERRORS
      - R
-     - PRBS bit errors in mission
+     - PRBS bit errors in mission, saturating at 65535
    * - 5 to 8
      - TRIMS
      - R
@@ -293,6 +377,10 @@ nanoseconds old.
      - TRAIN_TIME
      - R
      - words of 8 ns from reset or from the last retrain to mission
+   * - 11
+     - RETRAINS
+     - R
+     - [1:0] retrains after a loss since reset, the last retrain command or 524 us of mission
 
 .. list-table:: STATUS
    :header-rows: 1
@@ -305,8 +393,8 @@ nanoseconds old.
      - state
      - state code from the training table
    * - [7:4]
-     - timeout
-     - code of the state that timed out, 0 if none
+     - fail_code
+     - why the lane stopped in FAIL, 0 if it did not (see Training)
    * - 8
      - prbs_lock
      - checker locked
@@ -324,7 +412,8 @@ nanoseconds old.
      - ``clk250`` toggled within the last 16 ``clk_cfg`` cycles
    * - 13
      - watchdog
-     - mission not reached within 120 us of reset or of the last retrain command
+     - mission not reached within 120 us of reset or of the last retrain command, cleared by
+       the retrain command
    * - 14
      - mission
      - in mission
@@ -356,6 +445,38 @@ time, state and codes). With ``case="retrain"`` the lane trains on the short cha
 channel is swapped to the long one after lock, and ``retrain_us`` runs from the retrain
 command to lock again.
 
+The figures below are from ``make train CHANNEL=long``, ``make train CHANNEL=short`` and
+``python3 -m benches.train --case retrain --channel long`` at commit 3b8f7a0, model time. The
+specification allows 100 us for training and 40 us for retraining.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - +200 ppm
+     - -200 ppm
+     - boost, +200
+     - boost, -200
+   * - training, long channel
+     - 36.52 us
+     - 36.50 us
+     - 4
+     - 4
+   * - training, short channel
+     - 36.51 us
+     - 36.48 us
+     - 2
+     - 1
+   * - retraining, short to long channel
+     - 26.64 us
+     - 26.62 us
+     - 4
+     - 4
+
+The short channel's margins lie within 2 codes of each other from boost 0 to 5 (31 at the
+widest), so its pick moves between neighbouring codes with the frequency offset.
+
 Logic bench
 -----------
 
@@ -366,9 +487,12 @@ lines for the next rising edge. It prints ``cases`` and ``failures``. A case fai
 failed check in it and counts as one failure.
 
 The logic is compiled once, and the cases run in four fixed groups side by side, each an Icarus
-run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group4`` of the run folder
-(about 72 s of wall time on four free cores against 222 s in one run). A group that crashes or
-writes no results, or a case that is missing or run twice, fails the bench.
+run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group4`` of the run folder.
+Each group selects its cases by their whole names. A group that crashes or writes no results,
+or a case that is missing or run twice, fails the bench. At commit 3b8f7a0 the 20 cases take
+155 to 212 s of CPU time in all, and 81 to 129 s of wall time with the four groups sharing two
+cores (``taskset -c 2,3 python3 tests/logic/run.py``, three runs on a loaded machine). The
+groups end within 20 s of each other.
 
 .. list-table::
    :header-rows: 1
@@ -376,10 +500,13 @@ writes no results, or a case that is missing or run twice, fails the bench.
 
    * - Case
      - What it checks
-   * - ``train_long_plus``, ``train_long_minus``
-     - long channel at +200 and -200 ppm: PRBS lock within 100 us of reset, no time-out,
+   * - ``train_long_plus``, ``train_long_minus``, ``train_long_zero``
+     - long channel at +200, -200 and 0 ppm: PRBS lock within 100 us of reset, no fail code,
        cal_fail clear, offset equal to the trim of the chosen boost, ``pie`` = ``pid`` + 16,
-       no PRBS error after lock
+       no PRBS error after lock, the integral path held in the search within 50 (3 % of
+       200 ppm) of the far end's offset, and a margin of at least 27 codes at the chosen boost
+       (29 at 0 ppm, less one code that the interpolator's steps cost at 200 ppm and one of
+       spread)
    * - ``train_short_plus``, ``train_short_minus``
      - the same on the short channel
    * - ``cal_out_of_range``
@@ -413,3 +540,64 @@ writes no results, or a case that is missing or run twice, fails the bench.
    * - ``reset_outputs``
      - no X or Z on any output, every register address included, while reset is asserted and
        for 4 us after its release
+   * - ``error_count``
+     - 80 single bit errors, 8 words apart, count 80 on PRBS7 and again on PRBS31 with lock and
+       mission kept, and the clear command sets the count to 0
+   * - ``watchdog_after_retrain``
+     - the watchdog fires without ``clk250``; once it runs, the retrain command clears the bit
+       and it stays clear when mission is reached
+   * - ``retrain_bound``
+     - long channel at -300 ppm: FAIL within 100 us of reset with fail code 9, 3 retrains
+       counted and 4 waits for data
+   * - ``idle_noise_loss``
+     - 1 mV rms noise throughout, the far end idle after lock: mission left for CAL within 3 us,
+       calibration passes and the lane waits for data, and lock again within 40 us of the far
+       end's return
+   * - ``retrain_in_calibration``
+     - 1 mV rms noise and live data from reset: the command in BIAS starts calibration 2 us
+       later, the command in CAL restarts its 30 us time-out, and the command after that
+       time-out, with the far end idle, calibrates again with cal_fail and the fail code
+       cleared, then trains
+
+Design notes
+------------
+
+Each note gives what failed on the model at the typical corner, its cause and its fix. Each
+case named below failed on the logic before the fix and passes after it.
+
+Unsettled integral path at the boost search
+  At +200 ppm the integral path held -928 of the 1678 that the offset needs after the 512 words
+  of acquisition, and it kept moving by up to 150 during the search. The scan margin at the
+  chosen boost fell from 29 codes at 0 ppm to 24 at +200 ppm and 26 at -200 ppm. The integral
+  gain of 2^-10 has a time constant of 512 words, so 512 words cannot settle it. Acquisition now
+  holds the integral path while the phase is found, runs it at 2^-8 until its mean has settled,
+  loads that mean, and holds it through the search. The margins are now 28 and 29 codes at +200
+  and -200 ppm, with boost 4 at both and at 0 ppm (``train_long_plus``, ``train_long_minus``,
+  ``train_long_zero``).
+
+Each bit error counted three times
+  80 single errors counted 240 on PRBS7 and on PRBS31, because the self-synchronising checker
+  sees each received error again at both taps. Once locked, the checker now compares against a
+  free-running generator, and 80 errors count 80 (``error_count``). The count gained a clear.
+
+Watchdog bit stuck after a retrain
+  The bit was only cleared by a reset, so it stayed set after a retrain command had reached
+  mission. The retrain command now clears it (``watchdog_after_retrain``).
+
+Endless retraining near the frequency limit
+  At -300 ppm the lane retrained every 24.5 us and never stopped, because the limit was tested
+  in ACQ and MISSION only and each retrain restarted every time-out. Retrains after a loss are
+  now bounded at 3, the limit is tested in every tracking state, and at -300 ppm the lane stops
+  in FAIL with fail code 9 at 24 us after reset (``retrain_bound``).
+
+Idle line with noise taken for a signal
+  With 1 mV rms of noise on an idle line after lock the lane stayed in MISSION with the checker
+  unlocked, because noise keeps toggling the slicers and the quiet detector never fires.
+  Strays now detect the loss, and the lane calibrates again on the idle line and retrains when
+  the far end returns (``idle_noise_loss``).
+
+Retrain command lost in calibration
+  A retrain command in BIAS or CAL was dropped, and one after a calibration time-out went to
+  WAIT_DATA with cal_fail still set and the trims at their reset value. The command is now
+  taken in every state and calibrates again where calibration has not finished
+  (``retrain_in_calibration``).
