@@ -562,8 +562,9 @@ groups end within 20 s of each other.
 Design notes
 ------------
 
-Each note gives what failed on the model at the typical corner, its cause and its fix. Each
-case named below failed on the logic before the fix and passes after it.
+Each note gives what failed on the model at the typical corner, its cause and its fix, and
+names the bench case that covers it. Every case named failed on the logic before the fix and
+passes after it, except ``train_long_zero``, the 0 ppm reference for the margins.
 
 Unsettled integral path at the boost search
   At +200 ppm the integral path held -928 of the 1678 that the offset needs after the 512 words
@@ -588,7 +589,7 @@ Endless retraining near the frequency limit
   At -300 ppm the lane retrained every 24.5 us and never stopped, because the limit was tested
   in ACQ and MISSION only and each retrain restarted every time-out. Retrains after a loss are
   now bounded at 3, the limit is tested in every tracking state, and at -300 ppm the lane stops
-  in FAIL with fail code 9 at 24 us after reset (``retrain_bound``).
+  in FAIL with fail code 9 within 24 us of reset (``retrain_bound``).
 
 Idle line with noise taken for a signal
   With 1 mV rms of noise on an idle line after lock the lane stayed in MISSION with the checker
