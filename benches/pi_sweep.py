@@ -6,12 +6,13 @@ from benches import bench, measure, spice
 from benches.corner_env import ROOT
 
 CODES = 64
-STEP_PERIODS = 2
+STEP_PERIODS = 3
+# the interpolator clocks settle about 13 ns after the supply ramp at ss_cold
 START = 16e-9
-LATER_START = 12e-9
-TAIL_PERIODS = 7
+TAIL_PERIODS = STEP_PERIODS + 6
 PIECES = ((0, 32), (32, 64))
-ARRIVAL = 40e-12
+ARRIVAL = 200e-12
+LAUNCH_GUARD = 50e-12
 BIT_SKEW = 12e-12
 BIT_EDGE = 50e-12
 # A looser relative tolerance than the lane's costs 29 % less run time and moves the tables by
@@ -66,56 +67,56 @@ def bits(value):
     return [(value >> position) & 1 for position in range(6)]
 
 
-def sequencer(first, steps, start, vdd):
+def sequencer(first, start, vdd):
     """Bench logic that steps pid from first, and pie sixteen codes ahead, on clkd.
 
-    clkd is sensed without load. From start on, a divider steps a binary
-    counter for each interpolator every STEP_PERIODS clkd edges, and its Gray
-    code drives the code pins through 100 ohm with BIT_EDGE edges, bit b
-    ARRIVAL + b * BIT_SKEW after the clkd edge, as from the logic's flip-flops
-    behind unmatched wires. Every code then reaches each interpolator at one
-    phase of its own clock, so its latency is a whole number of edges.
+    clkd is sensed without load, and everything below is clocked on it. A
+    ring of STEP_PERIODS flip-flops ticks once every STEP_PERIODS edges, and
+    from start on each tick steps a binary counter for each interpolator.
+    The Gray code drives the code pins through 100 ohm with BIT_EDGE edges,
+    bit b ARRIVAL + b * BIT_SKEW after the clkd edge, as from the logic's
+    flip-flops behind unmatched wires. Every code then reaches each
+    interpolator at one phase of its own clock, so its latency is a whole
+    number of edges. The counters step on to the end of the run, past the
+    piece's last code.
     """
-    # the last step comes on the clkd edge before stop and the one after stop would be the next
-    stop = start + (steps * STEP_PERIODS - 0.5) * bench.CLOCK_PERIOD
+    flop = "d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12"
     lines = ["* code sequencer on clkd",
              f".model sense adc_bridge(in_low={vdd / 2 - 0.05:.3f} in_high={vdd / 2 + 0.05:.3f} "
              "rise_delay=1e-12 fall_delay=1e-12)",
              ".model gate_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
              ".model gate_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)",
-             ".model gate_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
              f".model drive dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} "
              f"t_rise={BIT_EDGE:.3e} t_fall={BIT_EDGE:.3e})",
-             f"ven step_en 0 pwl(0 0 {start:.4e} 0 {start + 10e-12:.4e} {vdd:.3f} "
-             f"{stop:.4e} {vdd:.3f} {stop + 10e-12:.4e} 0)",
+             f".model flop_0 {flop} ic=0)", f".model flop_1 {flop} ic=1)",
+             f"ven step_en 0 pwl(0 0 {start:.4e} 0 {start + 10e-12:.4e} {vdd:.3f})",
              "asense_clk [clkd] [clk_d] sense", "asense_en [step_en] [en_d] sense",
-             "aen_inv en_d en_n gate_inv",
-             ".model divider d_dff(clk_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)",
-             "adiv half_n clk_d NULL en_n half half_n divider"]
-    if STEP_PERIODS != 2:
-        raise measure.MeasureError("the sequencer divides clkd by two")
+             "aen_sync en_d clk_d NULL NULL en_s NULL flop_0"]
+
+    # ring of one tick every STEP_PERIODS edges
+    for index in range(STEP_PERIODS):
+        lines.append(f"aring{index} ring{(index - 1) % STEP_PERIODS} clk_d NULL NULL ring{index} "
+                     f"NULL flop_{int(index == 0)}")
+    lines.append("astep [ring0 en_s] step gate_and")
+
     for prefix, code in (("pid", first % CODES), ("pie", (first + 16) % CODES)):
         initial = bits(code)
         for position in range(6):
-            lines.append(f".model {prefix}_flop{position} d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 "
-                         f"ic={initial[position]})")
             lines.append(f".model {prefix}_delay{position} d_buffer(rise_delay="
                          f"{ARRIVAL + position * BIT_SKEW:.4e} fall_delay="
                          f"{ARRIVAL + position * BIT_SKEW:.4e})")
 
-        # synchronous binary counter
-        lines.append(f"a{prefix}_b0 {prefix}_b0_n half NULL NULL {prefix}_b0 {prefix}_b0_n "
-                     f"{prefix}_flop0")
-        for position in range(1, 6):
-            lower = " ".join(f"{prefix}_b{index}" for index in range(position))
-            if position == 1:
-                lines.append(f"a{prefix}_c1 [{lower} {lower}] {prefix}_c1 gate_and")
+        # synchronous binary counter, stepping where step is set
+        for position in range(6):
+            carry = " ".join(["step"] + [f"{prefix}_b{index}" for index in range(position)])
+            if position == 0:
+                lines.append(f"a{prefix}_c0 [step step] {prefix}_c0 gate_and")
             else:
-                lines.append(f"a{prefix}_c{position} [{lower}] {prefix}_c{position} gate_and")
+                lines.append(f"a{prefix}_c{position} [{carry}] {prefix}_c{position} gate_and")
             lines.append(f"a{prefix}_t{position} [{prefix}_b{position} {prefix}_c{position}] "
                          f"{prefix}_n{position} gate_xor")
-            lines.append(f"a{prefix}_b{position} {prefix}_n{position} half NULL NULL "
-                         f"{prefix}_b{position} NULL {prefix}_flop{position}")
+            lines.append(f"a{prefix}_b{position} {prefix}_n{position} clk_d NULL NULL "
+                         f"{prefix}_b{position} NULL flop_{initial[position]}")
 
         # Gray code to the pins
         for position in range(6):
@@ -149,7 +150,7 @@ def deck(corner, common_mode, first, last, start):
     text += bench.reset()
     text += (f"vlap lap_s 0 {common_mode + 0.05:.4f}\nvlan lan_s 0 {common_mode - 0.05:.4f}\n"
              "rlap lap_s lap 100\nrlan lan_s lan 100\n")
-    text += sequencer(first, steps, start, corner.vdd)
+    text += sequencer(first, start, corner.vdd)
     text += ("xclocks ckip ckin ckqp ckqn iref rst_n pid5 pid4 pid3 pid2 pid1 pid0 "
              "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 "
              "lane_clocks\n")
@@ -170,11 +171,7 @@ def deck(corner, common_mode, first, last, start):
 
 def decks(corner, common_mode):
     """Decks of every piece, as (path, first code, last code)."""
-    made = []
-    for index, (first, last) in enumerate(PIECES):
-        made.append((deck(corner, common_mode, first, last, START if index == 0 else LATER_START),
-                     first, last))
-    return made
+    return [(deck(corner, common_mode, first, last, START), first, last) for first, last in PIECES]
 
 
 def read_pieces(corner, made):
@@ -191,7 +188,8 @@ def arrivals(table, codes, vdd):
     """Time at which each code of the piece reached the data interpolator's pins.
 
     The first code stands from start-up (time 0). Each step flips one Gray
-    bit, and the pins must hold the Gray code of each code in turn.
+    bit, and the pins must hold the Gray code of each code in turn. The
+    sequencer steps on past the piece's last code, so later flips are left.
     """
     t = table["x"]
     flips = []
@@ -202,7 +200,7 @@ def arrivals(table, codes, vdd):
         flips += [(time, bit) for time in measure.rising_crossings(t, wave, vdd / 2)]
         flips += [(time, bit) for time in measure.falling_crossings(t, wave, vdd / 2)]
     flips.sort()
-    if len(flips) != len(codes) - 1:
+    if len(flips) < len(codes) - 1:
         raise measure.MeasureError(f"{len(flips)} code bit changes for {len(codes) - 1} steps")
     times = [0.0]
     for (time, bit), previous, code in zip(flips, codes[:-1], codes[1:]):
@@ -229,47 +227,69 @@ def edge_phases(edges, reference):
     return edges, (edges - reference[index]) % period, period
 
 
-def latency_edges(edges, phase, period, arrivals):
-    """Edges from a code's arrival to the first edge that shows it (the first after it is 0).
+def launched(edges, launches):
+    """Index of each output's first edge after the clkd edge that launched a code.
+
+    The other outputs' edges lie a quarter period or more from clkd's, so
+    an edge later than the launching clkd edge by LAUNCH_GUARD is the next
+    one whatever the output.
+    """
+    return np.searchsorted(edges, np.asarray(launches, dtype=float) + LAUNCH_GUARD)
+
+
+def launches_of(table, arrivals, vdd):
+    """The clkd rising edge before each step's arrival, which launched it."""
+    clkd = measure.rising_crossings(table["x"], table["cd"], vdd / 2)
+    index = np.searchsorted(clkd, arrivals[1:]) - 1
+    if clkd.size == 0 or np.any(index < 0):
+        raise measure.MeasureError("a code step arrives before the first clkd edge")
+    return clkd[index]
+
+
+def latency_edges(edges, phase, period, firsts):
+    """Edges from a code's launch to the first edge that shows it (the first after it is 0).
 
     The codes reach the interpolator at one phase of its own clock, so the
-    latency is the same for every step. Codes stand STEP_PERIODS edges, and
-    the edges that show a step are those whose jump is largest over all
-    steps. Of those, the latency is the first at which the first step has
-    moved the phase by 40 % of a nominal code from where the start-up code
-    stood, because until then the phase stands still.
+    latency is the same for every step. It is taken from the piece's first
+    step, before which the start-up code stands still: the first edge that
+    moves later by a quarter of a nominal code from the standing phase
+    shows it. Where the weights switch just before a crossing, that edge
+    moves by only part of the step and the next edge by the rest, so the
+    first edge that moves at all is taken, not the one that moves most.
     """
-    jumps = np.concatenate(([0.0], wrap(np.diff(phase), period)))
-    firsts = np.searchsorted(edges, arrivals[1:])
-    if firsts[0] < 1 or firsts[-1] + STEP_PERIODS >= edges.size:
+    first = int(firsts[0])
+    if first < 4 or firsts[-1] + STEP_PERIODS >= edges.size:
         raise measure.MeasureError("the run does not hold the edges around every step")
-    medians = [float(np.median(jumps[firsts + shift])) for shift in range(STEP_PERIODS)]
-    parity = int(np.argmax(medians))
-    standing = phase[firsts[0] - 1]
-    for latency in range(parity, 3 * STEP_PERIODS + parity, STEP_PERIODS):
-        if wrap(phase[firsts[0] + latency] - standing, period) > 0.4 * period / CODES:
+    threshold = 0.25 * period / CODES
+    standing = phase[first - 1]
+    if np.any(np.abs(wrap(phase[first - 4:first] - standing, period)) > threshold):
+        raise measure.MeasureError("the start-up code does not stand still before the first step")
+    for latency in range(3 * STEP_PERIODS + 2):
+        if wrap(phase[first + latency] - standing, period) > threshold:
             return latency
     raise measure.MeasureError("the first step never shows on the edges")
 
 
-def read_codes(edges, reference, codes, arrivals):
+def read_codes(edges, reference, codes, arrivals, launches):
     """Settled phase of every code of a piece, and its latency from arrival to the edge (s).
 
     Each code is read on the edge after the one that first shows it, which
     is the last edge before the next code shows, and the last code likewise.
     The first code has stood since start-up. The latency is the median time
-    from an arrival to the edge that first shows the code.
+    from an arrival to the edge that first shows the code, and the number
+    of edges is returned too.
     """
     edges, phase, period = edge_phases(edges, reference)
-    latency = latency_edges(edges, phase, period, arrivals)
-    shows = np.searchsorted(edges, arrivals[1:]) + latency
+    firsts = launched(edges, launches)
+    latency = latency_edges(edges, phase, period, firsts)
+    shows = firsts + latency
     if shows[-1] + 1 >= edges.size:
         raise measure.MeasureError("the run ends before the last code has settled")
-    if np.any(np.diff(shows) < 2):
-        raise measure.MeasureError("a code shows on fewer than two edges")
+    if np.any(np.diff(shows) != STEP_PERIODS):
+        raise measure.MeasureError(f"a code shows on other than {STEP_PERIODS} edges")
     reads = np.concatenate(([shows[0] - 1], shows + 1))
     delay = float(np.median(edges[shows] - np.asarray(arrivals[1:])))
-    return [float(phase[read]) for read in reads], delay
+    return [float(phase[read]) for read in reads], delay, latency
 
 
 def output_edges(table, column, vdd):
@@ -286,16 +306,22 @@ def tables(pieces, vdd):
     A latency is the time from a code's arrival to the first clkd or clke
     edge that shows it, less half a period: the model applies a code on the
     first edge at least that long after it arrives, so an arrival up to half
-    a period either side of the bench's takes effect on the same edge.
+    a period either side of the bench's takes effect on the same edge. Every
+    piece must find the same number of edges for an output.
     """
     result = {}
     for output, column, key, offset in OUTPUTS:
-        phases, delays = {}, []
+        phases, delays, counts = {}, [], set()
         for table, codes, times in pieces:
             own = [(code + offset) % CODES for code in codes]
-            read, delay = read_codes(*output_edges(table, column, vdd), own, times)
+            read, delay, count = read_codes(*output_edges(table, column, vdd), own, times,
+                                            launches_of(table, times, vdd))
             phases.update(zip(own[1:], read[1:]))
             delays.append(delay)
+            counts.add(count)
+        if len(counts) != 1:
+            raise measure.MeasureError(f"{output}: the pieces show their codes {sorted(counts)} "
+                                       "edges after arrival, not one latency")
         missing = sorted(set(range(CODES)) - set(phases))
         if missing:
             raise measure.MeasureError(f"{output}: no phase for codes {missing}")

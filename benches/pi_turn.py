@@ -64,22 +64,27 @@ def window_edges(rises, falls, shift, period):
     return abs(rises.size - 1 - expected), narrow, duty, shortest
 
 
-def piece_window(t, wave, reference, codes, arrivals, vdd):
-    """Rises and falls of one output from its piece's first step to the end of the run.
+def piece_window(t, wave, clkd, reference, codes, arrivals, vdd):
+    """Rises and falls of one output from its piece's first step to its last.
 
-    The window opens on the last rise before the first code step arrives,
-    while the start-up code stands, and closes on the last rise whose pulse
-    is whole. Over the window the code walks from codes[0] to codes[-1], so
-    the phase moves by that many codes give or take the INL; the measured
-    move is taken within half a period of it. No phase table is used, so a
-    run that loses edges is still counted. Returns the rises, the falls, the
-    period and the phase moved (s).
+    The window opens on the last rise before the clkd edge that launches the
+    first code step, while the start-up code stands, and closes on the last rise before the
+    step after the piece's last code would arrive. Over the window the code
+    walks from codes[0] to codes[-1], so the phase moves by that many codes
+    give or take the INL and the last step's latency; the measured move is
+    taken within half a period of it. No phase table is used, so a run that
+    loses edges is still counted. Returns the rises, the falls, the period
+    and the phase moved (s).
     """
     rises = measure.rising_crossings(t, wave, vdd / 2)
     falls = measure.falling_crossings(t, wave, vdd / 2)
     edges, phase, period = pi_sweep.edge_phases(rises, reference)
-    first = int(np.searchsorted(edges, arrivals[1])) - 1
-    last = edges.size - 2
+    first = int(pi_sweep.launched(edges, pi_sweep.launches_of(
+        {"x": t, "cd": clkd}, arrivals[:2], vdd))[0]) - 1
+    end = arrivals[-1] + pi_sweep.STEP_PERIODS * period
+    last = int(np.searchsorted(edges, end)) - 1
+    if end > rises[-1]:
+        raise measure.MeasureError("the run ends before the piece's last step")
     if first < 0 or last <= first:
         raise measure.MeasureError("no window of rises around the code steps")
     nominal = ((codes[-1] - codes[0]) % CODES) * period / CODES
@@ -101,8 +106,8 @@ def edge_counts(pieces, vdd):
         for table, codes, arrivals in pieces:
             reference = measure.rising_crossings(table["x"], table["ck"], 0.0)
             own = [(code + offset) % CODES for code in codes]
-            rises, falls, period, shift = piece_window(table["x"], table[column], reference, own,
-                                                       arrivals, vdd)
+            rises, falls, period, shift = piece_window(table["x"], table[column], table["cd"],
+                                                       reference, own, arrivals, vdd)
             found = window_edges(rises, falls, shift, period)
             lost += found[0]
             narrow += found[1]

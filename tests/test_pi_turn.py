@@ -9,7 +9,7 @@ PERIOD = 1e-9
 CODE = PERIOD / 64
 RAMP = 10e-12
 VDD = 1.2
-ARRIVAL = 60e-12
+ARRIVAL = pi_sweep.ARRIVAL
 LAST = len(pi_sweep.PIECES) - 1
 
 
@@ -26,13 +26,15 @@ def swapped(code):
     return 0.2e-9 + {20: 21, 21: 20}.get(code, code) * CODE
 
 
-def emit(phase_of, codes, arrivals, stop, latency, share, start=None):
+def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0):
     """Rising edges of an output that shows code k on the latency-th edge after its arrival.
 
     Edge 0 is the first edge after the arrival. The edge that first shows a
     step moves by share of it, and the next by all of it. With start given,
-    the output is clkd and steps the sequencer: from start on, every second
-    edge sends the next code, ARRIVAL after the edge, into arrivals.
+    the output is clkd and steps the sequencer: from start on, every
+    STEP_PERIODS-th edge sends the next code, ARRIVAL after the edge, into
+    arrivals, past the piece's last code as the bench logic does. drift
+    moves every edge later by that much (s) until the first step shows.
     """
     edges, shown, phase, n, after, counted = [], 0, phase_of(codes[0]), 0, {}, 0
     while True:
@@ -42,6 +44,9 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None):
         for index in range(1, len(arrivals)):
             if index not in after and nominal > arrivals[index]:
                 after[index] = n
+        if shown == 0:
+            phase += drift
+            nominal += drift
         time = nominal
         following = shown + 1
         if following < len(codes) and after.get(following) == n - latency:
@@ -49,9 +54,9 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None):
                                           PERIOD)
             time = nominal + share * (moved - phase)
             phase, shown = moved, following
-        if start is not None and time > start and len(arrivals) < len(codes):
+        if start is not None and time > start:
             counted += 1
-            if counted % 2 == 1:
+            if counted % pi_sweep.STEP_PERIODS == 1:
                 arrivals.append(time + ARRIVAL)
         edges.append(time)
         n += 1
@@ -80,18 +85,20 @@ def code_pins(t, codes, arrivals):
     return pins
 
 
-def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None):
+def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None, drift=0.0):
     """Synthetic runs of every piece of the sweep: phases maps an output to its phase(code).
 
     lose drops the rising edge of (output, piece) nearest to the middle of
     its run; glitch adds a 100 ps pulse there instead. latencies gives an
-    output a latency of its own.
+    (output, piece) a latency of its own, and drift the start-up drift of
+    every output of piece 0.
     """
     pieces = []
     latencies = latencies or {}
     for index, (first, last) in enumerate(pi_sweep.PIECES):
-        start = pi_sweep.START if index == 0 else pi_sweep.LATER_START
+        start = pi_sweep.START
         codes = pi_sweep.schedule(first, last)
+        steps_on = pi_sweep.schedule(first, last + 8)
         stop = start + ((last - first) * pi_sweep.STEP_PERIODS
                         + pi_sweep.TAIL_PERIODS) * PERIOD
         t = np.arange(0.0, stop, 1e-12)
@@ -99,12 +106,12 @@ def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=No
                  "c250": np.zeros_like(t)}
         arrivals = [0.0]
         for output, column, _, offset in pi_sweep.OUTPUTS:
-            own = [(code + offset) % 64 for code in codes]
+            own = [(code + offset) % 64 for code in steps_on]
             phase_of = phases.get(output, line)
             if column in ("cdb", "ceb"):
                 phase_of = (lambda base: lambda code: (base(code) + PERIOD / 2) % PERIOD)(phase_of)
-            rises = emit(phase_of, own, arrivals, stop, latencies.get(output, latency), share,
-                         start if column == "cd" else None)
+            rises = emit(phase_of, own, arrivals, stop, latencies.get((output, index), latency),
+                         share, start if column == "cd" else None, drift if index == 0 else 0.0)
             falls = rises + PERIOD / 2
             middle = int(np.argmin(np.abs(rises - (start + stop) / 2)))
             if lose == (output, index):
@@ -114,7 +121,7 @@ def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=No
                 rises = np.sort(np.append(rises, extra))
                 falls = np.sort(np.append(falls, extra + 0.1e-9))
             table[column] = wave(t, rises, falls)
-        table.update(code_pins(t, codes, arrivals))
+        table.update(code_pins(t, steps_on[:len(arrivals)], arrivals))
         pieces.append((table, codes, pi_sweep.arrivals(table, codes, VDD)))
     return pieces
 
@@ -158,15 +165,15 @@ def test_tables_and_latency_known(ideal_pieces):
         assert tables["edge_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
         assert tables["data_fall_s"][code] == pytest.approx(
             (line(code) + PERIOD / 2) % PERIOD, abs=0.5e-12)
-    # from the arrival 60 ps after a clkd edge to the third edge after the next, which has
-    # moved on by two codes meanwhile, less half a period
-    assert tables["data_rise_latency_s"] == pytest.approx(
-        4 * PERIOD - ARRIVAL + 2 * CODE - PERIOD / 2, abs=5e-12)
+    # from the arrival 200 ps after a clkd edge to the third edge after the next, which has
+    # moved on meanwhile, less half a period
+    delay = 4 * PERIOD - ARRIVAL - PERIOD / 2
+    assert delay < tables["data_rise_latency_s"] < delay + 4 * CODE
 
 
 @pytest.mark.parametrize("latency", [2, 3, 4])
 def test_latency_found_whatever_its_parity(latency):
-    print(f"a latency of {latency} edges, with steps two edges apart, reads every code "
+    print(f"a latency of {latency} edges, with steps three edges apart, reads every code "
           "where it settles, not one code early or late")
     tables = pi_sweep.tables(pieces_of({}, latency=latency), VDD)
     for code in (1, 2, 40, 63):
@@ -176,9 +183,11 @@ def test_latency_found_whatever_its_parity(latency):
     assert delay < tables["data_rise_latency_s"] < delay + 4 * CODE
 
 
-def test_partial_first_edge_is_not_read():
-    print("the first edge showing a step moves by 60 % of it; the table reads the next edge")
-    tables = pi_sweep.tables(pieces_of({}, share=0.6), VDD)
+@pytest.mark.parametrize("share", [0.3, 0.6])
+def test_partial_first_edge_is_not_read(share):
+    print(f"the first edge showing a step moves by {share:.0%} of it; the table reads the next "
+          "edge, not the next code's first")
+    tables = pi_sweep.tables(pieces_of({}, share=share), VDD)
     for code in (1, 17, 50):
         assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
 
@@ -215,6 +224,17 @@ def test_glitch_counts():
     assert found["clkdb_edges_lost"] >= 2
     assert found["clkd_edges_lost"] == 0
     assert found["shortest_pulse_ps"] < 150
+
+
+def test_start_up_drift_fails():
+    print("a start-up code still drifting 2 ps an edge when the first step comes fails the run")
+    with pytest.raises(measure.MeasureError, match="stand still"):
+        pi_sweep.tables(pieces_of({}, drift=2e-12), VDD)
+
+
+def test_pieces_must_agree_on_the_latency():
+    with pytest.raises(measure.MeasureError, match="not one latency"):
+        pi_sweep.tables(pieces_of({}, latencies={("clke", LAST): 4}), VDD)
 
 
 def test_run_ending_early_fails(ideal_pieces):
@@ -255,7 +275,7 @@ def test_arrivals_known(ideal_pieces):
     steps = np.diff(arrivals[1:])
     assert arrivals[0] == 0.0 and len(arrivals) == len(codes)
     assert arrivals[1] > pi_sweep.START
-    assert np.allclose(steps[1:], 2 * PERIOD + CODE, atol=3e-12)
+    assert np.allclose(steps[1:], 3 * PERIOD + CODE, atol=3e-12)
 
 
 @pytest.mark.parametrize("phases", [np.full(63, 1e-10), np.append(np.full(63, 1e-10), np.nan)])
@@ -315,11 +335,11 @@ def test_clock_tree_is_cut_from_the_lane():
 
 def test_sequencer_steps_on_clkd():
     print("the bench logic counts from the piece's first code for pid and sixteen ahead for pie")
-    text = pi_sweep.sequencer(5, 32, pi_sweep.START, VDD)
+    text = pi_sweep.sequencer(5, pi_sweep.START, VDD)
     assert "asense_clk [clkd] [clk_d] sense" in text
-    assert text.count("d_dff") == 13
-    assert "pid_flop0 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
-    assert "pie_flop4 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
-    assert "pie_flop0 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
-    assert "pid_flop2 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)" in text
-    assert "pid_flop1 d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)" in text
+    # code 5 is binary 000101 and code 21 is 010101
+    for position, bit in enumerate([1, 0, 1, 0, 0, 0]):
+        assert f"apid_b{position} pid_n{position} clk_d NULL NULL pid_b{position} NULL flop_{bit}" in text
+    for position, bit in enumerate([1, 0, 1, 0, 1, 0]):
+        assert f"apie_b{position} pie_n{position} clk_d NULL NULL pie_b{position} NULL flop_{bit}" in text
+    assert text.count("\naring") == pi_sweep.STEP_PERIODS
