@@ -11,14 +11,14 @@ C {opin.sym} -200 -330 0 0 {name=p4 lab=outn}
 C {ipin.sym} -200 -300 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -200 -270 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
-T {1.9 squares, 560 ohm: gain with the low-resistance corner at ss} -40 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.84 um, 286 ohm: upper half of the 572 ohm load, whose tap holds the pairs' drains at half the swing} -40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=x}
+C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=tx}
 T {matched to R1} 160 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=y}
+C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=ty}
 T {16 fingers: gm 4.2 mS at 0.35 mA (3.7 mS at ss), for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
@@ -37,7 +37,15 @@ C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l16 lab=vss}
-T {matched to R1: output common mode 0.85 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
+T {0.84 um below the tap: gain with the low-resistance corner at ss} 2000 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 -300 0 0 {name=R5 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -330 0 0 {name=l63 lab=tx}
+C {lab_pin.sym} 2000 -270 0 0 {name=l64 lab=x}
+T {matched to R5} 2160 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=R6 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -330 0 0 {name=l65 lab=ty}
+C {lab_pin.sym} 2200 -270 0 0 {name=l66 lab=y}
+T {1.9 squares, 560 ohm: output common mode 0.85 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -330 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 500 -270 0 0 {name=l18 lab=outp}
@@ -63,51 +71,51 @@ C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
-T {loop gain -5 dB: 25 % more bandwidth for the gain that 1.2 V allows} 960 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=y}
+T {4 fingers at twice the current: the tap halves their effect, and the current they steer into the high side narrows the limited swing} 960 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=ty}
 C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 1020 -70 0 1 {name=l35 lab=sf}
 C {lab_pin.sym} 1020 -100 0 1 {name=l36 lab=vss}
 T {matched to M7} 1160 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {8 local units: 0.1 mA} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 local units: 0.2 mA} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
 T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
-T {cross-coupled: about -2C at x and y, l=0.35u for a low Vgs at full swing} 1460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=x}
+T {cross-coupled into the taps: 7 fingers for the gm that the tap's half effect needs, l=0.35u for a low Vgs} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=tx}
 C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
 T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=ty}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vss}
-T {4 local units: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 local units: 75 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=sa}
 C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbl}
 C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
 T {matched to M12} 1660 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
-T {13.5 fF: more chain bandwidth at ss, peaking below 0.3 dB} 1560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {24 fF: chain bandwidth at ss through the tap, peaking below 0.5 dB} 1560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}

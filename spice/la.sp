@@ -16,7 +16,7 @@ x2 mid1p mid1n mid2p mid2n vbn vdd vss la_cell
 cwmid2p mid2p vss 10f
 cwmid2n mid2n vss 10f
 
-* third cell
-x3 mid2p mid2n outp outn vbn vdd vss la_cell
+* output cell, sized for the slicers
+x3 mid2p mid2n outp outn vbn vdd vss la_cell_out
 
 .ends
