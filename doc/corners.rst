@@ -69,6 +69,38 @@ cell that limits puts its negative-capacitance pair 55 to 63 mV below saturation
 notes, Negative-capacitance pairs in triode when a cell limits). The third cell's swing is still
 about 1.05 Vppd at ss. Every other row holds at every corner.
 
+The third table is from commit b98f840, on the LA bench alone. Each cell's loads are split at a
+tap that holds the drains of the active-feedback and negative-capacitance pairs, and the third
+cell is its own sheet (la_cell_out) with half the output tail, sized for the slicers. The
+sign-off configuration does not list la_cell_out yet, so ``signoff sim ... la --corner C`` stops
+on the unknown subcircuit. Each figure is from the deck that that command writes
+(``build/.../spec/la/C/run.sp``), with the subcircuit of ``build/sch/la_cell_out.spice``
+appended to the deck's ``cells.spice`` and its ``.spiceinit`` beside it, run as ``ngspice -b
+run.sp``. The same procedure on commit 1ee49fc gave the figures of the second table at ss and
+ss_bcs. The CTLE bench was not rerun.
+
+============ ======= ====== ======= ======== =========== =======
+Corner       LA gain LA BW  Peaking Swing    LA          LA
+             (dB)    (GHz)  (dB)    (mVppd)  margin      (mA)
+============ ======= ====== ======= ======== =========== =======
+tt           26.8    2.59   0.14    562      166 mV      5.71
+ss           25.4    2.36   0.25    574      75 mV       5.36
+ff           27.5    2.76   0.05    565      151 mV      6.30
+ss_cold      28.7    2.57   0.29    531      100 mV      4.94
+ff_hot_low   22.6    2.46   0.05    560      64 mV       6.28
+ss_bcs       20.8    2.41   0.09    488      129 mV      5.47
+ff_wcs       31.3    2.79   0.31    663      125 mV      6.17
+ss_high      26.6    2.46   0.29    617      145 mV      5.78
+============ ======= ====== ======= ======== =========== =======
+
+Every LA row now holds at every corner. The least margin is the negative-capacitance tail (M12)
+of the third cell at ss, ss_cold, ss_bcs, ss_high and tt, and the negative-capacitance device
+(M11) of the third cell at ff, ff_hot_low and ff_wcs, each in a long run at -0.39 V on the pad
+with the CTLE and the DAC at code 0. The chain gives 0.8 dB of gain above the 20 dB aimed for at
+ss_bcs and 0.06 GHz of bandwidth above the 2.3 GHz aimed for at ss, which is what the wiring of
+the drawn chain may take. The chain takes 5.71 mA at tt against 5.64 mA, because the 0.43 mA
+that the output tail gives back goes into the feedback and negative-capacitance tails.
+
 Interpolator
 ------------
 

@@ -216,7 +216,7 @@ Negative-capacitance pairs in triode when a cell limits
    code 7 with the DAC at code 63). The device's margin is its Vgs less vdsat (288 mV at
    ss) less the limited x to y swing (351 mV), and its tail's margin falls by every mV
    that a larger Vgs gives it, so both can hold 50 mV only if the x and y swing falls by
-   about 90 mV in every cell. The active-feedback pairs keep at least 74 mV. The row is
+   about 90 mV in every cell. The active-feedback pairs kept at least 74 mV. The row was
    not met.
 
 Third cell sized for the slicers
@@ -224,8 +224,28 @@ Third cell sized for the slicers
    (M6 at 0.44 mA) gives 456 mVppd and 23.6 dB at ss, but 18.6 dB with low-resistance
    passives (ss_bcs). Pairs M4 and M5 of 72 um bring ss_bcs back to 20.0 dB and cut its
    bandwidth from 2.58 to 2.16 GHz, and the negative-capacitance pair still limits at
-   -7 mV there. These were trial netlists with a separate third cell. The cells are
-   unchanged until a third-cell variant can be sized for gain and bandwidth together.
+   -7 mV there. These were trial netlists with a separate third cell, and the cells were
+   left unchanged until a third-cell variant could be sized for gain and bandwidth together.
+
+Pairs' drains on the full internal swing
+   The negative-capacitance device whose gate is high had its drain on the low node, so its
+   Vds was its Vgs less the whole x to y swing, and the off active-feedback device had its
+   drain on the low node with its source set by the on device. At ff_hot_low the
+   negative-capacitance device was 130 mV and the active-feedback device 3 mV below
+   saturation, because the local bias gives 15 to 20 % more tail current there and the
+   threshold is low. Each load is now two 0.84 um pieces (572 ohm at tt), and the four pair
+   drains sit at the tap, so they see about half the swing. The tap halves the effect of both
+   pairs, so the feedback tail is 0.2 mA into 8 um devices, the negative-capacitance pair is
+   14 um on 75 uA tails and C1 is 24 fF. The current that the feedback pair steers into the
+   high side also narrows the limited swing. The least margin is 64 mV at ff_hot_low.
+
+Output cell at half current
+   In trial netlists, halving the third cell's output tail on the tapped cell gave 549 mVppd at ss but 20.0 dB at
+   ss_bcs. Halving its feedback tail as well gave 21.2 dB at ss_bcs but 2.23 GHz at ss, and a
+   stronger negative capacitance in that cell added only 0.03 GHz, because its output node is
+   set by the slicers and the feedback. The output cell (la_cell_out) has 36 tail units
+   (0.45 mA) into pairs of 48 um and keeps the inner cells' feedback, which gives 574 mVppd,
+   25.4 dB and 2.36 GHz at ss and 20.8 dB at ss_bcs.
 
 Slicer
 ------
