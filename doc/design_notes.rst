@@ -240,12 +240,12 @@ Pairs' drains on the full internal swing
    high side also narrows the limited swing. The least margin is 64 mV at ff_hot_low.
 
 Output cell at half current
-   In trial netlists, halving the third cell's output tail on the tapped cell gave 549 mVppd at ss but 20.0 dB at
-   ss_bcs. Halving its feedback tail as well gave 21.2 dB at ss_bcs but 2.23 GHz at ss, and a
-   stronger negative capacitance in that cell added only 0.03 GHz, because its output node is
-   set by the slicers and the feedback. The output cell (la_cell_out) has 36 tail units
-   (0.45 mA) into pairs of 48 um and keeps the inner cells' feedback, which gives 574 mVppd,
-   25.4 dB and 2.36 GHz at ss and 20.8 dB at ss_bcs.
+   In trial netlists, halving the third cell's output tail on the tapped cell gave 549 mVppd
+   at ss but 20.0 dB at ss_bcs. Halving its feedback tail as well gave 21.2 dB at ss_bcs but
+   2.23 GHz at ss, and a stronger negative capacitance in that cell added only 0.03 GHz,
+   because its output node is set by the slicers and the feedback. The output cell
+   (la_cell_out) has 36 tail units (0.45 mA) into pairs of 48 um and keeps the inner cells'
+   feedback, which gives 574 mVppd, 25.4 dB and 2.36 GHz at ss and 20.8 dB at ss_bcs.
 
 Slicer
 ------
