@@ -32,28 +32,22 @@ Interpolator code sweep       rising-edge phase of clkd, clkdb, clke and clkeb a
 ============================  ==========================================================
 
 The interpolator sweep runs the lane's own clock tree (both interpolators, the four slicers, the
-demuxes and the divider, cut out of ``lane_rx``) with pid stepping one code every 4.25 ns and pie
-16 codes ahead. The bits of each code change 12 ps apart (60 ps from g0 to g5), and since a step
-is a quarter period longer than four periods, successive codes arrive at four places in the input
-clock's period. The same run gives the interpolator rows (pi bench), so the turn also holds the
-wrap from code 63 to 0. It is cut into two halves that run side by side, codes 0 to 31 and 32 to
-63. Each half starts from the code a quarter turn before its first one,
-which has stood since start-up, and the first two edges that settle within 1/16 period of the
-new phase mark where to look for every later change. This jump of 16 codes can throw the edges
-about for a few cycles first (at tt, in a piece of an earlier cut that started at code 32, one
-edge came 125 ps early and the next two about 545 ps early).
-
-At tt the data interpolator's edge changes 2.5 to 4.3 ns after a code arrives, depending on where
-the code arrives against the interpolator's own clock. The first edge after a change can be off by
-up to 100 ps (a short edge at some codes), the second by 10 ps and the third by 4 ps, and the edge
-just before a change can come early (up to 35 ps at ss) as the weights start to switch. A change is
-therefore dated from the edge two before it. The latency in the parameter file is the shortest one
-seen over the turn, and the model applies a code from the first edge at least that long after it
-arrives. A code is read two edges before the next code's change where that change is seen within
-two edges of its earliest place (at ff some codes change two edges late), and two edges before
-that place where it is not, at least two edges after its own change. The first code of each half
-follows the start-up jump, so it is read instead on the last edge of the other half, which ends
-on it one step from the code before.
+demuxes and the divider, cut out of ``lane_rx``). Bench logic senses clkd without loading it and
+steps pid one code every three clkd periods, with pie 16 codes ahead, as the logic's clk250 domain
+would drive them. Each Gray bit reaches its pin through 100 ohm 200 ps plus 12 ps a bit after the
+clkd edge that launches it, so the bits of a code spread over 60 ps. Because every code is
+launched at one phase of the interpolators' own clocks, it shows on each output a fixed number of
+edges after its launch. That number is taken from each piece's first step, before which the
+start-up code stands still, as the first edge that moves later by a quarter of a nominal code.
+At tt the weights switch within about 100 ps before a rising crossing of clkd and clke, so that
+edge moves by part of the step, and the edge before the next code shows can move early by a few
+ps. Each code is therefore read on the edge after the one that first shows it, which is a whole
+edge away from both. The sweep is cut into two pieces that run side by side, codes 0 to 32 and 32
+to 64 (the wrap back to code 0), each from its own start-up with its first code standing. Every
+code is read after a one-code step, so a piece's first code is read where the other piece ends
+on it. The latency in the parameter file is the median time from a code's arrival to the clkd (or
+clke) edge that first shows it, less half a period, and the model applies a code from the first
+edge at least that long after it arrives.
 
 The slicer deck drives one slicer with a differential ramp across its clock edge, rising in
 even cycles and falling in odd ones, at a range of delays. The delay at which the decision
