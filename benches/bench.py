@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from model.codes import gray  # noqa: F401
+
 CLOCK_PERIOD = 1e-9
 CLOCK_EDGE = 60e-12
 CLOCK_HIGH = 1.05
@@ -30,10 +32,6 @@ LANE_PORTS = (
 )
 WORD_LINES = ["d0_3", "d0_2", "d0_1", "d0_0", "d1_3", "d1_2", "d1_1", "d1_0",
               "e0_3", "e0_2", "e0_1", "e0_0", "e1_3", "e1_2", "e1_1", "e1_0"]
-
-
-def gray(code):
-    return code ^ (code >> 1)
 
 
 def bits_of(value, width):
