@@ -45,11 +45,28 @@ def data_instants(lane):
     return [instants[order.index("d0")], instants[order.index("d1")]]
 
 
-def signed_levels(lane, instant, offsets):
+def threshold(lane, name):
+    """LA input (V) at which slicer name flips, its offset taken back through the LA's curve.
+
+    The slicer decides on the LA output plus its offset, and the LA is
+    monotonic, so the decision is the LA input against this threshold.
+    """
+    x, y = lane.front.la_x, lane.front.la_y
+    level = y + lane.slicer_offset[name]
+    changes = np.nonzero(np.signbit(level[1:]) != np.signbit(level[:-1]))[0]
+    if changes.size == 0:
+        raise ValueError(f"slicer {name} offset lies beyond the LA's output swing")
+    index = changes[np.argmin(np.abs(x[changes]))]
+    fraction = level[index] / (level[index] - level[index + 1])
+    return float(x[index] + fraction * (x[index + 1] - x[index]))
+
+
+def signed_levels(lane, instant, offsets, flip_v=0.0):
     """LA input over one PRBS7 period at instant + offsets, signed by the bit sent.
 
     The lane must send PRBS7. Each row is one bit of the period, so the rows
-    hold every ISI pattern that PRBS7 makes at this phase. Returns the signed
+    hold every ISI pattern that PRBS7 makes at this phase. Levels are taken
+    from the slicer's threshold flip_v at the LA input. Returns the signed
     levels and the bits sent (+1, -1).
     """
     start, table = lane.pulse(lane.boost)
@@ -61,7 +78,7 @@ def signed_levels(lane, instant, offsets):
     v = lane.la_input(times.ravel()).reshape(times.shape)
     newest = np.floor(u).astype(int) + np.arange(PERIOD_BITS)
     sent = polarity * lane._bits(newest - cursor)
-    return v * sent[:, None], sent
+    return (v - flip_v) * sent[:, None], sent
 
 
 def ber_estimate(lane, noise_v=NOISE_V, jitter_ui=JITTER_UI):
@@ -69,8 +86,9 @@ def ber_estimate(lane, noise_v=NOISE_V, jitter_ui=JITTER_UI):
 
     The noise is noise_v rms at the pads, white up to the bit rate and
     referred through the chain to the LA input. The sampling instant has a
-    Gaussian spread of jitter_ui rms. The slicers decide on the sign of the
-    LA input plus the DAC's offset, as the LA is monotonic.
+    Gaussian spread of jitter_ui rms. Each slicer decides on the LA input
+    against its own threshold, which holds the DAC's value and the slicer's
+    offset.
     """
     if lane.source.name != "prbs7":
         raise ValueError("the estimate runs on PRBS7")
@@ -82,8 +100,9 @@ def ber_estimate(lane, noise_v=NOISE_V, jitter_ui=JITTER_UI):
         weights /= weights.sum()
     else:
         offsets, weights = np.zeros(1), None
-    results = [ber_log10_gaussian(signed_levels(lane, instant, offsets)[0], sigma, weights)
-               for instant in data_instants(lane)]
+    results = [ber_log10_gaussian(signed_levels(lane, instant, offsets, threshold(lane, name))[0],
+                                  sigma, weights)
+               for name, instant in zip(("d0", "d1"), data_instants(lane))]
     return float(logsumexp(np.array(results) * np.log(10)) / np.log(10) - np.log10(len(results)))
 
 
