@@ -30,6 +30,13 @@ def block_runs(corner, swept=None):
                               / abs(front.h_ctle[code][0])) for code in range(8)]
     print("ctle boost by code (dB, schematic): "
           + ", ".join(f"{code}: {value:.1f}" for code, value in enumerate(boost_db)), flush=True)
+    ctle = values["ctle_static"]
+    slopes = [[float(np.interp(0.01, ctle["x_v"], rows[code]) - np.interp(-0.01, ctle["x_v"], rows[code]))
+               / 0.02 for code in (0, 7)] for rows in (ctle["y1_v"], ctle["y2_v"])]
+    print("ctle stage static gain at boost codes 0 and 7 (schematic): first "
+          f"{slopes[0][0]:.3f}, {slopes[0][1]:.3f}; second {slopes[1][0]:.3f}, {slopes[1][1]:.3f}; "
+          f"first stage output at the sweep's ends {min(ctle['y1_v'][0]) * 1e3:.0f} and "
+          f"{max(ctle['y1_v'][0]) * 1e3:.0f} mV at code 0", flush=True)
     print("dac step by boost code (mV a code at the LA input, schematic): "
           + ", ".join(f"{step * 1e3:.3f}" for step in values["dac"]["step_v"]), flush=True)
     table = values["pi"]

@@ -12,6 +12,8 @@ DAC_CODES = (0, 32, 63)
 APERTURE_DELAYS = [(index - 12) * 5e-12 for index in range(41)]
 APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
+CTLE_DC_SPAN = 0.8
+CTLE_DC_STEP = 0.005
 
 
 def run_ac(corner):
@@ -41,7 +43,10 @@ def run_ac(corner):
                "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
                'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
                'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"',
-               "let lacm = (v(lap) + v(lan)) / 2", 'echo "la_cm_v = $&lacm"']
+               "let lacm = (v(lap) + v(lan)) / 2", 'echo "la_cm_v = $&lacm"',
+               "let incm = (v(rxp) + v(rxn)) / 2", 'echo "ctle_in_cm_v = $&incm"',
+               "let midcm = (v(xfront.xctle.midp) + v(xfront.xctle.midn)) / 2",
+               'echo "ctle_mid_cm_v = $&midcm"']
     for code in range(8):
         for position, bit in zip((2, 1, 0), bench.bits_of(code, 3)):
             control.append(f"alter vboost{position} dc = {corner.vdd if bit else 0}")
@@ -58,38 +63,44 @@ def run_ac(corner):
             f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
             "let pad = v(rxp) - v(rxn)",
             "let ctle = (v(xfront.ctp) - v(xfront.ctn)) / pad",
+            "let ctle1 = (v(xfront.xctle.midp) - v(xfront.xctle.midn)) / pad",
             "let la = (v(lap) - v(lan)) / (v(xfront.ctp) - v(xfront.ctn))",
             "let zin = pad / ((v(sp) - v(rxp)) / 50)",
             "let ytx = -i(vtxp)",
             "let ctle_re = real(ctle)", "let ctle_im = imag(ctle)",
+            "let ctle1_re = real(ctle1)", "let ctle1_im = imag(ctle1)",
             "let la_re = real(la)", "let la_im = imag(la)",
             "let zin_re = real(zin)", "let zin_im = imag(zin)",
             "let ytx_im = imag(ytx)",
-            f"wrdata ac{code}.txt ctle_re ctle_im la_re la_im zin_re zin_im ytx_im",
+            f"wrdata ac{code}.txt ctle_re ctle_im ctle1_re ctle1_im la_re la_im zin_re zin_im "
+            "ytx_im",
         ]
     control += [".endc", ".end"]
     path = corner.folder / "front_ac.sp"
     path.write_text(deck + "\n".join(control) + "\n")
     text = spice.run(path, corner.folder)
 
-    h_ctle = {}
+    h_ctle, h_ctle1 = {}, {}
     for code in range(8):
         table = spice.read_table(corner.folder / f"ac{code}.txt",
-                                 ["ctle_re", "ctle_im", "la_re", "la_im", "zin_re", "zin_im", "ytx_im"])
+                                 ["ctle_re", "ctle_im", "ctle1_re", "ctle1_im", "la_re", "la_im",
+                                  "zin_re", "zin_im", "ytx_im"])
         freqs = table["x"]
         h_ctle[code] = table["ctle_re"] + 1j * table["ctle_im"]
+        h_ctle1[code] = table["ctle1_re"] + 1j * table["ctle1_im"]
         if code == 0:
             h_la = table["la_re"] + 1j * table["la_im"]
             z_in = table["zin_re"] + 1j * table["zin_im"]
             low = freqs < 2e9
             c_tx = float(np.median(table["ytx_im"][low] / (2 * np.pi * freqs[low])))
     found = spice.figures(text)
-    names = ["ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm", "la_cm_v"]
+    names = ["ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm", "la_cm_v",
+             "ctle_in_cm_v", "ctle_mid_cm_v"]
     names += [f"dac_{code}_{offset}" for code in range(8) for offset in DAC_CODES]
     missing = [name for name in names if name not in found]
     if missing:
         raise spice.SpiceError("front end operating point missing: " + ", ".join(missing))
-    return freqs, h_ctle, h_la, z_in, c_tx, {name: found[name] for name in names}
+    return freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, {name: found[name] for name in names}
 
 
 def dac_steps(operating):
@@ -120,6 +131,45 @@ def read_la_dc(corner):
     table = spice.read_table(corner.folder / "la_dc.txt", ["y"])
     # differential input is twice the swept source
     return 2 * table["x"], table["y"]
+
+
+def ctle_dc_deck(corner, operating):
+    """Deck of each CTLE stage's static transfer at the eight boost codes.
+
+    Every code has its own pair of stages on one swept input: the first
+    about the pads' common mode, the second about the first stage's output
+    common mode and loaded by the offset DAC at code 32, as in the lane.
+    """
+    deck = corner.preamble("ctle static transfer")
+    deck += bench.supply(corner.vdd)
+    deck += "xb iref vbn vbp vdd 0 bias\nvhi hi 0 {vdd}\n"
+    deck += f"vid ip 0 0\nvcm1 cm1 0 {operating['ctle_in_cm_v']:.4f}\n"
+    deck += f"vcm2 cm2 0 {operating['ctle_mid_cm_v']:.4f}\n"
+    deck += "ep1 p1 cm1 ip 0 1\nen1 n1 cm1 ip 0 -1\nep2 p2 cm2 ip 0 1\nen2 n2 cm2 ip 0 -1\n"
+    dac = " ".join(["hi"] + ["0"] * 5)
+    for code in range(8):
+        lines = " ".join("hi" if bit else "0" for bit in bench.bits_of(code, 3))
+        deck += (f"xs1_{code} p1 n1 o1p_{code} o1n_{code} {lines} vbn vdd 0 ctle_stage\n"
+                 f"xs2_{code} p2 n2 o2p_{code} o2n_{code} {lines} vbn vdd 0 ctle_stage\n"
+                 f"xdac_{code} o2p_{code} o2n_{code} {dac} vbn vdd 0 offset_dac\n")
+    outputs = [f"y{stage}_{code}" for stage in (1, 2) for code in range(8)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"dc vid {-CTLE_DC_SPAN / 2} {CTLE_DC_SPAN / 2} {CTLE_DC_STEP}"]
+    control += [f"let y{stage}_{code} = v(o{stage}p_{code}) - v(o{stage}n_{code})"
+                for stage in (1, 2) for code in range(8)]
+    control += [f"wrdata ctle_dc.txt {' '.join(outputs)}", ".endc", ".end"]
+    path = corner.folder / "ctle_dc.sp"
+    path.write_text(deck + "\n".join(control) + "\n")
+    return path
+
+
+def read_ctle_dc(corner):
+    """Static transfer of each CTLE stage: differential input (V) and output rows by code."""
+    names = [f"y{stage}_{code}" for stage in (1, 2) for code in range(8)]
+    table = spice.read_table(corner.folder / "ctle_dc.txt", names)
+    # differential input is twice the swept source
+    return (2 * table["x"], [table[f"y1_{code}"] for code in range(8)],
+            [table[f"y2_{code}"] for code in range(8)])
 
 
 def slicer_deck(corner, common_mode):
@@ -212,14 +262,17 @@ def parameters(corner, swept=None):
     unreadable.
     """
     print("front end ac at 8 boost codes, DAC at codes 0, 32 and 63", flush=True)
-    freqs, h_ctle, h_la, z_in, c_tx, operating = run_ac(corner)
-    print("la static transfer, slicer aperture and the interpolator code sweep in "
+    freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, operating = run_ac(corner)
+    print("la and ctle static transfers, slicer aperture and the interpolator code sweep in "
           f"{len(pi_sweep.PIECES)} pieces, side by side", flush=True)
     la_deck = la_dc_deck(corner, operating["ctle_cm_v"])
+    ctle_deck = ctle_dc_deck(corner, operating)
     slicer_path, schedule, slope = slicer_deck(corner, operating["la_cm_v"])
     made = pi_sweep.decks(corner, operating["la_cm_v"])
-    spice.run_many([la_deck, slicer_path] + [path for path, _, _ in made], corner.folder)
+    spice.run_many([la_deck, ctle_deck, slicer_path] + [path for path, _, _ in made],
+                   corner.folder)
     la_x, la_y = read_la_dc(corner)
+    ctle_x, ctle_y1, ctle_y2 = read_ctle_dc(corner)
     aperture_s, offset_v = read_slicer(corner, schedule, slope)
     pieces = pi_sweep.read_pieces(corner, made)
     if swept is not None:
@@ -237,14 +290,18 @@ def parameters(corner, swept=None):
                "ctle_re": [h_ctle[code].real for code in range(8)],
                "ctle_im": [h_ctle[code].imag for code in range(8)],
                "la_re": h_la.real, "la_im": h_la.imag,
-               "zin_re": z_in.real, "zin_im": z_in.imag, "c_tx_f": c_tx},
+               "zin_re": z_in.real, "zin_im": z_in.imag, "c_tx_f": c_tx,
+               "ctle1_re": [h_ctle1[code].real for code in range(8)],
+               "ctle1_im": [h_ctle1[code].imag for code in range(8)]},
         "la_static": {"x_v": la_x, "y_v": la_y},
+        "ctle_static": {"x_v": ctle_x, "y1_v": ctle_y1, "y2_v": ctle_y2},
         "slicer": {"names": list(params.SLICERS), "aperture_s": [aperture_s] * 4,
                    "offset_v": [offset_v] * 4},
         "dac": {"step_v": step, "zero_v": zero},
         "pi": {key: pi[key] for key in ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")}
         | {"data_latency_s": pi["data_rise_latency_s"], "edge_latency_s": pi["edge_rise_latency_s"]},
         "word": {"clk250_delay_s": pi["clk250_delay_s"], "clk250_phase": pi["clk250_phase"]},
+        "bench": {"clock_start_s": bench.CLOCK_START, "reset_release_s": bench.RESET_RELEASE},
         "operating": operating,
     }
     return values

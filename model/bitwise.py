@@ -2,15 +2,15 @@
 
 import numpy as np
 
-from benches import bench
 from channel import prbs, rlgc
 from model import link
+from model.codes import gray, gray_decode  # noqa: F401
 from model.params import ParamsError, load_params, save_params  # noqa: F401
 
 UI = link.UI
 DT = UI / link.POINTS
 SPAN = 128
-PERIOD = bench.CLOCK_PERIOD
+PERIOD = 2 * UI
 TX_START = 1e-9
 CODE_ARRIVAL = 0.2e-9
 RESET_EDGE = 100e-12
@@ -22,6 +22,8 @@ NOISE_BANDWIDTH = 1 / UI
 # word layout: clkd cycles of a word, oldest first, and the slicers of a cycle
 CYCLES = 4
 SLICER_ORDER = ("d0", "e0", "d1", "e1")
+LINES = [f"{slicer}_{position}" for slicer in ("d0", "d1", "e0", "e1")
+         for position in reversed(range(CYCLES))]
 
 
 class PatternSource:
@@ -59,7 +61,7 @@ class Lane:
     """The lane from the far end to the 16 demux lines, one clk250 period a step.
 
     Times are those of the transistor deck: the I clock rises at
-    CLOCK_START + n ns and bit k leaves the transmitter centred at
+    the bench's clock start + n ns and bit k leaves the transmitter centred at
     TX_START + (k + 0.5) UI, slower or faster by ppm.
     """
 
@@ -92,6 +94,7 @@ class Lane:
         self.edge_fall = np.asarray(table["edge_fall_s"])
         self.latency = {"data": table["data_latency_s"], "edge": table["edge_latency_s"]}
         self.clk250_delay = params["word"]["clk250_delay_s"]
+        self.clock_start = params["bench"]["clock_start_s"]
 
         # channel and pulse responses
         self.pulses = {}
@@ -113,8 +116,8 @@ class Lane:
         self.data_phase = self.data_rise[self.pid]
         self.edge = 0
         # clk250 first rises from the clkd edge clk250_phase edges after reset release
-        release = bench.RESET_RELEASE + RESET_EDGE / 2
-        after = int(np.floor((release - bench.CLOCK_START - self.data_phase) / PERIOD)) + 1
+        release = params["bench"]["reset_release_s"] + RESET_EDGE / 2
+        after = int(np.floor((release - self.clock_start - self.data_phase) / PERIOD)) + 1
         first = after + int(params["word"]["clk250_phase"])
 
         # the divider's phase follows the clock's start-up, so a run may impose it
@@ -197,7 +200,7 @@ class Lane:
 
     # clocks
     def _clkd(self, edge):
-        return bench.CLOCK_START + edge * PERIOD + self.data_phase
+        return self.clock_start + edge * PERIOD + self.data_phase
 
     def _apply_codes(self, when):
         """Take the codes whose latency has passed by when."""
@@ -239,7 +242,7 @@ class Lane:
     def step(self, boost, offset, pid_gray, pie_gray):
         """One clk250 period with the codes presented at its rising edge.
 
-        Returns the 16 lines in bench.WORD_LINES order as read at the next
+        Returns the 16 lines in LINES order as read at the next
         rising edge. They hold the four clkd cycles that end with the cycle of
         this edge's clkd edge, as the demux loads them at clk250's falling edge.
         """
@@ -278,17 +281,9 @@ def noise_gain(front, channel, boost):
     return float(np.sqrt(np.mean(np.abs(h) ** 2)))
 
 
-def gray_decode(value):
-    code = 0
-    while value:
-        code ^= value
-        value >>= 1
-    return code
-
-
 def word_stream(lines):
     """Data bits of one step's lines, oldest first (d0_0, d1_0, d0_1, ... d1_3)."""
-    named = dict(zip(bench.WORD_LINES, lines))
+    named = dict(zip(LINES, lines))
     stream = []
     for position in range(CYCLES):
         stream += [named[f"d0_{position}"], named[f"d1_{position}"]]

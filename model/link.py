@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import measure
 from channel import prbs, rlgc
+from model import eye
 
 UI = 500e-12
 POINTS = 32
@@ -19,17 +19,22 @@ class FrontEnd:
     """Small-signal and limiting behaviour of the receive front end at one corner.
 
     freqs: AC grid (Hz). h_ctle[code]: CTLE output over pad voltage.
+    h_ctle1[code]: first CTLE stage's output over pad voltage.
     h_la: LA output over LA input. z_in: differential input impedance of the
     receiver at the pads. c_tx: pad and ESD capacitance a side at the
     transmitter. la_x, la_y: static LA transfer (V differential).
+    ctle_x, ctle_y[stage][code]: static transfer of each CTLE stage.
     """
     freqs: np.ndarray
     h_ctle: dict
+    h_ctle1: dict
     h_la: np.ndarray
     z_in: np.ndarray
     c_tx: float
     la_x: np.ndarray
     la_y: np.ndarray
+    ctle_x: np.ndarray
+    ctle_y: tuple
 
 
 def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
@@ -61,17 +66,29 @@ def pad_transfer(name, front, grid):
 def la_output(name, front, code, bits, periods=2, la=True):
     """LA output waveform for a repeated pattern, in steady state.
 
-    The pattern repeats, so one FFT over whole periods gives the periodic
-    response. The linear chain is channel, CTLE and the LA's normalised
-    response; the LA's static curve then limits it. Without la, the CTLE
-    output is returned instead.
+    The pattern repeats, so each filter is one FFT over whole periods. Each
+    CTLE stage and the LA is its normalised linear response followed by its
+    static curve, so a stage limits as its DC transfer does. Without la, the
+    CTLE output is returned instead.
     """
     dt = UI / POINTS
     pattern = np.tile(bits, periods)
     t, v_tx = tx_waveform(pattern, dt)
     grid = np.fft.rfftfreq(t.size, dt)
-    v = np.fft.irfft(np.fft.rfft(v_tx) * chain(name, front, code, grid, la), n=t.size)
-    return t, (la_static(front, v) if la else v)
+
+    def filtered(v, h):
+        return np.fft.irfft(np.fft.rfft(v) * h, n=t.size)
+
+    # first stage from the pads, second from the first
+    h1 = _interp_complex(front.freqs, front.h_ctle1[code], grid)
+    h2 = _interp_complex(front.freqs, front.h_ctle[code] / front.h_ctle1[code], grid)
+    v1 = ctle_static(front, 0, code, filtered(v_tx, pad_transfer(name, front, grid) * h1
+                                              / np.abs(front.h_ctle1[code][0])))
+    v2 = ctle_static(front, 1, code, filtered(v1, h2 / np.abs(h2[0])))
+    if not la:
+        return t, v2
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    return t, la_static(front, filtered(v2, h_la))
 
 
 def eye_at(name, front, code, bits, la=True):
@@ -79,7 +96,7 @@ def eye_at(name, front, code, bits, la=True):
     t, v = la_output(name, front, code, bits, la=la)
     n_ui = len(bits)
     t_start = t[-1] + (t[1] - t[0]) - n_ui * UI - UI
-    return measure.eye(t, v, t_start, n_ui, sent=bits)
+    return eye.eye(t, v, t_start, n_ui, sent=bits)
 
 
 def front_end(params):
@@ -93,7 +110,12 @@ def front_end(params):
                     z_in=np.asarray(ac["zin_re"]) + 1j * np.asarray(ac["zin_im"]),
                     c_tx=float(ac["c_tx_f"]),
                     la_x=np.asarray(params["la_static"]["x_v"], dtype=float),
-                    la_y=np.asarray(params["la_static"]["y_v"], dtype=float))
+                    la_y=np.asarray(params["la_static"]["y_v"], dtype=float),
+                    h_ctle1={code: np.asarray(ac["ctle1_re"][code]) + 1j * np.asarray(ac["ctle1_im"][code])
+                             for code in range(len(ac["ctle1_re"]))},
+                    ctle_x=np.asarray(params["ctle_static"]["x_v"], dtype=float),
+                    ctle_y=tuple(np.asarray(params["ctle_static"][name], dtype=float)
+                                 for name in ("y1_v", "y2_v")))
 
 
 def chain(name, front, code, grid, la=True):
@@ -128,3 +150,9 @@ def la_static(front, v_in):
     """LA output for an LA input, from the static curve."""
     return np.interp(v_in, front.la_x, front.la_y)
 
+
+
+def ctle_static(front, stage, code, v_in):
+    """Output of CTLE stage 0 or 1 at a boost code from its static curve, centred on zero."""
+    y = front.ctle_y[stage][code]
+    return np.interp(v_in, front.ctle_x, y) - np.interp(0.0, front.ctle_x, y)

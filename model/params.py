@@ -6,7 +6,7 @@ import pathlib
 
 import numpy as np
 
-FORMAT = "flatgain_rx model parameters, version 1"
+FORMAT = "flatgain_rx model parameters, version 2"
 SLICERS = ("d0", "d1", "e0", "e1")
 PHASE_TABLES = ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")
 
@@ -23,6 +23,11 @@ SHAPE = {
     ("ac", "zin_re"): "freqs",
     ("ac", "zin_im"): "freqs",
     ("ac", "c_tx_f"): 1,
+    ("ac", "ctle1_re"): ("codes", 8),
+    ("ac", "ctle1_im"): ("codes", 8),
+    ("ctle_static", "x_v"): None,
+    ("ctle_static", "y1_v"): ("ctle", 8),
+    ("ctle_static", "y2_v"): ("ctle", 8),
     ("la_static", "x_v"): None,
     ("la_static", "y_v"): "la",
     ("slicer", "aperture_s"): 4,
@@ -37,6 +42,8 @@ SHAPE = {
     ("pi", "edge_latency_s"): 1,
     ("word", "clk250_delay_s"): 1,
     ("word", "clk250_phase"): 1,
+    ("bench", "clock_start_s"): 1,
+    ("bench", "reset_release_s"): 1,
 }
 
 
@@ -87,6 +94,9 @@ def check(params):
         elif shape == "la":
             if array.shape != (len(params["la_static"]["x_v"]),):
                 raise ParamsError(f"{group}.{name} does not match la_static.x_v")
+        elif isinstance(shape, tuple) and shape[0] == "ctle":
+            if array.shape != (shape[1], len(params["ctle_static"]["x_v"])):
+                raise ParamsError(f"{group}.{name} must be {shape[1]} rows over ctle_static.x_v")
         elif isinstance(shape, tuple):
             if array.shape != (shape[1], len(params["ac"]["freqs_hz"])):
                 raise ParamsError(f"{group}.{name} must be {shape[1]} rows over ac.freqs_hz")
@@ -94,8 +104,9 @@ def check(params):
             raise ParamsError(f"{group}.{name} must hold {shape} numbers")
         if name == "freqs_hz":
             freqs = array
-    if np.any(np.diff(freqs) <= 0) or np.any(np.diff(params["la_static"]["x_v"]) <= 0):
-        raise ParamsError("ac.freqs_hz and la_static.x_v must increase")
+    if (np.any(np.diff(freqs) <= 0) or np.any(np.diff(params["la_static"]["x_v"]) <= 0)
+            or np.any(np.diff(params["ctle_static"]["x_v"]) <= 0)):
+        raise ParamsError("ac.freqs_hz, la_static.x_v and ctle_static.x_v must increase")
     period = 1e-9
     for name in PHASE_TABLES:
         table = np.asarray(params["pi"][name])

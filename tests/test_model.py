@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from benches import bench
+from benches import bench, measure
 from model import bitwise, link, params, statistical
 
 CODE = 1e-9 / 64
@@ -23,14 +23,17 @@ def flat_params():
         "corner": {"name": "flat", "vdd_v": 1.2, "temp_c": 27.0},
         "ac": {"freqs_hz": freqs, "ctle_re": np.ones((8, 20)), "ctle_im": np.zeros((8, 20)),
                "la_re": np.ones(20), "la_im": np.zeros(20),
-               "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0},
+               "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0,
+               "ctle1_re": np.ones((8, 20)), "ctle1_im": np.zeros((8, 20))},
         "la_static": {"x_v": [-2.0, 2.0], "y_v": [-2.0, 2.0]},
+        "ctle_static": {"x_v": [-2.0, 2.0], "y1_v": [[-2.0, 2.0]] * 8, "y2_v": [[-2.0, 2.0]] * 8},
         "slicer": {"aperture_s": [0.0] * 4, "offset_v": [0.0] * 4},
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
         "pi": {"data_rise_s": rise, "data_fall_s": (rise + 0.5e-9) % 1e-9,
                "edge_rise_s": rise, "edge_fall_s": (rise + 0.5e-9) % 1e-9,
                "data_latency_s": 4.3e-9, "edge_latency_s": 4.3e-9},
         "word": {"clk250_delay_s": 0.15e-9, "clk250_phase": 0},
+        "bench": {"clock_start_s": bench.CLOCK_START, "reset_release_s": bench.RESET_RELEASE},
     }))
 
 
@@ -173,7 +176,7 @@ def test_params_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
-                                    "wrong_format", "phase_outside"])
+                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -185,6 +188,10 @@ def test_garbled_params_fail(tmp_path, damage):
         values["format"] = "something else"
     elif damage == "phase_outside":
         values["pi"]["data_rise_s"][3] = 1.2e-9
+    elif damage == "ctle_rows":
+        values["ctle_static"]["y2_v"] = values["ctle_static"]["y2_v"][:7]
+    elif damage == "ctle_order":
+        values["ctle_static"]["x_v"] = values["ctle_static"]["x_v"][::-1]
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')
@@ -228,3 +235,108 @@ def test_first_bit_starts_the_pattern_later(ideal_channel):
                             for _ in range(40)]
     assert words[128][8:24] == words[0][24:40]
     assert words[128][8:24] != words[0][8:24]
+
+
+def limiting_params(limit_v):
+    """Flat chain whose first CTLE stage limits at +-limit_v at every boost code."""
+    values = params._plain(flat_params())
+    x = np.linspace(-2.0, 2.0, 401)
+    values["ctle_static"] = {"x_v": x, "y1_v": [np.clip(x, -limit_v, limit_v)] * 8,
+                             "y2_v": [x] * 8}
+    return params.check(params._plain(values))
+
+
+def test_linear_ctle_curves_give_the_linear_chain():
+    print("with straight stage curves the CTLE output is the linear chain's")
+    front = link.front_end(flat_params())
+    bits = np.asarray(BITS)
+    t, v = link.la_output("short", front, 3, bits, la=False)
+    grid = np.fft.rfftfreq(t.size, t[1] - t[0])
+    _, v_tx = link.tx_waveform(np.tile(bits, 2), t[1] - t[0])
+    linear = np.fft.irfft(np.fft.rfft(v_tx) * link.chain("short", front, 3, grid, la=False),
+                          n=t.size)
+    assert np.max(np.abs(v - linear)) < 1e-6 * np.max(np.abs(linear))
+
+
+def test_first_ctle_stage_limits_on_its_curve():
+    print("a first stage that limits at +-0.2 V holds the CTLE output there; "
+          "the short channel's peak is about 0.36 V")
+    bits = np.asarray(BITS)
+    _, free = link.la_output("short", link.front_end(flat_params()), 0, bits, la=False)
+    _, held = link.la_output("short", link.front_end(limiting_params(0.2)), 0, bits, la=False)
+    assert np.max(np.abs(free)) == pytest.approx(0.36, abs=0.02)
+    assert np.max(np.abs(held)) == pytest.approx(0.2, abs=0.01)
+    assert np.max(held) == pytest.approx(-np.min(held), abs=0.01)
+
+
+def test_ctle_curve_is_centred_and_keeps_its_sign():
+    values = limiting_params(0.3)
+    values["ctle_static"]["y1_v"][2] = list(np.asarray(values["ctle_static"]["y1_v"][2]) + 0.05)
+    front = link.front_end(values)
+    assert link.ctle_static(front, 0, 2, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert link.ctle_static(front, 0, 2, 0.1) == pytest.approx(0.1, abs=1e-9)
+    assert link.ctle_static(front, 0, 2, -1.0) == pytest.approx(-0.3, abs=1e-9)
+
+
+def offset_lane(d0_v, d1_v, noise_v=0.0, seed=1):
+    return bitwise.Lane(flat_params(), pid=8, pie=24, slicer_offset_v=(d0_v, d1_v, 0.0, 0.0),
+                        noise_v=noise_v, seed=seed)
+
+
+def test_threshold_takes_the_offset_back_through_the_la():
+    print("a +0.3 V offset at the slicer flips it at -0.3 V on a unit LA, -0.15 V on a gain of 2")
+    lane = offset_lane(0.3, -0.1)
+    assert statistical.threshold(lane, "d0") == pytest.approx(-0.3, abs=1e-9)
+    assert statistical.threshold(lane, "d1") == pytest.approx(0.1, abs=1e-9)
+    lane.front.la_y = 2 * lane.front.la_x
+    assert statistical.threshold(lane, "d0") == pytest.approx(-0.15, abs=1e-9)
+    lane.slicer_offset["d0"] = 5.0
+    with pytest.raises(ValueError):
+        statistical.threshold(lane, "d0")
+
+
+def test_signed_levels_hold_the_slicer_offset(ideal_channel):
+    print("0.8 V levels, d0 offset +0.3 V: ones stand 1.1 V from the threshold, zeros 0.5 V")
+    lane = offset_lane(0.3, 0.0)
+    instant = statistical.data_instants(lane)[0]
+    levels, sent = statistical.signed_levels(lane, instant, np.zeros(1),
+                                             statistical.threshold(lane, "d0"))
+    assert np.allclose(levels[sent > 0], 1.1) and np.allclose(levels[sent < 0], 0.5)
+
+
+def test_ber_estimate_takes_each_slicer_offset(ideal_channel):
+    print("d0 offset +0.3 V in 0.1 V rms: zeros at Q(5) on d0, half the bits, one slicer of two")
+    expected = np.log10(2.867e-7 * 63 / 127 / 2)
+    for offsets in ((0.3, 0.0), (0.0, -0.3)):
+        estimate = statistical.ber_estimate(offset_lane(*offsets), noise_v=0.1, jitter_ui=0.0)
+        assert estimate == pytest.approx(expected, abs=0.02)
+    assert statistical.ber_estimate(offset_lane(0.0, 0.0), noise_v=0.1,
+                                    jitter_ui=0.0) == pytest.approx(np.log10(6.22e-16), abs=0.02)
+
+
+def test_bit_by_bit_errors_match_the_estimate_with_offsets(ideal_channel):
+    print("d0 +0.4 V and d1 -0.2 V offsets in 0.3 V rms: estimate 0.0285, counted over 16000 bits")
+    from channel import prbs
+    lane = offset_lane(0.4, -0.2, noise_v=0.3, seed=7)
+    estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
+    stream = []
+    for _ in range(2000):
+        stream += bitwise.word_stream(lane.step(0, 32, bench.gray(8), bench.gray(24)))
+    result = measure.compare_bits(prbs.prbs7(127), np.array(stream[64:]))
+    rate = result["errors"] / result["bits"]
+    assert estimate == pytest.approx(0.0285, rel=0.03)
+    assert rate == pytest.approx(estimate, rel=0.12)
+
+
+def test_lines_and_clock_are_the_lane_bench_ones():
+    assert bitwise.LINES == bench.WORD_LINES
+    assert bitwise.PERIOD == bench.CLOCK_PERIOD
+    assert bitwise.gray_decode(bench.gray(45)) == 45
+
+
+def test_model_imports_nothing_from_the_benches():
+    import subprocess
+    import sys
+    code = ("import sys, model.bitwise, model.statistical, model.link, model.eye, model.params; "
+            "sys.exit(any(name.startswith('benches') for name in sys.modules))")
+    assert subprocess.run([sys.executable, "-c", code]).returncode == 0
