@@ -301,7 +301,6 @@ def parameters(corner, swept=None):
         "pi": {key: pi[key] for key in ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")}
         | {"data_latency_s": pi["data_rise_latency_s"], "edge_latency_s": pi["edge_rise_latency_s"]},
         "word": {"clk250_delay_s": pi["clk250_delay_s"], "clk250_phase": pi["clk250_phase"]},
-        "bench": {"clock_start_s": bench.CLOCK_START, "reset_release_s": bench.RESET_RELEASE},
         "operating": operating,
     }
     return values

@@ -7,22 +7,31 @@ runs at the same corner, so a model at ss has the ss CTLE, LA, slicer, DAC and i
 The lane benches then run the whole transistor lane on the codes that the logic found on the
 model and compare the two.
 
+The model imports the channel and its own modules and nothing from ``benches/``. The eye and
+bit comparison (``model/eye.py``) and the Gray codes (``model/codes.py``) are the model's, and
+``benches/measure.py`` and ``benches/bench.py`` take them from there. The lane deck's clock start
+and reset release are held in ``model.bitwise`` beside the bench's own, and a test holds the
+two equal.
+
 Parameters
 ----------
 
 A corner run of ``benches/corner.py`` (the model, lane and lane_short benches) first runs the
 block runs below and writes their results to ``params.json`` in its run folder.
 ``model.bitwise.load_params`` reads such a file and fails on a missing entry, a wrong shape, a
-non-finite value or a file that is not JSON. ``make params`` runs the model bench at tt and
+non-finite value or a file that is not JSON. A file of version 1 has no CTLE stage curves. It
+still serves the bit-by-bit lane, whose CTLE is linear, but the model's eyes fail on it. ``make params`` runs the model bench at tt and
 copies its file to ``tests/cases/params_tt.json``, which the logic bench uses.
 
 ============================  ==========================================================
 Block run                     Result in the parameter file
 ============================  ==========================================================
-Front end AC, 8 boost codes   CTLE output over pad voltage, LA response, input impedance,
-                              transmitter pad capacitance (``ac``), with the four slicers
-                              as the LA's load
+Front end AC, 8 boost codes   CTLE output and first-stage output over pad voltage, LA
+                              response, input impedance, transmitter pad capacitance
+                              (``ac``), with the four slicers as the LA's load
 LA static transfer            LA output against LA input (``la_static``)
+CTLE static transfer          each CTLE stage's output against its input at every boost
+                              code (``ctle_static``), swept over +-0.8 V differential
 DAC operating points          step in V a code at the LA input and the input at code 32,
                               per boost code (``dac``), read at codes 0, 32 and 63
 Slicer ramps                  aperture delay and input offset (``slicer``)
@@ -59,15 +68,69 @@ The slicer deck drives one slicer with a differential ramp across its clock edge
 even cycles and falling in odd ones, at a range of delays. The delay at which the decision
 flips, averaged over both ramp directions, is the aperture delay, and half their difference
 times the ramp's slope is the offset. All four slicers are the same cell clocked through the
-same kind of driver, so they share the figure.
+same kind of driver, so they share the figure. It is the mismatch-free offset (under 0.1 mV),
+and the offsets of a real lane are spread as the next section gives.
+
+The CTLE static transfer drives every boost code's pair of stages from one swept source. The
+first stage sits at the pads' common mode. The second sits at the first stage's output common
+mode from the front end's operating point and is loaded by the offset DAC at code 32. At tt the
+slope of each curve at zero agrees with the AC response's DC gain to 0.2 %, and both stages
+limit at about +-0.5 V (0.46 V at code 7). The run costs about 9 CPU seconds.
+
+Slicer offsets
+--------------
+
+The slicer's own offset is measured with the kit's mismatch by the slicer_offset bench
+(``benches/slicer_offset.sp``), 20 samples at tt. The deck holds one slicer with the last two
+stages of the interpolator's output driver and the edge clock's 15 fF of wire, driven at the
+LA output common mode through two resistors of the LA output cell's load. Each probe is a
+1.8 ns transient from the operating point that reads the StrongARM outputs on the second
+evaluation, and the flip is bisected between +-100 mV to 0.05 mV in 14 probes. The post
+script ``benches/slicer_offset.py`` checks that the decisions flip once, and prints the offset
+as the model adds it at the slicer's input (the flip with its sign turned). The 20 samples
+cost about 55 CPU seconds.
+
+===================================  ==============================================
+Figure at tt, 20 samples             Value
+===================================  ==============================================
+Offset sigma                         14.6 mV
+Offset mean                          4.5 mV
+Range over the samples               -20.7 to +31.0 mV
+Mismatch-free offset                 -0.02 mV
+===================================  ==============================================
+
+These figures are from ``signoff sim signoff/lane.toml slicer_offset --corner tt`` at commit
+92cccbe (``--samples 0`` for the mismatch-free run).
+
+The model takes one offset for each slicer, so a study case can set them apart.
+``python3 -m model.params --slicer-offsets-mv 0 0 43.7 -43.7 IN OUT`` writes a copy of a
+parameter file with e0 at +3 sigma and e1 at -3 sigma, and ``python3 -m benches.train --params
+OUT --channel long --ppm 0`` trains the logic on it. The table below compares it with the same
+training on ``tests/cases/params_tt.json`` as committed at 1ee49fc, both with seed 1.
+
+===================================  ===================  ===================
+Training at tt, long channel, 0 ppm  Offsets 0            e0 +43.7, e1 -43.7 mV
+===================================  ===================  ===================
+Boost code picked                    4                    4
+Edge margins by boost code 0 to 7    7 12 21 28 29 28     7 12 21 28 29 28
+                                     26 27                27 27
+Data phase, circular mean (code)     49.59                49.92
+Training time                        34.46 us             34.45 us
+===================================  ===================  ===================
+
+The sampling point moves by 0.33 of a code (5.2 ps), about the CDR's own dither. On the model's
+LA output at boost code 4 (long channel, PRBS7) an offset of 43.7 mV moves the edge slicer's
+crossings by 0.9 ps on rising edges and 1.0 ps on falling edges, in opposite directions,
+because the LA output crosses zero at about 32 mV/ps. Either figure is well under the 10 ps at
+which the latch pair would need enlarging.
 
 Bit-by-bit model
 ----------------
 
 ``model.bitwise.Lane`` has the lane's interface. Each ``step(boost, offset, pid_gray,
 pie_gray)`` is one clk250 period with the codes that the logic presents at its rising edge, and
-returns the 16 lines in the order of ``benches.bench.WORD_LINES`` as the logic reads them at the
-next rising edge.
+returns the 16 lines in the order of ``model.bitwise.LINES`` (the lane's port order, the same
+as ``benches.bench.WORD_LINES``) as the logic reads them at the next rising edge.
 
 The LA input is a sum over the last 128 bits sent,
 
@@ -83,6 +146,10 @@ The DAC adds its measured step times (c - 32) plus its value at code 32, and v_o
 offset of the failed-calibration case. The LA's static curve then gives the LA output, and each
 slicer decides on the sign of that output plus its own offset (given in V at the slicer's
 input).
+
+Note that the sum is linear in the CTLE. The bit-by-bit lane does not limit in the CTLE
+stages, so on the short channel its LA input peaks higher than the transistor lane's. The eyes
+that the lane benches compare come from ``model.link`` and do limit (see Eyes).
 
 The sampling instants follow the clocks of the transistor lane. The I clock rises at
 100 ps + n ns. clkd rises at that time plus the table phase of the data interpolator's code,
@@ -110,6 +177,18 @@ pattern             prbs7, prbs31, idle, zeros or payload; ``set_pattern`` chang
                     the next bit that the transmitter sends
 ==================  =====================================================================
 
+Eyes
+----
+
+``model.link.eye_at`` gives the model's eye at the CTLE output or the LA output over a
+repeated pattern. Each stage is its normalised linear response followed by its static curve:
+the first CTLE stage from the pads, the second from the first stage's output (the CTLE's
+response over the first stage's), then the LA. Each filter is one FFT over two periods of the
+pattern, which is exact for a periodic waveform. On the short channel at boost code 1 and tt,
+the limiting takes the model's CTLE eye from 1420 mVppd to 921 mVppd, against 848 mVppd on
+transistors in the CI run of 7df9fdc. On the long channel at code 4 it takes the CTLE eye from
+392 to 361 mVppd.
+
 BER estimate
 ------------
 
@@ -117,7 +196,23 @@ BER estimate
 error rate of the two data slicers. The LA input is evaluated at each data sampling instant over
 one PRBS7 period, which holds every ISI pattern that PRBS7 makes at that phase. The noise is
 1 mV rms at the pads, white up to the bit rate and referred to the LA input through the chain,
-and the sampling instant spreads by 0.02 UI rms in a Gaussian over +-8 sigma. Each bit's error
-probability is the Gaussian tail of its signed level over the noise, averaged over the bits, the
-jitter and both slicers. It is an estimate under those assumptions. It holds no slicer noise, no
+and the sampling instant spreads by 0.02 UI rms in a Gaussian over +-8 sigma. Each slicer decides on the LA input against its own threshold, the
+LA input at which the LA output plus that slicer's offset crosses zero. Each bit's error
+probability is the Gaussian tail of its signed distance from that threshold over the noise,
+averaged over the bits, the jitter and both slicers. It is an estimate under those assumptions. It holds no slicer noise, no
 supply noise and no crosstalk.
+
+Failures and fixes
+------------------
+
+The model's four slicer offsets were the mismatch-free value from the slicer ramps, and no
+mismatch run stood behind the edge slicers' offset. The slicer_offset bench now measures it
+(see Slicer offsets).
+
+On the short channel the model's CTLE eye was 1420 mVppd against 848 mVppd on transistors,
+because the model's CTLE was linear while the first stage limits on the 0.39 V peak. Each
+stage now limits on its own static curve in ``model.link``. The bit-by-bit lane's CTLE is still
+linear.
+
+The BER estimate left out the slicer offsets that the bit-by-bit lane adds. It now takes each
+data slicer's threshold at the LA input from its offset.

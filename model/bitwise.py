@@ -19,6 +19,10 @@ PATTERNS = ("prbs7", "prbs31", "idle", "zeros", "payload")
 CHANNELS = ("short", "long")
 NOISE_BANDWIDTH = 1 / UI
 
+# lane deck timing: the I clock's first rising crossing and the reset release
+CLOCK_START = 100e-12
+RESET_RELEASE = 6e-9
+
 # word layout: clkd cycles of a word, oldest first, and the slicers of a cycle
 CYCLES = 4
 SLICER_ORDER = ("d0", "e0", "d1", "e1")
@@ -61,7 +65,7 @@ class Lane:
     """The lane from the far end to the 16 demux lines, one clk250 period a step.
 
     Times are those of the transistor deck: the I clock rises at
-    the bench's clock start + n ns and bit k leaves the transmitter centred at
+    CLOCK_START + n ns and bit k leaves the transmitter centred at
     TX_START + (k + 0.5) UI, slower or faster by ppm.
     """
 
@@ -94,7 +98,6 @@ class Lane:
         self.edge_fall = np.asarray(table["edge_fall_s"])
         self.latency = {"data": table["data_latency_s"], "edge": table["edge_latency_s"]}
         self.clk250_delay = params["word"]["clk250_delay_s"]
-        self.clock_start = params["bench"]["clock_start_s"]
 
         # channel and pulse responses
         self.pulses = {}
@@ -116,8 +119,8 @@ class Lane:
         self.data_phase = self.data_rise[self.pid]
         self.edge = 0
         # clk250 first rises from the clkd edge clk250_phase edges after reset release
-        release = params["bench"]["reset_release_s"] + RESET_EDGE / 2
-        after = int(np.floor((release - self.clock_start - self.data_phase) / PERIOD)) + 1
+        release = RESET_RELEASE + RESET_EDGE / 2
+        after = int(np.floor((release - CLOCK_START - self.data_phase) / PERIOD)) + 1
         first = after + int(params["word"]["clk250_phase"])
 
         # the divider's phase follows the clock's start-up, so a run may impose it
@@ -200,7 +203,7 @@ class Lane:
 
     # clocks
     def _clkd(self, edge):
-        return self.clock_start + edge * PERIOD + self.data_phase
+        return CLOCK_START + edge * PERIOD + self.data_phase
 
     def _apply_codes(self, when):
         """Take the codes whose latency has passed by when."""

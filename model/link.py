@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from channel import prbs, rlgc
-from model import eye
+from model import eye, params as parameters
 
 UI = 500e-12
 POINTS = 32
@@ -71,6 +71,9 @@ def la_output(name, front, code, bits, periods=2, la=True):
     static curve, so a stage limits as its DC transfer does. Without la, the
     CTLE output is returned instead.
     """
+    if front.ctle_y is None:
+        raise parameters.ParamsError("the parameter file holds no CTLE stage curves (version 1); "
+                                     "run the corner's block runs again")
     dt = UI / POINTS
     pattern = np.tile(bits, periods)
     t, v_tx = tx_waveform(pattern, dt)
@@ -111,11 +114,18 @@ def front_end(params):
                     c_tx=float(ac["c_tx_f"]),
                     la_x=np.asarray(params["la_static"]["x_v"], dtype=float),
                     la_y=np.asarray(params["la_static"]["y_v"], dtype=float),
-                    h_ctle1={code: np.asarray(ac["ctle1_re"][code]) + 1j * np.asarray(ac["ctle1_im"][code])
-                             for code in range(len(ac["ctle1_re"]))},
-                    ctle_x=np.asarray(params["ctle_static"]["x_v"], dtype=float),
-                    ctle_y=tuple(np.asarray(params["ctle_static"][name], dtype=float)
-                                 for name in ("y1_v", "y2_v")))
+                    **ctle_curves(params))
+
+
+def ctle_curves(params):
+    """First-stage responses and stage curves of the CTLE, None in a version 1 file."""
+    if not parameters.has_ctle_curves(params):
+        return {"h_ctle1": None, "ctle_x": None, "ctle_y": None}
+    ac, curves = params["ac"], params["ctle_static"]
+    return {"h_ctle1": {code: np.asarray(ac["ctle1_re"][code]) + 1j * np.asarray(ac["ctle1_im"][code])
+                        for code in range(len(ac["ctle1_re"]))},
+            "ctle_x": np.asarray(curves["x_v"], dtype=float),
+            "ctle_y": tuple(np.asarray(curves[name], dtype=float) for name in ("y1_v", "y2_v"))}
 
 
 def chain(name, front, code, grid, la=True):

@@ -7,6 +7,8 @@ import pathlib
 import numpy as np
 
 FORMAT = "flatgain_rx model parameters, version 2"
+# version 1 has no CTLE stage curves; it still serves the bit-by-bit lane, whose CTLE is linear
+FORMATS = (FORMAT, "flatgain_rx model parameters, version 1")
 SLICERS = ("d0", "d1", "e0", "e1")
 PHASE_TABLES = ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")
 
@@ -23,11 +25,6 @@ SHAPE = {
     ("ac", "zin_re"): "freqs",
     ("ac", "zin_im"): "freqs",
     ("ac", "c_tx_f"): 1,
-    ("ac", "ctle1_re"): ("codes", 8),
-    ("ac", "ctle1_im"): ("codes", 8),
-    ("ctle_static", "x_v"): None,
-    ("ctle_static", "y1_v"): ("ctle", 8),
-    ("ctle_static", "y2_v"): ("ctle", 8),
     ("la_static", "x_v"): None,
     ("la_static", "y_v"): "la",
     ("slicer", "aperture_s"): 4,
@@ -42,8 +39,15 @@ SHAPE = {
     ("pi", "edge_latency_s"): 1,
     ("word", "clk250_delay_s"): 1,
     ("word", "clk250_phase"): 1,
-    ("bench", "clock_start_s"): 1,
-    ("bench", "reset_release_s"): 1,
+}
+
+# entries of version 2 alone
+CTLE_SHAPE = {
+    ("ac", "ctle1_re"): ("codes", 8),
+    ("ac", "ctle1_im"): ("codes", 8),
+    ("ctle_static", "x_v"): None,
+    ("ctle_static", "y1_v"): ("ctle", 8),
+    ("ctle_static", "y2_v"): ("ctle", 8),
 }
 
 
@@ -65,10 +69,11 @@ def _plain(value):
 
 def check(params):
     """Raise ParamsError unless params holds every entry with its shape and finite values."""
-    if not isinstance(params, dict) or params.get("format") != FORMAT:
+    if not isinstance(params, dict) or params.get("format") not in FORMATS:
         raise ParamsError(f"not a parameter file of the format '{FORMAT}'")
+    shapes = SHAPE | (CTLE_SHAPE if has_ctle_curves(params) else {})
     freqs = None
-    for (group, name), shape in SHAPE.items():
+    for (group, name), shape in shapes.items():
         if not isinstance(params.get(group), dict) or name not in params[group]:
             raise ParamsError(f"missing {group}.{name}")
         value = params[group][name]
@@ -104,9 +109,10 @@ def check(params):
             raise ParamsError(f"{group}.{name} must hold {shape} numbers")
         if name == "freqs_hz":
             freqs = array
-    if (np.any(np.diff(freqs) <= 0) or np.any(np.diff(params["la_static"]["x_v"]) <= 0)
-            or np.any(np.diff(params["ctle_static"]["x_v"]) <= 0)):
-        raise ParamsError("ac.freqs_hz, la_static.x_v and ctle_static.x_v must increase")
+    if np.any(np.diff(freqs) <= 0) or np.any(np.diff(params["la_static"]["x_v"]) <= 0):
+        raise ParamsError("ac.freqs_hz and la_static.x_v must increase")
+    if has_ctle_curves(params) and np.any(np.diff(params["ctle_static"]["x_v"]) <= 0):
+        raise ParamsError("ctle_static.x_v must increase")
     period = 1e-9
     for name in PHASE_TABLES:
         table = np.asarray(params["pi"][name])
@@ -116,6 +122,10 @@ def check(params):
         if not 0 < params["pi"][name] < 20e-9:
             raise ParamsError(f"pi.{name} out of range")
     return params
+
+
+def has_ctle_curves(params):
+    return params.get("format") == FORMAT
 
 
 def save_params(path, params):
@@ -140,19 +150,55 @@ def load_params(path):
     return check(params)
 
 
+def with_slicer_offsets(values, offsets_v):
+    """Copy of values whose d0, d1, e0 and e1 offsets (V at each slicer's input) are offsets_v."""
+    if len(offsets_v) != len(SLICERS):
+        raise ParamsError("one offset for each of " + ", ".join(SLICERS))
+    values = json.loads(json.dumps(_plain(values)))
+    values["slicer"]["offset_v"] = [float(value) for value in offsets_v]
+    return check(values)
+
+
 def main(argv):
-    """Check a corner run's parameter file and copy it, saying what generated it."""
+    """Check a corner run's parameter file and copy it, saying what generated it.
+
+    With --slicer-offsets-mv D0 D1 E0 E1 first, the copy is a study case
+    with those slicer offsets in place of the measured ones.
+    """
     import sys
+    offsets = None
+    if len(argv) == 8 and argv[1] == "--slicer-offsets-mv":
+        try:
+            offsets = [float(value) * 1e-3 for value in argv[2:6]]
+        except ValueError:
+            offsets = None
+        argv = argv[:1] + argv[6:]
+        if offsets is None:
+            print("slicer offsets must be numbers in mV", file=sys.stderr)
+            return 2
     if len(argv) != 3:
-        print("usage: python3 -m model.params RUN_FILE COPY", file=sys.stderr)
+        print("usage: python3 -m model.params [--slicer-offsets-mv D0 D1 E0 E1] RUN_FILE COPY",
+              file=sys.stderr)
         return 2
     values = load_params(argv[1])
+    if offsets is not None:
+        values = with_slicer_offsets(values, offsets)
+        values["generated"] = (f"study case written by python3 -m model.params "
+                               f"--slicer-offsets-mv {' '.join(as_mv(offsets))} from {argv[1]}")
+        save_params(argv[2], values)
+        print(f"study parameters with slicer offsets {', '.join(as_mv(offsets))} mV "
+              f"written to {argv[2]}")
+        return 0
     values["generated"] = ("generated by make params: signoff sim signoff/lane.toml model "
                            f"--corner {values['corner']['name']} runs the block runs of "
                            "benches/corner.py and this is a copy of their parameter file")
     save_params(argv[2], values)
     print(f"model parameters of corner {values['corner']['name']} copied to {argv[2]}")
     return 0
+
+
+def as_mv(offsets_v):
+    return [f"{value * 1e3:g}" for value in offsets_v]
 
 
 if __name__ == "__main__":

@@ -33,7 +33,6 @@ def flat_params():
                "edge_rise_s": rise, "edge_fall_s": (rise + 0.5e-9) % 1e-9,
                "data_latency_s": 4.3e-9, "edge_latency_s": 4.3e-9},
         "word": {"clk250_delay_s": 0.15e-9, "clk250_phase": 0},
-        "bench": {"clock_start_s": bench.CLOCK_START, "reset_release_s": bench.RESET_RELEASE},
     }))
 
 
@@ -203,6 +202,21 @@ def test_garbled_params_fail(tmp_path, damage):
         params.load_params(path)
 
 
+def test_version_1_params_serve_the_lane_but_not_the_eyes():
+    print("a file without CTLE curves loads for the bit-by-bit lane; its eyes fail")
+    values = params._plain(flat_params())
+    values["format"] = params.FORMATS[1]
+    del values["ctle_static"]
+    values["ac"].pop("ctle1_re")
+    values = params.check(values)
+    bitwise.Lane(values)
+    with pytest.raises(params.ParamsError):
+        link.eye_at("short", link.front_end(values), 0, np.asarray(BITS))
+    values["format"] = params.FORMAT
+    with pytest.raises(params.ParamsError):
+        params.check(values)
+
+
 def test_committed_params_load():
     print("the committed typical-corner parameters load and say what generated them")
     values = params.load_params("tests/cases/params_tt.json")
@@ -331,6 +345,8 @@ def test_bit_by_bit_errors_match_the_estimate_with_offsets(ideal_channel):
 def test_lines_and_clock_are_the_lane_bench_ones():
     assert bitwise.LINES == bench.WORD_LINES
     assert bitwise.PERIOD == bench.CLOCK_PERIOD
+    assert bitwise.CLOCK_START == bench.CLOCK_START
+    assert bitwise.RESET_RELEASE == bench.RESET_RELEASE
     assert bitwise.gray_decode(bench.gray(45)) == 45
 
 
@@ -340,3 +356,19 @@ def test_model_imports_nothing_from_the_benches():
     code = ("import sys, model.bitwise, model.statistical, model.link, model.eye, model.params; "
             "sys.exit(any(name.startswith('benches') for name in sys.modules))")
     assert subprocess.run([sys.executable, "-c", code]).returncode == 0
+
+
+def test_study_copy_takes_the_slicer_offsets_in_order(tmp_path):
+    print("e0 +43.7 mV and e1 -43.7 mV land on the edge slicers, not the data slicers")
+    source = params.save_params(tmp_path / "p.json", flat_params())
+    copy = tmp_path / "study.json"
+    assert params.main(["params", "--slicer-offsets-mv", "0", "0", "43.7", "-43.7",
+                        str(source), str(copy)]) == 0
+    lane = bitwise.Lane(params.load_params(copy))
+    assert lane.slicer_offset["e0"] == pytest.approx(43.7e-3)
+    assert lane.slicer_offset["e1"] == pytest.approx(-43.7e-3)
+    assert lane.slicer_offset["d0"] == lane.slicer_offset["d1"] == 0.0
+    assert params.main(["params", "--slicer-offsets-mv", "0", "x", "1", "2",
+                        str(source), str(copy)]) == 2
+    with pytest.raises(params.ParamsError):
+        params.with_slicer_offsets(flat_params(), [0.0, 0.0, 0.01])
