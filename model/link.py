@@ -166,3 +166,24 @@ def ctle_static(front, stage, code, v_in):
     """Output of CTLE stage 0 or 1 at a boost code from its static curve, centred on zero."""
     y = front.ctle_y[stage][code]
     return np.interp(v_in, front.ctle_x, y) - np.interp(0.0, front.ctle_x, y)
+
+
+def crossings(t, v, level=0.0):
+    """Times where v + level crosses zero, and whether each crossing rises."""
+    s = np.asarray(v, dtype=float) + level
+    index = np.nonzero(np.signbit(s[1:]) != np.signbit(s[:-1]))[0]
+    times = t[index] + s[index] / (s[index] - s[index + 1]) * (t[index + 1] - t[index])
+    return times, s[index + 1] > s[index]
+
+
+def crossing_shift(t, v, offset_v):
+    """Mean shift (s) of the rising and of the falling zero crossings of v when offset_v is added."""
+    t = np.asarray(t, dtype=float)
+    base, rising = crossings(t, v)
+    moved, moved_rising = crossings(t, v, offset_v)
+    if base.size == 0 or base.size != moved.size or np.any(rising != moved_rising):
+        raise eye.MeasureError("the offset changes which crossings the waveform has")
+    if rising.all() or not rising.any():
+        raise eye.MeasureError("the waveform needs rising and falling crossings")
+    shift = moved - base
+    return float(shift[rising].mean()), float(shift[~rising].mean())

@@ -372,3 +372,28 @@ def test_study_copy_takes_the_slicer_offsets_in_order(tmp_path):
                         str(source), str(copy)]) == 2
     with pytest.raises(params.ParamsError):
         params.with_slicer_offsets(flat_params(), [0.0, 0.0, 0.01])
+
+
+def test_crossing_shift_of_a_known_slope():
+    print("a triangle of 20 mV/ps: +10 mV moves rising crossings 0.5 ps early, falling 0.5 ps late")
+    t = np.arange(0, 400e-12, 0.25e-12)
+    v = 20e-3 / 1e-12 * (np.abs((t % 200e-12) - 100e-12) - 50e-12)
+
+    def shift_ps(wave, offset_v):
+        return tuple(value * 1e12 for value in link.crossing_shift(t, wave, offset_v))
+
+    assert shift_ps(v, 10e-3) == pytest.approx((-0.5, 0.5), abs=0.005)
+    assert shift_ps(v, -10e-3) == pytest.approx((0.5, -0.5), abs=0.005)
+    assert shift_ps(-v, 10e-3) == pytest.approx((-0.5, 0.5), abs=0.005)
+    assert shift_ps(2 * v, 10e-3) == pytest.approx((-0.25, 0.25), abs=0.005)
+
+
+def test_crossing_shift_fails_without_both_edges():
+    t = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, t - 50e-12, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, np.ones(t.size), 1e-3)
+    v = np.sin(2 * np.pi * t / 50e-12)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, v, 2.0)
