@@ -118,11 +118,12 @@ Data phase, circular mean (code)     49.59                49.92
 Training time                        34.46 us             34.45 us
 ===================================  ===================  ===================
 
-The sampling point moves by 0.33 of a code (5.2 ps), about the CDR's own dither. On the model's
-LA output at boost code 4 (long channel, PRBS7) an offset of 43.7 mV moves the edge slicer's
-crossings by 0.9 ps on rising edges and 1.0 ps on falling edges, in opposite directions,
-because the LA output crosses zero at about 32 mV/ps. Either figure is well under the 10 ps at
-which the latch pair would need enlarging.
+The sampling point moves by 0.33 of a code (5.2 ps), about the CDR's own dither. An offset of
+43.7 mV moves the crossings of the model's LA output (long channel, boost code 4, PRBS7) by
+1.1 ps, early on rising edges and late on falling ones for a positive offset, because the LA
+output crosses zero at about 29 mV/ps. The shift is from ``model.link.crossing_shift`` on the
+block runs of the model bench at 53a49b4 named under Eyes. Either figure is well under the
+10 ps at which the latch pair would need enlarging.
 
 Bit-by-bit model
 ----------------
@@ -184,10 +185,20 @@ Eyes
 repeated pattern. Each stage is its normalised linear response followed by its static curve:
 the first CTLE stage from the pads, the second from the first stage's output (the CTLE's
 response over the first stage's), then the LA. Each filter is one FFT over two periods of the
-pattern, which is exact for a periodic waveform. On the short channel at boost code 1 and tt,
-the limiting takes the model's CTLE eye from 1420 mVppd to 921 mVppd, against 848 mVppd on
-transistors in the CI run of 7df9fdc. On the long channel at code 4 it takes the CTLE eye from
-392 to 361 mVppd.
+pattern, which is exact for a periodic waveform.
+
+==============================  =================  =================
+Model eye at tt, PRBS7          Straight curves    Stage curves
+==============================  =================  =================
+CTLE, short channel, code 1     1320 mVppd         921 mVppd
+CTLE, long channel, code 4      375 mVppd          366 mVppd
+LA, either channel              1027 mVppd         1027 mVppd
+==============================  =================  =================
+
+The figures are from the block runs of ``signoff sim signoff/lane.toml model --corner tt`` at
+53a49b4, whose run stopped after them in the interpolator code sweep. Straight curves keep each
+stage's slope at zero. The transistor lane gave 848 mVppd at the CTLE output on the short channel
+in the CI run of 7df9fdc, on earlier cells.
 
 BER estimate
 ------------
