@@ -101,6 +101,7 @@ class Lane:
 
         # channel and pulse responses
         self.pulses = {}
+        self.filters = {}
         self.set_channel(channel)
         self.boost = int(boost)
         self.offset = int(offset)
@@ -144,20 +145,30 @@ class Lane:
         if name not in self.pulses:
             self.pulses[name] = {}
 
-    def pulse(self, code):
-        """Pulse response at the LA input on the transmitter's bit grid.
+    def pulse(self, code, first_stage=False):
+        """Pulse response at the LA input (or the first CTLE stage's curve) on the bit grid.
 
         Row q, column j holds the response j bits and q / POINTS of a bit
         after the table's start time, which is also returned.
         """
         table = self.pulses[self.channel]
-        if code not in table:
-            t, p = link.pulse_response(self.channel, self.front, code, dt=DT)
+        key = ("first", code) if first_stage else code
+        if key not in table:
+            t, p = link.pulse_response(self.channel, self.front, code, dt=DT, first=first_stage)
             first = max(int(np.nonzero(np.abs(p) > 1e-4 * np.abs(p).max())[0][0]) - 8, 0)
             rows = np.arange(link.POINTS + 1)[:, None] * self.ui_tx / link.POINTS
             grid = t[first] + rows + np.arange(SPAN)[None, :] * self.ui_tx
-            table[code] = (t[first], np.interp(grid, t, p))
-        return table[code]
+            table[key] = (t[first], np.interp(grid, t, p))
+        return table[key]
+
+    def taps(self, code):
+        """FIR taps of the second CTLE stage at code and of the LA, on the bit grid."""
+        key = ("taps", code)
+        if key not in self.filters:
+            step = self.ui_tx / link.POINTS
+            self.filters[key] = (link.stage_taps(self.front, code, step, "second"),
+                                 link.stage_taps(self.front, code, step, "la"))
+        return self.filters[key]
 
     def _bits(self, index):
         """Levels of bits index (any shape); bits before the first repeat its level."""
@@ -170,6 +181,44 @@ class Lane:
     # LA input and the decisions
     def la_input(self, times):
         """Voltage at the LA input at the given times (s), without noise."""
+        if self.front.ctle_y is None:
+            return self._linear_input(times)
+        return self._limited_input(times)
+
+    def _dac(self):
+        return self.dac_zero[self.boost] + self.dac_step[self.boost] * (self.offset - OFFSET_ZERO)
+
+    def _limited_input(self, times):
+        """LA input through each CTLE stage's curve, on the bit grid and then at the times.
+
+        The first stage's input is a sum of pulses as in the linear case. Its
+        curve's output then passes the second stage's taps and curve, and the
+        LA's taps, over as many earlier grid points as the taps reach.
+        """
+        times = np.asarray(times, dtype=float)
+        start, p = self.pulse(self.boost, first_stage=True)
+        (before2, taps2), (before_la, taps_la) = self.taps(self.boost)
+        step = self.ui_tx / link.POINTS
+        position = (times - TX_START - start) / step
+        low, high = int(np.floor(position.min())), int(np.floor(position.max())) + 1
+
+        # grid points that each filter needs
+        low2, high2 = low - (taps_la.size - 1 - before_la), high + before_la
+        low1, high1 = low2 - (taps2.size - 1 - before2), high2 + before2
+        index = np.arange(low1, high1 + 1)
+        newest = np.floor_divide(index, link.POINTS)
+        rows = index - newest * link.POINTS
+        bits = self._bits(newest[:, None] - np.arange(SPAN)[None, :])
+        u1 = np.einsum("ij,ij->i", p[rows], bits)
+
+        # first stage, second stage, LA
+        v1 = link.ctle_static(self.front, 0, self.boost, u1)
+        v2 = link.ctle_static(self.front, 1, self.boost, np.convolve(v1, taps2, "valid"))
+        v = np.convolve(v2, taps_la, "valid")
+        grid = np.arange(low, high + 1)
+        return np.interp(position, grid, v) + self._dac() + self.input_offset_v
+
+    def _linear_input(self, times):
         start, p = self.pulse(self.boost)
         u = (np.asarray(times, dtype=float) - TX_START - start) / self.ui_tx
         newest = np.floor(u).astype(int)
@@ -178,8 +227,7 @@ class Lane:
         weight = (row - index)[:, None]
         response = p[index] * (1 - weight) + p[index + 1] * weight
         bits = self._bits(newest[:, None] - np.arange(SPAN)[None, :])
-        dac = self.dac_zero[self.boost] + self.dac_step[self.boost] * (self.offset - OFFSET_ZERO)
-        return np.einsum("ij,ij->i", response, bits) + dac + self.input_offset_v
+        return np.einsum("ij,ij->i", response, bits) + self._dac() + self.input_offset_v
 
     def noise_sigma(self):
         """Noise at the LA input for noise_v rms at the pads."""

@@ -141,10 +141,42 @@ def chain(name, front, code, grid, la=True):
     return h
 
 
-def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True):
+def first_stage_chain(name, front, code, grid):
+    """Linear chain from the transmitter to the first CTLE stage's curve, normalised at DC."""
+    h1 = _interp_complex(front.freqs, front.h_ctle1[code] / np.abs(front.h_ctle1[code][0]), grid)
+    return pad_transfer(name, front, grid) * h1
+
+
+def stage_taps(front, code, dt, stage="second", tail=1e-4, longest=8e-9):
+    """FIR taps on a grid of dt of the second CTLE stage's or the LA's normalised response.
+
+    Returns the number of taps before t = 0 and the taps; the taps after
+    t = 0 stop where what is left sums to less than tail of the whole.
+    """
+    count = 4096
+    grid = np.fft.rfftfreq(count, dt)
+    if stage == "second":
+        h = _interp_complex(front.freqs, front.h_ctle[code] / front.h_ctle1[code], grid)
+    elif stage == "la":
+        h = _interp_complex(front.freqs, front.h_la, grid)
+    else:
+        raise ValueError(f"unknown stage {stage}")
+    taps = np.fft.irfft(h / np.abs(h[0]), count)
+    before = 16
+    after = taps[:int(longest / dt)]
+    left = np.cumsum(np.abs(after[::-1]))[::-1]
+    keep = int(np.nonzero(left > tail * np.abs(taps).sum())[0][-1]) + 1
+    taps = np.concatenate([taps[-before:], after[:keep]])
+
+    # the grid below the AC sweep's first point leaves a slow tail; the taps keep the DC gain
+    return before, taps / taps.sum()
+
+
+def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True, first=False):
     """Response of the chain to one bit of +TX_SWING / 2 whose leading 50 % crossing is at t = 0.
 
-    Returns (t, p) on a grid of dt that covers the bulk delay and the tail.
+    With first, the chain ends at the first CTLE stage's curve. Returns (t, p)
+    on a grid of dt that covers the bulk delay and the tail.
     """
     if span is None:
         span = rlgc.delay(name) + 160e-9
@@ -152,7 +184,8 @@ def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True):
     grid = np.fft.rfftfreq(count, dt)
     spectrum = (TX_SWING / 2 * rlgc.pulse_spectrum(grid, UI, TX_EDGE)
                 * np.exp(1j * np.pi * grid * TX_EDGE))
-    p = np.fft.irfft(spectrum * chain(name, front, code, grid, la), count) / dt
+    h = first_stage_chain(name, front, code, grid) if first else chain(name, front, code, grid, la)
+    p = np.fft.irfft(spectrum * h, count) / dt
     return np.arange(count) * dt, p
 
 

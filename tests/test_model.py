@@ -39,10 +39,11 @@ def flat_params():
 @pytest.fixture
 def ideal_channel(monkeypatch):
     """An ideal channel: the LA input is the transmitter's open-circuit voltage."""
-    def pulse(name, front, code, dt=bitwise.DT, span=None, la=True):
+    def pulse(name, front, code, dt=bitwise.DT, span=None, la=True, first=False):
         t = np.arange(4096) * dt
         return t, np.where(t < link.UI, link.TX_SWING / 2, 0.0)
     monkeypatch.setattr(link, "pulse_response", pulse)
+    monkeypatch.setattr(link, "stage_taps", lambda *args, **kwargs: (0, np.ones(1)))
 
 
 def test_word_against_hand_worked_bits(ideal_channel):
@@ -162,10 +163,27 @@ def test_ber_estimate_of_an_ideal_channel(ideal_channel):
     assert closer == pytest.approx(np.log10(3.17e-5), abs=0.02)
 
 
+def linear_flat_params():
+    """flat_params as a version 1 file, whose bit-by-bit lane sums pulses at the LA input."""
+    values = params._plain(flat_params())
+    values["format"] = params.FORMATS[1]
+    del values["ctle_static"]
+    return params.check(values)
+
+
 def test_ber_estimate_sees_a_sample_on_the_edge(ideal_channel):
     print("a sample on the bit boundary errs half the time")
-    lane = bitwise.Lane(flat_params(), pid=26, pie=42)
+    lane = bitwise.Lane(linear_flat_params(), pid=26, pie=42)
     assert statistical.ber_estimate(lane, noise_v=0.1, jitter_ui=0.02) > -1
+
+
+def test_ber_estimate_of_a_sample_just_past_the_edge(ideal_channel):
+    print("through the stage curves the ideal edge crosses 7.8 ps before the boundary and the "
+          "sample sits 6.25 ps after it: Q(1.41) on the 64 bits of 127 that follow a change")
+    lane = bitwise.Lane(flat_params(), pid=26, pie=42)
+    expected = np.log10(0.0799 * 64 / 127)
+    assert statistical.ber_estimate(lane, noise_v=0.1, jitter_ui=0.02) == pytest.approx(
+        expected, abs=0.03)
 
 
 def test_params_round_trip(tmp_path):
@@ -397,3 +415,54 @@ def test_crossing_shift_fails_without_both_edges():
     v = np.sin(2 * np.pi * t / 50e-12)
     with pytest.raises(measure.MeasureError):
         link.crossing_shift(t, v, 2.0)
+
+
+def shaped_params(limit_v=None):
+    """A chain of one-pole stages (1.5, 3 and 2.5 GHz) with straight or clipping first-stage curves."""
+    values = params._plain(flat_params())
+    freqs = np.asarray(values["ac"]["freqs_hz"])
+    first = 1 / (1 + 1j * freqs / 1.5e9)
+    whole = first / (1 + 1j * freqs / 3e9)
+    la = 1 / (1 + 1j * freqs / 2.5e9)
+    values["ac"].update({"ctle1_re": [first.real] * 8, "ctle1_im": [first.imag] * 8,
+                         "ctle_re": [whole.real] * 8, "ctle_im": [whole.imag] * 8,
+                         "la_re": la.real, "la_im": la.imag})
+    x = np.linspace(-2.0, 2.0, 401)
+    y1 = x if limit_v is None else np.clip(x, -limit_v, limit_v)
+    values["ctle_static"] = {"x_v": x, "y1_v": [y1] * 8, "y2_v": [x] * 8}
+    return params.check(params._plain(values))
+
+
+def test_straight_curves_give_the_linear_lane():
+    print("through straight stage curves the bit-by-bit LA input is the linear pulse sum")
+    lane = bitwise.Lane(shaped_params(), channel="short")
+    times = 60e-9 + np.arange(400) * 9.7e-12
+    limited, linear = lane.la_input(times), lane._linear_input(times)
+    assert np.ptp(linear) > 0.5
+    assert np.max(np.abs(limited - linear)) < 0.01 * np.ptp(linear)
+
+
+def test_bit_by_bit_lane_limits_in_the_first_stage():
+    print("a first stage that clips at +-0.2 V holds the LA input there")
+    lane = bitwise.Lane(shaped_params(0.2), channel="short")
+    v = lane.la_input(60e-9 + np.arange(2000) * 9.7e-12)
+    assert np.max(v) == pytest.approx(0.2, abs=0.01)
+    assert np.min(v) == pytest.approx(-0.2, abs=0.01)
+
+
+def test_bit_by_bit_eye_matches_the_link_eye():
+    print("the bit-by-bit LA output over a PRBS7 period has the eye of model.link's")
+    values = shaped_params(0.3)
+    lane = bitwise.Lane(values, channel="short")
+    start = 100e-9
+    t = start + np.arange(129 * 64) * link.UI / 64
+    front = link.front_end(values)
+    found = measure.eye(t, link.la_static(front, lane.la_input(t)), start + link.UI / 2, 127)
+    reference = link.eye_at("short", front, 0, np.asarray(prbs_period()))
+    assert found["height"] == pytest.approx(reference["height"], rel=0.005)
+    assert reference["height"] < 0.6
+
+
+def prbs_period():
+    from channel import prbs
+    return prbs.prbs7(127)
