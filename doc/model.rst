@@ -20,8 +20,9 @@ A corner run of ``benches/corner.py`` (the model, lane and lane_short benches) f
 block runs below and writes their results to ``params.json`` in its run folder.
 ``model.bitwise.load_params`` reads such a file and fails on a missing entry, a wrong shape, a
 non-finite value or a file that is not JSON. A file of version 1 has no CTLE stage curves. It
-still serves the bit-by-bit lane, whose CTLE is linear, but the model's eyes fail on it. ``make params`` runs the model bench at tt and
-copies its file to ``tests/cases/params_tt.json``, which the logic bench uses.
+still serves the bit-by-bit lane, with a linear CTLE, but the model's eyes fail on it.
+``make params`` runs the model bench at tt and copies its file to ``tests/cases/params_tt.json``,
+which the logic bench uses.
 
 ============================  ==========================================================
 Block run                     Result in the parameter file
@@ -148,9 +149,14 @@ offset of the failed-calibration case. The LA's static curve then gives the LA o
 slicer decides on the sign of that output plus its own offset (given in V at the slicer's
 input).
 
-Note that the sum is linear in the CTLE. The bit-by-bit lane does not limit in the CTLE
-stages, so on the short channel its LA input peaks higher than the transistor lane's. The eyes
-that the lane benches compare come from ``model.link`` and do limit (see Eyes).
+With the CTLE stage curves in the parameter file, the sum gives the first stage's input
+instead, with p_b the pulse response of channel, pads and the first stage's normalised
+response. Its curve, the second stage's normalised response as FIR taps, its curve and the
+LA's taps then follow on the same grid of 1/32 UI, over as many earlier points as the taps
+reach (about 8 ns), and the LA input at each instant is interpolated from that grid. A step
+then costs about 1.2 ms on the short channel. The taps are scaled to unit sum, because the
+response below the AC sweep's first point (10 MHz) is held flat and leaves a slow tail of
+under 1 %. With a version 1 file the sum gives the LA input directly, as before.
 
 The sampling instants follow the clocks of the transistor lane. The I clock rises at
 100 ps + n ns. clkd rises at that time plus the table phase of the data interpolator's code,
@@ -222,8 +228,8 @@ mismatch run stood behind the edge slicers' offset. The slicer_offset bench now 
 
 On the short channel the model's CTLE eye was 1420 mVppd against 848 mVppd on transistors,
 because the model's CTLE was linear while the first stage limits on the 0.39 V peak. Each
-stage now limits on its own static curve in ``model.link``. The bit-by-bit lane's CTLE is still
-linear.
+stage now limits on its own static curve, in the eyes of ``model.link`` and in the bit-by-bit
+lane.
 
 The BER estimate left out the slicer offsets that the bit-by-bit lane adds. It now takes each
 data slicer's threshold at the LA input from its offset.
