@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import measure
 from channel import prbs, rlgc
+from model import eye, params as parameters
 
 UI = 500e-12
 POINTS = 32
@@ -19,17 +19,22 @@ class FrontEnd:
     """Small-signal and limiting behaviour of the receive front end at one corner.
 
     freqs: AC grid (Hz). h_ctle[code]: CTLE output over pad voltage.
+    h_ctle1[code]: first CTLE stage's output over pad voltage.
     h_la: LA output over LA input. z_in: differential input impedance of the
     receiver at the pads. c_tx: pad and ESD capacitance a side at the
     transmitter. la_x, la_y: static LA transfer (V differential).
+    ctle_x, ctle_y[stage][code]: static transfer of each CTLE stage.
     """
     freqs: np.ndarray
     h_ctle: dict
+    h_ctle1: dict
     h_la: np.ndarray
     z_in: np.ndarray
     c_tx: float
     la_x: np.ndarray
     la_y: np.ndarray
+    ctle_x: np.ndarray
+    ctle_y: tuple
 
 
 def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
@@ -61,17 +66,32 @@ def pad_transfer(name, front, grid):
 def la_output(name, front, code, bits, periods=2, la=True):
     """LA output waveform for a repeated pattern, in steady state.
 
-    The pattern repeats, so one FFT over whole periods gives the periodic
-    response. The linear chain is channel, CTLE and the LA's normalised
-    response; the LA's static curve then limits it. Without la, the CTLE
-    output is returned instead.
+    The pattern repeats, so each filter is one FFT over whole periods. Each
+    CTLE stage and the LA is its normalised linear response followed by its
+    static curve, so a stage limits as its DC transfer does. Without la, the
+    CTLE output is returned instead.
     """
+    if front.ctle_y is None:
+        raise parameters.ParamsError("the parameter file holds no CTLE stage curves (version 1); "
+                                     "run the corner's block runs again")
     dt = UI / POINTS
     pattern = np.tile(bits, periods)
     t, v_tx = tx_waveform(pattern, dt)
     grid = np.fft.rfftfreq(t.size, dt)
-    v = np.fft.irfft(np.fft.rfft(v_tx) * chain(name, front, code, grid, la), n=t.size)
-    return t, (la_static(front, v) if la else v)
+
+    def filtered(v, h):
+        return np.fft.irfft(np.fft.rfft(v) * h, n=t.size)
+
+    # first stage from the pads, second from the first
+    h1 = _interp_complex(front.freqs, front.h_ctle1[code], grid)
+    h2 = _interp_complex(front.freqs, front.h_ctle[code] / front.h_ctle1[code], grid)
+    v1 = ctle_static(front, 0, code, filtered(v_tx, pad_transfer(name, front, grid) * h1
+                                              / np.abs(front.h_ctle1[code][0])))
+    v2 = ctle_static(front, 1, code, filtered(v1, h2 / np.abs(h2[0])))
+    if not la:
+        return t, v2
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    return t, la_static(front, filtered(v2, h_la))
 
 
 def eye_at(name, front, code, bits, la=True):
@@ -79,7 +99,7 @@ def eye_at(name, front, code, bits, la=True):
     t, v = la_output(name, front, code, bits, la=la)
     n_ui = len(bits)
     t_start = t[-1] + (t[1] - t[0]) - n_ui * UI - UI
-    return measure.eye(t, v, t_start, n_ui, sent=bits)
+    return eye.eye(t, v, t_start, n_ui, sent=bits)
 
 
 def front_end(params):
@@ -93,7 +113,19 @@ def front_end(params):
                     z_in=np.asarray(ac["zin_re"]) + 1j * np.asarray(ac["zin_im"]),
                     c_tx=float(ac["c_tx_f"]),
                     la_x=np.asarray(params["la_static"]["x_v"], dtype=float),
-                    la_y=np.asarray(params["la_static"]["y_v"], dtype=float))
+                    la_y=np.asarray(params["la_static"]["y_v"], dtype=float),
+                    **ctle_curves(params))
+
+
+def ctle_curves(params):
+    """First-stage responses and stage curves of the CTLE, None in a version 1 file."""
+    if not parameters.has_ctle_curves(params):
+        return {"h_ctle1": None, "ctle_x": None, "ctle_y": None}
+    ac, curves = params["ac"], params["ctle_static"]
+    return {"h_ctle1": {code: np.asarray(ac["ctle1_re"][code]) + 1j * np.asarray(ac["ctle1_im"][code])
+                        for code in range(len(ac["ctle1_re"]))},
+            "ctle_x": np.asarray(curves["x_v"], dtype=float),
+            "ctle_y": tuple(np.asarray(curves[name], dtype=float) for name in ("y1_v", "y2_v"))}
 
 
 def chain(name, front, code, grid, la=True):
@@ -109,10 +141,42 @@ def chain(name, front, code, grid, la=True):
     return h
 
 
-def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True):
+def first_stage_chain(name, front, code, grid):
+    """Linear chain from the transmitter to the first CTLE stage's curve, normalised at DC."""
+    h1 = _interp_complex(front.freqs, front.h_ctle1[code] / np.abs(front.h_ctle1[code][0]), grid)
+    return pad_transfer(name, front, grid) * h1
+
+
+def stage_taps(front, code, dt, stage="second", tail=1e-4, longest=8e-9):
+    """FIR taps on a grid of dt of the second CTLE stage's or the LA's normalised response.
+
+    Returns the number of taps before t = 0 and the taps; the taps after
+    t = 0 stop where what is left sums to less than tail of the whole.
+    """
+    count = 4096
+    grid = np.fft.rfftfreq(count, dt)
+    if stage == "second":
+        h = _interp_complex(front.freqs, front.h_ctle[code] / front.h_ctle1[code], grid)
+    elif stage == "la":
+        h = _interp_complex(front.freqs, front.h_la, grid)
+    else:
+        raise ValueError(f"unknown stage {stage}")
+    taps = np.fft.irfft(h / np.abs(h[0]), count)
+    before = 16
+    after = taps[:int(longest / dt)]
+    left = np.cumsum(np.abs(after[::-1]))[::-1]
+    keep = int(np.nonzero(left > tail * np.abs(taps).sum())[0][-1]) + 1
+    taps = np.concatenate([taps[-before:], after[:keep]])
+
+    # the grid below the AC sweep's first point leaves a slow tail; the taps keep the DC gain
+    return before, taps / taps.sum()
+
+
+def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True, first=False):
     """Response of the chain to one bit of +TX_SWING / 2 whose leading 50 % crossing is at t = 0.
 
-    Returns (t, p) on a grid of dt that covers the bulk delay and the tail.
+    With first, the chain ends at the first CTLE stage's curve. Returns (t, p)
+    on a grid of dt that covers the bulk delay and the tail.
     """
     if span is None:
         span = rlgc.delay(name) + 160e-9
@@ -120,7 +184,8 @@ def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True):
     grid = np.fft.rfftfreq(count, dt)
     spectrum = (TX_SWING / 2 * rlgc.pulse_spectrum(grid, UI, TX_EDGE)
                 * np.exp(1j * np.pi * grid * TX_EDGE))
-    p = np.fft.irfft(spectrum * chain(name, front, code, grid, la), count) / dt
+    h = first_stage_chain(name, front, code, grid) if first else chain(name, front, code, grid, la)
+    p = np.fft.irfft(spectrum * h, count) / dt
     return np.arange(count) * dt, p
 
 
@@ -128,3 +193,30 @@ def la_static(front, v_in):
     """LA output for an LA input, from the static curve."""
     return np.interp(v_in, front.la_x, front.la_y)
 
+
+
+def ctle_static(front, stage, code, v_in):
+    """Output of CTLE stage 0 or 1 at a boost code from its static curve, centred on zero."""
+    y = front.ctle_y[stage][code]
+    return np.interp(v_in, front.ctle_x, y) - np.interp(0.0, front.ctle_x, y)
+
+
+def crossings(t, v, level=0.0):
+    """Times where v + level crosses zero, and whether each crossing rises."""
+    s = np.asarray(v, dtype=float) + level
+    index = np.nonzero(np.signbit(s[1:]) != np.signbit(s[:-1]))[0]
+    times = t[index] + s[index] / (s[index] - s[index + 1]) * (t[index + 1] - t[index])
+    return times, s[index + 1] > s[index]
+
+
+def crossing_shift(t, v, offset_v):
+    """Mean shift (s) of the rising and of the falling zero crossings of v when offset_v is added."""
+    t = np.asarray(t, dtype=float)
+    base, rising = crossings(t, v)
+    moved, moved_rising = crossings(t, v, offset_v)
+    if base.size == 0 or base.size != moved.size or np.any(rising != moved_rising):
+        raise eye.MeasureError("the offset changes which crossings the waveform has")
+    if rising.all() or not rising.any():
+        raise eye.MeasureError("the waveform needs rising and falling crossings")
+    shift = moved - base
+    return float(shift[rising].mean()), float(shift[~rising].mean())

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from benches import bench
+from benches import bench, measure
 from model import bitwise, link, params, statistical
 
 CODE = 1e-9 / 64
@@ -23,8 +23,10 @@ def flat_params():
         "corner": {"name": "flat", "vdd_v": 1.2, "temp_c": 27.0},
         "ac": {"freqs_hz": freqs, "ctle_re": np.ones((8, 20)), "ctle_im": np.zeros((8, 20)),
                "la_re": np.ones(20), "la_im": np.zeros(20),
-               "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0},
+               "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0,
+               "ctle1_re": np.ones((8, 20)), "ctle1_im": np.zeros((8, 20))},
         "la_static": {"x_v": [-2.0, 2.0], "y_v": [-2.0, 2.0]},
+        "ctle_static": {"x_v": [-2.0, 2.0], "y1_v": [[-2.0, 2.0]] * 8, "y2_v": [[-2.0, 2.0]] * 8},
         "slicer": {"aperture_s": [0.0] * 4, "offset_v": [0.0] * 4},
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
         "pi": {"data_rise_s": rise, "data_fall_s": (rise + 0.5e-9) % 1e-9,
@@ -37,10 +39,11 @@ def flat_params():
 @pytest.fixture
 def ideal_channel(monkeypatch):
     """An ideal channel: the LA input is the transmitter's open-circuit voltage."""
-    def pulse(name, front, code, dt=bitwise.DT, span=None, la=True):
+    def pulse(name, front, code, dt=bitwise.DT, span=None, la=True, first=False):
         t = np.arange(4096) * dt
         return t, np.where(t < link.UI, link.TX_SWING / 2, 0.0)
     monkeypatch.setattr(link, "pulse_response", pulse)
+    monkeypatch.setattr(link, "stage_taps", lambda *args, **kwargs: (0, np.ones(1)))
 
 
 def test_word_against_hand_worked_bits(ideal_channel):
@@ -160,10 +163,27 @@ def test_ber_estimate_of_an_ideal_channel(ideal_channel):
     assert closer == pytest.approx(np.log10(3.17e-5), abs=0.02)
 
 
+def linear_flat_params():
+    """flat_params as a version 1 file, whose bit-by-bit lane sums pulses at the LA input."""
+    values = params._plain(flat_params())
+    values["format"] = params.FORMATS[1]
+    del values["ctle_static"]
+    return params.check(values)
+
+
 def test_ber_estimate_sees_a_sample_on_the_edge(ideal_channel):
     print("a sample on the bit boundary errs half the time")
-    lane = bitwise.Lane(flat_params(), pid=26, pie=42)
+    lane = bitwise.Lane(linear_flat_params(), pid=26, pie=42)
     assert statistical.ber_estimate(lane, noise_v=0.1, jitter_ui=0.02) > -1
+
+
+def test_ber_estimate_of_a_sample_just_past_the_edge(ideal_channel):
+    print("through the stage curves the ideal edge crosses 7.8 ps before the boundary and the "
+          "sample sits 6.25 ps after it: Q(1.41) on the 64 bits of 127 that follow a change")
+    lane = bitwise.Lane(flat_params(), pid=26, pie=42)
+    expected = np.log10(0.0799 * 64 / 127)
+    assert statistical.ber_estimate(lane, noise_v=0.1, jitter_ui=0.02) == pytest.approx(
+        expected, abs=0.03)
 
 
 def test_params_round_trip(tmp_path):
@@ -173,7 +193,7 @@ def test_params_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
-                                    "wrong_format", "phase_outside"])
+                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -185,6 +205,10 @@ def test_garbled_params_fail(tmp_path, damage):
         values["format"] = "something else"
     elif damage == "phase_outside":
         values["pi"]["data_rise_s"][3] = 1.2e-9
+    elif damage == "ctle_rows":
+        values["ctle_static"]["y2_v"] = values["ctle_static"]["y2_v"][:7]
+    elif damage == "ctle_order":
+        values["ctle_static"]["x_v"] = values["ctle_static"]["x_v"][::-1]
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')
@@ -194,6 +218,21 @@ def test_garbled_params_fail(tmp_path, damage):
         path.write_text(text)
     with pytest.raises(params.ParamsError):
         params.load_params(path)
+
+
+def test_version_1_params_serve_the_lane_but_not_the_eyes():
+    print("a file without CTLE curves loads for the bit-by-bit lane; its eyes fail")
+    values = params._plain(flat_params())
+    values["format"] = params.FORMATS[1]
+    del values["ctle_static"]
+    values["ac"].pop("ctle1_re")
+    values = params.check(values)
+    bitwise.Lane(values)
+    with pytest.raises(params.ParamsError):
+        link.eye_at("short", link.front_end(values), 0, np.asarray(BITS))
+    values["format"] = params.FORMAT
+    with pytest.raises(params.ParamsError):
+        params.check(values)
 
 
 def test_committed_params_load():
@@ -228,3 +267,202 @@ def test_first_bit_starts_the_pattern_later(ideal_channel):
                             for _ in range(40)]
     assert words[128][8:24] == words[0][24:40]
     assert words[128][8:24] != words[0][8:24]
+
+
+def limiting_params(limit_v):
+    """Flat chain whose first CTLE stage limits at +-limit_v at every boost code."""
+    values = params._plain(flat_params())
+    x = np.linspace(-2.0, 2.0, 401)
+    values["ctle_static"] = {"x_v": x, "y1_v": [np.clip(x, -limit_v, limit_v)] * 8,
+                             "y2_v": [x] * 8}
+    return params.check(params._plain(values))
+
+
+def test_linear_ctle_curves_give_the_linear_chain():
+    print("with straight stage curves the CTLE output is the linear chain's")
+    front = link.front_end(flat_params())
+    bits = np.asarray(BITS)
+    t, v = link.la_output("short", front, 3, bits, la=False)
+    grid = np.fft.rfftfreq(t.size, t[1] - t[0])
+    _, v_tx = link.tx_waveform(np.tile(bits, 2), t[1] - t[0])
+    linear = np.fft.irfft(np.fft.rfft(v_tx) * link.chain("short", front, 3, grid, la=False),
+                          n=t.size)
+    assert np.max(np.abs(v - linear)) < 1e-6 * np.max(np.abs(linear))
+
+
+def test_first_ctle_stage_limits_on_its_curve():
+    print("a first stage that limits at +-0.2 V holds the CTLE output there; "
+          "the short channel's peak is about 0.36 V")
+    bits = np.asarray(BITS)
+    _, free = link.la_output("short", link.front_end(flat_params()), 0, bits, la=False)
+    _, held = link.la_output("short", link.front_end(limiting_params(0.2)), 0, bits, la=False)
+    assert np.max(np.abs(free)) == pytest.approx(0.36, abs=0.02)
+    assert np.max(np.abs(held)) == pytest.approx(0.2, abs=0.01)
+    assert np.max(held) == pytest.approx(-np.min(held), abs=0.01)
+
+
+def test_ctle_curve_is_centred_and_keeps_its_sign():
+    values = limiting_params(0.3)
+    values["ctle_static"]["y1_v"][2] = list(np.asarray(values["ctle_static"]["y1_v"][2]) + 0.05)
+    front = link.front_end(values)
+    assert link.ctle_static(front, 0, 2, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert link.ctle_static(front, 0, 2, 0.1) == pytest.approx(0.1, abs=1e-9)
+    assert link.ctle_static(front, 0, 2, -1.0) == pytest.approx(-0.3, abs=1e-9)
+
+
+def offset_lane(d0_v, d1_v, noise_v=0.0, seed=1):
+    return bitwise.Lane(flat_params(), pid=8, pie=24, slicer_offset_v=(d0_v, d1_v, 0.0, 0.0),
+                        noise_v=noise_v, seed=seed)
+
+
+def test_threshold_takes_the_offset_back_through_the_la():
+    print("a +0.3 V offset at the slicer flips it at -0.3 V on a unit LA, -0.15 V on a gain of 2")
+    lane = offset_lane(0.3, -0.1)
+    assert statistical.threshold(lane, "d0") == pytest.approx(-0.3, abs=1e-9)
+    assert statistical.threshold(lane, "d1") == pytest.approx(0.1, abs=1e-9)
+    lane.front.la_y = 2 * lane.front.la_x
+    assert statistical.threshold(lane, "d0") == pytest.approx(-0.15, abs=1e-9)
+    lane.slicer_offset["d0"] = 5.0
+    with pytest.raises(ValueError):
+        statistical.threshold(lane, "d0")
+
+
+def test_signed_levels_hold_the_slicer_offset(ideal_channel):
+    print("0.8 V levels, d0 offset +0.3 V: ones stand 1.1 V from the threshold, zeros 0.5 V")
+    lane = offset_lane(0.3, 0.0)
+    instant = statistical.data_instants(lane)[0]
+    levels, sent = statistical.signed_levels(lane, instant, np.zeros(1),
+                                             statistical.threshold(lane, "d0"))
+    assert np.allclose(levels[sent > 0], 1.1) and np.allclose(levels[sent < 0], 0.5)
+
+
+def test_ber_estimate_takes_each_slicer_offset(ideal_channel):
+    print("d0 offset +0.3 V in 0.1 V rms: zeros at Q(5) on d0, half the bits, one slicer of two")
+    expected = np.log10(2.867e-7 * 63 / 127 / 2)
+    for offsets in ((0.3, 0.0), (0.0, -0.3)):
+        estimate = statistical.ber_estimate(offset_lane(*offsets), noise_v=0.1, jitter_ui=0.0)
+        assert estimate == pytest.approx(expected, abs=0.02)
+    assert statistical.ber_estimate(offset_lane(0.0, 0.0), noise_v=0.1,
+                                    jitter_ui=0.0) == pytest.approx(np.log10(6.22e-16), abs=0.02)
+
+
+def test_bit_by_bit_errors_match_the_estimate_with_offsets(ideal_channel):
+    print("d0 +0.4 V and d1 -0.2 V offsets in 0.3 V rms: estimate 0.0285, counted over 16000 bits")
+    from channel import prbs
+    lane = offset_lane(0.4, -0.2, noise_v=0.3, seed=7)
+    estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
+    stream = []
+    for _ in range(2000):
+        stream += bitwise.word_stream(lane.step(0, 32, bench.gray(8), bench.gray(24)))
+    result = measure.compare_bits(prbs.prbs7(127), np.array(stream[64:]))
+    rate = result["errors"] / result["bits"]
+    assert estimate == pytest.approx(0.0285, rel=0.03)
+    assert rate == pytest.approx(estimate, rel=0.12)
+
+
+def test_lines_and_clock_are_the_lane_bench_ones():
+    assert bitwise.LINES == bench.WORD_LINES
+    assert bitwise.PERIOD == bench.CLOCK_PERIOD
+    assert bitwise.CLOCK_START == bench.CLOCK_START
+    assert bitwise.RESET_RELEASE == bench.RESET_RELEASE
+    assert bitwise.gray_decode(bench.gray(45)) == 45
+
+
+def test_model_imports_nothing_from_the_benches():
+    import subprocess
+    import sys
+    code = ("import sys, model.bitwise, model.statistical, model.link, model.eye, model.params; "
+            "sys.exit(any(name.startswith('benches') for name in sys.modules))")
+    assert subprocess.run([sys.executable, "-c", code]).returncode == 0
+
+
+def test_study_copy_takes_the_slicer_offsets_in_order(tmp_path):
+    print("e0 +43.7 mV and e1 -43.7 mV land on the edge slicers, not the data slicers")
+    source = params.save_params(tmp_path / "p.json", flat_params())
+    copy = tmp_path / "study.json"
+    assert params.main(["params", "--slicer-offsets-mv", "0", "0", "43.7", "-43.7",
+                        str(source), str(copy)]) == 0
+    lane = bitwise.Lane(params.load_params(copy))
+    assert lane.slicer_offset["e0"] == pytest.approx(43.7e-3)
+    assert lane.slicer_offset["e1"] == pytest.approx(-43.7e-3)
+    assert lane.slicer_offset["d0"] == lane.slicer_offset["d1"] == 0.0
+    assert params.main(["params", "--slicer-offsets-mv", "0", "x", "1", "2",
+                        str(source), str(copy)]) == 2
+    with pytest.raises(params.ParamsError):
+        params.with_slicer_offsets(flat_params(), [0.0, 0.0, 0.01])
+
+
+def test_crossing_shift_of_a_known_slope():
+    print("a triangle of 20 mV/ps: +10 mV moves rising crossings 0.5 ps early, falling 0.5 ps late")
+    t = np.arange(0, 400e-12, 0.25e-12)
+    v = 20e-3 / 1e-12 * (np.abs((t % 200e-12) - 100e-12) - 50e-12)
+
+    def shift_ps(wave, offset_v):
+        return tuple(value * 1e12 for value in link.crossing_shift(t, wave, offset_v))
+
+    assert shift_ps(v, 10e-3) == pytest.approx((-0.5, 0.5), abs=0.005)
+    assert shift_ps(v, -10e-3) == pytest.approx((0.5, -0.5), abs=0.005)
+    assert shift_ps(-v, 10e-3) == pytest.approx((-0.5, 0.5), abs=0.005)
+    assert shift_ps(2 * v, 10e-3) == pytest.approx((-0.25, 0.25), abs=0.005)
+
+
+def test_crossing_shift_fails_without_both_edges():
+    t = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, t - 50e-12, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, np.ones(t.size), 1e-3)
+    v = np.sin(2 * np.pi * t / 50e-12)
+    with pytest.raises(measure.MeasureError):
+        link.crossing_shift(t, v, 2.0)
+
+
+def shaped_params(limit_v=None):
+    """A chain of one-pole stages (1.5, 3 and 2.5 GHz) with straight or clipping first-stage curves."""
+    values = params._plain(flat_params())
+    freqs = np.asarray(values["ac"]["freqs_hz"])
+    first = 1 / (1 + 1j * freqs / 1.5e9)
+    whole = first / (1 + 1j * freqs / 3e9)
+    la = 1 / (1 + 1j * freqs / 2.5e9)
+    values["ac"].update({"ctle1_re": [first.real] * 8, "ctle1_im": [first.imag] * 8,
+                         "ctle_re": [whole.real] * 8, "ctle_im": [whole.imag] * 8,
+                         "la_re": la.real, "la_im": la.imag})
+    x = np.linspace(-2.0, 2.0, 401)
+    y1 = x if limit_v is None else np.clip(x, -limit_v, limit_v)
+    values["ctle_static"] = {"x_v": x, "y1_v": [y1] * 8, "y2_v": [x] * 8}
+    return params.check(params._plain(values))
+
+
+def test_straight_curves_give_the_linear_lane():
+    print("through straight stage curves the bit-by-bit LA input is the linear pulse sum")
+    lane = bitwise.Lane(shaped_params(), channel="short")
+    times = 60e-9 + np.arange(400) * 9.7e-12
+    limited, linear = lane.la_input(times), lane._linear_input(times)
+    assert np.ptp(linear) > 0.5
+    assert np.max(np.abs(limited - linear)) < 0.01 * np.ptp(linear)
+
+
+def test_bit_by_bit_lane_limits_in_the_first_stage():
+    print("a first stage that clips at +-0.2 V holds the LA input there")
+    lane = bitwise.Lane(shaped_params(0.2), channel="short")
+    v = lane.la_input(60e-9 + np.arange(2000) * 9.7e-12)
+    assert np.max(v) == pytest.approx(0.2, abs=0.01)
+    assert np.min(v) == pytest.approx(-0.2, abs=0.01)
+
+
+def test_bit_by_bit_eye_matches_the_link_eye():
+    print("the bit-by-bit LA output over a PRBS7 period has the eye of model.link's")
+    values = shaped_params(0.3)
+    lane = bitwise.Lane(values, channel="short")
+    start = 100e-9
+    t = start + np.arange(129 * 64) * link.UI / 64
+    front = link.front_end(values)
+    found = measure.eye(t, link.la_static(front, lane.la_input(t)), start + link.UI / 2, 127)
+    reference = link.eye_at("short", front, 0, np.asarray(prbs_period()))
+    assert found["height"] == pytest.approx(reference["height"], rel=0.005)
+    assert reference["height"] < 0.6
+
+
+def prbs_period():
+    from channel import prbs
+    return prbs.prbs7(127)
