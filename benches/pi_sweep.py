@@ -271,23 +271,28 @@ def latency_edges(edges, phase, period, firsts):
 
 
 def read_codes(edges, reference, codes, arrivals, launches):
-    """Settled phase of every code of a piece, and its latency from arrival to the edge (s).
+    """Settled phase of every code of a piece, its latency from arrival to the edge (s), and
+    the number of edges from launch to show.
 
-    Each code is read on the edge after the one that first shows it, which
-    is the last edge before the next code shows, and the last code likewise.
-    The first code has stood since start-up. The latency is the median time
-    from an arrival to the edge that first shows the code, and the number
-    of edges is returned too.
+    A code shows on the edge latency_edges gives, and is read on the edge
+    after it, which is clear of the next code's switching at every corner.
+    Where the phase still moves more into that edge than out of it into the
+    last edge before the next code shows, the weights switched late (as the
+    8-unit group can at slow corners, overshooting on that edge), and the
+    code is read on the last edge instead. The first code has stood since
+    start-up and is read on the edge before the first step shows.
     """
     edges, phase, period = edge_phases(edges, reference)
     firsts = launched(edges, launches)
     latency = latency_edges(edges, phase, period, firsts)
     shows = firsts + latency
-    if shows[-1] + 1 >= edges.size:
+    if shows[-1] + STEP_PERIODS - 1 >= edges.size:
         raise measure.MeasureError("the run ends before the last code has settled")
-    if np.any(np.diff(shows) != STEP_PERIODS):
-        raise measure.MeasureError(f"a code shows on other than {STEP_PERIODS} edges")
-    reads = np.concatenate(([shows[0] - 1], shows + 1))
+    if STEP_PERIODS < 3:
+        raise measure.MeasureError("a code needs three edges to be read clear of both switchings")
+    into = np.abs(wrap(phase[shows + 1] - phase[shows], period))
+    out = np.abs(wrap(phase[shows + 2] - phase[shows + 1], period))
+    reads = np.concatenate(([shows[0] - 1], shows + 1 + (into > out)))
     delay = float(np.median(edges[shows] - np.asarray(arrivals[1:])))
     return [float(phase[read]) for read in reads], delay, latency
 

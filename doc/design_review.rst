@@ -282,3 +282,45 @@ ss, tt and ff. Each finding below has a row, a test or a recorded run.
        still open.
      - The crossed-corner run of the pi bench (doc/corners.rst): at ss_cold clkdb and clkeb
        each lose two edges a turn. Pending.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was reviewed as a designer reads it: every cell netlist and sheet, the benches,
+the model, the logic and the waveforms of a clean-clone CI run, with lane runs and logic cases of
+its own beside them. The lane was error-free at tt, ss and ff, but the findings below were shown,
+each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The pi, model, lane and lane_short benches shared the corner's block runs through a cache
+       of ngspice runs: the pi bench's rows came wholly from a code sweep that another bench ran,
+       a planted fault that left a block run's circuit alone reused the unpatched run, and the
+       cache key left out the kit's model files and the ngspice binary.
+     - serious
+     - The cache is gone. Every bench simulates every block run it uses in its own run folder,
+       and the interpolator rows are printed by the model bench from its own sweep. The sweep
+       launches each code from clkd, one code every three periods, and reads it on the edge
+       after the first that shows it (6.9 CPU minutes a corner against 16).
+     - Rows pi_inl, pi_monotonic and pi_step_glitches on the model bench at every corner. Tests
+       of the sweep reader on synthetic runs (latency of 2 to 4 edges, a partial first edge, a
+       drifting start-up, pieces that disagree, lost and gained edges, garbled code pins).
+   * - T2
+     - At ss_cold clkdb and clkeb lost two rising edges a turn where the eight-unit group turns
+       from I to Q, because the 8-unit group's select lines switched up to 300 ps after the
+       small groups' and swung the phase by up to 7 codes across clkb's rising edge.
+     - serious
+     - Every weight register is as wide as its group (8, 4 and 2 units), so the groups switch
+       together. The weights still switch within about 100 ps before a rising crossing at tt,
+       because the delay from the crossing to the switch spans 266 to 767 ps over the corners,
+       so no fixed tap centres it, and the sweep reads each code one edge clear of the switch.
+     - The model bench at ss_cold in ``make crossed`` (doc/corners.rst), and the interpolator
+       rows at tt, ss and ff.

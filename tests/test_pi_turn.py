@@ -26,7 +26,7 @@ def swapped(code):
     return 0.2e-9 + {20: 21, 21: 20}.get(code, code) * CODE
 
 
-def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0):
+def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0, late=None):
     """Rising edges of an output that shows code k on the latency-th edge after its arrival.
 
     Edge 0 is the first edge after the arrival. The edge that first shows a
@@ -35,7 +35,10 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0)
     STEP_PERIODS-th edge sends the next code, ARRIVAL after the edge, into
     arrivals, past the piece's last code as the bench logic does. drift
     moves every edge later by that much (s) until the first step shows.
+    late maps a code to an overshoot (s): that code shows one edge late, and
+    its first edge lands that much past its phase.
     """
+    late = late or {}
     edges, shown, phase, n, after, counted = [], 0, phase_of(codes[0]), 0, {}, 0
     while True:
         nominal = bench.CLOCK_START + n * PERIOD + phase
@@ -49,10 +52,11 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0)
             nominal += drift
         time = nominal
         following = shown + 1
-        if following < len(codes) and after.get(following) == n - latency:
+        delay = 1 if following < len(codes) and codes[following] in late else 0
+        if following < len(codes) and after.get(following) == n - latency - delay:
             moved = phase + pi_sweep.wrap(phase_of(codes[following]) - phase_of(codes[shown]),
                                           PERIOD)
-            time = nominal + share * (moved - phase)
+            time = nominal + share * (moved - phase) + late.get(codes[following], 0.0)
             phase, shown = moved, following
         if start is not None and time > start:
             counted += 1
@@ -85,13 +89,14 @@ def code_pins(t, codes, arrivals):
     return pins
 
 
-def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None, drift=0.0):
+def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None, drift=0.0,
+              late=None):
     """Synthetic runs of every piece of the sweep: phases maps an output to its phase(code).
 
     lose drops the rising edge of (output, piece) nearest to the middle of
     its run; glitch adds a 100 ps pulse there instead. latencies gives an
-    (output, piece) a latency of its own, and drift the start-up drift of
-    every output of piece 0.
+    (output, piece) a latency of its own, drift the start-up drift of
+    every output of piece 0, and late the codes of clkeb that show late.
     """
     pieces = []
     latencies = latencies or {}
@@ -111,7 +116,8 @@ def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=No
             if column in ("cdb", "ceb"):
                 phase_of = (lambda base: lambda code: (base(code) + PERIOD / 2) % PERIOD)(phase_of)
             rises = emit(phase_of, own, arrivals, stop, latencies.get((output, index), latency),
-                         share, start if column == "cd" else None, drift if index == 0 else 0.0)
+                         share, start if column == "cd" else None, drift if index == 0 else 0.0,
+                         late if column == "ceb" else None)
             falls = rises + PERIOD / 2
             middle = int(np.argmin(np.abs(rises - (start + stop) / 2)))
             if lose == (output, index):
@@ -190,6 +196,15 @@ def test_partial_first_edge_is_not_read(share):
     tables = pi_sweep.tables(pieces_of({}, share=share), VDD)
     for code in (1, 17, 50):
         assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
+
+
+def test_late_switch_is_read_where_it_settles():
+    print("codes 24 and 56 of clkeb show one edge late with 12 ps of overshoot; both are read "
+          "settled and the others where they always are")
+    tables = pi_sweep.tables(pieces_of({}, late={24: 12e-12, 56: 12e-12}), VDD)
+    for code in (23, 24, 25, 55, 56, 57):
+        assert tables["edge_fall_s"][code] == pytest.approx((line(code) + PERIOD / 2) % PERIOD,
+                                                            abs=0.5e-12)
 
 
 @pytest.mark.parametrize("data, edge", [(4.0, 8.0), (8.0, 4.0)])
