@@ -64,14 +64,31 @@ ss_bcs       6.86 / 4.60 / 6.83 / 4.63 0          0           309        523
 ff_wcs       4.20 / 3.79 / 4.43 / 4.13 0          0           441        333
 ============ ========================= ========== =========== ========== ========
 
-At ss_cold clkdb and clkeb each lose two rising edges a turn, and the phase tables cannot be read
-where the edges are lost, so the INL is not measured there. The pi bench's own turn of the earlier
-benches lost edges at the steps 7 to 8, 23 to 24, 39 to 40 and 55 to 56, where the eight-unit
-weight group turns from I to Q, and at ss_cold the weights switch only about 40 ps before the
-rising edge of clk. The select inverters are now sized with their weight groups (8, 4, 2 and 1
-units), which mended ss_bcs and halved the loss at ss_cold (4 to 2 edges a turn). The remaining
-fix is to time the weight switching further from the mixer's crossings at the slow corners. Until
-then the ss_cold case stays on the pending list.
+The table above is from the interpolator before commit e31c3cc. At ss_cold clkdb and clkeb each
+lost two rising edges a turn at the steps where the eight-unit weight group turns from I to Q,
+so the phase tables could not be read there. The register of the eight-unit group drove eight
+times the load of the one-unit register, its select line switched up to 300 ps after the small
+groups' lines, and it switched right on the mixer's crossing for clkb's rising edge. From commit
+e31c3cc each weight register is as wide as its group, and a probe of the 7-8-7 steps at ss_cold
+keeps every edge. The turn at every corner of this table is still to be rerun on that commit,
+and the ss_cold case stays on the pending list until it is.
+
+Where the weights switch, from a probe of the steps 7, 8, 7, 8, 7, 8, 9 and 8 in the lane's clock
+tree, measured on the data interpolator as the time from the mixer's rising crossing to the select
+lines' mid-rail crossings (the medians of the 1-unit and 8-unit groups' sel and seln lines).
+
+============ ====================== ======================
+Corner       Before e31c3cc (ps)    From e31c3cc (ps)
+============ ====================== ======================
+tt           913 to 1036            905 to 957
+ff           765 to 866             not run
+ss_cold      206 to 499             196 to 328
+============ ====================== ======================
+
+A rise and a fall of the mixer are 500 ps apart, so switching midway lies 250 ps after either.
+At tt the weights switch within 95 ps of the mixer's rising crossing, before and after the fix,
+and no tap suits tt, ff and ss_cold together (Design notes, Phase interpolator). The ss corner was not
+probed.
 
 Offset trim
 -----------

@@ -359,16 +359,33 @@ No operating point with the loads at ss_cold
 
 Lost clkb edges at the largest weight change
    At ss_cold and ss_bcs clkb lost a rising edge at the steps from code 7 to 8, 23 to 24,
-   39 to 40 and 55 to 56 (four a turn at ss_cold, two at ss_bcs), and clk moved about
-   20 degrees for one cycle. There the 8-unit group turns toward Q while the three smaller
-   groups turn back, and the weights switched only 40 ps before clk's rising edge at
-   ss_cold. The group's sel line came from a minimum inverter loaded by 16 um of steering
-   gates and rose slowly, so for a while neither half of that steering pair conducted
-   fully. The select inverters are now sized with their groups (8, 4, 2 and 1 times). A
-   probe of the 7 to 8 step at ss_cold then keeps every edge, with clkb about 25 degrees
-   early for that one cycle, but the whole turn at ss_cold still loses two clkb edges, so
-   this failure is not yet fixed. The weights should switch further from the mixer's
-   crossings at the slow corners.
+   39 to 40 and 55 to 56, where the 8-unit group turns toward Q while the three smaller
+   groups turn back. Sizing the select inverters with their groups (8, 4, 2 and 1 times)
+   mended ss_bcs, but a turn at ss_cold still lost two clkdb and two clkeb edges. A probe
+   of the 7-8-7 steps at ss_cold showed why. Every weight register had the same 1 um
+   devices, so the register of the 8-unit group drove eight times the load of the 1-unit
+   one, and its sel line switched up to 300 ps after the small groups' lines (8 to 7).
+   For that time the groups were neither in the old code nor in the new one, the mixer
+   phase swung by up to seven codes, and sel3 switched 5 ps before the mixer's falling
+   crossing, which is clkb's rising edge. The weight registers of the 8-, 4- and 2-unit
+   groups are now 8, 4 and 2 units wide, so each unit of drive carries the load of one unit
+   and the groups switch together. The same probe then keeps every edge at ss_cold, and no
+   edge of the group turn lies more than 43 ps from its final place (clkeb, against 96 ps
+   before).
+
+   The switching cannot be kept midway between the mixer's crossings at every corner.
+   From the mixer crossing, through the converter, the register's tap and the register,
+   the weights switch 266 to 296 ps later at ff, 417 to 460 ps at tt and 706 to 767 ps at
+   ss_cold, a ratio of 2.6 that no single tap fits within a 500 ps half period. At tt
+   the switching falls within 90 ps of the mixer's rising crossing, as it did before,
+   and this is safe because the groups now move together, so a weight change near a
+   crossing moves that edge by no more than the step.
+
+Weight register of unequal stages
+   The first attempt widened only the last two stages of the group registers. At ss_cold
+   the minimum first stage could not hold its node against the eight-times larger second
+   stage, and seln3 toggled on every clock cycle, so clkd alternated between two phases
+   95 ps apart. The whole register is now widened with its group.
 
 Measure inside a crossing
    An ngspice measure of the form "when v=level rise=1 td=t" returned a time of about
