@@ -63,26 +63,22 @@ signoff: all
 
 # every block's bench at the crossed corners, outside CI: the model bench holds the interpolator
 # rows, the offset bench takes two mismatch samples, and the lane runs where the interpolator was
-# weakest (ss_cold)
+# weakest (ss_cold); CROSSED_JOBS runs go side by side, each in a folder of its own
 CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs ss_high
 CROSSED_BENCHES = ctle la model offset
 CROSSED_LANE = ss_cold
+CROSSED_JOBS = 4
 
 crossed: all
 	@mkdir -p build/crossed
-	@status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	  case $$bench in offset) samples="--samples 2" ;; *) samples="" ;; esac; \
-	  echo "crossed corner $$corner, bench $$bench"; \
-	  signoff sim benches/crossed.toml $$bench --corner $$corner $$samples \
-	    > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
-	  grep -E '^row |^$$bench ' build/crossed/$$bench.$$corner.log; \
-	done; done; \
-	for corner in $(CROSSED_LANE); do \
-	  echo "crossed corner $$corner, bench lane"; \
-	  signoff sim benches/crossed.toml lane --corner $$corner > build/crossed/lane.$$corner.log 2>&1 \
-	    || status=1; \
-	  grep -E '^row |^lane ' build/crossed/lane.$$corner.log; \
-	done; exit $$status
+	@{ for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	    echo "$$bench $$corner"; done; done; \
+	  for corner in $(CROSSED_LANE); do echo "lane $$corner"; done; } | \
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'case $$0 in offset) samples="--samples 2" ;; *) samples="" ;; esac; \
+	  echo "crossed corner $$1, bench $$0"; \
+	  signoff sim benches/crossed.toml $$0 --corner $$1 $$samples --out build/crossed/$$0.$$1 \
+	    > build/crossed/$$0.$$1.log 2>&1; status=$$?; \
+	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
 
 # synthesis to the kit's cells, failing on a latch, a multiple driver or a warning
 # ABC's note that a network it was handed holds no flip-flop is not about the design
