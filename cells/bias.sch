@@ -66,3 +66,28 @@ C {lab_pin.sym} 600 -120 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 800 -120 0 0 {name=l24 lab=vbp}
+T {start-up: while vbn is below about 0.3 V, su pulls vbp down and lifts the iref gates, then turns itself off} 1000 -240 0 0 0.25 0.25 {}
+T {4 um: one vbn unit, so su falls once vbn nears its unit Vgs} 1000 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -150 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -180 0 1 {name=l137 lab=su}
+C {lab_pin.sym} 980 -150 0 0 {name=l138 lab=vbn}
+C {lab_pin.sym} 1020 -120 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1020 -150 0 1 {name=l140 lab=vss}
+T {0.5u/2u: a few uA, weak against M10 so su trips 0.1 to 0.3 V below vbn} 1000 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -330 0 0 {name=M11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -360 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 980 -330 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1020 -300 0 1 {name=l143 lab=su}
+C {lab_pin.sym} 1020 -330 0 1 {name=l144 lab=vdd}
+T {2u/0.13u: pulls the 3 pF of vbp from vdd in about 2 ns} 1200 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l145 lab=vbp}
+C {lab_pin.sym} 1180 -150 0 0 {name=l146 lab=su}
+C {lab_pin.sym} 1220 -120 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1220 -150 0 1 {name=l148 lab=vss}
+T {0.5u/1u follower: tens of uA into the stacked iref gates, small enough not to overshoot iref} 1200 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -330 0 0 {name=M13 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -360 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1180 -330 0 0 {name=l150 lab=su}
+C {lab_pin.sym} 1220 -300 0 1 {name=l151 lab=iref}
+C {lab_pin.sym} 1220 -330 0 1 {name=l152 lab=vss}
