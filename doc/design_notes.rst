@@ -451,6 +451,37 @@ Measure inside a crossing
    repeated 60 ps later when its result comes before its start, and the run is voided
    when a turn's first or last edge still does.
 
+Code sweep in every bench
+   With no block run shared between benches, the code sweep runs in the model, lane and
+   lane_short benches at every corner, ten times a CI with the planted model fault, and at
+   4.25 ns a code (16 CPU minutes a corner) it would have taken about 160 CPU minutes alone.
+   A code needed four periods because it arrived at a different phase of the interpolator's
+   own clock each time, so the edge that showed it came 2.5 to 4.4 ns later. Bench logic now
+   senses clkd without loading it and launches every code on a clkd edge (bits 200 to 260 ps
+   later), one code every three periods, so each code shows a fixed number of edges after its
+   launch, three on clkd at tt. Two periods a code were tried first and read wrong codes by up
+   to 58 ps at tt, because a code's first edge and the edge before the next code shows are both
+   disturbed (below), leaving no clean edge. At tt the three-period sweep gives tables within
+   3.2 ps of the 4.25 ns sweep on the same circuit (1.7 ps on the falling edges), INL 8.0 and
+   8.3 degrees on clkd and clke against 8.3 and 8.1. The sweep's relative tolerance of 1e-2
+   saves 29 % of its run time and moves the tables by 1.7 ps at most against 3e-3.
+
+First edges of a step
+   At tt the weights switch within about 100 ps before a rising crossing of clkd and clke, so
+   the first edge that shows a code moves by part of its step, and the edge before the next
+   code shows can come early by a few ps (42 ps where the 8-unit group turns). At ss_cold the
+   8-unit group switches late, the first edge may not move at all, and the next one overshoots
+   by up to 12 ps. The sweep takes the number of edges from each piece's first step, as the
+   first edge that moves by a quarter of a code from where the start-up code stands, and reads
+   each code on the edge after it. Where the phase still moves more into that edge than out of
+   it, the code is read on the last edge before the next code shows.
+
+Sweep piece started before the clock settled
+   The second piece of the sweep started stepping at 12 ns. At ss_cold the interpolators'
+   phase was still moving by 14 ps an edge there, and the first step could not be told from
+   the start-up drift. Both pieces now start at 16 ns, and a start-up code that moves by more
+   than a quarter of a code over its last four edges fails the run.
+
 Bias start-up
 -------------
 
