@@ -5,10 +5,8 @@ V {}
 S {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
 T {Each code up pulls one unit more from outn and one less from outp, so it raises ctp - ctn and lap - lan.
-Measured step at the LA input, boost code 0 / 7: tt 1.67 / 1.78 mV, ss 1.57 / 1.68, ff 1.69 / 1.80,
-crossed corners ss_cold 1.78 / 1.88, ff_hot_low 1.40 / 1.50, ss_bcs 1.33 / 1.40, ff_wcs 2.00 / 2.16 (code 63: 31 steps up, code 0: 32 down).
-The trim can end a whole step from a flip, so the step stays under 2 mV in the CI corners.
-With a CTLE load 20 % lower 41 mV are left up at tt, and 20 % higher gives 2.2 mV steps at ff.} -200 -360 0 0 0.25 0.25 {}
+The unit is vdd/2 over an rppd segment, so the step (a unit times the CTLE's rppd load) follows the supply and not the
+resistor corner. The amplifier holds x at vr, and the current in rref is mirrored 1:6 into the diode of the unit gates.} -200 -360 0 0 0.25 0.25 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=c5}
@@ -20,10 +18,10 @@ C {ipin.sym} -200 -10 0 0 {name=p8 lab=c0}
 C {ipin.sym} -200 20 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -200 50 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p11 lab=vss}
-T {unit source about 4.4 uA from vbn, 2.4 um2 for matching} -20 10 0 0 0.25 0.25 {}
+T {unit source about 3.9 uA at tt, 2.4 um2 for matching} -20 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l12 lab=t0}
-C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vbr}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l15 lab=vss}
 T {set bit pulls from outn} -20 -240 0 0 0.25 0.25 {}
@@ -43,7 +41,7 @@ C {lab_pin.sym} 90 -400 0 0 {name=l25 lab=cb0}
 T {bit 1: 2 units} 280 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=2.4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l26 lab=t1}
-C {lab_pin.sym} 280 100 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} 280 100 0 0 {name=l27 lab=vbr}
 C {lab_pin.sym} 320 130 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l29 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M5 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -62,7 +60,7 @@ C {lab_pin.sym} 390 -400 0 0 {name=l39 lab=cb1}
 T {bit 2: 4 units} 580 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=2.4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l40 lab=t2}
-C {lab_pin.sym} 580 100 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 580 100 0 0 {name=l41 lab=vbr}
 C {lab_pin.sym} 620 130 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=l43 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M8 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -81,7 +79,7 @@ C {lab_pin.sym} 690 -400 0 0 {name=l53 lab=cb2}
 T {bit 3: 8 units} 880 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M10 l=2.4u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l54 lab=t3}
-C {lab_pin.sym} 880 100 0 0 {name=l55 lab=vbn}
+C {lab_pin.sym} 880 100 0 0 {name=l55 lab=vbr}
 C {lab_pin.sym} 920 130 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 920 100 0 0 {name=l57 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M11 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -100,7 +98,7 @@ C {lab_pin.sym} 990 -400 0 0 {name=l67 lab=cb3}
 T {bit 4: 16 units} 1180 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M13 l=2.4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l68 lab=t4}
-C {lab_pin.sym} 1180 100 0 0 {name=l69 lab=vbn}
+C {lab_pin.sym} 1180 100 0 0 {name=l69 lab=vbr}
 C {lab_pin.sym} 1220 130 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l71 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M14 l=0.13u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
@@ -119,7 +117,7 @@ C {lab_pin.sym} 1290 -400 0 0 {name=l81 lab=cb4}
 T {bit 5: 32 units} 1480 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M16 l=2.4u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l82 lab=t5}
-C {lab_pin.sym} 1480 100 0 0 {name=l83 lab=vbn}
+C {lab_pin.sym} 1480 100 0 0 {name=l83 lab=vbr}
 C {lab_pin.sym} 1520 130 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1520 100 0 0 {name=l85 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M17 l=0.13u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
@@ -138,7 +136,7 @@ C {lab_pin.sym} 1590 -400 0 0 {name=l95 lab=cb5}
 T {one unit always on outp, so code 32 is zero} 1780 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M20 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l96 lab=t6}
-C {lab_pin.sym} 1780 100 0 0 {name=l97 lab=vbn}
+C {lab_pin.sym} 1780 100 0 0 {name=l97 lab=vbr}
 C {lab_pin.sym} 1820 130 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 1820 100 0 0 {name=l99 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,3 +144,72 @@ C {lab_pin.sym} 1820 -180 0 0 {name=l100 lab=outp}
 C {lab_pin.sym} 1780 -150 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 0 {name=l102 lab=t6}
 C {lab_pin.sym} 1820 -150 0 0 {name=l103 lab=vss}
+T {divider for vr = vdd/2, two segments like rref} -20 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 470 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 0 530 0 0 {name=l202 lab=vr}
+C {sg13g2_pr/rppd.sym} 150 500 0 0 {name=R2 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 470 0 0 {name=l203 lab=vr}
+C {lab_pin.sym} 150 530 0 0 {name=l204 lab=vss}
+T {rref 160 kohm: vr across it gives 3.8 uA at tt, close to a unit} 280 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 470 0 0 {name=l205 lab=x}
+C {lab_pin.sym} 300 530 0 0 {name=l206 lab=vss}
+T {amplifier tail, one unit from vbn} 580 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M22 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l207 lab=tail}
+C {lab_pin.sym} 580 500 0 0 {name=l208 lab=vbn}
+C {lab_pin.sym} 620 530 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 620 500 0 0 {name=l210 lab=vss}
+T {input pair, 4 um2 for about 2 mV of offset (0.3 % of the unit), long for a gm that C1 can hold} 780 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l211 lab=da}
+C {lab_pin.sym} 780 500 0 0 {name=l212 lab=x}
+C {lab_pin.sym} 820 530 0 0 {name=l213 lab=tail}
+C {lab_pin.sym} 820 500 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 500 0 0 {name=M24 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 470 0 0 {name=l215 lab=vpg}
+C {lab_pin.sym} 930 500 0 0 {name=l216 lab=vr}
+C {lab_pin.sym} 970 530 0 0 {name=l217 lab=tail}
+C {lab_pin.sym} 970 500 0 0 {name=l218 lab=vss}
+T {mirror load} 780 270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 350 0 0 {name=M25 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 320 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 780 350 0 0 {name=l220 lab=da}
+C {lab_pin.sym} 820 380 0 0 {name=l221 lab=da}
+C {lab_pin.sym} 820 350 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 350 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 320 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 930 350 0 0 {name=l224 lab=da}
+C {lab_pin.sym} 970 380 0 0 {name=l225 lab=vpg}
+C {lab_pin.sym} 970 350 0 0 {name=l226 lab=vdd}
+T {Miller capacitor 150 fF, in series with 12 kohm (about 1/gm of M27) that cancels its zero} 1130 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1150 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1150 470 0 0 {name=l227 lab=vpg}
+C {lab_pin.sym} 1150 530 0 0 {name=l228 lab=cz}
+C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=R4 w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 470 0 0 {name=l229 lab=cz}
+C {lab_pin.sym} 1300 530 0 0 {name=l230 lab=x}
+T {source of rref, and six copies for the diode of the unit gates} 1430 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 470 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 1430 500 0 0 {name=l232 lab=vpg}
+C {lab_pin.sym} 1470 530 0 0 {name=l233 lab=x}
+C {lab_pin.sym} 1470 500 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M28 l=1u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 1580 500 0 0 {name=l236 lab=vpg}
+C {lab_pin.sym} 1620 530 0 0 {name=l237 lab=vbr}
+C {lab_pin.sym} 1620 500 0 0 {name=l238 lab=vdd}
+T {six units: 23 uA charges the unit gates within about 40 ns of power-up} 1730 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 500 0 0 {name=M29 l=2.4u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 470 0 0 {name=l239 lab=vbr}
+C {lab_pin.sym} 1730 500 0 0 {name=l240 lab=vbr}
+C {lab_pin.sym} 1770 530 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 1770 500 0 0 {name=l242 lab=vss}
+T {start-up: lifts vbr to about 0.25 V at once, and stays off once vbr is within a threshold of vr} 1930 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 500 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 470 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 1930 500 0 0 {name=l244 lab=vr}
+C {lab_pin.sym} 1970 530 0 0 {name=l245 lab=vbr}
+C {lab_pin.sym} 1970 500 0 0 {name=l246 lab=vss}
