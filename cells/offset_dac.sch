@@ -5,8 +5,8 @@ V {}
 S {}
 T {Offset DAC: 6-bit offset-binary current steering, code 32 is zero} -200 -400 0 0 0.4 0.4 {}
 T {Each code up pulls one unit more from outn and one less from outp, so it raises ctp - ctn and lap - lan.
-The unit is vdd/2 over an rppd segment, so the step (a unit times the CTLE's rppd load) follows the supply and not the
-resistor corner. The amplifier holds x at vr, and the current in rref is mirrored 1:6 into the diode of the unit gates.} -200 -360 0 0 0.25 0.25 {}
+The unit is a fixed fraction of vdd/2 over an rppd segment, so the step (a unit times the CTLE's rppd load) follows the supply and not the
+resistor corner. The amplifier holds x at vr, and the current in rref is mirrored 2:6 into the diode of the unit gates.} -200 -360 0 0 0.25 0.25 {}
 C {opin.sym} -200 -220 0 0 {name=p1 lab=outp}
 C {opin.sym} -200 -190 0 0 {name=p2 lab=outn}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=c5}
@@ -144,15 +144,15 @@ C {lab_pin.sym} 1820 -180 0 0 {name=l100 lab=outp}
 C {lab_pin.sym} 1780 -150 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 0 {name=l102 lab=t6}
 C {lab_pin.sym} 1820 -150 0 0 {name=l103 lab=vss}
-T {divider for vr = vdd/2, two segments like rref} -20 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vr = vdd/2 from two equal segments, 4 uA at tt} -20 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R1 w=0.5u l=284u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 0 530 0 0 {name=l202 lab=vr}
-C {sg13g2_pr/rppd.sym} 150 500 0 0 {name=R2 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 500 0 0 {name=R2 w=0.5u l=284u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 470 0 0 {name=l203 lab=vr}
 C {lab_pin.sym} 150 530 0 0 {name=l204 lab=vss}
-T {rref 160 kohm: vr across it gives 3.8 uA at tt, close to a unit} 280 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=0.5u l=312u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rref 53 kohm: vr across it gives 11 uA at tt, for a 3.8 uA unit through the 2:6 mirror and the diode of nine units} 280 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=0.5u l=103.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l205 lab=x}
 C {lab_pin.sym} 300 530 0 0 {name=l206 lab=vss}
 T {amplifier tail, one unit from vbn} 580 410 0 0 0.25 0.25 {}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 620 470 0 0 {name=l207 lab=tail}
 C {lab_pin.sym} 580 500 0 0 {name=l208 lab=vbn}
 C {lab_pin.sym} 620 530 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l210 lab=vss}
-T {input pair, 4 um2 for about 2 mV of offset (0.3 % of the unit), long for a gm that C1 can hold} 780 410 0 0 0.25 0.25 {}
+T {input pair, 4 um2 for about 2 mV of offset, 0.3 % of the unit} 780 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M23 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l211 lab=da}
 C {lab_pin.sym} 780 500 0 0 {name=l212 lab=x}
@@ -183,15 +183,15 @@ C {lab_pin.sym} 970 320 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 930 350 0 0 {name=l224 lab=da}
 C {lab_pin.sym} 970 380 0 0 {name=l225 lab=vpg}
 C {lab_pin.sym} 970 350 0 0 {name=l226 lab=vdd}
-T {Miller capacitor 150 fF, in series with 12 kohm (about 1/gm of M27) that cancels its zero} 1130 410 0 0 0.25 0.25 {}
+T {Miller capacitor 150 fF, and 12 kohm (above 1/gm of M27) to move its zero into the left half-plane} 1130 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 470 0 0 {name=l227 lab=vpg}
 C {lab_pin.sym} 1150 530 0 0 {name=l228 lab=cz}
 C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=R4 w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 470 0 0 {name=l229 lab=cz}
 C {lab_pin.sym} 1300 530 0 0 {name=l230 lab=x}
-T {source of rref, and six copies for the diode of the unit gates} 1430 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {source of rref (two), and six copies into the diode of the unit gates} 1430 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=M27 l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 470 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1430 500 0 0 {name=l232 lab=vpg}
 C {lab_pin.sym} 1470 530 0 0 {name=l233 lab=x}
@@ -201,8 +201,8 @@ C {lab_pin.sym} 1620 470 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 1580 500 0 0 {name=l236 lab=vpg}
 C {lab_pin.sym} 1620 530 0 0 {name=l237 lab=vbr}
 C {lab_pin.sym} 1620 500 0 0 {name=l238 lab=vdd}
-T {six units: 23 uA charges the unit gates within about 40 ns of power-up} 1730 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 500 0 0 {name=M29 l=2.4u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+T {nine units: 34 uA charges 1.6 pF of unit gates to within 1 % by 25 ns after power-up at tt, 40 ns at ss} 1730 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 500 0 0 {name=M29 l=2.4u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 470 0 0 {name=l239 lab=vbr}
 C {lab_pin.sym} 1730 500 0 0 {name=l240 lab=vbr}
 C {lab_pin.sym} 1770 530 0 0 {name=l241 lab=vss}
