@@ -76,21 +76,36 @@ then the ss_cold case stays on the pending list.
 Offset trim
 -----------
 
-Two mismatch samples at each corner, ``signoff sim benches/crossed.toml offset --samples 2``,
-with the bisection search of commit b7805c5 on the current front end.
+The offset bench was run with 20 mismatch samples at tt, ss and ff
+(``signoff sim signoff/lane.toml offset --corner tt -j 2``, and the same for ss and ff) and with
+two at each crossed corner (``signoff sim benches/crossed.toml offset --corner ss_cold --samples 2
+-j 2``, and the same for the others), all on commit 9f13976. The DAC unit is set by vdd/2 over
+an rppd segment, so the step follows the supply and not the resistor corner.
 
-============ ================ ============== ===========
-Corner       Residual (mV)    DAC step code  DAC range
-                              0 / 7 (mV)     up (mV)
-============ ================ ============== ===========
-ss_cold      1.55 to 1.74     1.78 / 1.92    55 to 56
-ff_hot_low   0.09 to 1.19     1.41 / 1.53    43 to 44
-ss_bcs       0.91 to 1.11     1.34 / 1.43    41 to 42
-ff_wcs       1.86 to **2.12** 2.00 / 2.20    62 to 63
-============ ================ ============== ===========
+============ ======= ============= ============= ============= ==============
+Corner       Samples Worst         DAC step      DAC step      DAC range up,
+                     residual (mV) code 0 (mV)   code 7 (mV)   code 0 (mV)
+============ ======= ============= ============= ============= ==============
+tt           20      1.51          1.46 to 1.54  1.57 to 1.66  45.5 to 47.6
+ss           20      1.56          1.33 to 1.40  1.43 to 1.52  41.5 to 43.4
+ff           20      1.68          1.59 to 1.67  1.72 to 1.81  49.5 to 51.6
+ss_cold      2       1.42          1.38 to 1.44  1.47 to 1.54  42.7 to 44.5
+ff_hot_low   2       1.43          1.40 to 1.45  1.52 to 1.58  43.5 to 44.9
+ss_bcs       2       **2.12**      1.38 to 1.43  1.47 to 1.52  42.9 to 44.3
+ff_wcs       2       1.50          1.57 to 1.63  1.72 to 1.80  48.8 to 50.6
+ss_high      2       1.63          1.51 to 1.56  1.64 to 1.70  46.7 to 48.3
+============ ======= ============= ============= ============= ==============
 
-At ff_wcs the residual misses by 0.12 mV in one sample. The DAC step at code 7 is 2.2 mV there,
-so a trim that stops one whole step below the flip of the slicer that flips last leaves more than
-2 mV. The ramp bench gave 2.29 mV on the same sample, so the miss is the design's and not the
-bench's. The case stays on the pending list until the step at fast transistors with wcs passives
-is reduced.
+The step now runs from 1.33 to 1.81 mV over every corner, against 1.34 to 2.20 mV when the unit
+was mirrored from vbn, and the corners at 1.26 V have the largest steps. Over 20 samples the
+offset before trim over the DAC half range, mean plus or minus 3 sigma, is -0.54 at tt, -0.55 at
+ss and -0.53 at ff, and its sigma is 7.9, 7.2 and 8.3 mV.
+
+At ss_bcs the residual misses by 0.12 mV in one sample, and the cause is not the step. At boost
+code 7 d0 flips 2.12 mV below the trim and d1 0.47 mV above it, so the two data slicers differ
+by 2.6 mV at the LA input, more than the 1.47 mV step, and a trim shared by both cannot split
+that. The same bench with 20 samples (``--samples 20``) misses in four of them, by 2.01 to
+2.94 mV, and no code shared by both slicers would hold them all (the best leaves 2.17 mV in
+one). The slicers' own offsets weigh more at ss_bcs because the low-resistance passives cut the
+LA chain gain (22.2 dB against 26.9 dB at ss). The case stays on the pending list until the data
+slicers' offsets at the LA input come down, or each data slicer gets a trim of its own.

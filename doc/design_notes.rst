@@ -106,6 +106,45 @@ Trim one step from a flip, not half
    the decisions are ones, so the search stops below the slicer that flips last and the
    difference of the two pulls the other one back toward zero.
 
+DAC step following the resistor corner
+   The unit sources were mirrored from vbn, whose current does not follow the passives, so
+   the step at the LA input (a unit times the CTLE's rppd load) ran from 1.34 mV at ss_bcs to
+   2.20 mV at ff_wcs, and one ff_wcs sample kept 2.12 mV after trim. The unit is now set by
+   vdd/2 over an rppd segment, the material of the load. An amplifier holds the top of that
+   segment at the midpoint of an rppd divider, and the PMOS that feeds it is copied 2:6 into a
+   diode of nine units, on which every unit gate hangs. The step is then a ratio of rppd
+   resistors times the supply, so it moves by 5 % with the supply and by 2 to 3 % more from
+   the drain voltages of the mirrors. Over the signed-off and crossed corners the step now runs
+   from 1.33 to 1.81 mV, and ss and ss_bcs, which differ only in their passives, step by 1.33 to
+   1.40 and 1.38 to 1.43 mV at boost code 0. The worst residual is 1.51, 1.56 and 1.68 mV at
+   tt, ss and ff (20 samples each) and 1.50 mV at ff_wcs (two samples).
+
+   The other remedy, a trim that ends within half a step by taking whichever of the two codes
+   around the flip has its ones count nearer 50 %, was not used. It tells the two codes apart
+   only when the noise at the LA input is a fair part of a step, which nothing in the lane
+   sets, and the offset bench could not show it, because its slicers are noiseless. There
+   both codes read 0 or 100 % and the rule falls back to the lower code. The step, and with
+   it the residual, would also still follow the resistor corner.
+
+   The reference has its own start-up. The first version copied 3.8 uA into a diode of six
+   units and compensated the amplifier across a 160 kohm rref, and after the supply ramp the
+   DAC output rang for about 100 ns (10 ns when the unit gates hung on vbn). A 53 kohm rref
+   and nine units in the diode bring the output within 2 % of its final value 40 ns after
+   the ramp at every corner, after one overshoot of at most 6 %. The DAC with its reference
+   draws 321 uA at tt, 31 uA more than before, of which the diode's 34 uA is there for that
+   start-up. These start-up and current figures are from a deck of the bias cell and the DAC
+   alone, into two 215 ohm rppd loads with the supply ramped over 1 ns, which is not kept in
+   the project.
+
+Slicer offsets left over at ss_bcs
+   With the step fixed, offset_residual still misses at ss_bcs, in one of two samples (2.12 mV)
+   and in four of 20. In each of them d0 and d1 flip 2.2 to 3.7 mV apart at the LA input, more
+   than two steps in the worst, and the trim stops below the slicer that flips last, so the
+   other keeps nearly the whole difference. The low-resistance passives cut the LA chain gain
+   to 22.2 dB, so the slicers' own offsets count for more at the LA input than at ss. No trim
+   rule can mend it with one DAC: the best code for both slicers still leaves 2.17 mV in one of
+   the 20 samples. The fix is open, a smaller offset in the data slicers or a trim for each.
+
 Offset bench too slow for CI
    The offset bench took 1.1 to 1.7 CPU minutes a run, about 93 CPU minutes for its 60 runs
    against the 200 that the whole of CI may take. At each boost code it ran six 2.7 ns
