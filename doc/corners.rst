@@ -106,6 +106,9 @@ code 7 d0 flips 2.12 mV below the trim and d1 0.47 mV above it, so the two data 
 by 2.6 mV at the LA input, more than the 1.47 mV step, and a trim shared by both cannot split
 that. The same bench with 20 samples (``--samples 20``) misses in four of them, by 2.01 to
 2.94 mV, and no code shared by both slicers would hold them all (the best leaves 2.17 mV in
-one). The slicers' own offsets weigh more at ss_bcs because the low-resistance passives cut the
-LA chain gain (22.2 dB against 26.9 dB at ss). The case stays on the pending list until the data
-slicers' offsets at the LA input come down, or each data slicer gets a trim of its own.
+one). With ``--samples 20 --seed 2`` every sample holds (1.56 mV at most). The DAC of commit
+5d7ae8f, whose unit was mirrored from vbn, missed in six of 40 on the same seeds (up to 3.18 mV),
+so the miss is older than the new reference. The slicers' own offsets weigh more at ss_bcs
+because the low-resistance passives cut the LA chain gain (22.2 dB against 26.9 dB at ss). The
+case stays on the pending list until the data slicers' offsets at the LA input come down, or
+each data slicer gets a trim of its own.

@@ -134,16 +134,19 @@ DAC step following the resistor corner
    draws 321 uA at tt, 31 uA more than before, of which the diode's 34 uA is there for that
    start-up. These start-up and current figures are from a deck of the bias cell and the DAC
    alone, into two 215 ohm rppd loads with the supply ramped over 1 ns, which is not kept in
-   the project.
+   the project. The offset bench is no slower: four ss_bcs runs of each DAC, run in pairs side
+   by side, took 245 Newton iterations an analysis against 252, at 2.7 ms an iteration for
+   both.
 
 Slicer offsets left over at ss_bcs
    With the step fixed, offset_residual still misses at ss_bcs, in one of two samples (2.12 mV)
-   and in four of 20. In each of them d0 and d1 flip 2.2 to 3.7 mV apart at the LA input, more
-   than two steps in the worst, and the trim stops below the slicer that flips last, so the
-   other keeps nearly the whole difference. The low-resistance passives cut the LA chain gain
-   to 22.2 dB, so the slicers' own offsets count for more at the LA input than at ss. No trim
-   rule can mend it with one DAC: the best code for both slicers still leaves 2.17 mV in one of
-   the 20 samples. The fix is open, a smaller offset in the data slicers or a trim for each.
+   and in four of 40 over two seeds, where the DAC mirrored from vbn missed in six. In each
+   miss d0 and d1 flip 2.2 to 3.7 mV apart at the LA input, up to 2.7 steps, and the trim
+   stops below the slicer that flips last, so the other keeps nearly the whole difference. The
+   low-resistance passives cut the LA chain gain to 22.2 dB, so the slicers' own offsets count
+   for more at the LA input than at ss. No trim rule can mend it with one DAC, because the best
+   code for both slicers still leaves 2.17 mV in one of the 40 samples. The fix is open: a
+   smaller offset in the data slicers, or a trim for each.
 
 Offset bench too slow for CI
    The offset bench took 1.1 to 1.7 CPU minutes a run, about 93 CPU minutes for its 60 runs
