@@ -151,7 +151,7 @@ C {lab_pin.sym} 0 530 0 0 {name=l202 lab=vr}
 C {sg13g2_pr/rppd.sym} 150 500 0 0 {name=R2 w=0.5u l=284u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 470 0 0 {name=l203 lab=vr}
 C {lab_pin.sym} 150 530 0 0 {name=l204 lab=vss}
-T {rref 53 kohm: vr across it gives 11 uA at tt, for a 3.8 uA unit through the 2:6 mirror and the diode of nine units} 280 410 0 0 0.25 0.25 {}
+T {rref 53 kohm: vr across it gives 11 uA at tt, and a unit of 3.9 uA through the 2:6 mirror and the diode of nine units} 280 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=0.5u l=103.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l205 lab=x}
 C {lab_pin.sym} 300 530 0 0 {name=l206 lab=vss}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1620 470 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 1580 500 0 0 {name=l236 lab=vpg}
 C {lab_pin.sym} 1620 530 0 0 {name=l237 lab=vbr}
 C {lab_pin.sym} 1620 500 0 0 {name=l238 lab=vdd}
-T {nine units: 34 uA charges 1.6 pF of unit gates to within 1 % by 25 ns after power-up at tt, 40 ns at ss} 1730 410 0 0 0.25 0.25 {}
+T {nine units: 34 uA brings the unit gates within 2 % of their level 40 ns after power-up at every corner} 1730 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 500 0 0 {name=M29 l=2.4u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 470 0 0 {name=l239 lab=vbr}
 C {lab_pin.sym} 1730 500 0 0 {name=l240 lab=vbr}
