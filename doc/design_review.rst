@@ -324,3 +324,110 @@ each with its failing case.
        so no fixed tap centres it, and the sweep reads each code one edge clear of the switch.
      - The model bench at ss_cold in ``make crossed`` (doc/corners.rst), and the interpolator
        rows at tt, ss and ff.
+   * - T3
+     - The offset DAC's unit was a current from vbn and its step that current times the rppd
+       load, so the step ran from 1.34 mV (ss_bcs) to 2.20 mV (ff_wcs), and a trim one step
+       below the last flip left 2.12 mV at ff_wcs against the 2 mV row.
+     - serious
+     - The DAC's unit is set by vdd/2 over an rppd resistor through an amplifier, so the step
+       is a ratio of rppd resistors times the supply (1.33 to 1.81 mV over every corner). A
+       trim that ends within half a step was not used, because it needs input noise of a fair
+       part of a step to tell two codes apart. At ss_bcs one of two samples still leaves
+       2.12 mV, from the two data slicers' own offsets at the lower LA gain there.
+     - Row offset_residual at tt, ss and ff (20 samples) and the offset bench at every crossed
+       corner (two samples, doc/corners.rst). The ss_bcs miss stays on the pending list.
+   * - T4
+     - A 1.14 to 1.26 V supply step at ss moved the local bias unit from 24.9 to 27.2 uA and
+       the tails by 13 to 14 %, and the CTLE stage-1 tail margin at code 7 in a long run fell
+       from 65 to 58 mV.
+     - moderate
+     - Every mirror copy has a wide device stacked on its gate, which holds the copy's drain
+       near 0.2 V. The unit now moves 2.0 % over the step, and the margin is 70 mV at ss_high.
+       The stacked gates slowed the bias start-up by 6 ns, so the bias cell has a start-up
+       path that pulls vbp down and lifts the iref gates until vbn is up.
+     - Rows ctle_tail_margin and la_tail_margin at ss, and the ctle and la benches at the
+       crossed corner ss_high (ss, 1.26 V, 105 C).
+   * - T5
+     - The LA handed the slicers about 1.1 Vppd, and in a long run the negative-capacitance
+       pair of every limiting cell sat 55 to 63 mV below saturation at ss (130 mV at
+       ff_hot_low), once the margin rows covered that pair, the active-feedback pair and the
+       DAC at both ends.
+     - serious
+     - Each load is two rppd pieces with every pair drain at the tap, so the pairs see about
+       half the swing, and the feedback and negative-capacitance pairs are resized for it. The
+       third cell is a cell of its own (la_cell_out) with a 0.45 mA tail, 574 mVppd at ss.
+     - Row la_tail_margin over the tails, M7, M8, M10 and M11 at line idle and +-0.39 V, codes
+       0 and 7, DAC at codes 0, 32 and 63 (least 64 mV, ff_hot_low); row la_swing.
+   * - T6
+     - The sheets' size comments disagreed with their devices (la_cell M3 and M6 said 0.8 and
+       1 mA where the units give 0.70 and 0.875 mA), pi kept an unused vbp pin, and the CTLE's
+       switched-Cs bottom plates float when off.
+     - minor
+     - Comments corrected, the vbp pin removed. A transient at ss_cold, codes 4 to 6, keeps
+       the floating plates between -0.22 and +0.23 V, well inside the switch's rating, so no
+       bleeder is added (CTLE note in doc/design_notes.rst).
+     - The ctle bench at ss_cold, and the netlists of la_cell, ctle_stage and pi.
+   * - T7
+     - The model's four slicer offsets were the one mismatch-free value (0.00 mV), and row L5
+       cited a slicer offset sweep that did not exist.
+     - minor
+     - A slicer offset bench with the kit's mismatch (20 samples at tt) gives 14.6 mV sigma.
+       With e0 at +3 sigma and e1 at -3 sigma the model's training on the long channel picks
+       the same boost, the sampling point moves by 5 ps and the edge crossings by 1.1 ps, under
+       the 10 ps that would call for a larger latch pair, so the latch pair is unchanged.
+     - Stretch row slicer_offset_sigma of the slicer_offset bench, the study in the model
+       guide, and its tests. Row L5 above is superseded by this row.
+   * - T8
+     - On the short channel the model's CTLE eye was 1420 mVppd against 848 on transistors
+       (67 %), because the model's CTLE was linear while the first stage limits on the
+       0.39 V peak. The BER estimate left the slicer offsets out while the bit-by-bit lane
+       added them, and the model imported the Gray code and the eye from the benches.
+     - serious
+     - Each CTLE stage limits on its static curve from a DC transfer block run at every
+       corner. The BER estimate decides each data slicer against its own threshold. The eye
+       and the Gray code live in the model, which imports nothing from the benches.
+     - Project row model_short_ctle_eye_height (at most 20 %) on lane_short, tests of the
+       limiting chain, of the estimate against bit-by-bit error counts with offsets, and of the
+       import direction.
+   * - T9
+     - The integral path had not found the frequency when the boost search started (-928 of
+       about -1678 LSB at +200 ppm), and the scan margins fell from 29 to 24 codes.
+     - serious
+     - Acquisition holds the integral path while the phase is found, then runs it with
+       128-word means until two agree, loads their mean and holds it through the search.
+     - Logic cases train_long_plus, train_long_minus and train_long_zero (picked boost and its
+       margin at 0 and +-200 ppm).
+   * - T10
+     - The PRBS error count was three for each bit error, because the self-synchronising
+       checker saw each error again at its taps.
+     - moderate
+     - Once locked, the checker compares against a free-running generator loaded from the
+       stream. A control bit clears the count, which saturates at 65535.
+     - Logic case error_count.
+   * - T11
+     - The watchdog bit stayed set after a retrain command reached mission.
+     - minor
+     - The retrain command clears it.
+     - Logic case watchdog_after_retrain.
+   * - T12
+     - Near 300 ppm the lane retrained forever and never reported a time-out, because the
+       frequency limit was tested only in ACQ and MISSION and each retrain reset the timers.
+     - serious
+     - At most three automatic retrains, after which the logic ends in FAIL with a fail code
+       (frequency or signal). The limit is tested in every tracking state.
+     - Logic case retrain_bound.
+   * - T13
+     - An idle line with 1 mV rms of noise after lock kept the lane in MISSION with the checker
+       lost, because the quiet detector needed 64 words without a transition.
+     - serious
+     - Loss of signal is more than 64 edge samples in a 64-word window that differ from two
+       equal data bits beside them, tested in LOCK and MISSION. The lane then recalibrates on
+       the idle line, waits for data and retrains.
+     - Logic case idle_noise_loss.
+   * - T14
+     - A retrain command during BIAS or CAL was dropped, and a retrain out of a calibration
+       time-out skipped calibration with cal_fail still set.
+     - moderate
+     - The command is taken in every state. BIAS restarts BIAS, and CAL, or FAIL after a
+       calibration time-out, recalibrates and clears cal_fail.
+     - Logic case retrain_in_calibration.
