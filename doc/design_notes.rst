@@ -436,6 +436,47 @@ Supply steps
    (24.6, 24.9 and 25.5 uA at ss, tt and ff). vbp is no longer the gate voltage of a lone
    8u/0.5u PMOS, and no cell uses it.
 
+Slow start-up behind the stacked mirrors
+   The stacked devices of the supply-step fix put about 210 um2 of gate on the iref line and
+   190 um2 on vbp. From the ramped supply of the lane decks, iref (driven by 50 uA alone)
+   settled with a time constant near 4 ns, and vbp had to be pulled from vdd by the copy of
+   that slow iref. In the clock tree at tt, vbn then stayed near 0.15 V until about 7 ns and
+   came within 1 % only at 16.8 ns, and clkd ran regularly from 13.5 ns (20.3 ns and 16.7 ns
+   at ss). The bias cell now has a start-up path that is off once vbn is up. A 4 um vbn unit
+   against a weak PMOS holds a start-up net (su) high while vbn is below 0.21 to 0.37 V,
+   depending on the corner. While su is high, a 2u/0.13u NMOS pulls vbp down and a 0.5u/1u
+   follower from vdd adds charge to the iref gates. The mirrors and the supply step are unchanged (vbn 0.5030 and 0.5045 V, local
+   unit 24.56 and 25.06 uA at 1.14 and 1.26 V at ss, 2.0 %).
+
+   The table gives the time from t = 0 at which vbn, averaged over one clock period, stays
+   within 1 % of its final value, and the first clkd rising edge after which every period is
+   within 50 ps of 1 ns. Each figure is from a 40 ns transient of the lane_clocks subcircuit
+   (the interpolator sweep's clock tree) with the lane bench's ramped supply, reference,
+   clocks and reset, pid at code 0 and pie at code 16. The unstacked bias cell is that of the
+   parent of commit c7ed535, the stacked one that of c7ed535, and the start-up one that of
+   715afbf. Every run uses the other cells of 715afbf.
+
+   ========== =============== =============== =============== =============== =============== ===============
+   Corner     vbn, unstacked  vbn, stacked    vbn, start-up   clkd, unstacked clkd, stacked   clkd, start-up
+   ========== =============== =============== =============== =============== =============== ===============
+   tt         8.7 ns          16.8 ns         8.9 ns          7.5 ns          13.5 ns         6.5 ns
+   ss         11.2 ns         20.3 ns         14.0 ns         11.7 ns         16.7 ns         10.7 ns
+   ff         7.5 ns          14.9 ns         8.8 ns          5.4 ns          10.5 ns         5.4 ns
+   ss_cold    10.4 ns         17.3 ns         9.6 ns          12.7 ns         20.7 ns         11.7 ns
+   ff_hot_low                                 14.3 ns                                         7.5 ns
+   ss_bcs                                     14.7 ns                                         11.6 ns
+   ff_wcs                                     10.0 ns                                         4.4 ns
+   ss_high                                    7.3 ns                                          8.6 ns
+   ========== =============== =============== =============== =============== =============== ===============
+
+   The clock now starts as early as it did before the stacks, or earlier, at tt, ss, ff and
+   ss_cold.
+   vbn does not yet settle as early at ss (2.8 ns later) and ff (1.3 ns later), and ss_bcs and
+   ff_hot_low are as slow as ss. su falls at a lower vbn when hot, and the rest of the iref
+   charge then comes from 50 uA through the slow iref line. With a 1u/1u follower ss settles
+   at 11.2 ns but tt at 10.6 ns, because iref overshoots, so the iref line itself must carry
+   less gate before every corner matches.
+
 Link model
 ----------
 
