@@ -73,7 +73,7 @@ C {lab_pin.sym} 1020 -180 0 1 {name=l137 lab=su}
 C {lab_pin.sym} 980 -150 0 0 {name=l138 lab=vbn}
 C {lab_pin.sym} 1020 -120 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1020 -150 0 1 {name=l140 lab=vss}
-T {0.5u/2u: a few uA, weak against M10 so su trips 0.1 to 0.3 V below vbn} 1000 -390 0 0 0.2 0.2 {}
+T {0.5u/2u: weak against M10, so su falls at a vbn of 0.21 to 0.37 V} 1000 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -330 0 0 {name=M11 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -360 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 980 -330 0 0 {name=l142 lab=vss}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l145 lab=vbp}
 C {lab_pin.sym} 1180 -150 0 0 {name=l146 lab=su}
 C {lab_pin.sym} 1220 -120 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1220 -150 0 1 {name=l148 lab=vss}
-T {0.5u/1u follower: tens of uA into the stacked iref gates, small enough not to overshoot iref} 1200 -390 0 0 0.2 0.2 {}
+T {0.5u/1u follower into the stacked iref gates: a 1u/1u one overshoots iref at tt} 1200 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -330 0 0 {name=M13 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -360 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1180 -330 0 0 {name=l150 lab=su}
