@@ -71,10 +71,15 @@ model's CTLE is linear. That comparison is printed by lane_short and held to no 
 corners are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
-compares 256 bits after the channel delay and settling, in two decks of 128 bits that run side by
-side. The second deck's transmitter starts 128 bits into the PRBS7 stream, so its window holds the
-bits that one long deck would compare 16 words later. A short transient proves no low error rate,
-and ngspice's devices are silent in transient, so the bit count is the result.
+compares 256 bits (32 words) after the channel delay and settling, in one deck. A short transient
+proves no low error rate, and ngspice's devices are silent in transient, so the bit count is the
+result.
+
+Every bench simulates each figure that it prints, in its own run folder: no bench reads a block
+run that another bench made, and nothing is cached between runs. The model, lane and lane_short
+benches each run the corner's block runs (front-end AC, the CTLE and LA static transfers, the
+slicer aperture and the interpolator code sweep) before they train, and the interpolator rows are
+printed by the model bench from its own sweep.
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
@@ -126,7 +131,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
 | `make plots` | the channel loss plot |
-| `make crossed` | each block's shortest bench at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
+| `make crossed` | the ctle, la, model and offset benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors, slow at high supply), and the whole lane at ss_cold, outside CI, several runs side by side (`CROSSED_JOBS=4`) |
 
 ## Layout of the project
 
