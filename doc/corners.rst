@@ -3,9 +3,9 @@ Crossed corners
 
 The lane is signed off at three corners: tt (1.2 V, 27 C, typical passives), ss (1.14 V,
 105 C, slow passives) and ff (1.26 V, 0 C, fast passives). The specification's ranges also
-allow the crossings of those corners, so each block's shortest bench was run once at four more
-corners, outside CI. They are defined in ``benches/crossed.toml``, and ``make crossed`` runs
-every bench at every one of them.
+allow the crossings of those corners, so each block's bench was run once at five more corners,
+outside CI. They are defined in ``benches/crossed.toml``, and ``make crossed`` runs the ctle,
+la, model and offset benches at every one of them and the whole lane at ss_cold.
 
 ============ ======= ======== ======= ===========
 Corner       Process Supply   Temp    Passives
@@ -14,11 +14,12 @@ ss_cold      ss      1.14 V   0 C     slow (wcs)
 ff_hot_low   ff      1.14 V   105 C   fast (bcs)
 ss_bcs       ss      1.14 V   105 C   fast (bcs)
 ff_wcs       ff      1.26 V   0 C     slow (wcs)
+ss_high      ss      1.26 V   105 C   slow (wcs)
 ============ ======= ======== ======= ===========
 
 Every figure below is from the schematic. The CTLE and LA benches cover rx_term, bias,
-ctle_stage and la_cell. The interpolator bench covers pi at its real loads (slicers, demux and
-divider). The offset bench covers offset_dac and the data slicers in the whole front end.
+ctle_stage, la_cell and la_cell_out. The model bench's code sweep covers pi at its real loads
+(slicers, demux and divider). The offset bench covers offset_dac and the data slicers in the whole front end.
 
 CTLE and LA
 -----------
