@@ -242,17 +242,22 @@ def test_committed_params_load():
     assert "make params" in values["generated"]
 
 
-def test_bit_by_bit_errors_match_the_estimate(ideal_channel):
-    print("0.8 V levels in 0.3 V rms noise: Q(2.67) = 3.8e-3, counted over 16000 bits")
+def counted_rate(lane, words=2000):
+    """Error rate of the lane's data lines on PRBS7 at codes pid 8 and pie 24, after 64 bits."""
     from benches import measure
     from channel import prbs
-    lane = bitwise.Lane(flat_params(), pid=8, pie=24, noise_v=0.3, seed=5)
-    estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
     stream = []
-    for _ in range(2000):
+    for _ in range(words):
         stream += bitwise.word_stream(lane.step(0, 32, bench.gray(8), bench.gray(24)))
     result = measure.compare_bits(prbs.prbs7(127), np.array(stream[64:]))
-    rate = result["errors"] / result["bits"]
+    return result["errors"] / result["bits"]
+
+
+def test_bit_by_bit_errors_match_the_estimate(ideal_channel):
+    print("0.8 V levels in 0.3 V rms noise: Q(2.67) = 3.8e-3, counted over 16000 bits")
+    lane = bitwise.Lane(flat_params(), pid=8, pie=24, noise_v=0.3, seed=5)
+    estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
+    rate = counted_rate(lane)
     assert estimate == pytest.approx(3.8e-3, rel=0.05)
     assert rate == pytest.approx(estimate, rel=0.35)
 
@@ -348,14 +353,9 @@ def test_ber_estimate_takes_each_slicer_offset(ideal_channel):
 
 def test_bit_by_bit_errors_match_the_estimate_with_offsets(ideal_channel):
     print("d0 +0.4 V and d1 -0.2 V offsets in 0.3 V rms: estimate 0.0285, counted over 16000 bits")
-    from channel import prbs
     lane = offset_lane(0.4, -0.2, noise_v=0.3, seed=7)
     estimate = 10 ** statistical.ber_estimate(lane, noise_v=0.3, jitter_ui=0.0)
-    stream = []
-    for _ in range(2000):
-        stream += bitwise.word_stream(lane.step(0, 32, bench.gray(8), bench.gray(24)))
-    result = measure.compare_bits(prbs.prbs7(127), np.array(stream[64:]))
-    rate = result["errors"] / result["bits"]
+    rate = counted_rate(lane)
     assert estimate == pytest.approx(0.0285, rel=0.03)
     assert rate == pytest.approx(estimate, rel=0.12)
 
