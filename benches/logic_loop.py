@@ -187,6 +187,13 @@ class Loop:
         self.dut.cfg_we.value = 0
 
     async def status(self):
+        """Status fields as they stand now.
+
+        The status register is a snapshot that a handshake hands from clk250 to clk_cfg, so it
+        lags the logic by up to about 100 ns. The read waits 500 ns to show the state at the
+        call, since a case that has just seen a state change would otherwise read the last one.
+        """
+        await Timer(500, unit="ns")
         return status_fields(await self.read(STATUS))
 
     async def trims(self):

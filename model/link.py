@@ -168,8 +168,9 @@ def stage_taps(front, code, dt, stage="second", tail=1e-4, longest=8e-9):
     keep = int(np.nonzero(left > tail * np.abs(taps).sum())[0][-1]) + 1
     taps = np.concatenate([taps[-before:], after[:keep]])
 
-    # the grid below the AC sweep's first point leaves a slow tail; the taps keep the DC gain
-    return before, taps / taps.sum()
+    # the grid below the AC sweep's first point leaves a slow tail; the taps keep the DC gain,
+    # sign included, since an inverting stage must invert the lane
+    return before, taps / abs(taps.sum())
 
 
 def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True, first=False):

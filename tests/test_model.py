@@ -442,6 +442,18 @@ def test_straight_curves_give_the_linear_lane():
     assert np.max(np.abs(limited - linear)) < 0.01 * np.ptp(linear)
 
 
+def test_inverting_second_stage_inverts_the_lane():
+    print("a second CTLE stage with its outputs crossed turns the limited LA input over")
+    values = params._plain(shaped_params())
+    values["ac"]["ctle_re"] = [-np.asarray(row) for row in values["ac"]["ctle_re"]]
+    values["ac"]["ctle_im"] = [-np.asarray(row) for row in values["ac"]["ctle_im"]]
+    times = 60e-9 + np.arange(400) * 9.7e-12
+    straight = bitwise.Lane(shaped_params(), channel="short").la_input(times)
+    crossed = bitwise.Lane(params.check(params._plain(values)), channel="short").la_input(times)
+    assert np.ptp(straight) > 0.5
+    assert np.max(np.abs(crossed + straight)) < 0.01 * np.ptp(straight)
+
+
 def test_bit_by_bit_lane_limits_in_the_first_stage():
     print("a first stage that clips at +-0.2 V holds the LA input there")
     lane = bitwise.Lane(shaped_params(0.2), channel="short")
