@@ -7,8 +7,9 @@ from benches.corner_env import ROOT
 
 CODES = 64
 STEP_PERIODS = 3
-# the interpolator clocks settle about 13 ns after the supply ramp at ss_cold
-START = 16e-9
+# the interpolator clocks run from about 12 ns after the supply ramp at ss_cold and ss_bcs, the
+# code pipeline then fills, and the phase still creeps by 2 to 3 ps a ns at 16 ns (ss_bcs)
+START = 22e-9
 TAIL_PERIODS = STEP_PERIODS + 6
 PIECES = ((0, 32), (32, 64))
 ARRIVAL = 200e-12
@@ -262,8 +263,9 @@ def latency_edges(edges, phase, period, firsts):
         raise measure.MeasureError("the run does not hold the edges around every step")
     threshold = 0.25 * period / CODES
     standing = phase[first - 1]
-    if np.any(np.abs(wrap(phase[first - 4:first] - standing, period)) > threshold):
-        raise measure.MeasureError("the start-up code does not stand still before the first step")
+    if np.any(np.abs(wrap(phase[first - 3:first] - standing, period)) > threshold):
+        raise measure.MeasureError("the start-up code does not stand still over the three edges "
+                                   "before the first step")
     for latency in range(3 * STEP_PERIODS + 2):
         if wrap(phase[first + latency] - standing, period) > threshold:
             return latency
@@ -339,7 +341,8 @@ def word_clock(table, vdd, before):
     """clk250 against clkd while the first code stands: delay, and clkd edges from reset.
 
     clk250_phase counts the clkd rising edges after reset release up to the
-    one that makes the first clk250 rising edge, less one.
+    one that makes the first clk250 rising edge, less one. The delay is that
+    of the last three clk250 edges, which must agree within 20 ps.
     """
     t = table["x"]
     clkd = measure.rising_crossings(t, table["cd"], vdd / 2)
@@ -354,8 +357,10 @@ def word_clock(table, vdd, before):
         if previous.size == 0:
             raise measure.MeasureError("clk250 rises before the first clkd edge")
         delays.append(word - previous[-1])
-    if np.ptp(delays) > 20e-12 or not 0 < np.median(delays) < 0.8 * bench.CLOCK_PERIOD:
+    # the first edges come while the clocks still start up, so the delay is taken on the last ones
+    steady = delays[-3:]
+    if np.ptp(steady) > 20e-12 or not 0 < np.median(steady) < 0.8 * bench.CLOCK_PERIOD:
         raise measure.MeasureError("clk250 does not follow clkd by one steady delay")
     first = clkd[clkd < words[0]][-1]
     count = int(np.count_nonzero((clkd > release) & (clkd <= first)))
-    return {"clk250_delay_s": float(np.median(delays)), "clk250_phase": count - 1}
+    return {"clk250_delay_s": float(np.median(steady)), "clk250_phase": count - 1}

@@ -521,8 +521,17 @@ First edges of a step
 Sweep piece started before the clock settled
    The second piece of the sweep started stepping at 12 ns. At ss_cold the interpolators'
    phase was still moving by 14 ps an edge there, and the first step could not be told from
-   the start-up drift. Both pieces now start at 16 ns, and a start-up code that moves by more
-   than a quarter of a code over its last four edges fails the run.
+   the start-up drift. With the stacked bias copies and their start-up path the clocks run
+   from about 12 ns at ss_cold and ss_bcs, the code pipeline fills a few edges later, and at
+   ss_bcs the phase still crept by 2 to 3 ps a ns at 16 ns. Both pieces now start stepping at
+   22 ns, and a start-up code that moves by more than a quarter of a code over its last three
+   edges fails the run.
+
+Word clock read during start-up
+   At ff_hot_low the first clk250 edge after reset came 83 ps after its clkd edge, against
+   125 ps for the later ones, because the clocks were still starting, and the sweep failed on
+   a word clock without one steady delay. The delay is now taken from the last three clk250
+   edges before the first step.
 
 Bias start-up
 -------------

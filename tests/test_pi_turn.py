@@ -334,6 +334,23 @@ def test_word_clock_known():
     assert found["clk250_phase"] == 2
 
 
+def test_word_clock_skips_the_start_up_edge():
+    print("a first clk250 edge 80 ps after clkd while the clocks start, then 150 ps: delay 150 ps")
+    t = np.arange(0, 30e-9, 5e-12)
+    clkd_edges = bench.CLOCK_START + 0.3e-9 + np.arange(30) * PERIOD
+    cd = np.zeros_like(t)
+    for edge in clkd_edges:
+        cd[(t >= edge) & (t < edge + PERIOD / 2)] = 1.2
+    after = clkd_edges[clkd_edges > bench.RESET_RELEASE + 50e-12]
+    c250 = np.zeros_like(t)
+    for number, edge in enumerate(after[2::4]):
+        delay = 80e-12 if number == 0 else 150e-12
+        c250[(t >= edge + delay) & (t < edge + delay + 2e-9)] = 1.2
+    found = pi_sweep.word_clock({"x": t, "cd": cd, "c250": c250}, 1.2, 25e-9)
+    assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
+    assert found["clk250_phase"] == 2
+
+
 def test_word_clock_fails_without_clk250():
     t = np.arange(0, 30e-9, 5e-12)
     table = {"x": t, "cd": np.where((t % PERIOD) < PERIOD / 2, 1.2, 0.0), "c250": np.zeros_like(t)}
