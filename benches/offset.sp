@@ -4,11 +4,10 @@ offset trim with mismatch at boost codes 0 and 7
 .include ../spice/la.sp
 .include ../spice/lane_rx.sp
 
-* The trim is a successive approximation on the DAC from d0 and d1 decisions, as the
-* calibration logic does it. A bit is kept unless more than half the decisions are ones, so
-* the trim lands just below the flip of the slicer that flips last, and the other slicer's own
-* offset pulls its residual back toward zero. The search stops up to one whole step below a
-* flip, not half of one. Each step takes one decision of each slicer, or, where the LA output
+* The trim is two successive approximations on the DAC, one from d0's decisions and one from
+* d1's, as the calibration logic does it. A bit is kept where that slicer decided zero, so each
+* search stops up to one step below its own slicer's flip, and the trim is the code halfway
+* between the two, rounded up, so that neither slicer keeps the whole spread of their flips. Each step takes one decision of each slicer, or, where the LA output
 * at DC is more than 100 mV from zero (about seven sigma of a slicer's own offset), both
 * decisions from its sign.
 * Each slicer's flip at the trim is then bracketed to 0.24 mV by bisection on a DC line level,
@@ -139,7 +138,7 @@ foreach boost 0 7
  echo "dac_down_c{$boost}_mv = $down"
  echo "dac_step_c{$boost}_mv = $&step"
 
- * successive approximation from the MSB
+ * successive approximation from the MSB, once on each data slicer
  * The last three steps are nearly always near a flip, so they skip the operating point of
  * their own and go straight to a transient.
  * z0, z1: highest LA input (mV) where d0, d1 decided zero; o0, o1: lowest where one
@@ -147,8 +146,12 @@ foreach boost 0 7
  set z1 = -1000
  set o0 = 1000
  set o1 = 1000
- set code = 0
  set idle = 1e6
+ foreach pass 0 1
+ foreach k 5 4 3 2 1 0
+  alter voff$k dc = 0
+ end
+ set code = 0
  foreach k 5 4 3 2 1 0
   alter voff$k dc = $vsup
   let trial = $code + 2^$k
@@ -213,15 +216,35 @@ foreach boost 0 7
     set z1 = $vla
    end
   end
-  let ones = one0 + one1
-  if ones le 1
-   set code = $trial
-   set idle = $vla
+  if $pass = 0
+   let high = one0
   else
+   let high = one1
+  end
+  if high
    alter voff$k dc = 0
+  else
+   set code = $trial
   end
  end
+ if $pass = 0
+  set first = $code
+ else
+  set second = $code
+ end
+ end
+
+ * trim halfway between the two slicers' codes, rounded up
+ let centre = floor(($first + $second + 1)/2)
+ set code = $&centre
+ foreach k 5 4 3 2 1 0
+  let level = $vsup*(floor($code/2^$k) - 2*floor($code/2^($k+1)))
+  alter voff$k dc = $&level
+ end
+ echo "trim_d0_c{$boost} = $first"
+ echo "trim_d1_c{$boost} = $second"
  echo "trim_c{$boost} = $code"
+
 
  * idle LA input at the trim, from the search's own step where there was one
  if $idle gt 1e5

@@ -68,19 +68,33 @@ def decided_one(decision, slicer):
 
 
 def replay_search(decisions):
-    """Trim that the logic's rule gives from the search's decisions."""
+    """Trim that the logic's rule gives from the search's decisions.
+
+    The search runs once on each data slicer in turn: a bit is kept where
+    that slicer decided zero, so each pass ends one code below the slicer's
+    own flip. The trim is the code halfway between the two, rounded up, so
+    that neither slicer keeps the whole spread between their flips.
+    """
     steps = [decision for decision in decisions if decision.kind == "search"]
-    if len(steps) != DAC_BITS:
-        raise spice.SpiceError(f"{len(steps)} search steps, expected {DAC_BITS}")
-    code = 0
-    for bit, step in zip(range(DAC_BITS - 1, -1, -1), steps):
-        trial = code + 2 ** bit
-        if step.dac != trial:
-            raise spice.SpiceError(f"search tried DAC code {step.dac} where {trial} was due")
-        ones = sum(decided_one(step, slicer) for slicer in SLICERS)
-        if 2 * ones <= len(SLICERS):
-            code = trial
-    return code
+    if len(steps) != DAC_BITS * len(SLICERS):
+        raise spice.SpiceError(f"{len(steps)} search steps, expected {DAC_BITS * len(SLICERS)}")
+    found = []
+    for number, slicer in enumerate(SLICERS):
+        code = 0
+        for bit, step in zip(range(DAC_BITS - 1, -1, -1),
+                             steps[number * DAC_BITS:(number + 1) * DAC_BITS]):
+            trial = code + 2 ** bit
+            if step.dac != trial:
+                raise spice.SpiceError(f"search tried DAC code {step.dac} where {trial} was due")
+            if not decided_one(step, slicer):
+                code = trial
+        found.append(code)
+    return centre(*found)
+
+
+def centre(low, high):
+    """Code halfway between two codes, rounded up."""
+    return (low + high + 1) // 2
 
 
 def flip_bracket(decisions, slicer, idle_mv):

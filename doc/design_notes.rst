@@ -166,6 +166,15 @@ Slicer offsets left over at ss_bcs
    code for both slicers still leaves 2.17 mV in one of the 40 samples. The fix is open: a
    smaller offset in the data slicers, or a trim for each.
 
+Trim at the slicer that flips last
+   With the LA's tapped loads and the stacked bias copies the mismatch samples are drawn
+   anew, and at ss 3 of 20 samples kept more than 2 mV (2.68 mV at worst), because the trim
+   stopped below the slicer that flipped last and the other kept the whole spread of their
+   flips. The calibration now runs its successive approximation once on d0 and once on d1 and
+   trims halfway between the two codes, rounded up, so each slicer keeps about half the
+   spread and at most a step more. The logic (offset_cal), the offset bench's search and its
+   replay in the post script follow the same rule.
+
 Offset bench too slow for CI
    The offset bench took 1.1 to 1.7 CPU minutes a run, about 93 CPU minutes for its 60 runs
    against the 200 that the whole of CI may take. At each boost code it ran six 2.7 ns

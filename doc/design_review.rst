@@ -332,8 +332,10 @@ each with its failing case.
      - The DAC's unit is set by vdd/2 over an rppd resistor through an amplifier, so the step
        is a ratio of rppd resistors times the supply (1.33 to 1.81 mV over every corner). A
        trim that ends within half a step was not used, because it needs input noise of a fair
-       part of a step to tell two codes apart. At ss_bcs one of two samples still leaves
-       2.12 mV, from the two data slicers' own offsets at the lower LA gain there.
+       part of a step to tell two codes apart. The two data slicers' own offsets then set the
+       residual, because the trim stopped below the slicer that flipped last and the other
+       kept the whole spread, so the calibration now searches once on each data slicer and
+       trims halfway between the two codes.
      - Row offset_residual at tt, ss and ff (20 samples) and the offset bench at every crossed
        corner (two samples, doc/corners.rst). The ss_bcs miss stays on the pending list.
    * - T4

@@ -179,8 +179,11 @@ Offset calibration
 
 For each boost code the calibration first finds the DAC's sign from the ones at codes 0 and
 63, unless an earlier code has already shown it. A successive approximation over the 6 bits
-then looks for the code where d0 and d1 together read half ones. Each decision counts 8 words
-(64 bits of each slicer) after the code has arrived and 2 words of settling.
+then looks for the highest code at which d0 reads no more than half ones, and a second one does
+the same for d1. The trim is the code halfway between the two, rounded up, so that each slicer
+keeps about half the spread of their flips instead of one of them keeping all of it. Each
+decision counts 8 words (64 bits of each slicer) after the code has arrived and 2 words of
+settling.
 
 The trim is kept only if it passes a check. At the trim less 8 codes both d0 and d1 must read
 at least 7/8 ones, and at the trim plus 8 at most 1/8 ones, or the reverse for a DAC of the

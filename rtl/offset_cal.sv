@@ -42,6 +42,8 @@ module offset_cal #(
   logic       calibrating;
   logic [7:0] ones_total;
   logic       all_ones, all_zeros, higher;
+  logic       second;
+  logic [5:0] first_code, kept, middle;
   logic       pass, range_end;
 
   assign trim = table_code[boost];
@@ -65,7 +67,11 @@ module offset_cal #(
   assign ones_total = 8'(ones_even + ones_even_word) + 8'(ones_odd + ones_odd_word);
   assign all_ones = (ones_even + ones_even_word >= ONES_HIGH) && (ones_odd + ones_odd_word >= ONES_HIGH);
   assign all_zeros = (ones_even + ones_even_word <= ONES_LOW) && (ones_odd + ones_odd_word <= ONES_LOW);
-  assign higher = ones_total > 8'(8 * WINDOW_WORDS);
+  // Each search decides on one data slicer, d0 (even bits) and then d1 (odd bits)
+  assign higher = second ? (ones_odd + ones_odd_word > 7'(4 * WINDOW_WORDS))
+                         : (ones_even + ones_even_word > 7'(4 * WINDOW_WORDS));
+  assign kept = (higher != rising) ? code : (code & ~(6'd1 << bit_index));
+  assign middle = 6'((7'(first_code) + 7'(kept) + 7'd1) >> 1);
 
   // Ones at the low side and zeros at the high side, or the reverse for a falling DAC
   assign pass = rising ? (low_zeros && all_ones) : (low_ones && all_zeros);
@@ -91,6 +97,8 @@ module offset_cal #(
       bit_index <= '0;
       code <= 6'd32;
       result_code <= 6'd32;
+      second <= 1'b0;
+      first_code <= 6'd32;
       rising <= DEFAULT_RISING;
       rising_known <= 1'b0;
       low_ones <= 1'b0;
@@ -135,6 +143,7 @@ module offset_cal #(
       if (step == IDLE && start_cal) begin
         phase <= MOVE;
         calibrating <= 1'b1;
+        second <= 1'b0;
         if (rising_known) begin
           step <= SAR;
           bit_index <= 3'd5;
@@ -171,23 +180,23 @@ module offset_cal #(
             result_code <= 6'd0;
             code <= 6'd32;
           end
+          // A search per data slicer, then the trim halfway between their codes
           SAR: begin
-            if (higher != rising) begin
-              result_code <= code;
-              if (bit_index == 0) begin
-                step <= CHECK_LOW;
-                code <= below(code);
-              end else
-                code <= code | (6'd1 << (bit_index - 3'd1));
+            if (bit_index != 0) begin
+              result_code <= kept;
+              code <= kept | (6'd1 << (bit_index - 3'd1));
+              bit_index <= bit_index - 3'd1;
+            end else if (!second) begin
+              first_code <= kept;
+              second <= 1'b1;
+              bit_index <= 3'd5;
+              result_code <= 6'd0;
+              code <= 6'd32;
             end else begin
-              result_code <= code & ~(6'd1 << bit_index);
-              if (bit_index == 0) begin
-                step <= CHECK_LOW;
-                code <= below(code & ~(6'd1 << bit_index));
-              end else
-                code <= (code & ~(6'd1 << bit_index)) | (6'd1 << (bit_index - 3'd1));
+              result_code <= middle;
+              step <= CHECK_LOW;
+              code <= below(middle);
             end
-            bit_index <= bit_index - 3'd1;
           end
           CHECK_LOW: begin
             low_ones <= all_ones;

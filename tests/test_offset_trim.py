@@ -34,22 +34,26 @@ def bench_log(flips=FLIPS_MV, boosts=(0, 7), la_gain=30.0, la_zero=2.5):
                   f"dac_up_c{boost}_mv = {vla(63) - vla(32):.4f}",
                   f"dac_down_c{boost}_mv = {vla(32) - vla(0):.4f}"]
 
-        # search, far steps decided from the LA output at DC as the deck does
-        code = 0
+        # search on each slicer in turn, far steps decided from the LA output at DC as the deck does
         seen = []
-        for bit in range(5, -1, -1):
-            trial = code + 2 ** bit
-            level = vla(trial)
-            la = la_gain * (level - la_zero)
-            ones = [level > flip for flip in flips]
-            if bit > 2 and abs(la) > 100:
-                splits = ("-", "-")
-            else:
-                splits = tuple(split(one) for one in ones)
-            lines.append(decision_line(boost, "search", trial, 0, level, la, splits))
-            seen.append((level, ones))
-            if sum(ones) <= 1:
-                code = trial
+        found = []
+        for slicer in range(2):
+            code = 0
+            for bit in range(5, -1, -1):
+                trial = code + 2 ** bit
+                level = vla(trial)
+                la = la_gain * (level - la_zero)
+                ones = [level > flip for flip in flips]
+                if bit > 2 and abs(la) > 100:
+                    splits = ("-", "-")
+                else:
+                    splits = tuple(split(one) for one in ones)
+                lines.append(decision_line(boost, "search", trial, 0, level, la, splits))
+                seen.append((level, ones))
+                if not ones[slicer]:
+                    code = trial
+            found.append(code)
+        code = (found[0] + found[1] + 1) // 2
         idle = vla(code)
         lines += [f"trim_c{boost} = {code}", f"idle_c{boost}_mv = {idle:.5f}",
                   f"shift_c{boost}_mv = {idle - vla(32):.5f}"]
@@ -100,10 +104,27 @@ def test_known_offset_before_trim(tmp_path):
 
 
 @pytest.mark.parametrize("flips", [(3.1, 2.0), (2.0, 3.1)])
-def test_trim_follows_the_later_slicer(flips):
+def test_trim_between_the_slicers(flips):
+    print("d0 and d1 stop at codes 34 and 33, in either order; the trim is 34")
     text = bench_log(flips=flips)
     decisions = offset_trim.parse_decisions(text)
     assert offset_trim.replay_search(decisions[0]) == TRIM
+
+
+@pytest.mark.parametrize("flips", [(3.1, -0.3), (-0.3, 3.1)])
+def test_trim_centres_a_wide_spread(tmp_path, flips):
+    print("flips 3.4 mV apart stop at codes 34 and 32; the trim is 33, 2.0 and -1.4 mV from them")
+    codes = offset_trim.read_run(write_run(tmp_path, bench_log(flips=flips)))
+    assert offset_trim.replay_search(offset_trim.parse_decisions(bench_log(flips=flips))[0]) == 33
+    residuals = sorted(codes[0]["residuals_mv"])
+    assert residuals[0] == pytest.approx(-1.4, abs=offset_trim.RESOLUTION_MV / 2)
+    assert residuals[1] == pytest.approx(2.0, abs=offset_trim.RESOLUTION_MV / 2)
+
+
+def test_centre_rounds_up():
+    assert offset_trim.centre(32, 34) == 33
+    assert offset_trim.centre(33, 34) == 34
+    assert offset_trim.centre(34, 33) == 34
 
 
 def test_slicers_not_swapped(tmp_path):
