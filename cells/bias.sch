@@ -91,3 +91,7 @@ C {lab_pin.sym} 1220 -360 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 1180 -330 0 0 {name=l150 lab=su}
 C {lab_pin.sym} 1220 -300 0 1 {name=l151 lab=iref}
 C {lab_pin.sym} 1220 -330 0 1 {name=l152 lab=vss}
+T {5u x 5u to vdd: holds su still against the clock kicks on vbn and lifts su with the supply ramp} 1400 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -150 0 0 {name=C3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -180 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 1400 -120 0 0 {name=l154 lab=su}
