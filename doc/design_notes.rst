@@ -596,6 +596,35 @@ Slow start-up behind the stacked mirrors
    at 11.2 ns but tt at 10.6 ns, because iref overshoots, so the iref line itself must carry
    less gate before every corner matches.
 
+Start-up net kicked in the offset transients
+   With the start-up path in place, samples 16 and 20 of the offset bench at ff stopped in
+   their first transients with a time step too small at vbp (sample 16) and at iref (sample
+   20), about 150 ps after the first clock edge. In the operating point su sits near 20 mV,
+   held by the triode 4 um vbn unit against the weak PMOS, and carries only the gates of the
+   two start-up devices. Every clock edge couples into vbn, and the nearly bare su node
+   passes the kick to the gates of the pull-down on vbp and the follower on iref, whose
+   steps the integrator then could not resolve. Removing either device, or adding any
+   capacitance to su, let sample 16 run. A 5u x 5u MIM capacitor from su to vdd is now
+   placed. It holds su still against the kicks, and it lifts su with the supply ramp, so
+   the path is on from the first picosecond. It draws no DC current, so vbn, vbp and the
+   supply step are unchanged.
+
+   With the capacitor, every one of the 20 samples of the offset bench runs at ff (residual
+   0.54 to 1.71 mV, worst at sample 6), from `signoff sim signoff/lane.toml offset --corner
+   ff -j 3` on commit 739322f. At ss all 20 samples run as well (residual 0.25 to 2.53 mV,
+   worst at sample 8, which misses the 2 mV limit). The start-up deck above, run on the cells of this commit,
+   gives the following times. It is a rebuilt copy of that deck and reads the 715afbf cell
+   about 2 ns later at tt than the table above, so the two columns here come from the same
+   deck.
+
+   ======= ================ ================ ================ ================
+   Corner  vbn, 715afbf     vbn, capacitor   clkd, 715afbf    clkd, capacitor
+   ======= ================ ================ ================ ================
+   tt      8.6 ns           8.5 ns           8.5 ns           7.5 ns
+   ss                       12.8 ns                           10.7 ns
+   ff                       8.3 ns                            5.3 ns
+   ======= ================ ================ ================ ================
+
 Link model
 ----------
 
