@@ -612,7 +612,8 @@ Start-up net kicked in the offset transients
    With the capacitor, every one of the 20 samples of the offset bench runs at ff (residual
    0.54 to 1.71 mV, worst at sample 6), from `signoff sim signoff/lane.toml offset --corner
    ff -j 3` on commit 739322f. At ss all 20 samples run as well (residual 0.25 to 2.53 mV,
-   worst at sample 8, which misses the 2 mV limit). The start-up deck above, run on the cells of this commit,
+   worst at sample 8, which misses the 2 mV limit), and so do they at tt (0.30 to 2.03 mV,
+   worst at sample 8, also a miss). The start-up deck above, run on the cells of this commit,
    gives the following times. It is a rebuilt copy of that deck and reads the 715afbf cell
    about 2 ns later at tt than the table above, so the two columns here come from the same
    deck.
