@@ -105,31 +105,34 @@ that the output tail gives back goes into the feedback and negative-capacitance 
 Interpolator
 ------------
 
-One turn of 64 code steps, the wrap included, in the lane's clock tree (both interpolators, the
-slicers, the demuxes and the divider), ``signoff sim benches/crossed.toml pi``, with the bench of
-commit 1b90135. The tt, ss and ff lines are from the same bench at the signed-off corners.
+The model bench sweeps every code of both interpolators in the lane's clock tree (both
+interpolators, the slicers, the demuxes and the divider), one code every three clkd periods,
+and prints the interpolator rows. At the crossed corners it was run with ``signoff sim
+benches/crossed.toml model --corner C``: ff_wcs and ss_high by ``make crossed`` on commit
+e47d842, and ss_cold, ff_hot_low and ss_bcs on commit 8e01189, after the sweep's start was moved
+to 22 ns and the word clock's delay to its last three edges (at e47d842 those three corners
+failed on the start-up). Every figure is from the schematic.
 
 ============ ========================= ========== =========== ========== ========
 Corner       INL clkd / clkdb /        Steps not  Clock edges Shortest   Delay
              clke / clkeb (deg)        advancing  lost        pulse (ps) (ps)
 ============ ========================= ========== =========== ========== ========
-tt           5.99 / 4.92 / 5.98 / 5.24 0          0           421        397
-ss           6.70 / 4.74 / 6.94 / 4.73 0          0           299        554
-ff           5.18 / 4.72 / 5.11 / 4.68 0          0           433        284
-ss_cold      not read                  not read   **2**       251        not read
-ff_hot_low   6.95 / 5.37 / 6.95 / 5.19 0          0           406        329
-ss_bcs       6.86 / 4.60 / 6.83 / 4.63 0          0           309        523
-ff_wcs       4.20 / 3.79 / 4.43 / 4.13 0          0           441        333
+ss_cold      3.07 / 4.71 / 2.99 / 4.70 0          0           411        616
+ff_hot_low   8.61 / 6.03 / 8.83 / 6.30 0          0           472        324
+ss_bcs       5.87 / 5.36 / 5.96 / 5.44 0          0           446        528
+ff_wcs       5.27 / 4.96 / 5.64 / 4.60 0          0           479        337
+ss_high      6.73 / 4.47 / 6.82 / 4.57 0          0           457        447
 ============ ========================= ========== =========== ========== ========
 
-The table above is from the interpolator before commit e31c3cc. At ss_cold clkdb and clkeb each
-lost two rising edges a turn at the steps where the eight-unit weight group turns from I to Q,
-so the phase tables could not be read there. The register of the eight-unit group drove eight
-times the load of the one-unit register, its select line switched up to 300 ps after the small
-groups' lines, and it switched right on the mixer's crossing for clkb's rising edge. From commit
-e31c3cc each weight register is as wide as its group, and a probe of the 7-8-7 steps at ss_cold
-keeps every edge. The turn at every corner of this table is still to be rerun on that commit,
-and the ss_cold case stays on the pending list until it is.
+Before commit e31c3cc, at ss_cold, clkdb and clkeb each lost two rising edges a turn at the
+steps where the eight-unit weight group turns from I to Q, so the phase tables could not be
+read there. The register of the eight-unit group drove eight times the load of the one-unit
+register, its select line switched up to 300 ps after the small groups' lines, and it switched
+right on the mixer's crossing for clkb's rising edge. From commit e31c3cc each weight register is
+as wide as its group, and no edge is lost at any corner above. The trainings on the model in
+the same runs lock on both channels at +-200 ppm in 41.4 to 41.5 us at ss_cold, ff_hot_low and
+ss_bcs (commit 8e01189, whose calibration searches each data slicer in turn) and in 36.5 us at
+ff_wcs and ss_high.
 
 Where the weights switch, from a probe of the steps 7, 8, 7, 8, 7, 8, 9 and 8 in the lane's clock
 tree, measured on the data interpolator as the time from the mixer's rising crossing to the select
