@@ -190,3 +190,16 @@ so the miss is older than the new reference. The slicers' own offsets weigh more
 because the low-resistance passives cut the LA chain gain (22.2 dB against 26.9 dB at ss). The
 case stays on the pending list until the data slicers' offsets at the LA input come down, or
 each data slicer gets a trim of its own.
+
+The table above is from the DAC alone, before the LA's tapped loads, the stacked bias copies and
+the bias start-up path were merged. Every one of those adds or moves devices, so the same seed
+draws other mismatch samples, and the LA's gain at ss_bcs and ff_hot_low fell (20.8 and 22.6 dB).
+With them, ``make crossed`` on commit e47d842 gave two samples each of 1.41 mV at ss_cold,
+3.81 mV at ff_hot_low, 4.41 mV at ss_bcs, 0.99 mV at ff_wcs and 1.25 mV at ss_high, and the CI
+corners, 20 samples each, 1.84 mV at tt and 2.68 mV at ss (three samples over 2 mV). Each miss
+is a pair of data slicers that flip two or more DAC steps apart. The calibration now searches
+once on each data slicer and trims halfway between the two codes (commit 8e01189), which gave
+2.20 mV at tt and 2.15 mV at ss in one sample each: when the two codes differ by two steps,
+either code between them leaves up to a step and a half of the spread to one slicer. The crossed
+corners have not been rerun with that trim. offset_residual and the crossed corners stay on the
+pending list until the data slicers' own offset comes down.
