@@ -200,6 +200,6 @@ corners, 20 samples each, 1.84 mV at tt and 2.68 mV at ss (three samples over 2 
 is a pair of data slicers that flip two or more DAC steps apart. The calibration now searches
 once on each data slicer and trims halfway between the two codes (commit 8e01189), which gave
 2.20 mV at tt and 2.15 mV at ss in one sample each: when the two codes differ by two steps,
-either code between them leaves up to a step and a half of the spread to one slicer. The crossed
+the code between them still leaves one slicer between one and two steps from its flip. The crossed
 corners have not been rerun with that trim. offset_residual and the crossed corners stay on the
 pending list until the data slicers' own offset comes down.
