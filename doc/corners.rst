@@ -134,6 +134,12 @@ the same runs lock on both channels at +-200 ppm in 41.4 to 41.5 us at ss_cold, 
 ss_bcs (commit 8e01189, whose calibration searches each data slicer in turn) and in 36.5 us at
 ff_wcs and ss_high.
 
+The whole lane then ran at ss_cold on those codes (``signoff sim benches/crossed.toml lane
+--corner ss_cold``, commit 8e01189): trained at 0 ppm to boost 4 and pid 7, it carried 256 bits
+of PRBS7 on transistors with no error, an eye of 491 mVppd and 0.83 UI at the LA output, 8.4
+pJ/bit, and every other lane row met (model eye agreement 8.0 %, sampling point 0.080 UI from
+the eye centre, 2.12 ns of setup and 1.86 ns of hold on clk250).
+
 Where the weights switch, from a probe of the steps 7, 8, 7, 8, 7, 8, 9 and 8 in the lane's clock
 tree, measured on the data interpolator as the time from the mixer's rising crossing to the select
 lines' mid-rail crossings (the medians of the 1-unit and 8-unit groups' sel and seln lines).
