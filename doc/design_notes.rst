@@ -685,45 +685,40 @@ Word clock driven from Python
 Run time
 --------
 
-CPU minutes of one run of each bench, one ngspice thread a run, on this project's 2.0 GHz machine,
-from ``signoff sim`` runs (``/usr/bin/time``, user time of the whole command, and the ngspice
-processes' own CPU time for the deck pieces): the model figure from runs of commit 7479e4d, the pi
-figure from runs of the halves at tt, ss and ff (three at once), the lane and lane_short figures
-from runs of commit 5f665d5 (eight deck pieces on the 8 cores at once), the logic figure from a run
-of commit 102edca on four cores, the offset figure from runs of commit b7805c5 at tt, ss and ff (20
-samples each, three at a time, on a machine shared with other jobs), the others from the block runs
-recorded above.
+Every bench simulates each block run that it uses, in its own run folder, so the corner's block
+runs (front-end AC, the CTLE and LA static transfers, the slicer aperture and the interpolator
+code sweep) run in each of the model, lane and lane_short benches, and again in the planted
+model fault's three model runs. The clean-clone CI run of commit 9252018 (``env -u HOME CI=true
+bash .ci/run`` under ``/usr/bin/time`` on this project's 8-core machine) took 187 CPU minutes
+(10500 s of user time and 740 s of system time) and 29.7 minutes of wall time, the rows 1206 s
+and the three planted faults 545 s, while one crossed-corner lane run shared the machine for its
+first 15 minutes. That run gives no figure for each bench. The model, lane, lane_short and
+logic figures below are from single runs at tt (``signoff sim signoff/lane.toml BENCH --corner
+tt`` under ``/usr/bin/time``, user and system time of the whole command, commits e47d842 to
+4b9d891) on a machine shared with other runs. The offset figure is the 18.3 CPU minutes of 60
+runs at commit 9f13976, before the second search, which adds six decisions a boost code and was
+not timed again. The slicer_offset figure is from its 20 samples at commit 92cccbe (about 55 CPU
+seconds), and the ctle and la figures were not timed again since the table before this one.
 
 ================= ============== ============ ===================================================
 Bench             Runs in CI     CPU min a    Where the time goes
                                  run
 ================= ============== ============ ===================================================
-ctle              3              0.2          AC at eight codes and four operating points
-la                3              0.2          AC, operating points and a 6 ns transient
-pi                3              16           interpolator code sweep, two halves of 7.8
-offset            60             0.41 to 0.49 two trims, each 6 to 12 transients of 1.2 or 1.7 ns
-logic             1              4.1          14 cases of the RTL in Icarus, four groups
-model             3              2            six trainings 1, rest 1, code sweep reused
-lane              3              15 to 20     training 0.3, two deck pieces of 7.5 to 9.5
-lane_short        1              16           as lane, two pieces of 7.5
+ctle              3              0.2          AC at eight codes and twelve operating points
+la                3              0.2          AC, 486 operating points and a 6 ns transient
+offset            60             0.3          two searches and the flip brackets at two codes
+slicer_offset     20             0.05         one slicer, its flip bisected
+logic             1              6.6          20 cases of the RTL in Icarus, four groups
+model             3              10.9         code sweep 6.9 (two pieces), six trainings, rest
+lane              3              16.5         block runs and sweep 7.5, training, deck 8.4
+lane_short        1              16.8         as lane, on the short channel
 ================= ============== ============ ===================================================
 
-The corner's block runs (front-end AC, LA transfer, slicer aperture and the interpolator code
-sweep) are the same circuit in the pi, model, lane and lane_short benches, so each is simulated
-once a corner. A block run's deck is made self-contained (the project's include files inlined,
-and only the subcircuits that it reaches kept) and hashed, and the first bench to need it
-simulates it under a lock in ``build/cache/ngspice`` while the others wait and then copy its
-output. The pi bench's figure above is that of the sweep, and the other benches' figures are
-those of runs that found it simulated. A planted fault that leaves a block run's circuit alone
-reuses that run too, and one that changes it simulates it again.
-
-The offset bench's 60 runs take 27 CPU minutes (9.2 at tt, 9.8 at ss and 8.2 at ff), against 32
-CPU minutes for the 20 tt samples of the earlier ramp bench measured the same way.
-
-Interpolator code sweep
+Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
-   nanosecond, and a code needs a little over 4 ns to take effect and settle, so the 64 codes
-   cost about 16 CPU minutes a corner. The turn is cut in two halves that run side by side
+   nanosecond, and a code needed a little over 4 ns to take effect and settle, so the 64 codes
+   cost about 16 CPU minutes a corner. This sweep was replaced by the one launched on clkd
+   (Code sweep in every bench). The turn is cut in two halves that run side by side
    from their own start-up. The latency is taken over both halves, as one whole turn gives
    it. Until commit 7479e4d the pi bench ran its own turn of nearly the same clock tree (8.7
    CPU minutes a corner) beside the halves for the model. That commit cut the sweep in four
@@ -747,6 +742,10 @@ Lane deck in two pieces
    with the offset samples, the model benches and the logic bench, so the rows end only
    about a minute sooner (below). The pieces keep the lane deck off the end of the rows
    should it grow, at the cost of CPU time.
+
+   Once every bench simulated its own block runs, the two pieces' repeated channel delay and
+   settling cost about 7.5 CPU minutes a lane run more than one deck (8.4 CPU minutes for the
+   deck of 32 words at tt), 30 CPU minutes of each CI, so the lane deck is one piece again.
 
 Clock sources and tolerance
    Every corner of a pulse source is a transient breakpoint, after which ngspice restarts with a
@@ -794,11 +793,18 @@ Continuous integration
              corner regenerated, docs
    7df9fdc   three review mends of the sweep        24.2    2.7       27.4     180
              reader and the deck launcher
+   9252018   no shared block runs, sweep launched   20.1    9.1       29.7     187
+             on clkd, one lane deck, LA, bias,
+             offset DAC, trim and logic repairs
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
-   of set-up and tests besides. The rows start with the corners' code sweeps (about 9
-   minutes, the six halves and the offset samples on the 8 cores) and end with the lane
-   decks, and the faults end with the crossed CTLE outputs' model benches. The machine's own
+   of set-up and tests besides. Up to 7df9fdc the rows started with the corners' code sweeps
+   (about 9 minutes, the six halves and the offset samples on the 8 cores) and ended with the
+   lane decks, and the faults ended with the crossed CTLE outputs' model benches. From 9252018
+   every model, lane and lane_short run makes its own sweep, and the planted model fault's
+   three model runs make theirs too, which is most of the faults' 9.1 minutes. The run of
+   9252018 failed only on a pending row under which nothing failed any more, and shared the
+   machine with a crossed-corner lane run for its first 15 minutes. The machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
