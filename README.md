@@ -31,44 +31,45 @@ in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 7df9fdc |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 7df9fdc |
-| Eye height at the LA output, long channel | at least 150 mVppd | 975 mVppd | ss | transistors | lane, 7df9fdc |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ss | transistors | lane, 7df9fdc |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.33 pJ/bit | tt | transistors | lane, 7df9fdc |
-| Model against transistors, eye height at the LA output | at most 20 % | 8.3 % | ss | model and transistors | lane, 7df9fdc |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 11.9 % | ss | model and transistors | lane, 7df9fdc |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 7df9fdc |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.104 UI | ss | model and transistors | lane, 7df9fdc |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 34.46 us | tt | model | model, 7df9fdc |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 34.47 us | tt | model | model, 7df9fdc |
-| Retraining after a channel swap (stretch) | at most 40 us | 24.6 us | tt | model | model, 7df9fdc |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-181.3 | ff | model, an estimate | model, 7df9fdc |
-| Logic bench failures | 0 | 0 of 14 cases |  | RTL in Icarus | logic, 7df9fdc |
-| LA gain | at least 20 dB | 26.9 dB | ss | schematic | la, 7df9fdc |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.53 GHz | ss | schematic | la, 7df9fdc |
-| LA peaking | at most 1.5 dB | 0.16 dB | ss | schematic | la, 7df9fdc |
-| LA limited swing | at least 300 mVppd | 1058 mVppd | ss | schematic | la, 7df9fdc |
-| LA tail margin above saturation (project row) | at least 50 mV | 70 mV | ss | schematic | la, 7df9fdc |
-| CTLE boost, lowest code | at most 3 dB | 0.60 dB | ss | schematic | ctle, 7df9fdc |
-| CTLE boost, highest code | at least 12 dB | 16.8 dB | ss | schematic | ctle, 7df9fdc |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 7df9fdc |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 65 mV | ss | schematic | ctle, 7df9fdc |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 6.93 deg | ss | schematic | pi, 7df9fdc |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | pi, 7df9fdc |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | pi, 7df9fdc |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ff | schematic | offset, 7df9fdc |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | -0.55 | ss | schematic | offset, 7df9fdc |
-| Offset before trim at the LA input, sigma (stretch) | reported | 8.5 mV | ff | schematic | offset, 7df9fdc |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 7df9fdc |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 7df9fdc |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 88783c0 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 88783c0 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 517.5 mVppd | ff | transistors | lane, 88783c0 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.81 UI | ss | transistors | lane, 88783c0 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.03 pJ/bit | tt | transistors | lane, 88783c0 |
+| Model against transistors, eye height at the LA output | at most 20 % | 8.9 % | ff | model and transistors | lane, 88783c0 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 9.9 % | ss | model and transistors | lane, 88783c0 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 22.3 % (not met) | tt | model and transistors | lane_short, 88783c0 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 88783c0 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.091 UI | ss | model and transistors | lane, 88783c0 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.44 us | every corner | model | model, 88783c0 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.45 us | ss | model | model, 88783c0 |
+| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, 88783c0 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.7 | ff | model, an estimate | model, 88783c0 |
+| Logic bench failures | 0 | 0 of 20 cases |  | RTL in Icarus | logic, 88783c0 |
+| LA gain | at least 20 dB | 25.4 dB | ss | schematic | la, 88783c0 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.36 GHz | ss | schematic | la, 88783c0 |
+| LA peaking | at most 1.5 dB | 0.25 dB | ss | schematic | la, 88783c0 |
+| LA limited swing | at least 300 mVppd | 562 mVppd | tt | schematic | la, 88783c0 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 75 mV | ss | schematic | la, 88783c0 |
+| CTLE boost, lowest code | at most 3 dB | 0.61 dB | ss | schematic | ctle, 88783c0 |
+| CTLE boost, highest code | at least 12 dB | 16.6 dB | ff | schematic | ctle, 88783c0 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 88783c0 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 88783c0 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.25 deg | tt | schematic | model, 88783c0 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 88783c0 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 88783c0 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ss | schematic | offset, 88783c0 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.54 | ss | schematic | offset, 88783c0 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 7.6 to 8.3 mV | every corner | schematic | offset, 88783c0 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 88783c0 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 88783c0 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 88783c0 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
-0.02 UI rms of random jitter, and nothing else. On the short channel the model's eye height at
-the CTLE output is 1420 mVppd against 848 mVppd on transistors (boost code 1, lane_short in the
-CI run of 7df9fdc), because the first CTLE stage limits on the short channel's 0.39 V peak while the
-model's CTLE is linear. That comparison is printed by lane_short and held to no row. The crossed
-corners are in `doc/corners.rst`.
+0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
+limits on its static curve from a DC block run, and the model's CTLE eye is still 822 mVppd
+against 672 mVppd on transistors (boost code 2), which misses its project row and stands on the
+pending list. The crossed corners, among them the whole lane at ss_cold, are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
 compares 256 bits (32 words) after the channel delay and settling, in one deck. A short transient
@@ -84,7 +85,7 @@ printed by the model bench from its own sweep.
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
 The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png`
-from the tt folder of the lane run of 5f665d5 (both deck pieces).
+from the tt folder of the lane bench in the clean-clone CI run of 88783c0 (one deck of 32 words).
 `make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
