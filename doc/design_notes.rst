@@ -690,9 +690,9 @@ runs (front-end AC, the CTLE and LA static transfers, the slicer aperture and th
 code sweep) run in each of the model, lane and lane_short benches, and again in the planted
 model fault's three model runs. The clean-clone CI run of commit 9252018 (``env -u HOME CI=true
 bash .ci/run`` under ``/usr/bin/time`` on this project's 8-core machine) took 187 CPU minutes
-(10500 s of user time and 740 s of system time) and 29.7 minutes of wall time, the rows 1206 s
-and the three planted faults 545 s, while one crossed-corner lane run shared the machine for its
-first 15 minutes. That run gives no figure for each bench. The model, lane, lane_short and
+and 29.7 minutes of wall time while one crossed-corner lane run shared the machine for its first
+15 minutes, and the run of 88783c0, with the same benches on a quiet machine, 176 CPU minutes
+and 28.0 minutes (rows 998 s, the three planted faults 656 s). That run gives no figure for each bench. The model, lane, lane_short and
 logic figures below are from single runs at tt (``signoff sim signoff/lane.toml BENCH --corner
 tt`` under ``/usr/bin/time``, user and system time of the whole command, commits e47d842 to
 4b9d891) on a machine shared with other runs. The offset figure is the 18.3 CPU minutes of 60
@@ -796,6 +796,8 @@ Continuous integration
    9252018   no shared block runs, sweep launched   20.1    9.1       29.7     187
              on clkd, one lane deck, LA, bias,
              offset DAC, trim and logic repairs
+   88783c0   a pending row that no longer failed,   16.6    10.9      28.0     176
+             off the list, docs
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -803,8 +805,10 @@ Continuous integration
    (about 9 minutes, the six halves and the offset samples on the 8 cores) and ended with the
    lane decks, and the faults ended with the crossed CTLE outputs' model benches. From 9252018
    every model, lane and lane_short run makes its own sweep, and the planted model fault's
-   three model runs make theirs too, which is most of the faults' 9.1 minutes. The run of
-   9252018 failed only on a pending row under which nothing failed any more, and shared the
-   machine with a crossed-corner lane run for its first 15 minutes. The machine's own
+   three model runs make theirs too, which is most of the faults' 9.1 and 10.9 minutes. The run
+   of 9252018 failed only on a pending row under which nothing failed any more, and shared the
+   machine with a crossed-corner lane run for its first 15 minutes. The run of 88783c0 passed
+   (SIGNOFF OPEN, 35 of 39 rows, the flow rows and the short channel's CTLE eye on the pending
+   list, 3 of 3 faults caught, 206 tests) in 9855 s of user time and 720 s of system time. The machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
