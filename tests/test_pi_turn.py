@@ -316,26 +316,9 @@ def test_window_counts_against_the_drift():
     assert lost == 1
 
 
-def test_word_clock_known():
-    print("clk250 rises 150 ps after every fourth clkd edge, the third after reset release")
-    t = np.arange(0, 30e-9, 5e-12)
-    clkd_edges = bench.CLOCK_START + 0.3e-9 + np.arange(30) * PERIOD
-    cd = np.zeros_like(t)
-    for edge in clkd_edges:
-        cd[(t >= edge) & (t < edge + PERIOD / 2)] = 1.2
-    release = bench.RESET_RELEASE + 50e-12
-    after = clkd_edges[clkd_edges > release]
-    c250 = np.zeros_like(t)
-    for edge in after[2::4]:
-        c250[(t >= edge + 150e-12) & (t < edge + 150e-12 + 2e-9)] = 1.2
-    table = {"x": t, "cd": cd, "c250": c250}
-    found = pi_sweep.word_clock(table, 1.2, 25e-9)
-    assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
-    assert found["clk250_phase"] == 2
-
-
-def test_word_clock_skips_the_start_up_edge():
-    print("a first clk250 edge 80 ps after clkd while the clocks start, then 150 ps: delay 150 ps")
+def word_table(first_delay=150e-12, delay=150e-12):
+    """clkd and a clk250 that rises delay after every fourth clkd edge from the third after
+    reset release, its first edge first_delay after its clkd edge."""
     t = np.arange(0, 30e-9, 5e-12)
     clkd_edges = bench.CLOCK_START + 0.3e-9 + np.arange(30) * PERIOD
     cd = np.zeros_like(t)
@@ -344,9 +327,21 @@ def test_word_clock_skips_the_start_up_edge():
     after = clkd_edges[clkd_edges > bench.RESET_RELEASE + 50e-12]
     c250 = np.zeros_like(t)
     for number, edge in enumerate(after[2::4]):
-        delay = 80e-12 if number == 0 else 150e-12
-        c250[(t >= edge + delay) & (t < edge + delay + 2e-9)] = 1.2
-    found = pi_sweep.word_clock({"x": t, "cd": cd, "c250": c250}, 1.2, 25e-9)
+        late = first_delay if number == 0 else delay
+        c250[(t >= edge + late) & (t < edge + late + 2e-9)] = 1.2
+    return {"x": t, "cd": cd, "c250": c250}
+
+
+def test_word_clock_known():
+    print("clk250 rises 150 ps after every fourth clkd edge, the third after reset release")
+    found = pi_sweep.word_clock(word_table(), 1.2, 25e-9)
+    assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
+    assert found["clk250_phase"] == 2
+
+
+def test_word_clock_skips_the_start_up_edge():
+    print("a first clk250 edge 80 ps after clkd while the clocks start, then 150 ps: delay 150 ps")
+    found = pi_sweep.word_clock(word_table(first_delay=80e-12), 1.2, 25e-9)
     assert found["clk250_delay_s"] == pytest.approx(150e-12, abs=6e-12)
     assert found["clk250_phase"] == 2
 
