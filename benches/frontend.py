@@ -278,8 +278,7 @@ def parameters(corner, swept=None):
     if swept is not None:
         swept(pieces)
     pi = pi_sweep.tables(pieces, corner.vdd)
-    first_table, _, first_arrivals = pieces[0]
-    pi.update(pi_sweep.word_clock(first_table, corner.vdd, first_arrivals[1]))
+    pi.update(pi_sweep.word_clock(pieces[0].table, corner.vdd, pieces[0].arrivals[1]))
     step, zero = dac_steps(operating)
     values = {
         "format": params.FORMAT,

@@ -1,5 +1,7 @@
 """Interpolator code sweep in the lane's clock tree"""
 
+from typing import NamedTuple
+
 import numpy as np
 
 from benches import bench, measure, spice
@@ -175,14 +177,28 @@ def decks(corner, common_mode):
     return [(deck(corner, common_mode, first, last, START), first, last) for first, last in PIECES]
 
 
+class Piece(NamedTuple):
+    """One piece of the sweep: its table, its codes and, for each step after the first code,
+    the arrival at the pins and the clkd edge that launched it; reference holds the I clock's
+    rising crossings."""
+    table: dict
+    codes: list
+    arrivals: list
+    launches: np.ndarray
+    reference: np.ndarray
+
+
+def piece(table, codes, vdd):
+    """A piece of the sweep from its table, with its arrivals, launches and reference taken once."""
+    times = arrivals(table, codes, vdd)
+    return Piece(table, codes, times, launches_of(table, times, vdd),
+                 measure.rising_crossings(table["x"], table["ck"], 0.0))
+
+
 def read_pieces(corner, made):
-    """Tables of the pieces after their runs, as (table, codes, arrivals)."""
-    pieces = []
-    for path, first, last in made:
-        table = spice.read_table(corner.folder / f"pi_phase_{first}.txt", COLUMNS)
-        codes = schedule(first, last)
-        pieces.append((table, codes, arrivals(table, codes, corner.vdd)))
-    return pieces
+    """The pieces after their runs."""
+    return [piece(spice.read_table(corner.folder / f"pi_phase_{first}.txt", COLUMNS),
+                  schedule(first, last), corner.vdd) for _, first, last in made]
 
 
 def arrivals(table, codes, vdd):
@@ -299,12 +315,6 @@ def read_codes(edges, reference, codes, arrivals, launches):
     return [float(phase[read]) for read in reads], delay, latency
 
 
-def output_edges(table, column, vdd):
-    """Rising edges of one output and of the I clock."""
-    return (measure.rising_crossings(table["x"], table[column], vdd / 2),
-            measure.rising_crossings(table["x"], table["ck"], 0.0))
-
-
 def tables(pieces, vdd):
     """Phase tables of both interpolators on both edges and their latencies, from the pieces.
 
@@ -319,10 +329,11 @@ def tables(pieces, vdd):
     result = {}
     for output, column, key, offset in OUTPUTS:
         phases, delays, counts = {}, [], set()
-        for table, codes, times in pieces:
-            own = [(code + offset) % CODES for code in codes]
-            read, delay, count = read_codes(*output_edges(table, column, vdd), own, times,
-                                            launches_of(table, times, vdd))
+        for part in pieces:
+            own = [(code + offset) % CODES for code in part.codes]
+            edges = measure.rising_crossings(part.table["x"], part.table[column], vdd / 2)
+            read, delay, count = read_codes(edges, part.reference, own, part.arrivals,
+                                            part.launches)
             phases.update(zip(own[1:], read[1:]))
             delays.append(delay)
             counts.add(count)

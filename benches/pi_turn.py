@@ -64,7 +64,7 @@ def window_edges(rises, falls, shift, period):
     return abs(rises.size - 1 - expected), narrow, duty, shortest
 
 
-def piece_window(t, wave, clkd, reference, codes, arrivals, vdd):
+def piece_window(part, column, offset, vdd):
     """Rises and falls of one output from its piece's first step to its last.
 
     The window opens on the last rise before the clkd edge that launches the
@@ -73,15 +73,17 @@ def piece_window(t, wave, clkd, reference, codes, arrivals, vdd):
     walks from codes[0] to codes[-1], so the phase moves by that many codes
     give or take the INL and the last step's latency; the measured move is
     taken within half a period of it. No phase table is used, so a run that
-    loses edges is still counted. Returns the rises, the falls, the period
-    and the phase moved (s).
+    loses edges is still counted. part is the sweep's Piece and offset the
+    output's code offset. Returns the rises, the falls, the period and the
+    phase moved (s).
     """
+    t, wave = part.table["x"], part.table[column]
+    codes = [(code + offset) % CODES for code in part.codes]
     rises = measure.rising_crossings(t, wave, vdd / 2)
     falls = measure.falling_crossings(t, wave, vdd / 2)
-    edges, phase, period = pi_sweep.edge_phases(rises, reference)
-    first = int(pi_sweep.launched(edges, pi_sweep.launches_of(
-        {"x": t, "cd": clkd}, arrivals[:2], vdd))[0]) - 1
-    end = arrivals[-1] + pi_sweep.STEP_PERIODS * period
+    edges, phase, period = pi_sweep.edge_phases(rises, part.reference)
+    first = int(pi_sweep.launched(edges, part.launches[:1])[0]) - 1
+    end = part.arrivals[-1] + pi_sweep.STEP_PERIODS * period
     last = int(np.searchsorted(edges, end)) - 1
     if end > rises[-1]:
         raise measure.MeasureError("the run ends before the piece's last step")
@@ -95,19 +97,16 @@ def piece_window(t, wave, clkd, reference, codes, arrivals, vdd):
 def edge_counts(pieces, vdd):
     """Edges gained or lost and pulses shorter than NARROW on every output, over the turn.
 
-    pieces are the sweep's (table, codes, arrivals), which together step
-    every code of the turn once, the wrap included. Also gives the median
+    pieces are the sweep's Pieces, which together step every code of the
+    turn once, the wrap included. Also gives the median
     duty cycle farthest from 50 % and the shortest pulse.
     """
     result, duty, shortest = {}, [], np.inf
     for output, column, key, offset in OUTPUTS:
         lost = narrow = 0
         cycles = []
-        for table, codes, arrivals in pieces:
-            reference = measure.rising_crossings(table["x"], table["ck"], 0.0)
-            own = [(code + offset) % CODES for code in codes]
-            rises, falls, period, shift = piece_window(table["x"], table[column], table["cd"],
-                                                       reference, own, arrivals, vdd)
+        for part in pieces:
+            rises, falls, period, shift = piece_window(part, column, offset, vdd)
             found = window_edges(rises, falls, shift, period)
             lost += found[0]
             narrow += found[1]

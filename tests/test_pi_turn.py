@@ -128,7 +128,7 @@ def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=No
                 falls = np.sort(np.append(falls, extra + 0.1e-9))
             table[column] = wave(t, rises, falls)
         table.update(code_pins(t, steps_on[:len(arrivals)], arrivals))
-        pieces.append((table, codes, pi_sweep.arrivals(table, codes, VDD)))
+        pieces.append(pi_sweep.piece(table, codes, VDD))
     return pieces
 
 
@@ -253,11 +253,11 @@ def test_pieces_must_agree_on_the_latency():
 
 
 def test_run_ending_early_fails(ideal_pieces):
-    table, codes, arrivals = ideal_pieces[LAST]
+    table, codes, arrivals = ideal_pieces[LAST][:3]
     keep = table["x"] < arrivals[-1] + 2e-9
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(measure.MeasureError):
-        pi_sweep.tables([ideal_pieces[0], (short, codes, arrivals)], VDD)
+        pi_sweep.tables([ideal_pieces[0], pi_sweep.piece(short, codes, VDD)], VDD)
 
 
 def test_missing_piece_fails(ideal_pieces):
@@ -266,14 +266,14 @@ def test_missing_piece_fails(ideal_pieces):
 
 
 def test_stuck_clock_fails(ideal_pieces):
-    table, codes, arrivals = ideal_pieces[0]
-    stuck = dict(table, cd=np.zeros_like(table["x"]))
+    stuck = ideal_pieces[0]._replace(table=dict(ideal_pieces[0].table,
+                                                cd=np.zeros_like(ideal_pieces[0].table["x"])))
     with pytest.raises(measure.MeasureError):
-        pi_sweep.tables([(stuck, codes, arrivals), ideal_pieces[1]], VDD)
+        pi_sweep.tables([stuck, ideal_pieces[1]], VDD)
 
 
 def test_code_pins_must_follow_the_schedule(ideal_pieces):
-    table, codes, arrivals = ideal_pieces[0]
+    table, codes, arrivals = ideal_pieces[0][:3]
     print("pins that skip a step, flip the wrong bit or start on another code fail")
     skipped = dict(table, p0=np.full_like(table["x"], table["p0"][0]))
     with pytest.raises(measure.MeasureError):
@@ -286,7 +286,7 @@ def test_code_pins_must_follow_the_schedule(ideal_pieces):
 
 
 def test_arrivals_known(ideal_pieces):
-    table, codes, arrivals = ideal_pieces[0]
+    table, codes, arrivals = ideal_pieces[0][:3]
     steps = np.diff(arrivals[1:])
     assert arrivals[0] == 0.0 and len(arrivals) == len(codes)
     assert arrivals[1] > pi_sweep.START
