@@ -10,7 +10,10 @@ UI = 500e-12
 WORD = 8 * UI
 TX_START = 1e-9
 SETTLE = 8e-9
-FIRST_WORD = 24e-9
+# The offset DAC's reference comes within 2 % of its final value about 40 ns after the supply
+# ramp, and until then the CTLE output still grows: on the short channel at tt its eye over
+# words from 24 ns was 672 mVppd, against 827 from 40 ns on.
+FIRST_WORD = 44e-9
 COMPARE_WORDS = 32
 LANE_PIECES = 1
 PIECE_WORDS = COMPARE_WORDS // LANE_PIECES

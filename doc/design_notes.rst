@@ -728,6 +728,18 @@ Interpolator code sweep at 4.25 ns a code
    and the halves save 15 % of the sweep's CPU time. The halves gave the same INL as the
    quarters within 0.1 degree at tt, ss and ff.
 
+Short-channel window before the lane had settled
+   The short channel's compared words began at 24 ns, a floor set when the front end settled in
+   about 10 ns. The offset DAC's reference now comes within 2 % of its final value about 40 ns
+   after the supply ramp, and until then the CTLE output still grows: in the lane_short deck of
+   the clean-clone CI run of 88783c0 the CTLE eye over words from 24 ns was 672 mVppd, against
+   774 from 32 ns and 827 from 40 ns on, while the model gave 822, so the short channel's CTLE
+   eye agreement missed at 22.3 %. The compared words now begin at 44 ns at the earliest. With
+   that, lane_short at tt gives 827 against 822 mVppd (0.6 %) and still 0 errors in 256 bits
+   (``signoff sim signoff/lane.toml lane_short --corner tt`` on commit a2cc845 with the window
+   change of the commit after it). The long channel's words, which began at 39.9 ns behind its
+   delay, now begin at 44 ns as well.
+
 Lane deck in two pieces
    The lane decks were the last runs of the rows. At ff the deck of about 170 ns took 14.5 CPU
    minutes after 9 minutes of code sweep, while the other cores had run out of work. The 32

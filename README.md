@@ -67,9 +67,7 @@ in `signoff/pending`.
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
-limits on its static curve from a DC block run, and the model's CTLE eye is still 822 mVppd
-against 672 mVppd on transistors (boost code 2), which misses its project row and stands on the
-pending list. The crossed corners, among them the whole lane at ss_cold, are in `doc/corners.rst`.
+limits on its static curve from a DC block run. The crossed corners, among them the whole lane at ss_cold, are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
 compares 256 bits (32 words) after the channel delay and settling, in one deck. A short transient
