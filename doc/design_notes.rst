@@ -810,6 +810,8 @@ Continuous integration
              offset DAC, trim and logic repairs
    88783c0   a pending row that no longer failed,   16.6    10.9      28.0     176
              off the list, docs
+   6cd972e   sweep pieces read once, lane words     14.2    6.5       21.1     137
+             from 44 ns
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -821,6 +823,11 @@ Continuous integration
    of 9252018 failed only on a pending row under which nothing failed any more, and shared the
    machine with a crossed-corner lane run for its first 15 minutes. The run of 88783c0 passed
    (SIGNOFF OPEN, 35 of 39 rows, the flow rows and the short channel's CTLE eye on the pending
-   list, 3 of 3 faults caught, 206 tests) in 9855 s of user time and 720 s of system time. The machine's own
+   list, 3 of 3 faults caught, 206 tests) in 9855 s of user time and 720 s of system time. The
+   run of 6cd972e (``git clone . ../ci-clone && cd ../ci-clone && CI=true bash .ci/run``)
+   passed with 36 of 39 rows, only the flow rows open, in 7640 s of user and 577 s of system
+   time. It ran the same benches as 88783c0 but for a sweep reader that takes its edges once and
+   4 to 20 ns more of lane deck; the 39 CPU minutes between the two runs were not traced, and
+   this machine's speed has varied from run to run before. The machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.

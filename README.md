@@ -31,39 +31,39 @@ in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 88783c0 |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 88783c0 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 517.5 mVppd | ff | transistors | lane, 88783c0 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.81 UI | ss | transistors | lane, 88783c0 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.03 pJ/bit | tt | transistors | lane, 88783c0 |
-| Model against transistors, eye height at the LA output | at most 20 % | 8.9 % | ff | model and transistors | lane, 88783c0 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 9.9 % | ss | model and transistors | lane, 88783c0 |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 22.3 % (not met) | tt | model and transistors | lane_short, 88783c0 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 88783c0 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.091 UI | ss | model and transistors | lane, 88783c0 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.44 us | every corner | model | model, 88783c0 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.45 us | ss | model | model, 88783c0 |
-| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, 88783c0 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.7 | ff | model, an estimate | model, 88783c0 |
-| Logic bench failures | 0 | 0 of 20 cases |  | RTL in Icarus | logic, 88783c0 |
-| LA gain | at least 20 dB | 25.4 dB | ss | schematic | la, 88783c0 |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.36 GHz | ss | schematic | la, 88783c0 |
-| LA peaking | at most 1.5 dB | 0.25 dB | ss | schematic | la, 88783c0 |
-| LA limited swing | at least 300 mVppd | 562 mVppd | tt | schematic | la, 88783c0 |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 75 mV | ss | schematic | la, 88783c0 |
-| CTLE boost, lowest code | at most 3 dB | 0.61 dB | ss | schematic | ctle, 88783c0 |
-| CTLE boost, highest code | at least 12 dB | 16.6 dB | ff | schematic | ctle, 88783c0 |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 88783c0 |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 88783c0 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.25 deg | tt | schematic | model, 88783c0 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 88783c0 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 88783c0 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ss | schematic | offset, 88783c0 |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.54 | ss | schematic | offset, 88783c0 |
-| Offset before trim at the LA input, sigma (stretch) | reported | 7.6 to 8.3 mV | every corner | schematic | offset, 88783c0 |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 88783c0 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 88783c0 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 88783c0 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 6cd972e |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 6cd972e |
+| Eye height at the LA output, long channel | at least 150 mVppd | 517.5 mVppd | ff | transistors | lane, 6cd972e |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.83 UI | ss | transistors | lane, 6cd972e |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.02 pJ/bit | tt | transistors | lane, 6cd972e |
+| Model against transistors, eye height at the LA output | at most 20 % | 9.0 % | ff | model and transistors | lane, 6cd972e |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 4.5 % | ss | model and transistors | lane, 6cd972e |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors | lane_short, 6cd972e |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 6cd972e |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.091 UI | ss | model and transistors | lane, 6cd972e |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.44 us | every corner | model | model, 6cd972e |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.45 us | ss | model | model, 6cd972e |
+| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, 6cd972e |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.7 | ff | model, an estimate | model, 6cd972e |
+| Logic bench failures | 0 | 0 of 20 cases |  | RTL in Icarus | logic, 6cd972e |
+| LA gain | at least 20 dB | 25.4 dB | ss | schematic | la, 6cd972e |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.36 GHz | ss | schematic | la, 6cd972e |
+| LA peaking | at most 1.5 dB | 0.25 dB | ss | schematic | la, 6cd972e |
+| LA limited swing | at least 300 mVppd | 562 mVppd | tt | schematic | la, 6cd972e |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 75 mV | ss | schematic | la, 6cd972e |
+| CTLE boost, lowest code | at most 3 dB | 0.61 dB | ss | schematic | ctle, 6cd972e |
+| CTLE boost, highest code | at least 12 dB | 16.6 dB | ff | schematic | ctle, 6cd972e |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 6cd972e |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 6cd972e |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.25 deg | tt | schematic | model, 6cd972e |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 6cd972e |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 6cd972e |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ss | schematic | offset, 6cd972e |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.54 | ss | schematic | offset, 6cd972e |
+| Offset before trim at the LA input, sigma (stretch) | reported | 7.6 to 8.3 mV | every corner | schematic | offset, 6cd972e |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 6cd972e |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 6cd972e |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 6cd972e |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
@@ -83,7 +83,8 @@ printed by the model bench from its own sweep.
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
 The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png`
-from the tt folder of the lane bench in the clean-clone CI run of 88783c0 (one deck of 32 words).
+from the tt folder of the lane bench in the clean-clone CI run of 88783c0 (one deck of 32 words
+from 39.9 ns; the lane now compares words from 44 ns).
 `make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
