@@ -4,7 +4,7 @@ import os
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ["spice/ctle.sp", "spice/la.sp", "spice/lane_rx.sp"]
+LEVELS = ["spice/ctle.sp", "spice/lane_rx.sp"]
 
 
 class Corner:

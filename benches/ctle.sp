@@ -26,8 +26,8 @@ vb0 b0 0 {vdd*b0v}
 
 xctle inp inn outp outn b2 b1 b0 vbn vddc 0 ctle
 
-* first LA cell as the load, its own outputs on an estimated wire
-xla outp outn lap lan vbn vdd 0 la_cell
+* the LA chain as the load, its outputs on an estimated wire to the slicers
+xla outp outn lap lan vbn vdd 0 la
 cwla1 lap 0 20f
 cwla2 lan 0 20f
 

@@ -1,7 +1,6 @@
 la response and limiting swing, driven by the ctle, and saturation headroom
 
 .include ../spice/ctle.sp
-.include ../spice/la.sp
 .param bv=0 rtx=50 vdiff=0 dhv=1 dlv=0
 
 * bias

@@ -1,7 +1,6 @@
 offset trim with mismatch at boost codes 0 and 7
 
 .include ../spice/ctle.sp
-.include ../spice/la.sp
 .include ../spice/lane_rx.sp
 
 * The trim is two successive approximations on the DAC, one from d0's decisions and one from
