@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 CHANNEL ?= long
-SOURCE ?= schematic
+SOURCE ?= extracted
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
@@ -34,11 +34,16 @@ channels: $(CHANNELS)
 $(CHANNELS): channel/rlgc.py channel/prbs.py
 	$(PYTHON) -m channel.rlgc build/channel
 
-# the whole lane on transistors at one corner
+# the whole lane on transistors at one corner, with the LA extracted from its layout (the
+# configuration's layout key) or from its schematic, each in a folder of its own
+LANE_OUT = build/lane/$(SOURCE).$(CHANNEL).$(CORNER)
+
 lane: all
 	@case "$(CHANNEL)" in long) bench=lane ;; short) bench=lane_short ;; \
 	  *) echo "CHANNEL must be long or short"; exit 2 ;; esac; \
-	signoff sim signoff/lane.toml $$bench --corner $(CORNER)
+	case "$(SOURCE)" in extracted) view="" ;; schematic) view=--schematic ;; \
+	  *) echo "SOURCE must be extracted or schematic"; exit 2 ;; esac; \
+	signoff sim signoff/lane.toml $$bench --corner $(CORNER) $$view --out $(LANE_OUT)
 
 model: all
 	signoff sim signoff/lane.toml model --corner $(CORNER)
@@ -50,14 +55,14 @@ params: all
 	signoff sim signoff/lane.toml model --corner tt; status=$$?; \
 	$(PYTHON) -m model.params $(PARAMS_RUN) tests/cases/params_tt.json && exit $$status
 
-# LA output eye of the last lane or model run at CORNER
+# LA output eye of the last `make lane` (SOURCE=extracted or schematic) or `make model` run at CORNER
 eye:
 	@case "$(CHANNEL)" in long) bench=lane ;; short) bench=lane_short ;; \
 	  *) echo "CHANNEL must be long or short"; exit 2 ;; esac; \
 	case "$(SOURCE)" in \
-	  schematic) folder=build/signoff/lane.sim.$$bench/spec/$$bench/$(CORNER) ;; \
+	  schematic|extracted) folder=$(LANE_OUT)/spec/$$bench/$(CORNER) ;; \
 	  model) folder=build/signoff/lane.sim.model/spec/model/$(CORNER) ;; \
-	  *) echo "SOURCE must be model or schematic; the extracted LA is not drawn yet"; exit 2 ;; \
+	  *) echo "SOURCE must be model, schematic or extracted"; exit 2 ;; \
 	esac; \
 	$(PYTHON) -m benches.plot_eye $(SOURCE) $$folder $(CHANNEL) build/eye_$(SOURCE)_$(CHANNEL)_$(CORNER).png
 

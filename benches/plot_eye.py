@@ -15,8 +15,9 @@ from channel import prbs
 from model import link, params
 
 NAMES = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
-USAGE = ("usage: python3 -m benches.plot_eye schematic RUN_FOLDER CHANNEL OUT.png\n"
+USAGE = ("usage: python3 -m benches.plot_eye schematic|extracted RUN_FOLDER CHANNEL OUT.png\n"
          "       python3 -m benches.plot_eye model RUN_FOLDER CHANNEL OUT.png")
+TRANSISTORS = ("schematic", "extracted")
 
 
 def draw(traces, start, last, title, out):
@@ -40,7 +41,8 @@ def draw(traces, start, last, title, out):
     print(f"wrote {out}")
 
 
-def schematic(folder, channel_name, out):
+def transistors(source, folder, channel_name, out):
+    """LA output of a transistor lane run, on the schematic LA or the extracted one."""
     tables = [spice.read_table(folder / f"lane_{piece}.txt", NAMES)
               for piece in range(lane.LANE_PIECES)]
     first, last, _ = lane.compare_window(channel_name)
@@ -48,7 +50,7 @@ def schematic(folder, channel_name, out):
           f"in each of {lane.LANE_PIECES} pieces")
     start = lane.TX_START + np.ceil((first - lane.TX_START) / lane.UI) * lane.UI
     draw([(table["x"], table["la"]) for table in tables], start, last,
-         f"LA output, {channel_name} channel, transistor lane (schematic)", out)
+         f"LA output, {channel_name} channel, transistor lane ({source} LA)", out)
 
 
 def model(folder, channel_name, out):
@@ -69,12 +71,15 @@ def model(folder, channel_name, out):
 
 
 def main(argv):
-    if len(argv) != 5 or argv[1] not in ("schematic", "model"):
+    if len(argv) != 5 or argv[1] not in TRANSISTORS + ("model",):
         print(USAGE, file=sys.stderr)
         return 2
     source, folder, channel_name, out = argv[1], pathlib.Path(argv[2]), argv[3], pathlib.Path(argv[4])
     out.parent.mkdir(parents=True, exist_ok=True)
-    (schematic if source == "schematic" else model)(folder, channel_name, out)
+    if source == "model":
+        model(folder, channel_name, out)
+    else:
+        transistors(source, folder, channel_name, out)
     return 0
 
 
