@@ -433,3 +433,12 @@ each with its failing case.
      - The command is taken in every state. BIAS restarts BIAS, and CAL, or FAIL after a
        calibration time-out, recalibrates and clears cal_fail.
      - Logic case retrain_in_calibration.
+   * - T15
+     - A retrain command while a code was trimmed sent the boost back to code 0, and the
+       running calibration went on: its later trials were taken at other codes, and its result
+       was written to the trim of whatever code the boost had walked to.
+     - minor (the calibration that follows trims every code again)
+     - A calibration whose boost code moves is dropped with nothing written and no result,
+       and the sequencer starts it again at code 0.
+     - Logic case retrain_during_trim, which fails on the logic without the fix (a result
+       from code 7's calibration returned at code 0).

@@ -45,6 +45,7 @@ module offset_cal #(
   logic       second;
   logic [5:0] first_code, kept, middle;
   logic       pass, range_end;
+  logic [2:0] cal_at;      // boost code at the start of a calibration
 
   assign trim = table_code[boost];
   assign busy = step != IDLE;
@@ -106,6 +107,7 @@ module offset_cal #(
       done <= 1'b0;
       result <= PASS;
       calibrating <= 1'b0;
+      cal_at <= '0;
       for (int b = 0; b < 8; b++)
         table_code[b] <= 6'd32;
     end else begin
@@ -143,6 +145,7 @@ module offset_cal #(
       if (step == IDLE && start_cal) begin
         phase <= MOVE;
         calibrating <= 1'b1;
+        cal_at <= boost;
         second <= 1'b0;
         if (rising_known) begin
           step <= SAR;
@@ -159,6 +162,11 @@ module offset_cal #(
         step <= CHECK_LOW;
         result_code <= trim;
         code <= below(trim);
+      end else if (calibrating && step != IDLE && boost != cal_at) begin
+        // A retrain walked the boost away: the trials no longer belong to one code, so the
+        // calibration is dropped with nothing written, and the sequencer starts it again
+        step <= IDLE;
+        calibrating <= 1'b0;
       end else if (measured) begin
         phase <= MOVE;
         case (step)

@@ -625,3 +625,49 @@ async def retrain_in_calibration(dut):
     checks.expect(reached == MISSION, f"mission after the calibration (state {reached})")
     loop.stop()
     checks.finish()
+
+
+@cocotb.test()
+async def retrain_during_trim(dut):
+    """A retrain while a code is trimmed: the calibration whose boost moves ends with no result"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=50, seed=33, pattern="idle",
+                        input_offset_v=TRIM_OFFSET_V)
+    loop = await boot(dut, lane)
+    seen = {"busy": False, "start": None, "starts": [], "moved": [], "results": []}
+
+    # each word: a calibration's start code, the boost while it runs, and each result it returns
+    def watch_calibration(loop, boost, offset, pid, pie):
+        calibration = loop.dut.calibration
+        busy = bool(int(calibration.busy.value))
+        calibrating = bool(int(calibration.calibrating.value))
+        if busy and not seen["busy"]:
+            seen["start"] = boost
+            seen["starts"].append((loop.lane.time_s, boost))
+        seen["busy"] = busy
+        if busy and calibrating and boost != seen["start"]:
+            seen["moved"].append((seen["start"], boost))
+        if int(calibration.done.value) and calibrating:
+            seen["results"].append((seen["start"], boost))
+
+    loop.monitors.append(watch_calibration)
+
+    # a retrain command while code 7 is trimmed sends the boost back to code 0
+    waited_us = 0.0
+    while not (int(dut.control.cal_boost.value) == 7 and seen["busy"]) and waited_us < 40:
+        await Timer(50, unit="ns")
+        waited_us += 0.05
+    checks.expect(waited_us < 40, "code 7 is trimmed within 40 us")
+    await Timer(100, unit="ns")
+    command_s = lane.time_s
+    await loop.write(CONTROL, RETRAIN_COMMAND)
+    reached = await loop.wait_state({MISSION, FAIL}, TRAIN_LIMIT_US)
+    again = [boost for time_s, boost in seen["starts"] if time_s > command_s]
+    moved_results = [result for result in seen["results"] if result[0] != result[1]]
+    checks.expect(again[:1] == [0], f"the command restarts calibration at code 0 (starts {again})")
+    checks.expect(bool(seen["moved"]), "the boost moved while a calibration ran")
+    checks.expect(not moved_results, f"no result from a calibration whose boost moved "
+                                     f"(start code, boost at the result: {moved_results})")
+    checks.expect(reached == MISSION, f"mission after the calibration (state {reached})")
+    loop.stop()
+    checks.finish()
