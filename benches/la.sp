@@ -40,6 +40,41 @@ xse1 outp outn vdd se1q se1qb vdd 0 slicer
 cwout1 outp 0 20f
 cwout2 outn 0 20f
 
+* Saturation replicas: one device of each watched kind (tails M3 M6 M9 M12 M13, active-feedback
+* pair M7 M8, negative-capacitance pair M10 M11) at one finger of its size, its terminals copied
+* by ideal sources from the cell's own nets, so that vds and vdsat come from the model at the
+* cell's operating point. An extracted netlist numbers its devices, so they can't be read there.
+* The finger sizes follow cells/la_cell.sch.
+.subckt la_sat s1 s2 sf sa sb tx ty x y op on vbl
+bg g 0 v=v(vbl)
+bx gx 0 v=v(x)
+by gy 0 v=v(y)
+bop gop 0 v=v(op)
+bon gon 0 v=v(on)
+b1 d1 0 v=v(s1)
+b2 d2 0 v=v(s2)
+bf df 0 v=v(sf)
+ba da 0 v=v(sa)
+bb db 0 v=v(sb)
+btx dtx 0 v=v(tx)
+bty dty 0 v=v(ty)
+xm3 d1 g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
+xm6 d2 g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
+xm9 df g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
+xm12 da g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
+xm13 db g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
+xm7 dty gop df 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xm8 dtx gon df 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xm10 dtx gy da 0 sg13_lv_nmos w=2u l=0.35u ng=1
+xm11 dty gx db 0 sg13_lv_nmos w=2u l=0.35u ng=1
+.ends
+xsat1 xla.x1.s1 xla.x1.s2 xla.x1.sf xla.x1.sa xla.x1.sb xla.x1.tx xla.x1.ty xla.x1.x xla.x1.y
++ xla.mid1p xla.mid1n xla.x1.vbl la_sat
+xsat2 xla.x2.s1 xla.x2.s2 xla.x2.sf xla.x2.sa xla.x2.sb xla.x2.tx xla.x2.ty xla.x2.x xla.x2.y
++ xla.mid2p xla.mid2n xla.x2.vbl la_sat
+xsat3 xla.x3.s1 xla.x3.s2 xla.x3.sf xla.x3.sa xla.x3.sb xla.x3.tx xla.x3.ty xla.x3.x xla.x3.y
++ outp outn xla.x3.vbl la_sat
+
 .control
 
 * saturation headroom of the tails, the active-feedback pairs and the negative-capacitance pairs
@@ -65,11 +100,11 @@ foreach code 0 7
    let pad = 1000*(v(rxp) - v(rxn))
    let incm = (v(inp) + v(inn))/2
    echo "ctle code $code, dac code $dac, pad $&pad mV, la input common mode $&incm V"
-   foreach cell x1 x2 x3
+   foreach cell 1 2 3
     foreach dev xm3 xm6 xm9 xm12 xm13 xm7 xm8 xm10 xm11
      unlet vds vdsat margin
-     let vds = @n.xla.{$cell}.{$dev}.nsg13_lv_nmos[vds]
-     let vdsat = @n.xla.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
+     let vds = @n.xsat{$cell}.{$dev}.nsg13_lv_nmos[vds]
+     let vdsat = @n.xsat{$cell}.{$dev}.nsg13_lv_nmos[vdss]
      let margin = 1000*(vds - vdsat)
      let reads = reads + (vdsat gt 0.02)*(vds gt 0)*(margin gt -1000)
      if margin lt worst
