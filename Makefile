@@ -11,7 +11,8 @@ NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS)) build/sch/la.
 LA_CELLS = $(patsubst cells/%.sch,build/sch/%.spice,$(wildcard cells/la_cell*.sch))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot
+.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot \
+	la-gds la-layout la-png
 
 all: netlist channels
 
@@ -117,6 +118,28 @@ logic:
 
 plots: all
 	$(PYTHON) -m channel.plot_loss doc/channel_loss.png
+
+# the drawn LA chain: Magic draws it with the kit's generators, then EXTBlock goes over its
+# resistors, which Magic leaves out of the GDS; Magic exits 0 on a script error, so the GDS is
+# removed first and must be there again
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LA_GDS = build/layout/la.gds
+
+la-gds:
+	@mkdir -p build/layout
+	rm -f $(LA_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/la.tcl < /dev/null
+	@test -s $(LA_GDS) || { echo "la-gds: Magic wrote no $(LA_GDS)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py $(LA_GDS)
+
+# DRC, LVS, extraction and the chain's bandwidth, then the lane at tt on the extracted chain
+la-layout: all la-gds
+	signoff run signoff/la.toml
+	signoff sim signoff/lane.toml lane --corner tt
+
+la-png: la-gds
+	klayout -zz -r layout/plot_la.py -rd gds=$(LA_GDS) -rd png=doc/la_layout.png
 
 clean:
 	rm -rf build
