@@ -55,13 +55,16 @@ set default_width 0.3
 # meet the neighbouring cell's at the same height
 set ports {inp inn outp outn vbn vdd vss}
 
+# Supplies, bias and tail nets, which carry no differential signal
+set quiet {vss vdd vbn vbl nb pb pc pd s1 s2 sf}
+
 set geometry [dict create]
 set grid 0.005
 set gap 0.5
 set tap_width 0.6
 set ntap_width 1.0
-set track_space 0.4
-set spine_space 0.5
+set track_space 0.8
+set spine_space 1.2
 set channel_margin 0.45
 
 proc snap {value} {
@@ -167,7 +170,7 @@ proc pair_pattern {units} {
 
 # Draw one LA cell (la_cell or la_cell_out), place and route it from the tables
 proc draw_cell {cell} {
-    global devices rows ports geometry gap tap_width ntap_width track_space spine_space channel_margin
+    global devices rows ports quiet geometry gap tap_width ntap_width track_space spine_space channel_margin
 
     # Read the sizes of this cell
     set table [dict create]
@@ -251,8 +254,10 @@ proc draw_cell {cell} {
             set gate_dir [expr {$orient eq "S" ? "down" : "up"}]
             set sd_dir [expr {$orient eq "S" ? "up" : "down"}]
             set pitch [expr {$l + 0.38}]
+            # sources on the outer columns: the drains, which carry the signal, stay inside
+            # with less junction, and the units of a pair meet source to source
             for {set j 0} {$j <= $fingers} {incr j} {
-                set net [expr {$j % 2 ? $source : $drain}]
+                set net [expr {$j % 2 ? $drain : $source}]
                 lappend terminals [list $row_index $sd_dir $net [expr {$x + 0.15 + $j * $pitch}] $name column]
             }
             for {set k 0} {$k < $fingers} {incr k} {
@@ -290,6 +295,12 @@ proc draw_cell {cell} {
         set shared {}
         foreach net $below {if {[lsearch $above $net] >= 0} {lappend shared $net}}
         set shared [lrange $shared 0 0]
+
+        # signal nets nearest their rows, so that their stubs run short beside the quiet ones
+        set below [concat [lmap net $below {expr {$net in $quiet ? [continue] : $net}}] \
+                          [lmap net $below {expr {$net in $quiet ? $net : [continue]}}]]
+        set above [concat [lmap net $above {expr {$net in $quiet ? $net : [continue]}}] \
+                          [lmap net $above {expr {$net in $quiet ? [continue] : $net}}]]
         set order {}
         foreach net $below {if {[lsearch $shared $net] < 0} {lappend order $net}}
         set order [concat $order $shared]
@@ -612,7 +623,7 @@ proc draw_cell {cell} {
     rect metal5 [expr {$top_x - 0.5}] [expr {$island_y - 0.5}] [expr {$top_x + 0.5}] [expr {$island_y + 0.5}]
     rect via5 [expr {$top_x - 0.31}] [expr {$island_y - 0.31}] [expr {$top_x + 0.31}] [expr {$island_y + 0.31}]
     rect metal6 [expr {min($top_x, $cap_x) - 0.82}] [expr {$cap_y}] [expr {max($top_x, $cap_x) + 0.82}] [expr {$island_y + 0.82}]
-    if {abs($top_x - $cap_x) > 1.0} {error "$cell: capacitor spines too far apart"}
+    if {abs($top_x - $cap_x) > 3.0} {error "$cell: capacitor spines too far apart"}
 
     # Wells over the PMOS rows, out to their ties
     for {set r 0} {$r < $row_count} {incr r} {
