@@ -32,20 +32,19 @@ set devices {
     C1  cmim {sa sb}        {4   4    1  1} =
 }
 
-# Rows from the bottom up. A row with gates down (S) shares its gate channel with the row below
-# and its drains with the row above, so that the signal nets meet in one channel and need no spine.
-# A pair A/B is drawn as units of two fingers with a shared source (one finger where the count is
-# odd), in the order that the pattern gives.
-set rows {
-    {N {M3 M9 M17 M14 M18}}
-    {S {M6 M12 M13}}
-    {N {M10/M11 M7/M8}}
-    {S {M4/M5}}
-    {N {M1/M2}}
-    {N {R5 R6}}
-    {N {R1 R2 R3 R4}}
-    {N {M15 M19 M16 M20}}
-}
+# Rows from the bottom up, gates up (N) or down (S). A row with gates down shares its gate
+# channel with the row below and its drains' with the row above, so that signal nets meet in
+# one channel. A pair A/B is drawn as units of four, two or one fingers, each with its sources
+# outside, in the order that pair_pattern gives.
+set rows {}
+lappend rows {N {M3 M9 M17 M14 M18}}  ;# tails and bias as multi-finger devices
+lappend rows {S {M6 M12 M13}}
+lappend rows {N {M10/M11 M7/M8}}      ;# interdigitated: their mismatch adds less offset than the gain pairs'
+lappend rows {S {M4/M5}}              ;# second gain pair: common centroid at 24 fingers, interdigitated at 18
+lappend rows {N {M1/M2}}              ;# input pair, common centroid: its offset is the whole chain's
+lappend rows {N {R5 R6}}
+lappend rows {N {R1 R2 R3 R4}}
+lappend rows {N {M15 M19 M16 M20}}    ;# PMOS mirror in one well with its ties
 
 # Net widths on the tracks and spines, in um
 set net_width {vss 1.0 vdd 1.0 s1 0.5 s2 0.5 sf 0.4}
@@ -65,7 +64,7 @@ set tap_width 0.6
 set ntap_width 1.0
 set track_space 0.8
 set spine_space 1.2
-set channel_margin 0.45
+set channel_margin 0.3
 
 proc snap {value} {
     global grid
@@ -174,7 +173,6 @@ proc draw_cell {cell} {
 
     # Read the sizes of this cell
     set table [dict create]
-    set column [expr {$cell eq "la_cell" ? 3 : 4}]
     foreach {name kind nets size size_out} $devices {
         set chosen [expr {$cell eq "la_cell" || $size_out eq "=" ? $size : $size_out}]
         lassign $chosen w l ng m
@@ -202,7 +200,7 @@ proc draw_cell {cell} {
                 lassign [dict get $table $name_a] kind nets_a w l ng m
                 set nets_b [lindex [dict get $table $name_b] 1]
                 set fingers [expr {$ng * $m}]
-                set per_unit [expr {$fingers % 2 == 0 ? 2 : 1}]
+                set per_unit [expr {$fingers % 4 == 0 ? 4 : ($fingers % 2 == 0 ? 2 : 1)}]
                 set count [expr {$fingers / $per_unit}]
                 set sequence [pair_pattern $count]
             } else {
@@ -215,11 +213,20 @@ proc draw_cell {cell} {
             if {$kind eq "cmim"} {continue}
             set finger_w [expr {$kind eq "rppd" ? $w : double($w) / $ng}]
             set name [device_cell $kind $finger_w $l $per_unit $gates_down]
+            set body [lindex [dict get $geometry $name] 1]
+            set unit_width [expr {[lindex $body 2] - [lindex $body 0]}]
+            set middle [expr {[llength $sequence] * $unit_width > 15 ? [llength $sequence] / 2 : -1}]
+            set index 0
             foreach letter $sequence {
+                # a wide group gets a substrate tie in its middle, which keeps the pattern symmetric
+                if {$index == $middle && $kind eq "nmos"} {
+                    lappend row_ties($row_index) [expr {$x + $tap_width / 2.0}]
+                    set x [expr {$x + $tap_width + $gap}]
+                }
                 set nets [expr {$letter eq "A" ? $nets_a : $nets_b}]
-                lappend units [list $kind $name $nets $x $l $per_unit]
-                set body [lindex [dict get $geometry $name] 1]
-                set x [expr {$x + [lindex $body 2] - [lindex $body 0] + $gap}]
+                lappend units [list $kind $name $nets $x $l $per_unit $group]
+                set x [expr {$x + $unit_width + $gap}]
+                incr index
             }
             set x [expr {$x + $gap}]
 
@@ -235,9 +242,9 @@ proc draw_cell {cell} {
     }
     set tap_right [expr {$right_edge + 0.5}]
 
-    # Place the rows from the bottom up, leaving each channel's height until its tracks are known:
-    # first collect every terminal with its row and direction
+    # Collect every terminal with its row and the side of its channel
     set terminals {}
+    set straps [dict create]
     set row_index 0
     foreach row $row_units {
         lassign $row orient units
@@ -251,19 +258,44 @@ proc draw_cell {cell} {
                 continue
             }
             lassign $nets drain gate source
+            set group [lindex $unit 6]
             set gate_dir [expr {$orient eq "S" ? "down" : "up"}]
             set sd_dir [expr {$orient eq "S" ? "up" : "down"}]
             set pitch [expr {$l + 0.38}]
+
+            # a pair whose halves share their source joins its source columns on metal 2 over
+            # the row and reaches the channel from its two ends only, so that no source stub
+            # runs beside the signal drains
+            set strapped 0
+            if {[string match */* $group] && $drain ni $quiet} {
+                lassign [split $group /] name_a name_b
+                set strapped [expr {[lindex [dict get $table $name_a] 1 2] eq [lindex [dict get $table $name_b] 1 2]}]
+            }
+
             # sources on the outer columns: the drains, which carry the signal, stay inside
             # with less junction, and the units of a pair meet source to source
             for {set j 0} {$j <= $fingers} {incr j} {
                 set net [expr {$j % 2 ? $drain : $source}]
-                lappend terminals [list $row_index $sd_dir $net [expr {$x + 0.15 + $j * $pitch}] $name column]
+                set column_x [expr {$x + 0.15 + $j * $pitch}]
+                if {$strapped && $net eq $source} {
+                    dict lappend straps "$row_index $group $source $name" $column_x
+                } else {
+                    lappend terminals [list $row_index $sd_dir $net $column_x $name column]
+                }
             }
-            for {set k 0} {$k < $fingers} {incr k} {
-                lappend terminals [list $row_index $gate_dir $gate [expr {$x + 0.15 + ($k + 0.5) * $pitch}] $name gate]
-            }
+            # one gate stub a unit, from its middle finger: the generator joins the unit's
+            # gate contacts on metal 1, and fewer stubs load the gate tracks less
+            set k [expr {$fingers / 2}]
+            lappend terminals [list $row_index $gate_dir $gate [expr {$x + 0.15 + ($k + 0.5) * $pitch}] $name gate]
         }
+        foreach key [dict keys $straps "$row_index *"] {
+            lassign $key r group net name
+            set xs [lsort -real [dict get $straps $key]]
+            set sd_dir [expr {$orient eq "S" ? "up" : "down"}]
+            lappend terminals [list $row_index $sd_dir $net [lindex $xs 0] $name column]
+            lappend terminals [list $row_index $sd_dir $net [lindex $xs end] $name column]
+        }
+
         # substrate and well ties at both ends of every transistor row
         set first_kind [lindex $units 0 0]
         if {$first_kind ne "rppd"} {
@@ -311,14 +343,33 @@ proc draw_cell {cell} {
         dict set channel_nets $c $order
     }
 
-    # Stack channels and rows, and find every track's height
+    # Supply tracks that only ties reach carry no current and stay narrow, to keep them from
+    # loading the signal tracks beside them
+    set carrying {}
+    foreach t $terminals {
+        lassign $t r dir net x name
+        if {$name ne "tie"} {lappend carrying "[expr {$dir eq "up" ? $r + 1 : $r}] $net"}
+    }
+
+    # Stack channels and rows, and find every track's height and width
     set y 1.0
     set tracks {}
+    set track_width {}
     set row_base {}
     for {set c 0} {$c <= $row_count} {incr c} {
         set y [expr {$y + $channel_margin}]
+        set previous ""
         foreach net [dict get $channel_nets $c] {
             set w [width_of $net]
+
+            # two signal tracks side by side get twice the space, because one pair's two
+            # halves coupled load each other twice over
+            if {$previous ne "" && [string trimright $previous ^] ni $quiet && [string trimright $net ^] ni $quiet} {
+                set y [expr {$y + $track_space}]
+            }
+            set previous $net
+            if {$net in {vss vdd} && "$c $net" ni $carrying} {set w [width_of signal]}
+            dict set track_width "$c $net" $w
             dict set tracks "$c $net" [expr {$y + $w / 2.0}]
             set y [expr {$y + $w + $track_space}]
         }
@@ -367,7 +418,7 @@ proc draw_cell {cell} {
         set c [expr {$dir eq "up" ? $r + 1 : $r}]
         set ty [dict get $tracks [track_key $tracks $c $net $dir]]
         lassign [lindex $row_base $r] y_lo y_hi
-        set tw [width_of $net]
+        set tw [dict get $track_width [track_key $tracks $c $net $dir]]
         if {$name eq "tie"} {
             set first_kind [lindex [lindex $row_units $r] 1 0 0]
             set tie_w [expr {$first_kind eq "pmos" ? $ntap_width : $tap_width}]
@@ -418,11 +469,25 @@ proc draw_cell {cell} {
         lappend stubs [list $net $sx1 $sx2 [expr {$dir eq "up" ? $from_y : $lo - $tw / 2.0}] [expr {$dir eq "up" ? $hi + $tw / 2.0 : $from_y}] $c]
     }
 
+    # Draw the source straps over their rows, with a via on every source column
+    foreach key [dict keys $straps] {
+        lassign $key r group net name
+        set xs [lsort -real [dict get $straps $key]]
+        lassign [dict get $geometry $name] all body
+        set k [lindex [dict keys $placed "$name,*,$r"] 0]
+        lassign [dict get $placed $k] dx dy
+        set strap_y [expr {$dy + ([lindex $body 1] + [lindex $body 3]) / 2.0}]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$strap_y - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$strap_y + 0.15}]
+        foreach column_x $xs {
+            via via1 $column_x $strap_y
+        }
+    }
+
     # Land the stubs on their tracks: stubs of one net closer than a via pitch share one pad
     # and one via, because their own pads would leave metal 1 notches and via spacing errors
     foreach key [dict keys $landings] {
         set ty [dict get $tracks $key]
-        set tw [width_of [lindex $key 1]]
+        set tw [dict get $track_width $key]
         set pad_h [expr {max(0.32, $tw)}]
         set cut_h [expr {max(0.2, $tw - 0.12)}]
         set cluster {}
@@ -485,8 +550,8 @@ proc draw_cell {cell} {
     dict set rail_y outp [dict get $tracks $inp_c]
     dict set rail_y inn [dict get $tracks $inn_c]
     dict set rail_y outn [dict get $tracks $inn_c]
-    dict set rail_y vss 0.5
-    dict set rail_y vdd [expr {$cell_top - 0.5}]
+    dict set rail_y vss 1.5
+    dict set rail_y vdd [expr {$cell_top - 1.5}]
     set vbn_c [lindex [dict get $net_tracks vbn] 0]
     dict set rail_y vbn [dict get $tracks $vbn_c]
 
@@ -574,7 +639,7 @@ proc draw_cell {cell} {
         set net [string trimright $net ^]
         lassign [dict get $spans $key] lo hi
         set ty [dict get $tracks $key]
-        set tw [width_of $net]
+        set tw [dict get $track_width $key]
         if {[dict exists $spine_x $net]} {
             foreach sx [dict get $spine_x $net] {
                 set lo [expr {min($lo, $sx)}]
@@ -588,7 +653,8 @@ proc draw_cell {cell} {
     # Draw the rails and tie them to the spines
     foreach net [dict keys $rail_y] {
         set ry [dict get $rail_y $net]
-        set rw [expr {$net in {vss vdd} ? 1.0 : 0.4}]
+        # the supplies carry the whole chain's 6 mA to their port
+        set rw [expr {$net in {vss vdd} ? 3.0 : 0.4}]
         set sx [lindex [dict get $spine_x $net] 0]
         switch $net {
             inp - inn {set x1 0; set x2 $sx}
@@ -638,8 +704,7 @@ proc draw_cell {cell} {
 }
 
 # Draw both cells, then the chain of three abutted cells with its ports on the rails
-set output [lindex $argv end]
-if {![string match *.gds $output]} {set output build/layout/la.gds}
+set output build/layout/la.gds
 file mkdir [file dirname $output]
 units microns
 drc off
@@ -656,7 +721,7 @@ foreach {instance cell} {x1 la_cell x2 la_cell x3 la_cell_out} {
     if {$rails ne "" && $rail_y ne $rails} {error "rails of $cell do not line up with the cell before"}
     set rails $rail_y
     box values [snap $x]um 0um [snap $x]um 0um
-    set placed_instance [getcell $cell child 0 0]
+    getcell $cell child 0 0
     identify $instance
     set origin($instance) $x
     set x [expr {$x + $width}]

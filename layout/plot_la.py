@@ -28,11 +28,10 @@ view.max_hier()
 # Fit the whole chain, or the window asked for
 if window:
     x1, y1, x2, y2 = (float(v) for v in window.split(","))
-    view.zoom_box(db.DBox(x1, y1, x2, y2))
+    box = db.DBox(x1, y1, x2, y2)
 else:
-    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
 width = 1200 if window else 900
-box = view.box()
 height = max(200, int(width * box.height() / box.width()))
-view.save_image(png_path, width, height)
+view.save_image_with_options(png_path, width, height, 0, 0, 0, box, False)
 print(f"wrote {png_path} ({width} x {height})")
