@@ -10,11 +10,12 @@ SCHEMATICS = $(wildcard cells/*.sch)
 NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS)) build/sch/la.spice
 LA_CELLS = $(patsubst cells/%.sch,build/sch/%.spice,$(wildcard cells/la_cell*.sch))
 CHANNELS = build/channel/short.sp build/channel/long.sp
+LA_GDS = build/layout/la.gds
 
 .PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot \
 	la-gds la-layout la-png
 
-all: netlist channels
+all: netlist channels $(LA_GDS)
 
 netlist: $(NETLISTS)
 
@@ -129,21 +130,25 @@ plots: all
 # removed first and must be there again
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-LA_GDS = build/layout/la.gds
 
-la-gds:
+$(LA_GDS): layout/la.tcl layout/add_extblock.py
 	@mkdir -p build/layout
 	rm -f $(LA_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/la.tcl < /dev/null
 	@test -s $(LA_GDS) || { echo "la-gds: Magic wrote no $(LA_GDS)"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py $(LA_GDS)
 
-# DRC, LVS, extraction and the chain's bandwidth, then the lane at tt on the extracted chain
-la-layout: all la-gds
-	signoff run signoff/la.toml
-	signoff sim signoff/lane.toml lane --corner tt
+# drawn again whatever the dates (a planted fault's patch, say)
+la-gds:
+	rm -f $(LA_GDS)
+	$(MAKE) $(LA_GDS)
 
-la-png: la-gds
+# DRC, LVS, extraction and the chain's bandwidth, then the lane at tt on the extracted chain
+la-layout: all
+	signoff run signoff/la.toml
+	$(MAKE) lane SOURCE=extracted CHANNEL=long CORNER=tt
+
+la-png: $(LA_GDS)
 	klayout -zz -r layout/plot_la.py -rd gds=$(LA_GDS) -rd png=doc/la_layout.png
 
 clean:
