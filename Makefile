@@ -11,7 +11,7 @@ NETLISTS = $(patsubst cells/%.sch,build/sch/%.spice,$(SCHEMATICS)) build/sch/la.
 LA_CELLS = $(patsubst cells/%.sch,build/sch/%.spice,$(wildcard cells/la_cell*.sch))
 CHANNELS = build/channel/short.sp build/channel/long.sp
 
-.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot
+.PHONY: all netlist channels lane model params eye test signoff plots crossed la-variants clean rtl train logic training-plot
 
 all: netlist channels
 
@@ -85,6 +85,16 @@ crossed: all
 	  signoff sim benches/crossed.toml $$0 --corner $$1 $$samples --out build/crossed/$$0.$$1 \
 	    > build/crossed/$$0.$$1.log 2>&1; status=$$?; \
 	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
+
+# the LA cell with its negative capacitance and its active feedback each taken out, and the
+# feedback loop broken, at three corners, outside CI
+LA_VARIANT_CORNERS = tt ss ff
+
+la-variants: all
+	@for corner in $(LA_VARIANT_CORNERS); do \
+	  signoff sim benches/la_variants.toml la_variants --corner $$corner \
+	    --out build/la_variants/$$corner || exit 1; \
+	done
 
 # synthesis to the kit's cells, failing on a latch, a multiple driver or a warning
 # ABC's note that a network it was handed holds no flip-flop is not about the design
