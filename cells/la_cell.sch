@@ -31,8 +31,8 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {56 local units: 0.70 mA} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=224u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60 local units: 0.75 mA, the most that keeps the negative-capacitance tails 60 mV above saturation at ss} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
@@ -45,15 +45,15 @@ T {matched to R5} 2160 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=R6 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -330 0 0 {name=l65 lab=ty}
 C {lab_pin.sym} 2200 -270 0 0 {name=l66 lab=y}
-T {1.9 squares, 560 ohm: output common mode 0.85 to 1.0 V} 460 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.8 squares, 1.3 kohm: open-loop gain for a feedback loop above 0 dB, output common mode 0.83 to 0.96 V} 460 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R3 w=1e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -330 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 500 -270 0 0 {name=l18 lab=outp}
 T {matched to R3} 660 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=1.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
-T {18 fingers: gm 5.1 mS at 0.44 mA (4.5 mS at ss), low vgs keeps its tail saturated at ss} 460 -190 0 0 0.2 0.2 {}
+T {18 fingers: the widest whose gate load on x still gives 2.6 GHz at ss, low vgs keeps its tail saturated} 460 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
@@ -65,57 +65,57 @@ C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {70 local units: 0.875 mA, about 1.1 Vppd limited} 560 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=280u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 local units: 0.45 mA, about 0.9 Vppd limited at ss, the same cell for the slicers} 560 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
-T {4 fingers at twice the current: the tap halves their effect, and the current they steer into the high side narrows the limited swing} 960 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 fingers: 2 to 4 dB of loop gain into the tap at ss, tt and ff, with the tap halving their effect} 960 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=ty}
 C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 1020 -70 0 1 {name=l35 lab=sf}
 C {lab_pin.sym} 1020 -100 0 1 {name=l36 lab=vss}
 T {matched to M7} 1160 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {16 local units: 0.2 mA} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26 local units: 0.325 mA, the feedback share of the current that the output tail gave up} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
 T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
-T {cross-coupled into the taps: 7 fingers for the gm that the tap's half effect needs, l=0.35u for a low Vgs} 1460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled into the taps: 8 fingers on 50 uA for a low Vgs, so its tail stays saturated when the cell limits} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=tx}
 C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
 T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=ty}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vss}
-T {6 local units: 75 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 local units: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=sa}
 C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbl}
 C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
 T {matched to M12} 1660 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
-T {24 fF: chain bandwidth at ss through the tap, peaking below 0.5 dB} 1560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {3.5 um square: 2.6 GHz at ss with peaking below 1.3 dB at ss_cold, where the loop gain is highest} 1560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}
