@@ -18,6 +18,7 @@ VARIANTS = {
     "feedback_off": (True, False),
     "both_off": (False, False),
 }
+LOOPS = ("built", "negcap_off")
 
 
 class VariantError(RuntimeError):
@@ -65,13 +66,14 @@ def variant(lines, name, negcap=True, feedback=True, loop_break=False):
 
     # move the feedback gates to the common mode, and leave a replica of their load
     if not feedback or loop_break:
-        added = ["Bfcm fcm vss v=(v(outp)+v(outn))/2",
-                 "Bfsf fsf vss v=v(sf)", "Bfty fty vss v=v(ty)", "Bftx ftx vss v=v(tx)"]
-        for dev, gate, drain, sign in (("XM7", "outp", "ty", "+"), ("XM8", "outn", "tx", "-")):
+        added = ["Bfcm fcm vss v=(v(outp)+v(outn))/2", "Bfsf fsf vss v=v(sf)"]
+        for dev, gate, sign in (("XM7", "outp", "+"), ("XM8", "outn", "-")):
             index = device(body, dev)
             fields = body[index].split()
-            if fields[1:4] != [drain, gate, "sf"]:
-                raise VariantError(f"{dev} is not {drain} {gate} sf, the feedback pair")
+            drain = fields[1]
+            if fields[2:4] != [gate, "sf"] or drain in (gate, "sf"):
+                raise VariantError(f"{dev} has not its gate on {gate} and source on sf")
+            added.append(f"Bf{drain} f{drain} vss v=v({drain})")
             replica = [fields[0] + "r", "f" + drain, gate, "fsf"] + fields[4:]
             if loop_break:
                 fields[2] = "g" + dev.lower()
@@ -145,12 +147,14 @@ def deck(netlist, title, header_lines):
             body += variant(lines, f"{cell}_{label}", negcap, feedback)
         body += chain(la, f"la_{label}", {
             position: (f"{cell_of(la, position)}_{label}", False) for position in POSITIONS})
-    for cell, lines in cells.items():
-        body += variant(lines, f"{cell}_break", loop_break=True)
-    for position in POSITIONS:
-        mapping = {p: (f"{cell_of(la, p)}_built", False) for p in POSITIONS}
-        mapping[position] = (f"{cell_of(la, position)}_break", True)
-        body += chain(la, f"la_break_{position}", mapping)
+    for label in LOOPS:
+        negcap = VARIANTS[label][0]
+        for cell, lines in cells.items():
+            body += variant(lines, f"{cell}_{label}_break", negcap, loop_break=True)
+        for position in POSITIONS:
+            mapping = {p: (f"{cell_of(la, p)}_{label}", False) for p in POSITIONS}
+            mapping[position] = (f"{cell_of(la, position)}_{label}_break", True)
+            body += chain(la, f"la_{label}_break_{position}", mapping)
 
     top = ["iref vdd iref 50u", "rref vdd iref 1meg", "xbias iref vbn vbp vdd 0 bias",
            "vdd vdd 0 {vdd}"]
@@ -159,12 +163,13 @@ def deck(netlist, title, header_lines):
         top += bench(f"_{label}", f"la_{label}")
         writes.append(f"let h_{label} = v(outp_{label},outn_{label})/v(inp_{label},inn_{label})")
         writes.append(f"wrdata chain_{label}.txt h_{label}")
-    for position in POSITIONS:
-        tag = f"_break_{position}"
-        top += bench(tag, f"la_break_{position}", test=True)
-        plus, minus = output_nets(la, position, tag)
-        writes.append(f"let l{tag} = -v({plus},{minus})/v(test{tag})")
-        writes.append(f"wrdata loop_{position}.txt l{tag}")
+    for label in LOOPS:
+        for position in POSITIONS:
+            tag = f"_{label}_break_{position}"
+            top += bench(tag, f"la{tag}", test=True)
+            plus, minus = output_nets(la, position, tag)
+            writes.append(f"let l{tag} = -v({plus},{minus})/v(test{tag})")
+            writes.append(f"wrdata loop_{label}_{position}.txt l{tag}")
 
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
     for label in VARIANTS:
@@ -260,7 +265,8 @@ def main():
     text = deck(netlist, f"LA cell variants at {corner.name}", header)
 
     # run the deck
-    print(f"la_variants {corner.name}: one deck, 4 variants and 3 loop-break copies", flush=True)
+    print(f"la_variants {corner.name}: one deck, {len(VARIANTS)} variants and "
+          f"{len(LOOPS) * len(POSITIONS)} loop-break copies", flush=True)
     path = folder / "la_variants.sp"
     path.write_text(text)
     spice.spiceinit(folder)
@@ -279,21 +285,23 @@ def main():
         print(f"{label}_peaking_db = {found['peaking_db']:.3f}")
         print(f"{label}_out_cm_v = {dc[label + '_out_cm_v']:.4f}")
         print(f"{label}_la_ma = {dc[label + '_la_ma']:.4f}")
-    worst = None
-    for position in POSITIONS:
-        freq, gain = read_complex(folder / f"loop_{position}.txt")
-        found = loop(freq, gain)
-        print(f"loop_{position}_dc_db = {found['dc_db']:.3f}")
-        if found["margin_deg"] is None:
-            print(f"loop of {position} stays below 0 dB, peak {found['peak_db']:.2f} dB "
-                  f"at {found['peak_ghz']:.3f} GHz")
-            print(f"loop_{position}_peak_db = {found['peak_db']:.3f}")
-        else:
-            print(f"loop_{position}_crossover_ghz = {found['crossover_ghz']:.4f}")
-            print(f"loop_{position}_margin_deg = {found['margin_deg']:.2f}")
-            worst = found["margin_deg"] if worst is None else min(worst, found["margin_deg"])
-    if worst is not None:
-        print(f"loop_margin_deg = {worst:.2f}")
+    for label in LOOPS:
+        worst = None
+        for position in POSITIONS:
+            name = f"{label}_loop_{position}"
+            freq, gain = read_complex(folder / f"loop_{label}_{position}.txt")
+            found = loop(freq, gain)
+            print(f"{name}_dc_db = {found['dc_db']:.3f}")
+            if found["margin_deg"] is None:
+                print(f"{label}: loop of {position} stays below 0 dB, peak {found['peak_db']:.2f} dB "
+                      f"at {found['peak_ghz']:.3f} GHz")
+                print(f"{name}_peak_db = {found['peak_db']:.3f}")
+            else:
+                print(f"{name}_crossover_ghz = {found['crossover_ghz']:.4f}")
+                print(f"{name}_margin_deg = {found['margin_deg']:.2f}")
+                worst = found["margin_deg"] if worst is None else min(worst, found["margin_deg"])
+        if worst is not None:
+            print(f"{label}_loop_margin_deg = {worst:.2f}")
     return 0
 
 
