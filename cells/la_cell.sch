@@ -65,7 +65,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {36 local units: 0.45 mA, about 0.9 Vppd limited at ss, the same cell for the slicers} 560 10 0 0 0.2 0.2 {}
+T {36 local units: 0.45 mA, about 0.9 Vppd limited at ss} 560 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}

@@ -10,7 +10,7 @@ x1 inp inn mid1p mid1n vbn vdd vss la_cell
 * second cell
 x2 mid1p mid1n mid2p mid2n vbn vdd vss la_cell
 
-* output cell
-x3 mid2p mid2n outp outn vbn vdd vss la_cell
+* output cell, sized for the slicers
+x3 mid2p mid2n outp outn vbn vdd vss la_cell_out
 
 .ends
