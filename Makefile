@@ -87,8 +87,8 @@ crossed: all
 	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
 
 # the LA cell with its negative capacitance and its active feedback each taken out, and the
-# feedback loop broken, at three corners, outside CI
-LA_VARIANT_CORNERS = tt ss ff
+# feedback loop broken, outside CI; the configuration includes the crossed corners
+LA_VARIANT_CORNERS = tt ss ff ss_cold ff_hot_low
 
 la-variants: all
 	@for corner in $(LA_VARIANT_CORNERS); do \
