@@ -298,6 +298,91 @@ Output cell at half current
    (la_cell_out) has 36 tail units (0.45 mA) into pairs of 48 um and keeps the inner cells'
    feedback, which gives 574 mVppd, 25.4 dB and 2.36 GHz at ss and 20.8 dB at ss_bcs.
 
+Active feedback below 0 dB
+   The active-feedback loop of every cell stayed below 0 dB (-3.4 dB in the inner cells and
+   -5.6 dB in the output cell at tt), so the feedback gave only a small part of the chain's
+   bandwidth. Its loop gain is the feedback pair's gm into the 286 ohm upper half of the
+   first load, times the second pair's gm into a 560 ohm output load, and a 4-finger pair on
+   0.2 mA gave about 0.6 of that. The inner cells' output loads are now 4.8 squares
+   (1.3 kohm) on half the tail current (36 units), and the freed current goes to the
+   feedback tail (26 units, 0.325 mA) into 6-finger devices. The loop reaches 2.8 dB at tt
+   and crosses 0 dB near 1.2 GHz with more than 100 degrees of phase margin.
+
+One cell at the output cell's sizes
+   The output cell's sizes in all three places (36 tail units, 48 um pairs, 1.9 squares) gave
+   22.5 dB and 2.11 GHz at ss, with the loop at -6.5 dB, because half the tail current into
+   the same load halves the second stage's gain in the inner cells. The longer loads above
+   are the fix.
+
+Feedback drains on x and y
+   With the feedback pair's drains on x and y instead of the taps, the loop doubled and the
+   chain gave 20.1 dB and 3.13 GHz at ss. The closed-loop gain was limited by the cells'
+   open-loop gain, not by the feedback's share, so more feedback only traded gain for
+   bandwidth. The pair stays at the taps, where its drains see half the swing.
+
+More first-stage current
+   M3 at 64 and 72 units gave 28.4 and 30.2 dB at ss but left the negative-capacitance tails
+   28 mV and -16 mV from saturation, because the larger drop puts x and y lower. M3 has 60
+   units, and the negative-capacitance pair is 8 fingers on 4-unit tails (50 uA), which
+   lowers its Vgs. The least margin is 70 mV at ss.
+
+Feedback peaking at ss_cold
+   A stronger loop (M9 at 28 units, 7-finger pair, 5.4-square loads) gave 2.84 GHz at ss but
+   2.0 dB of chain peaking at ss_cold, where the loop gain is highest (5.6 dB), and C1 at
+   4 um square gave 1.7 dB there. M9 has 26 units, the pair 6 fingers, and C1 is 3.5 um
+   square, which gives 1.2 dB at ss_cold.
+
+Wider input pair
+   M1 and M2 of 20 fingers gave 1.8 dB more gain at ss but 2.39 GHz, because their gate load
+   sits on the previous cell's 1.3 kohm output. They stay at 16 fingers.
+
+One cell too slow into the slicers
+   The new cell in all three places met the LA rows, but the lane at tt missed the model's
+   eye-height agreement (25.4 %: 1248 mVppd in the model against 996 in the transistors) and
+   the sampling offset (0.173 UI). With the feedback pair switched, the 1.3 kohm output with
+   the four slicers settles with a time constant near 0.2 ns, so a 1 GHz square reached
+   918 of the 1248 mVppd of the static curve, while the model limits on the static curve.
+   The output cell (la_cell_out) keeps the inner cells' devices but has 2.3-square loads on
+   72 tail units (0.9 mA) and 48 um pairs, which gives 1152 of 1241 mVppd at tt.
+   The current does not allow those sizes in all three cells (about 6.5 mA at tt).
+
+Limited delay longer than the small-signal delay
+   With either output cell, the lane at tt misses the sampling-offset row (0.179 UI with the
+   output cell of its own). The chain's small-signal group delay at 0.5 GHz is 184 ps (191 ps
+   before the loads were lengthened), but the 50 % crossing of a limited 1 GHz square comes
+   276 ps after the input's (227 ps before). Once a cell limits, its feedback pair is switched
+   and no longer widens the 1.3 kohm output's bandwidth, so the limited edges are later than
+   the model's, which limits on the static curve after the small-signal response. The
+   sampling point that the logic trains on the model is then about 0.1 UI early at the
+   transistors. Not fixed yet: the model would need the chain's limited delay, or the inner
+   loads would have to be shorter, at the cost of gain.
+
+Negative capacitance and active feedback, each taken out
+   The table gives the chain with C1 taken out, with the feedback pair's gates on the output
+   common mode (a replica of the pair keeps its gate load on the outputs), and with both.
+   The loop gain is the middle cell's at DC, and the phase margin is the least of the three
+   cells'. The figures are from ``make la-variants`` on commit 5f62048, driven through the
+   termination, the CTLE at code 0 and the DAC at code 32, and loaded with the four slicers.
+
+   ======= ============ ========= ========= ========== =========== ============
+   Corner  Variant      Gain (dB) BW (GHz)  Peak (dB)  Loop (dB)   Margin (deg)
+   ======= ============ ========= ========= ========== =========== ============
+   ss      as built     26.3      2.78      0.58       2.07        124
+   ss      C1 out       26.3      2.51      0.00       2.07        128
+   ss      feedback off 47.2      0.649     0.00       none        none
+   ss      both off     47.2      0.580     0.00       none        none
+   tt      as built     27.3      3.11      0.69       2.83        116
+   tt      C1 out       27.3      2.79      0.01       2.83        120
+   tt      feedback off 49.6      0.645     0.00       none        none
+   tt      both off     49.6      0.588     0.00       none        none
+   ======= ============ ========= ========= ========== =========== ============
+
+   The least phase margin at ff, ss_cold and ff_hot_low is 113, 103 and 152 degrees. At
+   ff_hot_low the output cell's loop stays below 0 dB (-0.10 dB at DC), and the inner cells'
+   reaches 0.5 dB, because the low-resistance passives shorten both loads and the hot
+   devices have less gm. The output cell's loop is the lowest at every corner, because its
+   load is half the inner cells'.
+
 Slicer
 ------
 
