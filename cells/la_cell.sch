@@ -19,7 +19,7 @@ T {matched to R1} 160 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=ty}
-T {16 fingers: gm 4.2 mS at 0.35 mA (3.7 mS at ss), for 20 dB of chain gain with the low-resistance corner at ss} -40 -190 0 0 0.2 0.2 {}
+T {16 fingers at 0.375 mA: 20 gave 1.8 dB more but 2.39 GHz at ss, their gate load on the previous output} -40 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {60 local units: 0.75 mA, the most that keeps the negative-capacitance tails 60 mV above saturation at ss} 60 10 0 0 0.2 0.2 {}
+T {60 local units: 0.75 mA, 72 left the negative-capacitance tails in triode at ss} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
@@ -53,7 +53,7 @@ T {matched to R3} 660 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
-T {18 fingers: the widest whose gate load on x still gives 2.6 GHz at ss, low vgs keeps its tail saturated} 460 -190 0 0 0.2 0.2 {}
+T {18 fingers: 24 gave 1 dB more but 0.2 GHz less at ss, low vgs keeps its tail saturated} 460 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
-T {6 fingers: 2 to 4 dB of loop gain into the tap at ss, tt and ff, with the tap halving their effect} 960 -190 0 0 0.2 0.2 {}
+T {6 fingers: 2 to 3 dB of loop gain at ss, tt and ff through the tap, which halves their effect} 960 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=ty}
 C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=outp}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {26 local units: 0.325 mA, the feedback share of the current that the output tail gave up} 1060 10 0 0 0.2 0.2 {}
+T {26 local units: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
-T {3.5 um square: 2.6 GHz at ss with peaking below 1.3 dB at ss_cold, where the loop gain is highest} 1560 210 0 0 0.2 0.2 {}
+T {3.5 um square: 4 um peaked 1.7 dB at ss_cold, where the loop gain is highest} 1560 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
