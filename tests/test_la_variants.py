@@ -143,3 +143,28 @@ def test_garbled_cell_fails():
     lines = la_variants.subckt(CELL.replace("XM8 tx outn", "XM8 tx outp"), "la_cell")
     with pytest.raises(la_variants.VariantError):
         la_variants.variant(lines, "la_cell_break", loop_break=True)
+
+
+CHAIN = CELL + """.subckt la inp inn outp outn vbn vdd vss
+x1 inp inn mid1p mid1n vbn vdd vss la_cell
+x2 mid1p mid1n mid2p mid2n vbn vdd vss la_cell
+x3 mid2p mid2n outp outn vbn vdd vss la_cell
+.ends
+"""
+
+
+def test_deck_of_a_chain():
+    print("a deck of every variant and loop-break copy from a three-cell chain")
+    text = la_variants.deck(CHAIN, "variants", [".include header.spice"])
+    assert text.startswith("variants\n")
+    for label in la_variants.VARIANTS:
+        assert f".subckt la_{label} inp inn outp outn vbn vdd vss" in text
+    assert "x2 mid1p mid1n mid2p mid2n vbn vdd vss test la_cell_built_break" in text
+    assert "let l_built_break_x2 = -v(xla_built_break_x2.mid2p,xla_built_break_x2.mid2n)" in text
+    assert "let l_built_break_x3 = -v(outp_built_break_x3,outn_built_break_x3)" in text
+
+
+def test_deck_without_chain_fails():
+    print("a netlist without the la chain is refused")
+    with pytest.raises(la_variants.VariantError):
+        la_variants.deck(CELL, "variants", [])
