@@ -12,8 +12,8 @@ LA_CELLS = $(patsubst cells/%.sch,build/sch/%.spice,$(wildcard cells/la_cell*.sc
 CHANNELS = build/channel/short.sp build/channel/long.sp
 LA_GDS = build/layout/la.gds
 
-.PHONY: all netlist channels lane model params eye test signoff plots crossed clean rtl train logic training-plot \
-	la-gds la-layout la-png
+.PHONY: all netlist channels lane model params eye test signoff plots crossed la-variants clean rtl train \
+	logic training-plot la-gds la-layout la-png
 
 all: netlist channels $(LA_GDS)
 
@@ -92,6 +92,16 @@ crossed: all
 	  signoff sim benches/crossed.toml $$0 --corner $$1 $$samples --out build/crossed/$$0.$$1 \
 	    > build/crossed/$$0.$$1.log 2>&1; status=$$?; \
 	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
+
+# the LA cell with its negative capacitance and its active feedback each taken out, and the
+# feedback loop broken, outside CI; the configuration includes the crossed corners
+LA_VARIANT_CORNERS = tt ss ff ss_cold ff_hot_low
+
+la-variants: all
+	@for corner in $(LA_VARIANT_CORNERS); do \
+	  signoff sim benches/la_variants.toml la_variants --corner $$corner \
+	    --out build/la_variants/$$corner || exit 1; \
+	done
 
 # synthesis to the kit's cells, failing on a latch, a multiple driver or a warning
 # ABC's note that a network it was handed holds no flip-flop is not about the design
