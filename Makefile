@@ -94,12 +94,13 @@ crossed: all
 	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
 
 # the LA cell with its negative capacitance and its active feedback each taken out, and the
-# feedback loop broken, outside CI; the configuration includes the crossed corners
+# feedback loop broken, outside CI; the configuration includes the crossed corners, and the
+# variants are made from the cells' schematics (an extracted chain has no cell to change)
 LA_VARIANT_CORNERS = tt ss ff ss_cold ff_hot_low
 
 la-variants: all
 	@for corner in $(LA_VARIANT_CORNERS); do \
-	  signoff sim benches/la_variants.toml la_variants --corner $$corner \
+	  signoff sim benches/la_variants.toml la_variants --corner $$corner --schematic \
 	    --out build/la_variants/$$corner || exit 1; \
 	done
 

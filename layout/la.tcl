@@ -5,17 +5,17 @@
 set devices {
     M1  nmos {x inp s1}     {32  0.13 16 1} =
     M2  nmos {y inn s1}     {32  0.13 16 1} =
-    M3  nmos {s1 vbl vss}   {224 0.5  28 1} =
+    M3  nmos {s1 vbl vss}   {240 0.5  30 1} =
     M4  nmos {outp x s2}    {36  0.13 18 1} {48  0.13 24 1}
     M5  nmos {outn y s2}    {36  0.13 18 1} {48  0.13 24 1}
-    M6  nmos {s2 vbl vss}   {280 0.5  35 1} {144 0.5  18 1}
-    M7  nmos {ty outp sf}   {8   0.13 4  1} =
-    M8  nmos {tx outn sf}   {8   0.13 4  1} =
-    M9  nmos {sf vbl vss}   {64  0.5  8  1} =
-    M10 nmos {tx y sa}      {14  0.35 7  1} =
-    M11 nmos {ty x sb}      {14  0.35 7  1} =
-    M12 nmos {sa vbl vss}   {24  0.5  3  1} =
-    M13 nmos {sb vbl vss}   {24  0.5  3  1} =
+    M6  nmos {s2 vbl vss}   {144 0.5  18 1} {288 0.5  36 1}
+    M7  nmos {ty outp sf}   {12  0.13 6  1} =
+    M8  nmos {tx outn sf}   {12  0.13 6  1} =
+    M9  nmos {sf vbl vss}   {104 0.5  13 1} =
+    M10 nmos {tx y sa}      {16  0.35 8  1} =
+    M11 nmos {ty x sb}      {16  0.35 8  1} =
+    M12 nmos {sa vbl vss}   {16  0.5  2  1} =
+    M13 nmos {sb vbl vss}   {16  0.5  2  1} =
     M14 nmos {nb vbn vss}   {4.6 0.5  1  1} =
     M17 nmos {vbl vbl vss}  {8   0.5  1  1} =
     M18 nmos {pb vbn nb}    {40  1    4  1} =
@@ -25,11 +25,11 @@ set devices {
     M20 pmos {vbl pb pd}    {20  1    2  1} =
     R1  rppd {vdd tx}       {1   0.84 1  1} =
     R2  rppd {vdd ty}       {1   0.84 1  1} =
-    R3  rppd {vdd outp}     {1   1.9  1  1} =
-    R4  rppd {vdd outn}     {1   1.9  1  1} =
+    R3  rppd {vdd outp}     {1   4.8  1  1} {1   2.3  1  1}
+    R4  rppd {vdd outn}     {1   4.8  1  1} {1   2.3  1  1}
     R5  rppd {tx x}         {1   0.84 1  1} =
     R6  rppd {ty y}         {1   0.84 1  1} =
-    C1  cmim {sa sb}        {4   4    1  1} =
+    C1  cmim {sa sb}        {3.5 3.5  1  1} =
 }
 
 # Rows from the bottom up, gates up (N) or down (S). A row with gates down shares its gate
@@ -167,9 +167,12 @@ proc pair_pattern {units} {
     return $pattern
 }
 
-# Draw one LA cell (la_cell or la_cell_out), place and route it from the tables
-proc draw_cell {cell} {
+# Draw one LA cell (la_cell or la_cell_out), place and route it from the tables; a row is at
+# least as tall as row_floor asks, and each row's own height goes to row_seen. With measure set
+# the cell is only sized: its device cells are made, but nothing of it is drawn
+proc draw_cell {cell {measure 0}} {
     global devices rows ports quiet geometry gap tap_width ntap_width track_space spine_space channel_margin
+    global row_floor row_seen
 
     # Read the sizes of this cell
     set table [dict create]
@@ -180,8 +183,10 @@ proc draw_cell {cell} {
     }
     puts "drawing $cell"
 
-    cellname create $cell
-    pushstack $cell
+    if {!$measure} {
+        cellname create $cell
+        pushstack $cell
+    }
 
     # Build every row's units: kind, cell, nets of the columns and gates, x offset
     set x_start [expr {1.0 + $ntap_width + $gap}]
@@ -385,9 +390,14 @@ proc draw_cell {cell} {
             set h [expr {[lindex $all 3] - [lindex $all 1]}]
             if {$h > $height} {set height $h}
         }
+        dict set row_seen $cell $c $height
+        if {[dict exists $row_floor $c] && [dict get $row_floor $c] > $height} {
+            set height [dict get $row_floor $c]
+        }
         lappend row_base [list $y [expr {$y + $height + 0.3}]]
         set y [expr {$y + $height + 0.3}]
     }
+    if {$measure} {return}
     set cell_top [expr {$y + 1.0}]
 
     # Place every unit: transistors by their diffusion, resistors by their poly, both against the
@@ -709,6 +719,17 @@ file mkdir [file dirname $output]
 units microns
 drc off
 
+# The two cells abut with their rails at one height: both are sized first, and then drawn with
+# each row as tall as the taller cell's
+set row_floor [dict create]
+set row_seen [dict create]
+draw_cell la_cell 1
+draw_cell la_cell_out 1
+foreach c [dict keys [dict get $row_seen la_cell]] {
+    set a [dict get $row_seen la_cell $c]
+    set b [dict get $row_seen la_cell_out $c]
+    dict set row_floor $c [expr {$a > $b ? $a : $b}]
+}
 set size(la_cell) [draw_cell la_cell]
 set size(la_cell_out) [draw_cell la_cell_out]
 
