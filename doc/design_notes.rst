@@ -383,6 +383,63 @@ Negative capacitance and active feedback, each taken out
    devices have less gm. The output cell's loop is the lowest at every corner, because its
    load is half the inner cells'.
 
+LA layout
+---------
+
+The chain is drawn by ``layout/la.tcl`` with the kit's Magic generators (``make la-gds``). One
+table at the top of the script holds every device's terminals and w, l, ng and m for la_cell and
+la_cell_out, and one procedure draws either cell: devices in rows, one metal-2 track a net in the
+channels between the rows, metal-1 stubs down to the tracks and metal-3 spines across the
+channels, supplies on 3 um metal-4 rails. M1/M2 are common-centroid (ABBA), M4/M5 common-centroid
+at 24 fingers and interdigitated at 18, M7/M8 and M10/M11 interdigitated. Both cells are sized
+before either is drawn, and each row is as tall as the taller cell's, so that their rails abut.
+``signoff run signoff/la.toml`` on commit 2bec15d passed drc (the kit's KLayout deck), lvs
+(netgen against build/sch/la.spice) and pex (capacitance only), with la.area_um2 = 20964 and
+la.wiring_fF = 1134 (every net, supplies included).
+
+Each signal net carries 24 to 30 fF of wiring (x1_x 26.6, mid1p 27.7, mid1n 30.4, outp 23.6,
+inp 6.3 fF), most of it coupling to the tail nodes s1 and s2 between finger columns, and 3.6 to
+5 fF between the two halves of a pair. The interstage estimates that the schematic chain carried
+before (10 fF a node) were low by a factor of about 2.5. On the chain alone (bench la of
+signoff/la.toml, an ideal CTLE-like source into the chain and the four slicers), the -3 dB
+bandwidth falls from 3.17, 2.84 and 3.42 GHz on the schematic (``signoff sim signoff/la.toml la
+--corner C --schematic``) to 2.31, 2.02 and 2.54 GHz extracted at tt, ss and ff, and the peaking
+from 0.60 to 0.42 dB at ss; the gain is unchanged. Behind the CTLE (bench la of the lane), the ss
+bandwidth falls from 2.78 to 1.99 GHz and the limited swing of a 1 GHz square from 1140 to 782
+mVppd, with the gain at 26.3 dB. The lane at tt on the extracted chain: see the README.
+
+M2.b notches
+   Via pads 0.01 um taller than 0.3 um tracks at a 0.51 um pitch left notches. Pads are no
+   wider than their track.
+
+M1.b and V1.b
+   Stubs of one net from the rows above and below landed 0.255 um apart. They share one pad
+   and one via.
+
+M4.d
+   The capacitor stack's metal-4 pads were below the minimum area. They are 0.4 um square.
+
+LU.b
+   NMOS in 30 to 40 um rows sat more than 20 um from a tie. Ties go after every group and in
+   the middle of groups wider than 15 um.
+
+No rppd in LVS
+   Magic leaves EXTBlock out of the GDS, so the kit's deck saw no resistors. layout/add_extblock.py
+   adds it over PolyRes, grown 0.18 um as the kit's cells draw it.
+
+First extracted bandwidth
+   The first layout (cells before the feedback was resized) reached 1.67 GHz at tt, so ss would
+   have missed the row. Source stubs ran beside the drains and p and n tracks lay side by side.
+   Sources are now on the outer columns, a pair's sources are strapped on metal 2 with one stub
+   at each end, signal tracks are nearest their rows with twice the space between two signal
+   tracks, and each unit of four fingers has one gate stub. That layout gave 1.80 GHz at ss on
+   the old cells.
+
+Rails of the two cells apart
+   The resized output cell's loads (2.3 squares) are shorter than the inner cells' (4.8), so the
+   resistor row, and every rail above it, sat lower in la_cell_out and the chain would not abut.
+   Both cells are sized first and drawn with the taller row.
+
 Slicer
 ------
 

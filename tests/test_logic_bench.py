@@ -20,7 +20,7 @@ def test_every_case_in_exactly_one_group():
     check_groups(GROUPS, CASES)
     names = [name for group in GROUPS for name in group]
     assert sorted(names) == sorted(CASES)
-    assert len(names) == len(set(names)) == 20
+    assert len(names) == len(set(names)) == 21
     assert len(GROUPS) == 4
 
 
@@ -59,7 +59,7 @@ def test_merge_prints_in_bench_order_from_any_result_order():
     assert lines[:len(CASES)] == [
         f"{name}: FAIL {name} check failed" if name in ("steady_zero", "retrain")
         else f"{name}: pass" for name in CASES]
-    assert lines[len(CASES):] == ["cases = 20", "failures = 2"]
+    assert lines[len(CASES):] == ["cases = 21", "failures = 2"]
 
 
 def test_merge_fails_on_a_missing_case():
