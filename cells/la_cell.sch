@@ -114,8 +114,8 @@ C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1720 100 0 1 {name=l60 lab=vss}
-T {3.5 um square: 4 um peaked 1.7 dB at ss_cold, where the loop gain is highest} 1560 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+T {2.5 um square: 3.5 um peaked 1.75 dB at ff_wcs (high-resistance passives), where the loop gain is highest} 1560 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}

@@ -29,7 +29,7 @@ set devices {
     R4  rppd {vdd outn}     {1   4.8  1  1} {1   2.3  1  1}
     R5  rppd {tx x}         {1   0.84 1  1} =
     R6  rppd {ty y}         {1   0.84 1  1} =
-    C1  cmim {sa sb}        {3.5 3.5  1  1} =
+    C1  cmim {sa sb}        {2.5 2.5  1  1} =
 }
 
 # Rows from the bottom up, gates up (N) or down (S). A row with gates down shares its gate
