@@ -332,6 +332,13 @@ Feedback peaking at ss_cold
    4 um square gave 1.7 dB there. M9 has 26 units, the pair 6 fingers, and C1 is 3.5 um
    square, which gives 1.2 dB at ss_cold.
 
+Feedback peaking at ff_wcs
+   The crossed corners on the extracted chain (``make crossed``'s la bench on commit 0a2900b)
+   found 1.64 dB of chain peaking at ff_wcs (fast devices, high-resistance passives, 0 C), and
+   the schematic 1.75 dB, where the loop reaches 5.2 dB: the corner was not among those the cell
+   was sized at. C1 of 3.0 and 2.5 um square gave 1.40 and 1.08 dB there on the schematic, and
+   2.75 and 2.72 GHz at ss. C1 is 2.5 um square.
+
 Wider input pair
    M1 and M2 of 20 fingers gave 1.8 dB more gain at ss but 2.39 GHz, because their gate load
    sits on the previous cell's 1.3 kohm output. They stay at 16 fingers.
@@ -361,24 +368,26 @@ Negative capacitance and active feedback, each taken out
    The table gives the chain with C1 taken out, with the feedback pair's gates on the output
    common mode (a replica of the pair keeps its gate load on the outputs), and with both.
    The loop gain is the middle cell's at DC, and the phase margin is the least of the three
-   cells'. The figures are from ``make la-variants`` on commit 5f62048, driven through the
-   termination, the CTLE at code 0 and the DAC at code 32, and loaded with the four slicers.
+   cells'. The figures are from ``make la-variants`` on commit 34ea5a6 (C1 2.5 um square),
+   driven through the termination, the CTLE at code 0 and the DAC at code 32, and loaded with
+   the four slicers, on the schematic.
 
    ======= ============ ========= ========= ========== =========== ============
    Corner  Variant      Gain (dB) BW (GHz)  Peak (dB)  Loop (dB)   Margin (deg)
    ======= ============ ========= ========= ========== =========== ============
-   ss      as built     26.3      2.78      0.58       2.07        124
+   ss      as built     26.3      2.72      0.19       2.07        126
    ss      C1 out       26.3      2.51      0.00       2.07        128
-   ss      feedback off 47.2      0.649     0.00       none        none
+   ss      feedback off 47.2      0.612     0.00       none        none
    ss      both off     47.2      0.580     0.00       none        none
-   tt      as built     27.3      3.11      0.69       2.83        116
+   tt      as built     27.3      3.02      0.26       2.83        118
    tt      C1 out       27.3      2.79      0.01       2.83        120
-   tt      feedback off 49.6      0.645     0.00       none        none
+   tt      feedback off 49.6      0.614     0.00       none        none
    tt      both off     49.6      0.588     0.00       none        none
    ======= ============ ========= ========= ========== =========== ============
 
-   The least phase margin at ff, ss_cold and ff_hot_low is 113, 103 and 152 degrees. At
-   ff_hot_low the output cell's loop stays below 0 dB (-0.10 dB at DC), and the inner cells'
+   On commit 5f62048 (C1 3.5 um square) the least phase margin at ff, ss_cold and ff_hot_low
+   was 113, 103 and 152 degrees, and on commit 34ea5a6 it is 97 degrees at ff_wcs, where the
+   loop reaches 5.2 dB. At ff_hot_low the output cell's loop stays below 0 dB (-0.10 dB at DC), and the inner cells'
    reaches 0.5 dB, because the low-resistance passives shorten both loads and the hot
    devices have less gm. The output cell's loop is the lowest at every corner, because its
    load is half the inner cells'.
