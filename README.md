@@ -88,6 +88,13 @@ from 39.9 ns; the lane now compares words from 44 ns).
 `make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
+![LA chain layout](doc/la_layout.png)
+
+The LA chain above (three cells, the output cell on the right; inputs on the left, outputs on
+the right, supplies on the top and bottom rails) was drawn by `make la-png` from the GDS that
+`make la-gds` writes, on commit 34ea5a6: 20964 um2, DRC clean on the kit's deck and matched by
+netgen against its schematic (`signoff run signoff/la.toml`).
+
 ![Training trace, long channel, tt, +200 ppm](doc/training_long_tt.png)
 
 The training trace above was drawn by `make training-plot`: the logic trains against the model
@@ -107,11 +114,13 @@ make test
 whole transistor lane through the long channel at the typical corner. `make test` runs the
 project's own tests (pytest) on the measurement code, the channels and the transmitter.
 
-You need the tools that the machine image provides: ngspice, xschem, Icarus Verilog, Yosys, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb
+You need the tools that the machine image provides: ngspice, xschem, Magic, netgen, KLayout,
+Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb
 among them), and `signoff`. `signoff` is the
 project's sign-off tool, and the project needs it. `signoff run signoff/lane.toml` judges every
-row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
+row of the specification at every corner, with the LA chain extracted from its layout, and
+`signoff run signoff/la.toml` judges the drawn chain itself (DRC, LVS, extraction and its
+bandwidth). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 
 ## Make targets
@@ -120,16 +129,20 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `make netlist` | netlists every cell in `cells/` into `build/sch/` |
 | `make channels` | writes the short and long channel subcircuits into `build/channel/` |
-| `make lane CORNER=tt CHANNEL=long` | block runs, training of the logic on the model at 0 ppm, and the whole transistor lane on the trained codes at one corner (`CHANNEL=short` runs the short channel) |
+| `make lane CORNER=tt CHANNEL=long` | block runs, training of the logic on the model at 0 ppm, and the whole transistor lane on the trained codes at one corner (`CHANNEL=short` runs the short channel), with the LA chain extracted from its layout (`SOURCE=schematic` takes its schematic), in `build/lane/SOURCE.CHANNEL.CORNER/` |
 | `make model CORNER=tt` | block runs, training at +-200 ppm on both channels, retraining after a channel swap and the BER estimate, all on the model |
 | `make params` | the model bench at tt, then a copy of its parameter file to `tests/cases/params_tt.json` |
-| `make eye SOURCE=model\|schematic CORNER=tt` | LA output eye of the last model or lane run at that corner, drawn into `build/` (`CHANNEL=short` for the short channel) |
+| `make eye SOURCE=model\|schematic\|extracted CORNER=tt` | LA output eye of the last model run, or of the last `make lane` with that SOURCE, at that corner, drawn into `build/` (`CHANNEL=short` for the short channel) |
+| `make la-gds` | draws the LA chain with Magic (`layout/la.tcl`, the kit's device generators) into `build/layout/la.gds`; `make all` draws it when the script has changed |
+| `make la-layout` | the drawing, then `signoff run signoff/la.toml` (the kit's DRC, netgen LVS, capacitance extraction and the chain's bandwidth at tt, ss and ff) and the lane at tt on the long channel with the extracted chain |
+| `make la-png` | the layout plot `doc/la_layout.png`, drawn by KLayout in batch |
+| `make la-variants` | the LA chain as built, with its negative capacitance out, with its active feedback out and with both, and each cell's feedback loop broken for its loop gain and phase margin, at tt, ss, ff, ss_cold and ff_hot_low, on the schematic, outside CI |
 | `make rtl` | synthesis of the logic to the kit's standard cells with Yosys, failing on a latch, a multiple driver or a warning |
 | `make train CHANNEL=short\|long` | the logic's sequencer against the model at tt (`tests/cases/params_tt.json`), at +200 and -200 ppm, printing the codes found and the training time |
 | `make logic` | the logic bench (cocotb on Icarus), every case, in four Icarus runs side by side on one build |
 | `make training-plot` | a training at tt on the long channel, and its trace as `doc/training_long_tt.png` |
 | `make test` | the project's own tests |
-| `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
+| `make signoff` | `signoff run signoff/lane.toml`, every row at every corner (CI also runs `signoff/la.toml`) |
 | `make plots` | the channel loss plot |
 | `make crossed` | the ctle, la, model and offset benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors, slow at high supply), and the whole lane at ss_cold, outside CI, several runs side by side (`CROSSED_JOBS=4`) |
 
@@ -143,6 +156,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `benches/` | ngspice block benches, and the lane script with its block runs and measurements |
 | `model/` | the link model: linear chain, bit-by-bit and statistical |
 | `rtl/` | the training logic in SystemVerilog |
+| `layout/` | the Magic script that draws the LA chain, and its GDS and plot helpers |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | project tests, the logic bench under `tests/logic/`, planted faults under `tests/faults/`; `tests/cases/` holds inputs the project writes |
 | `doc/` | design review, design notes, crossed corners, the logic's and the model's guides, and plots |
