@@ -17,8 +17,9 @@ ff_wcs       ff      1.26 V   0 C     slow (wcs)
 ss_high      ss      1.26 V   105 C   slow (wcs)
 ============ ======= ======== ======= ===========
 
-Every figure below is from the schematic. The CTLE and LA benches cover rx_term, bias,
-ctle_stage, la_cell and la_cell_out. The model bench's code sweep covers pi at its real loads
+The figures below are from the schematic except the last LA table and the last offset figures,
+which are on the LA chain extracted from its layout. The CTLE and LA benches cover rx_term, bias,
+ctle_stage and the LA chain (la_cell and la_cell_out). The model bench's code sweep covers pi at its real loads
 (slicers, demux and divider). The offset bench covers offset_dac and the data slicers in the whole front end.
 
 CTLE and LA
@@ -101,6 +102,26 @@ with the CTLE and the DAC at code 0. The chain gives 0.8 dB of gain above the 20
 ss_bcs and 0.06 GHz of bandwidth above the 2.3 GHz aimed for at ss, which is what the wiring of
 the drawn chain may take. The chain takes 5.71 mA at tt against 5.64 mA, because the 0.43 mA
 that the output tail gives back goes into the feedback and negative-capacitance tails.
+
+The fourth table is on the LA chain extracted from its layout, after the active feedback was
+given its share (loop gain above 0 dB) and C1 was cut to 2.5 um square, from ``signoff sim
+benches/crossed.toml la --corner C`` on commit d3ceb3a. The chain now takes its layout from the
+configuration, so the figures are extracted; tt, ss and ff are in the README, from CI.
+
+============ ======= ====== ======= ======== =========== =======
+Corner       LA gain LA BW  Peaking Swing    LA          LA
+             (dB)    (GHz)  (dB)    (mVppd)  margin      (mA)
+============ ======= ====== ======= ======== =========== =======
+ss_cold      28.8    2.23   0.61    697      97 mV       4.80
+ff_hot_low   24.2    2.02   0.00    989      68 mV       6.14
+ss_bcs       23.1    1.87   0.00    863      111 mV      5.35
+ff_wcs       30.3    2.55   1.14    898      138 mV      6.00
+ss_high      27.2    2.08   0.28    871      151 mV      5.63
+============ ======= ====== ======= ======== =========== =======
+
+Every LA row holds at every crossed corner. Before C1 was cut (3.5 um square, commit 0a2900b),
+the chain peaked 1.64 dB at ff_wcs, where the feedback loop reaches 5.2 dB. The least bandwidth
+is at ss_bcs (1.87 GHz), where the low-resistance passives shorten the loads.
 
 Interpolator
 ------------
@@ -209,5 +230,16 @@ once on each data slicer and trims halfway between the two codes (commit 8e01189
 the code between them still leaves one slicer between one and two steps from its flip. The bias
 start-up capacitor of commit 739322f draws the samples anew once more, and in the clean-clone CI
 run of commit 9252018 every sample holds (1.72, 1.77 and 1.71 mV at worst at tt, ss and ff). The
-margin is thin by design, and the crossed corners, not yet rerun with the new trim, stay on the
-pending list until the data slicers' own offset comes down.
+margin is thin by design.
+
+With the resized LA cells, C1 at 2.5 um square and the chain extracted from its layout (commit
+d3ceb3a), the offset bench gave 1.61 mV at tt and 1.50 mV at ss at worst over 20 samples
+(``signoff sim signoff/lane.toml offset --corner C``), and two samples each at the crossed
+corners (``signoff sim benches/crossed.toml offset --corner C --samples 2``) gave 1.07 mV at
+ss_cold, **2.05 mV** at ff_hot_low, **2.58 mV** at ss_bcs, 1.32 mV at ff_wcs and 1.53 mV at
+ss_high, with the trim halfway between the data slicers. The two corners with low-resistance
+passives, where the chain's gain is lowest (24.2 and 23.1 dB), still miss, for the cause above;
+they stay on the pending list. The cover row (offset before trim, mean plus or minus 3 sigma
+over the DAC half range) misses at ff_wcs and ss_cold: 0.80 and 0.81 against the 0.75 bar, from
+two samples each, whose sigma says little of 3 sigma; the 20-sample runs read 0.50 and 0.49 at tt
+and ss. Both misses stay on the pending list until those corners are run with 20 samples.
