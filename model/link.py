@@ -24,6 +24,8 @@ class FrontEnd:
     receiver at the pads. c_tx: pad and ESD capacitance a side at the
     transmitter. la_x, la_y: static LA transfer (V differential).
     ctle_x, ctle_y[stage][code]: static transfer of each CTLE stage.
+    la_limited_delay_s: delay of the limited LA chain over its linear
+    response and static curve (None in a file of version 2 or older).
     """
     freqs: np.ndarray
     h_ctle: dict
@@ -35,6 +37,7 @@ class FrontEnd:
     la_y: np.ndarray
     ctle_x: np.ndarray
     ctle_y: tuple
+    la_limited_delay_s: float = None
 
 
 def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
@@ -90,8 +93,24 @@ def la_output(name, front, code, bits, periods=2, la=True):
     v2 = ctle_static(front, 1, code, filtered(v1, h2 / np.abs(h2[0])))
     if not la:
         return t, v2
+    # LA response, curve and limited delay
     h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    return t, la_static(front, filtered(v2, h_la))
+    v_la = la_static(front, filtered(v2, h_la))
+    return t, delayed(t, v_la, la_delay(front))
+
+
+def delayed(t, v, tau):
+    """Periodic waveform v on the uniform grid t, delayed by tau."""
+    period = t.size * (t[1] - t[0])
+    return np.interp(t - tau, t, v, period=period)
+
+
+def la_delay(front):
+    """Limited delay of the LA chain (s); a file without it fails."""
+    if front.la_limited_delay_s is None:
+        raise parameters.ParamsError("the parameter file holds no limited LA delay (version 2 "
+                                     "or older); run the corner's block runs again")
+    return front.la_limited_delay_s
 
 
 def eye_at(name, front, code, bits, la=True):
@@ -114,6 +133,8 @@ def front_end(params):
                     c_tx=float(ac["c_tx_f"]),
                     la_x=np.asarray(params["la_static"]["x_v"], dtype=float),
                     la_y=np.asarray(params["la_static"]["y_v"], dtype=float),
+                    la_limited_delay_s=(float(params["la_delay"]["limited_delay_s"])
+                                        if parameters.has_la_delay(params) else None),
                     **ctle_curves(params))
 
 
@@ -132,13 +153,23 @@ def chain(name, front, code, grid, la=True):
     """Linear chain from the transmitter's open-circuit voltage to the LA input.
 
     With la, the LA's normalised response is included, so the LA's static
-    curve applied afterwards gives its output. Without it, the result is the
-    CTLE output.
+    curve applied afterwards gives its output but for the limited delay,
+    which pulse_response adds. Without it, the result is the CTLE output.
     """
     h = pad_transfer(name, front, grid) * _interp_complex(front.freqs, front.h_ctle[code], grid)
     if la:
         h = h * _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
     return h
+
+
+def la_response(front, grid):
+    """LA's normalised linear response with its limited delay.
+
+    A delay commutes with the static curve, so the delay that follows the
+    curve can be taken here, ahead of it.
+    """
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    return h_la * np.exp(-2j * np.pi * grid * la_delay(front))
 
 
 def first_stage_chain(name, front, code, grid):
@@ -158,7 +189,7 @@ def stage_taps(front, code, dt, stage="second", tail=1e-4, longest=8e-9):
     if stage == "second":
         h = _interp_complex(front.freqs, front.h_ctle[code] / front.h_ctle1[code], grid)
     elif stage == "la":
-        h = _interp_complex(front.freqs, front.h_la, grid)
+        h = la_response(front, grid)
     else:
         raise ValueError(f"unknown stage {stage}")
     taps = np.fft.irfft(h / np.abs(h[0]), count)
@@ -176,7 +207,8 @@ def stage_taps(front, code, dt, stage="second", tail=1e-4, longest=8e-9):
 def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True, first=False):
     """Response of the chain to one bit of +TX_SWING / 2 whose leading 50 % crossing is at t = 0.
 
-    With first, the chain ends at the first CTLE stage's curve. Returns (t, p)
+    With la, the LA's limited delay is included. With first, the chain ends
+    at the first CTLE stage's curve. Returns (t, p)
     on a grid of dt that covers the bulk delay and the tail.
     """
     if span is None:
@@ -186,6 +218,8 @@ def pulse_response(name, front, code, dt=UI / POINTS, span=None, la=True, first=
     spectrum = (TX_SWING / 2 * rlgc.pulse_spectrum(grid, UI, TX_EDGE)
                 * np.exp(1j * np.pi * grid * TX_EDGE))
     h = first_stage_chain(name, front, code, grid) if first else chain(name, front, code, grid, la)
+    if la and not first:
+        h = h * np.exp(-2j * np.pi * grid * la_delay(front))
     p = np.fft.irfft(spectrum * h, count) / dt
     return np.arange(count) * dt, p
 
@@ -194,6 +228,77 @@ def la_static(front, v_in):
     """LA output for an LA input, from the static curve."""
     return np.interp(v_in, front.la_x, front.la_y)
 
+
+
+def square_wave(t, amplitude_v, period, edge, start):
+    """Differential square wave of amplitude_v peak to peak, as ngspice's pulse source gives it.
+
+    It sits low until start, rises over edge, and falls half a period after
+    it rose.
+    """
+    phase = (np.asarray(t, dtype=float) - start) % period
+    up = np.clip(phase / edge, 0.0, 1.0)
+    down = np.clip((phase - period / 2) / edge, 0.0, 1.0)
+    level = np.where(np.asarray(t) < start, 0.0, up - down)
+    return amplitude_v * (level - 0.5)
+
+
+def la_linear_delays(front, amplitude_v, period, edge, points=512):
+    """Crossing delays (rising, falling) of the model's LA without its limited delay.
+
+    The input is a square wave at the LA input, and the LA is its
+    normalised response and its static curve, in steady state.
+    """
+    dt = period / points
+    t = np.arange(2 * points) * dt
+    v_in = square_wave(t, amplitude_v, period, edge, 0.0)
+    grid = np.fft.rfftfreq(t.size, dt)
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    v_out = la_static(front, np.fft.irfft(np.fft.rfft(v_in) * h_la, n=t.size))
+    return crossing_delays(t, v_in, v_out, inverting=la_inverts(front))
+
+
+def la_inverts(front):
+    """Whether the LA's static curve, with the sign of its linear response at DC, inverts."""
+    slope = np.sign(front.la_y[-1] - front.la_y[0]) * np.sign(front.h_la[0].real)
+    return bool(slope < 0)
+
+
+def crossing_delays(t, v_in, v_out, start=0.0, inverting=False):
+    """Mean delay (s) from each zero crossing of v_in after start to the next of v_out.
+
+    Returns the means after rising and after falling input crossings. Each
+    input crossing but the last must be followed by exactly one output
+    crossing before the next input crossing, in the same sense unless
+    inverting. A delay of more than half a period would otherwise pass for
+    an inverted output.
+    """
+    t = np.asarray(t, dtype=float)
+    v_in, v_out = np.asarray(v_in, dtype=float), np.asarray(v_out, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v_in.shape != t.shape or v_out.shape != t.shape:
+        raise eye.MeasureError("crossing delays need matching 1-D time and value arrays")
+    if not (np.all(np.isfinite(v_in)) and np.all(np.isfinite(v_out))):
+        raise eye.MeasureError("crossing delays: a waveform holds a non-finite value")
+    inputs, rising = crossings(t, v_in)
+    outputs, output_rising = crossings(t, v_out)
+    keep = inputs >= start
+    inputs, rising = inputs[keep], rising[keep]
+    if inputs.size < 3:
+        raise eye.MeasureError("the input has fewer than three crossings after the start")
+
+    delays = {True: [], False: []}
+    for k in range(inputs.size - 1):
+        inside = np.nonzero((outputs > inputs[k]) & (outputs <= inputs[k + 1]))[0]
+        if inside.size != 1:
+            raise eye.MeasureError(f"the output crosses {inside.size} times between the input "
+                                   f"crossings at {inputs[k]:.4e} and {inputs[k + 1]:.4e} s")
+        if (output_rising[inside[0]] == rising[k]) == inverting:
+            raise eye.MeasureError(f"the output crossing at {outputs[inside[0]]:.4e} s is not "
+                                   f"in the {'inverted' if inverting else 'same'} sense to the input's")
+        delays[bool(rising[k])].append(outputs[inside[0]] - inputs[k])
+    if not delays[True] or not delays[False]:
+        raise eye.MeasureError("crossing delays need rising and falling input crossings")
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
 
 
 def ctle_static(front, stage, code, v_in):

@@ -6,9 +6,11 @@ import pathlib
 
 import numpy as np
 
-FORMAT = "flatgain_rx model parameters, version 2"
-# version 1 has no CTLE stage curves; it still serves the bit-by-bit lane, whose CTLE is linear
-FORMATS = (FORMAT, "flatgain_rx model parameters, version 1")
+FORMAT = "flatgain_rx model parameters, version 3"
+# version 1 has no CTLE stage curves and version 2 no limited LA delay; both still load, but
+# the model's LA output needs the delay
+FORMATS = (FORMAT, "flatgain_rx model parameters, version 2",
+           "flatgain_rx model parameters, version 1")
 SLICERS = ("d0", "d1", "e0", "e1")
 PHASE_TABLES = ("data_rise_s", "data_fall_s", "edge_rise_s", "edge_fall_s")
 
@@ -50,6 +52,12 @@ CTLE_SHAPE = {
     ("ctle_static", "y2_v"): ("ctle", 8),
 }
 
+# entries of version 3 alone
+LA_DELAY_SHAPE = {
+    ("la_delay", "limited_delay_s"): 1,
+    ("la_delay", "source"): "text",
+}
+
 
 class ParamsError(ValueError):
     pass
@@ -71,7 +79,8 @@ def check(params):
     """Raise ParamsError unless params holds every entry with its shape and finite values."""
     if not isinstance(params, dict) or params.get("format") not in FORMATS:
         raise ParamsError(f"not a parameter file of the format '{FORMAT}'")
-    shapes = SHAPE | (CTLE_SHAPE if has_ctle_curves(params) else {})
+    shapes = (SHAPE | (CTLE_SHAPE if has_ctle_curves(params) else {})
+              | (LA_DELAY_SHAPE if has_la_delay(params) else {}))
     freqs = None
     for (group, name), shape in shapes.items():
         if not isinstance(params.get(group), dict) or name not in params[group]:
@@ -121,10 +130,16 @@ def check(params):
     for name in ("data_latency_s", "edge_latency_s"):
         if not 0 < params["pi"][name] < 20e-9:
             raise ParamsError(f"pi.{name} out of range")
+    if has_la_delay(params) and not abs(params["la_delay"]["limited_delay_s"]) < 1e-9:
+        raise ParamsError("la_delay.limited_delay_s must lie within one clock period of zero")
     return params
 
 
 def has_ctle_curves(params):
+    return params.get("format") in FORMATS[:2]
+
+
+def has_la_delay(params):
     return params.get("format") == FORMAT
 
 
