@@ -3,7 +3,7 @@
 import numpy as np
 
 from benches import bench, measure, pi_sweep, spice
-from model import params
+from model import link, params
 
 AC_START = 10e6
 AC_STOP = 20e9
@@ -14,6 +14,13 @@ APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
 CTLE_DC_SPAN = 0.8
 CTLE_DC_STEP = 0.005
+# limited as by the CTLE output eye on the long channel, and well inside the linear range
+LA_STEP_AMPLITUDES = {"limited": 0.36, "linear": 0.01}
+LA_STEP_PERIOD = 1e-9
+LA_STEP_EDGE = 60e-12
+LA_STEP_START = 0.5e-9
+LA_STEP_SETTLE = 1.5e-9
+LA_STEP_STOP = 4.5e-9
 
 
 def run_ac(corner):
@@ -131,6 +138,70 @@ def read_la_dc(corner):
     table = spice.read_table(corner.folder / "la_dc.txt", ["y"])
     # differential input is twice the swept source
     return 2 * table["x"], table["y"]
+
+
+def la_step_deck(corner, common_mode):
+    """Deck of the LA chain's crossing delay on a 1 GHz square wave, limited and linear.
+
+    Each amplitude drives a chain of its own, with its own bias and
+    reference, loaded by four slicers. Their clocks are held high as in the
+    AC run, so that the chain's linear response and this run see one load.
+    """
+    deck = corner.preamble("la crossing delay, limited and linear")
+    deck += bench.supply(corner.vdd)
+    deck += "vclk clk 0 {vdd}\n"
+    low_time = LA_STEP_PERIOD / 2 - LA_STEP_EDGE
+    for name, amplitude in LA_STEP_AMPLITUDES.items():
+        reference = "iref" if name == "limited" else f"iref_{name}"
+        if reference != "iref":
+            deck += f"i{reference} vdd {reference} 50u\nr{reference} vdd {reference} 1meg\n"
+        deck += f"xb_{name} {reference} vbn_{name} vbp_{name} vdd 0 bias\n"
+
+        # differential square wave about the CTLE's output common mode
+        deck += (f"vcm_{name} cm_{name} 0 {common_mode:.4f}\n"
+                 f"vid_{name} ip_{name} cm_{name} pulse({-amplitude / 4:.5f} {amplitude / 4:.5f} "
+                 f"{LA_STEP_START:.4e} {LA_STEP_EDGE:.4e} {LA_STEP_EDGE:.4e} {low_time:.4e} "
+                 f"{LA_STEP_PERIOD:.4e})\n"
+                 f"ein_{name} in_{name} cm_{name} ip_{name} cm_{name} -1\n")
+        deck += f"xla_{name} ip_{name} in_{name} op_{name} on_{name} vbn_{name} vdd 0 la\n"
+        for slicer in params.SLICERS:
+            deck += (f"xs{slicer}_{name} op_{name} on_{name} clk q{slicer}_{name} "
+                     f"qb{slicer}_{name} vdd 0 slicer\n")
+    deck += bench.TRAN_OPTIONS
+    columns = la_step_columns()
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran 20p {LA_STEP_STOP:.4e}"]
+    for name in LA_STEP_AMPLITUDES:
+        control += [f"let in_{name} = v(ip_{name}) - v(in_{name})",
+                    f"let out_{name} = v(op_{name}) - v(on_{name})"]
+    control += [f"wrdata la_step.txt {' '.join(columns)}", ".endc", ".end"]
+    path = corner.folder / "la_step.sp"
+    path.write_text(deck + "\n".join(control) + "\n")
+    return path
+
+
+def la_step_columns():
+    return [f"{side}_{name}" for name in LA_STEP_AMPLITUDES for side in ("in", "out")]
+
+
+def read_la_step(corner, inverting=False):
+    """Crossing delays (rising, falling) of the LA chain at each amplitude, after settling."""
+    table = spice.read_table(corner.folder / "la_step.txt", la_step_columns())
+    return {name: link.crossing_delays(table["x"], table[f"in_{name}"], table[f"out_{name}"],
+                                       start=LA_STEP_SETTLE, inverting=inverting)
+            for name in LA_STEP_AMPLITUDES}
+
+
+def la_limited_delay(front, measured):
+    """Delay of the limited chain over the model's linear path on the same square wave.
+
+    Returns the delay and the model's crossing delays (rising, falling) at
+    each amplitude.
+    """
+    linear = {name: link.la_linear_delays(front, amplitude, LA_STEP_PERIOD, LA_STEP_EDGE)
+              for name, amplitude in LA_STEP_AMPLITUDES.items()}
+    delay = float(np.mean(measured["limited"]) - np.mean(linear["limited"]))
+    return delay, linear
 
 
 def ctle_dc_deck(corner, operating):
@@ -263,13 +334,15 @@ def parameters(corner, swept=None):
     """
     print("front end ac at 8 boost codes, DAC at codes 0, 32 and 63", flush=True)
     freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, operating = run_ac(corner)
-    print("la and ctle static transfers, slicer aperture and the interpolator code sweep in "
-          f"{len(pi_sweep.PIECES)} pieces, side by side", flush=True)
+    print("la static transfer and crossing delay, ctle static transfers, slicer aperture and "
+          f"the interpolator code sweep in {len(pi_sweep.PIECES)} pieces, side by side",
+          flush=True)
     la_deck = la_dc_deck(corner, operating["ctle_cm_v"])
+    step_deck = la_step_deck(corner, operating["ctle_cm_v"])
     ctle_deck = ctle_dc_deck(corner, operating)
     slicer_path, schedule, slope = slicer_deck(corner, operating["la_cm_v"])
     made = pi_sweep.decks(corner, operating["la_cm_v"])
-    spice.run_many([la_deck, ctle_deck, slicer_path] + [path for path, _, _ in made],
+    spice.run_many([la_deck, step_deck, ctle_deck, slicer_path] + [path for path, _, _ in made],
                    corner.folder)
     la_x, la_y = read_la_dc(corner)
     ctle_x, ctle_y1, ctle_y2 = read_ctle_dc(corner)
@@ -280,6 +353,19 @@ def parameters(corner, swept=None):
     pi = pi_sweep.tables(pieces, corner.vdd)
     pi.update(pi_sweep.word_clock(pieces[0].table, corner.vdd, pieces[0].arrivals[1]))
     step, zero = dac_steps(operating)
+
+    # limited delay of the LA over the model's linear path
+    shape = link.FrontEnd(freqs=freqs, h_ctle=h_ctle, h_ctle1=h_ctle1, h_la=h_la, z_in=z_in,
+                          c_tx=c_tx, la_x=la_x, la_y=la_y, ctle_x=ctle_x,
+                          ctle_y=(ctle_y1, ctle_y2))
+    measured = read_la_step(corner, link.la_inverts(shape))
+    limited_delay, linear = la_limited_delay(shape, measured)
+    for name, amplitude in LA_STEP_AMPLITUDES.items():
+        print(f"la crossing delay at {amplitude * 1e3:.0f} mVppd, rising and falling: "
+              f"transistors {measured[name][0] * 1e12:.1f} and {measured[name][1] * 1e12:.1f} ps, "
+              f"model's linear path {linear[name][0] * 1e12:.1f} and "
+              f"{linear[name][1] * 1e12:.1f} ps", flush=True)
+    print(f"la limited delay over the linear path: {limited_delay * 1e12:.1f} ps", flush=True)
     values = {
         "format": params.FORMAT,
         "generated": (f"generated by python3 -m benches.corner from the block runs at corner "
@@ -293,6 +379,15 @@ def parameters(corner, swept=None):
                "ctle1_re": [h_ctle1[code].real for code in range(8)],
                "ctle1_im": [h_ctle1[code].imag for code in range(8)]},
         "la_static": {"x_v": la_x, "y_v": la_y},
+        "la_delay": {
+            "limited_delay_s": limited_delay,
+            "source": (f"mean crossing delay of the LA chain into four slicers on a 1 GHz "
+                       f"square wave of {LA_STEP_AMPLITUDES['limited'] * 1e3:.0f} mVppd with "
+                       f"{LA_STEP_EDGE * 1e12:.0f} ps edges, less that of the model's linear "
+                       "response and static curve on the same wave"),
+            "amplitudes_vppd": list(LA_STEP_AMPLITUDES.values()),
+            "transistor_delays_s": [list(measured[name]) for name in LA_STEP_AMPLITUDES],
+            "linear_delays_s": [list(linear[name]) for name in LA_STEP_AMPLITUDES]},
         "ctle_static": {"x_v": ctle_x, "y1_v": ctle_y1, "y2_v": ctle_y2},
         "slicer": {"names": list(params.SLICERS), "aperture_s": [aperture_s] * 4,
                    "offset_v": [offset_v] * 4},
