@@ -1,9 +1,12 @@
 """Block-run measurements: slicer aperture and offset"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from benches import frontend, measure
+from benches import frontend, measure, spice
+from model import link
 
 PERIOD = 1e-9
 
@@ -44,3 +47,101 @@ def test_aperture_and_offset_from_ramps():
     assert found == pytest.approx(aperture, abs=3e-12)
     assert found_offset == pytest.approx(offset, abs=3e-3)
     assert found_offset > 0
+
+
+def delayed_square(t, rise_s, fall_s, amplitude_v=0.6, edge=40e-12, periods=8):
+    """Square wave whose rising and falling crossings follow the bench's input by rise_s, fall_s."""
+    first = frontend.LA_STEP_START + frontend.LA_STEP_EDGE / 2
+    times, levels = [0.0], [-amplitude_v / 2]
+    for k in range(periods):
+        for centre, low, high in ((first + k * PERIOD + rise_s, -1, 1),
+                                  (first + k * PERIOD + PERIOD / 2 + fall_s, 1, -1)):
+            times += [centre - edge / 2, centre + edge / 2]
+            levels += [low * amplitude_v / 2, high * amplitude_v / 2]
+    return np.interp(t, times, levels)
+
+
+def bench_input(t, amplitude_v=0.36):
+    return link.square_wave(t, amplitude_v, frontend.LA_STEP_PERIOD, frontend.LA_STEP_EDGE,
+                            frontend.LA_STEP_START)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(200.0, 260.0), (260.0, 200.0)])
+def test_crossing_delays_known(rise_ps, fall_ps):
+    print(f"output crossing {rise_ps:.0f} ps after rising and {fall_ps:.0f} ps after falling inputs")
+    t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
+    v_in = bench_input(t)
+    v_out = delayed_square(t, rise_ps * 1e-12, fall_ps * 1e-12)
+    found = link.crossing_delays(t, v_in, v_out, start=frontend.LA_STEP_SETTLE)
+    assert np.array(found) * 1e12 == pytest.approx([rise_ps, fall_ps], abs=0.1)
+    inverted = link.crossing_delays(t, v_in, -v_out, start=frontend.LA_STEP_SETTLE,
+                                    inverting=True)
+    assert np.array(inverted) * 1e12 == pytest.approx([rise_ps, fall_ps], abs=0.1)
+
+
+@pytest.mark.parametrize("damage", ["flat_output", "flat_input", "glitch", "mixed_sense",
+                                    "inverted", "short_output", "late_start", "nan"])
+def test_crossing_delays_reject_a_garbled_run(damage):
+    t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
+    v_in = bench_input(t)
+    v_out = delayed_square(t, 250e-12, 250e-12)
+    if damage == "flat_output":
+        v_out = np.full(t.size, 0.3)
+    elif damage == "flat_input":
+        v_in = np.full(t.size, -0.18)
+    elif damage == "glitch":
+        v_out[(t > 2.9e-9) & (t < 2.91e-9)] *= -1
+    elif damage == "mixed_sense":
+        v_out = np.where(t > 3e-9, -v_out, v_out)
+    elif damage == "inverted":
+        v_out = -v_out
+    elif damage == "short_output":
+        v_out = v_out[:-10]
+    elif damage == "late_start":
+        v_out = delayed_square(t, 600e-12, 600e-12)
+    elif damage == "nan":
+        v_out[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        link.crossing_delays(t, v_in, v_out, start=frontend.LA_STEP_SETTLE)
+
+
+def write_step_table(folder, columns, t, waves):
+    lines = [" ".join(["time"] + columns)]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(t, *waves)]
+    (folder / "la_step.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_read_la_step_known(tmp_path):
+    print("limited chain 280 and 300 ps, linear chain 190 and 185 ps")
+    t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
+    waves = [bench_input(t), delayed_square(t, 280e-12, 300e-12),
+             bench_input(t, 0.01), delayed_square(t, 190e-12, 185e-12)]
+    assert frontend.la_step_columns() == ["in_limited", "out_limited", "in_linear", "out_linear"]
+    write_step_table(tmp_path, frontend.la_step_columns(), t, waves)
+    found = frontend.read_la_step(SimpleNamespace(folder=tmp_path))
+    assert np.array(found["limited"]) * 1e12 == pytest.approx([280, 300], abs=0.1)
+    assert np.array(found["linear"]) * 1e12 == pytest.approx([190, 185], abs=0.1)
+
+
+def test_read_la_step_rejects_a_missing_or_wrong_table(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    with pytest.raises(spice.SpiceError):
+        frontend.read_la_step(corner)
+    t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
+    write_step_table(tmp_path, ["in_limited", "out_limited", "in_linear"], t,
+                     [bench_input(t), delayed_square(t, 280e-12, 300e-12), bench_input(t, 0.01)])
+    with pytest.raises(spice.SpiceError):
+        frontend.read_la_step(corner)
+
+
+def test_la_limited_delay_is_over_the_linear_path():
+    print("a chain 290 ps late on average over a model path of 120 ps pure delay: 170 ps")
+    freqs = np.logspace(7, np.log10(20e9), 200)
+    h = np.exp(-2j * np.pi * freqs * 120e-12)
+    front = link.FrontEnd(freqs=freqs, h_ctle=None, h_ctle1=None, h_la=h, z_in=None, c_tx=0.0,
+                          la_x=np.array([-2.0, 2.0]), la_y=np.array([-2.0, 2.0]), ctle_x=None,
+                          ctle_y=None)
+    delay, linear = frontend.la_limited_delay(front, {"limited": (280e-12, 300e-12),
+                                                      "linear": (190e-12, 185e-12)})
+    assert delay * 1e12 == pytest.approx(170.0, abs=0.5)
+    assert np.array(linear["linear"]) * 1e12 == pytest.approx([120, 120], abs=0.5)

@@ -26,6 +26,7 @@ def flat_params():
                "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0,
                "ctle1_re": np.ones((8, 20)), "ctle1_im": np.zeros((8, 20))},
         "la_static": {"x_v": [-2.0, 2.0], "y_v": [-2.0, 2.0]},
+        "la_delay": {"limited_delay_s": 0.0, "source": "none in a flat chain"},
         "ctle_static": {"x_v": [-2.0, 2.0], "y1_v": [[-2.0, 2.0]] * 8, "y2_v": [[-2.0, 2.0]] * 8},
         "slicer": {"aperture_s": [0.0] * 4, "offset_v": [0.0] * 4},
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
@@ -166,7 +167,7 @@ def test_ber_estimate_of_an_ideal_channel(ideal_channel):
 def linear_flat_params():
     """flat_params as a version 1 file, whose bit-by-bit lane sums pulses at the LA input."""
     values = params._plain(flat_params())
-    values["format"] = params.FORMATS[1]
+    values["format"] = params.FORMATS[-1]
     del values["ctle_static"]
     return params.check(values)
 
@@ -193,7 +194,8 @@ def test_params_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
-                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order"])
+                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order",
+                                    "no_la_delay", "la_delay_text", "la_delay_huge"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -209,6 +211,12 @@ def test_garbled_params_fail(tmp_path, damage):
         values["ctle_static"]["y2_v"] = values["ctle_static"]["y2_v"][:7]
     elif damage == "ctle_order":
         values["ctle_static"]["x_v"] = values["ctle_static"]["x_v"][::-1]
+    elif damage == "no_la_delay":
+        del values["la_delay"]["limited_delay_s"]
+    elif damage == "la_delay_text":
+        values["la_delay"]["limited_delay_s"] = "90 ps"
+    elif damage == "la_delay_huge":
+        values["la_delay"]["limited_delay_s"] = 90e-9
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')
@@ -220,16 +228,22 @@ def test_garbled_params_fail(tmp_path, damage):
         params.load_params(path)
 
 
-def test_version_1_params_serve_the_lane_but_not_the_eyes():
-    print("a file without CTLE curves loads for the bit-by-bit lane; its eyes fail")
+@pytest.mark.parametrize("version", [1, 2])
+def test_params_without_the_la_delay_load_but_their_la_fails(version):
+    print(f"a version {version} file loads, but its LA output fails in the eyes and the lane")
     values = params._plain(flat_params())
-    values["format"] = params.FORMATS[1]
-    del values["ctle_static"]
-    values["ac"].pop("ctle1_re")
+    values["format"] = params.FORMATS[3 - version]
+    del values["la_delay"]
+    if version == 1:
+        del values["ctle_static"]
+        values["ac"].pop("ctle1_re")
     values = params.check(values)
-    bitwise.Lane(values)
-    with pytest.raises(params.ParamsError):
+    with pytest.raises(params.ParamsError, match="limited LA delay|CTLE stage curves"):
         link.eye_at("short", link.front_end(values), 0, np.asarray(BITS))
+    with pytest.raises(params.ParamsError, match="limited LA delay"):
+        bitwise.Lane(values)
+    if version == 2:
+        link.eye_at("short", link.front_end(values), 0, np.asarray(BITS), la=False)
     values["format"] = params.FORMAT
     with pytest.raises(params.ParamsError):
         params.check(values)
@@ -478,3 +492,74 @@ def test_bit_by_bit_eye_matches_the_link_eye():
 def prbs_period():
     from channel import prbs
     return prbs.prbs7(127)
+
+
+def delayed_params(delay_s, limit_v=None):
+    values = params._plain(shaped_params(limit_v))
+    values["la_delay"]["limited_delay_s"] = delay_s
+    return params.check(values)
+
+
+@pytest.mark.parametrize("delay_ps", [45.0, 90.0])
+def test_limited_delay_moves_the_la_output(delay_ps):
+    print(f"a limited delay of {delay_ps:.0f} ps moves the LA output's crossings by as much")
+    bits = np.asarray(BITS)
+    t, base = link.la_output("short", link.front_end(delayed_params(0.0, 0.3)), 0, bits)
+    _, moved = link.la_output("short", link.front_end(delayed_params(delay_ps * 1e-12, 0.3)),
+                              0, bits)
+    rise, fall = link.crossing_delays(t, base, moved)
+    assert rise * 1e12 == pytest.approx(delay_ps, abs=0.5)
+    assert fall * 1e12 == pytest.approx(delay_ps, abs=0.5)
+
+
+def test_limited_delay_moves_the_bit_by_bit_lane():
+    print("the bit-by-bit lane's LA input moves by the limited delay, 90 ps")
+    times = 60e-9 + np.arange(3000) * 3.1e-12
+    base = bitwise.Lane(delayed_params(0.0), channel="short").la_input(times)
+    moved = bitwise.Lane(delayed_params(90e-12), channel="short").la_input(times)
+    rise, fall = link.crossing_delays(times, base, moved)
+    assert rise * 1e12 == pytest.approx(90.0, abs=1.0)
+    assert fall * 1e12 == pytest.approx(90.0, abs=1.0)
+
+
+def pure_delay_params(delay_s, offset_v=0.0):
+    """flat_params with an LA of pure delay and a straight curve offset_v off centre.
+
+    The AC grid's 20 points leave the phase of at most about 70 ps of delay
+    unwrapped.
+    """
+    values = params._plain(flat_params())
+    freqs = np.asarray(values["ac"]["freqs_hz"])
+    h = np.exp(-2j * np.pi * freqs * delay_s)
+    values["ac"].update({"la_re": h.real, "la_im": h.imag})
+    values["la_static"]["y_v"] = [-2.0 + offset_v, 2.0 + offset_v]
+    return link.front_end(params.check(values))
+
+
+@pytest.mark.parametrize("delay_ps", [30.0, 60.0])
+def test_linear_la_delays_of_a_pure_delay(delay_ps):
+    print(f"an LA of {delay_ps:.0f} ps pure delay and a straight curve crosses as late")
+    rise, fall = link.la_linear_delays(pure_delay_params(delay_ps * 1e-12), 0.36, 1e-9, 60e-12)
+    assert rise * 1e12 == pytest.approx(delay_ps, abs=0.3)
+    assert fall * 1e12 == pytest.approx(delay_ps, abs=0.3)
+
+
+@pytest.mark.parametrize("offset_v", [0.03, -0.03])
+def test_linear_la_delays_take_the_curve_offset(offset_v):
+    print("a curve 30 mV off centre moves a 60 ps edge of 0.36 V by 5 ps, rising and falling apart")
+    front = pure_delay_params(60e-12, offset_v)
+    rise, fall = link.la_linear_delays(front, 0.36, 1e-9, 60e-12)
+    expected = offset_v / 0.36 * 60.0
+
+    # the AC grid stops at 20 GHz, which rounds the ramp and leaves 4.4 ps of the 5
+    assert rise * 1e12 == pytest.approx(60.0 - expected, abs=1.0)
+    assert fall * 1e12 == pytest.approx(60.0 + expected, abs=1.0)
+
+
+def test_square_wave_crosses_mid_edge():
+    t = np.arange(0, 3e-9, 1e-12)
+    v = link.square_wave(t, 0.36, 1e-9, 60e-12, 0.5e-9)
+    times, rising = link.crossings(t, v)
+    assert np.allclose(times * 1e12, [530, 1030, 1530, 2030, 2530], atol=0.01)
+    assert list(rising) == [True, False, True, False, True]
+    assert np.max(v) == pytest.approx(0.18) and np.min(v) == pytest.approx(-0.18)
