@@ -208,7 +208,7 @@ def lane_bench(corner, channel_name, path, values):
 
     outcome = lane.run(corner, channel_name, boost, offset, pid, pie)
     print(f"lane: {outcome['errors']} errors in {outcome['bits']} bits over {outcome['words']} "
-          "words (schematic)", flush=True)
+          "words (transistors)", flush=True)
     for name in ("errors", "bits", "eye_height_mvppd", "eye_width_ui", "energy_pj_per_bit",
                  "word_setup_ns", "word_hold_ns", "ctle_eye_height_mvppd", "ctle_eye_width_ui"):
         show(name, outcome[name])
