@@ -26,6 +26,9 @@ class FrontEnd:
     ctle_x, ctle_y[stage][code]: static transfer of each CTLE stage.
     la_limited_delay_s: delay of the limited LA chain over its linear
     response and static curve (None in a file of version 2 or older).
+    la_output_tau_s, la_output_delay_s: time constant of the single pole that
+    the limited LA output settles with, and the delay that follows it, so that
+    the model's limited output crosses when the transistors' does.
     """
     freqs: np.ndarray
     h_ctle: dict
@@ -38,6 +41,8 @@ class FrontEnd:
     ctle_x: np.ndarray
     ctle_y: tuple
     la_limited_delay_s: float = None
+    la_output_tau_s: float = None
+    la_output_delay_s: float = None
 
 
 def tx_waveform(bits, dt, swing=TX_SWING, edge=TX_EDGE):
@@ -93,10 +98,30 @@ def la_output(name, front, code, bits, periods=2, la=True):
     v2 = ctle_static(front, 1, code, filtered(v1, h2 / np.abs(h2[0])))
     if not la:
         return t, v2
-    # LA response, curve and limited delay
+    # LA response, curve, the pole its limited output settles with, and the delay after it
     h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
     v_la = la_static(front, filtered(v2, h_la))
-    return t, delayed(t, v_la, la_delay(front))
+    tau, delay = la_output_pole(front)
+    return t, delayed(t, one_pole(t, v_la, tau), delay)
+
+
+def one_pole(t, v, tau):
+    """Periodic waveform v on the uniform grid t through a single pole of time constant tau."""
+    if tau < 0:
+        raise parameters.ParamsError(f"a pole's time constant cannot be negative ({tau} s)")
+    if tau == 0:
+        return np.asarray(v, dtype=float)
+    grid = np.fft.rfftfreq(t.size, t[1] - t[0])
+    return np.fft.irfft(np.fft.rfft(v) / (1 + 2j * np.pi * grid * tau), n=t.size)
+
+
+def la_output_pole(front):
+    """Time constant and delay of the limited LA output's pole (s); a file without them fails."""
+    if front.la_output_tau_s is None or front.la_output_delay_s is None:
+        raise parameters.ParamsError("the parameter file holds no limited LA delay and output "
+                                     "pole (version 2 or older); run the corner's block runs "
+                                     "again")
+    return front.la_output_tau_s, front.la_output_delay_s
 
 
 def delayed(t, v, tau):
@@ -135,6 +160,10 @@ def front_end(params):
                     la_y=np.asarray(params["la_static"]["y_v"], dtype=float),
                     la_limited_delay_s=(float(params["la_delay"]["limited_delay_s"])
                                         if parameters.has_la_delay(params) else None),
+                    la_output_tau_s=(float(params["la_delay"]["output_tau_s"])
+                                     if parameters.has_la_delay(params) else None),
+                    la_output_delay_s=(float(params["la_delay"]["output_delay_s"])
+                                       if parameters.has_la_delay(params) else None),
                     **ctle_curves(params))
 
 
@@ -243,18 +272,29 @@ def square_wave(t, amplitude_v, period, edge, start):
     return amplitude_v * (level - 0.5)
 
 
-def la_linear_delays(front, amplitude_v, period, edge, points=512):
-    """Crossing delays (rising, falling) of the model's LA without its limited delay.
+def la_square(front, amplitude_v, period, edge, points=512, tau=0.0):
+    """Model LA output for a square wave at the LA input, without a delay, in steady state.
 
-    The input is a square wave at the LA input, and the LA is its
-    normalised response and its static curve, in steady state.
+    The LA is its normalised response and its static curve, then a single
+    pole of time constant tau. Returns (t, v_in, v_out) over two periods.
     """
     dt = period / points
     t = np.arange(2 * points) * dt
     v_in = square_wave(t, amplitude_v, period, edge, 0.0)
     grid = np.fft.rfftfreq(t.size, dt)
     h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    v_out = la_static(front, np.fft.irfft(np.fft.rfft(v_in) * h_la, n=t.size))
+    v_out = one_pole(t, la_static(front, np.fft.irfft(np.fft.rfft(v_in) * h_la, n=t.size)), tau)
+    return t, v_in, v_out
+
+
+def la_linear_delays(front, amplitude_v, period, edge, points=512, tau=0.0):
+    """Crossing delays (rising, falling) of the model's LA without a delay after it.
+
+    The input is a square wave at the LA input, and the LA is its
+    normalised response and its static curve (then a pole of tau), in
+    steady state.
+    """
+    t, v_in, v_out = la_square(front, amplitude_v, period, edge, points, tau)
     return crossing_delays(t, v_in, v_out, inverting=la_inverts(front))
 
 

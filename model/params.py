@@ -55,6 +55,8 @@ CTLE_SHAPE = {
 # entries of version 3 alone
 LA_DELAY_SHAPE = {
     ("la_delay", "limited_delay_s"): 1,
+    ("la_delay", "output_tau_s"): 1,
+    ("la_delay", "output_delay_s"): 1,
     ("la_delay", "source"): "text",
 }
 
@@ -130,8 +132,12 @@ def check(params):
     for name in ("data_latency_s", "edge_latency_s"):
         if not 0 < params["pi"][name] < 20e-9:
             raise ParamsError(f"pi.{name} out of range")
-    if has_la_delay(params) and not abs(params["la_delay"]["limited_delay_s"]) < 1e-9:
-        raise ParamsError("la_delay.limited_delay_s must lie within one clock period of zero")
+    if has_la_delay(params):
+        for name in ("limited_delay_s", "output_delay_s"):
+            if not abs(params["la_delay"][name]) < 1e-9:
+                raise ParamsError(f"la_delay.{name} must lie within one clock period of zero")
+        if not 0 <= params["la_delay"]["output_tau_s"] < 1e-9:
+            raise ParamsError("la_delay.output_tau_s must lie from 0 to 1 ns")
     return params
 
 

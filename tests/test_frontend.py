@@ -118,7 +118,9 @@ def test_read_la_step_known(tmp_path):
              bench_input(t, 0.01), delayed_square(t, 190e-12, 185e-12)]
     assert frontend.la_step_columns() == ["in_limited", "out_limited", "in_linear", "out_linear"]
     write_step_table(tmp_path, frontend.la_step_columns(), t, waves)
-    found = frontend.read_la_step(SimpleNamespace(folder=tmp_path))
+    found, (t_out, v_out) = frontend.read_la_step(SimpleNamespace(folder=tmp_path))
+    assert t_out == pytest.approx(t, abs=1e-15)
+    assert v_out == pytest.approx(waves[1], abs=1e-6)
     assert np.array(found["limited"]) * 1e12 == pytest.approx([280, 300], abs=0.1)
     assert np.array(found["linear"]) * 1e12 == pytest.approx([190, 185], abs=0.1)
 
@@ -145,3 +147,54 @@ def test_la_limited_delay_is_over_the_linear_path():
                                                       "linear": (190e-12, 185e-12)})
     assert delay * 1e12 == pytest.approx(170.0, abs=0.5)
     assert np.array(linear["linear"]) * 1e12 == pytest.approx([120, 120], abs=0.5)
+
+
+def pole_front():
+    """An LA of 120 ps pure delay and a curve that limits at 0.3 V."""
+    freqs = np.logspace(7, np.log10(20e9), 400)
+    h = np.exp(-2j * np.pi * freqs * 120e-12)
+    return link.FrontEnd(freqs=freqs, h_ctle=None, h_ctle1=None, h_la=h, z_in=None, c_tx=0.0,
+                         la_x=np.array([-2.0, -0.03, 0.03, 2.0]),
+                         la_y=np.array([-0.3, -0.3, 0.3, 0.3]), ctle_x=None, ctle_y=None)
+
+
+def pole_run(front, tau_s, after_s):
+    """A transistors' limited output made by the model's own path: pole, then a delay."""
+    t = np.arange(0, frontend.LA_STEP_STOP, 4e-12)
+    t_m, v_in_m, v_out_m = link.la_square(front, frontend.LA_STEP_AMPLITUDES["limited"],
+                                          frontend.LA_STEP_PERIOD, frontend.LA_STEP_EDGE,
+                                          tau=tau_s)
+    half = t_m.size // 2
+    phase = (t - frontend.LA_STEP_START) % frontend.LA_STEP_PERIOD
+    v_out = np.interp(phase - after_s, t_m[:half], v_out_m[:half],
+                      period=frontend.LA_STEP_PERIOD)
+    measured = link.crossing_delays(t, bench_input(t), v_out, start=frontend.LA_STEP_SETTLE)
+    return t, v_out, measured
+
+
+@pytest.mark.parametrize("tau_ps, after_ps", [(60.0, 40.0), (200.0, 10.0)])
+def test_output_pole_fit_known(tau_ps, after_ps):
+    print(f"a limited output through {tau_ps:.0f} ps and {after_ps:.0f} ps more: both found")
+    front = pole_front()
+    t, v_out, measured = pole_run(front, tau_ps * 1e-12, after_ps * 1e-12)
+    tau, after, rms = frontend.la_output_pole(front, t, v_out, measured)
+    assert tau * 1e12 == pytest.approx(tau_ps, abs=5.0)
+    assert after * 1e12 == pytest.approx(after_ps, abs=2.0)
+    assert rms < 5e-3
+
+
+@pytest.mark.parametrize("damage", ["flat", "nan", "short", "early_only"])
+def test_output_pole_fit_rejects_a_garbled_run(damage):
+    front = pole_front()
+    t, v_out, measured = pole_run(front, 100e-12, 20e-12)
+    if damage == "flat":
+        v_out = np.full(t.size, 0.2)
+    elif damage == "nan":
+        v_out[500] = np.nan
+    elif damage == "short":
+        v_out = v_out[:-3]
+    elif damage == "early_only":
+        t = t[t < frontend.LA_STEP_SETTLE]
+        v_out = v_out[:t.size]
+    with pytest.raises(measure.MeasureError):
+        frontend.la_output_pole(front, t, v_out, measured)

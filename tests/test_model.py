@@ -26,7 +26,8 @@ def flat_params():
                "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0,
                "ctle1_re": np.ones((8, 20)), "ctle1_im": np.zeros((8, 20))},
         "la_static": {"x_v": [-2.0, 2.0], "y_v": [-2.0, 2.0]},
-        "la_delay": {"limited_delay_s": 0.0, "source": "none in a flat chain"},
+        "la_delay": {"limited_delay_s": 0.0, "output_tau_s": 0.0, "output_delay_s": 0.0,
+                     "source": "none in a flat chain"},
         "ctle_static": {"x_v": [-2.0, 2.0], "y1_v": [[-2.0, 2.0]] * 8, "y2_v": [[-2.0, 2.0]] * 8},
         "slicer": {"aperture_s": [0.0] * 4, "offset_v": [0.0] * 4},
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
@@ -195,7 +196,8 @@ def test_params_round_trip(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
                                     "wrong_format", "phase_outside", "ctle_rows", "ctle_order",
-                                    "no_la_delay", "la_delay_text", "la_delay_huge"])
+                                    "no_la_delay", "la_delay_text", "la_delay_huge", "no_pole",
+                                    "pole_negative", "pole_huge", "pole_delay_huge"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -217,6 +219,14 @@ def test_garbled_params_fail(tmp_path, damage):
         values["la_delay"]["limited_delay_s"] = "90 ps"
     elif damage == "la_delay_huge":
         values["la_delay"]["limited_delay_s"] = 90e-9
+    elif damage == "no_pole":
+        del values["la_delay"]["output_tau_s"]
+    elif damage == "pole_negative":
+        values["la_delay"]["output_tau_s"] = -50e-12
+    elif damage == "pole_huge":
+        values["la_delay"]["output_tau_s"] = 5e-9
+    elif damage == "pole_delay_huge":
+        values["la_delay"]["output_delay_s"] = -2e-9
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')
@@ -494,9 +504,13 @@ def prbs_period():
     return prbs.prbs7(127)
 
 
-def delayed_params(delay_s, limit_v=None):
+def delayed_params(delay_s, limit_v=None, tau_s=0.0, output_delay_s=None):
+    """shaped_params with a limited delay, and an output pole of tau_s followed by
+    output_delay_s (by default the limited delay itself)."""
     values = params._plain(shaped_params(limit_v))
     values["la_delay"]["limited_delay_s"] = delay_s
+    values["la_delay"]["output_tau_s"] = tau_s
+    values["la_delay"]["output_delay_s"] = delay_s if output_delay_s is None else output_delay_s
     return params.check(values)
 
 
@@ -563,3 +577,45 @@ def test_square_wave_crosses_mid_edge():
     assert np.allclose(times * 1e12, [530, 1030, 1530, 2030, 2530], atol=0.01)
     assert list(rising) == [True, False, True, False, True]
     assert np.max(v) == pytest.approx(0.18) and np.min(v) == pytest.approx(-0.18)
+
+
+@pytest.mark.parametrize("tau_ps", [80.0, 160.0])
+def test_one_pole_on_a_sine(tau_ps):
+    print(f"a 1 GHz sine through a pole of {tau_ps:.0f} ps: gain and lag of 1/(1 + j w tau)")
+    t = np.arange(1000) * 1e-12
+    v = np.sin(2 * np.pi * 1e9 * t)
+    out = link.one_pole(t, v, tau_ps * 1e-12)
+    w_tau = 2 * np.pi * 1e9 * tau_ps * 1e-12
+    expected = np.sin(2 * np.pi * 1e9 * t - np.arctan(w_tau)) / np.sqrt(1 + w_tau ** 2)
+    assert out == pytest.approx(expected, abs=1e-6)
+    assert link.one_pole(t, v, 0.0) == pytest.approx(v)
+    with pytest.raises(params.ParamsError):
+        link.one_pole(t, v, -1e-12)
+
+
+@pytest.mark.parametrize("tau_ps", [60.0, 150.0])
+def test_output_pole_on_a_limited_square(tau_ps):
+    print(f"a limited 1 GHz square through a pole of {tau_ps:.0f} ps crosses "
+          "tau ln(1 + tanh(T / 4 tau)) later, and settles short of its limits")
+    values = params._plain(flat_params())
+    values["la_static"] = {"x_v": [-2.0, -0.003, 0.003, 2.0], "y_v": [-0.3, -0.3, 0.3, 0.3]}
+    front = link.front_end(params.check(values))
+    sharp = link.la_linear_delays(front, 0.36, 1e-9, 60e-12)
+    slow = link.la_linear_delays(front, 0.36, 1e-9, 60e-12, tau=tau_ps * 1e-12)
+    expected = tau_ps * np.log(1 + np.tanh(1000.0 / (4 * tau_ps)))
+    assert (np.array(slow) - np.array(sharp)) * 1e12 == pytest.approx([expected] * 2, abs=2.0)
+    _, _, v_out = link.la_square(front, 0.36, 1e-9, 60e-12, tau=tau_ps * 1e-12)
+    assert np.max(v_out) == pytest.approx(0.3 * np.tanh(1000.0 / (4 * tau_ps)), abs=0.01)
+
+
+@pytest.mark.parametrize("after_ps", [25.0, 60.0])
+def test_delay_after_the_pole_moves_the_la_output(after_ps):
+    print(f"the delay after the output pole, {after_ps:.0f} ps, moves the LA output by as much")
+    bits = np.asarray(BITS)
+    t, base = link.la_output("short", link.front_end(delayed_params(0.0, 0.3, 80e-12, 0.0)), 0,
+                             bits)
+    _, moved = link.la_output("short", link.front_end(
+        delayed_params(0.0, 0.3, 80e-12, after_ps * 1e-12)), 0, bits)
+    rise, fall = link.crossing_delays(t, base, moved)
+    assert rise * 1e12 == pytest.approx(after_ps, abs=0.5)
+    assert fall * 1e12 == pytest.approx(after_ps, abs=0.5)
