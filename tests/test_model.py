@@ -26,6 +26,8 @@ def flat_params():
                "zin_re": 100 * np.ones(20), "zin_im": np.zeros(20), "c_tx_f": 0.0,
                "ctle1_re": np.ones((8, 20)), "ctle1_im": np.zeros((8, 20))},
         "la_static": {"x_v": [-2.0, 2.0], "y_v": [-2.0, 2.0]},
+        "la_delay": {"limited_delay_s": 0.0, "output_tau_s": 0.0, "output_delay_s": 0.0,
+                     "source": "none in a flat chain"},
         "ctle_static": {"x_v": [-2.0, 2.0], "y1_v": [[-2.0, 2.0]] * 8, "y2_v": [[-2.0, 2.0]] * 8},
         "slicer": {"aperture_s": [0.0] * 4, "offset_v": [0.0] * 4},
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
@@ -166,7 +168,7 @@ def test_ber_estimate_of_an_ideal_channel(ideal_channel):
 def linear_flat_params():
     """flat_params as a version 1 file, whose bit-by-bit lane sums pulses at the LA input."""
     values = params._plain(flat_params())
-    values["format"] = params.FORMATS[1]
+    values["format"] = params.FORMATS[-1]
     del values["ctle_static"]
     return params.check(values)
 
@@ -193,7 +195,9 @@ def test_params_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
-                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order"])
+                                    "wrong_format", "phase_outside", "ctle_rows", "ctle_order",
+                                    "no_la_delay", "la_delay_text", "la_delay_huge", "no_pole",
+                                    "pole_negative", "pole_huge", "pole_delay_huge"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -209,6 +213,20 @@ def test_garbled_params_fail(tmp_path, damage):
         values["ctle_static"]["y2_v"] = values["ctle_static"]["y2_v"][:7]
     elif damage == "ctle_order":
         values["ctle_static"]["x_v"] = values["ctle_static"]["x_v"][::-1]
+    elif damage == "no_la_delay":
+        del values["la_delay"]["limited_delay_s"]
+    elif damage == "la_delay_text":
+        values["la_delay"]["limited_delay_s"] = "90 ps"
+    elif damage == "la_delay_huge":
+        values["la_delay"]["limited_delay_s"] = 90e-9
+    elif damage == "no_pole":
+        del values["la_delay"]["output_tau_s"]
+    elif damage == "pole_negative":
+        values["la_delay"]["output_tau_s"] = -50e-12
+    elif damage == "pole_huge":
+        values["la_delay"]["output_tau_s"] = 5e-9
+    elif damage == "pole_delay_huge":
+        values["la_delay"]["output_delay_s"] = -2e-9
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')
@@ -220,16 +238,22 @@ def test_garbled_params_fail(tmp_path, damage):
         params.load_params(path)
 
 
-def test_version_1_params_serve_the_lane_but_not_the_eyes():
-    print("a file without CTLE curves loads for the bit-by-bit lane; its eyes fail")
+@pytest.mark.parametrize("version", [1, 2])
+def test_params_without_the_la_delay_load_but_their_la_fails(version):
+    print(f"a version {version} file loads, but its LA output fails in the eyes and the lane")
     values = params._plain(flat_params())
-    values["format"] = params.FORMATS[1]
-    del values["ctle_static"]
-    values["ac"].pop("ctle1_re")
+    values["format"] = params.FORMATS[3 - version]
+    del values["la_delay"]
+    if version == 1:
+        del values["ctle_static"]
+        values["ac"].pop("ctle1_re")
     values = params.check(values)
-    bitwise.Lane(values)
-    with pytest.raises(params.ParamsError):
+    with pytest.raises(params.ParamsError, match="limited LA delay|CTLE stage curves"):
         link.eye_at("short", link.front_end(values), 0, np.asarray(BITS))
+    with pytest.raises(params.ParamsError, match="limited LA delay"):
+        bitwise.Lane(values)
+    if version == 2:
+        link.eye_at("short", link.front_end(values), 0, np.asarray(BITS), la=False)
     values["format"] = params.FORMAT
     with pytest.raises(params.ParamsError):
         params.check(values)
@@ -478,3 +502,120 @@ def test_bit_by_bit_eye_matches_the_link_eye():
 def prbs_period():
     from channel import prbs
     return prbs.prbs7(127)
+
+
+def delayed_params(delay_s, limit_v=None, tau_s=0.0, output_delay_s=None):
+    """shaped_params with a limited delay, and an output pole of tau_s followed by
+    output_delay_s (by default the limited delay itself)."""
+    values = params._plain(shaped_params(limit_v))
+    values["la_delay"]["limited_delay_s"] = delay_s
+    values["la_delay"]["output_tau_s"] = tau_s
+    values["la_delay"]["output_delay_s"] = delay_s if output_delay_s is None else output_delay_s
+    return params.check(values)
+
+
+@pytest.mark.parametrize("delay_ps", [45.0, 90.0])
+def test_limited_delay_moves_the_la_output(delay_ps):
+    print(f"a limited delay of {delay_ps:.0f} ps moves the LA output's crossings by as much")
+    bits = np.asarray(BITS)
+    t, base = link.la_output("short", link.front_end(delayed_params(0.0, 0.3)), 0, bits)
+    _, moved = link.la_output("short", link.front_end(delayed_params(delay_ps * 1e-12, 0.3)),
+                              0, bits)
+    rise, fall = link.crossing_delays(t, base, moved)
+    assert rise * 1e12 == pytest.approx(delay_ps, abs=0.5)
+    assert fall * 1e12 == pytest.approx(delay_ps, abs=0.5)
+
+
+def test_limited_delay_moves_the_bit_by_bit_lane():
+    print("the bit-by-bit lane's LA input moves by the limited delay, 90 ps")
+    times = 60e-9 + np.arange(3000) * 3.1e-12
+    base = bitwise.Lane(delayed_params(0.0), channel="short").la_input(times)
+    moved = bitwise.Lane(delayed_params(90e-12), channel="short").la_input(times)
+    rise, fall = link.crossing_delays(times, base, moved)
+    assert rise * 1e12 == pytest.approx(90.0, abs=1.0)
+    assert fall * 1e12 == pytest.approx(90.0, abs=1.0)
+
+
+def pure_delay_params(delay_s, offset_v=0.0):
+    """flat_params with an LA of pure delay and a straight curve offset_v off centre.
+
+    The AC grid's 20 points leave the phase of at most about 70 ps of delay
+    unwrapped.
+    """
+    values = params._plain(flat_params())
+    freqs = np.asarray(values["ac"]["freqs_hz"])
+    h = np.exp(-2j * np.pi * freqs * delay_s)
+    values["ac"].update({"la_re": h.real, "la_im": h.imag})
+    values["la_static"]["y_v"] = [-2.0 + offset_v, 2.0 + offset_v]
+    return link.front_end(params.check(values))
+
+
+@pytest.mark.parametrize("delay_ps", [30.0, 60.0])
+def test_linear_la_delays_of_a_pure_delay(delay_ps):
+    print(f"an LA of {delay_ps:.0f} ps pure delay and a straight curve crosses as late")
+    rise, fall = link.la_linear_delays(pure_delay_params(delay_ps * 1e-12), 0.36, 1e-9, 60e-12)
+    assert rise * 1e12 == pytest.approx(delay_ps, abs=0.3)
+    assert fall * 1e12 == pytest.approx(delay_ps, abs=0.3)
+
+
+@pytest.mark.parametrize("offset_v", [0.03, -0.03])
+def test_linear_la_delays_take_the_curve_offset(offset_v):
+    print("a curve 30 mV off centre moves a 60 ps edge of 0.36 V by 5 ps, rising and falling apart")
+    front = pure_delay_params(60e-12, offset_v)
+    rise, fall = link.la_linear_delays(front, 0.36, 1e-9, 60e-12)
+    expected = offset_v / 0.36 * 60.0
+
+    # the AC grid stops at 20 GHz, which rounds the ramp and leaves 4.4 ps of the 5
+    assert rise * 1e12 == pytest.approx(60.0 - expected, abs=1.0)
+    assert fall * 1e12 == pytest.approx(60.0 + expected, abs=1.0)
+
+
+def test_square_wave_crosses_mid_edge():
+    t = np.arange(0, 3e-9, 1e-12)
+    v = link.square_wave(t, 0.36, 1e-9, 60e-12, 0.5e-9)
+    times, rising = link.crossings(t, v)
+    assert np.allclose(times * 1e12, [530, 1030, 1530, 2030, 2530], atol=0.01)
+    assert list(rising) == [True, False, True, False, True]
+    assert np.max(v) == pytest.approx(0.18) and np.min(v) == pytest.approx(-0.18)
+
+
+@pytest.mark.parametrize("tau_ps", [80.0, 160.0])
+def test_one_pole_on_a_sine(tau_ps):
+    print(f"a 1 GHz sine through a pole of {tau_ps:.0f} ps: gain and lag of 1/(1 + j w tau)")
+    t = np.arange(1000) * 1e-12
+    v = np.sin(2 * np.pi * 1e9 * t)
+    out = link.one_pole(t, v, tau_ps * 1e-12)
+    w_tau = 2 * np.pi * 1e9 * tau_ps * 1e-12
+    expected = np.sin(2 * np.pi * 1e9 * t - np.arctan(w_tau)) / np.sqrt(1 + w_tau ** 2)
+    assert out == pytest.approx(expected, abs=1e-6)
+    assert link.one_pole(t, v, 0.0) == pytest.approx(v)
+    with pytest.raises(params.ParamsError):
+        link.one_pole(t, v, -1e-12)
+
+
+@pytest.mark.parametrize("tau_ps", [60.0, 150.0])
+def test_output_pole_on_a_limited_square(tau_ps):
+    print(f"a limited 1 GHz square through a pole of {tau_ps:.0f} ps crosses "
+          "tau ln(1 + tanh(T / 4 tau)) later, and settles short of its limits")
+    values = params._plain(flat_params())
+    values["la_static"] = {"x_v": [-2.0, -0.003, 0.003, 2.0], "y_v": [-0.3, -0.3, 0.3, 0.3]}
+    front = link.front_end(params.check(values))
+    sharp = link.la_linear_delays(front, 0.36, 1e-9, 60e-12)
+    slow = link.la_linear_delays(front, 0.36, 1e-9, 60e-12, tau=tau_ps * 1e-12)
+    expected = tau_ps * np.log(1 + np.tanh(1000.0 / (4 * tau_ps)))
+    assert (np.array(slow) - np.array(sharp)) * 1e12 == pytest.approx([expected] * 2, abs=2.0)
+    _, _, v_out = link.la_square(front, 0.36, 1e-9, 60e-12, tau=tau_ps * 1e-12)
+    assert np.max(v_out) == pytest.approx(0.3 * np.tanh(1000.0 / (4 * tau_ps)), abs=0.01)
+
+
+@pytest.mark.parametrize("after_ps", [25.0, 60.0])
+def test_delay_after_the_pole_moves_the_la_output(after_ps):
+    print(f"the delay after the output pole, {after_ps:.0f} ps, moves the LA output by as much")
+    bits = np.asarray(BITS)
+    t, base = link.la_output("short", link.front_end(delayed_params(0.0, 0.3, 80e-12, 0.0)), 0,
+                             bits)
+    _, moved = link.la_output("short", link.front_end(
+        delayed_params(0.0, 0.3, 80e-12, after_ps * 1e-12)), 0, bits)
+    rise, fall = link.crossing_delays(t, base, moved)
+    assert rise * 1e12 == pytest.approx(after_ps, abs=0.5)
+    assert fall * 1e12 == pytest.approx(after_ps, abs=0.5)
