@@ -813,6 +813,28 @@ Eye height at the limited swing
    (the CTLE output) and the eye width at the LA output.
 
 
+LA output crossing late when limited
+   After the LA was resized and drawn, the trained sampling point at tt stood 0.179 (schematic)
+   to 0.236 UI (extracted) from the transistor eye centre. The model took the LA as its linear
+   response and static curve, which crosses 262.6 ps after its input, while the extracted chain
+   into four slicers crosses 369.6 ps after a 360 mVppd input at tt (262 ps at 10 mVppd): a
+   limited cell switches its feedback pair and its 1.3 kohm inner nodes settle from the rail. The
+   logic, which trains on the model, placed the sampling point early by the difference. A block
+   run now drives the chain with a 1 GHz square wave of 60 ps edges at both amplitudes, and the
+   model delays its LA by the limited chain's crossing delay less its own (107.0 ps at tt, 104.0
+   ps at ss): 0.040 UI at tt and 0.064 UI at ss (lane bench on the model's branch, commit
+   7c75da2).
+
+LA eye at the static swing
+   With the delay alone, the model's LA eye was its static swing (1241 mVppd at tt, 1267 at ss)
+   against 1023 and 996 mVppd on the transistors, so model_eye_agreement missed (21.4 and 27.2 %):
+   the limited output stands at 558 mV a side 250 ps after its crossing at tt, against 620 mV
+   static. The model's LA output now settles through a single pole fitted to the same square
+   wave (105 ps at tt and 115 ps at ss, 25 and 28 mV rms from the transistors' wave), then the
+   delay that is left (31 and 21 ps). The lane at tt and ss gives 8.4 and 8.6 % and a sampling
+   offset of 0.065 and 0.064 UI (``signoff sim signoff/lane.toml lane --corner C`` on commit
+   3b69c92).
+
 Lane logic
 ----------
 

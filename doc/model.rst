@@ -19,8 +19,10 @@ Parameters
 A corner run of ``benches/corner.py`` (the model, lane and lane_short benches) first runs the
 block runs below and writes their results to ``params.json`` in its run folder.
 ``model.bitwise.load_params`` reads such a file and fails on a missing entry, a wrong shape, a
-non-finite value or a file that is not JSON. A file of version 1 has no CTLE stage curves. It
-still serves the bit-by-bit lane, with a linear CTLE, but the model's eyes fail on it.
+non-finite value or a file that is not JSON. The format is version 3. A file of version 1 has
+no CTLE stage curves and one of version 2 no limited LA delay and output pole; both still load,
+but any LA output from them (the eyes, the bit-by-bit lane) fails with a message that names the
+missing block run.
 ``make params`` runs the model bench at tt and copies its file to ``tests/cases/params_tt.json``,
 which the logic bench uses.
 
@@ -31,6 +33,11 @@ Front end AC, 8 boost codes   CTLE output and first-stage output over pad voltag
                               response, input impedance, transmitter pad capacitance
                               (``ac``), with the four slicers as the LA's load
 LA static transfer            LA output against LA input (``la_static``)
+LA crossing delay             the chain into four slicers on a 1 GHz square wave of 60 ps
+                              edges at 360 and 10 mVppd: the limited chain's crossing delay
+                              over the model's linear path (``la_delay.limited_delay_s``),
+                              and the single pole that the limited output settles with and
+                              the delay after it (``output_tau_s``, ``output_delay_s``)
 CTLE static transfer          each CTLE stage's output against its input at every boost
                               code (``ctle_static``), swept over +-0.8 V differential
 DAC operating points          step in V a code at the LA input and the input at code 32,
@@ -150,7 +157,17 @@ LA's taps then follow on the same grid of 1/32 UI, over as many earlier points a
 reach (about 8 ns), and the LA input at each instant is interpolated from that grid. A step
 then costs about 1.2 ms on the short channel. The taps are scaled to unit sum, because the
 response below the AC sweep's first point (10 MHz) is held flat and leaves a slow tail of
-under 1 %. With a version 1 file the sum gives the LA input directly, as before.
+under 1 %.
+
+The LA's taps carry the limited delay: a limited cell switches its feedback pair and its inner
+nodes settle from the rail, so the limited chain crosses about 0.1 ns later than its linear
+response does (design notes, LA output crossing late when limited), and a delay before the
+static curve gives the same decision as one after it. The LA output waveform of the eyes is the
+linear response, the static curve, a single pole of the limited output (about 0.1 ns) and the
+delay after it, both fitted to the same square wave: the pole's time constant is the one whose
+limited square wave, moved to the transistors' crossings, is nearest theirs in rms. The
+bit-by-bit lane decides on signs at the sampling instants and takes the pole only through its share of
+the crossing delay.
 
 The sampling instants follow the clocks of the transistor lane. The I clock rises at
 100 ps + n ns. clkd rises at that time plus the table phase of the data interpolator's code,
