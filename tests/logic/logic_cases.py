@@ -26,8 +26,11 @@ FREQ_PER_PPM = -16 * 32 * 2 ** 14 * 1e-6
 FREQ_TOLERANCE = 0.03 * 200 * abs(FREQ_PER_PPM)
 
 # widest edge margin of the long channel's scan at 0 ppm on the typical corner's parameters,
-# and the loss allowed at +-200 ppm, where the interpolator's code steps widen the crossing by one
-LONG_MARGIN = 29
+# and the loss allowed at +-200 ppm, where the interpolator's code steps widen the crossing by one;
+# read from case train_long_zero on tests/cases/params_tt.json as make params wrote it with the
+# LA's limited delay and output pole (margins 7, 11, 21, 26, 26, 26, 26, 25), whose slower limited
+# edges took 3 codes from the 29 of the parameters before
+LONG_MARGIN = 26
 MARGIN_LOSS = 2
 FAIL_FREQUENCY = 9
 FAIL_SIGNAL = 10
