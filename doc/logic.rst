@@ -577,7 +577,10 @@ Unsettled integral path at the boost search
   holds the integral path while the phase is found, runs it at 2^-8 until its mean has settled,
   loads that mean, and holds it through the search. The margins are now 28 and 29 codes at +200
   and -200 ppm, with boost 4 at both and at 0 ppm (``train_long_plus``, ``train_long_minus``,
-  ``train_long_zero``).
+  ``train_long_zero``). With the LA's limited delay and output pole in the parameters
+  (tests/cases/params_tt.json of commit 70af3a6), whose limited edges are slower, the scan gives
+  26 codes at 0 ppm and 28 and 27 at +200 and -200 ppm, boost 4 in all three, and the cases'
+  0 ppm reference is 26.
 
 Each bit error counted three times
   80 single errors counted 240 on PRBS7 and on PRBS31, because the self-synchronising checker
