@@ -960,6 +960,17 @@ Logic bench
    bench from 222 s to 72 s of wall time on four free cores for about 15 % more CPU time. The
    planted fault on the phase detector reruns this bench at the end of CI.
 
+Joined fingers give less drain capacitance
+   To cut the extracted chain's run time, its fingers were joined into multi-finger devices
+   (width and ng their sums, junction areas and perimeters summed, each finger's drain and source
+   in the joined device's order). The LA bench at tt then gave 3.00 GHz against 2.22 GHz on the
+   fingers as extracted. Four 2 um by 0.13 um fingers at 0.9 V drain, 0.6 V gate, each with its
+   extracted ad and pd, show 5.23 fF at the drain at 1 GHz, and one device of ng 4 with their sums
+   4.00 fF: the kit's model takes a multi-finger device's junctions otherwise. The joined
+   netlist was not used, and the schematic, whose devices are multi-finger, carries that
+   difference on every pair drain too, so part of the bandwidth that the extraction takes is
+   junction and not wiring capacitance.
+
 Continuous integration
    Clean-clone runs of ``.ci/run`` on this machine's 8 cores (``/usr/bin/time``, user and
    system time of the whole run, HOME unset):
@@ -985,6 +996,10 @@ Continuous integration
              off the list, docs
    6cd972e   sweep pieces read once, lane words     14.2    6.5       21.1     137
              from 44 ns
+   70af3a6   LA resized, drawn and extracted in     20.3    8.6       29.4     191
+             every lane run, model's limited LA
+   078b284   logic cases' scan reference read       20.9    8.4       29.8     203
+             again on the new parameters
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1001,6 +1016,17 @@ Continuous integration
    passed with 36 of 39 rows, only the flow rows open, in 7640 s of user and 577 s of system
    time. It ran the same benches as 88783c0 but for a sweep reader that takes its edges once and
    4 to 20 ns more of lane deck; the 39 CPU minutes between the two runs were not traced, and
-   this machine's speed has varied from run to run before. The machine's own
+   this machine's speed has varied from run to run before. The runs of 70af3a6 and 078b284
+   (``git clone . ../ci-clone``, then ``.ci/run`` under ``env -i`` with an empty HOME) also ran
+   signoff/la.toml (under 20 s), and every LA in the lane configuration was the extracted chain:
+   558 transistors, one a finger, and 481 capacitors in place of 60 transistors. The offset
+   bench's 60 runs took about 50 s each (51 CPU minutes, against 18 before), and each la run about
+   2.7 minutes; that is most of the growth. The run of 70af3a6 failed on one logic case
+   (train_long_zero's scan reference, read again for 078b284) and caught 2 of 3 faults; while it
+   ran, three logic cases ran beside it for about 100 s. The run of 078b284 passed (SIGNOFF PASS
+   la, SIGNOFF OPEN lane with only the flow rows open, 3 of 3 faults and the layout fault
+   caught, 264 tests) in 11605 s of user and 597 s of system time, on a quiet machine: 29.8
+   minutes and 203 CPU minutes with system time, 193 without, at the edge of CI's 30 minutes
+   and 200 CPU minutes. The machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.

@@ -19,51 +19,55 @@ iref - bias - every tail current
 
 ## Results
 
-Every figure below is from the transistor-level schematics of every block, at the corners tt
-(1.2 V, 27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. No layout
-is drawn yet, so nothing below is extracted. Each figure is from the bench named in the last
-column, in the run of `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of the commit
-named beside it, whose cells and benches are those of this tree. The lane trains itself: the
-logic (rtl/) trains on the bit-by-bit model built from the same corner's block runs, at 0 ppm
-with the model's bits, clocks and bulk delay aligned to the transistor deck, and the transistor
-lane runs on the boost, trim and phases that it found. Rows not met or not built yet are listed
-in `signoff/pending`.
+Every figure below is from transistor-level netlists of every block, at the corners tt (1.2 V,
+27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. The LA chain is
+drawn (`layout/la.tcl`), and every run of signoff/lane.toml simulates it extracted from its
+layout (capacitance only); the other blocks are their schematics. Rows marked extracted in the
+Source column are judged on the extracted chain; signoff's own table calls every row of the lane
+configuration "on the schematic", because the other blocks are. Each figure is from the bench
+named in the last column, in the run of `.ci/run` (`signoff run signoff/la.toml` and
+`signoff run signoff/lane.toml`) on a clean clone of the commit named beside it, whose cells and
+benches are those of this tree. The lane trains itself: the logic (rtl/) trains on the
+bit-by-bit model built from the same corner's block runs, at 0 ppm with the model's bits, clocks
+and bulk delay aligned to the transistor deck, and the transistor lane runs on the boost, trim
+and phases that it found. Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors | lane, 6cd972e |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors | lane_short, 6cd972e |
-| Eye height at the LA output, long channel | at least 150 mVppd | 517.5 mVppd | ff | transistors | lane, 6cd972e |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.83 UI | ss | transistors | lane, 6cd972e |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.02 pJ/bit | tt | transistors | lane, 6cd972e |
-| Model against transistors, eye height at the LA output | at most 20 % | 9.0 % | ff | model and transistors | lane, 6cd972e |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 4.5 % | ss | model and transistors | lane, 6cd972e |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors | lane_short, 6cd972e |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors | lane, 6cd972e |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.091 UI | ss | model and transistors | lane, 6cd972e |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.44 us | every corner | model | model, 6cd972e |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.45 us | ss | model | model, 6cd972e |
-| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, 6cd972e |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.7 | ff | model, an estimate | model, 6cd972e |
-| Logic bench failures | 0 | 0 of 20 cases |  | RTL in Icarus | logic, 6cd972e |
-| LA gain | at least 20 dB | 25.4 dB | ss | schematic | la, 6cd972e |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.36 GHz | ss | schematic | la, 6cd972e |
-| LA peaking | at most 1.5 dB | 0.25 dB | ss | schematic | la, 6cd972e |
-| LA limited swing | at least 300 mVppd | 562 mVppd | tt | schematic | la, 6cd972e |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 75 mV | ss | schematic | la, 6cd972e |
-| CTLE boost, lowest code | at most 3 dB | 0.61 dB | ss | schematic | ctle, 6cd972e |
-| CTLE boost, highest code | at least 12 dB | 16.6 dB | ff | schematic | ctle, 6cd972e |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 6cd972e |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 6cd972e |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.25 deg | tt | schematic | model, 6cd972e |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 6cd972e |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 6cd972e |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.77 mV | ss | schematic | offset, 6cd972e |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.54 | ss | schematic | offset, 6cd972e |
-| Offset before trim at the LA input, sigma (stretch) | reported | 7.6 to 8.3 mV | every corner | schematic | offset, 6cd972e |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 6cd972e |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors | lane, 6cd972e |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors | lane, 6cd972e |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 078b284 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 078b284 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 993.2 mVppd | ss | transistors, LA extracted | lane, 078b284 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.86 UI | tt | transistors, LA extracted | lane, 078b284 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 9.95 pJ/bit | tt | transistors, LA extracted | lane, 078b284 |
+| Model against transistors, eye height at the LA output | at most 20 % | 8.6 % | ss | model and transistors, LA extracted | lane, 078b284 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ff | model and transistors, LA extracted | lane, 078b284 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors, LA extracted | lane_short, 078b284 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 078b284 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.065 UI | tt | model and transistors, LA extracted | lane, 078b284 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.39 us | every corner | model | model, 078b284 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.39 us | ss | model | model, 078b284 |
+| Retraining after a channel swap (stretch) | at most 40 us | 26.66 us | ss | model | model, 078b284 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-123.3 | ff | model, an estimate | model, 078b284 |
+| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, 078b284 |
+| LA gain | at least 20 dB | 26.3 dB | ss | extracted | la, 078b284 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 1.95 GHz | ss | extracted | la, 078b284 |
+| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 1.98 GHz | ss | extracted | la of signoff/la.toml, 078b284 |
+| LA peaking | at most 1.5 dB | 0.32 dB | ff | extracted | la, 078b284 |
+| LA limited swing | at least 300 mVppd | 791 mVppd | ss | extracted | la, 078b284 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 70.5 mV | ss | extracted (node voltages), with saturation replicas | la, 078b284 |
+| CTLE boost, lowest code | at most 3 dB | 0.61 dB | ss | schematic | ctle, 078b284 |
+| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, 078b284 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 078b284 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 078b284 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.19 deg | tt | schematic | model, 078b284 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 078b284 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 078b284 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.66 mV | ff | LA extracted | offset, 078b284 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.50 | tt | LA extracted | offset, 078b284 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 6.7 to 7.5 mV | every corner | LA extracted | offset, 078b284 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 078b284 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, 078b284 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, 078b284 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
@@ -82,10 +86,10 @@ printed by the model bench from its own sweep.
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by `python3 -m benches.plot_eye schematic RUN long doc/la_eye_long_tt.png`
-from the tt folder of the lane bench in the clean-clone CI run of 88783c0 (one deck of 32 words
-from 39.9 ns; the lane now compares words from 44 ns).
-`make eye SOURCE=schematic CORNER=tt` draws the same from the last lane run. The channel loss plot
+The eye above was drawn by `python3 -m benches.plot_eye extracted RUN long doc/la_eye_long_tt.png`
+from the tt folder of the lane bench in the clean-clone CI run of 078b284 (one deck of 32 words
+from 44 ns, the LA chain extracted from its layout).
+`make eye SOURCE=extracted CORNER=tt` draws the same from the last `make lane` run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
 ![LA chain layout](doc/la_layout.png)
