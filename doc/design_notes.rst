@@ -409,13 +409,16 @@ la.wiring_fF = 1134 (every net, supplies included).
 Each signal net carries 24 to 30 fF of wiring (x1_x 26.6, mid1p 27.7, mid1n 30.4, outp 23.6,
 inp 6.3 fF), most of it coupling to the tail nodes s1 and s2 between finger columns, and 3.6 to
 5 fF between the two halves of a pair. The interstage estimates that the schematic chain carried
-before (10 fF a node) were low by a factor of about 2.5. On the chain alone (bench la of
-signoff/la.toml, an ideal CTLE-like source into the chain and the four slicers), the -3 dB
-bandwidth falls from 3.17, 2.84 and 3.42 GHz on the schematic (``signoff sim signoff/la.toml la
---corner C --schematic``) to 2.31, 2.02 and 2.54 GHz extracted at tt, ss and ff, and the peaking
-from 0.60 to 0.42 dB at ss; the gain is unchanged. Behind the CTLE (bench la of the lane), the ss
-bandwidth falls from 2.78 to 1.99 GHz and the limited swing of a 1 GHz square from 1140 to 782
-mVppd, with the gain at 26.3 dB. The lane at tt on the extracted chain: see the README.
+before (10 fF a node) were low by a factor of about 2.5, and the fingers as extracted carry
+more drain junction capacitance than the schematic's multi-finger devices (Joined fingers give
+less drain capacitance, under Run time). On the chain alone (bench la of signoff/la.toml, an
+ideal CTLE-like source into the chain and the four slicers), with C1 at 2.5 um square, the -3 dB
+bandwidth falls from 3.09, 2.78 and 3.32 GHz on the schematic (``signoff sim signoff/la.toml la
+--corner C --schematic`` on commit 3a8a76c) to 2.25, 1.98 and 2.48 GHz extracted at tt, ss and ff
+(clean-clone CI run of 078b284), and the peaking at ss from 0.20 to 0.15 dB; the gain is
+unchanged. Behind the CTLE (bench la of the lane, same CI run), the ss bandwidth is 1.95 GHz
+against 2.72 GHz on the schematic, and the limited swing of a 1 GHz square 791 mVppd against
+1140, with the gain at 26.3 dB. The lane on the extracted chain: see the README.
 
 M2.b notches
    Via pads 0.01 um taller than 0.3 um tracks at a 0.51 um pitch left notches. Pads are no
