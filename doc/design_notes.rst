@@ -417,8 +417,9 @@ bandwidth falls from 3.09, 2.78 and 3.32 GHz on the schematic (``signoff sim sig
 --corner C --schematic`` on commit 3a8a76c) to 2.25, 1.98 and 2.48 GHz extracted at tt, ss and ff
 (clean-clone CI run of 078b284), and the peaking at ss from 0.20 to 0.15 dB; the gain is
 unchanged. Behind the CTLE (bench la of the lane, same CI run), the ss bandwidth is 1.95 GHz
-against 2.72 GHz on the schematic, and the limited swing of a 1 GHz square 791 mVppd against
-1140, with the gain at 26.3 dB. The lane on the extracted chain: see the README.
+against 2.72 GHz on the schematic (``make la-variants`` on 34ea5a6), and the limited swing of a
+1 GHz square 791 mVppd against 1140 on the schematic with C1 at 3.5 um square (commit 5910cf1),
+with the gain at 26.3 dB. The lane on the extracted chain: see the README.
 
 M2.b notches
    Via pads 0.01 um taller than 0.3 um tracks at a 0.51 um pitch left notches. Pads are no
