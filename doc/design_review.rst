@@ -358,6 +358,8 @@ each with its failing case.
      - Each load is two rppd pieces with every pair drain at the tap, so the pairs see about
        half the swing, and the feedback and negative-capacitance pairs are resized for it. The
        third cell is a cell of its own (la_cell_out) with a 0.45 mA tail, 574 mVppd at ss.
+       When the active feedback was later given its share, la_cell_out got 2.3-square loads
+       on a 0.9 mA tail (design notes, One cell too slow into the slicers).
      - Row la_tail_margin over the tails, M7, M8, M10 and M11 at line idle and +-0.39 V, codes
        0 and 7, DAC at codes 0, 32 and 63 (least 64 mV, ff_hot_low); row la_swing.
    * - T6
