@@ -1004,6 +1004,7 @@ Continuous integration
              every lane run, model's limited LA
    078b284   logic cases' scan reference read       20.9    8.4       29.8     203
              again on the new parameters
+   d5d6b35   documents only since 078b284           22.9    8.4       32.6     221
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1031,6 +1032,9 @@ Continuous integration
    la, SIGNOFF OPEN lane with only the flow rows open, 3 of 3 faults and the layout fault
    caught, 264 tests) in 11605 s of user and 597 s of system time, on a quiet machine: 29.8
    minutes and 203 CPU minutes with system time, 193 without, at the edge of CI's 30 minutes
-   and 200 CPU minutes. The machine's own
+   and 200 CPU minutes. The run of d5d6b35, whose benches and cells are those of 078b284, passed
+   the same way but took 32.6 minutes and 221 CPU minutes (12616 s of user and 656 s of system
+   time) on a quiet machine: CI is over its budget, and the item is on the pending list. The
+   machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
