@@ -975,6 +975,18 @@ Joined fingers give less drain capacitance
    difference on every pair drain too, so part of the bandwidth that the extraction takes is
    junction and not wiring capacitance.
 
+Fingers joined with a multiplier
+   Joined instead into one device of m copies (each copy one finger's width and length, with the
+   fingers' mean junction areas and perimeters), the extracted chain gave the LA bench's figures
+   at tt to the digit (2.22115 GHz, 0.251398 dB, 172.904 mV) in 45 s against about 170 s. But in
+   mismatch runs the kit draws one width and one length error a device, so the m copies share
+   them where separate fingers draw their own: the offset bench's 20 samples gave a pre-trim
+   sigma of 9.4 mV at tt and ff against 7.4 and 7.5 mV on the fingers, and at ss one sample ended
+   with d1 undecided (0.26 mV across its StrongARM at DAC code 33), which the replay refuses. The
+   joined netlist was not used; the schematic's single multi-finger devices share one width and
+   length error the same way. That an offset sample can end undecided is a weakness of the
+   offset bench that other draws could meet on the fingers too.
+
 Continuous integration
    Clean-clone runs of ``.ci/run`` on this machine's 8 cores (``/usr/bin/time``, user and
    system time of the whole run, HOME unset):
