@@ -98,11 +98,17 @@ def la_output(name, front, code, bits, periods=2, la=True):
     v2 = ctle_static(front, 1, code, filtered(v1, h2 / np.abs(h2[0])))
     if not la:
         return t, v2
-    # LA response, curve, the pole its limited output settles with, and the delay after it
-    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    v_la = la_static(front, filtered(v2, h_la))
+    # LA response and curve, the pole its limited output settles with, and the delay after it
     tau, delay = la_output_pole(front)
-    return t, delayed(t, one_pole(t, v_la, tau), delay)
+    return t, delayed(t, la_limited(front, t, v2, tau), delay)
+
+
+def la_limited(front, t, v, tau):
+    """LA output for a periodic LA input v on the uniform grid t, without a delay after it:
+    its normalised response, its static curve, then a single pole of time constant tau."""
+    grid = np.fft.rfftfreq(t.size, t[1] - t[0])
+    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
+    return one_pole(t, la_static(front, np.fft.irfft(np.fft.rfft(v) * h_la, n=t.size)), tau)
 
 
 def one_pole(t, v, tau):
@@ -281,10 +287,7 @@ def la_square(front, amplitude_v, period, edge, points=512, tau=0.0):
     dt = period / points
     t = np.arange(2 * points) * dt
     v_in = square_wave(t, amplitude_v, period, edge, 0.0)
-    grid = np.fft.rfftfreq(t.size, dt)
-    h_la = _interp_complex(front.freqs, front.h_la / np.abs(front.h_la[0]), grid)
-    v_out = one_pole(t, la_static(front, np.fft.irfft(np.fft.rfft(v_in) * h_la, n=t.size)), tau)
-    return t, v_in, v_out
+    return t, v_in, la_limited(front, t, v_in, tau)
 
 
 def la_linear_delays(front, amplitude_v, period, edge, points=512, tau=0.0):
