@@ -1,21 +1,12 @@
 la chain alone: small-signal response into the four slicers
 
-* supply and bias: the bias cell's reference, mirrors and vbn diode, copied here because the
-* bias cell is not part of this configuration
+* supply and bias: the lane's bias cell from its schematic, which this configuration does not
+* list, on the bench's own 50 uA reference
 vdd vdd 0 {vdd}
+.include build/sch/bias.spice
 iref vdd iref 50u
 rref vdd iref 1meg
-xm1 n1 iref 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xm6 iref iref n1 0 sg13_lv_nmos w=40u l=1u ng=4 m=1
-xm2 n2 iref 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=4
-xm7 vbp iref n2 0 sg13_lv_nmos w=40u l=1u ng=4 m=4
-xm3 p3 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=4
-xm8 vbp vbp p3 vdd sg13_lv_pmos w=40u l=0.5u ng=4 m=4
-xm4 p4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=4
-xm9 vbn vbp p4 vdd sg13_lv_pmos w=40u l=0.5u ng=4 m=4
-xm5 vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=4
-xc1 vbn 0 cap_cmim w=20e-6 l=20e-6 m=1
-xc2 vdd vbp cap_cmim w=20e-6 l=20e-6 m=1
+xbias iref vbn vbp vdd 0 bias
 
 * ctle output stage as its Norton equivalent: the stage's rppd loads to vdd, each pulling the
 * current that puts the common mode at the ctle's 0.93 V at tt
