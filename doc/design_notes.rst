@@ -1017,6 +1017,8 @@ Continuous integration
    078b284   logic cases' scan reference read       20.9    8.4       29.8     203
              again on the new parameters
    d5d6b35   documents only since 078b284           22.9    8.4       32.6     221
+   e3b7298   review mends: LA path written once,    24.1    10.1      34.7     227
+             replica sizes tested, bias included
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1046,7 +1048,10 @@ Continuous integration
    minutes and 203 CPU minutes with system time, 193 without, at the edge of CI's 30 minutes
    and 200 CPU minutes. The run of d5d6b35, whose benches and cells are those of 078b284, passed
    the same way but took 32.6 minutes and 221 CPU minutes (12616 s of user and 656 s of system
-   time) on a quiet machine: CI is over its budget, and the item is on the pending list. The
+   time) on a quiet machine: CI is over its budget, and the item is on the pending list. The run
+   of e3b7298 (``git clone . ../ci-clone && cd ../ci-clone && CI=true bash .ci/run``, beside the
+   shared folder, with HOME set), whose rows and figures equal those of 078b284, took 34.7
+   minutes and 227 CPU minutes (12852 s of user and 747 s of system time). The
    machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
