@@ -9,6 +9,9 @@ offset trim with mismatch at boost codes 0 and 7
 * between the two, rounded up, so that neither slicer keeps the whole spread of their flips. Each step takes one decision of each slicer, or, where the LA output
 * at DC is more than 100 mV from zero (about seven sigma of a slicer's own offset), both
 * decisions from its sign.
+* The second search tries the first's codes for as long as d1 decided as d0 did, so it takes
+* d1's decisions at those codes from the first search's steps and simulates, and logs, only the
+* steps after the two searches part.
 * Each slicer's flip at the trim is then bracketed to 0.24 mV by bisection on a DC line level,
 * one short transient from the operating point a probe, starting from the bracket that the
 * search's decisions give. Every decision is logged with the LA input that it saw.
@@ -146,73 +149,92 @@ foreach boost 0 7
  set o0 = 1000
  set o1 = 1000
  set idle = 1e6
+ * each slicer's decisions in the first search, one bit of first0 or first1 a DAC bit (variables,
+ * which destroy all keeps)
+ set first0 = 0
+ set first1 = 0
  foreach pass 0 1
  foreach k 5 4 3 2 1 0
   alter voff$k dc = 0
  end
  set code = 0
+ * the second search is on the first's codes until d1 decides otherwise than d0
+ set same = $pass
  foreach k 5 4 3 2 1 0
   alter voff$k dc = $vsup
   let trial = $code + 2^$k
   set trial = $&trial
-  set ran = 0
-  if $k = 5
-   let vla = 1000*$vmid
-   let vlo = $lamid
+  if $same = 1
+   let one0 = floor($first0/2^$k) - 2*floor($first0/2^($k+1))
+   let one1 = floor($first1/2^$k) - 2*floor($first1/2^($k+1))
+   let agree = one0 eq one1
+   set same = $&agree
   else
-   if $k gt 2
-    destroy all
-    op
-    let vla = 1000*(v(xfront.ctp) - v(xfront.ctn))
-    let vlo = 1000*(v(lap) - v(lan))
+   set ran = 0
+   if $k = 5
+    let vla = 1000*$vmid
+    let vlo = $lamid
    else
-    let vla = 0
-    let vlo = 0
+    if $k gt 2
+     destroy all
+     op
+     let vla = 1000*(v(xfront.ctp) - v(xfront.ctn))
+     let vlo = 1000*(v(lap) - v(lan))
+    else
+     let vla = 0
+     let vlo = 0
+    end
    end
-  end
-  set vla = $&vla
-  set vlo = $&vlo
-  set s0 = -
-  set s1 = -
-  if abs($vlo) lt 100
-   destroy all
-   tran 50p 1.7n 0 50p
-   set ran = 1
-   let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
-   let vlo = 1000*(v(lap)[0] - v(lan)[0])
    set vla = $&vla
    set vlo = $&vlo
-   let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
-   let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
-   meas tran s0 find sa0 at=1.19n
-   meas tran s1 find sa1 at=1.69n
-   set s0 = $&s0
-   set s1 = $&s1
-  end
-  if $ran = 1
-   let one0 = $s0 gt 0
-   let one1 = $s1 gt 0
-  else
-   let one0 = $vlo gt 0
-   let one1 = $vlo gt 0
-  end
-  echo "decision c$boost search dac $trial aim_mv 0 vla_mv $vla la_mv $vlo s0 $s0 s1 $s1"
-  if one0
-   if $vla lt $o0
-    set o0 = $vla
+   set s0 = -
+   set s1 = -
+   if abs($vlo) lt 100
+    destroy all
+    tran 50p 1.7n 0 50p
+    set ran = 1
+    let vla = 1000*(v(xfront.ctp)[0] - v(xfront.ctn)[0])
+    let vlo = 1000*(v(lap)[0] - v(lan)[0])
+    set vla = $&vla
+    set vlo = $&vlo
+    let sa0 = v(xfront.xsd0.op) - v(xfront.xsd0.on)
+    let sa1 = v(xfront.xsd1.op) - v(xfront.xsd1.on)
+    meas tran s0 find sa0 at=1.19n
+    meas tran s1 find sa1 at=1.69n
+    set s0 = $&s0
+    set s1 = $&s1
    end
-  else
-   if $vla gt $z0
-    set z0 = $vla
+   if $ran = 1
+    let one0 = $s0 gt 0
+    let one1 = $s1 gt 0
+   else
+    let one0 = $vlo gt 0
+    let one1 = $vlo gt 0
    end
-  end
-  if one1
-   if $vla lt $o1
-    set o1 = $vla
+   echo "decision c$boost search dac $trial aim_mv 0 vla_mv $vla la_mv $vlo s0 $s0 s1 $s1"
+   if one0
+    if $vla lt $o0
+     set o0 = $vla
+    end
+   else
+    if $vla gt $z0
+     set z0 = $vla
+    end
    end
-  else
-   if $vla gt $z1
-    set z1 = $vla
+   if one1
+    if $vla lt $o1
+     set o1 = $vla
+    end
+   else
+    if $vla gt $z1
+     set z1 = $vla
+    end
+   end
+   if $pass = 0
+    let bits = $first0 + one0*2^$k
+    set first0 = $&bits
+    let bits = $first1 + one1*2^$k
+    set first1 = $&bits
    end
   end
   if $pass = 0

@@ -73,22 +73,37 @@ def replay_search(decisions):
     The search runs once on each data slicer in turn: a bit is kept where
     that slicer decided zero, so each pass ends one code below the slicer's
     own flip. The trim is the code halfway between the two, rounded up, so
-    that neither slicer keeps the whole spread between their flips.
+    that neither slicer keeps the whole spread between their flips. The
+    second search tries the first's codes for as long as d1 decided as d0
+    did, so the deck logs a step of it only from where the two part; up to
+    there d1's decisions are read from the first search's steps.
     """
     steps = [decision for decision in decisions if decision.kind == "search"]
-    if len(steps) != DAC_BITS * len(SLICERS):
-        raise spice.SpiceError(f"{len(steps)} search steps, expected {DAC_BITS * len(SLICERS)}")
+    if len(steps) < DAC_BITS:
+        raise spice.SpiceError(f"{len(steps)} search steps, fewer than the first search's "
+                               f"{DAC_BITS}")
+    first, rest = steps[:DAC_BITS], steps[DAC_BITS:]
     found = []
     for number, slicer in enumerate(SLICERS):
         code = 0
-        for bit, step in zip(range(DAC_BITS - 1, -1, -1),
-                             steps[number * DAC_BITS:(number + 1) * DAC_BITS]):
+        # the second search is on the first's codes until d1 decides otherwise than d0
+        same = number > 0
+        for index, bit in enumerate(range(DAC_BITS - 1, -1, -1)):
             trial = code + 2 ** bit
+            if number == 0 or same:
+                step = first[index]
+                same = same and decided_one(step, SLICERS[1]) == decided_one(step, SLICERS[0])
+            elif rest:
+                step = rest.pop(0)
+            else:
+                raise spice.SpiceError(f"the second search logged no step for DAC code {trial}")
             if step.dac != trial:
                 raise spice.SpiceError(f"search tried DAC code {step.dac} where {trial} was due")
             if not decided_one(step, slicer):
                 code = trial
         found.append(code)
+    if rest:
+        raise spice.SpiceError(f"{len(rest)} search steps after the second search ended")
     return centre(*found)
 
 

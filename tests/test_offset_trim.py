@@ -34,11 +34,13 @@ def bench_log(flips=FLIPS_MV, boosts=(0, 7), la_gain=30.0, la_zero=2.5):
                   f"dac_up_c{boost}_mv = {vla(63) - vla(32):.4f}",
                   f"dac_down_c{boost}_mv = {vla(32) - vla(0):.4f}"]
 
-        # search on each slicer in turn, far steps decided from the LA output at DC as the deck does
+        # search on each slicer in turn, far steps decided from the LA output at DC as the deck does;
+        # the second search logs its steps only from where it leaves the first's codes
         seen = []
         found = []
         for slicer in range(2):
             code = 0
+            same = slicer == 1
             for bit in range(5, -1, -1):
                 trial = code + 2 ** bit
                 level = vla(trial)
@@ -46,10 +48,13 @@ def bench_log(flips=FLIPS_MV, boosts=(0, 7), la_gain=30.0, la_zero=2.5):
                 ones = [level > flip for flip in flips]
                 if bit > 2 and abs(la) > 100:
                     splits = ("-", "-")
+                    ones = [la > 0] * 2
                 else:
                     splits = tuple(split(one) for one in ones)
-                lines.append(decision_line(boost, "search", trial, 0, level, la, splits))
-                seen.append((level, ones))
+                if not same:
+                    lines.append(decision_line(boost, "search", trial, 0, level, la, splits))
+                    seen.append((level, ones))
+                same = same and ones[0] == ones[1]
                 if not ones[slicer]:
                     code = trial
             found.append(code)
@@ -145,6 +150,47 @@ def test_search_out_of_order_fails(tmp_path):
     search = [index for index, line in enumerate(lines) if " search " in line][:2]
     lines[search[0]], lines[search[1]] = lines[search[1]], lines[search[0]]
     with pytest.raises(spice.SpiceError, match="search tried"):
+        offset_trim.read_run(write_run(tmp_path, "\n".join(lines)))
+
+
+def search_lines(text, boost=0):
+    return [line for line in text.splitlines() if line.startswith(f"decision c{boost} search")]
+
+
+@pytest.mark.parametrize("flips, logged, trim", [((3.1, 3.0), 6, 34), ((3.1, 2.0), 7, 34),
+                                                 ((2.0, 3.1), 7, 34), ((3.1, -0.3), 7, 33),
+                                                 ((-0.3, 3.1), 7, 33), ((3.1, -5.0), 11, 32)])
+def test_second_search_logs_only_after_it_parts(flips, logged, trim):
+    print("d1's search is on d0's codes until they part: none, one or five steps of its own")
+    text = bench_log(flips=flips)
+    assert len(search_lines(text)) == logged
+    assert offset_trim.replay_search(offset_trim.parse_decisions(text)[0]) == trim
+
+
+def test_second_search_step_missing_fails(tmp_path):
+    lines = bench_log().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("decision c0 search"))
+    del lines[last]
+    with pytest.raises(spice.SpiceError, match="logged no step for DAC code 33"):
+        offset_trim.read_run(write_run(tmp_path, "\n".join(lines)))
+
+
+def test_second_search_repeating_the_first_fails(tmp_path):
+    print("a log with d1's whole search again, as on its own codes, is one the deck no longer "
+          "writes")
+    lines = bench_log().splitlines()
+    search = [index for index, line in enumerate(lines) if line.startswith("decision c0 search")]
+    again = [lines[index] for index in search[:4]]
+    lines[search[6]:search[6]] = again
+    with pytest.raises(spice.SpiceError, match="search tried DAC code 32 where 33 was due"):
+        offset_trim.read_run(write_run(tmp_path, "\n".join(lines)))
+
+
+def test_second_search_extra_step_fails(tmp_path):
+    lines = bench_log().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("decision c0 search"))
+    lines.insert(last + 1, lines[last])
+    with pytest.raises(spice.SpiceError, match="1 search steps after the second search ended"):
         offset_trim.read_run(write_run(tmp_path, "\n".join(lines)))
 
 
