@@ -21,6 +21,10 @@ BIT_EDGE = 50e-12
 # A looser relative tolerance than the lane's costs 29 % less run time and moves the tables by
 # 0.8 ps on average and 1.7 ps at most against reltol=3e-3 (codes 0 to 32 at tt).
 OPTIONS = ".options reltol=1e-2 klu\n"
+# The code sequencer's XSPICE gates make ngspice lower trtol to 1; the default of 7 costs 11 %
+# less run time and moves the phase tables by 0.4 to 0.8 ps rms and 1.6 ps at most (codes 0 to
+# 32 at tt); a maximum step of 40 ps instead of 20 moved them by 3 to 5 ps rms.
+TRTOL = "set xtrtol=7"
 COLUMNS = ["ck", "cd", "cdb", "ce", "ceb", "c250"] + [f"p{bit}" for bit in range(6)]
 
 # output, table column, phase table and code offset of each interpolator output
@@ -158,7 +162,7 @@ def deck(corner, common_mode, first, last, start):
              "pie5 pie4 pie3 pie2 pie1 pie0 lap lan clk250 clkd clkdb clke clkeb vdd 0 "
              "lane_clocks\n")
     text += OPTIONS
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", TRTOL, "set wr_singlescale", "set wr_vecnames",
                "save ckip ckin clkd clkdb clke clkeb clk250 "
                + " ".join(f"pid{bit}" for bit in range(6)),
                f"tran 20p {stop:.4e} uic", "let ck = v(ckip) - v(ckin)",
