@@ -25,13 +25,20 @@ LA_STEP_STOP = 4.5e-9
 LA_POLE_TAUS = np.arange(0.0, 400.5e-12, 5e-12)
 
 
-def run_ac(corner):
-    """CTLE and LA responses at every boost code, loaded by the four slicers.
+OPERATING = ["ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm", "la_cm_v",
+             "ctle_in_cm_v", "ctle_mid_cm_v"]
+AC_COLUMNS = ["ctle_re", "ctle_im", "ctle1_re", "ctle1_im", "la_re", "la_im", "zin_re", "zin_im",
+              "ytx_im"]
+
+
+def front_deck(corner, title):
+    """The front end with its pads, driven at the line's common mode, at boost code 0 and DAC
+    code 32.
 
     Only the data path is simulated, with the slicer clocks held high, where
     their inputs load the LA most.
     """
-    deck = corner.preamble("front end ac")
+    deck = corner.preamble(title)
     deck += bench.supply(corner.vdd)
     deck += "xbias iref vbn vbp vdd 0 bias\n"
     deck += "vclk clk 0 {vdd}\n"
@@ -47,15 +54,40 @@ def run_ac(corner):
     deck += f"vtxp txp 0 dc {bench.LINE_CM} ac 1\nvtxp2 txp2 0 dc {bench.LINE_CM}\n"
     deck += ("xfront rxp rxn boost2 boost1 boost0 off5 off4 off3 off2 off1 off0 "
              "clk clk clk clk sd0 sd1 se0 se1 lap lan vbn vdd 0 rx_front\n")
+    return deck
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-               "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
-               'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
-               'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"',
-               "let lacm = (v(lap) + v(lan)) / 2", 'echo "la_cm_v = $&lacm"',
-               "let incm = (v(rxp) + v(rxn)) / 2", 'echo "ctle_in_cm_v = $&incm"',
-               "let midcm = (v(xfront.xctle.midp) + v(xfront.xctle.midn)) / 2",
-               'echo "ctle_mid_cm_v = $&midcm"']
+
+# operating point at boost 0 and DAC code 32, echoed by both front-end decks
+OPERATING_CONTROL = [
+    "op", "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
+    'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
+    'echo "bias_iref = $&v(iref)"', 'echo "term_vcm = $&v(xfront.xterm.vcm)"',
+    "let lacm = (v(lap) + v(lan)) / 2", 'echo "la_cm_v = $&lacm"',
+    "let incm = (v(rxp) + v(rxn)) / 2", 'echo "ctle_in_cm_v = $&incm"',
+    "let midcm = (v(xfront.xctle.midp) + v(xfront.xctle.midn)) / 2",
+    'echo "ctle_mid_cm_v = $&midcm"']
+
+
+def run_operating(corner):
+    """The front end's operating point alone, whose common modes the other block runs take."""
+    path = corner.folder / "front_op.sp"
+    path.write_text(front_deck(corner, "front end operating point")
+                    + "\n".join([".control"] + OPERATING_CONTROL + [".endc", ".end"]) + "\n")
+    return read_operating(spice.run(path, corner.folder), OPERATING)
+
+
+def read_operating(text, names):
+    found = spice.figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SpiceError("front end operating point missing: " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
+def ac_deck(corner):
+    """Deck of the CTLE and LA responses at every boost code, loaded by the four slicers, and of
+    the DAC's ends and middle at the LA input."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + OPERATING_CONTROL
     for code in range(8):
         for position, bit in zip((2, 1, 0), bench.bits_of(code, 3)):
             control.append(f"alter vboost{position} dc = {corner.vdd if bit else 0}")
@@ -81,19 +113,22 @@ def run_ac(corner):
             "let la_re = real(la)", "let la_im = imag(la)",
             "let zin_re = real(zin)", "let zin_im = imag(zin)",
             "let ytx_im = imag(ytx)",
-            f"wrdata ac{code}.txt ctle_re ctle_im ctle1_re ctle1_im la_re la_im zin_re zin_im "
-            "ytx_im",
+            f"wrdata ac{code}.txt " + " ".join(AC_COLUMNS),
         ]
     control += [".endc", ".end"]
     path = corner.folder / "front_ac.sp"
-    path.write_text(deck + "\n".join(control) + "\n")
-    text = spice.run(path, corner.folder)
+    path.write_text(front_deck(corner, "front end ac") + "\n".join(control) + "\n")
+    return path
 
+
+def read_ac(corner, text, operating):
+    """Responses and DAC levels of the AC deck from its tables and log.
+
+    Its own operating point must be the one the other block runs took.
+    """
     h_ctle, h_ctle1 = {}, {}
     for code in range(8):
-        table = spice.read_table(corner.folder / f"ac{code}.txt",
-                                 ["ctle_re", "ctle_im", "ctle1_re", "ctle1_im", "la_re", "la_im",
-                                  "zin_re", "zin_im", "ytx_im"])
+        table = spice.read_table(corner.folder / f"ac{code}.txt", AC_COLUMNS)
         freqs = table["x"]
         h_ctle[code] = table["ctle_re"] + 1j * table["ctle_im"]
         h_ctle1[code] = table["ctle1_re"] + 1j * table["ctle1_im"]
@@ -102,14 +137,13 @@ def run_ac(corner):
             z_in = table["zin_re"] + 1j * table["zin_im"]
             low = freqs < 2e9
             c_tx = float(np.median(table["ytx_im"][low] / (2 * np.pi * freqs[low])))
-    found = spice.figures(text)
-    names = ["ctle_cm_v", "bias_vbn", "bias_vbp", "bias_iref", "term_vcm", "la_cm_v",
-             "ctle_in_cm_v", "ctle_mid_cm_v"]
-    names += [f"dac_{code}_{offset}" for code in range(8) for offset in DAC_CODES]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise spice.SpiceError("front end operating point missing: " + ", ".join(missing))
-    return freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, {name: found[name] for name in names}
+    names = OPERATING + [f"dac_{code}_{offset}" for code in range(8) for offset in DAC_CODES]
+    found = read_operating(text, names)
+    differs = [name for name in OPERATING if abs(found[name] - operating[name]) > 1e-6]
+    if differs:
+        raise spice.SpiceError("the ac deck's operating point differs from the operating point "
+                               "run's in " + ", ".join(differs))
+    return freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, found
 
 
 def dac_steps(operating):
@@ -367,18 +401,19 @@ def parameters(corner, swept=None):
     phase tables are read from them, since a lost edge can leave a table
     unreadable.
     """
-    print("front end ac at 8 boost codes, DAC at codes 0, 32 and 63", flush=True)
-    freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, operating = run_ac(corner)
-    print("la static transfer and crossing delay, ctle static transfers, slicer aperture and "
-          f"the interpolator code sweep in {len(pi_sweep.PIECES)} pieces, side by side",
-          flush=True)
+    print("front end operating point", flush=True)
+    operating = run_operating(corner)
+    print("front end ac at 8 boost codes with the DAC at codes 0, 32 and 63, la static transfer "
+          "and crossing delay, ctle static transfers, slicer aperture and the interpolator code "
+          f"sweep in {len(pi_sweep.PIECES)} pieces, side by side", flush=True)
     la_deck = la_dc_deck(corner, operating["ctle_cm_v"])
     step_deck = la_step_deck(corner, operating["ctle_cm_v"])
     ctle_deck = ctle_dc_deck(corner, operating)
     slicer_path, schedule, slope = slicer_deck(corner, operating["la_cm_v"])
     made = pi_sweep.decks(corner, operating["la_cm_v"])
-    spice.run_many([la_deck, step_deck, ctle_deck, slicer_path] + [path for path, _, _ in made],
-                   corner.folder)
+    logs = spice.run_many([ac_deck(corner), la_deck, step_deck, ctle_deck, slicer_path]
+                          + [path for path, _, _ in made], corner.folder)
+    freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, operating = read_ac(corner, logs[0], operating)
     la_x, la_y = read_la_dc(corner)
     ctle_x, ctle_y1, ctle_y2 = read_ctle_dc(corner)
     aperture_s, offset_v = read_slicer(corner, schedule, slope)

@@ -178,6 +178,15 @@ class Lane:
                                           self.source.take(need - self.levels.size + 256)])
         return self.levels[np.maximum(index, 0)]
 
+    def _history(self, newest):
+        """Row i holds bits newest[i], newest[i] - 1, ... back SPAN bits, as _bits gives them
+        for newest[:, None] - arange(SPAN), from one window over the bits instead of an index
+        for every element."""
+        low, high = int(newest.min()), int(newest.max())
+        levels = self._bits(np.arange(low - SPAN + 1, high + 1))
+        windows = np.lib.stride_tricks.sliding_window_view(levels, SPAN)[:, ::-1]
+        return np.ascontiguousarray(windows[newest - low])
+
     # LA input and the decisions
     def la_input(self, times):
         """Voltage at the LA input at the given times (s), without noise."""
@@ -208,7 +217,7 @@ class Lane:
         index = np.arange(low1, high1 + 1)
         newest = np.floor_divide(index, link.POINTS)
         rows = index - newest * link.POINTS
-        bits = self._bits(newest[:, None] - np.arange(SPAN)[None, :])
+        bits = self._history(newest)
         u1 = np.einsum("ij,ij->i", p[rows], bits)
 
         # first stage, second stage, LA
@@ -226,7 +235,7 @@ class Lane:
         index = row.astype(int)
         weight = (row - index)[:, None]
         response = p[index] * (1 - weight) + p[index + 1] * weight
-        bits = self._bits(newest[:, None] - np.arange(SPAN)[None, :])
+        bits = self._history(newest)
         return np.einsum("ij,ij->i", response, bits) + self._dac() + self.input_offset_v
 
     def noise_sigma(self):

@@ -48,6 +48,20 @@ def ideal_channel(monkeypatch):
     monkeypatch.setattr(link, "stage_taps", lambda *args, **kwargs: (0, np.ones(1)))
 
 
+@pytest.mark.parametrize("newest", [[0, 0, 1, 1, 2], [5, 4, 200, 3], [-6, -1, 2], [-9, -3],
+                                    [300, 301, 301, 302]])
+def test_bit_history_is_the_bits_back_from_each_newest(newest):
+    print("rows of the bit history hold bits n, n-1, ... as indexing each bit gives them, bits "
+          "before the first repeating it")
+    lane = bitwise.Lane(flat_params(), channel="long", seed=3, pattern="prbs7")
+    newest = np.array(newest)
+    history = lane._history(newest)
+    assert history.shape == (newest.size, bitwise.SPAN)
+    for row, bit in zip(history, newest):
+        expected = [lane._bits(np.array([max(bit - back, 0)]))[0] for back in range(bitwise.SPAN)]
+        assert list(row) == expected
+
+
 def test_word_against_hand_worked_bits(ideal_channel):
     print("pid 8 samples d0 25 ps before each even bit's centre; pie 28 puts e0 and e1 "
           "just past the following boundaries")
