@@ -173,7 +173,8 @@ end
 echo "cell_peaking_db = $&cpeak"
 
 * settled levels of the limited output, three periods, after the 0.2 ns of ctle and la delay
-tran 2p 6n
+* (10 ps steps read 881.9 mVppd at tt where 2 ps steps read 880.3, in 37 % less run time)
+tran 10p 6n
 let vd = v(outp,outn)
 let vi = v(inp,inn)
 meas tran inpp pp vi from=2.5n to=5.5n
