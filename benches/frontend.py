@@ -14,8 +14,8 @@ APERTURE_RAMP = 200e-12
 APERTURE_SWING = 0.2
 CTLE_DC_SPAN = 0.8
 CTLE_DC_STEP = 0.005
-# limited as by the CTLE output eye on the long channel, and well inside the linear range
-LA_STEP_AMPLITUDES = {"limited": 0.36, "linear": 0.01}
+# limited as by the CTLE output eye on the long channel
+LA_STEP_AMPLITUDES = {"limited": 0.36}
 LA_STEP_PERIOD = 1e-9
 LA_STEP_EDGE = 60e-12
 LA_STEP_START = 0.5e-9
@@ -177,21 +177,18 @@ def read_la_dc(corner):
 
 
 def la_step_deck(corner, common_mode):
-    """Deck of the LA chain's crossing delay on a 1 GHz square wave, limited and linear.
+    """Deck of the LA chain's crossing delay on a limited 1 GHz square wave.
 
-    Each amplitude drives a chain of its own, with its own bias and
-    reference, loaded by four slicers. Their clocks are held high as in the
-    AC run, so that the chain's linear response and this run see one load.
+    The chain is loaded by four slicers. Their clocks are held high as in
+    the AC run, so that the chain's linear response and this run see one
+    load.
     """
-    deck = corner.preamble("la crossing delay, limited and linear")
+    deck = corner.preamble("la crossing delay, limited")
     deck += bench.supply(corner.vdd)
     deck += "vclk clk 0 {vdd}\n"
     low_time = LA_STEP_PERIOD / 2 - LA_STEP_EDGE
     for name, amplitude in LA_STEP_AMPLITUDES.items():
-        reference = "iref" if name == "limited" else f"iref_{name}"
-        if reference != "iref":
-            deck += f"i{reference} vdd {reference} 50u\nr{reference} vdd {reference} 1meg\n"
-        deck += f"xb_{name} {reference} vbn_{name} vbp_{name} vdd 0 bias\n"
+        deck += f"xb_{name} iref vbn_{name} vbp_{name} vdd 0 bias\n"
 
         # differential square wave about the CTLE's output common mode
         deck += (f"vcm_{name} cm_{name} 0 {common_mode:.4f}\n"

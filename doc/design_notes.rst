@@ -827,7 +827,9 @@ LA output crossing late when limited
    run now drives the chain with a 1 GHz square wave of 60 ps edges at both amplitudes, and the
    model delays its LA by the limited chain's crossing delay less its own (107.0 ps at tt, 104.0
    ps at ss): 0.040 UI at tt and 0.064 UI at ss (lane bench on the model's branch, commit
-   7c75da2).
+   7c75da2). The second chain at 10 mVppd only printed the linear delay against the model's
+   (263.1 against 263.8 ps at tt) and gated nothing, so the block run now drives the limited
+   chain alone, which halves it.
 
 LA eye at the static swing
    With the delay alone, the model's LA eye was its static swing (1241 mVppd at tt, 1267 at ss)

@@ -34,7 +34,7 @@ Front end AC, 8 boost codes   CTLE output and first-stage output over pad voltag
                               (``ac``), with the four slicers as the LA's load
 LA static transfer            LA output against LA input (``la_static``)
 LA crossing delay             the chain into four slicers on a 1 GHz square wave of 60 ps
-                              edges at 360 and 10 mVppd: the limited chain's crossing delay
+                              edges at 360 mVppd: the limited chain's crossing delay
                               over the model's linear path (``la_delay.limited_delay_s``),
                               and the single pole that the limited output settles with and
                               the delay after it (``output_tau_s``, ``output_delay_s``)

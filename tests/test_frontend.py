@@ -112,17 +112,15 @@ def write_step_table(folder, columns, t, waves):
 
 
 def test_read_la_step_known(tmp_path):
-    print("limited chain 280 and 300 ps, linear chain 190 and 185 ps")
+    print("limited chain 280 ps rising and 300 ps falling")
     t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
-    waves = [bench_input(t), delayed_square(t, 280e-12, 300e-12),
-             bench_input(t, 0.01), delayed_square(t, 190e-12, 185e-12)]
-    assert frontend.la_step_columns() == ["in_limited", "out_limited", "in_linear", "out_linear"]
+    waves = [bench_input(t), delayed_square(t, 280e-12, 300e-12)]
+    assert frontend.la_step_columns() == ["in_limited", "out_limited"]
     write_step_table(tmp_path, frontend.la_step_columns(), t, waves)
     found, (t_out, v_out) = frontend.read_la_step(SimpleNamespace(folder=tmp_path))
     assert t_out == pytest.approx(t, abs=1e-15)
     assert v_out == pytest.approx(waves[1], abs=1e-6)
     assert np.array(found["limited"]) * 1e12 == pytest.approx([280, 300], abs=0.1)
-    assert np.array(found["linear"]) * 1e12 == pytest.approx([190, 185], abs=0.1)
 
 
 def test_read_la_step_rejects_a_missing_or_wrong_table(tmp_path):
@@ -130,8 +128,7 @@ def test_read_la_step_rejects_a_missing_or_wrong_table(tmp_path):
     with pytest.raises(spice.SpiceError):
         frontend.read_la_step(corner)
     t = np.arange(0, frontend.LA_STEP_STOP, 3e-12)
-    write_step_table(tmp_path, ["in_limited", "out_limited", "in_linear"], t,
-                     [bench_input(t), delayed_square(t, 280e-12, 300e-12), bench_input(t, 0.01)])
+    write_step_table(tmp_path, ["in_limited"], t, [bench_input(t)])
     with pytest.raises(spice.SpiceError):
         frontend.read_la_step(corner)
 
@@ -143,10 +140,9 @@ def test_la_limited_delay_is_over_the_linear_path():
     front = link.FrontEnd(freqs=freqs, h_ctle=None, h_ctle1=None, h_la=h, z_in=None, c_tx=0.0,
                           la_x=np.array([-2.0, 2.0]), la_y=np.array([-2.0, 2.0]), ctle_x=None,
                           ctle_y=None)
-    delay, linear = frontend.la_limited_delay(front, {"limited": (280e-12, 300e-12),
-                                                      "linear": (190e-12, 185e-12)})
+    delay, linear = frontend.la_limited_delay(front, {"limited": (280e-12, 300e-12)})
     assert delay * 1e12 == pytest.approx(170.0, abs=0.5)
-    assert np.array(linear["linear"]) * 1e12 == pytest.approx([120, 120], abs=0.5)
+    assert np.array(linear["limited"]) * 1e12 == pytest.approx([120, 120], abs=0.5)
 
 
 def pole_front():
