@@ -3,19 +3,19 @@
 # Devices of the LA cell, as in its schematic: terminals (drain gate source, or the two ends),
 # then w l ng m of la_cell and of la_cell_out ("=" where they are the same)
 set devices {
-    M1  nmos {x inp s1}     {32  0.13 16 1} =
-    M2  nmos {y inn s1}     {32  0.13 16 1} =
-    M3  nmos {s1 vbl vss}   {240 0.5  30 1} =
-    M4  nmos {outp x s2}    {36  0.13 18 1} {48  0.13 24 1}
-    M5  nmos {outn y s2}    {36  0.13 18 1} {48  0.13 24 1}
-    M6  nmos {s2 vbl vss}   {144 0.5  18 1} {288 0.5  36 1}
-    M7  nmos {ty outp sf}   {12  0.13 6  1} =
-    M8  nmos {tx outn sf}   {12  0.13 6  1} =
-    M9  nmos {sf vbl vss}   {104 0.5  13 1} =
-    M10 nmos {tx y sa}      {16  0.35 8  1} =
-    M11 nmos {ty x sb}      {16  0.35 8  1} =
-    M12 nmos {sa vbl vss}   {16  0.5  2  1} =
-    M13 nmos {sb vbl vss}   {16  0.5  2  1} =
+    M1  nmos {x inp s1}     {32  0.13 8  1} =
+    M2  nmos {y inn s1}     {32  0.13 8  1} =
+    M3  nmos {s1 vbl vss}   {240 0.5  15 1} =
+    M4  nmos {outp x s2}    {36  0.13 8  1} {48  0.13 12 1}
+    M5  nmos {outn y s2}    {36  0.13 8  1} {48  0.13 12 1}
+    M6  nmos {s2 vbl vss}   {144 0.5  9  1} {288 0.5  18 1}
+    M7  nmos {ty outp sf}   {12  0.13 4  1} =
+    M8  nmos {tx outn sf}   {12  0.13 4  1} =
+    M9  nmos {sf vbl vss}   {104 0.5  8  1} =
+    M10 nmos {tx y sa}      {16  0.35 4  1} =
+    M11 nmos {ty x sb}      {16  0.35 4  1} =
+    M12 nmos {sa vbl vss}   {16  0.5  1  1} =
+    M13 nmos {sb vbl vss}   {16  0.5  1  1} =
     M14 nmos {nb vbn vss}   {4.6 0.5  1  1} =
     M17 nmos {vbl vbl vss}  {8   0.5  1  1} =
     M18 nmos {pb vbn nb}    {40  1    4  1} =
@@ -35,12 +35,13 @@ set devices {
 # Rows from the bottom up, gates up (N) or down (S). A row with gates down shares its gate
 # channel with the row below and its drains' with the row above, so that signal nets meet in
 # one channel. A pair A/B is drawn as units of four, two or one fingers, each with its sources
-# outside, in the order that pair_pattern gives.
+# outside, in the order that pair_pattern gives. The unit is the largest that leaves each half an
+# even number of units, so that a pair is common centroid wherever its finger count allows it.
 set rows {}
 lappend rows {N {M3 M9 M17 M14 M18}}  ;# tails and bias as multi-finger devices
 lappend rows {S {M6 M12 M13}}
-lappend rows {N {M10/M11 M7/M8}}      ;# interdigitated: their mismatch adds less offset than the gain pairs'
-lappend rows {S {M4/M5}}              ;# second gain pair: common centroid at 24 fingers, interdigitated at 18
+lappend rows {N {M10/M11 M7/M8}}      ;# common centroid at four fingers: M7/M8 were interdigitated at six
+lappend rows {S {M4/M5}}              ;# second gain pair: common centroid in both cells, la_cell's at eight fingers
 lappend rows {N {M1/M2}}              ;# input pair, common centroid: its offset is the whole chain's
 lappend rows {N {R5 R6}}
 lappend rows {N {R1 R2 R3 R4}}
@@ -205,7 +206,13 @@ proc draw_cell {cell {measure 0}} {
                 lassign [dict get $table $name_a] kind nets_a w l ng m
                 set nets_b [lindex [dict get $table $name_b] 1]
                 set fingers [expr {$ng * $m}]
-                set per_unit [expr {$fingers % 4 == 0 ? 4 : ($fingers % 2 == 0 ? 2 : 1)}]
+                set per_unit 1
+                foreach size {4 2} {
+                    if {$fingers % (2 * $size) == 0} {
+                        set per_unit $size
+                        break
+                    }
+                }
                 set count [expr {$fingers / $per_unit}]
                 set sequence [pair_pattern $count]
             } else {
