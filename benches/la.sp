@@ -58,15 +58,15 @@ ba da 0 v=v(sa)
 bb db 0 v=v(sb)
 btx dtx 0 v=v(tx)
 bty dty 0 v=v(ty)
-xm3 d1 g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
-xm6 d2 g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
-xm9 df g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
-xm12 da g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
-xm13 db g 0 0 sg13_lv_nmos w=8u l=0.5u ng=1
-xm7 dty gop df 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xm8 dtx gon df 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xm10 dtx gy da 0 sg13_lv_nmos w=2u l=0.35u ng=1
-xm11 dty gx db 0 sg13_lv_nmos w=2u l=0.35u ng=1
+xm3 d1 g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+xm6 d2 g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+xm9 df g 0 0 sg13_lv_nmos w=13u l=0.5u ng=1
+xm12 da g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+xm13 db g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+xm7 dty gop df 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xm8 dtx gon df 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xm10 dtx gy da 0 sg13_lv_nmos w=4u l=0.35u ng=1
+xm11 dty gx db 0 sg13_lv_nmos w=4u l=0.35u ng=1
 .ends
 xsat1 xla.x1.s1 xla.x1.s2 xla.x1.sf xla.x1.sa xla.x1.sb xla.x1.tx xla.x1.ty xla.x1.x xla.x1.y
 + xla.mid1p xla.mid1n xla.x1.vbl la_sat

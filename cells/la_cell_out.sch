@@ -19,20 +19,20 @@ T {matched to R1} 160 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=0.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 lab=ty}
-T {16 fingers at 0.375 mA: 20 gave 1.8 dB more but 2.39 GHz at ss, their gate load on the previous output} -40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32 um in 8 fingers of 4 um at 0.375 mA: 40 um gave 1.8 dB more but 2.39 GHz at ss, their gate load on the previous output} -40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=x}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=s1}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
 T {matched to M1} 160 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 180 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {60 local units: 0.75 mA, 72 left the negative-capacitance tails in triode at ss} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60 local units in 15 fingers of 16 um: 0.75 mA, 72 left the negative-capacitance tails in triode at ss} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M3 l=0.5u w=240u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=vbl}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=vss}
@@ -53,63 +53,63 @@ T {matched to R3} 660 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=R4 w=1e-6 l=2.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 700 -270 0 0 {name=l20 lab=outn}
-T {24 fingers: gm at twice the inner cells' current for the same loop gain into half the load} 460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48 um in 12 fingers of 4 um: gm at twice the inner cells' current for the same loop gain into half the load} 460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M4 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 520 -70 0 1 {name=l23 lab=s2}
 C {lab_pin.sym} 520 -100 0 1 {name=l24 lab=vss}
 T {matched to M4} 660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M5 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=s2}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vss}
-T {72 local units: 0.9 mA, about 1.1 Vppd limited into the slicers at ss} 560 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=288u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {72 local units in 18 fingers of 16 um: 0.9 mA, about 1.1 Vppd limited into the slicers at ss} 560 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.5u w=288u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 580 100 0 0 {name=l30 lab=vbl}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l32 lab=vss}
-T {6 fingers: 2 to 3 dB of loop gain at ss, tt and ff through the tap, which halves their effect} 960 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 um in 4 fingers of 3 um, two to each drain as before: 2 to 3 dB of loop gain at ss, tt and ff through the tap, which halves their effect} 960 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M7 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l33 lab=ty}
 C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 1020 -70 0 1 {name=l35 lab=sf}
 C {lab_pin.sym} 1020 -100 0 1 {name=l36 lab=vss}
 T {matched to M7} 1160 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M8 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {26 local units: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26 local units in 8 fingers of 13 um: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l44 lab=vss}
 T {active feedback and negative capacitance as in "A 30 Gb/s integrated receiver array for parallel optical interconnects", section 4} 1000 -300 0 0 0.25 0.25 {}
-T {cross-coupled into the taps: 8 fingers on 50 uA for a low Vgs, so its tail stays saturated when the cell limits} 1460 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled into the taps: 16 um in 4 fingers on 50 uA for a low Vgs, so its tail stays saturated when the cell limits} 1460 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=M10 l=0.35u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l45 lab=tx}
 C {lab_pin.sym} 1480 -100 0 0 {name=l46 lab=y}
 C {lab_pin.sym} 1520 -70 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vss}
 T {matched to M10} 1660 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M11 l=0.35u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l49 lab=ty}
 C {lab_pin.sym} 1680 -100 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1720 -70 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vss}
-T {4 local units: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 local units in one 16 um finger: 50 uA, no DC latch} 1460 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M12 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=sa}
 C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=vbl}
 C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=vss}
 T {matched to M12} 1660 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M13 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 1680 100 0 0 {name=l58 lab=vbl}
 C {lab_pin.sym} 1720 130 0 1 {name=l59 lab=vss}

@@ -46,6 +46,6 @@ def test_replicas_are_one_finger_of_each_cell_device(cell):
 
 def test_a_changed_finger_is_seen():
     text = (ROOT / "benches" / "la.sp").read_text().replace(
-        "xm7 dty gop df 0 sg13_lv_nmos w=2u l=0.13u", "xm7 dty gop df 0 sg13_lv_nmos w=4u l=0.13u")
+        "xm7 dty gop df 0 sg13_lv_nmos w=3u l=0.13u", "xm7 dty gop df 0 sg13_lv_nmos w=6u l=0.13u")
     cells = cell_fingers(ROOT / "cells" / "la_cell.sch")
     assert replica_fingers(text)["xm7"] != pytest.approx(cells["M7"], rel=1e-9)
