@@ -83,8 +83,8 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {26 local units in 8 fingers of 13 um: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26 local units in 6 fingers of 17.3 um, the nearest to the reference's 16: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}
@@ -119,7 +119,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-
 C {lab_pin.sym} 1600 270 0 0 {name=l61 lab=sa}
 C {lab_pin.sym} 1600 330 0 0 {name=l62 lab=sb}
 T {local bias: 12.5 uA a 4 um unit, a quarter of the vbn density, for 70 mV less vdsat at ss} -40 420 0 0 0.25 0.25 {}
-T {one vbn unit, mirrored at half into vbl. A wide device stacked on each copy's gate holds the copy's drain near 0.2 V, so the unit does not follow vdd.} -40 440 0 0 0.2 0.2 {}
+T {one vbn unit, mirrored whole into vbl. A wide device stacked on each copy's gate holds the copy's drain near 0.2 V, so the unit does not follow vdd.} -40 440 0 0 0.2 0.2 {}
 T {4.6 um: 50 uA at the 0.2 V that the stack leaves it} -40 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M14 l=0.5u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l901 lab=nb}
@@ -144,20 +144,20 @@ C {lab_pin.sym} 220 690 0 1 {name=l913 lab=pc}
 C {lab_pin.sym} 180 720 0 0 {name=l914 lab=pb}
 C {lab_pin.sym} 220 750 0 1 {name=l915 lab=pb}
 C {lab_pin.sym} 220 720 0 1 {name=l916 lab=vdd}
-T {one unit, 25 uA} 360 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two units, 50 uA for the 16 um reference} 360 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=M16 l=0.5u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 530 0 1 {name=l917 lab=vdd}
 C {lab_pin.sym} 380 560 0 0 {name=l918 lab=pb}
 C {lab_pin.sym} 420 590 0 1 {name=l919 lab=pd}
 C {lab_pin.sym} 420 560 0 1 {name=l920 lab=vdd}
 T {stacked on the same gate, five times wider: holds the copy near 0.16 V} 360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M20 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 720 0 0 {name=M20 l=1u w=20u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 690 0 1 {name=l921 lab=pd}
 C {lab_pin.sym} 380 720 0 0 {name=l922 lab=pb}
 C {lab_pin.sym} 420 750 0 1 {name=l923 lab=vbl}
 C {lab_pin.sym} 420 720 0 1 {name=l924 lab=vdd}
-T {tail reference, the tails' length} 560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=M17 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail reference in one finger as wide as the tails' (16 um), because the kit's model gives a 16 um finger 19 % more current a micron than an 8 um one} 560 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=M17 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l925 lab=vbl}
 C {lab_pin.sym} 580 560 0 0 {name=l926 lab=vbl}
 C {lab_pin.sym} 620 590 0 1 {name=l927 lab=vss}

@@ -11,18 +11,18 @@ set devices {
     M6  nmos {s2 vbl vss}   {144 0.5  9  1} {288 0.5  18 1}
     M7  nmos {ty outp sf}   {12  0.13 4  1} =
     M8  nmos {tx outn sf}   {12  0.13 4  1} =
-    M9  nmos {sf vbl vss}   {104 0.5  8  1} =
+    M9  nmos {sf vbl vss}   {104 0.5  6  1} =
     M10 nmos {tx y sa}      {16  0.35 4  1} =
     M11 nmos {ty x sb}      {16  0.35 4  1} =
     M12 nmos {sa vbl vss}   {16  0.5  1  1} =
     M13 nmos {sb vbl vss}   {16  0.5  1  1} =
     M14 nmos {nb vbn vss}   {4.6 0.5  1  1} =
-    M17 nmos {vbl vbl vss}  {8   0.5  1  1} =
+    M17 nmos {vbl vbl vss}  {16  0.5  1  1} =
     M18 nmos {pb vbn nb}    {40  1    4  1} =
     M15 pmos {pc pb vdd}    {4   0.5  1  2} =
-    M16 pmos {pd pb vdd}    {4   0.5  1  1} =
+    M16 pmos {pd pb vdd}    {4   0.5  1  2} =
     M19 pmos {pb pb pc}     {20  1    2  2} =
-    M20 pmos {vbl pb pd}    {20  1    2  1} =
+    M20 pmos {vbl pb pd}    {20  1    2  2} =
     R1  rppd {vdd tx}       {1   0.84 1  1} =
     R2  rppd {vdd ty}       {1   0.84 1  1} =
     R3  rppd {vdd outp}     {1   4.8  1  1} {1   2.3  1  1}
