@@ -156,7 +156,7 @@ C {lab_pin.sym} 420 690 0 1 {name=l921 lab=pd}
 C {lab_pin.sym} 380 720 0 0 {name=l922 lab=pb}
 C {lab_pin.sym} 420 750 0 1 {name=l923 lab=vbl}
 C {lab_pin.sym} 420 720 0 1 {name=l924 lab=vdd}
-T {tail reference in one finger as wide as the tails' (16 um), because the kit's model gives a 16 um finger 19 % more current a micron than an 8 um one} 560 470 0 0 0.2 0.2 {}
+T {tail reference in one finger as wide as the tails' (16 um), because the kit's model gives a 16 um finger 30 % more current a micron than an 8 um one at the tails' bias} 560 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 560 0 0 {name=M17 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l925 lab=vbl}
 C {lab_pin.sym} 580 560 0 0 {name=l926 lab=vbl}
