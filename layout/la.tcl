@@ -40,8 +40,8 @@ set devices {
 set rows {}
 lappend rows {N {M3 M9 M17 M14 M18}}  ;# tails and bias as multi-finger devices
 lappend rows {S {M6 M12 M13}}
-lappend rows {N {M10/M11 M7/M8}}      ;# common centroid at four fingers: M7/M8 were interdigitated at six
-lappend rows {S {M4/M5}}              ;# second gain pair: common centroid in both cells, la_cell's at eight fingers
+lappend rows {N {M10/M11 M7/M8}}      ;# common centroid: four fingers give two units a half, so a gradient cancels
+lappend rows {S {M4/M5}}              ;# second gain pair: common centroid, la_cell's 8 fingers now even in units of four
 lappend rows {N {M1/M2}}              ;# input pair, common centroid: its offset is the whole chain's
 lappend rows {N {R5 R6}}
 lappend rows {N {R1 R2 R3 R4}}
