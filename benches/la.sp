@@ -60,7 +60,7 @@ btx dtx 0 v=v(tx)
 bty dty 0 v=v(ty)
 xm3 d1 g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 xm6 d2 g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
-xm9 df g 0 0 sg13_lv_nmos w=17.3333333333u l=0.5u ng=1
+xm9 df g 0 0 sg13_lv_nmos w=13u l=0.5u ng=1
 xm12 da g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 xm13 db g 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 xm7 dty gop df 0 sg13_lv_nmos w=3u l=0.13u ng=1

@@ -83,8 +83,8 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=tx}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=sf}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vss}
-T {26 local units in 6 fingers of 17.3 um, the nearest to the reference's 16: 0.325 mA, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {26 local units in 8 fingers of 13 um, which copy 10 % less than the 16 um reference and so keep the loop gain of 8 um fingers: 0.325 mA nominal, 28 peaked 2 dB at ss_cold} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M9 l=0.5u w=104u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l41 lab=sf}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=vbl}
 C {lab_pin.sym} 1120 130 0 1 {name=l43 lab=vss}

@@ -11,7 +11,7 @@ set devices {
     M6  nmos {s2 vbl vss}   {144 0.5  9  1} {288 0.5  18 1}
     M7  nmos {ty outp sf}   {12  0.13 4  1} =
     M8  nmos {tx outn sf}   {12  0.13 4  1} =
-    M9  nmos {sf vbl vss}   {104 0.5  6  1} =
+    M9  nmos {sf vbl vss}   {104 0.5  8  1} =
     M10 nmos {tx y sa}      {16  0.35 4  1} =
     M11 nmos {ty x sb}      {16  0.35 4  1} =
     M12 nmos {sa vbl vss}   {16  0.5  1  1} =
