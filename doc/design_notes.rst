@@ -341,7 +341,9 @@ Feedback peaking at ff_wcs
 
 Wider input pair
    M1 and M2 of 20 fingers gave 1.8 dB more gain at ss but 2.39 GHz, because their gate load
-   sits on the previous cell's 1.3 kohm output. They stay at 16 fingers.
+   sits on the previous cell's 1.3 kohm output. They stay at 16 fingers. The finger counts in
+   this section are those of the 2 um pair fingers and 8 um tail fingers before the LA layout's
+   wider fingers (LA layout).
 
 One cell too slow into the slicers
    The new cell in all three places met the LA rows, but the lane at tt missed the model's
@@ -368,21 +370,25 @@ Negative capacitance and active feedback, each taken out
    The table gives the chain with C1 taken out, with the feedback pair's gates on the output
    common mode (a replica of the pair keeps its gate load on the outputs), and with both.
    The loop gain is the middle cell's at DC, and the phase margin is the least of the three
-   cells'. The figures are from ``make la-variants`` on commit 34ea5a6 (C1 2.5 um square),
-   driven through the termination, the CTLE at code 0 and the DAC at code 32, and loaded with
-   the four slicers, on the schematic.
+   cells'. The figures are from ``signoff sim benches/la_variants.toml la_variants --corner C
+   --schematic``, the command that ``make la-variants`` runs, on commit 291f90b (C1 2.5 um
+   square, the wider fingers of LA layout), driven through the termination, the CTLE at code 0
+   and the DAC at code 32, and loaded with the four slicers, on the schematic. Before the wider
+   fingers (commit bdbc82f, the same figures as on 34ea5a6), the chain as built gave 26.3 dB,
+   2.72 GHz, 0.19 dB of peaking, a 2.07 dB loop and 126 degrees at ss, and 27.3 dB, 3.02 GHz,
+   0.26 dB, 2.83 dB and 118 degrees at tt.
 
    ======= ============ ========= ========= ========== =========== ============
    Corner  Variant      Gain (dB) BW (GHz)  Peak (dB)  Loop (dB)   Margin (deg)
    ======= ============ ========= ========= ========== =========== ============
-   ss      as built     26.3      2.72      0.19       2.07        126
-   ss      C1 out       26.3      2.51      0.00       2.07        128
-   ss      feedback off 47.2      0.612     0.00       none        none
-   ss      both off     47.2      0.580     0.00       none        none
-   tt      as built     27.3      3.02      0.26       2.83        118
-   tt      C1 out       27.3      2.79      0.01       2.83        120
-   tt      feedback off 49.6      0.614     0.00       none        none
-   tt      both off     49.6      0.588     0.00       none        none
+   ss      as built     27.7      2.66      0.22       1.98        127
+   ss      C1 out       27.7      2.49      0.00       1.98        129
+   ss      feedback off 48.5      0.605     0.00       none        none
+   ss      both off     48.5      0.573     0.00       none        none
+   tt      as built     28.9      2.94      0.26       2.68        119
+   tt      C1 out       28.9      2.75      0.01       2.68        121
+   tt      feedback off 50.9      0.606     0.00       none        none
+   tt      both off     50.9      0.580     0.00       none        none
    ======= ============ ========= ========= ========== =========== ============
 
    On commit 5f62048 (C1 3.5 um square) the least phase margin at ff, ss_cold and ff_hot_low
@@ -399,16 +405,85 @@ The chain is drawn by ``layout/la.tcl`` with the kit's Magic generators (``make 
 table at the top of the script holds every device's terminals and w, l, ng and m for la_cell and
 la_cell_out, and one procedure draws either cell: devices in rows, one metal-2 track a net in the
 channels between the rows, metal-1 stubs down to the tracks and metal-3 spines across the
-channels, supplies on 3 um metal-4 rails. M1/M2 are common-centroid (ABBA), M4/M5 common-centroid
-at 24 fingers and interdigitated at 18, M7/M8 and M10/M11 interdigitated. Both cells are sized
-before either is drawn, and each row is as tall as the taller cell's, so that their rails abut.
-``signoff run signoff/la.toml`` on commit 2bec15d passed drc (the kit's KLayout deck), lvs
-(netgen against build/sch/la.spice) and pex (capacitance only), with la.area_um2 = 20964 and
-la.wiring_fF = 1134 (every net, supplies included).
+channels, supplies on 3 um metal-4 rails. A pair is drawn in units of four, two or one fingers,
+the largest that gives each half an even number of units, so M1/M2, M4/M5, M7/M8 and M10/M11
+are all common-centroid. Both cells are sized before either is drawn, and each row is as tall as
+the taller cell's, so that their rails abut. ``signoff run signoff/la.toml`` on commit 291f90b
+passed drc (the kit's KLayout deck), lvs (netgen against build/sch/la.spice) and pex
+(capacitance only) and caught the planted strap-via fault, with la.area_um2 = 17323 and
+la.wiring_fF = 1010 (every net, supplies included).
 
-Each signal net carries 24 to 30 fF of wiring (x1_x 26.6, mid1p 27.7, mid1n 30.4, outp 23.6,
-inp 6.3 fF), most of it coupling to the tail nodes s1 and s2 between finger columns, and 3.6 to
-5 fF between the two halves of a pair. The interstage estimates that the schematic chain carried
+The pairs are drawn in fingers of 3 to 4.5 um and the tails in fingers of 16 um, against 2 and
+8 um before, because every bench that holds the extracted chain simulates each finger as a
+transistor. The chain now extracts to 317 transistors instead of 558. Every device keeps its
+total width, length and multiplier, and the schematics carry the same finger counts:
+
+========== ============================ ============================
+Device     la_cell                      la_cell_out
+========== ============================ ============================
+M1/M2      8 fingers of 4 um            as la_cell
+M4/M5      8 fingers of 4.5 um          12 fingers of 4 um
+M7/M8      4 fingers of 3 um            as la_cell
+M10/M11    4 fingers of 4 um            as la_cell
+M3         15 fingers of 16 um          as la_cell
+M6         9 fingers of 16 um           18 fingers of 16 um
+M9         8 fingers of 13 um           as la_cell
+M12/M13    1 finger of 16 um            as la_cell
+M17        1 finger of 16 um, 50 uA     as la_cell
+========== ============================ ============================
+
+M7/M8 take 3 um fingers so that each drain is still shared by two fingers, and la_cell's M4/M5
+take 4.5 um so that the pair can be common-centroid in units of four. The reference M17 follows
+from the tails' current and M9 from the peaking at ff_wcs (the notes below). Each pair drain
+keeps its junction area (6.08 um2 on x1_x) with an 8 % smaller perimeter (35.0 against
+38.1 um), and the junction capacitance that the model gives the fewer devices was not measured
+apart. The wiring on the signal nets is 14 to 41 % lower, with fewer finger columns and stubs
+in narrower rows. The extracted chain is about 6 % faster, while the schematic, which now
+models the wider fingers, is about 3 % slower, and the gain is 1.4 to 1.6 dB higher on both
+(not traced further). The table gives each figure before (commit bdbc82f)
+and after (commit 291f90b), from ``signoff run signoff/la.toml`` for the chain alone extracted,
+``signoff sim signoff/la.toml la --corner tt,ss,ff --schematic`` for the chain alone on the
+schematic, and ``signoff sim signoff/lane.toml la --corner C`` for bench la of the lane (behind
+the CTLE, extracted):
+
+================================== ======================== ========================
+Figure                             tt, ss, ff before        tt, ss, ff after
+================================== ======================== ========================
+Chain alone, extracted (GHz)       2.25, 1.98, 2.48         2.38, 2.11, 2.61
+Chain alone, schematic (GHz)       3.09, 2.78, 3.32         3.00, 2.72, 3.22
+Lane bench la bandwidth (GHz)      2.22, 1.95, 2.45         2.34, 2.07, 2.57
+Lane bench la peaking (dB)         0.25, 0.14, 0.32         0.25, 0.17, 0.30
+Lane bench la gain (dB)            27.3, 26.3, 27.8         28.9, 27.7, 29.3
+Lane bench la swing (mVppd)        882, 794, 983            977, 908, 1064
+Lane bench la tail margin (mV)     173, 71, 159             159, 79, 141
+Lane bench la supply (mA)          5.57, 5.22, 6.16         5.67, 5.33, 6.25
+Lane bench la run (CPU s)          82, 73, 84               53, 51, 54
+x1_x, mid1n, outp, inp wiring (fF) 26.6, 30.4, 23.6, 6.3    20.8, 21.6, 20.4, 3.7
+================================== ======================== ========================
+
+The wiring row is from the extraction at tt. The supply rises by 75 uA because the three
+references now carry 50 uA each instead of 25. At the crossed corners (``signoff sim
+benches/crossed.toml la --corner C``), the peaking is 1.07 dB against 1.14 at ff_wcs and 0.57
+against 0.61 at ss_cold, and the bandwidth 2.67 against 2.55 GHz and 2.34 against 2.23 GHz. The
+offset bench at tt (``signoff sim signoff/lane.toml offset --corner tt`` under
+``/usr/bin/time``, 20 samples, user and system time) took 10.3 CPU minutes against 14.3 on
+bdbc82f in the same hour, with a worst residual of 1.57 mV against 1.61, a pre-trim sigma of
+6.93 mV against 7.44 and a DAC cover of 0.46 against 0.50. The samples draw one error a
+finger, so the two layouts draw different errors from the same seeds, and 20 samples give a
+sigma only to about 16 %: on commit a864c7d, whose layout differed only in M9, the same run
+gave 8.92 mV.
+
+The lane at tt (``signoff sim signoff/lane.toml lane --corner tt`` under ``/usr/bin/time``)
+took 15.0 CPU minutes against 15.2 on bdbc82f in the same hour, because its own blocks and the
+interpolator sweep take most of its time. It gave 0 errors in 256 bits on both, an LA eye of
+1047 mVppd and 0.875 UI against 995.6 mVppd and 0.859 UI, a model eye agreement of 7.5 %
+against 8.4 %, a sampling offset of 0.041 UI against 0.065 and 9.98 against 9.95 pJ/bit.
+
+With 2 um fingers (before commit c1ba94f), each signal net carried 24 to 30 fF of wiring
+(x1_x 26.6, mid1p 27.7, mid1n 30.4, outp 23.6, inp 6.3 fF), most of it coupling to the tail
+nodes s1 and s2 between finger columns, and 3.6 to 5 fF between the two halves of a pair. The
+rest of this paragraph was written before the wider fingers, and its figures are of the 2 um
+fingers. The interstage estimates that the schematic chain carried
 before (10 fF a node) were low by a factor of about 2.5, and the fingers as extracted carry
 more drain junction capacitance than the schematic's multi-finger devices (Joined fingers give
 less drain capacitance, under Run time). On the chain alone (bench la of signoff/la.toml, an
@@ -447,6 +522,22 @@ First extracted bandwidth
    at each end, signal tracks are nearest their rows with twice the space between two signal
    tracks, and each unit of four fingers has one gate stub. That layout gave 1.80 GHz at ss on
    the old cells.
+
+Tails over their current in 16 um fingers
+   With the tails in 16 um fingers and the reference M17 still one 8 um finger, each cell drew
+   22 % more current at tt (2.27 against 1.86 mA), the limited swing grew to 1230 mVppd and the
+   tail margin fell to 58 mV. The kit's model gives a 16 um finger 30 % more current a micron
+   than an 8 um one at the tails' bias (0.34 V gate, 0.3 V drain, tt), so the mirror ratio
+   follows the finger width. M17 is now one 16 um finger on 50 uA (M16 and M20 with m = 2).
+
+Peaking at ff_wcs with M9 in 17.3 um fingers
+   M9's 104 um does not divide into 16 um fingers. As 6 fingers of 17.3 um it copied the
+   reference within 1.5 %, but the middle cell's feedback loop on the schematic rose from 5.2
+   to 5.7 dB at ff_wcs (bench la_variants), and bench la of the crossed corners gave 1.57 dB of
+   peaking on the extracted chain, over its 1.5 dB row (1.14 dB before the wider fingers). Why
+   the loop follows the finger widths was not traced further. As 8 fingers of 13 um, M9 copies
+   about 10 % less than the reference, and the loop (5.05 dB) and the peaking (1.07 dB) are
+   back near their values with 8 um fingers.
 
 Rails of the two cells apart
    The resized output cell's loads (2.3 squares) are shorter than the inner cells' (4.8), so the
