@@ -1080,6 +1080,55 @@ Fingers joined with a multiplier
    length error the same way. That an offset sample can end undecided is a weakness of the
    offset bench that other draws could meet on the fingers too.
 
+Second search from the first one's decisions
+   The trim's second search, on d1, tries the first search's DAC codes for as long as d1 decided
+   as d0 did, and each step of the first search had already logged d1's decision at its code. The
+   second search now takes those decisions and simulates, and logs, only the steps after the two
+   searches part; the replay reads them back the same way and refuses a log with a step too many
+   or too few. In the 20 offset samples at tt every trim, residual and pre-trim figure is the same
+   as before (``signoff sim signoff/lane.toml offset --corner tt`` on 17691c7 against the CI run
+   of e3b7298), with 20 to 24 decisions a run in place of 32 to 35 and 23 % less run time.
+
+Trtol in the code sweep
+   ngspice lowers trtol from 7 to 1 in every deck that holds XSPICE devices, which the code
+   sweep's sequencer does. Setting it back to 7 (``set xtrtol=7``) cut a piece of the sweep at
+   tt from 216 to 193 CPU seconds and moved the phase tables by 0.4 to 0.8 ps rms, 1.6 ps at
+   most. The INL at tt moved by up to 0.2 degree (clkdb 5.14 to 5.35 degrees), and every other
+   model figure by less than its last digit but the BER estimate's log (model bench at tt on
+   f33c358 against the CI run of e3b7298). A largest step of 40 ps moved the tables by 3 to 5 ps
+   rms and stays out.
+
+Front end's operating point first
+   The AC deck (eight boost codes, three DAC operating points each) ran for about 45 s before
+   the other block runs could start, because they take the CTLE's and the LA's common modes from
+   its operating point. A deck of the operating point alone (3 s) now gives them, and the AC deck
+   runs beside the code sweep and checks that its own operating point is the same. The model
+   bench at tt took 3.6 in place of 4.5 minutes with the same figures.
+
+Bit history of the model
+   Each batch of sampling instants took its bit history as one index for every bit of every
+   instant (the instants times 128 bits). It is now one window over the bits, which gives the
+   same levels: a training at +200 ppm on the long channel took 11.6 in place of 16.3 s with the
+   same trace, and the logic bench about 1.3 in place of 3 minutes in CI.
+
+LA bench and block runs
+   The LA bench's swing transient ran in 2 ps steps; 10 ps steps give 881.9 against 880.3 mVppd
+   at tt in 37 % less run time of the bench. The LA crossing-delay block run drove a second chain
+   at 10 mVppd that only printed a linear delay, and now drives the limited chain alone.
+
+Tried and not used
+   The lane deck with a largest step of 40 ps wrote 40 % fewer points, but its LA output moved by
+   up to 45 mV and its demux lines by whole edges against 20 ps. A relative tolerance of 6e-3 in
+   place of 3e-3 did not run the lane deck faster. The code sweep started from an operating point
+   in place of the supply ramp, so that its start-up could be shorter, found no operating point.
+
+Wider fingers in the LA layout
+   The LA layout now draws its pairs in 3 to 4.5 um fingers and its tails in 16 um fingers (LA
+   layout), so the extracted chain has 317 transistors in place of 558. The offset bench's 20
+   samples at tt took 10.3 in place of 14.3 CPU minutes, and each la run 51 to 54 in place of 73
+   to 84 CPU seconds, but the lane at tt only 15.0 in place of 15.2, so the chain is a small part
+   of the lane deck's time (runs of commits bdbc82f and 291f90b).
+
 Continuous integration
    Clean-clone runs of ``.ci/run`` on this machine's 8 cores (``/usr/bin/time``, user and
    system time of the whole run, HOME unset):
