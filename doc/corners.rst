@@ -103,25 +103,28 @@ ss_bcs and 0.06 GHz of bandwidth above the 2.3 GHz aimed for at ss, which is wha
 the drawn chain may take. The chain takes 5.71 mA at tt against 5.64 mA, because the 0.43 mA
 that the output tail gives back goes into the feedback and negative-capacitance tails.
 
-The fourth table is on the LA chain extracted from its layout, after the active feedback was
-given its share (loop gain above 0 dB) and C1 was cut to 2.5 um square, from ``signoff sim
-benches/crossed.toml la --corner C`` on commit d3ceb3a. The chain now takes its layout from the
-configuration, so the figures are extracted; tt, ss and ff are in the README, from CI.
+The fourth table is on the LA chain extracted from its layout in its wider fingers (pairs in 3
+to 4.5 um fingers, tails in 16 um), from ``signoff sim benches/crossed.toml la --corner C`` on
+commit b49650a. The chain takes its layout from the configuration, so the figures are extracted;
+tt, ss and ff are in the README, from CI. This bench prints no supply current.
 
-============ ======= ====== ======= ======== =========== =======
-Corner       LA gain LA BW  Peaking Swing    LA          LA
-             (dB)    (GHz)  (dB)    (mVppd)  margin      (mA)
-============ ======= ====== ======= ======== =========== =======
-ss_cold      28.8    2.23   0.61    697      97 mV       4.80
-ff_hot_low   24.2    2.02   0.00    989      68 mV       6.14
-ss_bcs       23.1    1.87   0.00    863      111 mV      5.35
-ff_wcs       30.3    2.55   1.14    898      138 mV      6.00
-ss_high      27.2    2.08   0.28    871      151 mV      5.63
-============ ======= ====== ======= ======== =========== =======
+============ ======= ====== ======= ======== ===========
+Corner       LA gain LA BW  Peaking Swing    LA
+             (dB)    (GHz)  (dB)    (mVppd)  margin
+============ ======= ====== ======= ======== ===========
+ss_cold      30.6    2.34   0.57    813      106 mV
+ff_hot_low   25.4    2.15   0.01    1061     52 mV
+ss_bcs       24.5    1.99   0.00    938      121 mV
+ff_wcs       31.8    2.67   1.07    1028     118 mV
+ss_high      28.5    2.21   0.30    989      137 mV
+============ ======= ====== ======= ======== ===========
 
-Every LA row holds at every crossed corner. Before C1 was cut (3.5 um square, commit 0a2900b),
-the chain peaked 1.64 dB at ff_wcs, where the feedback loop reaches 5.2 dB. The least bandwidth
-is at ss_bcs (1.87 GHz), where the low-resistance passives shorten the loads.
+Every LA row holds at every crossed corner. The least margin is at ff_hot_low (52 mV against
+the 50 mV bar), where the same bench read 68 mV in the 2 um and 8 um fingers before (commit
+d3ceb3a, which gave 24.2 dB, 2.02 GHz and 989 mVppd there, and 1.87 GHz at ss_bcs). Before C1
+was cut (3.5 um square, commit 0a2900b), the chain peaked 1.64 dB at ff_wcs, where the feedback
+loop reaches 5.2 dB. The least bandwidth is at ss_bcs (1.99 GHz), where the low-resistance
+passives shorten the loads.
 
 Interpolator
 ------------
@@ -239,7 +242,15 @@ corners (``signoff sim benches/crossed.toml offset --corner C --samples 2``) gav
 ss_cold, **2.05 mV** at ff_hot_low, **2.58 mV** at ss_bcs, 1.32 mV at ff_wcs and 1.53 mV at
 ss_high, with the trim halfway between the data slicers. The two corners with low-resistance
 passives, where the chain's gain is lowest (24.2 and 23.1 dB), still miss, for the cause above;
-they stay on the pending list. The cover row (offset before trim, mean plus or minus 3 sigma
-over the DAC half range) misses at ff_wcs and ss_cold: 0.80 and 0.81 against the 0.75 bar, from
+they stayed on the pending list. The cover row (offset before trim, mean plus or minus 3 sigma
+over the DAC half range) missed at ff_wcs and ss_cold: 0.80 and 0.81 against the 0.75 bar, from
 two samples each, whose sigma says little of 3 sigma; the 20-sample runs read 0.50 and 0.49 at tt
-and ss. Both misses stay on the pending list until those corners are run with 20 samples.
+and ss.
+
+With the LA's wider fingers (commit b49650a), whose every finger draws its own mismatch, the two
+samples at each crossed corner gave residuals of 1.15 mV at ss_cold, 0.89 mV at ff_hot_low,
+1.30 mV at ss_bcs, 1.13 mV at ff_wcs and 1.36 mV at ss_high, all met. The cover row reads 0.92
+at ff_wcs and 0.93 at ss_cold as three sigma of two samples about their mean, although each of
+the four samples is within 0.23 of the DAC half range; it stays on the pending list until those
+corners are run with 20 samples. The clean-clone CI run of d008209 read 0.46 at worst (tt) over
+20 samples at tt, ss and ff.

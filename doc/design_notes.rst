@@ -1161,6 +1161,11 @@ Continuous integration
    d5d6b35   documents only since 078b284           22.9    8.4       32.6     221
    e3b7298   review mends: LA path written once,    24.1    10.1      34.7     227
              replica sizes tested, bias included
+   bdbc82f   second search from the first's,        20.2    7.5       28.4     196
+             sweep trtol 7, AC beside the sweep,
+             model's bit history, LA swing step
+   d008209   LA in wider fingers (317               15.9    6.5       23.0     154
+             transistors), one LA step chain
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1193,7 +1198,16 @@ Continuous integration
    time) on a quiet machine: CI is over its budget, and the item is on the pending list. The run
    of e3b7298 (``git clone . ../ci-clone && cd ../ci-clone && CI=true bash .ci/run``, beside the
    shared folder, with HOME set), whose rows and figures equal those of 078b284, took 34.7
-   minutes and 227 CPU minutes (12852 s of user and 747 s of system time). The
+   minutes and 227 CPU minutes (12852 s of user and 747 s of system time). The run of bdbc82f
+   (``git clone main ci-clone``, then ``.ci/run`` under ``env -i`` with an empty HOME and
+   ``/usr/bin/time``) passed in 28.4 minutes, 11685 s of user and 85 s of system time, with every
+   change of the paragraphs above except the wider LA fingers and the single LA step chain; the
+   run of d008209, with those too, passed in 23.0 minutes, 9136 s of user and 72 s of system
+   time (SIGNOFF PASS la, SIGNOFF OPEN lane with only the three flow rows open, 3 of 3 faults
+   and the layout fault caught, 281 tests), within CI's 30 minutes and 200 CPU minutes. In that
+   run the lane benches took 14.6 to 15.9 minutes, the offset bench's 60 runs 28.6 minutes of
+   run time together (47.2 in the run of bdbc82f), and the crossed CTLE outputs' three model
+   runs, two at a time, most of the faults' 6.5 minutes. The
    machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
