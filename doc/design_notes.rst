@@ -1166,6 +1166,7 @@ Continuous integration
              model's bit history, LA swing step
    d008209   LA in wider fingers (317               15.9    6.5       23.0     154
              transistors), one LA step chain
+   7aa6691   model parameters of tt regenerated     15.2    5.7       21.4     147
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1207,7 +1208,9 @@ Continuous integration
    and the layout fault caught, 281 tests), within CI's 30 minutes and 200 CPU minutes. In that
    run the lane benches took 14.6 to 15.9 minutes, the offset bench's 60 runs 28.6 minutes of
    run time together (47.2 in the run of bdbc82f), and the crossed CTLE outputs' three model
-   runs, two at a time, most of the faults' 6.5 minutes. The
+   runs, two at a time, most of the faults' 6.5 minutes. The run of 7aa6691, whose only change
+   is the typical corner's model parameters that the logic bench reads, gave the same figures in
+   21.4 minutes, 8752 s of user and 70 s of system time. The
    machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.
