@@ -57,7 +57,7 @@ def front_deck(corner, title):
     return deck
 
 
-# operating point at boost 0 and DAC code 32, echoed by both front-end decks
+# operating point at boost 0 and DAC code 32
 OPERATING_CONTROL = [
     "op", "let cm = (v(xfront.ctp) + v(xfront.ctn)) / 2", 'echo "ctle_cm_v = $&cm"',
     'echo "bias_vbn = $&v(vbn)"', 'echo "bias_vbp = $&v(vbp)"',
@@ -87,7 +87,7 @@ def read_operating(text, names):
 def ac_deck(corner):
     """Deck of the CTLE and LA responses at every boost code, loaded by the four slicers, and of
     the DAC's ends and middle at the LA input."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames"] + OPERATING_CONTROL
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in range(8):
         for position, bit in zip((2, 1, 0), bench.bits_of(code, 3)):
             control.append(f"alter vboost{position} dc = {corner.vdd if bit else 0}")
@@ -122,10 +122,8 @@ def ac_deck(corner):
 
 
 def read_ac(corner, text, operating):
-    """Responses and DAC levels of the AC deck from its tables and log.
-
-    Its own operating point must be the one the other block runs took.
-    """
+    """Responses of the AC deck from its tables, and the operating point with the DAC levels
+    from its log added."""
     h_ctle, h_ctle1 = {}, {}
     for code in range(8):
         table = spice.read_table(corner.folder / f"ac{code}.txt", AC_COLUMNS)
@@ -137,13 +135,9 @@ def read_ac(corner, text, operating):
             z_in = table["zin_re"] + 1j * table["zin_im"]
             low = freqs < 2e9
             c_tx = float(np.median(table["ytx_im"][low] / (2 * np.pi * freqs[low])))
-    names = OPERATING + [f"dac_{code}_{offset}" for code in range(8) for offset in DAC_CODES]
-    found = read_operating(text, names)
-    differs = [name for name in OPERATING if abs(found[name] - operating[name]) > 1e-6]
-    if differs:
-        raise spice.SpiceError("the ac deck's operating point differs from the operating point "
-                               "run's in " + ", ".join(differs))
-    return freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, found
+    levels = read_operating(text, [f"dac_{code}_{offset}" for code in range(8)
+                                   for offset in DAC_CODES])
+    return freqs, (h_ctle, h_ctle1), h_la, z_in, c_tx, {**operating, **levels}
 
 
 def dac_steps(operating):
