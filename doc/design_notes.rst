@@ -1102,8 +1102,8 @@ Front end's operating point first
    The AC deck (eight boost codes, three DAC operating points each) ran for about 45 s before
    the other block runs could start, because they take the CTLE's and the LA's common modes from
    its operating point. A deck of the operating point alone (3 s) now gives them, and the AC deck
-   runs beside the code sweep and checks that its own operating point is the same. The model
-   bench at tt took 3.6 in place of 4.5 minutes with the same figures.
+   runs beside the code sweep without an operating point of its own beyond its DAC levels. The
+   model bench at tt took 3.6 in place of 4.5 minutes with the same figures.
 
 Bit history of the model
    Each batch of sampling instants took its bit history as one index for every bit of every
