@@ -1167,6 +1167,8 @@ Continuous integration
    d008209   LA in wider fingers (317               15.9    6.5       23.0     154
              transistors), one LA step chain
    7aa6691   model parameters of tt regenerated     15.2    5.7       21.4     147
+   b0dfe32   AC deck without its own operating      16.4    6.3       23.2     159
+             point
    ========= ====================================== ======= ========= ======== ========
 
    Rows, faults and wall are in minutes, CPU in CPU minutes; each run took about 0.6 minutes
@@ -1210,7 +1212,9 @@ Continuous integration
    run time together (47.2 in the run of bdbc82f), and the crossed CTLE outputs' three model
    runs, two at a time, most of the faults' 6.5 minutes. The run of 7aa6691, whose only change
    is the typical corner's model parameters that the logic bench reads, gave the same figures in
-   21.4 minutes, 8752 s of user and 70 s of system time. The
+   21.4 minutes, 8752 s of user and 70 s of system time, and the run of b0dfe32 (``git clone .
+   ../ci-clone && cd ../ci-clone && CI=true bash .ci/run`` beside the shared folder, with HOME
+   set) the same figures again in 23.2 minutes, 9461 s of user and 72 s of system time. The
    machine's own
    speed varies: 17fb11d ran the same decks as 4cbf27c in 3 more minutes and 14 more CPU
    minutes, and the host took up to 10 % of the machine's time during the run of ca72fcc.

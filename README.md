@@ -34,40 +34,40 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 7aa6691 |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 7aa6691 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 1044 mVppd | ff | transistors, LA extracted | lane, 7aa6691 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ff | transistors, LA extracted | lane, 7aa6691 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 9.98 pJ/bit | tt | transistors, LA extracted | lane, 7aa6691 |
-| Model against transistors, eye height at the LA output | at most 20 % | 10.8 % | ff | model and transistors, LA extracted | lane, 7aa6691 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.5 % | ss | model and transistors, LA extracted | lane, 7aa6691 |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors, LA extracted | lane_short, 7aa6691 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 7aa6691 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.043 UI | ss | model and transistors, LA extracted | lane, 7aa6691 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.39 us | every corner | model | model, 7aa6691 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.39 us | tt | model | model, 7aa6691 |
-| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, 7aa6691 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.0 | ff | model, an estimate | model, 7aa6691 |
-| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, 7aa6691 |
-| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, 7aa6691 |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, 7aa6691 |
-| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, 7aa6691 |
-| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, 7aa6691 |
-| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, 7aa6691 |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, 7aa6691 |
-| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, 7aa6691 |
-| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, 7aa6691 |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 7aa6691 |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 7aa6691 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.00 deg | tt | schematic | model, 7aa6691 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 7aa6691 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 7aa6691 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, 7aa6691 |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, 7aa6691 |
-| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, 7aa6691 |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 7aa6691 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, 7aa6691 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, 7aa6691 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, b0dfe32 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, b0dfe32 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 1044 mVppd | ff | transistors, LA extracted | lane, b0dfe32 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ff | transistors, LA extracted | lane, b0dfe32 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 9.98 pJ/bit | tt | transistors, LA extracted | lane, b0dfe32 |
+| Model against transistors, eye height at the LA output | at most 20 % | 10.8 % | ff | model and transistors, LA extracted | lane, b0dfe32 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.5 % | ss | model and transistors, LA extracted | lane, b0dfe32 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors, LA extracted | lane_short, b0dfe32 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, b0dfe32 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.043 UI | ss | model and transistors, LA extracted | lane, b0dfe32 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.39 us | every corner | model | model, b0dfe32 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.39 us | tt | model | model, b0dfe32 |
+| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, b0dfe32 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.0 | ff | model, an estimate | model, b0dfe32 |
+| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, b0dfe32 |
+| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, b0dfe32 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, b0dfe32 |
+| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, b0dfe32 |
+| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, b0dfe32 |
+| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, b0dfe32 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, b0dfe32 |
+| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, b0dfe32 |
+| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, b0dfe32 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, b0dfe32 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, b0dfe32 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.00 deg | tt | schematic | model, b0dfe32 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, b0dfe32 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, b0dfe32 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, b0dfe32 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, b0dfe32 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, b0dfe32 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, b0dfe32 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, b0dfe32 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, b0dfe32 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
