@@ -93,17 +93,101 @@ def ber_estimate(lane, noise_v=NOISE_V, jitter_ui=JITTER_UI):
     if lane.source.name != "prbs7":
         raise ValueError("the estimate runs on PRBS7")
     sigma = noise_v * bitwise.noise_gain(lane.front, lane.channel, lane.boost)
-    spread = jitter_ui * bitwise.UI
-    if spread > 0:
-        offsets = np.linspace(-JITTER_SPAN, JITTER_SPAN, JITTER_POINTS) * spread
-        weights = np.exp(-0.5 * (offsets / spread) ** 2)
-        weights /= weights.sum()
-    else:
-        offsets, weights = np.zeros(1), None
+    offsets, weights = jitter_grid(jitter_ui)
     results = [ber_log10_gaussian(signed_levels(lane, instant, offsets, threshold(lane, name))[0],
                                   sigma, weights)
                for name, instant in zip(("d0", "d1"), data_instants(lane))]
-    return float(logsumexp(np.array(results) * np.log(10)) / np.log(10) - np.log10(len(results)))
+    return mean_log10(results)
+
+
+def jitter_grid(jitter_ui):
+    """Offsets (s) and weights of a Gaussian sampling spread of jitter_ui rms over +-8 sigma."""
+    spread = jitter_ui * bitwise.UI
+    if not np.isfinite(spread) or spread < 0:
+        raise ValueError("jitter must be finite and not negative")
+    if spread == 0:
+        return np.zeros(1), None
+    offsets = np.linspace(-JITTER_SPAN, JITTER_SPAN, JITTER_POINTS) * spread
+    weights = np.exp(-0.5 * (offsets / spread) ** 2)
+    return offsets, weights / weights.sum()
+
+
+def mean_log10(values):
+    """log10 of the mean of the rates whose log10 values are given."""
+    values = np.asarray(values, dtype=float)
+    return float(logsumexp(values * np.log(10)) / np.log(10) - np.log10(values.size))
+
+
+def bathtub(lane, phases_ui, noise_v=NOISE_V, jitter_ui=JITTER_UI):
+    """log10 BER of the data slicers against the sampling phase offset (UI) from the lane's codes.
+
+    Each data slicer's instant moves by the offset and keeps the bit that it
+    decides at offset 0, so the curve rises into the neighbouring bits past
+    the eye's edges. Noise, jitter and thresholds are those of ber_estimate,
+    so the point at offset 0 is that estimate. Each slicer's threshold holds
+    its own offset from the lane (Lane's slicer_offset_v).
+    """
+    phases = np.asarray(phases_ui, dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("phase offsets must be a non-empty row of finite numbers")
+    if lane.source.name != "prbs7":
+        raise ValueError("the bathtub runs on PRBS7")
+    sigma = noise_v * bitwise.noise_gain(lane.front, lane.channel, lane.boost)
+    offsets, weights = jitter_grid(jitter_ui)
+    times = (phases[:, None] * bitwise.UI + offsets[None, :]).ravel()
+    curves = []
+    for name, instant in zip(("d0", "d1"), data_instants(lane)):
+        levels = signed_levels(lane, instant, times, threshold(lane, name))[0]
+        levels = levels.reshape(levels.shape[0], phases.size, offsets.size)
+        curves.append([ber_log10_gaussian(levels[:, index, :], sigma, weights)
+                       for index in range(phases.size)])
+    return np.array([mean_log10(pair) for pair in zip(*curves)])
+
+
+def bathtub_edges(phases_ui, log10_ber, level=-12.0):
+    """Edges (UI) of the widest span of phases whose log10 BER is at or below level.
+
+    Each edge is interpolated linearly in log10 BER between the grid points
+    on either side of it. Returns None when no point reaches level, and
+    raises when the span runs to the end of the grid, whose edge is then
+    unknown.
+    """
+    phases = np.asarray(phases_ui, dtype=float)
+    values = np.asarray(log10_ber, dtype=float)
+    if phases.ndim != 1 or phases.shape != values.shape or phases.size < 3:
+        raise ValueError("bathtub needs matching rows of three or more phases and rates")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ValueError("bathtub holds a value that is not finite")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("bathtub phases must rise")
+    below = values <= level
+    if not below.any():
+        return None
+
+    # widest run of points at or below level
+    best, start = None, None
+    for index, inside in enumerate(np.append(below, False)):
+        if inside and start is None:
+            start = index
+        elif not inside and start is not None:
+            if best is None or index - start > best[1] - best[0] + 1:
+                best = (start, index - 1)
+            start = None
+    first, last = best
+    if first == 0 or last == phases.size - 1:
+        raise ValueError("the bathtub stays below the level to the end of its phases")
+
+    def crossing(outside, inside):
+        fraction = (values[outside] - level) / (values[outside] - values[inside])
+        return float(phases[outside] + fraction * (phases[inside] - phases[outside]))
+
+    return crossing(first - 1, first), crossing(last + 1, last)
+
+
+def bathtub_width(phases_ui, log10_ber, level=-12.0):
+    """Width (UI) of the bathtub at level, 0 where no phase reaches it."""
+    edges = bathtub_edges(phases_ui, log10_ber, level)
+    return 0.0 if edges is None else edges[1] - edges[0]
 
 
 def inner_eye(lane, points=64):

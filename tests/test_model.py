@@ -202,6 +202,75 @@ def test_ber_estimate_of_a_sample_just_past_the_edge(ideal_channel):
         expected, abs=0.03)
 
 
+BATHTUB_PHASES = np.arange(-48, 49) / 64
+
+
+def test_bathtub_of_a_clean_eye(ideal_channel):
+    print("rectangular 0.8 V bits, sample 0.325 UI after the bit's start: each edge moves in by "
+          "0.02 UI x 6.94, where 64/127 Q(6.94) = 1e-12")
+    lane = bitwise.Lane(linear_flat_params(), pid=4, pie=20)
+    curve = statistical.bathtub(lane, BATHTUB_PHASES, noise_v=0.05, jitter_ui=0.02)
+    left, right = statistical.bathtub_edges(BATHTUB_PHASES, curve)
+    print(f"edges {left:.4f} and {right:.4f} UI")
+    assert left == pytest.approx(-0.325 + 0.1388, abs=0.005)
+    assert right == pytest.approx(0.675 - 0.1388, abs=0.005)
+    assert statistical.bathtub_width(BATHTUB_PHASES, curve) == pytest.approx(0.7225, abs=0.005)
+    assert curve[48] == pytest.approx(statistical.ber_estimate(lane, noise_v=0.05, jitter_ui=0.02))
+
+
+def test_bathtub_narrows_with_twice_the_jitter(ideal_channel):
+    lane = bitwise.Lane(linear_flat_params(), pid=4, pie=20)
+    curve = statistical.bathtub(lane, BATHTUB_PHASES, noise_v=0.05, jitter_ui=0.04)
+    print("0.04 UI rms: width 1 - 2 x 0.04 x 6.94 = 0.445 UI")
+    assert statistical.bathtub_width(BATHTUB_PHASES, curve) == pytest.approx(0.445, abs=0.01)
+
+
+def test_bathtub_rejects_bad_phases(ideal_channel):
+    lane = bitwise.Lane(linear_flat_params(), pid=4, pie=20)
+    for phases in ([], [0.0, np.nan], [[0.0, 0.1]]):
+        with pytest.raises(ValueError):
+            statistical.bathtub(lane, phases)
+
+
+def v_curve(phases, centre, floor=-20.0, slope=40.0):
+    return floor + slope * np.abs(phases - centre)
+
+
+def test_bathtub_edges_of_a_known_curve():
+    print("log10 BER -20 + 40 |x - 0.1| crosses -12 at -0.1 and 0.3 UI")
+    phases = np.linspace(-0.5, 0.5, 41)
+    assert statistical.bathtub_edges(phases, v_curve(phases, 0.1)) == pytest.approx((-0.1, 0.3))
+    assert statistical.bathtub_edges(phases, v_curve(phases, -0.1)) == pytest.approx((-0.3, 0.1))
+    assert statistical.bathtub_width(phases, v_curve(phases, 0.1)) == pytest.approx(0.4)
+    assert statistical.bathtub_width(phases, v_curve(phases, 0.1), level=-16) == pytest.approx(0.2)
+
+
+def test_bathtub_edges_take_the_widest_span_in_either_order():
+    phases = np.linspace(-1, 1, 81)
+    wide, narrow = v_curve(phases, -0.5), v_curve(phases, 0.5, slope=80)
+    for curve, expected in ((np.minimum(wide, narrow), (-0.7, -0.3)),
+                            (np.minimum(wide[::-1], narrow[::-1]), (0.3, 0.7))):
+        assert statistical.bathtub_edges(phases, curve) == pytest.approx(expected)
+
+
+def test_closed_bathtub_has_no_width():
+    phases = np.linspace(-0.5, 0.5, 11)
+    assert statistical.bathtub_edges(phases, np.full(11, -5.0)) is None
+    assert statistical.bathtub_width(phases, np.full(11, -5.0)) == 0.0
+
+
+@pytest.mark.parametrize("phases, values", [
+    (np.linspace(-0.5, 0.5, 11), np.full(11, -20.0)),
+    (np.linspace(-0.5, 0.5, 11), np.linspace(-20, 0, 11)),
+    (np.linspace(0.5, -0.5, 11), v_curve(np.linspace(0.5, -0.5, 11), 0.0)),
+    (np.linspace(-0.5, 0.5, 11), np.append(v_curve(np.linspace(-0.5, 0.5, 10), 0.0), np.nan)),
+    (np.linspace(-0.5, 0.5, 11), v_curve(np.linspace(-0.5, 0.5, 10), 0.0)),
+])
+def test_garbled_bathtub_fails(phases, values):
+    with pytest.raises(ValueError):
+        statistical.bathtub_edges(phases, values)
+
+
 def test_params_round_trip(tmp_path):
     path = params.save_params(tmp_path / "p.json", flat_params())
     loaded = params.load_params(path)
