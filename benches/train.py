@@ -87,8 +87,12 @@ def run_tests(runner, folder, module, environment, testcase=None, path=(), build
     return cases
 
 
-def train(params_path, channel, ppm, folder, seed=1, case="train"):
-    """Train the logic against the model, return codes, times and the trace path."""
+def train(params_path, channel, ppm, folder, seed=1, case="train", noise_v=0.0, jitter_ui=0.0):
+    """Train the logic against the model, return codes, times and the trace path.
+
+    noise_v (rms at the pads) and jitter_ui (rms) are drawn from seed, which
+    changes nothing while both are zero.
+    """
     if channel not in ("short", "long"):
         raise ValueError("channel must be short or long")
     if case not in ("train", "retrain"):
@@ -107,7 +111,8 @@ def train(params_path, channel, ppm, folder, seed=1, case="train"):
     environment = {
         "TRAIN_PARAMS": str(params_path), "TRAIN_CHANNEL": channel, "TRAIN_PPM": repr(float(ppm)),
         "TRAIN_SEED": str(int(seed)), "TRAIN_CASE": case, "TRAIN_RESULT": str(result_path),
-        "TRAIN_TRACE": str(trace_path),
+        "TRAIN_TRACE": str(trace_path), "TRAIN_NOISE_V": repr(float(noise_v)),
+        "TRAIN_JITTER_UI": repr(float(jitter_ui)),
     }
     cases = run_tests(runner, folder, "benches.train_test", environment)
     if len(cases) != 1 or not cases[0][1]:

@@ -40,7 +40,8 @@ async def train_lane(dut):
     # the retrain always swaps from the short to the long channel
     first_channel = "short" if case == "retrain" else channel
     lane = bitwise.Lane(params, channel=first_channel, ppm=ppm, seed=int(os.environ["TRAIN_SEED"]),
-                        pattern="idle")
+                        noise_v=float(os.environ.get("TRAIN_NOISE_V", "0")),
+                        jitter_ui=float(os.environ.get("TRAIN_JITTER_UI", "0")), pattern="idle")
     loop = Loop(dut, lane, trace_path=os.environ["TRAIN_TRACE"])
     result = {"case": case, "channel": channel, "ppm": ppm, "retrain_us": None}
 
