@@ -932,6 +932,14 @@ LA eye at the static swing
    offset of 0.065 and 0.064 UI (``signoff sim signoff/lane.toml lane --corner C`` on commit
    3b69c92).
 
+Training seeds that changed nothing
+   The model's training lane had no input noise and no random jitter, and its seed draws
+   only those and the payload pattern, so seeds 1 and 2 trained to the same codes and the same
+   41.387 us at tt (long channel, +200 ppm, ``tests/cases/params_tt.json``). The training over
+   seeds of ``make sweeps-model`` now adds the BER estimate's 1 mV rms input noise and 0.02 UI
+   rms random jitter, drawn from the seed, and seeds 1 to 3 then gave 41.419 to 41.427 us
+   (commit eb079f8). The benches' own trainings keep no noise and no jitter.
+
 Lane logic
 ----------
 

@@ -230,6 +230,17 @@ probability is the Gaussian tail of its signed distance from that threshold over
 averaged over the bits, the jitter and both slicers. It is an estimate under those assumptions. It holds no slicer noise, no
 supply noise and no crosstalk.
 
+``model.statistical.bathtub`` gives the same estimate against a sampling phase offset from
+the lane's codes. Each data slicer's instant moves by the offset and keeps the bit that it
+decides at offset 0, so the curve rises into the neighbouring bits past the eye's edges, and
+the point at offset 0 is the estimate above. Each slicer's threshold comes from its own offset
+in the lane (``slicer_offset_v``), so a later study can give each data slicer its own. The
+sweep of ``make sweeps-model`` leaves both at the mismatch-free offset of the slicer ramps.
+``model.statistical.bathtub_width`` takes the widest span of phases at or below a level (an
+estimated BER of 1e-12 in the sweep), each edge interpolated linearly in log10 BER. On a clean
+eye of rectangular 0.8 V bits with 0.02 UI rms jitter the width at 1e-12 is 0.7215 UI, against
+1 - 2 x 0.02 x 6.94 = 0.7225 UI by hand (64/127 Q(6.94) = 1e-12 for PRBS7).
+
 Failures and fixes
 ------------------
 
