@@ -459,7 +459,7 @@ def draw_transistor_bathtub(rows, path):
         axes.semilogy(phase, ratio, "o-", markersize=3, label=corner)
     axes.set_xlabel("data phase offset from the trained code (UI)")
     axes.set_ylabel("errors over bits")
-    axes.set_title("Transistor lane, long channel (0 errors drawn at half an error)", fontsize=9)
+    axes.set_title("Transistor lane (0 errors drawn at half an error)", fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -692,8 +692,8 @@ def sweeps_lines(args, draw_folder):
     failures = [f"{item['corner']}, offset {text}" for item in summary for text in item["failed"]]
     lines += sweep_section(
         "Transistor bathtub", comments,
-        "The whole transistor lane runs on the long channel at its trained codes with the data "
-        "interpolator moved by pid_offset codes, and the errors are counted at each offset. One "
+        "The whole transistor lane runs at its trained codes with the data interpolator moved "
+        "by pid_offset codes, and the errors are counted at each offset. One "
         "code is 1/32 UI (15.6 ps). The error-free offsets are the widest run of neighbouring "
         "offsets with no error, and the width is the distance between its ends.",
         markdown_table(["Corner", "Offsets run (codes)", "Bits a point", "Error-free offsets "
@@ -798,10 +798,10 @@ def sweeps_lines(args, draw_folder):
 
     comments, rows = read["training_seeds"]
     table = [[item["corner"], item["channel"], f"{item['ppm']:+d}", item["runs"], item["locked"],
-              "none" if item["least"] is None else fmt(item["least"]),
-              "none" if item["median"] is None else fmt(item["median"]),
+              "none" if item["least"] is None else f"{item['least']:.3f}",
+              "none" if item["median"] is None else f"{item['median']:.3f}",
               "none" if item["greatest"] is None else
-              f"{fmt(item['greatest'])} (seed {item['slowest_seed']})",
+              f"{item['greatest']:.3f} (seed {item['slowest_seed']})",
               ", ".join(str(code) for code in item["boosts"])]
              for item in training_summary(rows)]
     failures = [f"{item['corner']}, {item['channel']}, {item['ppm']:+d} ppm, {text}"

@@ -289,7 +289,7 @@ def test_datasheet_of_the_cases(tmp_path):
     assert "clean-clone CI run of abc1234" in text
     assert "| tt | -12 to 12 | 256 | -8 to 4 | 0.375 |" in text
     assert "| tt | long | 4 | 31 | -21 | 0.5 | 0.5417 |" in text
-    assert "| tt | long | +200 | 3 | 3 | 40.1 | 41.42 | 43.5 (seed 2) | 4, 5 |" in text
+    assert "| tt | long | +200 | 3 | 3 | 40.100 | 41.420 | 43.500 (seed 2) | 4, 5 |" in text
     assert "tt short: the job did not finish" in text
     assert "../plots/la_layout.png" in text
     for name in datasheet.DRAWN:
