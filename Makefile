@@ -167,25 +167,26 @@ clean:
 
 # the model's sweeps outside CI: one job for each corner and channel, each with its own block
 # runs, the bathtub and BER estimate on the codes trained at 0 ppm, and training at +-200 ppm
-# over 20 seeds; SWEEP_JOBS jobs run side by side, each in a folder of its own, and the join
-# writes every job's rows, failures too, into doc/sweeps/
-SWEEP_CORNERS = tt ss ff
-SWEEP_JOBS = 2
-SWEEP_RUNS = build/sweeps/model
-SWEEP_DOC = doc/sweeps
+# over 20 seeds, about 16 CPU minutes a job at tt; SWEEP_JOBS jobs run side by side, each in a
+# folder of its own, and the join writes every job's rows, failures too, into doc/sweeps/; the
+# run folders are emptied first so that no earlier job's results can stand in for a missing one
+SWEEP_MODEL_CORNERS = tt ss ff
+SWEEP_JOBS ?= 2
+SWEEP_MODEL_RUNS = build/sweeps/model
+SWEEP_DOC ?= doc/sweeps
 
 .PHONY: sweeps-model
 sweeps-model: all
-	@mkdir -p $(SWEEP_RUNS)
-	@for corner in $(SWEEP_CORNERS); do for channel in long short; do \
+	@rm -rf $(SWEEP_MODEL_RUNS) && mkdir -p $(SWEEP_MODEL_RUNS)
+	@for corner in $(SWEEP_MODEL_CORNERS); do for channel in long short; do \
 	    echo "$$corner $$channel"; done; done | \
 	xargs -P $(SWEEP_JOBS) -L 1 sh -c 'echo "model sweep: corner $$0, $$1 channel"; \
 	  signoff sim benches/sweep_model.toml sweep_model --corner $$0 -D channel=$$1 \
-	    --out $(SWEEP_RUNS)/$$0.$$1 > $(SWEEP_RUNS)/$$0.$$1.log 2>&1; status=$$?; \
-	  grep -E "^sweep_model" $(SWEEP_RUNS)/$$0.$$1.log; exit $$status'; \
+	    --out $(SWEEP_MODEL_RUNS)/$$0.$$1 > $(SWEEP_MODEL_RUNS)/$$0.$$1.log 2>&1; status=$$?; \
+	  grep -E "^sweep_model" $(SWEEP_MODEL_RUNS)/$$0.$$1.log; exit $$status'; \
 	status=$$?; \
-	$(PYTHON) -m benches.sweep_model join --runs $(SWEEP_RUNS) --corners $(SWEEP_CORNERS) \
-	  --out $(SWEEP_DOC) --command "make sweeps-model SWEEP_CORNERS=\"$(SWEEP_CORNERS)\"" \
+	$(PYTHON) -m benches.sweep_model join --runs $(SWEEP_MODEL_RUNS) --corners $(SWEEP_MODEL_CORNERS) \
+	  --out $(SWEEP_DOC) --command "make sweeps-model SWEEP_MODEL_CORNERS=\"$(SWEEP_MODEL_CORNERS)\"" \
 	  && exit $$status
 
 # the datasheet from the last sign-off run's figures, the sweeps and the plots; RUN names the
