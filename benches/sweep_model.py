@@ -217,7 +217,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     seeds = range(1, args.seeds + 1)
     if args.what == "join":
-        return 1 if join(args.runs, args.corners, args.out, args.command, seeds) else 0
+        try:
+            return 1 if join(args.runs, args.corners, args.out, args.command, seeds) else 0
+        except sweeps.SweepError as error:
+            print(f"sweeps-model: {error}", file=sys.stderr)
+            return 1
     return run(args.what, seeds)
 
 
