@@ -93,6 +93,15 @@ crossed: all
 	    > build/crossed/$$0.$$1.log 2>&1; status=$$?; \
 	  grep -E "^row " build/crossed/$$0.$$1.log; exit $$status'
 
+# transistor sweeps outside CI: the bathtub, PRBS31, the lane at the crossed corners, the offset
+# over 100 samples and the LA eyes, as CSV files in doc/sweeps and plots in doc; SWEEP_JOBS runs
+# go side by side, each in a folder of its own under build/sweeps
+SWEEP_JOBS = 8
+
+.PHONY: sweeps-lane
+sweeps-lane: all
+	$(PYTHON) -m benches.sweep_lane --jobs $(SWEEP_JOBS)
+
 # the LA cell with its negative capacitance and its active feedback each taken out, and the
 # feedback loop broken, outside CI; the configuration includes the crossed corners, and the
 # variants are made from the cells' schematics (an extracted chain has no cell to change)

@@ -25,25 +25,28 @@ STEP = 20e-12
 ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 
-def compare_window(channel_name):
+def compare_window(channel_name, words=PIECE_WORDS):
     """Start and stop of one piece's compared words, and the end of its run."""
     first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
-    last = first + PIECE_WORDS * WORD
+    last = first + words * WORD
     return first, last, last + FLUSH
 
 
-def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0):
+def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0, words=PIECE_WORDS,
+               pattern=prbs.prbs7, skip=None):
     """Whole lane deck of one piece with the transmitter, pads, channel legs and codes.
 
     The compared words are cut into LANE_PIECES runs of the same window,
     side by side. Piece k's transmitter starts k * PIECE_WORDS words into
     the PRBS7 stream, so its window holds the bits that one long run would
-    compare k * PIECE_WORDS words later, on the same word clock.
+    compare k * PIECE_WORDS words later, on the same word clock. The sweeps
+    set the window's words, the pattern and the bits skipped themselves.
     """
-    first, last, stop = compare_window(channel_name)
-    skip = piece * PIECE_WORDS * WORD_BITS
+    first, last, stop = compare_window(channel_name, words)
+    if skip is None:
+        skip = piece * PIECE_WORDS * WORD_BITS
     bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
-    bits = prbs.prbs7(bit_count + skip)[skip:]
+    bits = pattern(bit_count + skip)[skip:]
     tx_file = corner.folder / f"tx_{piece}.sp"
     sent, centres = prbs.write_source(tx_file, bits, start=TX_START)
 
@@ -156,9 +159,9 @@ def word_timing(table, vdd, first, last):
     return min(setup), min(hold)
 
 
-def evaluate(corner, tables, sents, channel_name):
+def evaluate(corner, tables, sents, channel_name, words=PIECE_WORDS):
     """Errors, bits, eye and energy from the finished pieces of a lane run."""
-    first, last, _ = compare_window(channel_name)
+    first, last, _ = compare_window(channel_name, words)
     start = TX_START + np.ceil((first - TX_START) / UI) * UI
     n_ui = int((last - start) / UI) - 1
     errors = bits = words = violations = 0

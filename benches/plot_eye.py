@@ -41,16 +41,17 @@ def draw(traces, start, last, title, out):
     print(f"wrote {out}")
 
 
-def transistors(source, folder, channel_name, out):
+def transistors(source, folder, channel_name, out, words=lane.PIECE_WORDS, corner=None):
     """LA output of a transistor lane run, on the schematic LA or the extracted one."""
     tables = [spice.read_table(folder / f"lane_{piece}.txt", NAMES)
               for piece in range(lane.LANE_PIECES)]
-    first, last, _ = lane.compare_window(channel_name)
+    first, last, _ = lane.compare_window(channel_name, words)
     print(f"folding the transistor lane's LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns "
           f"in each of {lane.LANE_PIECES} pieces")
     start = lane.TX_START + np.ceil((first - lane.TX_START) / lane.UI) * lane.UI
     draw([(table["x"], table["la"]) for table in tables], start, last,
-         f"LA output, {channel_name} channel, transistor lane ({source} LA)", out)
+         f"LA output, {channel_name} channel{f', {corner}' if corner else ''}, transistor lane "
+         f"({source} LA)", out)
 
 
 def model(folder, channel_name, out):
