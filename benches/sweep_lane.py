@@ -450,7 +450,7 @@ class Sweep:
         if "prbs31" in parts:
             failed += self.write("prbs31", "prbs31_long_tt.csv", PRBS31_COLUMNS, [
                 "corner tt, long channel, PRBS31 from the bench transmitter",
-                f"{args.pieces} pieces of {args.piece_words * WORD_BITS} compared bits side by "
+                f"{args.pieces} piece{'s' if args.pieces != 1 else ''} of {args.piece_words * WORD_BITS} compared bits side by "
                 "side; piece k's transmitter starts at first_bit = k x "
                 f"{args.piece_words * WORD_BITS} bits into the PRBS31 stream",
                 "codes from one PRBS7 training on the model at 0 ppm, as the lane bench trains"])
