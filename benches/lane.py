@@ -25,15 +25,15 @@ STEP = 20e-12
 ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 
-def compare_window(channel_name, words=PIECE_WORDS):
+def compare_window(channel_name, window_words=PIECE_WORDS):
     """Start and stop of one piece's compared words, and the end of its run."""
     first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
-    last = first + words * WORD
+    last = first + window_words * WORD
     return first, last, last + FLUSH
 
 
-def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0, words=PIECE_WORDS,
-               pattern=prbs.prbs7, skip=None):
+def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0,
+               window_words=PIECE_WORDS, pattern=prbs.prbs7, skip=None):
     """Whole lane deck of one piece with the transmitter, pads, channel legs and codes.
 
     The compared words are cut into LANE_PIECES runs of the same window,
@@ -42,7 +42,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0, words=PIE
     compare k * PIECE_WORDS words later, on the same word clock. The sweeps
     set the window's words, the pattern and the bits skipped themselves.
     """
-    first, last, stop = compare_window(channel_name, words)
+    first, last, stop = compare_window(channel_name, window_words)
     if skip is None:
         skip = piece * PIECE_WORDS * WORD_BITS
     bit_count = int(np.ceil((stop - TX_START) / UI)) + 8
@@ -159,9 +159,9 @@ def word_timing(table, vdd, first, last):
     return min(setup), min(hold)
 
 
-def evaluate(corner, tables, sents, channel_name, words=PIECE_WORDS):
+def evaluate(corner, tables, sents, channel_name, window_words=PIECE_WORDS):
     """Errors, bits, eye and energy from the finished pieces of a lane run."""
-    first, last, _ = compare_window(channel_name, words)
+    first, last, _ = compare_window(channel_name, window_words)
     start = TX_START + np.ceil((first - TX_START) / UI) * UI
     n_ui = int((last - start) / UI) - 1
     errors = bits = words = violations = 0

@@ -57,7 +57,8 @@ def stream_errors(sent, received):
 def point(corner, channel, codes, words, pattern, first_bit):
     """One lane deck on fixed codes, the transmitter first_bit bits into the pattern."""
     boost, offset, pid, pie = codes
-    path, names, sent = lane.write_deck(corner, channel, boost, offset, pid, pie, words=words,
+    path, names, sent = lane.write_deck(corner, channel, boost, offset, pid, pie,
+                                        window_words=words,
                                         pattern=PATTERNS[pattern], skip=first_bit)
     print(f"lane deck: {channel} channel, boost {boost}, offset {offset}, pid {pid}, pie {pie}, "
           f"{words} words of {pattern} from bit {first_bit}", flush=True)
@@ -66,7 +67,7 @@ def point(corner, channel, codes, words, pattern, first_bit):
 
     # PRBS7 repeats within the run, PRBS31 does not
     if pattern == "prbs7":
-        outcome = lane.evaluate(corner, [table], [sent], channel, words=words)
+        outcome = lane.evaluate(corner, [table], [sent], channel, window_words=words)
         found = {name: outcome[name] for name in ("errors", "bits", "words", "eye_height_mvppd",
                                                   "eye_width_ui")}
     else:

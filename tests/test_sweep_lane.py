@@ -203,3 +203,28 @@ def test_pool_runs_jobs_that_finished_jobs_add(tmp_path):
     assert [job.returncode for job in pool.finished] == [0, 3]
     with pytest.raises(SweepError):
         pool.add(sweep_lane.Job("too wide", ["true"], tmp_path / "wide", weight=3))
+
+
+class DeckCorner:
+    """Just what the lane deck writer reads of a corner run."""
+
+    def __init__(self, folder):
+        self.folder, self.vdd = folder, 1.2
+
+    def preamble(self, title):
+        return title + "\n"
+
+
+def test_deck_window_pattern_and_skip(tmp_path):
+    print("a PRBS31 deck of 5 words from bit 100: its source holds the stream from bit 100, "
+          "and its transient ends 5 words and the flush after the first compared word")
+    from benches import lane
+    from channel import prbs
+    path, names, sent = lane.write_deck(DeckCorner(tmp_path), "long", 4, 31, 61, 13,
+                                        window_words=5, pattern=prbs.prbs31, skip=100)
+    first, last, stop = lane.compare_window("long", 5)
+    assert last - first == pytest.approx(5 * 8 * 500e-12)
+    assert list(sent) == list(prbs.prbs31(100 + len(sent))[100:])
+    assert f"tran 2.000e-11 {stop:.4e} uic" in path.read_text()
+    _, _, default = lane.write_deck(DeckCorner(tmp_path), "long", 4, 31, 61, 13)
+    assert list(default) == list(prbs.prbs7(len(default)))
