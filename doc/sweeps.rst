@@ -106,6 +106,9 @@ is about 194 CPU minutes. At 16 words a point (a whole PRBS7 period) it would be
 the sweep about 71 minutes, which is why the bathtub compares 40 bits a point. Each run's wall
 and CPU time are written to ``build/sweeps/jobs.csv``, and the sweep prints its total at the end.
 
+Only these trials have been run, so the figures above are an estimate and not a measured run of
+the whole sweep.
+
 A smaller run
 -------------
 
