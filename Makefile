@@ -96,7 +96,13 @@ crossed: all
 # transistor sweeps outside CI: the bathtub, PRBS31, the lane at the crossed corners, the offset
 # over 100 samples and the LA eyes, as CSV files in doc/sweeps and plots in doc; SWEEP_JOBS runs
 # go side by side, each in a folder of its own under build/sweeps
-SWEEP_JOBS = 8
+SWEEP_JOBS ?= 8
+
+# every long run outside CI, the model's first (about 20 minutes on 8 cores), then the transistor
+# lane's (about an hour); each writes its results, failures too, and fails when a run failed
+.PHONY: sweeps
+sweeps: all
+	$(MAKE) sweeps-model; status=$$?; $(MAKE) sweeps-lane || exit 1; exit $$status
 
 .PHONY: sweeps-lane
 sweeps-lane: all
@@ -180,7 +186,6 @@ clean:
 # folder of its own, and the join writes every job's rows, failures too, into doc/sweeps/; the
 # run folders are emptied first so that no earlier job's results can stand in for a missing one
 SWEEP_MODEL_CORNERS = tt ss ff
-SWEEP_JOBS ?= 2
 SWEEP_MODEL_RUNS = build/sweeps/model
 SWEEP_DOC ?= doc/sweeps
 
