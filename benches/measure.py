@@ -32,3 +32,27 @@ def rising_crossings(t, v, level):
 
 def falling_crossings(t, v, level):
     return rising_crossings(t, -np.asarray(v), -level)
+
+
+def supply_span(t, v, first, last):
+    """Lowest and highest value (V) of a supply waveform over [first, last).
+
+    The waveform must cover the whole span, so that a run cut short fails
+    rather than reading a quiet part of the rail.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise MeasureError("the supply needs one value at each of two or more times")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the supply waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("the supply waveform's times do not rise")
+    if not (np.isfinite(first) and np.isfinite(last) and last > first):
+        raise MeasureError("the span must end after it starts")
+    if t[0] > first or t[-1] < last:
+        raise MeasureError("the supply waveform does not cover the span")
+    inside = (t >= first) & (t < last)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two supply samples in the span")
+    return float(np.min(v[inside])), float(np.max(v[inside]))
