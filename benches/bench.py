@@ -13,8 +13,16 @@ CLOCK_LOW = 0.75
 CLOCK_START = 100e-12
 CLOCK_SLOPE = (CLOCK_HIGH - CLOCK_LOW) / CLOCK_EDGE
 RESET_RELEASE = 6e-9
-SUPPLY_RAMP = 1e-9
+# The supply rises as a raised cosine over 5 ns. A 1 ns linear ramp rang the bond wire against
+# the decap up to 1.46 V at tt, past the 1.32 V of the kit's fastest 1.2 V cell library.
+SUPPLY_RAMP = 5e-9
+SUPPLY_RAMP_STEPS = 12
 PAD_C = 200e-15
+
+# supply package: one bond wire of about 1 mm at about 1 nH a millimetre, and 0.2 ohm for the
+# wire, the pad's via stack and the package lead; vss stays the bench's ground
+PACKAGE_L = 1e-9
+PACKAGE_R = 0.2
 
 # transient accuracy of the clocked decks: edge times move by under 0.5 ps against
 # ngspice's defaults, for a fifth less run time
@@ -38,21 +46,36 @@ def bits_of(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def supply(vdd, ramp=False):
+def supply(vdd, ramp=False, package=False):
     """Lane supply, transmitter-side ESD supply and the 50 uA reference.
 
     A transient starts from zero with the supply ramped (uic), because the DC
     operating point of the whole lane, with its many flip-flops, costs more
-    than its start-up and does not always converge.
+    than its start-up and does not always converge. With package set, the
+    source sits on the board side (vdd_board) and vdd is the die's rail
+    behind the bond wire.
     """
-    rail = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" if ramp else "{vdd}"
+    rail = ramp_source() if ramp else "{vdd}"
+    source = ["vdd vdd 0 " + rail]
+    if package:
+        source = [f"vdd vdd_board 0 {rail}", f"rpackage vdd_board vdd_bond {PACKAGE_R:g}",
+                  f"lpackage vdd_bond vdd {PACKAGE_L:.3e}"]
     return "\n".join([
         "* supply and reference",
-        f"vdd vdd 0 {rail}",
+        *source,
         "vddtx vddtx 0 {vdd}",
         "iref vdd iref 50u",
         "rref vdd iref 1meg",
     ]) + "\n"
+
+
+def ramp_source():
+    """Raised-cosine rise from 0 to vdd over SUPPLY_RAMP, as PWL points."""
+    points = []
+    for step in range(SUPPLY_RAMP_STEPS + 1):
+        share = (1 - math.cos(math.pi * step / SUPPLY_RAMP_STEPS)) / 2
+        points.append(f"{SUPPLY_RAMP * step / SUPPLY_RAMP_STEPS:.4e} {{vdd*{share:.5f}}}")
+    return "pwl(" + " ".join(points) + ")"
 
 
 def clocks(start=CLOCK_START):

@@ -212,6 +212,10 @@ def lane_bench(corner, channel_name, path, values):
     for name in ("errors", "bits", "eye_height_mvppd", "eye_width_ui", "energy_pj_per_bit",
                  "word_setup_ns", "word_hold_ns", "ctle_eye_height_mvppd", "ctle_eye_width_ui"):
         show(name, outcome[name])
+    print("die supply behind the package: ripple and lowest value over the compared window, "
+          "highest value from the ramp on", flush=True)
+    for name in ("vdd_ripple_mvpp", "vdd_min_v", "vdd_peak_v"):
+        show(name, outcome[name])
     show("boost_code", boost)
     show("offset_code", offset)
     show("pid_code", pid)

@@ -50,7 +50,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0):
     deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel, piece {piece}")
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
-    deck += bench.supply(corner.vdd, ramp=True)
+    deck += bench.supply(corner.vdd, ramp=True, package=True)
     deck += bench.clocks()
     deck += bench.codes(boost, offset, pid, pie)
     deck += bench.reset()
@@ -61,13 +61,13 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0):
     deck += bench.lane()
     deck += bench.TRAN_OPTIONS
 
-    names = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
+    names = ["la", "ctle", "clk250", "clkd", "idd", "rail"] + bench.WORD_LINES
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran {STEP:.3e} {stop:.4e} uic",
                "let la = v(lap) - v(lan)", "let ctle = v(xlane.xfront.ctp) - v(xlane.xfront.ctn)",
-               "let idd = -i(vdd)", "let clkd = v(xlane.clkd)"]
+               "let idd = -i(vdd)", "let rail = v(vdd)", "let clkd = v(xlane.clkd)"]
     control += [f"let {line} = v({line})" for line in bench.WORD_LINES]
-    control += ["linearize la ctle clk250 clkd idd " + " ".join(bench.WORD_LINES),
+    control += ["linearize la ctle clk250 clkd idd rail " + " ".join(bench.WORD_LINES),
                 f"wrdata lane_{piece}.txt " + " ".join(names), ".endc", ".end"]
     path = corner.folder / f"lane_{channel_name}_{piece}.sp"
     path.write_text(deck + "\n".join(control) + "\n")
@@ -163,6 +163,7 @@ def evaluate(corner, tables, sents, channel_name):
     n_ui = int((last - start) / UI) - 1
     errors = bits = words = violations = 0
     la_rows, ctle_rows, supply, clock, setups, holds, pieces = [], [], [], [], [], [], []
+    rails, peaks = [], []
     for table, sent in zip(tables, sents):
         received, edges = word_bits(table, corner.vdd, first, last)
         result = measure.compare_bits(np.asarray(sent[:127]), received)
@@ -176,6 +177,10 @@ def evaluate(corner, tables, sents, channel_name):
 
         inside = (table["x"] >= first) & (table["x"] < last)
         supply.append(table["idd"][inside])
+
+        # die rail behind the package: over the window, and its peak from the ramp on
+        rails.append(measure.supply_span(table["x"], table["rail"], first, last))
+        peaks.append(measure.supply_span(table["x"], table["rail"], 0.0, last)[1])
 
         setup, hold = word_timing(table, corner.vdd, first, last)
         setups.append(setup)
@@ -213,6 +218,9 @@ def evaluate(corner, tables, sents, channel_name):
         "eye_centre": (start + eye["centre"] - TX_START) % UI,
         "sample": sample,
         "energy_pj_per_bit": energy * 1e12,
+        "vdd_ripple_mvpp": max(high - low for low, high in rails) * 1e3,
+        "vdd_min_v": min(low for low, _ in rails),
+        "vdd_peak_v": max(peaks),
         "words": words,
         "edge_order_violations": violations,
         "pieces": pieces,

@@ -152,7 +152,7 @@ def deck(corner, common_mode, first, last, start):
     text = corner.preamble(f"interpolator phase tables at the lane's clock loads, codes {first} "
                            f"to {last}")
     text += clock_tree()
-    text += bench.supply(corner.vdd, ramp=True)
+    text += bench.supply(corner.vdd, ramp=True, package=True)
     text += bench.clocks()
     text += bench.reset()
     text += (f"vlap lap_s 0 {common_mode + 0.05:.4f}\nvlan lan_s 0 {common_mode - 0.05:.4f}\n"

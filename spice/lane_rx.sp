@@ -33,6 +33,9 @@ xbias iref vbn vbp vdd vss bias
 xfront rxp rxn boost2 boost1 boost0 off5 off4 off3 off2 off1 off0
 + clkd clkdb clke clkeb sd0 sd1 se0 se1 lap lan vbn vdd vss rx_front
 
+* supply decoupling behind the package
+xdecap vdd vss decap
+
 * interpolators
 xpid ckip ckin ckqp ckqn pid5 pid4 pid3 pid2 pid1 pid0 clkd clkdb vbn vdd vss pi
 xpie ckip ckin ckqp ckqn pie5 pie4 pie3 pie2 pie1 pie0 clke clkeb vbn vdd vss pi
