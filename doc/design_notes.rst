@@ -609,8 +609,9 @@ Lane simulation
 Operating point of the whole lane
    The DC operating point of the lane took about 4900 Newton iterations, more CPU time than
    20 ns of the transient, because of the many bistable flip-flop nodes. Every lane
-   transient now starts from zero with the supply ramped over 1 ns (uic), and the reset
-   and the first words fall well before the compared window.
+   transient now starts from zero with the supply ramped (uic), over 1 ns at first and over
+   5 ns since the package (Supply and package), and the reset and the first words fall well
+   before the compared window.
 
 Phase interpolator
 ------------------
@@ -880,6 +881,129 @@ Start-up net kicked in the offset transients
    ss                       12.8 ns                           10.7 ns
    ff                       8.3 ns                            5.3 ns
    ======= ================ ================ ================ ================
+
+Supply and package
+------------------
+
+The lane decks and the interpolator code sweep feed vdd through a package model of one bond wire
+with its pad and lead, 1 nH and 0.2 ohm (``PACKAGE_L`` and ``PACKAGE_R`` in
+``benches/bench.py``). The source sits on the board side, and the die's rail behind the wire
+carries the lane, its decap, the receive pads' ESD diodes, the reference and the logic's input
+gates, so the slicers' and clock drivers' current shows on the CTLE and LA supply. vss stays the
+bench's ground (see Ground wire below). The lane benches print the die rail's ripple
+(``vdd_ripple_mvpp``) and lowest value (``vdd_min_v``) over the compared window, and its highest
+value from the supply's rise on (``vdd_peak_v``). These are project figures, not rows.
+
+Rail on the bond wire alone
+   On an ideal source the lane at tt draws 16.6 mA with current lines of 0.14, 0.11 and 0.06 mA at
+   250 MHz, 500 MHz and 1 GHz (divider, demuxes, clocks and slicers) and its largest lines at 2 and
+   4 GHz (0.38 and 0.55 mA), where the edges of the four slicer clocks fall. Behind the bond wire
+   with nothing but the blocks' own capacitance, the rail rang with 5.9 and 11.2 mV lines at 2 and
+   4 GHz, 47.4 mVpp of ripple over the compared window and a lowest value of 1.174 V, and the LA
+   eye fell from 1047 to 1025 mVppd and from 0.875 to 0.859 UI. These figures are from the tt deck
+   of ``signoff sim signoff/lane.toml lane --corner tt`` on commit d3718ce (the cells and benches
+   of b0dfe32), run again by hand with the package added and the trained codes of that run
+   (boost 4, offset 31, pid 61). That deck is not kept.
+
+   The decap cell (``cells/decap.sch``) now sits between the lane's vdd and vss. It holds 56 cmim
+   units of 45 um square, 3.04 pF each at the kit's 1.5 fF/um2 and 40 aF/um of edge, so 170 pF.
+   With the 1 nH wire that makes a resonance at 385 MHz, between the 250 and 500 MHz lines, with
+   Z0 = 2.4 ohm and Q = 12 on the wire's 0.2 ohm, which would peak at 29 ohm. 48 of the units
+   (146 pF) sit behind 48 rppd units of 168 ohm (2 x 1.03 um), 3.5 ohm together and 3.2 to 3.8 ohm
+   over the resistor corners. This damps the resonance to Q = 0.8 to 1.0 over the cap and resistor
+   corners and 0 to 20 pF of the blocks' own capacitance, with a highest impedance of 3.8 to
+   4.7 ohm between 470 and 670 MHz, and 2.1, 4.0 and 3.6 ohm at 250 MHz, 500 MHz and 1 GHz at
+   nominal values. The other 8 units (24 pF) are bare, because the largest current lines lie at 2
+   and 4 GHz, where the damping resistor would pass them on. With 12 or 16 bare units Q rose to
+   1.07 and 1.33, and 100 pF in all would have put the resonance on the 500 MHz line. Q and the
+   impedance are computed from the element values, and the split was chosen on the rail that the tt
+   current above gives through each network (7.0 mVpp for this one). On the same deck with the
+   decap, the rail's ripple is 6.8 mVpp, its lowest value 1.193 V, its lines from 250 MHz to 4 GHz
+   0.2 to 0.8 mV, and the LA eye 1048 mVppd and 0.875 UI.
+
+   The decap takes 113400 um2 of MIM, about 0.12 mm2 with the kit's 0.6 um spacing, or about 6.5
+   times the drawn LA chain. The kit's MIM lies between Metal5 and TopMetal1, so the decap can be
+   placed over the lane's blocks where their wiring leaves Metal5 free. It is not drawn yet. It
+   draws no DC current, so the lane's energy is unchanged apart from the wire's drop of 3.3 mV at
+   tt (9.96 against 9.98 pJ/bit).
+
+Start-up overshoot through the package
+   With the 1 ns linear supply ramp of the lane decks, the source charged the decap through the
+   bond wire in less than half a period of the resonance, and the rail rang up to 1.456 V at 1.6 ns
+   at tt and 1.367 V at ss. The rail is held below 1.32 V, 10 % above nominal and the highest
+   supply of the kit's 1.2 V standard-cell libraries, and at ff it starts from 1.26 V. A damped
+   network cannot hold this, because a 1 ns ramp acts as a step on a 385 MHz resonance. The supply
+   now rises as a raised cosine over 5 ns (``SUPPLY_RAMP``), and the peak is 1.231, 1.173 and
+   1.288 V at tt, ss and ff. A 6 ns rise gave 1.221 V at tt.
+
+   The slower rise puts the clocks and the DAC's reference about 2 ns later. In 60 ns decks of the
+   lane at the trained codes (package and decap, 1 ns against 5 ns rise), clkd ran regularly from
+   9.5 against 7.5 ns at tt and from 12.5 against 10.5 ns at ss, and the DAC's reference came
+   within 1 % at 23.8 against 21.8 ns at tt and at 34.0 against 31.9 ns at ss. vbn came within 1 %
+   at 13.0 against 11.1 ns at tt and at 15.5 against 17.5 ns at ss. The lane without the package
+   gave the same ss times as the 1 ns rise with it. Every one is well before the first compared
+   word at 44 ns.
+
+Ground wire
+   vss stays the bench's ground, because the line, the clocks, the codes, the reset and the logic's
+   inputs all refer to node 0, and a die ground behind its own wire would move the lane against all
+   of them. The tt deck of the lane run on 55744d7 (below), at its trained codes, was run with a
+   second wire of 1 nH and 0.2 ohm in the lane's vss, so the loop was 2 nH: 0 errors in 256 bits,
+   an LA eye of 1043 mVppd and 0.859 UI, a CTLE eye of 364.8 mVppd, setup 2.104 ns and hold
+   1.879 ns, and 8.5 mVpp of ripple across the die's vdd and vss with a lowest value of 1.189 V.
+   The decap then damps to Q = 1.1 to 1.5 at 260 to 310 MHz. The start-up peak rose to 1.271 V at
+   tt, because the 5 ns rise still has content there, and scaled to the 1.26 V of ff it would come
+   near 1.33 V, which a board supply rising over microseconds would not excite.
+
+Block runs and the package
+   The interpolator code sweep runs in the lane's own clock tree, and so it takes the package and
+   the decap too. At tt they moved its phase tables by 0.8, 0.3, 1.7 and 1.0 ps rms and 2.5 ps at
+   most (data and edge interpolators, rising and falling), the latencies by +0.3 and +3.9 ps and
+   clk250's delay by +0.4 ps, with the same clk250 phase, and took as many time points as without
+   them (6524 in the first piece, against 6489 with the 1 ns rise). The 5 ns rise alone moved the
+   tables by 0.35 ps at most. These are from the sweep's two pieces run by hand with and without
+   the package on the header of the d3718ce tt run.
+
+   The front end's decks (operating point, AC, CTLE and LA static transfers, LA crossing delay and
+   slicer aperture) stay on an ideal source. Their circuits draw a steady current, so the wire only
+   drops its DC. With the package at tt the CTLE's and LA's output common modes fell by 2.2 to
+   2.7 mV, the AC responses moved by 0.17 % (CTLE) and 0.65 % (LA) at most, the DAC levels by
+   0.14 mV and the static transfers by 2.2 mV (CTLE) and 0.75 mV (LA) at most.
+
+Lane rows with the package
+   Each figure below is from ``signoff sim signoff/lane.toml BENCH --corner C --out DIR``. The
+   columns before are the README's results (the clean-clone CI run of b0dfe32, worst corner), and
+   the lane at tt and ss on commit d3718ce, whose cells and benches are those of b0dfe32. The
+   columns after are the lane at tt, ss and ff and lane_short at tt on commit 55744d7.
+
+   ================================== ========== ============== ======= ======= ======= ======= ======= =======
+   Figure                             Limit      README         tt      tt      ss      ss      ff      short tt
+                                                 (b0dfe32)      before  after   before  after   after   after
+   ================================== ========== ============== ======= ======= ======= ======= ======= =======
+   errors in 256 bits                 0          0, every       0       0       0       0       0       0
+   eye height (mVppd)                 150 min    1044, ff       1047    1047    1077    1058    1044    1066
+   eye width (UI)                     0.5 min    0.80, ff       0.875   0.844   0.875   0.875   0.797   0.953
+   energy (pJ/bit)                    30 max     9.98, tt       9.979   9.958   8.813   8.816   11.5    10.04
+   model eye height (%)               20 max     10.8, ff       7.509   7.477   5.245   7.18    10.87   8.15
+   model CTLE eye height (%)          20 max     0.5, ss        0.123   0.326   0.485   1.264   0.45    1.182
+   model CTLE eye width (%)           20 max                    1.818   1.818   1.818   1.818   1.852   0
+   model LA eye width (%)             20 max                    1.786   1.852   1.786   1.786   7.843   1.639
+   model data-line mismatches         0          0, every       0       0       0       0       0       0
+   edge-order violations              0                         0       0       0       0       0       0
+   word setup (ns)                    1 min      2.08, ff       2.103   2.104   2.136   2.138   2.085   2.104
+   word hold (ns)                     1 min      1.84, ss       1.879   1.879   1.840   1.838   1.898   1.881
+   sampling offset (UI, stretch)      0.15 max   0.043, ss      0.041   0.039   0.043   0.063   0.027   0.026
+   trained pid                                                  61      61      53      52      2       16
+   rail ripple (mVpp)                                                   7.6             6.6     9.2     8.5
+   rail lowest (V)                                                      1.192           1.133   1.251   1.192
+   rail highest from the rise (V)                                       1.231           1.173   1.288   1.231
+   ================================== ========== ============== ======= ======= ======= ======= ======= =======
+
+   Every lane row holds. The runs before had an ideal supply, so they print no rail figures. The
+   short channel's CTLE eye agreement is its own row (1.18 % against 0.6 %). At ss the training's
+   circular mean of pid moved from 52.52 to 52.19 and its code from 53 to 52, one code (0.031 UI)
+   earlier, which accounts for the sampling offset of 0.063 against 0.043 UI. Each lane run took
+   about as long as before (the tt deck 8.5 against 8.0 minutes of wall time on a shared machine).
 
 Link model
 ----------

@@ -49,7 +49,9 @@ Interpolator code sweep       rising-edge phase of clkd, clkdb, clke and clkeb a
 ============================  ==========================================================
 
 The interpolator sweep runs the lane's own clock tree (both interpolators, the four slicers, the
-demuxes and the divider, cut out of ``lane_rx``). Bench logic senses clkd without loading it and
+demuxes and the divider, cut out of ``lane_rx`` with the lane's decap), fed through the same package
+model as the lane deck. The other block runs take an ideal supply (Design notes, Supply and
+package). Bench logic senses clkd without loading it and
 steps pid one code every three clkd periods, with pie 16 codes ahead, as the logic's clk250 domain
 would drive them. Each Gray bit reaches its pin through 100 ohm 200 ps plus 12 ps a bit after the
 clkd edge that launches it, so the bits of a code spread over 60 ps. Because every code is
