@@ -962,7 +962,10 @@ Block runs and the package
    clk250's delay by +0.4 ps, with the same clk250 phase, and took as many time points as without
    them (6524 in the first piece, against 6489 with the 1 ns rise). The 5 ns rise alone moved the
    tables by 0.35 ps at most. These are from the sweep's two pieces run by hand with and without
-   the package on the header of the d3718ce tt run.
+   the package on the header of the d3718ce tt run. The interpolator rows, read with the model
+   bench's own functions from the sweeps of the lane runs below, give an INL of 7.79, 5.99 and
+   6.34 degrees at tt, ss and ff (8.00 and 5.98 before at tt and ss), no step that does not
+   advance and no clock edge lost. The model bench itself was not run with the package.
 
    The front end's decks (operating point, AC, CTLE and LA static transfers, LA crossing delay and
    slicer aperture) stay on an ideal source. Their circuits draw a steady current, so the wire only
