@@ -47,6 +47,28 @@ lane: all
 	  *) echo "SOURCE must be extracted or schematic"; exit 2 ;; esac; \
 	signoff sim signoff/lane.toml $$bench --corner $(CORNER) $$view --out $(LANE_OUT)
 
+# the logic live in Icarus inside the transistor lane, on the codes trained at 0 ppm, a long run
+# outside CI; the record goes to doc/sweeps, a failure too
+PPM ?= 0
+WORDS ?= 64
+LANE_LIVE_NAME = lane_live_$(CHANNEL)_$(CORNER)$(if $(filter-out 0,$(PPM)),_$(PPM)ppm)
+LANE_LIVE_RECORD = doc/sweeps/$(LANE_LIVE_NAME).csv
+
+.PHONY: lane-live
+lane-live: all
+	@case "$(CHANNEL)" in long|short) ;; *) echo "CHANNEL must be long or short"; exit 2 ;; esac
+	@mkdir -p doc/sweeps build/lane_live
+	@rm -f $(LANE_LIVE_RECORD)
+	LANE_LIVE_CHANNEL=$(CHANNEL) LANE_LIVE_PPM=$(PPM) LANE_LIVE_WORDS=$(WORDS) \
+	LANE_LIVE_RECORD=$(CURDIR)/$(LANE_LIVE_RECORD) \
+	LANE_LIVE_COMMAND="make lane-live CHANNEL=$(CHANNEL) CORNER=$(CORNER) PPM=$(PPM) WORDS=$(WORDS)" \
+	signoff sim benches/lane_live.toml lane_live --corner $(CORNER) --out build/lane_live/$(LANE_LIVE_NAME); \
+	status=$$?; \
+	test -s $(LANE_LIVE_RECORD) || LANE_LIVE_CHANNEL=$(CHANNEL) LANE_LIVE_PPM=$(PPM) LANE_LIVE_WORDS=$(WORDS) \
+	  LANE_LIVE_COMMAND="make lane-live CHANNEL=$(CHANNEL) CORNER=$(CORNER) PPM=$(PPM) WORDS=$(WORDS)" \
+	  $(PYTHON) -m benches.lane_live failed $(LANE_LIVE_RECORD) $(CORNER) "signoff sim exited $$status before the bench wrote its record"; \
+	grep -E "^# (result|failed)" $(LANE_LIVE_RECORD); exit $$status
+
 model: all
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 
