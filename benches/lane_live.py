@@ -219,8 +219,9 @@ def compare(words, period, start_ns, count):
 
     One alignment holds for the whole run, so a bit slipped by the clock
     recovery counts as errors from there on. The checker's errors are those
-    it added over the same words, and its unlocked and out-of-mission words
-    are counted too.
+    it added over the same words. Its lock word is the first compared word
+    in which it is locked (None if never), and words unlocked after that
+    and words out of mission are counted too.
     """
     first = next((index for index, word in enumerate(words) if word["time_ns"] >= start_ns), None)
     if first is None or len(words) - first < count:
@@ -234,6 +235,8 @@ def compare(words, period, start_ns, count):
     index = (np.arange(received.size) + result["offset"]) % period.size
     wrong = (period[index] != received).reshape(count, WORD_BITS).sum(axis=1)
 
+    # the checker counts only while locked, from its own lock
+    lock = next((number for number, word in enumerate(chosen) if word["locked"]), None)
     base = words[first - 1]["checker_errors"] if first > 0 else 0
     rows, total = [], 0
     for number, (word, errors) in enumerate(zip(chosen, wrong)):
@@ -247,7 +250,9 @@ def compare(words, period, start_ns, count):
         "offset": result["offset"],
         "rows": rows,
         "checker_errors": chosen[-1]["checker_errors"] - base,
-        "unlocked_words": sum(1 for word in chosen if not word["locked"]),
+        "checker_lock_word": lock,
+        "unlocked_after_lock": (sum(1 for word in chosen[lock:] if not word["locked"])
+                                if lock is not None else count),
         "off_mission_words": sum(1 for word in chosen if word["state"] != MISSION),
         "pid_span": code_span([word["pid"] for word in chosen]),
         "pie_from_pid": sorted({(word["pie"] - word["pid"]) % CODES for word in chosen}),
@@ -283,10 +288,20 @@ def header(options, corner_name, commit):
 
 
 def summary_of(outcome):
+    lock = outcome["checker_lock_word"]
+    checker = ("never locked" if lock is None else
+               f"locked from word {lock}, counted {outcome['checker_errors']} errors and lost lock "
+               f"in {outcome['unlocked_after_lock']} words after that")
     return (f"{outcome['errors']} errors in {outcome['bits']} bits; the logic's PRBS checker "
-            f"counted {outcome['checker_errors']} errors over the same words and was unlocked in "
-            f"{outcome['unlocked_words']} of them; {outcome['off_mission_words']} words out of "
-            f"mission; pid moved over {outcome['pid_span']} codes")
+            f"{checker}; {outcome['off_mission_words']} words out of mission; pid moved over "
+            f"{outcome['pid_span']} codes")
+
+
+def clean(outcome):
+    """No bit error, the checker locked with no error and no loss, mission throughout."""
+    return (outcome["errors"] == 0 and outcome["checker_lock_word"] is not None
+            and outcome["checker_errors"] == 0 and outcome["unlocked_after_lock"] == 0
+            and outcome["off_mission_words"] == 0)
 
 
 def run(corner, options):
@@ -336,15 +351,17 @@ def main(argv):
 
     print(f"lane live: {outcome['errors']} errors in {outcome['bits']} bits over {options.words} "
           "words (transistors, logic in Icarus)", flush=True)
-    for name in ("errors", "bits", "checker_errors", "unlocked_words", "off_mission_words",
+    for name in ("errors", "bits", "checker_errors", "unlocked_after_lock", "off_mission_words",
                  "pid_span", "freq_last", "word_setup_ns", "word_hold_ns"):
         corner_run.show(f"live_{name}", outcome[name])
+    if outcome["checker_lock_word"] is None:
+        print("the logic's PRBS checker never locked in the compared words", flush=True)
+    else:
+        corner_run.show("live_checker_lock_word", outcome["checker_lock_word"])
     if options.record:
         print(f"record written to {write_record(options.record, lines, outcome['rows'], summary_of(outcome))}",
               flush=True)
-    clean = (outcome["errors"] == 0 and outcome["checker_errors"] == 0
-             and outcome["unlocked_words"] == 0 and outcome["off_mission_words"] == 0)
-    return 0 if clean else 1
+    return 0 if clean(outcome) else 1
 
 
 def failed(argv):

@@ -88,15 +88,31 @@ def test_compare_window_and_checker():
     period = prbs.prbs7(127)
     bits = np.resize(period, 16 * 6)
     rows = words_of(bits, start_ns=80.0, checker=[0, 4, 4, 5, 7, 7])
-    rows[3]["locked"] = 0
-    rows[4]["state"] = 8
+    rows[2]["locked"] = 0
+    rows[4]["locked"] = 0
+    rows[5]["state"] = 8
     outcome = lane_live.compare(rows, period, 96.0, 4)
     assert outcome["rows"][0]["time_ns"] == pytest.approx(96.0)
     assert outcome["errors"] == 0
     assert outcome["checker_errors"] == 3
     assert [row["checker_errors"] for row in outcome["rows"]] == [0, 1, 3, 3]
-    assert outcome["unlocked_words"] == 1
+    assert outcome["checker_lock_word"] == 1
+    assert outcome["unlocked_after_lock"] == 1
     assert outcome["off_mission_words"] == 1
+    assert not lane_live.clean(outcome)
+
+
+def test_clean_run():
+    print("a run is clean only with no error, the checker locked and kept, mission throughout")
+    period = prbs.prbs7(127)
+    rows = words_of(np.resize(period, 16 * 4))
+    rows[0]["locked"] = 0
+    outcome = lane_live.compare(rows, period, 100.0, 4)
+    assert outcome["checker_lock_word"] == 1 and lane_live.clean(outcome)
+    for row in rows:
+        row["locked"] = 0
+    outcome = lane_live.compare(rows, period, 100.0, 4)
+    assert outcome["checker_lock_word"] is None and not lane_live.clean(outcome)
 
 
 def test_compare_too_few_words():
