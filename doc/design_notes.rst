@@ -952,6 +952,24 @@ Word clock driven from Python
    clock and steps the model once on each falling edge, which brought the same training to
    12 s and the whole bench within about 3 CPU minutes.
 
+Logic in the transistor lane never reset
+   The first run of the logic inside the transistor lane (``make lane-live``) wrote not one word.
+   Icarus starts every input of the ``d_cosim`` instance at 0 without an event, so a ``rst_n``
+   held low from time zero had no falling edge, and ``clk250`` only runs after the release. No
+   flip-flop was reset, and the word logic stayed unknown. The logic's ``rst_n`` source now
+   starts high and is asserted at 0.5 ns. The product RTL was not changed, since a chip's reset
+   is not a simulator's first value.
+
+Transient tolerance cut by the XSPICE devices
+   ngspice lowers ``trtol`` from 7 to 1 in any deck with XSPICE devices ("Reducing trtol to 1
+   for xspice 'A' devices"), so the first deck with the logic ran on finer time steps than the
+   lane bench's deck. The deck now sets ``xtrtol=7``, the lane bench's value.
+
+PRBS checker unlocked in the first compared words
+   In a trial of 4 words on the short channel the logic's checker was unlocked in all 4, because
+   it needs 8 clean words after the channel has settled, and the run was marked failed on that.
+   The checker's view now counts from its own lock, and a loss of lock after it fails the run.
+
 Run time
 --------
 

@@ -480,6 +480,106 @@ specification allows 100 us for training and 40 us for retraining.
 The short channel's margins lie within 2 codes of each other from boost 0 to 5 (31 at the
 widest), so its pick moves between neighbouring codes with the frequency offset.
 
+In the transistor lane
+----------------------
+
+``make lane-live CHANNEL=long`` (or ``short``) runs this logic in Icarus inside the whole
+transistor lane, where the lane bench holds the trained codes in static sources. It is a long run
+outside CI. The command first makes the corner's block runs and trains the logic on the model at
+0 ppm as the lane bench does (``CORNER=tt`` by default). It then builds the lane bench's deck
+with one ``d_cosim`` instance (``simulation="ivlng"``) in place of the code sources, and
+compares the words that the logic receives with the bits sent. The run folder is
+``build/lane_live/``, and the record of the run is written to
+``doc/sweeps/lane_live_CHANNEL_CORNER.csv`` (``_PPMppm`` is added for a frequency offset), a
+failure too. ``PPM=200`` stretches the transmitter's bit period by 200 ppm, and ``WORDS`` sets the
+number of compared words (64 by default, 1024 bits).
+
+The logic sits in ``benches/lane_live_top.sv``, a wrapper that holds ``rx_logic`` with its
+register port tied off, so that the ``d_cosim`` instance has one input vector (``clk250``,
+``clk_cfg``, ``rst_n`` and the 16 lines) and one output vector (``boost``, ``offset``, ``pid``,
+``pie``). The bridges stand only where the logic meets the lane:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Connection
+     - Element
+     - Setting
+   * - ``clk250`` and the 16 lines into the logic
+     - ``adc_bridge``
+     - threshold at vdd/2 (``in_low`` = ``in_high``, so no unknown state), 1 ps delay, plus up
+       to one time step (20 ps) at which the crossing is seen
+   * - logic
+     - ``d_cosim``
+     - 100 ps from a clock edge to its outputs
+   * - codes into the lane
+     - ``dac_bridge``, then 100 ohm into each code input
+     - 0 V and vdd, 100 ps edges
+   * - ``clk_cfg``
+     - ``d_osc``
+     - 50 MHz, 1 ps delays
+   * - ``rst_n`` of the logic
+     - ``d_source``
+     - high at 0, asserted at 0.5 ns, released at 6 ns with the lane's own reset
+
+The lane keeps its own ``rst_n`` source of the lane bench. The deck sets ``xtrtol=7``, because
+ngspice lowers the transient tolerance ``trtol`` from 7 to 1 in any deck with XSPICE devices,
+and the lane bench runs at 7.
+
+The logic does not train in the transistor lane, which would take about 40 us of lane time. The
+trained state is loaded by hierarchical assignment in the wrapper, which is part of the bench and
+not of the product RTL. Once ``clk250``'s reset synchroniser has released, on the next falling
+edge of ``clk250``, the wrapper sets the sequencer to MISSION with the trained boost and that
+boost's trim, all eight trims of the calibration table, and the CDR's phase accumulator to the
+circular mean of the trained phase (``pid_mean``) with ``pid`` and ``pie`` = ``pid`` + 16 from
+it. The integral path starts at 0, the trained value at 0 ppm. From then on the logic runs by
+itself: the CDR tracks, the codes move one step a cycle, and the PRBS checker finds the pattern
+on its own. The wrapper writes every word (data, edges, codes, state, checker) to ``words.csv``
+in the run folder.
+
+The received bits are the logic's own 16-bit data words, oldest bit first, from the first word
+16 ns after the lane bench's first compared word (44 ns, or the channel delay and 8 ns of
+settling where that is later). One alignment with the PRBS7 period holds for the whole run, so a
+bit that the clock recovery slips counts as errors from there on. As a second view the logic's
+PRBS checker counts its own errors from its lock, which needs 8 clean words. A run passes with
+no error, the checker locked with no error and no loss of lock, and the logic in MISSION in
+every compared word. The record holds one row a word (word, time, ``pid``, ``pie``, errors so
+far and the checker's errors so far) and ends with a summary or the failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 14 14 28
+
+   * - Run
+     - Errors
+     - Bits
+     - Checker
+     - ``pid``
+     - Trained codes
+   * - long channel, 0 ppm
+     - 0
+     - 1024
+     - 0 errors, locked from word 7
+     - 60 to 63
+     - boost 4, every trim 31, ``pid`` 61 (mean 61.01)
+   * - short channel, 0 ppm
+     - 0
+     - 1024
+     - 0 errors, locked from word 5
+     - 15 to 19
+     - boost 1, every trim 31, ``pid`` 16 (mean 16.47)
+
+The runs above are transistor level with the LA extracted from its layout, at tt, with the
+logic in Icarus, made by ``make lane-live CHANNEL=long`` and ``make lane-live CHANNEL=short`` on
+commit 71dc64b, side by side on two cores. Their records are ``doc/sweeps/lane_live_long_tt.csv``
+and ``doc/sweeps/lane_live_short_tt.csv``. Each logic stayed in MISSION and its CDR moved ``pid``
+over 3 (long) and 4 (short) codes about the trained code, with ``pie`` at ``pid`` + 16 throughout.
+The 16 lines kept at least 2.08 ns of setup and 1.88 ns of hold to ``clk250`` while the codes
+moved. Each deck ran 584 ns of lane time (1168 bits) in 27 minutes of wall time, and each whole
+run took about 48 minutes with signoff's preparation, the block runs and the training. A run of
+1024 bits proves no low error rate.
+
 Logic bench
 -----------
 
