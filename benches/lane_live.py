@@ -358,9 +358,11 @@ def main(argv):
         print("the logic's PRBS checker never locked in the compared words", flush=True)
     else:
         corner_run.show("live_checker_lock_word", outcome["checker_lock_word"])
+    print("pie less pid over the compared words: "
+          + ", ".join(str(step) for step in outcome["pie_from_pid"]), flush=True)
     if options.record:
-        print(f"record written to {write_record(options.record, lines, outcome['rows'], summary_of(outcome))}",
-              flush=True)
+        path = write_record(options.record, lines, outcome["rows"], summary_of(outcome))
+        print(f"record written to {path}", flush=True)
     return 0 if clean(outcome) else 1
 
 

@@ -569,6 +569,12 @@ far and the checker's errors so far) and ends with a summary or the failure.
      - 0 errors, locked from word 5
      - 15 to 19
      - boost 1, every trim 31, ``pid`` 16 (mean 16.47)
+   * - long channel, +200 ppm
+     - 0
+     - 1024
+     - 0 errors, locked from word 7
+     - 61 to 4, across the wrap
+     - as at 0 ppm
 
 The runs above are transistor level with the LA extracted from its layout, at tt, with the
 logic in Icarus, made by ``make lane-live CHANNEL=long`` and ``make lane-live CHANNEL=short`` on
@@ -579,6 +585,13 @@ The 16 lines kept at least 2.08 ns of setup and 1.88 ns of hold to ``clk250`` wh
 moved. Each deck ran 584 ns of lane time (1168 bits) in 27 minutes of wall time, and each whole
 run took about 48 minutes with signoff's preparation, the block runs and the training. A run of
 1024 bits proves no low error rate.
+
+The +200 ppm run (``make lane-live CHANNEL=long PPM=200`` on commit 057f985, record
+``doc/sweeps/lane_live_long_tt_200ppm.csv``) starts from the codes trained at 0 ppm with the
+integral path at 0. Over the 520 ns of compared words the transmitter drifts by 104 ps (6.7
+codes), and ``pid`` followed it from 61 through the wrap to 4, a span of 9 codes with the
+dither. The proportional path carried the drift: the integral path rose to 256 of the 1638 that
+200 ppm needs (0.1 code a word), so a longer run would show it settling.
 
 Logic bench
 -----------
