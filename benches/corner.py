@@ -210,7 +210,8 @@ def lane_bench(corner, channel_name, path, values):
     print(f"lane: {outcome['errors']} errors in {outcome['bits']} bits over {outcome['words']} "
           "words (transistors)", flush=True)
     for name in ("errors", "bits", "eye_height_mvppd", "eye_width_ui", "energy_pj_per_bit",
-                 "word_setup_ns", "word_hold_ns", "ctle_eye_height_mvppd", "ctle_eye_width_ui"):
+                 "word_setup_ns", "word_hold_ns", "word_change_min_ns", "word_change_max_ns",
+                 "ctle_eye_height_mvppd", "ctle_eye_width_ui"):
         show(name, outcome[name])
     show("boost_code", boost)
     show("offset_code", offset)

@@ -156,6 +156,26 @@ def word_timing(table, vdd, first, last):
     return min(setup), min(hold)
 
 
+def word_change_delays(table, vdd, first, last):
+    """Least and greatest delay from clk250's falling edge to a change of the 16 lines (s).
+
+    Each change inside [first, last) is timed from the falling edge nearest
+    to it, so a line that changes just ahead of the edge gives a negative
+    delay.
+    """
+    falls = measure.falling_crossings(table["x"], table["clk250"], vdd / 2)
+    if falls.size < 2:
+        raise measure.MeasureError("clk250 has fewer than two falling edges")
+    delays = []
+    for line in bench.WORD_LINES:
+        for change in crossings(table["x"], table[line], vdd / 2):
+            if first <= change < last:
+                delays.append(change - falls[np.argmin(np.abs(falls - change))])
+    if not delays:
+        raise measure.MeasureError("no line changed inside the window")
+    return min(delays), max(delays)
+
+
 def evaluate(corner, tables, sents, channel_name):
     """Errors, bits, eye and energy from the finished pieces of a lane run."""
     first, last, _ = compare_window(channel_name)
@@ -163,6 +183,7 @@ def evaluate(corner, tables, sents, channel_name):
     n_ui = int((last - start) / UI) - 1
     errors = bits = words = violations = 0
     la_rows, ctle_rows, supply, clock, setups, holds, pieces = [], [], [], [], [], [], []
+    changes = []
     for table, sent in zip(tables, sents):
         received, edges = word_bits(table, corner.vdd, first, last)
         result = measure.compare_bits(np.asarray(sent[:127]), received)
@@ -180,6 +201,7 @@ def evaluate(corner, tables, sents, channel_name):
         setup, hold = word_timing(table, corner.vdd, first, last)
         setups.append(setup)
         holds.append(hold)
+        changes.extend(word_change_delays(table, corner.vdd, first, last))
         line_edges, lines = word_lines(table, corner.vdd, first, last)
         violations += edge_order_violations(lines)
         data_clock = measure.rising_crossings(table["x"], table["clkd"], corner.vdd / 2)
@@ -204,6 +226,8 @@ def evaluate(corner, tables, sents, channel_name):
     return {
         "word_setup_ns": min(setups) * 1e9,
         "word_hold_ns": min(holds) * 1e9,
+        "word_change_min_ns": min(changes) * 1e9,
+        "word_change_max_ns": max(changes) * 1e9,
         "errors": errors,
         "bits": bits,
         "eye_height_mvppd": eye["height"] * 1e3,

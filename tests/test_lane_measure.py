@@ -83,6 +83,40 @@ def test_word_timing_without_changes_fails():
         lane.word_timing(table, VDD, 2e-9, 14e-9)
 
 
+@pytest.mark.parametrize("change_delay", [0.3e-9, -0.25e-9])
+def test_word_change_known(change_delay):
+    print(f"lines {change_delay * 1e9:+.2f} ns from each falling edge of clk250")
+    words = [[index % 2] * 16 for index in range(6)]
+    table = word_table(words, change_delay=change_delay)
+    earliest, latest = lane.word_change_delays(table, VDD, 2e-9, 24e-9)
+    assert earliest == pytest.approx(change_delay, abs=20e-12)
+    assert latest == pytest.approx(change_delay, abs=20e-12)
+
+
+@pytest.mark.parametrize("late", [(1, 0.4e-9), (4, 0.4e-9), (1, -0.5e-9), (4, -0.5e-9)])
+def test_word_change_takes_both_extremes(late):
+    print(f"word {late[0]} moved by {late[1] * 1e9:+.1f} ns against 0.3 ns for the others")
+    words = [[index % 2] * 16 for index in range(6)]
+    table = word_table(words, late=late)
+    earliest, latest = lane.word_change_delays(table, VDD, 2e-9, 24e-9)
+    assert earliest == pytest.approx(0.3e-9 + min(late[1], 0), abs=20e-12)
+    assert latest == pytest.approx(0.3e-9 + max(late[1], 0), abs=20e-12)
+
+
+def test_word_change_without_changes_fails():
+    table = word_table([[0] * 16] * 4)
+    with pytest.raises(measure.MeasureError):
+        lane.word_change_delays(table, VDD, 2e-9, 14e-9)
+
+
+def test_word_change_without_clock_fails():
+    words = [[index % 2] * 16 for index in range(6)]
+    table = word_table(words)
+    table["clk250"] = np.full_like(table["x"], VDD)
+    with pytest.raises(measure.MeasureError):
+        lane.word_change_delays(table, VDD, 2e-9, 24e-9)
+
+
 def test_tx_waveform_levels_and_edges():
     print("transmitter: 1.6 V open-circuit swing, edges centred on bit boundaries")
     t, v = link.tx_waveform([0, 1, 1, 0], 5e-12)
