@@ -133,6 +133,19 @@ training-plot:
 logic:
 	$(PYTHON) tests/logic/run.py
 
+# the logic through the kit's stock OpenROAD flow to detailed routing, in build/flow/
+.PHONY: flow
+flow:
+	$(PYTHON) -m flow.run
+
+# picture of the routed logic from the last `make flow`
+LOGIC_RESULTS = build/flow/results/ihp-sg13g2/rx_logic/base
+
+.PHONY: logic-png
+logic-png:
+	FLOW_RESULTS=$(LOGIC_RESULTS) openroad -no_init -no_splash -exit flow/write_def.tcl
+	klayout -zz -r flow/plot_layout.py -rd layout=$(LOGIC_RESULTS)/5_route.def -rd png=doc/logic_layout.png
+
 plots: all
 	$(PYTHON) -m channel.plot_loss doc/channel_loss.png
 
