@@ -952,6 +952,42 @@ Word clock driven from Python
    clock and steps the model once on each falling edge, which brought the same training to
    12 s and the whole bench within about 3 CPU minutes.
 
+Word logic too deep for the word clock
+   In the stock flow at the kit's slow corner (1.08 V, 125 C, 5 % derate) the routed logic
+   misses setup by 7.6 ns on its 4 ns clock, with 332 failing endpoints, and by 0.7 ns at the
+   fast corner. The worst path is the boost search's pick of the widest margin, about 50 cells
+   from ``margin`` to ``best``, and the paths from ``deser2``'s word and from the loop filter
+   into ``loop.phase``, ``calibration.trims`` and the sequencer need about 8 ns. The word logic
+   takes each word in the cycle after ``deser2`` loads it, so no multicycle constraint applies,
+   and the flow settings below moved the worst slack by less than 0.4 ns. Not fixed yet: the
+   pick must be spread over several cycles and the word logic given two ``clk250`` cycles a
+   word. The five flow runs were made on the tree ahead of commit 3c82285, whose RTL is that of
+   d3718ce, with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk route`` and then
+   OpenSTA on the stage named:
+
+   ======================================= ===================== ==========================
+   Settings                                Routing               Setup slack, slow / fast
+   ======================================= ===================== ==========================
+   kit's settings, 45 %, density 0.60      stopped, GRT-0116     -8.83 (global route) /
+                                                                 -0.98 (clock tree)
+   arithmetic swap, hierarchical, 35 %     stopped, DRT-0307     -7.51 (clock tree)
+   flat, 35 %, density 0.55                stopped, GRT-0116     -8.79 (global route)
+   as above, no repair on global routes    0 violations          -7.83 / -0.78 (routed)
+   50 %, density 0.65 (committed)          0 violations          -7.62 / -0.70 (routed)
+   ======================================= ===================== ==========================
+
+Timing repair on the global routes stopped
+   At 45 % and at 35 % utilisation the flow stopped in global routing with GRT-0116 after the
+   repair that follows it, while the congestion report showed no overflow on any layer (32 %
+   use of Metal2 at most). That repair cannot close the slack above either, so the flow now
+   skips it (``SKIP_INCREMENTAL_REPAIR``), and the design routes with no violation.
+
+Adder swap needs the hierarchical netlist
+   ``SWAP_ARITH_OPERATORS`` lets the resizer change adder architectures on critical paths, but
+   it requires ``OPENROAD_HIERARCHICAL``, and on that netlist global routing stopped with
+   DRT-0307 on a supply pin inside an operator module. It also gained only 0.3 ns at the clock
+   tree, so the flow stays flat without it.
+
 Run time
 --------
 

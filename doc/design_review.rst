@@ -162,8 +162,9 @@ Second review
        the falling edge, taken from block runs at each corner, go into the ports table and
        the flow's constraints.
      - Project rows lane_word_setup and lane_word_hold, measured in the transistor lane at
-       every corner: the lines change about 2 ns from either rising edge of clk250. The
-       flow's input constraints are not built yet (pending).
+       every corner: the lines change about 2 ns from either rising edge of clk250. The lane
+       bench also prints word_change_min_ns and word_change_max_ns, whose values at ss and ff
+       are the input delays of the flow's constraints.
 
 Review of the first lane
 ------------------------

@@ -428,6 +428,186 @@ Synthesis
 and fails on a latch, a multiple driver or any warning. The netlist and the cell statistics
 are left in ``build/rtl/``.
 
+Place and route
+---------------
+
+``make flow`` takes the logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+``$FLOW_HOME``, platform ihp-sg13g2) from synthesis to detailed routing, and then times the
+routed design with OpenSTA at the slow and fast corners, on parasitics that OpenRCX extracts
+from the routed wires. Its work folder is ``build/flow/``. The command bench ``flow`` of the
+sign-off configuration runs the same script once and prints ``route_violations`` (design-rule
+violations after detailed routing plus nets with antenna violations), ``setup_slack_ns`` and
+``hold_slack_ns``, each the worst of the two corners. The script fails when the flow stops or a
+figure cannot be read. ``make logic-png`` draws the routed design into ``doc/logic_layout.png``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - File
+     - Contents
+   * - ``flow/config.mk``
+     - design, corners and flow settings
+   * - ``flow/rx_logic.sdc``
+     - clocks, derates, port delays and the crossings
+   * - ``flow/run.py``
+     - the flow, the timing run and the figures
+   * - ``flow/timing.tcl``
+     - extraction and the slack at each corner (``timing_corners.rpt``)
+   * - ``flow/make_tracks.tcl``, ``flow/fastroute.tcl``, ``flow/fill.tcl``
+     - routing tracks, global routing layers and fillers
+
+Corners and settings
+~~~~~~~~~~~~~~~~~~~~
+
+The flow repairs and times two corners, the kit's slow Liberty (1.08 V, 125 C) and its fast
+Liberty (1.32 V, -40 C), which lie outside the lane's 1.14 to 1.26 V and 0 to 105 C. The SDC
+derates every cell and net delay by 5 % at both corners (0.95 early, 1.05 late), and the flow
+repairs hold with a margin of 0.05 ns. The extraction has one set of rules, so both corners
+use the same parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 50 %, 0.65
+     - the die is 493 um square
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the kit's fanout limit of 8 holds on the clock tree too
+   * - tracks on Metal1 to Metal5
+     - 0.48 um in x, 0.42 um in y
+     - the cells' site width and row pitch
+   * - global routing adjustment
+     - 0.3
+     - room for detailed routing
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decaps, placed before detailed routing
+   * - ``SKIP_INCREMENTAL_REPAIR``
+     - 1
+     - the repair after global routing stopped with a congestion error (see the design notes)
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Ports
+     - Constraint
+     - Origin
+   * - ``clk250``, ``clk_cfg``
+     - 4 ns and 20 ns, 0.1 ns setup uncertainty
+     - word clock and register clock
+   * - ``d0``, ``d1``, ``e0``, ``e1``
+     - -0.123 ns (min) and -0.057 ns (max) from the falling edge of ``clk250``
+     - the transistor lane at ss and ff
+   * - ``boost``, ``offset``, ``pid``, ``pie``
+     - 1.5 ns output delay on ``clk250`` (max), 0 (min)
+     - the interpolators' retiming
+   * - ``cfg_we``, ``cfg_addr``, ``cfg_wdata``, ``cfg_rdata``
+     - 8 ns on ``clk_cfg`` (max), 0 (min)
+     - 40 % of the period for the system on each side
+   * - ``rst_n``
+     - 4 ns, no hold check
+     - asynchronous assertion
+
+The demux lines are loaded so that they change near the falling edge of ``clk250``, half a
+period from the logic's capture on the rising edge. The lane bench measures, from each falling
+edge of ``clk250`` at the logic's clock input, the nearest change of any of the 16 lines over
+the compared words (``word_change_min_ns`` and ``word_change_max_ns``). The lines change just
+ahead of the edge: from -0.123 to -0.102 ns at ss and from -0.071 to -0.057 ns at ff
+(``signoff sim signoff/lane.toml lane --corner ss`` and ``--corner ff`` on commit a47ccf4,
+32 words each). The SDC takes the least and the greatest of these as its input delays, against
+the ideal falling edge at 2 ns. With ``word_setup_ns`` and ``word_hold_ns`` of the same runs,
+the edge fell 1.96 ns (ss) and 1.97 ns (ff) after the rising edge, so the ideal edge places the
+lines about 40 ps later than they are, against margins of about 2 ns on either side.
+
+Each interpolator retimes its Gray code in two flip-flops on its own 1 GHz clock, so the codes
+need not meet any edge of ``clk250``. A code must only hold still for one interpolator period
+before it steps again, so that one of its edges takes every code, and 0.5 ns more covers the
+retiming flip-flop and the skew between the bits. With one step at most a ``clk250`` period,
+a code must therefore settle within 2.5 ns of its ``clk250`` edge, which is the 1.5 ns output
+delay. ``boost`` and ``offset`` get the same budget.
+
+Every crossing between the clocks is constrained by its kind. The SDC names the registers, and
+it stops with an error when a name matches none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Crossing
+     - Registers
+     - Constraint
+   * - single-bit synchroniser
+     - ``retrain_toggle``, ``clear_toggle`` and ``request`` into ``clk250``;
+       ``acknowledge`` and ``word_divider[3]`` into ``clk_cfg``; each into its
+       ``*_sync.stage``
+     - 4 ns max delay without clock latency, no hold check
+   * - status handshake
+     - ``snapshot`` (131 bits, ``clk250``) into ``status`` (``clk_cfg``)
+     - 20 ns max delay without clock latency, no hold check
+   * - reset
+     - ``rst_n`` into both ``reset_sync`` instances
+     - 4 ns max delay, no hold check
+
+The snapshot is loaded with the acknowledge toggle and then held, and ``status`` takes it no
+sooner than two ``clk_cfg`` periods later, once the toggle has passed its synchroniser, so one
+``clk_cfg`` period bounds its path. The reset synchronisers' release is timed as a recovery and
+removal check in each domain.
+
+Results
+~~~~~~~
+
+The figures below are from ``signoff sim signoff/lane.toml flow --corner tt --out
+build/flow_bench`` on commit 3c82285 with an empty home folder. The run took 12.4 minutes of
+wall time and 22.7 CPU minutes on two cores, of which detailed routing took 8.4 minutes. The
+routed design has 8512 cells (887 flip-flops) and 126972 um2 of cell area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+     - Limit
+   * - setup slack (ns)
+     - -7.617
+     - -0.703
+     - at least 0
+   * - hold slack (ns)
+     - 0.210
+     - 0.074
+     - at least 0
+   * - route violations
+     - 0
+     -
+     - 0
+
+The setup slack is not met. At the slow corner 332 endpoints fail. The worst path is the boost
+search's pick of the widest margin (``margin`` to ``best``, about 50 cells and 12.2 ns), which is
+also the only failure at the fast corner, and the next ones, into ``loop.phase`` and
+``calibration.trims``, need about 8 ns against 4. The word logic takes each word in the cycle
+after ``deser2`` loads it, so these paths have one ``clk250`` period, and the flow settings
+move the worst slack by less than 0.4 ns (design notes, Lane logic). Closing them needs
+the pick spread over several cycles and the word logic given two ``clk250`` cycles a word.
+
+.. image:: logic_layout.png
+   :width: 50 %
+
+The picture was drawn by ``make logic-png
+LOGIC_RESULTS=build/flow_bench/spec/flow/tt/flow/results/ihp-sg13g2/rx_logic/base`` from the
+run above (commit 3c82285): the power ring and the Metal5 stripes of the stock grid, and the
+routing on Metal2 and Metal3.
+
 Training on the model
 ---------------------
 
