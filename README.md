@@ -15,6 +15,7 @@ rxp/rxn - rx_term - ctle (2 stages) -+- la (3 cells) -+- slicer d0 - demux - d0[
 ckip/ckin/ckqp/ckqn -+- pi data - clkd/clkdb - d0, d1, demuxes, clkdiv - clk250
                      +- pi edge - clke/clkeb - e0, e1
 iref - bias - every tail current
+vdd - package (1 nH, 0.2 ohm) - decap (170 pF cmim, 146 pF behind 3.5 ohm rppd) - every block
 ```
 
 ## Results
@@ -47,7 +48,7 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 | Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.39 us | every corner | model | model, b0dfe32 |
 | Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.39 us | tt | model | model, b0dfe32 |
 | Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, b0dfe32 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | at most 1e-12 | 1e-161.0 | ff | model, an estimate | model, b0dfe32 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -161.0 | ff | model, an estimate | model, b0dfe32 |
 | Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, b0dfe32 |
 | LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, b0dfe32 |
 | LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, b0dfe32 |
@@ -77,6 +78,13 @@ Each lane run carries PRBS7 from the bench transmitter through pads, ESD and cha
 compares 256 bits (32 words) after the channel delay and settling, in one deck. A short transient
 proves no low error rate, and ngspice's devices are silent in transient, so the bit count is the
 result.
+
+The lane's supply comes through a package model of one bond wire and its pad (1 nH, 0.2 ohm) from
+a source that rises as a raised cosine over 5 ns, and the lane holds its own decap of 170 pF of
+MIM, 146 pF of it behind 3.5 ohm of rppd, which damps the wire's 385 MHz resonance to a Q below 1.
+The lane benches print the die rail's ripple and lowest value over the compared window and its
+highest value from the rise on; these are project figures, not rows. The interpolator code sweep
+runs on the same package and decap.
 
 Every bench simulates each figure that it prints, in its own run folder: no bench reads a block
 run that another bench made, and nothing is cached between runs. The model, lane and lane_short
@@ -119,7 +127,7 @@ whole transistor lane through the long channel at the typical corner. `make test
 project's own tests (pytest) on the measurement code, the channels and the transmitter.
 
 You need the tools that the machine image provides: ngspice, xschem, Magic, netgen, KLayout,
-Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb
+Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb
 among them), and `signoff`. `signoff` is the
 project's sign-off tool, and the project needs it. `signoff run signoff/lane.toml` judges every
 row of the specification at every corner, with the LA chain extracted from its layout, and
@@ -145,6 +153,13 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make train CHANNEL=short\|long` | the logic's sequencer against the model at tt (`tests/cases/params_tt.json`), at +200 and -200 ppm, printing the codes found and the training time |
 | `make logic` | the logic bench (cocotb on Icarus), every case, in four Icarus runs side by side on one build |
 | `make training-plot` | a training at tt on the long channel, and its trace as `doc/training_long_tt.png` |
+| `make flow` | the logic through the kit's stock OpenROAD flow to detailed routing, then OpenSTA at the slow and fast corners with a 5 % derate, in `build/flow/` (the flow bench of `signoff/lane.toml` runs the same script) |
+| `make logic-png` | the picture of the routed logic, `doc/logic_layout.png`, from the last `make flow` (or `LOGIC_RESULTS=`) |
+| `make lane-live CHANNEL=long CORNER=tt` | block runs and training on the model at 0 ppm, then the whole transistor lane with the logic live in Icarus (ngspice's d_cosim), loaded with the trained state after reset and tracking with its own CDR, 64 words (1024 bits) compared with those sent and counted by the logic's PRBS checker (`CHANNEL=short`; `PPM=200` stretches the transmitter's bit period; `WORDS=N`); record in `doc/sweeps/lane_live_CHANNEL_CORNER[_PPMppm].csv`, outside CI, about 50 minutes |
+| `make sweeps` | every long run outside CI, `make sweeps-model` and then `make sweeps-lane`, `SWEEP_JOBS` runs side by side (`doc/sweeps.rst`) |
+| `make sweeps-model` | the model's bathtub and BER estimate on both channels, and training at +-200 ppm over seeds 1 to 20 with 1 mV rms noise and 0.02 UI rms jitter, at tt, ss and ff, one job for each corner and channel, into `doc/sweeps/` (bathtub_model.csv, ber_model.csv, training_seeds.csv), failures too; about 16 CPU minutes a job |
+| `make sweeps-lane` | the transistor sweeps: the bathtub against the pid offset at tt and ss on the long channel, PRBS31 at tt, the lane at the crossed corners, the offset before and after trim over 100 mismatch samples at tt, and the LA eyes on both channels at tt and ss, as CSV files in `doc/sweeps/` and plots in `doc/`, failures too (about 430 CPU minutes, about an hour on 8 cores) |
+| `make datasheet RUN="clean-clone CI run of abc1234"` | `doc/datasheet.md` and its two bathtub plots from `build/signoff/lane/spec/values.csv`, `build/signoff/la/spec/values.csv`, `doc/sweeps/` and the plots in `doc/`; it fails with a list of any missing input |
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner (CI also runs `signoff/la.toml`) |
 | `make plots` | the channel loss plot |
@@ -161,6 +176,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `model/` | the link model: linear chain, bit-by-bit and statistical |
 | `rtl/` | the training logic in SystemVerilog |
 | `layout/` | the Magic script that draws the LA chain, and its GDS and plot helpers |
+| `flow/` | the stock-flow configuration, constraints and script of the logic, and its report readers |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `tests/` | project tests, the logic bench under `tests/logic/`, planted faults under `tests/faults/`; `tests/cases/` holds inputs the project writes |
-| `doc/` | design review, design notes, crossed corners, the logic's and the model's guides, and plots |
+| `doc/` | the datasheet and its generator, design review, design notes, crossed corners, the logic's and the model's guides, the sweeps' guide and their results in `doc/sweeps/`, and plots |
