@@ -113,6 +113,22 @@ The training trace above was drawn by `make training-plot`: the logic trains aga
 with the committed tt parameters on the long channel at +200 ppm, through calibration of all
 eight trims, CDR acquisition, the boost search and PRBS lock.
 
+The logic also runs inside the transistor lane (`make lane-live`): the RTL in Icarus through
+ngspice's d_cosim, loaded with the trained state after reset, tracks with its own CDR while the
+words it assembles are compared with the bits sent. At tt, on commit 71dc64b (before the package
+model and decap), the long and the short channel each gave 0 errors in 1024 bits, with the logic's
+own PRBS checker locked and counting 0, and pid moving over 3 and 4 codes; on commit 057f985 the
+long channel with the transmitter at +200 ppm gave 0 errors in 1024 bits while pid moved over 9
+codes across the wrap. The records are `doc/sweeps/lane_live_*.csv`. These runs are outside CI,
+and 1024 bits prove no low error rate.
+
+![Lane logic, routed](doc/logic_layout.png)
+
+The routed logic above was drawn by `make logic-png` from `signoff sim signoff/lane.toml flow
+--corner tt --out build/flow_bench` on commit 3c82285: 493 um square, 8512 cells, routed with no
+violation and hold met at both corners, while setup is not met (`signoff/pending`,
+`doc/logic.rst`).
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine and run the lane and the tests:
