@@ -3,7 +3,7 @@
 import numpy as np
 
 # the eye and the bit comparison are the model's, which measures its own eyes
-from model.eye import UI, MeasureError, compare_bits, eye, eye_of, fold  # noqa: F401
+from model.eye import UI, MeasureError, check_waveform, compare_bits, eye, eye_of, fold  # noqa: F401
 
 
 def worst(values, pick):
@@ -40,14 +40,7 @@ def supply_span(t, v, first, last):
     The waveform must cover the whole span, so that a run cut short fails
     rather than reading a quiet part of the rail.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise MeasureError("the supply needs one value at each of two or more times")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("the supply waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("the supply waveform's times do not rise")
+    t, v = check_waveform(t, v)
     if not (np.isfinite(first) and np.isfinite(last) and last > first):
         raise MeasureError("the span must end after it starts")
     if t[0] > first or t[-1] < last:

@@ -9,7 +9,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _check_waveform(t, v):
+def check_waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -23,7 +23,7 @@ def _check_waveform(t, v):
 
 def fold(t, v, t_start, n_ui, ui=UI, points=64):
     """Resample v on points a UI from t_start and fold into rows of one UI."""
-    t, v = _check_waveform(t, v)
+    t, v = check_waveform(t, v)
     t_end = t_start + n_ui * ui
     if t_start < t[0] or t_end > t[-1]:
         raise MeasureError("waveform does not cover the window to fold")
