@@ -11,6 +11,7 @@ import subprocess
 import sys
 import time
 
+from benches import sweeps
 from benches.corner_env import ROOT
 
 CONFIG = "benches/sweep_lane.toml"
@@ -528,17 +529,6 @@ def offsets(text):
         raise SweepError(f"offsets must be LOW:HIGH or whole numbers with commas, not {text!r}")
 
 
-def commit():
-    """Short hash of HEAD, marked where tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True)
-    if head.returncode != 0:
-        return "unknown (not a git tree)"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def settle(args):
     """Lists and ranges of the options, checked."""
     args.parts = split(args.parts, PARTS)
@@ -564,7 +554,7 @@ def main(argv=None):
     trial = any(getattr(args, key) != getattr(full, key) for key in vars(full)
                 if key not in ("jobs", "out", "doc"))
     command = " ".join(["python3 -m benches.sweep_lane", shlex.join(argv)]).strip()
-    stamp = commit()
+    stamp = sweeps.commit()
     print(f"sweeps {', '.join(args.parts)} on commit {stamp}, {args.jobs} slots, runs in "
           f"{args.out}, results in {args.doc}{', a trial' if trial else ''}", flush=True)
     return Sweep(args, command, stamp, trial).run()

@@ -13,15 +13,18 @@ class SweepError(ValueError):
 
 
 def commit(root=ROOT):
-    """Short hash of the checked-out commit, marked when the tree differs from it."""
+    """Short hash of the checked-out commit, marked when a tracked file differs from it.
+
+    Untracked files, such as a run's own log, do not count.
+    """
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
                               capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain"],
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                                  cwd=root, check=True, capture_output=True, text=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"no commit to name: {error}") from None
-    return f"{head} with local changes" if changed.strip() else head
+    return f"{head} with uncommitted changes" if changed.strip() else head
 
 
 def generated_line(target, command, commits):
