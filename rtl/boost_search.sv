@@ -30,37 +30,27 @@ module boost_search #(
   logic [7:0] early_total, late_total, transition_total;
   logic [4:0] width;
   logic [5:0] margin [8];
-  logic       finishing;
-  logic       window_end, crossing;
+  logic       finishing, ranking, picking;
+  logic       window_end, crossing, silent;
 
-  assign busy = state != IDLE || finishing;
+  assign busy = state != IDLE || finishing || ranking || picking;
   assign vote_enable = state == IDLE || state == RELOCK;
   assign window_end = count_valid && state == COUNT && words == WINDOW_WORDS - 1;
-  assign crossing = (early_total + 8'(early_count) != 0) && (late_total + 8'(late_count) != 0);
+
+  // Totals of a window cannot wrap, so a sum is zero only when both its terms are
+  assign crossing = (early_total != 0 || early_count != 0) && (late_total != 0 || late_count != 0);
+  assign silent = transition_total == 0 && transition_count == 0;
 
   always_comb
     for (int b = 0; b < 8; b++)
       margins[6*b +: 6] = margin[b];
 
   // Widest margin, the middle of a run of equal ones
-  logic [5:0] top;
-  logic [2:0] first, last, middle;
-
-  always_comb begin
-    top = '0;
-    first = '0;
-    last = '0;
-    for (int b = 0; b < 8; b++)
-      if (margin[b] > top)
-        top = margin[b];
-    for (int b = 7; b >= 0; b--)
-      if (margin[b] == top)
-        first = 3'(b);
-    for (int b = 0; b < 8; b++)
-      if (margin[b] == top)
-        last = 3'(b);
-    middle = 3'((4'(first) + 4'(last)) >> 1);
-  end
+  // The margins are written in boost order, so the widest and the ends of its run are kept up
+  // to date one margin a cycle, and the pick takes two more cycles after the last margin.
+  logic       scored;
+  logic [5:0] score, top;
+  logic [2:0] score_index, first, last, middle;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -74,13 +64,25 @@ module boost_search #(
       transition_total <= '0;
       done <= 1'b0;
       finishing <= 1'b0;
+      ranking <= 1'b0;
+      picking <= 1'b0;
       stalled <= 1'b0;
       best <= '0;
+      scored <= 1'b0;
+      score <= '0;
+      score_index <= '0;
+      top <= '0;
+      first <= '0;
+      last <= '0;
+      middle <= '0;
       for (int b = 0; b < 8; b++)
         margin[b] <= '0;
     end else begin
-      done <= finishing;
+      done <= picking;
+      picking <= ranking;
+      ranking <= finishing;
       finishing <= 1'b0;
+      scored <= 1'b0;
       stalled <= 1'b0;
       case (state)
         IDLE:
@@ -127,12 +129,15 @@ module boost_search #(
             transition_total <= transition_total + 8'(transition_count);
             if (window_end) begin
               words <= '0;
-              if (transition_total + 8'(transition_count) == 0) begin
+              if (silent) begin
                 state <= IDLE;
                 scan <= '0;
                 stalled <= 1'b1;
               end else if (scan == 5'(SCAN_SPAN)) begin
                 margin[boost_target] <= 6'd32 - 6'(width) - 6'(crossing);
+                scored <= 1'b1;
+                score <= 6'd32 - 6'(width) - 6'(crossing);
+                score_index <= boost_target;
                 scan <= '0;
                 if (boost_target == 3'd7) begin
                   state <= IDLE;
@@ -153,7 +158,20 @@ module boost_search #(
           state <= IDLE;
       endcase
 
-      if (finishing)
+      // Rank each margin as it is written
+      if (scored) begin
+        if (score_index == 3'd0 || score > top) begin
+          top <= score;
+          first <= score_index;
+          last <= score_index;
+        end else if (score == top)
+          last <= score_index;
+      end
+
+      // Pick the middle of the run, or its first code when the run has a gap
+      if (ranking)
+        middle <= 3'((4'(first) + 4'(last)) >> 1);
+      if (picking)
         best <= margin[middle] == top ? middle : first;
     end
 endmodule

@@ -41,10 +41,11 @@ module cdr #(
   output logic              signal_lost,
   output logic              freq_over
 );
-  logic        last_data, last_edge;
+  logic        last_data, last_edge, bits_valid, vote_valid;
   logic [16:0] stream;
   logic [15:0] transition, early, late, stray;
-  logic [4:0]  early_sum, late_sum, transition_sum, stray_sum, stray_count;
+  logic [15:0] transition_bits, early_bits, late_bits, stray_bits;
+  logic [4:0]  stray_count;
   logic [6:0]  quiet_words;
   logic [5:0]  loss_words;
   logic [10:0] stray_total;
@@ -53,64 +54,91 @@ module cdr #(
   // Alexander votes across the word and into the previous one
   assign stream = {data_word, last_data};
 
-  always_comb begin
-    early_sum = '0;
-    late_sum = '0;
-    transition_sum = '0;
+  always_comb
     for (int i = 0; i < 16; i++) begin
       transition[i] = stream[i] ^ stream[i+1];
       early[i] = transition[i] & ((i == 0 ? last_edge : edge_word[i-1]) == stream[i]);
       late[i] = transition[i] & ((i == 0 ? last_edge : edge_word[i-1]) == stream[i+1]);
-      early_sum = early_sum + 5'(early[i]);
-      late_sum = late_sum + 5'(late[i]);
-      transition_sum = transition_sum + 5'(transition[i]);
-    end
-  end
-
-  // Edge samples inside a run that disagree with it
-  always_comb begin
-    stray_sum = '0;
-    for (int i = 0; i < 16; i++) begin
+      // Edge samples inside a run that disagree with it
       stray[i] = !transition[i] && ((i == 0 ? last_edge : edge_word[i-1]) != stream[i]);
-      stray_sum = stray_sum + 5'(stray[i]);
     end
-  end
 
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [2:0] quarter0, quarter1, quarter2, quarter3;
+    quarter0 = 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    quarter1 = 3'(bits[4]) + 3'(bits[5]) + 3'(bits[6]) + 3'(bits[7]);
+    quarter2 = 3'(bits[8]) + 3'(bits[9]) + 3'(bits[10]) + 3'(bits[11]);
+    quarter3 = 3'(bits[12]) + 3'(bits[13]) + 3'(bits[14]) + 3'(bits[15]);
+    return (5'(quarter0) + 5'(quarter1)) + (5'(quarter2) + 5'(quarter3));
+  endfunction
+
+  // Vote bits in the cycle after the word, their counts in the next
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       last_data <= 1'b0;
       last_edge <= 1'b0;
+      bits_valid <= 1'b0;
       count_valid <= 1'b0;
+      transition_bits <= '0;
+      early_bits <= '0;
+      late_bits <= '0;
+      stray_bits <= '0;
       early_count <= '0;
       late_count <= '0;
       transition_count <= '0;
       stray_count <= '0;
     end else begin
-      count_valid <= word_valid;
+      bits_valid <= word_valid;
+      count_valid <= bits_valid;
       if (word_valid) begin
         last_data <= data_word[15];
         last_edge <= edge_word[15];
-        early_count <= early_sum;
-        late_count <= late_sum;
-        transition_count <= transition_sum;
-        stray_count <= stray_sum;
+        transition_bits <= transition;
+        early_bits <= early;
+        late_bits <= late;
+        stray_bits <= stray;
+      end
+      if (bits_valid) begin
+        early_count <= ones(early_bits);
+        late_count <= ones(late_bits);
+        transition_count <= ones(transition_bits);
+        stray_count <= ones(stray_bits);
       end
     end
 
   // Proportional and integral paths
-  logic signed [15:0] freq_next, gain;
-  logic signed [FRACTION+6:0] step;
+  // The vote and the phase drift are registered in the cycle after the counts, and the filter
+  // loads in the next, which words every second cycle leave free.
+  logic                     vote_early, vote_late;
+  logic [FRACTION+5:0]      drift;
+  logic signed [15:0]       freq_next, gain;
+  logic [FRACTION+5:0]      push;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      vote_valid <= 1'b0;
+      vote_early <= 1'b0;
+      vote_late <= 1'b0;
+      drift <= '0;
+    end else begin
+      vote_valid <= count_valid;
+      if (count_valid) begin
+        vote_early <= early_count > late_count;
+        vote_late <= late_count > early_count;
+        drift <= phase + (FRACTION+6)'(freq);
+      end
+    end
 
   always_comb begin
     freq_next = 16'(freq);
-    step = (FRACTION+7)'(freq);
+    push = '0;
     gain = hold ? 16'sd0 : fast ? 16'(KI_FAST) : 16'(KI);
-    if (vote_enable && early_count > late_count) begin
+    if (vote_enable && vote_early) begin
       freq_next = freq_next + gain;
-      step = step + (FRACTION+7)'(KP);
-    end else if (vote_enable && late_count > early_count) begin
+      push = (FRACTION+6)'(KP);
+    end else if (vote_enable && vote_late) begin
       freq_next = freq_next - gain;
-      step = step - (FRACTION+7)'(KP);
+      push = -(FRACTION+6)'(KP);
     end
     if (freq_next > FREQ_MAX)
       freq_next = 16'(FREQ_MAX);
@@ -123,13 +151,13 @@ module cdr #(
       phase <= '0;
       freq <= '0;
     end else begin
-      if (count_valid)
-        phase <= phase + step[FRACTION+5:0];
+      if (vote_valid)
+        phase <= drift + push;
       if (clear_freq)
         freq <= '0;
       else if (load_freq)
         freq <= freq_load;
-      else if (count_valid)
+      else if (vote_valid)
         freq <= freq_next[14:0];
     end
 
