@@ -26,12 +26,14 @@ module offset_cal #(
   localparam int ONES_LOW = WINDOW_WORDS;
 
   typedef enum logic [2:0] {IDLE, SIGN_LOW, SIGN_HIGH, SAR, CHECK_LOW, CHECK_HIGH} step_t;
-  typedef enum logic [1:0] {MOVE, SETTLE, COUNT} phase_t;
+  typedef enum logic [1:0] {MOVE, SETTLE, COUNT, DECIDE} phase_t;
 
   step_t      step;
   phase_t     phase;
   logic [3:0] words;
   logic [6:0] ones_even, ones_odd, ones_even_word, ones_odd_word;
+  logic [7:0] even_bits, odd_bits;
+  logic       word_counted;
   logic [7:0] ones_first;
   logic [2:0] bit_index;
   logic [5:0] result_code;
@@ -54,23 +56,40 @@ module offset_cal #(
     for (int b = 0; b < 8; b++)
       trims[6*b +: 6] = table_code[b];
 
-  // Count d0 and d1 ones apart
-  always_comb begin
-    ones_even_word = '0;
-    ones_odd_word = '0;
-    for (int i = 0; i < 8; i++) begin
-      ones_even_word = ones_even_word + 7'(data_word[2*i]);
-      ones_odd_word = ones_odd_word + 7'(data_word[2*i + 1]);
-    end
-  end
+  // Count d0 and d1 ones apart, in the cycle after the word
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    logic [2:0] half0, half1;
+    half0 = 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    half1 = 3'(bits[4]) + 3'(bits[5]) + 3'(bits[6]) + 3'(bits[7]);
+    return 4'(half0) + 4'(half1);
+  endfunction
 
-  assign measured = word_valid && phase == COUNT && words == WINDOW_WORDS - 1;
-  assign ones_total = 8'(ones_even + ones_even_word) + 8'(ones_odd + ones_odd_word);
-  assign all_ones = (ones_even + ones_even_word >= ONES_HIGH) && (ones_odd + ones_odd_word >= ONES_HIGH);
-  assign all_zeros = (ones_even + ones_even_word <= ONES_LOW) && (ones_odd + ones_odd_word <= ONES_LOW);
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      even_bits[i] = data_word[2*i];
+      odd_bits[i] = data_word[2*i + 1];
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_counted <= 1'b0;
+      ones_even_word <= '0;
+      ones_odd_word <= '0;
+    end else begin
+      word_counted <= word_valid;
+      if (word_valid) begin
+        ones_even_word <= 7'(ones(even_bits));
+        ones_odd_word <= 7'(ones(odd_bits));
+      end
+    end
+
+  // Decide a cycle after the last word of the window, on the registered totals
+  assign measured = phase == DECIDE;
+  assign ones_total = 8'(ones_even) + 8'(ones_odd);
+  assign all_ones = ones_even >= ONES_HIGH && ones_odd >= ONES_HIGH;
+  assign all_zeros = ones_even <= ONES_LOW && ones_odd <= ONES_LOW;
   // Each search decides on one data slicer, d0 (even bits) and then d1 (odd bits)
-  assign higher = second ? (ones_odd + ones_odd_word > 7'(4 * WINDOW_WORDS))
-                         : (ones_even + ones_even_word > 7'(4 * WINDOW_WORDS));
+  assign higher = second ? ones_odd > 7'(4 * WINDOW_WORDS) : ones_even > 7'(4 * WINDOW_WORDS);
   assign kept = (higher != rising) ? code : (code & ~(6'd1 << bit_index));
   assign middle = 6'((7'(first_code) + 7'(kept) + 7'd1) >> 1);
 
@@ -122,7 +141,7 @@ module offset_cal #(
               words <= '0;
             end
           SETTLE:
-            if (word_valid) begin
+            if (word_counted) begin
               words <= words + 4'd1;
               if (words == SETTLE_WORDS - 1) begin
                 phase <= COUNT;
@@ -132,11 +151,15 @@ module offset_cal #(
               end
             end
           COUNT:
-            if (word_valid) begin
+            if (word_counted) begin
               words <= words + 4'd1;
               ones_even <= ones_even + ones_even_word;
               ones_odd <= ones_odd + ones_odd_word;
+              if (words == WINDOW_WORDS - 1)
+                phase <= DECIDE;
             end
+          DECIDE:
+            ;
           default:
             phase <= MOVE;
         endcase

@@ -83,8 +83,9 @@ module sequencer #(
   logic [5:0]  offset_target;
   logic [16:0] timeout;
   logic signed [14:0] freq_start;
-  logic [14:0] freq_change;
-  logic signed [15:0] freq_pair;
+  logic signed [15:0] freq_pair, freq_delta;
+  logic        mean_seen;
+  logic [14:0] freq_middle;
 
   assign state_code = state;
   assign mission = state == MISSION;
@@ -115,12 +116,6 @@ module sequencer #(
 
   // Change of the integral path's mean from the window before, and the mean of both
   assign freq_pair = 16'(freq_mean) + 16'(freq_start);
-
-  always_comb begin
-    freq_change = 15'(freq_mean - freq_start);
-    if (freq_change[14])
-      freq_change = -freq_change;
-  end
 
   // Step each code one step a cycle
   always_ff @(posedge clk or negedge rst_n)
@@ -182,6 +177,9 @@ module sequencer #(
       fail_code <= '0;
       retrains <= '0;
       freq_start <= '0;
+      freq_delta <= '0;
+      freq_middle <= '0;
+      mean_seen <= 1'b0;
       cal_fail <= 1'b0;
       prbs_lost <= 1'b0;
       train_words <= '0;
@@ -197,6 +195,7 @@ module sequencer #(
       start_cal <= 1'b0;
       start_check <= 1'b0;
       start_search <= 1'b0;
+      mean_seen <= mean_valid;
 
       if (word_valid && state != MISSION && state != FAIL && train_words != 16'hffff)
         train_words <= train_words + 16'd1;
@@ -281,14 +280,18 @@ module sequencer #(
           ACQ: begin
             if (word_valid && words != 10'(ACQ_WORDS))
               words <= words + 10'd1;
+            // Register the change of the mean and decide on it in the next cycle
             if (mean_valid) begin
               freq_start <= freq_mean;
-              if (words == 10'(ACQ_WORDS) && freq_change <= 15'(SETTLE_DELTA)) begin
-                load_freq <= 1'b1;
-                freq_load <= freq_pair[15:1];
-                enter(SEARCH);
-                start_search <= 1'b1;
-              end
+              freq_delta <= 16'(freq_mean) - 16'(freq_start);
+              freq_middle <= freq_pair[15:1];
+            end
+            if (mean_seen && words == 10'(ACQ_WORDS) && freq_delta <= 16'(SETTLE_DELTA) &&
+                freq_delta >= -16'(SETTLE_DELTA)) begin
+              load_freq <= 1'b1;
+              freq_load <= freq_middle;
+              enter(SEARCH);
+              start_search <= 1'b1;
             end
           end
 
