@@ -1107,16 +1107,15 @@ PRBS checker unlocked in the first compared words
 
 Word logic too deep for the word clock
    In the stock flow at the kit's slow corner (1.08 V, 125 C, 5 % derate) the routed logic
-   misses setup by 7.6 ns on its 4 ns clock, with 332 failing endpoints, and by 0.7 ns at the
-   fast corner. The worst path is the boost search's pick of the widest margin, about 50 cells
+   first missed setup by 7.6 ns on its 4 ns clock, with 332 failing endpoints, and by 0.7 ns at the
+   fast corner. The worst path was the boost search's pick of the widest margin, about 50 cells
    from ``margin`` to ``best``, and the paths from ``deser2``'s word and from the loop filter
-   into ``loop.phase``, ``calibration.trims`` and the sequencer need about 8 ns. The word logic
-   takes each word in the cycle after ``deser2`` loads it, so no multicycle constraint applies,
-   and the flow settings below moved the worst slack by less than 0.4 ns. Not fixed yet: the
-   pick must be spread over several cycles and the word logic given two ``clk250`` cycles a
-   word. The five flow runs were made on the tree ahead of commit 3c82285, whose RTL is that of
-   d3718ce, with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk route`` and then
-   OpenSTA on the stage named:
+   into ``loop.phase``, ``calibration.trims`` and the sequencer needed about 8 ns. The word
+   logic took each word in the cycle after ``deser2`` loaded it, so no multicycle constraint
+   applied, and the flow settings below moved the worst slack by less than 0.4 ns. The five
+   flow runs were made on the tree ahead of commit 3c82285, whose RTL is that of d3718ce, with
+   ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk route`` and then OpenSTA on the
+   stage named:
 
    ======================================= ===================== ==========================
    Settings                                Routing               Setup slack, slow / fast
@@ -1128,6 +1127,36 @@ Word logic too deep for the word clock
    as above, no repair on global routes    0 violations          -7.83 / -0.78 (routed)
    50 %, density 0.65 (committed)          0 violations          -7.62 / -0.70 (routed)
    ======================================= ===================== ==========================
+
+   The fix is in the RTL. Each deep path is cut by registers, and every new stage works in the
+   free cycle that a word every second ``clk250`` cycle leaves, so the paths keep one period and
+   the SDC has no multicycle exception. The boost search ranks each margin as it is written and
+   picks the code two cycles after the last one, instead of comparing all 8 margins in one
+   cycle. The CDR registers the vote bits of a word, then their counts, then the sign of the
+   vote and the phase plus the integral path, and the filter loads in the cycle after that.
+   The offset calibration registers each word's ones and decides a cycle after its window on
+   the registered totals. The sequencer decides the end of acquisition on the registered
+   change of the mean, and the PRBS checker adds a word's errors a cycle after the word. Each
+   attempt was run with ``make rtl``, ``make logic`` and ``make flow`` on its commit:
+
+   ============================================== ======== ================== ==============
+   RTL change                                     Commit   Setup slack (ns),  Logic bench
+                                                           slow / fast
+   ============================================== ======== ================== ==============
+   none                                           3c82285  -7.617 / -0.703    not rerun
+   boost pick ranked a margin at a time, CDR      0caf28c  -1.989 / +1.524    0 failures
+   vote bits, counts and vote registered                                      of 21
+   calibration, end of acquisition and error      c131688  +0.064 / +1.492    0 failures
+   count registered as well                                                   of 21
+   ============================================== ======== ================== ==============
+
+   After the first change 290 endpoints still failed at the slow corner (OpenSTA
+   ``report_checks -group_path_count 400 -endpoint_path_count 1`` on the routed design and its
+   extracted parasitics). The worst were the calibration's decision (``rising_known``, ``code``
+   and ``result_code``, -2.0 ns), the PRBS checker's ``error_count`` (-1.8 ns), the trims
+   (-1.5 ns), the sequencer's ``timer`` and ``freq_load`` (-1.4 and -1.2 ns) and the phase
+   drift ``loop.drift`` (-0.9 ns). The second change closes setup at both corners with 0 route
+violations and a hold slack of 0.068 ns at the fast corner.
 
 Timing repair on the global routes stopped
    At 45 % and at 35 % utilisation the flow stopped in global routing with GRT-0116 after the

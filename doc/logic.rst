@@ -183,7 +183,8 @@ then looks for the highest code at which d0 reads no more than half ones, and a 
 the same for d1. The trim is the code halfway between the two, rounded up, so that each slicer
 keeps about half the spread of their flips instead of one of them keeping all of it. Each
 decision counts 8 words (64 bits of each slicer) after the code has arrived and 2 words of
-settling.
+settling. The ones of a word are counted in the cycle after it, and the decision is taken a
+cycle after the last word on the registered totals.
 
 The trim is kept only if it passes a check. At the trim less 8 codes both d0 and d1 must read
 at least 7/8 ones, and at the trim plus 8 at most 1/8 ones, or the reverse for a DAC of the
@@ -216,6 +217,11 @@ The phase detector compares each edge sample with the data bits on either side o
 two bits differ, an edge sample equal to the older bit votes early (move later) and one equal
 to the newer bit votes late. The votes of a word are summed, and the sign of the sum steps the
 loop.
+
+The loop is pipelined for the 4 ns clock. The vote bits of a word are registered in the cycle
+after ``deser2`` loads it, their counts in the next, the sign of the vote and the phase plus
+the integral path in the third, and the proportional and integral steps in the fourth. A word
+therefore moves the accumulator four ``clk250`` cycles (two words) after it is loaded.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +280,8 @@ period (8 words). A step at which the edge samples agree sometimes with the olde
 sometimes with the newer bit lies in the crossing region. The margin of the code is 32 codes
 less the number of such steps. The widest margin wins. When several codes share it, the middle
 of the first and last of them is taken if it shares the margin too.
+Each margin is ranked in the cycle after it is written, and the pick takes two more cycles
+after the last one, so the search ends three cycles after its last window.
 
 A window without any transition stops the search. It starts again from boost 0 once 16
 words in a row carry transitions, within the state's own time-out.
@@ -566,10 +574,8 @@ removal check in each domain.
 Results
 ~~~~~~~
 
-The figures below are from ``signoff sim signoff/lane.toml flow --corner tt --out
-build/flow_bench`` on commit 3c82285 with an empty home folder. The run took 12.4 minutes of
-wall time and 22.7 CPU minutes on two cores, of which detailed routing took 8.4 minutes. The
-routed design has 8512 cells (887 flip-flops) and 126972 um2 of cell area.
+The figures below are from ``make flow`` on commit c131688, which runs the same script as the
+flow bench. The run took 9.1 minutes of wall time and 16.4 CPU minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -580,25 +586,22 @@ routed design has 8512 cells (887 flip-flops) and 126972 um2 of cell area.
      - Fast
      - Limit
    * - setup slack (ns)
-     - -7.617
-     - -0.703
+     - 0.064
+     - 1.492
      - at least 0
    * - hold slack (ns)
-     - 0.210
-     - 0.074
+     - 0.191
+     - 0.068
      - at least 0
    * - route violations
      - 0
      -
      - 0
 
-The setup slack is not met. At the slow corner 332 endpoints fail. The worst path is the boost
-search's pick of the widest margin (``margin`` to ``best``, about 50 cells and 12.2 ns), which is
-also the only failure at the fast corner, and the next ones, into ``loop.phase`` and
-``calibration.trims``, need about 8 ns against 4. The word logic takes each word in the cycle
-after ``deser2`` loads it, so these paths have one ``clk250`` period, and the flow settings
-move the worst slack by less than 0.4 ns (design notes, Lane logic). Closing them needs
-the pick spread over several cycles and the word logic given two ``clk250`` cycles a word.
+Every deep path of the word logic is cut by registers that work in the free cycle of the word,
+so each path has one ``clk250`` period and the SDC needs no multicycle exception. The stages and
+the slack of each attempt are listed in the design notes (Lane logic, word logic too deep for
+the word clock). The picture below still shows the routed design of commit 3c82285.
 
 .. image:: logic_layout.png
    :width: 50 %
