@@ -25,6 +25,9 @@ STEP = 20e-12
 ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 
 
+# waveforms that a lane deck writes, in the order of its columns
+WAVES = ["la", "ctle", "clk250", "clkd", "idd", "rail"] + bench.WORD_LINES
+
 def compare_window(channel_name, window_words=PIECE_WORDS):
     """Start and stop of one piece's compared words, and the end of its run."""
     first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
@@ -64,7 +67,7 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0,
     deck += bench.lane()
     deck += bench.TRAN_OPTIONS
 
-    names = ["la", "ctle", "clk250", "clkd", "idd", "rail"] + bench.WORD_LINES
+    names = WAVES
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran {STEP:.3e} {stop:.4e} uic",
                "let la = v(lap) - v(lan)", "let ctle = v(xlane.xfront.ctp) - v(xlane.xfront.ctn)",

@@ -10,11 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import bench, lane, measure, spice
+from benches import lane, measure, spice
 from channel import prbs
 from model import link, params
 
-NAMES = ["la", "ctle", "clk250", "clkd", "idd"] + bench.WORD_LINES
 USAGE = ("usage: python3 -m benches.plot_eye schematic|extracted RUN_FOLDER CHANNEL OUT.png\n"
          "       python3 -m benches.plot_eye model RUN_FOLDER CHANNEL OUT.png")
 TRANSISTORS = ("schematic", "extracted")
@@ -43,7 +42,7 @@ def draw(traces, start, last, title, out):
 
 def transistors(source, folder, channel_name, out, words=lane.PIECE_WORDS, corner=None):
     """LA output of a transistor lane run, on the schematic LA or the extracted one."""
-    tables = [spice.read_table(folder / f"lane_{piece}.txt", NAMES)
+    tables = [spice.read_table(folder / f"lane_{piece}.txt", lane.WAVES)
               for piece in range(lane.LANE_PIECES)]
     first, last, _ = lane.compare_window(channel_name, words)
     print(f"folding the transistor lane's LA output from {first * 1e9:.1f} to {last * 1e9:.1f} ns "
