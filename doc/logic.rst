@@ -601,14 +601,13 @@ flow bench. The run took 9.1 minutes of wall time and 16.4 CPU minutes on two co
 Every deep path of the word logic is cut by registers that work in the free cycle of the word,
 so each path has one ``clk250`` period and the SDC needs no multicycle exception. The stages and
 the slack of each attempt are listed in the design notes (Lane logic, word logic too deep for
-the word clock). The picture below still shows the routed design of commit 3c82285.
+the word clock).
 
 .. image:: logic_layout.png
    :width: 50 %
 
-The picture was drawn by ``make logic-png
-LOGIC_RESULTS=build/flow_bench/spec/flow/tt/flow/results/ihp-sg13g2/rx_logic/base`` from the
-run above (commit 3c82285): the power ring and the Metal5 stripes of the stock grid, and the
+The picture was drawn by ``make logic-png LOGIC_RESULTS=build/flow/results/ihp-sg13g2/rx_logic/base``
+from ``make flow`` on commit c131688: the power ring and the Metal5 stripes of the stock grid, and the
 routing on Metal2 and Metal3.
 
 Training on the model

@@ -124,10 +124,10 @@ and 1024 bits prove no low error rate.
 
 ![Lane logic, routed](doc/logic_layout.png)
 
-The routed logic above was drawn by `make logic-png` from `signoff sim signoff/lane.toml flow
---corner tt --out build/flow_bench` on commit 3c82285: 493 um square, 8512 cells, routed with no
-violation and hold met at both corners, while setup is not met (`signoff/pending`,
-`doc/logic.rst`).
+The routed logic above was drawn by `make logic-png` from `make flow` on commit c131688, whose
+word logic is pipelined in the free cycle of each word: 122708 um2 of cells at 56 % utilisation,
+routed with no violation, setup met by 0.064 ns at the kit's slow corner and 1.492 ns at the fast,
+and hold by 0.068 ns, with a 5 % derate (`doc/logic.rst`).
 
 ## Getting started
 
