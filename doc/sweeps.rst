@@ -106,8 +106,34 @@ is about 194 CPU minutes. At 16 words a point (a whole PRBS7 period) it would be
 the sweep about 71 minutes, which is why the bathtub compares 40 bits a point. Each run's wall
 and CPU time are written to ``build/sweeps/jobs.csv``, and the sweep prints its total at the end.
 
-Only these trials have been run, so the figures above are an estimate and not a measured run of
-the whole sweep.
+The whole sweep (``make sweeps-lane SWEEP_JOBS=7`` on commit 1ab8745) then took 61.0 minutes
+and 339.3 CPU minutes on 7 slots, while the model's sweep shared the machine on two more.
+
+Results
+-------
+
+The last results are those of ``make sweeps-lane SWEEP_JOBS=7`` on commit 1ab8745, whose cells,
+benches and logic are those of the package model and decap, before the word logic was
+pipelined. Every point of the transistor bathtub is error-free from -12 to +10 codes at tt, with
+one error in 40 bits at +11 and at +12, and from -12 to +12 codes at ss. One code is 1/32 UI, so
+the error-free span is 0.69 UI at tt and at least 0.75 UI at ss, where the sweep's own range
+bounds it. The four PRBS31 pieces
+gave 0 errors in 2016 bits. Over the 100 offset samples at tt the offset before trim has a mean of
+-0.13 mV and a sigma of 8.38 mV, and the largest residual after trim is 1.85 mV, under the 2 mV of
+the specification in every sample.
+
+At the crossed corners ff_hot_low, ss_bcs, ff_wcs and ss_high the lane gave 0 errors in 256 bits
+each, with eye heights of 956 to 1208 mVppd and widths of 0.77 to 0.88 UI. The run at ss_cold
+failed in its interpolator code sweep: the start-up code did not stand still over the three clkd
+edges before the first code step, because the supply now rises through the package over 5 ns and
+the clock tree at ss_cold settles later. That run is listed in ``signoff/pending`` until the
+code sweep's first step moves later.
+
+The eye plots of that run failed, since the plot read the lane deck's waveform file with one
+column fewer than the die rail adds. The four eyes were drawn again after the fix, with the
+bathtub's zero-offset runs and the lane_short runs repeated by the smaller run
+``python3 -m benches.sweep_lane --jobs 4 --parts bathtub,eyes --offsets 0 --out build/sweeps
+--doc build/eyes_doc`` on commit 09bd030, whose ``eyes.csv`` is the one in ``doc/sweeps/``.
 
 A smaller run
 -------------
