@@ -94,9 +94,11 @@ printed by the model bench from its own sweep.
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by `python3 -m benches.plot_eye extracted RUN long doc/la_eye_long_tt.png`
-from the tt folder of the lane bench in the clean-clone CI run of d008209 (one deck of 32 words
-from 44 ns, the LA chain extracted from its layout).
+The eye above was drawn by the eye part of the transistor sweeps (`python3 -m benches.sweep_lane
+--jobs 4 --parts bathtub,eyes --offsets 0 --out build/sweeps --doc build/eyes_doc` on commit
+09bd030) from one lane deck of 32 words from 44 ns at the trained codes, with the package model,
+the decap and the LA chain extracted from its layout. The same run drew the eyes at ss and on the
+short channel (`doc/la_eye_*.png`, figures in `doc/sweeps/eyes.csv`).
 `make eye SOURCE=extracted CORNER=tt` draws the same from the last `make lane` run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
 
