@@ -58,7 +58,8 @@ def write(path, comments, columns, rows):
 def read(path, columns, optional=()):
     """Comment lines and rows (dicts of text) of a sweep file with exactly these columns.
 
-    Comment lines come first. A missing file, another header, a ragged row or
+    Comment lines come first, and a closing summary may follow the rows as
+    comment lines. A missing file, another header, a ragged row or
     an empty field outside the optional columns fails; so does a file with
     no row.
     """
@@ -71,6 +72,10 @@ def read(path, columns, optional=()):
         comments.append(lines.pop(0)[1:].strip())
     if not comments:
         raise SweepError(f"{path.name}: no comment lines naming the command and commit")
+
+    # a run's closing summary may follow its rows as comment lines
+    while lines and lines[-1].startswith("#"):
+        comments.append(lines.pop()[1:].strip())
     rows = list(csv.reader(lines))
     if not rows or tuple(rows[0]) != tuple(columns):
         raise SweepError(f"{path.name}: header is not {','.join(columns)}")

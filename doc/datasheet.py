@@ -100,7 +100,7 @@ SWEEPS = {
     "offset_tt": (("sample", "pretrim_mv", "residual_mv", "status"),
                   {"sample": int, "pretrim_mv": float, "residual_mv": float}),
     "eyes": (("corner", "channel", "eye_height_mvppd", "eye_width_ui", "bits", "errors",
-              "status"),
+              "status", "plot", "run"),
              {"eye_height_mvppd": float, "eye_width_ui": float, "bits": int, "errors": int}),
     "bathtub_model": (("corner", "channel", "phase_offset_ui", "log10_ber"),
                       {"phase_offset_ui": float, "log10_ber": float}),
@@ -111,8 +111,9 @@ SWEEPS = {
                        {"ppm": int, "seed": int, "locked": int, "train_us": float,
                         "boost": int}),
 }
-LIVE_COLUMNS = ("word", "time_ns", "pid", "pie", "errors")
-LIVE_NUMBERS = {"word": int, "time_ns": float, "pid": int, "pie": int, "errors": int}
+LIVE_COLUMNS = ("word", "time_ns", "pid", "pie", "errors", "checker_errors")
+LIVE_NUMBERS = {"word": int, "time_ns": float, "pid": int, "pie": int, "errors": int,
+                "checker_errors": int}
 
 # plots: caption and what draws them
 PLOTS = {
@@ -152,14 +153,31 @@ def read_values(path):
         if len(row) != len(VALUES_COLUMNS):
             raise DatasheetError(f"{path} line {number}: {len(row)} fields")
         name, where, text, unit, _ = row
-        corner = where.split(",")[0].strip()
+        corner, _, sample = where.split(",")[0].strip().partition(" sample ")
         if not name or corner not in CORNERS:
             raise DatasheetError(f"{path} line {number}: no row or no corner of {CORNERS}")
         try:
             value = sweeps.number({"value": text}, "value", float, f"{path} line {number}: ")
         except sweeps.SweepError as error:
             raise DatasheetError(str(error)) from None
-        if (name, corner) in values:
+
+        # a mismatch row gives one figure a sample, kept as a list for the row's worst
+        if sample:
+            if not sample.strip().isdigit():
+                raise DatasheetError(f"{path} line {number}: sample {sample!r} is not a number")
+            found = values.setdefault((name, corner), ([], f"{corner}, samples", unit))
+            if not isinstance(found[0], list):
+                raise DatasheetError(f"{path} line {number}: {name} at {corner} twice")
+            found[0].append(value)
+            continue
+
+        # a mean +-3 sigma row gives both edges of its band on two lines
+        found = values.get((name, corner))
+        if found and "3sigma" in where and found[1] == where.strip() and not (
+                isinstance(found[0], list) and len(found[0]) > 1):
+            values[(name, corner)] = ([found[0], value], found[1], unit)
+            continue
+        if found:
             raise DatasheetError(f"{path} line {number}: {name} at {corner} twice")
         values[(name, corner)] = (value, where.strip(), unit)
     if not values:
@@ -258,6 +276,19 @@ def row_status(spec, figures, reason):
     return status
 
 
+def worst_sample(spec, found):
+    """A figure, or the worst of a row's samples against its limit."""
+    if not isinstance(found, list):
+        return found
+    if "max" in spec and "min" in spec:
+        return min(found, key=lambda value: min(spec["max"] - value, value - spec["min"]))
+    if "max" in spec:
+        return max(found)
+    if "min" in spec:
+        return min(found)
+    raise DatasheetError(f"row {spec['name']} gives samples but has no limit to pick a worst by")
+
+
 def results_rows(config, corners, specs, values, pending):
     """Table rows of one configuration: row, limit, a figure a corner, source, bench, status."""
     sources = SOURCES[config]
@@ -271,7 +302,8 @@ def results_rows(config, corners, specs, values, pending):
         if spec["name"] not in sources:
             raise DatasheetError(f"{config}: row {spec['name']} has no source")
         own = spec.get("corners", corners)
-        figures = {corner: values.get((spec["name"], corner), (None,))[0] for corner in own}
+        figures = {corner: worst_sample(spec, values.get((spec["name"], corner), (None,))[0])
+                   for corner in own}
         cells = []
         for corner in CORNERS:
             if corner not in own:
@@ -279,8 +311,12 @@ def results_rows(config, corners, specs, values, pending):
             elif figures[corner] is None:
                 cells.append("none")
             else:
-                where = values[(spec["name"], corner)][1]
+                found, where, _ = values[(spec["name"], corner)]
                 note = where.partition(",")[2].strip()
+                if note == "samples":
+                    note = f"worst of {len(found)} samples"
+                elif isinstance(found, list):
+                    note += f", from {fmt(min(found))} to {fmt(max(found))}"
                 cells.append(fmt(figures[corner]) + (f" ({note})" if note else ""))
         about = spec.get("about", spec["name"])
         table.append([about[0].upper() + about[1:], limit_text(spec)] + cells
@@ -328,9 +364,21 @@ def read_sweep(path, name):
 def command_of(comments):
     """The command and commit named in a sweep file's first comment line."""
     match = re.match(r"generated by (.+?) \((.+)\) on commit (.+?); do not edit$", comments[0])
+    if match:
+        return match.group(2), match.group(3)
+
+    # a smaller run names its own command and says that it is one
+    match = re.match(r"generated by (.+?), (a trial smaller than .+?), on commit (.+?); "
+                     r"do not edit$", comments[0])
+    if match:
+        return f"{match.group(1)} ({match.group(2)})", match.group(3)
+
+    # a lane-live record names its make command and its corner
+    match = re.match(r"generated by (make .+?) on commit (\S+) at corner \S+; do not edit$",
+                     comments[0])
     if not match:
         raise sweeps.SweepError(f"first comment line unreadable: {comments[0]}")
-    return match.group(2), match.group(3)
+    return match.group(1), match.group(2)
 
 
 def error_free_span(offsets, errors):
