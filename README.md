@@ -31,44 +31,47 @@ named in the last column, in the run of `.ci/run` (`signoff run signoff/la.toml`
 benches are those of this tree. The lane trains itself: the logic (rtl/) trains on the
 bit-by-bit model built from the same corner's block runs, at 0 ppm with the model's bits, clocks
 and bulk delay aligned to the transistor deck, and the transistor lane runs on the boost, trim
-and phases that it found. Rows not met or not built yet are listed in `signoff/pending`.
+and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, b0dfe32 |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, b0dfe32 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 1044 mVppd | ff | transistors, LA extracted | lane, b0dfe32 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ff | transistors, LA extracted | lane, b0dfe32 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 9.98 pJ/bit | tt | transistors, LA extracted | lane, b0dfe32 |
-| Model against transistors, eye height at the LA output | at most 20 % | 10.8 % | ff | model and transistors, LA extracted | lane, b0dfe32 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.5 % | ss | model and transistors, LA extracted | lane, b0dfe32 |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.6 % | tt | model and transistors, LA extracted | lane_short, b0dfe32 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, b0dfe32 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.043 UI | ss | model and transistors, LA extracted | lane, b0dfe32 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 41.39 us | every corner | model | model, b0dfe32 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 41.39 us | tt | model | model, b0dfe32 |
-| Retraining after a channel swap (stretch) | at most 40 us | 26.65 us | ss | model | model, b0dfe32 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -161.0 | ff | model, an estimate | model, b0dfe32 |
-| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, b0dfe32 |
-| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, b0dfe32 |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, b0dfe32 |
-| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, b0dfe32 |
-| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, b0dfe32 |
-| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, b0dfe32 |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, b0dfe32 |
-| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, b0dfe32 |
-| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, b0dfe32 |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, b0dfe32 |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, b0dfe32 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 8.00 deg | tt | schematic | model, b0dfe32 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, b0dfe32 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, b0dfe32 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, b0dfe32 |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, b0dfe32 |
-| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, b0dfe32 |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, b0dfe32 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, b0dfe32 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, b0dfe32 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, f0b9649 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, f0b9649 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 1044 mVppd | ff | transistors, LA extracted | lane, f0b9649 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ff | transistors, LA extracted | lane, f0b9649 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 9.96 pJ/bit | tt | transistors, LA extracted | lane, f0b9649 |
+| Model against transistors, eye height at the LA output | at most 20 % | 10.9 % | ff | model and transistors, LA extracted | lane, f0b9649 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, f0b9649 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 1.2 % | tt | model and transistors, LA extracted | lane_short, f0b9649 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, f0b9649 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.077 UI | ss | model and transistors, LA extracted | lane, f0b9649 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 42.22 us | tt | model | model, f0b9649 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 42.25 us | tt | model | model, f0b9649 |
+| Retraining after a channel swap (stretch) | at most 40 us | 26.83 us | tt | model | model, f0b9649 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -160.2 | ff | model, an estimate | model, f0b9649 |
+| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, f0b9649 |
+| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, f0b9649 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, f0b9649 |
+| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, f0b9649 |
+| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, f0b9649 |
+| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, f0b9649 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, f0b9649 |
+| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, f0b9649 |
+| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, f0b9649 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, f0b9649 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, f0b9649 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, f0b9649 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, f0b9649 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, f0b9649 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, f0b9649 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, f0b9649 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, f0b9649 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, f0b9649 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.09 ns | ff | transistors, LA extracted | lane, f0b9649 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, f0b9649 |
+| Logic, detailed-route violations in the stock flow | 0 | 0 |  | routed logic, kit's slow and fast Liberty | flow, f0b9649 |
+| Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.064 ns | slow | routed logic | flow, f0b9649 |
+| Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.068 ns | fast | routed logic | flow, f0b9649 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
