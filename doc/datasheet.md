@@ -308,7 +308,7 @@ LA output eye, short channel, ss, drawn by the transistor sweeps (`doc/la_eye_sh
 
 ![Training trace, long channel, tt, +200 ppm](training_long_tt.png)
 
-Training trace, long channel, tt, +200 ppm, drawn by `make training-plot` (`doc/training_long_tt.png`, last changed in commit 7aa6691).
+Training trace, long channel, tt, +200 ppm, drawn by `make training-plot` (`doc/training_long_tt.png`, last changed in commit 1e97ba6).
 
 ![LA chain layout](la_layout.png)
 
