@@ -150,7 +150,7 @@ def write_deck(corner, options, vvp):
                            f"transmitter at {options.ppm:+.0f} ppm")
     deck += f".include {tx_file}\n"
     deck += f".include {ROOT / 'build/channel' / (options.channel + '.sp')}\n"
-    deck += bench.supply(corner.vdd, ramp=True)
+    deck += bench.supply(corner.vdd, ramp=True, package=True)
     deck += bench.clocks()
     deck += bench.reset()
     deck += logic(corner.vdd, vvp)
