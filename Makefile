@@ -90,6 +90,20 @@ eye:
 	esac; \
 	$(PYTHON) -m benches.plot_eye $(SOURCE) $$folder $(CHANNEL) build/eye_$(SOURCE)_$(CHANNEL)_$(CORNER).png
 
+# the lane deck from 0 to STARTUP_STOP_NS at CORNER with its start-up saves, outside CI: the
+# settling of the bias, the offset DAC, the common modes and the signal, slowest first
+STARTUP_CHANNEL ?= short
+STARTUP_CODES ?= 1 31 17 33
+STARTUP_STOP_NS ?= 100
+
+STARTUP_OUT = build/startup/$(STARTUP_CHANNEL).$(CORNER)
+
+.PHONY: startup
+startup: all
+	signoff sim benches/startup.toml startup --corner $(CORNER) -D channel=$(STARTUP_CHANNEL) \
+	  -D codes="$(STARTUP_CODES)" -D stop_ns=$(STARTUP_STOP_NS) --out $(STARTUP_OUT); status=$$?; \
+	cat $(STARTUP_OUT)/spec/startup/$(CORNER)/command.log; exit $$status
+
 test: all
 	$(PYTHON) -m pytest -v tests
 
@@ -97,19 +111,21 @@ signoff: all
 	signoff run signoff/lane.toml
 
 # every block's bench at the crossed corners, outside CI: the model bench holds the interpolator
-# rows, the offset bench takes two mismatch samples, and the lane runs where the interpolator was
-# weakest (ss_cold); CROSSED_JOBS runs go side by side, each in a folder of its own
+# rows, the offset bench takes CROSSED_OFFSET_SAMPLES mismatch samples, and the lane runs where
+# the interpolator was weakest (ss_cold); CROSSED_JOBS runs go side by side, each in a folder of
+# its own
 CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs ss_high
 CROSSED_BENCHES = ctle la model offset
 CROSSED_LANE = ss_cold
 CROSSED_JOBS = 4
+CROSSED_OFFSET_SAMPLES = 20
 
 crossed: all
 	@mkdir -p build/crossed
 	@{ for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	    echo "$$bench $$corner"; done; done; \
 	  for corner in $(CROSSED_LANE); do echo "lane $$corner"; done; } | \
-	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'case $$0 in offset) samples="--samples 2" ;; *) samples="" ;; esac; \
+	xargs -P $(CROSSED_JOBS) -L 1 sh -c 'case $$0 in offset) samples="--samples $(CROSSED_OFFSET_SAMPLES)" ;; *) samples="" ;; esac; \
 	  echo "crossed corner $$1, bench $$0"; \
 	  signoff sim benches/crossed.toml $$0 --corner $$1 $$samples --out build/crossed/$$0.$$1 \
 	    > build/crossed/$$0.$$1.log 2>&1; status=$$?; \
@@ -166,9 +182,9 @@ training-plot:
 	$(PYTHON) -m benches.train --channel long --ppm 200
 	$(PYTHON) -m benches.plot_training $(TRAINING_TRACE) doc/training_long_tt.png
 
-# the logic bench, every case
-logic:
-	$(PYTHON) tests/logic/run.py
+# the logic bench, every case, on the typical corner's block runs that it makes
+logic: all
+	signoff sim signoff/lane.toml logic --corner tt --out build/logic
 
 # the logic through the kit's stock OpenROAD flow to detailed routing, in build/flow/
 .PHONY: flow
@@ -237,6 +253,25 @@ sweeps-model: all
 	$(PYTHON) -m benches.sweep_model join --runs $(SWEEP_MODEL_RUNS) --corners $(SWEEP_MODEL_CORNERS) \
 	  --out $(SWEEP_DOC) --command "make sweeps-model SWEEP_MODEL_CORNERS=\"$(SWEEP_MODEL_CORNERS)\"" \
 	  && exit $$status
+
+# the model's bathtub on the long channel with each data slicer's offset at 3 sigma of its
+# corner's mismatch runs, one job a corner after another, each with its own block runs,
+# training and mismatch runs; the join writes doc/sweeps/bathtub_offsets.csv and the plot
+BATHTUB_PLOT_CORNERS = tt ss ff
+BATHTUB_PLOT_RUNS = build/bathtub_plot
+
+.PHONY: bathtub-plot
+bathtub-plot: all
+	@rm -rf $(BATHTUB_PLOT_RUNS) && mkdir -p $(BATHTUB_PLOT_RUNS)
+	@for corner in $(BATHTUB_PLOT_CORNERS); do \
+	  echo "bathtub with offsets: corner $$corner"; \
+	  signoff sim benches/bathtub_plot.toml bathtub_offsets --corner $$corner \
+	    --out $(BATHTUB_PLOT_RUNS)/$$corner > $(BATHTUB_PLOT_RUNS)/$$corner.log 2>&1 || \
+	    { echo "bathtub-plot: $$corner failed, see $(BATHTUB_PLOT_RUNS)/$$corner.log"; exit 1; }; \
+	done
+	$(PYTHON) -m benches.bathtub_plot join --runs $(BATHTUB_PLOT_RUNS) --corners $(BATHTUB_PLOT_CORNERS) \
+	  --out $(SWEEP_DOC) --plot doc/bathtub_model.png \
+	  --command "make bathtub-plot BATHTUB_PLOT_CORNERS=\"$(BATHTUB_PLOT_CORNERS)\""
 
 # the datasheet from the last sign-off run's figures, the sweeps and the plots; RUN names the
 # run and its commit, for example make datasheet RUN="clean-clone CI run of abc1234"

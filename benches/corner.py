@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import bench, frontend, lane, measure, pi_turn, spice
+from benches import bench, frontend, lane, measure, pi_step, pi_turn, slicer_mismatch, spice
 from benches.corner_env import Corner
 from channel import prbs
 from model import bitwise, link, params, statistical
@@ -14,6 +14,9 @@ from model import bitwise, link, params, statistical
 MODES = {"model": None, "lane": "long", "lane_short": "short"}
 PPM = 200.0
 CODES = 64
+BATHTUB_PHASES_UI = np.arange(-48, 49) / 64
+BATHTUB_LEVEL = -12.0
+OFFSET_SIGMAS = 3.0
 
 
 def show(name, value, digits=4):
@@ -53,13 +56,24 @@ def circular_code(mean):
 
 
 def trained_codes(result):
-    """Boost, offset trim and phases that the training left."""
+    """Boost, offset trim and the interpolator codes that the logic ended its training on.
+
+    pid and pie are the logic's own outputs at the end of the training. The
+    circular mean of pid is the loop's centre, and rounded it can be a code
+    that the logic was not holding.
+    """
     if not result.get("locked"):
         raise measure.MeasureError("training did not reach PRBS lock")
-    boost = int(result["boost"])
+    codes = []
+    for name, top in (("boost", 7), ("pid", CODES - 1), ("pie", CODES - 1)):
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
+                or not 0 <= value <= top:
+            raise measure.MeasureError(f"training result has no {name} code in 0..{top}: {value!r}")
+        codes.append(int(value))
+    boost, pid, pie = codes
     offset = int(result["trims"][boost])
-    pid = circular_code(float(result["pid_mean"]))
-    return boost, offset, pid, (pid + 16) % CODES
+    return boost, offset, pid, pie
 
 
 def keep(folder, channel, result):
@@ -148,9 +162,57 @@ def model_bench(corner, path, values):
               f"pid {pid}; PRBS7 ISI, {statistical.NOISE_V * 1e3:.0f} mV rms input noise, "
               f"{statistical.JITTER_UI} UI rms random jitter", flush=True)
         show("ber_log10", statistical.ber_estimate(model))
+        offsets = slicer_mismatch.offsets_mv(corner, corner.folder / "slicer_mismatch")
+        offset_bathtub(values, (boost, offset, pid, pie), slicer_mismatch.sigma_mv(offsets))
     else:
         print("no BER estimate: the training at 0 ppm on the long channel did not lock, so "
-              "ber_log10 is not printed", flush=True)
+              "ber_log10 and bathtub_width_ui are not printed", flush=True)
+
+
+def offset_bathtub(values, codes, sigma_mv, phases=BATHTUB_PHASES_UI):
+    """Bathtub of the data slicers with each one's offset at 3 sigma, the worse signs.
+
+    Returns the signs, the width and the curves of d0, d1 and both together.
+    """
+    boost, offset, pid, pie = codes
+    if not np.isfinite(sigma_mv) or sigma_mv <= 0:
+        raise measure.MeasureError(f"slicer offset sigma must be positive, not {sigma_mv}")
+    step = OFFSET_SIGMAS * sigma_mv * 1e-3
+    print(f"bathtub (model, an estimate): long channel, boost {boost}, offset {offset}, pid {pid}; "
+          f"PRBS7 ISI, {statistical.NOISE_V * 1e3:.0f} mV rms input noise, "
+          f"{statistical.JITTER_UI} UI rms random jitter; slicer offset sigma {sigma_mv:.2f} mV "
+          f"from {len(slicer_mismatch.SEEDS)} mismatch samples at this corner, each data slicer "
+          f"at {OFFSET_SIGMAS:g} sigma ({step * 1e3:.1f} mV) beside its mismatch-free offset",
+          flush=True)
+
+    # each slicer's own curve at either sign
+    curves = {"d0": {}, "d1": {}}
+    for sign in (1, -1):
+        model = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie,
+                             slicer_offset_v=(sign * step, sign * step, 0, 0))
+        for name, curve in statistical.slicer_bathtubs(model, phases).items():
+            curves[name][sign] = curve
+    for name in ("d0", "d1"):
+        for sign in (1, -1):
+            describe(f"{name} at {sign * step * 1e3:+.1f} mV", phases, curves[name][sign])
+
+    signs, curve, width = statistical.narrowest_signs(phases, curves["d0"], curves["d1"],
+                                                      BATHTUB_LEVEL)
+    print(f"worse signs: d0 {signs[0]:+d}, d1 {signs[1]:+d} sigma", flush=True)
+    describe("d0 and d1 together", phases, curve)
+    show("bathtub_width_ui", width)
+    return signs, width, {"d0": curves["d0"][signs[0]], "d1": curves["d1"][signs[1]],
+                          "joint": curve}
+
+
+def describe(what, phases, curve):
+    """One line of a bathtub's width and centre at the bathtub level."""
+    edges = statistical.bathtub_edges(phases, curve, BATHTUB_LEVEL)
+    if edges is None:
+        print(f"  {what}: no phase reaches 1e{BATHTUB_LEVEL:.0f}", flush=True)
+        return
+    print(f"  {what}: width {edges[1] - edges[0]:.4f} UI, centre {(edges[0] + edges[1]) / 2:+.4f} "
+          f"UI, edges {edges[0]:+.4f} and {edges[1]:+.4f} UI", flush=True)
 
 
 def model_eyes(values, channel_name, boost):
@@ -203,8 +265,12 @@ def lane_bench(corner, channel_name, path, values):
     result = train(path, channel_name, 0.0, corner.folder / "train")
     boost, offset, pid, pie = trained_codes(result)
     keep(corner.folder, channel_name, result)
+    mean = float(result["pid_mean"])
     print(f"trained codes: boost {boost}, offset {offset} (the trim of boost {boost}), "
-          f"pid {pid} (circular mean {float(result['pid_mean']):.2f}), pie {pie}", flush=True)
+          f"pid {pid}, pie {pie}; circular mean of pid over the last words {mean:.2f} "
+          f"(code {circular_code(mean)})", flush=True)
+    print(f"the lane runs pid {pid} and pie {pie}, the codes that the logic ended its training "
+          "on, because the frozen lane must hold a state that the logic itself held", flush=True)
 
     outcome = lane.run(corner, channel_name, boost, offset, pid, pie)
     print(f"lane: {outcome['errors']} errors in {outcome['bits']} bits over {outcome['words']} "
@@ -258,6 +324,15 @@ def pi_edges(pieces, vdd):
         show(f"pi_{name}", value)
 
 
+def pi_steps(pieces, vdd):
+    """Edges outside the span of each one-code step over the turn (schematic)."""
+    worst = pi_step.excess_figures(pi_step.turn_steps(pieces, vdd))
+    print(f"worst step of clkd and clke: {pi_step.describe(worst['rising'])}", flush=True)
+    show("pi_step_excess_ps", abs(worst["rising"].excess) * 1e12)
+    print(f"worst step of clkdb and clkeb: {pi_step.describe(worst['falling'])}", flush=True)
+    show("pi_step_excess_falling_ps", abs(worst["falling"].excess) * 1e12)
+
+
 def pi_figures(values):
     """INL and steps of both interpolators over the turn, from the phase tables (schematic)."""
     table = values["pi"]
@@ -286,7 +361,8 @@ def main(argv):
     print(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C, mode {mode}", flush=True)
     spice.spiceinit(corner.folder)
     if mode == "model":
-        path, values = block_runs(corner, lambda pieces: pi_edges(pieces, corner.vdd))
+        path, values = block_runs(corner, lambda pieces: (pi_edges(pieces, corner.vdd),
+                                                             pi_steps(pieces, corner.vdd)))
         pi_figures(values)
         model_bench(corner, path, values)
         return 0

@@ -10,10 +10,11 @@ UI = 500e-12
 WORD = 8 * UI
 TX_START = 1e-9
 SETTLE = 8e-9
-# The offset DAC's reference comes within 2 % of its final value about 40 ns after the supply
-# ramp, and until then the CTLE output still grows: on the short channel at tt its eye over
-# words from 24 ns was 672 mVppd, against 827 from 40 ns on.
-FIRST_WORD = 44e-9
+# The CTLE stages' own tail lines (vbl) are the slowest bias lines after the supply ramp, and the
+# CTLE output envelope follows them. On the short channel the envelope comes within 1 % of its
+# final value at 53.4 ns at tt, 70.4 ns at ss and 47.3 ns at ff (make startup CORNER=C
+# STARTUP_STOP_NS=100 on commit 9606a0a); the window starts at the slowest, rounded up to a word.
+CTLE_SETTLED = 72e-9
 COMPARE_WORDS = 32
 LANE_PIECES = 1
 PIECE_WORDS = COMPARE_WORDS // LANE_PIECES
@@ -29,8 +30,12 @@ ORDER_OLDEST_FIRST = (0, 1, 2, 3)
 WAVES = ["la", "ctle", "clk250", "clkd", "idd", "rail"] + bench.WORD_LINES
 
 def compare_window(channel_name, window_words=PIECE_WORDS):
-    """Start and stop of one piece's compared words, and the end of its run."""
-    first = max(TX_START + rlgc.delay(channel_name) + SETTLE, FIRST_WORD)
+    """Start and stop of one piece's compared words, and the end of its run.
+
+    The first word follows both the channel's delay with SETTLE of the
+    pattern behind it and the CTLE's settling from the supply ramp.
+    """
+    first = max(TX_START + rlgc.delay(channel_name) + SETTLE, CTLE_SETTLED)
     last = first + window_words * WORD
     return first, last, last + FLUSH
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import bench, corner as corner_run, lane, measure, spice
 from benches.corner_env import ROOT, Corner
-from channel import prbs, rlgc
+from channel import prbs
 
 RTL = ["sync.sv", "deser2.sv", "cdr.sv", "prbs_check.sv", "offset_cal.sv", "boost_search.sv",
        "sequencer.sv", "rx_logic.sv"]
@@ -132,7 +132,7 @@ def logic(vdd, vvp, release=bench.RESET_RELEASE):
 
 def window(channel_name, words):
     """Time of the first compared word and the end of the run."""
-    first = max(lane.TX_START + rlgc.delay(channel_name) + lane.SETTLE, lane.FIRST_WORD)
+    first = lane.compare_window(channel_name)[0]
     start = first + 2 * WORD
     return start, start + (words + 1) * WORD + lane.FLUSH
 

@@ -50,6 +50,8 @@ module lane_live_top #(
     lane.control.words = '0;
     lane.control.state = lane.control.MISSION;
     lane.loop.phase = PHASE;
+    lane.loop.pid_target = pid_start;
+    lane.loop.pie_target = pie_start;
     lane.loop.pid_code = pid_start;
     lane.loop.pie_code = pie_start;
     lane.loop.pid_gray = gray(pid_start);

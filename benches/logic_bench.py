@@ -8,15 +8,18 @@ CASES = ["train_long_plus", "train_long_minus", "train_long_zero", "train_short_
          "train_short_minus", "cal_out_of_range", "cal_live_data", "idle_then_late_far_end",
          "steady_zero", "zeros_during_search", "payload_and_prbs31", "retrain", "no_word_clock",
          "trim_reload", "reset_outputs", "error_count", "watchdog_after_retrain", "retrain_bound",
-         "idle_noise_loss", "retrain_in_calibration", "retrain_during_trim"]
+         "idle_noise_loss", "retrain_in_calibration", "retrain_during_trim",
+         "trim_kept_for_its_code", "track_plus_300", "track_minus_300"]
 
 # Four Icarus runs side by side. The split is fixed and balanced by each case's run time with
 # the four groups sharing two cores.
 GROUPS = [
-    ["retrain", "idle_noise_loss", "train_short_minus", "cal_out_of_range", "reset_outputs"],
-    ["steady_zero", "train_long_plus", "idle_then_late_far_end", "error_count"],
+    ["retrain", "idle_noise_loss", "train_short_minus", "cal_out_of_range", "reset_outputs",
+     "track_plus_300"],
+    ["steady_zero", "train_long_plus", "idle_then_late_far_end", "error_count",
+     "track_minus_300"],
     ["zeros_during_search", "train_long_minus", "payload_and_prbs31", "trim_reload",
-     "retrain_during_trim"],
+     "retrain_during_trim", "trim_kept_for_its_code"],
     ["train_short_plus", "watchdog_after_retrain", "cal_live_data", "train_long_zero",
      "retrain_bound", "no_word_clock", "retrain_in_calibration"],
 ]

@@ -9,8 +9,10 @@ from benches.corner_env import ROOT
 
 CODES = 64
 STEP_PERIODS = 3
-# the interpolator clocks run from about 12 ns after the supply ramp at ss_cold and ss_bcs, the
-# code pipeline then fills, and the phase still creeps by 2 to 3 ps a ns at 16 ns (ss_bcs)
+# Without the package the clocks ran from about 12 ns at ss_cold and ss_bcs, and the phase still
+# crept by 2 to 3 ps a ns at 16 ns (ss_bcs). Through the package clke at ss_cold drifts up to
+# 50 ns and from 48 ns misses its code steps, so a later start does not mend it (pending row
+# crossed_lane_ss_cold).
 START = 22e-9
 TAIL_PERIODS = STEP_PERIODS + 6
 PIECES = ((0, 32), (32, 64))
@@ -294,7 +296,27 @@ def latency_edges(edges, phase, period, firsts):
 
 def read_codes(edges, reference, codes, arrivals, launches):
     """Settled phase of every code of a piece, its latency from arrival to the edge (s), and
-    the number of edges from launch to show.
+    the number of edges from launch to show."""
+    found = read_edges(edges, reference, launches)
+    delay = float(np.median(found.edges[found.shows] - np.asarray(arrivals[1:])))
+    return [float(found.phase[read]) for read in found.reads], delay, found.latency
+
+
+class Reads(NamedTuple):
+    """Edges of one output over a piece, their phases, the reference period, and for each step
+    the first edge after its launch, the edge that shows it and the edge it is read on (reads
+    starts with the start-up code's)."""
+    edges: np.ndarray
+    phase: np.ndarray
+    period: float
+    firsts: np.ndarray
+    shows: np.ndarray
+    reads: np.ndarray
+    latency: int
+
+
+def read_edges(edges, reference, launches):
+    """Where each code of a piece shows and is read, as indices into the output's edges.
 
     A code shows on the edge latency_edges gives, and is read on the edge
     after it, which is clear of the next code's switching at every corner.
@@ -315,8 +337,7 @@ def read_codes(edges, reference, codes, arrivals, launches):
     into = np.abs(wrap(phase[shows + 1] - phase[shows], period))
     out = np.abs(wrap(phase[shows + 2] - phase[shows + 1], period))
     reads = np.concatenate(([shows[0] - 1], shows + 1 + (into > out)))
-    delay = float(np.median(edges[shows] - np.asarray(arrivals[1:])))
-    return [float(phase[read]) for read in reads], delay, latency
+    return Reads(edges, phase, period, firsts, shows, reads, latency)
 
 
 def tables(pieces, vdd):

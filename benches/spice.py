@@ -53,8 +53,10 @@ def side_by_side(jobs):
     running = []
     for deck, folder, log, label in jobs:
         handle = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        # Run with stdout line-buffered, because ngspice's notes on the unbuffered stderr
+        # otherwise land inside an echoed value wherever a block of stdout ends
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
         running.append((log, label, handle, process))
     outcomes = []
     for log, label, handle, process in running:

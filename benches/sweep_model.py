@@ -165,9 +165,13 @@ def join(runs, corners, out, command, seeds=SEEDS):
             if condition not in conditions:
                 conditions.append(condition)
             failures += [f"{corner} {channel}: {reason}" for reason in job["failures"]]
+            listed = any(reason.startswith("bathtub and BER") for reason in job["failures"])
             for name in FILES:
                 path = folder / f"{name}.csv"
                 if name != "training" and not path.is_file():
+                    if not listed:
+                        failures.append(f"{corner} {channel}: the job finished without "
+                                        f"{path.name}, see {log}")
                     continue
                 _, rows = sweeps.read(path, FILES[name][1], optional=("train_us", "boost"))
                 parts[name] += [tuple(row[column] for column in FILES[name][1]) for row in rows]

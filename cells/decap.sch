@@ -14,7 +14,7 @@ T {48 units, 146 pF behind 3.5 ohm: the 1 nH bond wire against all 170 pF rings 
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=48 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -170 0 0 {name=l4 lab=damp}
-T {168 ohm a unit, 3.5 ohm for all 48: the lowest that keeps Q below 1} 460 -110 0 0 0.25 0.25 {}
+T {168 ohm a unit, 3.5 ohm for all 48 (3.2 to 3.8 over corners): Q 0.8 to 1.0} 460 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R1 w=2e-6 l=1.03e-6 model=rppd body=vss spiceprefix=X b=0 m=48}
 C {lab_pin.sym} 400 -130 0 0 {name=l5 lab=damp}
 C {lab_pin.sym} 400 -70 0 0 {name=l6 lab=vss}

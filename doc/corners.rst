@@ -177,9 +177,29 @@ ss_cold      206 to 499             196 to 328
 ============ ====================== ======================
 
 A rise and a fall of the mixer are 500 ps apart, so switching midway lies 250 ps after either.
-At tt the weights switch within 95 ps of the mixer's rising crossing, before and after the fix,
-and no tap suits tt, ff and ss_cold together (Design notes, Phase interpolator). The ss corner was not
-probed.
+From commit e31c3cc the tt times in the table put the switching 43 to 95 ps before the next
+rising crossing. A later probe of codes 5 to 10 on the schematic of commit e05c6de, measured
+from the mixer's falling crossing, gives 410 to 532 ps at tt, from about 90 ps before to 30 ps
+after the rising crossing, and 263 to 854 ps from ff to ss_cold. That spread is wider than the
+500 ps between crossings, so no tap suits every corner (Design notes, Phase interpolator).
+
+Commit 6f25c24, which was not kept (Design notes, Weight update near the mixer's crossing), ran
+the weight registers on a clock of their own from b2, with a second register a group on the
+inverted data, so every group turned both halves on and off a fixed number of stages after
+that clock, whichever way it turned. The same probe, on codes 5 to 10 and measured from the
+mixer's falling crossing, gave the times below. Only the tt row is from that schematic. The
+other rows are from variants with the same clock and registers: ff without the NAND drive of
+the I halves, ss with the three-level decode, and ss_cold with doubled sign registers as well.
+At ss the halves turn on within 85 ps after the rising crossing.
+
+============ ================= ==================
+Corner       Halves on (ps)    Halves off (ps)
+============ ================= ==================
+ff           249 to 268        295 to 313
+tt           399 to 420        460 to 483
+ss           568 to 585        659 to 670
+ss_cold      640 to 658        734 to 746
+============ ================= ==================
 
 Offset trim
 -----------
@@ -254,3 +274,25 @@ at ff_wcs and 0.93 at ss_cold as three sigma of two samples about their mean, al
 the four samples is within 0.23 of the DAC half range; it stays on the pending list until those
 corners are run with 20 samples. The clean-clone CI run of d008209 read 0.46 at worst (tt) over
 20 samples at tt, ss and ff.
+
+Those four corners were then run with 20 samples each on commit e05c6de
+(``signoff sim benches/crossed.toml offset --corner C --samples 20 -j 2``, one corner after the
+other). The cover row holds at every one of them, and the residual at three. ss_high was not
+run with 20 samples, so it still rests on the two samples of commit b49650a (1.36 mV at
+worst). ``make crossed`` takes 20 samples at all five crossed corners from commit 4e916e1 on.
+
+============ ======= ============= ================ ==================
+Corner       Samples Worst         Cover, 3 sigma   Offset before trim
+                     residual (mV) about the mean   sigma (mV)
+============ ======= ============= ================ ==================
+ss_cold      20      1.42          -0.55 to 0.52    7.88
+ff_hot_low   20      1.43          -0.39 to 0.33    5.37
+ss_bcs       20      **2.44**      -0.38 to 0.33    5.19
+ff_wcs       20      1.70          -0.54 to 0.51    8.90
+============ ======= ============= ================ ==================
+
+At ss_bcs two of the 20 samples miss (2.44 mV at worst, sample 5), for the cause named above:
+d1's residuals run from 0.09 to 2.44 mV and d0's from -0.95 to 1.30 mV, so a trim shared by
+both data slicers leaves the one that flips furthest from it more than a step away. The row stays
+on the pending list until each data slicer gets a trim of its own or their offsets at the LA
+input come down.

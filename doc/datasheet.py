@@ -125,12 +125,14 @@ PLOTS = {
     "training_long_tt.png": ("Training trace, long channel, tt, +200 ppm",
                              "`make training-plot`"),
     "la_layout.png": ("LA chain layout", "`make la-png`"),
+    "bathtub_model.png": ("Model bathtub at the data slicers, long channel, each data slicer's "
+                          "offset at 3 sigma of its corner's mismatch runs", "`make bathtub-plot`"),
 }
 DRAWN = {
     "bathtub_transistor.png": ("Transistor bathtub, errors against the data phase offset",
                                "bathtub_transistor"),
-    "bathtub_model.png": ("Model bathtub, estimated BER against the sampling phase offset",
-                          "bathtub_model"),
+    "bathtub_model_nominal.png": ("Model bathtub, mismatch-free slicer offsets, estimated BER "
+                                  "against the sampling phase offset", "bathtub_model"),
 }
 
 
@@ -837,7 +839,8 @@ def sweeps_lines(args, draw_folder):
         "the two data slicers is estimated on the trained codes. The bathtub moves the "
         "sampling instant from the trained phase, and its width is taken at an estimated BER "
         "of 1e-12. Both data slicers keep the mismatch-free offset of the block runs, so the "
-        "width is not the model_bathtub_width row, which takes each slicer's offset at 3 sigma.",
+        "width is not the model_bathtub_width row, which takes each slicer's offset at 3 sigma "
+        "as the plot of `make bathtub-plot` does.",
         markdown_table(["Corner", "Channel", "Boost", "pid", "log10 BER", "Width at 1e-12 "
                         "(UI)", "Width from the bathtub file (UI)"], table), [])
     command, commit = command_of(bathtub_comments)
@@ -862,7 +865,7 @@ def sweeps_lines(args, draw_folder):
                         "Median (us)", "Greatest (us)", "Boost codes"], table), failures)
 
     draw_transistor_bathtub(read["bathtub_transistor"][1], draw_folder / "bathtub_transistor.png")
-    draw_model_bathtub(curves, draw_folder / "bathtub_model.png")
+    draw_model_bathtub(curves, draw_folder / "bathtub_model_nominal.png")
     return lines, {name: comments for name, (comments, _) in read.items()}
 
 

@@ -733,9 +733,10 @@ Lost clkb edges at the largest weight change
    From the mixer crossing, through the converter, the register's tap and the register,
    the weights switch 266 to 296 ps later at ff, 417 to 460 ps at tt and 706 to 767 ps at
    ss_cold, a ratio of 2.6 that no single tap fits within a 500 ps half period. At tt
-   the switching falls within 90 ps of the mixer's rising crossing, as it did before,
-   and this is safe because the groups now move together, so a weight change near a
-   crossing moves that edge by no more than the step.
+   the switching falls within 90 ps before the mixer's rising crossing, as it did before.
+   This was taken as safe while the groups seemed to move together, but the step excess
+   later showed the small groups a stage ahead of the 8-unit group at its turns (First edges
+   of a step).
 
 Weight register of unequal stages
    The first attempt widened only the last two stages of the group registers. At ss_cold
@@ -765,23 +766,82 @@ Code sweep in every bench
    saves 29 % of its run time and moves the tables by 1.7 ps at most against 3e-3.
 
 First edges of a step
-   At tt the weights switch within about 100 ps before a rising crossing of clkd and clke, so
-   the first edge that shows a code moves by part of its step, and the edge before the next
-   code shows can come early by a few ps (42 ps where the 8-unit group turns). At ss_cold the
-   8-unit group switches late, the first edge may not move at all, and the next one overshoots
-   by up to 12 ps. The sweep takes the number of edges from each piece's first step, as the
-   first edge that moves by a quarter of a code from where the start-up code stands, and reads
-   each code on the edge after it. Where the phase still moves more into that edge than out of
-   it, the code is read on the last edge before the next code shows.
+   The weights switch a fixed time after a crossing of the mixer output, because their
+   register is clocked from the converter behind it. With one register a group and the
+   select inverter behind it, a group turning toward I switched one stage later than a group
+   turning toward Q. At the 8-unit group's turns (codes 23 to 24 and 55 to 56) the small
+   groups moved a stage before the large one, and at tt that fell within about 90 ps before
+   the mixer's rising crossing (probe below), so the first edge came up to 51 ps early
+   (50.8 ps on clkd and clke, 8.2 ps on clkdb and clkeb, the step excess of commit ef745dd
+   applied to the sweep of the model bench at tt on commit e05c6de). The sweep takes the
+   number of edges from each piece's first step, as the first edge that moves by a quarter of
+   a code from where the start-up code stands, and reads each code on the edge after it.
+   Where the phase still moves more into that edge than out of it, the code is read on the
+   last edge before the next code shows.
+
+Weight update near the mixer's crossing
+   From the mixer's falling crossing to the select lines the weights switch 263 to 353 ps
+   later at ff, 410 to 532 ps at tt (from about 90 ps before to 30 ps after the rising
+   crossing) and 694 to 854 ps at ss_cold (probe of codes 5 to 10 in the lane's clock tree on
+   the schematic of commit e05c6de). The spread over corners is wider than the 500 ps between
+   crossings, so no tap keeps the switching away from both crossings at every corner. The
+   attempts below aim at groups that switch together instead, since a weight change near a
+   crossing then moves that edge only part way along its step. All but the last were run as
+   the code sweep alone (the model bench's two pieces, run outside the benches) on variants
+   of the schematic of commit e05c6de that were not committed.
+
+   * A weight clock from b1 (1 um, then 4 um), with the weight register alone on it, moved
+     the switching at tt to 40 to 140 ps before the rising crossing and removed the early
+     edge on the probed codes. At ss_cold b1 swings only 0.38 to 0.76 V, the tap's second
+     stage never reached mid-rail and the weights never loaded.
+   * Two registers a group, one on the data and one on its inverse, each followed by an
+     inverter, turn both halves of a group on two stages and off three stages after the
+     clock whichever way the group turns. With the sign registers doubled as well, the
+     piece starting at code 32 never started at ss_cold: both sign copies powered up equal,
+     both sign pairs conducted, the mixer had no output and no clock came to load them.
+   * With single sign registers again the sweep ran at ss_cold (no edge lost, INL 6.0
+     degrees) but pi_step_excess_ps was 85 at codes 23 to 24. The synchroniser, clocked two
+     stages after the weight clock, left the decode less than a period, and the 1-unit
+     group switched a period after the 8-unit group. At tt clke showed its codes 3 or 4
+     edges after arrival, and the tables could not be read.
+   * With the synchroniser's clock back on b2, tt gave 17.7 ps (clkd, codes 19 to 20),
+     5.3 ps on the falling edges and an INL of 5.6 degrees, but at ss_cold d0 still settled
+     70 ps after the weight clock.
+   * A decode two levels deep (d0 = d2 ^ (g1 ^ g0)), the inverted data from a second XOR
+     chain beside the first, and the g3 synchroniser stage four units wide settle d0 225 ps
+     before the weight clock at ss_cold, and every group then switches within 10 ps of the
+     others. The clocks did not start until 58 to 65 ns there, because a group with two
+     registers could power up with both halves off, and with every group off the mixer
+     has no output.
+   * With the I half driven by a NAND of the second register's output and sel, a group
+     whose Q half is off always has its I half on, and the clocks ran from about 23 ns at
+     ss_cold. Committed as 6f25c24 with the sweep stepping from 60 ns, the code sweep alone
+     gave 19.1 ps at tt, and the model bench gave pi_step_excess_ps 19.3 at tt and 20.6 at ss
+     (4.5 and 7.3 ps on the falling edges, INL 5.4 and 6.5 degrees, no edge lost). It is the
+     only attempt whose sweep could be read at both tt and a slow corner, and so the best
+     recorded, but at ff clkd showed its codes 2 edges after arrival in one piece and 3 in the
+     other, the tables could not be read and the bench stopped. With the synchroniser clocked
+     two stages behind the weight clock the code sweep at ff stopped the same way. The
+     schematic and the sweep's start were returned to their earlier form, and the row stays
+     unmet. On that form the model bench gives 50.8 ps at tt, 9.7 ps at ff and 9.4 ps at ss
+     (8.2, 2.9 and 13.8 ps on the falling edges), so the two-register design was better at tt
+     but worse at ss (``signoff sim signoff/lane.toml model --corner C`` on commit 7f5fd92).
 
 Sweep piece started before the clock settled
    The second piece of the sweep started stepping at 12 ns. At ss_cold the interpolators'
    phase was still moving by 14 ps an edge there, and the first step could not be told from
    the start-up drift. With the stacked bias copies and their start-up path the clocks run
    from about 12 ns at ss_cold and ss_bcs, the code pipeline fills a few edges later, and at
-   ss_bcs the phase still crept by 2 to 3 ps a ns at 16 ns. Both pieces now start stepping at
-   22 ns, and a start-up code that moves by more than a quarter of a code over its last three
-   edges fails the run.
+   ss_bcs the phase still crept by 2 to 3 ps a ns at 16 ns. Both pieces then started stepping
+   at 22 ns, and a start-up code that moves by more than a quarter of a code over its last
+   three edges fails the run.
+
+   With the supply rising through the package over 5 ns, the start-up code of clke at code
+   16 stood still at no point before 50 ns at ss_cold, drifting by 1 to 4 ps a ns, and from
+   48 ns on it did not follow its code steps (code sweep alone from 40 ns on the schematic of
+   commit e05c6de). A later start does not mend that, so the sweep still starts stepping at
+   22 ns. With the two registers a group of commit 6f25c24 the phase stood within 1 ps from
+   about 52 ns at ss_cold.
 
 Word clock read during start-up
    At ff_hot_low the first clk250 edge after reset came 83 ps after its clkd edge, against
@@ -902,8 +962,8 @@ Rail on the bond wire alone
    4 GHz, 47.4 mVpp of ripple over the compared window and a lowest value of 1.174 V, and the LA
    eye fell from 1047 to 1025 mVppd and from 0.875 to 0.859 UI. These figures are from the tt deck
    of ``signoff sim signoff/lane.toml lane --corner tt`` on commit d3718ce (the cells and benches
-   of b0dfe32), run again by hand with the package added and the trained codes of that run
-   (boost 4, offset 31, pid 61). That deck is not kept.
+   of b0dfe32), run again outside the benches with the package added and the trained codes of
+   that run (boost 4, offset 31, pid 61). That deck is not kept.
 
    The decap cell (``cells/decap.sch``) now sits between the lane's vdd and vss. It holds 56 cmim
    units of 45 um square, 3.04 pF each at the kit's 1.5 fF/um2 and 40 aF/um of edge, so 170 pF.
@@ -937,12 +997,13 @@ Start-up overshoot through the package
    1.288 V at tt, ss and ff. A 6 ns rise gave 1.221 V at tt.
 
    The slower rise puts the clocks and the DAC's reference about 2 ns later. In 60 ns decks of the
-   lane at the trained codes (package and decap, 1 ns against 5 ns rise), clkd ran regularly from
+   lane at the trained codes (package and decap, 5 ns against 1 ns rise), clkd ran regularly from
    9.5 against 7.5 ns at tt and from 12.5 against 10.5 ns at ss, and the DAC's reference came
    within 1 % at 23.8 against 21.8 ns at tt and at 34.0 against 31.9 ns at ss. vbn came within 1 %
    at 13.0 against 11.1 ns at tt and at 15.5 against 17.5 ns at ss. The lane without the package
    gave the same ss times as the 1 ns rise with it. Every one is well before the first compared
-   word at 44 ns.
+   word, then at 44 ns. The decks with the 1 ns and 6 ns rises and the 60 ns decks of this note
+   were run outside the benches and are not kept.
 
 Ground wire
    vss stays the bench's ground, because the line, the clocks, the codes, the reset and the logic's
@@ -961,11 +1022,12 @@ Block runs and the package
    most (data and edge interpolators, rising and falling), the latencies by +0.3 and +3.9 ps and
    clk250's delay by +0.4 ps, with the same clk250 phase, and took as many time points as without
    them (6524 in the first piece, against 6489 with the 1 ns rise). The 5 ns rise alone moved the
-   tables by 0.35 ps at most. These are from the sweep's two pieces run by hand with and without
-   the package on the header of the d3718ce tt run. The interpolator rows, read with the model
-   bench's own functions from the sweeps of the lane runs below, give an INL of 7.79, 5.99 and
-   6.34 degrees at tt, ss and ff (8.00 and 5.98 before at tt and ss), no step that does not
-   advance and no clock edge lost. The model bench itself was not run with the package.
+   tables by 0.35 ps at most. These are from the sweep's two pieces run outside the benches,
+   with and without the package, on the header of the d3718ce tt run. The interpolator rows,
+   read with the model bench's own functions from the sweeps of the lane runs below, give an INL
+   of 7.79, 5.99 and 6.34 degrees at tt, ss and ff (8.00 and 5.98 before at tt and ss), no step
+   that does not advance and no clock edge lost. The model bench itself was not run with the
+   package.
 
    The front end's decks (operating point, AC, CTLE and LA static transfers, LA crossing delay and
    slicer aperture) stay on an ideal source. Their circuits draw a steady current, so the wire only
@@ -1067,6 +1129,49 @@ Training seeds that changed nothing
    rms random jitter, drawn from the seed, and seeds 1 to 3 then gave 41.419 to 41.427 us
    (commit eb079f8). The benches' own trainings keep no noise and no jitter.
 
+Slicer undecided beside its flip at ss
+   The model bench's slicer mismatch runs failed at ss on seed 3: the probe at 10.254 mV, 0.05 mV
+   from the flip, left 0.28 mV across the StrongARM at the read, under the post script's 1 mV,
+   because the latch regenerates slowly at 1.14 V and 105 C. The bench now drops an undecided
+   probe that lies inside a bracket of decided probes no wider than 0.5 mV, here 10.156 to
+   10.303 mV, and fails on any other.
+
+Bathtub at ff under 0.4 UI
+   With each data slicer's offset at 3 sigma the model bathtub at ff is 0.370 UI against the
+   row's 0.4 (tt 0.4455, ss 0.4789; ``make bathtub-plot`` at 2274626). The offsets cost only
+   0.004 UI. The miss comes from the trained boost code, 4, whose ISI closure at ff is 0.330 UI
+   against 0.279 at tt, and from clkdb standing 19.1 ps short of half a period after clkd at
+   pid 2, which puts d1's eye centre 0.037 UI from d0's and costs 0.034 UI (Link model, Bathtub
+   with offsets). Three changes were studied on the model with the ff block runs and codes of
+   that run (``python3 -m benches.bathtub_study``). None is in the design yet, so the row
+   stays unmet at ff.
+
+   1. Boost choice. The edge margins at ff are 24, 28, 27, 28 and 26 for codes 3 to 7. The
+      widest margin ties at codes 4 and 6, which are not one run, and the search keeps the
+      first. Boost 5 gives 0.467 UI and boost 6 0.490 UI at ff. Taking the highest of equal
+      widest margins would pick 6 at ff and 5 at tt (margins 27 at codes 4 and 5, 0.497 UI),
+      and leave ss at 5 (0.479 UI). This is a change to the boost search of the training logic.
+   2. Data clock duty. With clkdb exactly half a period after clkd at every code the width is
+      0.404 UI at ff, 0.455 at tt and 0.503 at ss, so ff meets with 0.004 UI to spare. Together
+      with boost 5 at ff it is 0.500 UI. This is a change to the data interpolator's output
+      stage, whose clkdb stands 12 to 24 ps short of half a period after clkd at ff over the
+      codes.
+   3. CTLE noise bandwidth. With no input noise at all the width at ff is 0.377 UI, so no
+      narrowing of the CTLE's noise bandwidth can meet the row.
+
+   The shorter training of commit 0167a6a scans +-8 codes about the crossing, so the margins
+   of the low boost codes change and the search picks boost 5 at tt, ss and ff on the long
+   channel at 0 ppm. On the same block runs and sigmas as above, ``python3 -m benches.train
+   --params P --channel long --ppm 0`` followed by ``benches.corner.offset_bathtub`` on its
+   codes (commit 97dde61) gives 0.495 UI at tt, 0.481 at ss and 0.471 at ff, with the worse
+   signs -,- at each. The model bench itself, in the clean-clone CI run of commit 4727694,
+   printed model_bathtub_width 0.495 UI at tt, 0.4814 at ss and 0.4712 at ff. The row is met
+   without either change above. The clock's duty error at ff still costs about 0.03 UI.
+
+   The choice between boost 4 and 5 is close. At tt the long channel's training picks 5 at
+   +200 ppm and 4 at -200 ppm (Lane logic, Training on the model), and on boost 4 the width
+   at ff was 0.370 UI.
+
 Lane logic
 ----------
 
@@ -1148,6 +1253,12 @@ Word logic too deep for the word clock
    vote bits, counts and vote registered                                      of 21
    calibration, end of acquisition and error      c131688  +0.064 / +1.492    0 failures
    count registered as well                                                   of 21
+   shorter training (constants and the            0167a6a  -0.059 / +1.563    0 failures
+   calibration's table write)                                                 of 24
+   interpolator targets loaded with the phase     12c38ec  -0.015 / +1.511    0 failures
+                                                                              of 24
+   edge target from its own drift register        c71143a  +0.018 / +1.509    see the logic
+                                                                              document
    ============================================== ======== ================== ==============
 
    After the first change 290 endpoints still failed at the slow corner (OpenSTA
@@ -1157,6 +1268,50 @@ Word logic too deep for the word clock
    (-1.5 ns), the sequencer's ``timer`` and ``freq_load`` (-1.4 and -1.2 ns) and the phase
    drift ``loop.drift`` (-0.9 ns). The second change closes setup at both corners with 0 route
 violations and a hold slack of 0.068 ns at the fast corner.
+
+Interpolator walk from the phase accumulator
+   After the training was shortened (commit 0167a6a, which changes only constants and the
+   calibration's table write), ``make flow`` missed setup at the slow corner by 0.059 ns on
+   the path from ``loop.phase`` through the sum of ``pid`` + 16 + scan, the step towards it and
+   the Gray code into ``loop.pie_gray`` (setup slack 1.563 ns at the fast corner, hold 0.234 and
+   0.085 ns, 0 route violations). Registering the targets from the accumulator cost the loop a
+   cycle, and the integral path at -200 ppm then held 1621 of 1678 in the search, outside the
+   bench's 50. The targets are now loaded in the cycle that loads the phase, from the phase's
+   next value, which keeps the loop delay. On commit 12c38ec that path, from the sequencer's
+   state through the vote mask, the phase adder and the sum with 16 + scan into
+   ``loop.pie_target``, missed setup by 0.015 ns at the slow corner. The edge target now has a
+   drift register of its own that already holds the 16 + scan, so a single adder follows the
+   vote, as for the phase.
+
+Unit-buffer chains from the setup repair (with the settle-word fix, taken out)
+   The calibration's settle-word fix (commit fd7a457) changes no path near the CDR, but
+   ``make flow`` then missed setup at the slow corner by 0.071 ns, on ``loop.freq`` into the
+   integral path's sum ``loop.freq_sum``. The setup repair at the clock tree had put a chain of
+   8 unit buffers (``rebuffer*``, one sink each) in the middle of that adder, and routing took
+   back more than the estimate had given. Each variant below is ``make flow`` on the RTL of
+   fd7a457 with the change named, outside the committed tree:
+
+   ============================================== ====================== ==================
+   Change                                         Setup slack, slow (ns)  Worst path
+   ============================================== ====================== ==================
+   none (the flow's settings of c71143a)          -0.071                 freq into freq_sum
+   freq summed a cycle late                       -0.096                 phase into
+                                                                         drift_edge, 16
+                                                                         buffers
+   setup margin 0.2 ns                            -0.029                 freq_sum
+   sum in two halves, carry select, margin 0.2    -0.372                 drift_edge, 21
+                                                                         buffers
+   the same, margin 0.05                          -0.601                 drift_edge
+   no buffer moves in the setup repair, 0.05      +0.010                 met
+   no buffer moves, margin 0.2                    +0.031                 met
+   ============================================== ====================== ==================
+
+   The sum a cycle late also moved the integral path at +200 ppm to -1627 in the search, one
+   outside the bench's 50, so it was dropped, and the carry select changed no figure of the
+   logic bench but made the chains longer. The setup repair now runs without its buffer moves
+   and aims 0.2 ns past the SDC. The committed settings give 0.031 ns of setup slack at the slow
+   corner and 1.569 at the fast, a hold slack of 0.101 ns, 0 route violations and 123958 um2 of
+   cells at 55 % utilisation.
 
 Timing repair on the global routes stopped
    At 45 % and at 35 % utilisation the flow stopped in global routing with GRT-0116 after the
@@ -1169,6 +1324,62 @@ Adder swap needs the hierarchical netlist
    it requires ``OPENROAD_HIERARCHICAL``, and on that netlist global routing stopped with
    DRT-0307 on a supply pin inside an operator module. It also gained only 0.3 ns at the clock
    tree, so the flow stays flat without it.
+
+Lane codes from the rounded mean of pid
+   The lane bench ran pid as the circular mean of the phase accumulator over the 64 words after
+   lock, rounded to a code, and pie 16 codes on. A rounded mean can be a code that the logic was
+   not holding when its training ended. On the short channel at tt the logic ended on pid 17
+   and pie 33, while the mean was 16.05 and rounded to 16. The lane bench now runs pid and pie
+   as the logic left them (``trained_codes``), prints the mean and its code beside them, and
+   takes the model's words at the same codes. The single code carries one sample of the loop's
+   dither, which the timing budget allows for (about 2 codes in mission). On those codes,
+   lane_short at tt gives 0 errors in 256 bits, 0 model data-line mismatches and a CTLE eye of
+   910 against 922 mVppd from the model (1.25 %), with the words still from 44 ns (``signoff
+   sim signoff/lane.toml lane_short --corner tt`` on commit e769817).
+
+Trim written to a code that was not calibrated
+   The calibration dropped its trials when the boost left the calibrated code, but the table
+   write was a separate statement on ``table_code[boost]``. A retrain command whose boost step
+   fell on the decision cycle of the check wrote the result of code 2 into code 1 (trims 5, 5
+   before and 5, 6 after, with a 40 mV input offset), and ``retrain_during_trim`` did not see
+   it, because it watches the ``done`` pulse that the drop suppresses. The write now waits for
+   the boost to be the calibrated code and goes to that code's entry. The case
+   ``trim_kept_for_its_code`` pulses the synchronised command so that the boost steps on the
+   decision cycle, and it failed before the fix.
+
+Settle word sampled on the old code (open)
+   When the word counts were registered a cycle after their word, a word that came in the
+   cycle in which the DAC reached its code was counted as the first settle word, although it
+   was sampled on the old code. In 40 of 116 calibration trials on the typical corner's stored
+   parameters only one settle word followed the move. Counting a word only when it came outside
+   the move (commit fd7a457, with a case ``settle_words_on_new_code`` that failed before it)
+   passed all cases on the stored parameters, but in the clean-clone CI run of 965184a, on the
+   block runs that the logic bench makes, two cases failed: ``track_minus_300`` held the
+   integral path at 2457 of 2517 in the search, outside the bench's 50, and
+   ``zeros_during_search`` stopped in FAIL before the search. Both pass on the same parameters
+   with the word counted as before. The fix also moved the routed logic's setup slack to -0.071
+   ns (next note). It was taken out again, with its case, and the item is on the pending list.
+
+Integral path short of the offset after a shorter acquisition
+   With acquisition cut from 768 to 256 words and windows of 64 words, the integral path held
+   -1459 of -1678 at +200 ppm and 2206 of 2517 at -300 ppm when the search began, because at
+   2^-8 it settles with a time constant of 128 words (the proportional step over the integral
+   step). At 2^-6 it settled in time, but the mean of 64 words was still 60 to 100 off, and at
+   +-300 ppm the integral path overshot the frequency limit of 450 ppm in acquisition, so the
+   lane retrained until it stopped in FAIL. Acquisition now runs at 2^-7 with windows of 128
+   words, and the integral path comes within 25 at +-200 and +-300 ppm
+   (``train_long_plus``, ``train_long_minus``, ``track_plus_300``, ``track_minus_300``). The
+   figures at 2^-8 and 2^-6 are from variants of the logic tried before commit 0167a6a, which
+   were not committed.
+
+Echoed value broken by an ngspice note
+   The first logic bench that made its own block runs (``signoff sim signoff/lane.toml logic
+   --corner tt`` on commit c71143a) stopped with "front end operating point missing: dac_4_0".
+   The log held a lone "d" followed by ngspice's notes on dynamic gmin stepping, because ngspice
+   wrote its fully buffered stdout and its unbuffered stderr into the same file, and a block of
+   stdout ended inside the echoed line. Where the blocks end depends on the bytes before them,
+   paths of the run folder included, so another bench with the same deck could pass. ngspice now
+   runs under ``stdbuf -oL``, so each echoed line is written whole.
 
 Run time
 --------
@@ -1183,7 +1394,8 @@ and 29.7 minutes of wall time while one crossed-corner lane run shared the machi
 and 28.0 minutes (rows 998 s, the three planted faults 656 s). That run gives no figure for each bench. The model, lane, lane_short and
 logic figures below are from single runs at tt (``signoff sim signoff/lane.toml BENCH --corner
 tt`` under ``/usr/bin/time``, user and system time of the whole command, commits e47d842 to
-4b9d891) on a machine shared with other runs. The offset figure is the 18.3 CPU minutes of 60
+4b9d891, and 2fcd574 for the logic bench, which now makes its own block runs) on a machine
+shared with other runs. The offset figure is the 18.3 CPU minutes of 60
 runs at commit 9f13976, before the second search, which adds six decisions a boost code and was
 not timed again. The slicer_offset figure is from its 20 samples at commit 92cccbe (about 55 CPU
 seconds), and the ctle and la figures were not timed again since the table before this one.
@@ -1196,11 +1408,24 @@ ctle              3              0.2          AC at eight codes and twelve opera
 la                3              0.2          AC, 486 operating points and a 6 ns transient
 offset            60             0.3          two searches and the flip brackets at two codes
 slicer_offset     20             0.05         one slicer, its flip bisected
-logic             1              6.6          20 cases of the RTL in Icarus, four groups
+logic             1              9.2          block runs of tt, 24 cases in four groups
 model             3              10.9         code sweep 6.9 (two pieces), six trainings, rest
 lane              3              16.5         block runs and sweep 7.5, training, deck 8.4
 lane_short        1              16.8         as lane, on the short channel
 ================= ============== ============ ===================================================
+
+The model figure was timed before the model bench took the step excess of the code sweep
+(commit ef745dd) and its 20 slicer mismatch runs with the bathtub at 3 sigma (commit f4b649b),
+and it was not timed again.
+
+The clean-clone CI run of 4727694 (words from 52 ns) passed in 28.7 minutes and 184 CPU minutes,
+with the lane benches at 808 to 895 s, the model benches at 289 to 326 s, and the logic and flow
+benches starting 12.8 minutes into the rows and the flow ending them at 20.2 minutes. The run
+of 287d177, with the words from 72 ns and two more minutes of tests, passed in 34.0 minutes and
+221 CPU minutes (13107 s of user and 171 s of system time), over CI's 30 minutes and 200 CPU
+minutes; the rows took 24.4 minutes and the faults 7.1. The run of 965184a, with the same
+benches, showed the whole machine slower than in the run of 4727694: its model benches, which the
+window does not touch, took 354 to 404 s. The item is on the pending list.
 
 Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
@@ -1216,17 +1441,118 @@ Interpolator code sweep at 4.25 ns a code
    and the halves save 15 % of the sweep's CPU time. The halves gave the same INL as the
    quarters within 0.1 degree at tt, ss and ff.
 
-Short-channel window before the lane had settled
+Compared window before the lane had settled
    The short channel's compared words began at 24 ns, a floor set when the front end settled in
-   about 10 ns. The offset DAC's reference now comes within 2 % of its final value about 40 ns
-   after the supply ramp, and until then the CTLE output still grows: in the lane_short deck of
-   the clean-clone CI run of 88783c0 the CTLE eye over words from 24 ns was 672 mVppd, against
-   774 from 32 ns and 827 from 40 ns on, while the model gave 822, so the short channel's CTLE
-   eye agreement missed at 22.3 %. The compared words now begin at 44 ns at the earliest. With
-   that, lane_short at tt gives 827 against 822 mVppd (0.6 %) and still 0 errors in 256 bits
-   (``signoff sim signoff/lane.toml lane_short --corner tt`` on commit a2cc845 with the window
-   change of the commit after it). The long channel's words, which began at 39.9 ns behind its
-   delay, now begin at 44 ns as well.
+   about 10 ns. In the lane_short deck of the clean-clone CI run of 88783c0 the CTLE eye over words
+   from 24 ns was 672 mVppd, against 774 from 32 ns and 827 from 40 ns on, while the model gave
+   822, so the short channel's CTLE eye agreement missed at 22.3 %. The words then began at 44 ns
+   at the earliest, on the belief that the offset DAC's reference settled last.
+
+   A start-up run of the lane deck shows that the CTLE output settles last, behind the CTLE's own
+   tail lines, and not behind the DAC. ``make startup`` writes the lane bench's deck (the supply
+   rising over 5 ns through the package, the short channel, boost 1, offset 31, pid 17 and pie 33,
+   the codes that the lane_short bench trained at tt), runs it from 0 to 60 ns and prints the time
+   after which each signal stays within 1 % and 0.2 % of its final value, the mean over the last
+   8 ns. Levels are averaged over a trailing window of 4 ns (one clk250 period), and the
+   differential signals are taken as their envelope, the largest magnitude over a trailing window
+   of 8 ns (16 UI). The final spread is the span of that average or envelope over the last 8 ns,
+   the ripple of the data and clocks that the average leaves, so a band narrower than it is never
+   met. A signal that leaves its band within the last 8 ns has no settling time, so a 60 ns run
+   gives none later than 52 ns. The table is from ``make startup CORNER=tt`` on commit 1a45f44,
+   and the same command on commit 140aa8d gave the same table. The run takes about 2.7 CPU
+   minutes.
+
+   =========== ================================================ ========= ====== ====== =======
+   Signal      Node                                             Final     Spread 1 %    0.2 %
+   =========== ================================================ ========= ====== ====== =======
+   ctle        CTLE differential output, envelope               487 mV    0.50 % 47.3   not met
+   dac_current offset DAC output current, both outputs          250.4 uA  1.68 % 42.4   not met
+   ctle_mid_cm first CTLE stage's output common mode            0.973 V   0.36 % 40.2   46.1
+   ctle_cm     CTLE output common mode, the LA input            0.928 V   0.23 % 39.8   50.3
+   vbl2        second CTLE stage's tail gate line               0.339 V   0.16 % 39.4   49.9
+   la          LA differential output, envelope                 684 mV    0.48 % 39.4   not met
+   vbl1        first CTLE stage's tail gate line                0.340 V   0.21 % 39.0   46.3
+   la_cm       LA output common mode                            0.880 V   0.71 % 29.5   not met
+   dac_vbr     offset DAC reference, its unit tails' gate line  0.460 V   0.03 % 26.0   42.4
+   vcm         termination centre tap                           0.835 V   0.10 % 21.9   43.2
+   vbn         bias cell output, every tail's gate line         0.469 V   0.00 % 15.0   19.5
+   vbp         bias cell PMOS mirror line                       0.516 V   0.05 % 13.6   17.0
+   iref        reference input of the bias cell                 0.488 V   0.01 % 10.1   14.7
+   slicer      data slicer d0 output, envelope                  1.307 V   0.15 % 8.0    22.5
+   rail        die supply behind the package                    1.197 V   0.02 % 7.6    9.5
+   =========== ================================================ ========= ====== ====== =======
+
+   Times are in ns from t = 0. Each CTLE stage mirrors one vbn unit into its own diode (8u/0.5u,
+   24.6 uA and 0.38 mS in an operating point of one stage with the bias cell at tt), and that diode
+   holds the gates of both 328 um tails, 0.79 pF each (a deck not kept in the project). vbn is
+   within 1 % at 15 ns, but vbl is still 13 to 17 % low at 20 ns, and from 36 ns on its distance to
+   the final value falls by about 1.85 times every 4 ns, a time constant near 6.5 ns at tt and at
+   ss. The tail current follows vbl, so the CTLE's output common mode, its gain and its output
+   envelope follow it too. The DAC's output current follows the CTLE's output common mode, which
+   sets the drain voltage of its tails. Its reference is within 1 % at 26 ns and overshoots by 0.6
+   % near 32 ns. The LA, which limits, settles earlier than the CTLE ahead of it.
+
+   The same run at ss and ff (``make startup CORNER=ss`` and ``CORNER=ff`` on commit 1a45f44, on
+   the same codes) gives these 1 % times. At ss vbl still moves by about 0.2 % over the last 8 ns,
+   so it has no 0.2 % time within the run. The DAC current's ripple over the last 8 ns (2.3 %) is
+   wider than its 1 % band, so it has no 1 % time there either.
+
+   ====== ============ ===== ===== ======== =======
+   Corner ctle         vbl1  vbl2  ctle_cm  dac_vbr
+   ====== ============ ===== ===== ======== =======
+   tt     47.3         39.0  39.4  39.8     26.0
+   ss     50.9         45.7  46.7  46.7     36.2
+   ff     47.3         34.4  35.5  35.9     23.1
+   ====== ============ ===== ===== ======== =======
+
+   The slow tail line is not a fault of the product. After reset the logic waits 2 us in its bias
+   state before calibration, 40 times the settling time, and a faster line would need a wider diode
+   at more current in every stage. The cell is therefore unchanged.
+
+   A 60 ns run cannot give a settling time later than 52 ns, the start of its last 8 ns, and the
+   first window start of 52 ns was set from those runs. The same command to 100 ns (``make startup
+   CORNER=C STARTUP_STOP_NS=100`` on commit 9606a0a) gives these 1 % and 0.2 % times. The tail
+   lines are within 1 % by 50.3 ns at every corner. The CTLE envelope at ss is still 2.5 % below
+   its final value at 52 ns, 1.0 to 1.2 % below it from 60 to 70 ns, and within 1 % from 70.4 ns.
+   The LA envelope's own spread over the last 8 ns is 0.7 to 1.0 %, as wide as its 1 % band, so
+   its 1 % time (79 to 88 ns) follows the pattern in the last 8 ns and not the lane's settling.
+
+   ====== ============ ============ ============ ============ ========== ==========
+   Corner ctle 1 %     ctle 0.2 %   vbl1 1 %     vbl2 1 %     ctle_cm 1 % la 1 %
+   ====== ============ ============ ============ ============ ========== ==========
+   tt     53.4         not in run   40.1         40.2         40.6       88.4
+   ss     70.4         81.9         47.9         50.3         50.1       78.9
+   ff     47.3         not in run   34.7         35.9         36.2       85.8
+   ====== ============ ============ ============ ============ ========== ==========
+
+   The lane deck compares no word before ``CTLE_SETTLED``, 72 ns, the slowest corner's 1 % time of
+   the CTLE envelope rounded up to a word, nor before the channel's delay and 8 ns of the pattern
+   behind the transmitter's start (``compare_window``). Both channels begin at 72 ns, where the
+   long channel's delay alone would put its first word at 39.9 ns. The 256 compared bits end at
+   200 ns, and each lane deck runs about 11 % longer than with words from 52 ns.
+
+   On the long channel the line's own common mode comes last. ``make startup STARTUP_CHANNEL=long
+   STARTUP_CODES="4 31 61 13" STARTUP_STOP_NS=150`` at tt on commit 140aa8d (the codes that the
+   lane bench trained at tt) gives the termination's centre tap within 1 % of its final 0.800 V
+   only at 105.4 ns and within 0.2 % at 135.3 ns. The deck starts every node at 0 V, and the 6 m
+   line charges to the transmitter's common mode only when that step arrives after the channel's
+   delay, with the slow tail of its skin-effect loss. The first CTLE stage's tail line, which the
+   input common mode kicks as it rises, is within 1 % at 53.4 ns (39.0 ns on the short channel),
+   the CTLE output common mode at 48.2 ns and the LA envelope at 108.1 ns. The CTLE envelope over 8
+   ns spreads by 8 % with the pattern on this channel, so it gives no settling time. Over the long
+   channel's compared words, then from 52 to 180 ns, the centre tap therefore still rose by about
+   50 mV (0.750 V at 52 ns, 0.801 V at 150 ns); from 72 ns on it rises by less than that. A line
+   that starts at its common mode is a matter of the bench and not of the lane, and the lane
+   bench's deck is unchanged.
+
+   With the words from 52 ns, lane_short at tt gives 0 errors in 256 bits and a CTLE eye of 913
+   against 922 mVppd from the model (0.93 %), against 910 mVppd (1.25 %) from 44 ns on the same
+   codes (``signoff sim signoff/lane.toml lane_short --corner tt`` on commits bb59667 and e769817).
+   The lane bench at tt on the long channel (``signoff sim signoff/lane.toml lane --corner tt`` on
+   commit bb59667, boost 4, offset 31, pid 61 and pie 13) meets every row: 0 errors in 256 bits, an
+   LA eye of 1047 mVppd and 0.844 UI, a CTLE eye of 365 against 366 mVppd from the model (0.33 %),
+   the LA eye within 7.5 % of the model's, 0 model data-line mismatches, 0.039 UI of sampling
+   offset and 9.96 pJ/bit.
 
 Lane deck in two pieces
    The lane decks were the last runs of the rows. At ff the deck of about 170 ns took 14.5 CPU

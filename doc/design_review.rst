@@ -61,8 +61,9 @@ First review
        load inside the lane, and the demux bit order is taken from the transistors. The
        mean of the phase accumulator over 64 words replaces the single sample once the
        logic exists.
-     - The lane bench trains the logic on the model at 0 ppm and takes pid as the
-       circular mean of the accumulator over 64 words. Rows model_eye_agreement,
+     - The lane bench trains the logic on the model at 0 ppm and runs pid and pie as the
+       logic ended its training, a state that the logic held, and prints the circular mean
+       of the accumulator over 64 words beside them. Rows model_eye_agreement,
        model_ctle_eye_height, model_ctle_eye_width, model_la_eye_width,
        model_word_agreement and sampling_offset (stretch), at every corner.
    * - R5
@@ -80,9 +81,10 @@ First review
      - moderate
      - Only the phase detector's votes are masked during the scan while the integral path
        keeps both codes turning, and each code is swept once from -12 to +12: about 2.4 us
-       a code.
+       a code (since changed, see M6).
      - Rows training_long and training_short (34.4 us at tt on the model) and the stretch
-       row retrain_time (24.6 us). A boost code takes about 2.5 us.
+       row retrain_time (24.6 us). A boost code takes about 2.5 us. These figures predate
+       M6.
    * - R7
      - With iref open there is no data clock and so no clk250, so the sequencer, its
        time-outs and the register block all stop and no status can be read.
@@ -143,9 +145,10 @@ Second review
        history is all zeros.
      - Logic cases steady_zero and zeros_during_search.
    * - C4
-     - A loss of lock through the integral path beyond 300 ppm restarts at the boost
-       search, which keeps the integral path turning both codes at the old rate, so the
-       scan drifts nearly a UI and the chosen boost is meaningless.
+     - A loss of lock through the integral path beyond 300 ppm (the frequency limit then,
+       since changed, see M6) restarts at the boost search, which keeps the integral path
+       turning both codes at the old rate, so the scan drifts nearly a UI and the chosen
+       boost is meaningless.
      - moderate
      - Rule for the sequencer: every retrain restarts at CDR acquisition, and the integral
        path is cleared first when the cause was a loss of lock.
@@ -445,3 +448,105 @@ each with its failing case.
        and the sequencer starts it again at code 0.
      - Logic case retrain_during_trim, which fails on the logic without the fix (a result
        from code 7's calibration returned at code 0).
+
+Review of the margins
+---------------------
+
+The files of the lane were read once more for margins that no row saw, and for claims that no
+run stood behind. The findings below come from that reading and from the runs named in each row,
+and each is covered by a row, a case or a recorded run. The lane is not signed off, because
+pi_step_excess still fails and crossed_offset stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt the interpolators' weights switch 410 to 532 ps after the mixer's falling
+       crossing, from about 90 ps before to 30 ps after its rising crossing (probe of codes 5
+       to 10 in the lane's clock tree on the schematic of commit e05c6de). Where the 8-unit
+       group turns, the small groups switch a stage earlier, so the first edge after a step
+       comes up to 51 ps early (clke, codes 55 to 56). A bang-bang CDR steps every few
+       periods, so this is deterministic jitter on the data clock. The schematic said the
+       weights settle a quarter period before the rising edge.
+     - serious
+     - Not found yet. In the same probe the weights switch 263 to 854 ps after a falling
+       crossing from ff to ss_cold, more than the 500 ps between crossings, so no tap clears
+       both crossings at every corner. Six attempts are recorded (Design notes, Weight update
+       near the mixer's crossing). The best, and the only one whose code sweep could be read at
+       both tt and a slow corner, is two registers a group (commit 6f25c24), with 19.3 ps at
+       tt and 20.6 ps at ss on the model bench. Its code sweep at ff could not be read. The
+       schematic's comments now say where the weights switch.
+     - Row pi_step_excess on the model bench at every corner (50.8 ps at tt, 9.7 ps at ff and
+       9.4 ps at ss with ``signoff sim signoff/lane.toml model --corner C`` on commit 7f5fd92,
+       pending with its attempts), the falling-edge figure beside it, and the tests of the step
+       measurement.
+   * - M2
+     - The BER estimate (log10 -160) took one mismatch-free offset for all four slicers, so it
+       said nothing of margin.
+     - serious
+     - The model bench runs the slicer mismatch deck at its own corner (seeds 1 to 20), puts
+       each data slicer at 3 sigma with the worse signs, and prints the bathtub width at 1e-12.
+       On boost 4 at ff it was 0.370 UI (``make bathtub-plot`` on commit 2274626). The shorter
+       training of commit 0167a6a picks boost 5 there, which gives 0.471 UI on the same block
+       runs and sigmas (``python3 -m benches.train`` on the long channel at 0 ppm, then
+       ``benches.corner.offset_bathtub`` on its codes, on commit 97dde61). The clean-clone CI
+       run of commit 4727694 printed model_bathtub_width 0.495 UI at tt, 0.4814 UI at ss and
+       0.4712 UI at ff. Of the lane specification's 41 rows that run met 40, and only
+       pi_step_excess failed.
+     - Row model_bathtub_width on the model bench at every corner, ``make bathtub-plot`` and
+       the datasheet's plot, and the tests of the mismatch runs and the per-slicer bathtubs.
+   * - M3
+     - The lane compared words from 44 ns and blamed the offset DAC's reference, while the
+       CTLE's output envelope settled last. In the start-up run at tt the DAC reference is
+       within 1 % at 26.0 ns and within 0.2 % at 42.4 ns, and the CTLE envelope is within
+       1 % only at 47.3 ns.
+     - moderate
+     - The start-up run (``make startup CORNER=C`` on commit 1a45f44) puts the CTLE's output
+       envelope last, within 1 % at 47.3 ns at tt and ff and at 50.9 ns at ss, behind the
+       CTLE's tail gate lines vbl1 and vbl2 (39.0 and 39.4 ns at tt, 45.7 and 46.7 ns at ss,
+       34.4 and 35.5 ns at ff). A 60 ns run cannot tell a time past 52 ns, and the same runs
+       to 100 ns (commit 9606a0a) put the CTLE envelope within 1 % at 53.4 ns at tt, 70.4 ns
+       at ss and 47.3 ns at ff, with the tail lines within 1 % by 50.3 ns. The window now
+       starts at the later of the channel's delay plus 8 ns and 72 ns. The long channel's line
+       starts at 0 V in the deck, and its common mode settles last there. That stays on the
+       pending list.
+     - ``make startup`` and its tests, and rows lane and lane_short at every corner.
+   * - M4
+     - The lane ran pid as the rounded circular mean of the logic's phase, which can be a code
+       that the logic was not holding. On the short channel at tt the logic ended on pid 17,
+       while the mean of 16.05 rounded to 16.
+     - minor
+     - The lane runs the pid and pie that the logic ended its training on, and prints the mean
+       beside them.
+     - Tests of trained_codes and of the lane bench's codes, and lane_short at tt on those
+       codes (``signoff sim signoff/lane.toml lane_short --corner tt`` on commit e769817).
+   * - M5
+     - The offset trim at the crossed corners was closed on two samples each.
+     - moderate
+     - Twenty samples at ss_cold, ff_hot_low, ss_bcs and ff_wcs (``signoff sim
+       benches/crossed.toml offset --corner C --samples 20`` on commit e05c6de, one corner after
+       the other). The cover holds at all four. The residual misses at ss_bcs (2.44 mV, two
+       samples of 20), because both data slicers share one trim. ss_high was not run again
+       and still rests on two samples (1.36 mV at worst, commit b49650a).
+     - The corners guide (Offset trim) and the pending list.
+   * - M6
+     - The logic bench read a stored parameter file; the calibration wrote table_code[boost]
+       after the boost had moved on; training took 42 us and retraining 27 us, mostly fixed
+       waits; the CDR's frequency limit stopped it short of 300 ppm.
+     - moderate
+     - The logic bench makes the typical corner's block runs itself. The trim is written only
+       while the boost is the calibrated code. Shorter calibration windows, a +-8 code scan and
+       a faster acquisition bring training to 28 to 29 us and retraining to 16.3 us at tt
+       (``python3 -m benches.train`` on commit 2fcd574, Lane logic, Training on the model). The
+       frequency limit is 450 ppm. A calibration trial still counts a word that was sampled
+       before the DAC reached the trial's code; the fix moved two logic cases out on the CI's
+       own block runs and is on the pending list.
+     - Logic cases trim_kept_for_its_code, track_plus_300 and
+       track_minus_300, rows training_long, training_short and retrain_time on the model
+       bench, and the flow's slack rows.

@@ -96,7 +96,7 @@ Training
 After reset the sequencer walks through the states below. Each time-out sets the state's code
 as the fail code in the status register and stops in FAIL, where the CDR keeps tracking until a
 retrain command or a reset. The budget column is the time that training on the model takes at
-the typical corner.
+the typical corner (see Training on the model for the runs).
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ the typical corner.
      - CAL
      - trims the DAC at each of the 8 boost codes with the far end idle
      - 30 us
-     - 8 us
+     - 9.8 us
    * - 3
      - WAIT_DATA
      - at boost 4 and its trim, waits until the line is no longer idle about the trim and
@@ -128,17 +128,17 @@ the typical corner.
      - finds the phase, then the frequency offset at the fast integral gain until the
        integral path has settled
      - 20 us
-     - 6.1 us
+     - 4.1 us, 5.1 us when one more window is needed
    * - 5
      - SEARCH
      - holds the integral path, scans the edge margin at each boost code and picks the widest
      - 60 us
-     - 8 x 2.5 us
+     - 8 x 1.45 us
    * - 6
      - LOCK
      - sets the chosen boost and its trim, waits 32 words and for PRBS lock
      - 20 us
-     - 0.3 to 1 us
+     - 0.3 us
    * - 7
      - MISSION
      - tracks; a PRBS loss only sets a status bit
@@ -154,7 +154,7 @@ A retrain command clears the fail code and the retrain count and is taken in eve
 In BIAS it starts the bias wait again. In CAL, or in FAIL after a calibration time-out, it
 calibrates every boost code again and clears ``cal_fail``, so you should idle the far end
 before you send it. Anywhere else it starts at WAIT_DATA and keeps the trims, so a retrain
-takes about 26 us. The lane also retrains by itself after a loss of lock (see Mission and
+takes about 16.5 us. The lane also retrains by itself after a loss of lock (see Mission and
 retraining below).
 
 The fail code in STATUS tells why the lane stopped in FAIL:
@@ -182,7 +182,7 @@ For each boost code the calibration first finds the DAC's sign from the ones at 
 then looks for the highest code at which d0 reads no more than half ones, and a second one does
 the same for d1. The trim is the code halfway between the two, rounded up, so that each slicer
 keeps about half the spread of their flips instead of one of them keeping all of it. Each
-decision counts 8 words (64 bits of each slicer) after the code has arrived and 2 words of
+decision counts 4 words (32 bits of each slicer) after the code has arrived and 2 words of
 settling. The ones of a word are counted in the cycle after it, and the decision is taken a
 cycle after the last word on the registered totals.
 
@@ -221,7 +221,11 @@ loop.
 The loop is pipelined for the 4 ns clock. The vote bits of a word are registered in the cycle
 after ``deser2`` loads it, their counts in the next, the sign of the vote and the phase plus
 the integral path in the third, and the proportional and integral steps in the fourth. A word
-therefore moves the accumulator four ``clk250`` cycles (two words) after it is loaded.
+therefore moves the accumulator four ``clk250`` cycles (two words) after it is loaded. The
+targets of ``pid`` and ``pie`` are loaded in the same cycle as the accumulator, from its next
+value, and each code then steps towards its target. The edge target has a drift register of
+its own that holds the 16 + scan, so that one adder follows the vote. Between the phase's steps
+the edge target follows a change of the scan.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +238,11 @@ therefore moves the accumulator four ``clk250`` cycles (two words) after it is l
    * - proportional step
      - 0.5 code a word
    * - integral step
-     - 2^-10 code a word, each word, and 2^-8 in ACQ
+     - 2^-10 code a word, each word, and 2^-7 in ACQ
    * - integral range
      - +-0.5 code a word (about +-980 ppm)
    * - frequency limit
-     - integral path beyond +-300 ppm (0.154 code a word), tested in ACQ, SEARCH, LOCK and
+     - integral path beyond +-450 ppm (0.230 code a word), tested in ACQ, SEARCH, LOCK and
        MISSION
    * - loss of signal
      - more than 64 strays in a window of 64 words, or 64 words without a transition
@@ -250,16 +254,24 @@ therefore moves the accumulator four ``clk250`` cycles (two words) after it is l
 A frequency offset of 200 ppm is 0.1 code a word (1678 in the FREQ register). Acquisition
 holds the integral path for its first 64 words, so that the phase is found by the proportional
 path alone and the integral path is not wound up by the first phase error. The integral path
-then runs at four times its normal gain, and its mean is taken over windows of 128 words. From
-word 768 on, acquisition ends at the first window whose mean lies within 96 (about 11 ppm) of
-the window before, and the mean of these two windows is loaded into the integral path. On the
-model this happens at word 768 and leaves the integral path within 1 % of the far end's offset
-at +-200 ppm.
+then runs at eight times its normal gain, and its mean is taken over windows of 128 words. From
+word 256 on, acquisition ends at the first window whose mean lies within 96 (about 11 ppm) of
+the window before, and the mean of these two windows is loaded into the integral path. At the
+fast gain the integral path settles with a time constant of about 64 words (the proportional
+step over the integral step), so on the model acquisition ends at word 512, or 640 when one
+more window is needed, and leaves the integral path within 25 (1.5 % of 200 ppm) of the far
+end's offset at +-200 and +-300 ppm. A gain of 2^-6 overshot the frequency limit at +-300 ppm,
+and one of 2^-8 had not settled by word 256 (see the design notes).
+
+The frequency range is set by the frequency limit, not by the loop. The proportional step alone
+can follow 0.5 code a word (about 980 ppm), and the integral path takes the offset off it.
+With the limit at +-450 ppm the lane trains and tracks at +-300 ppm on the model with margin
+to spare for the integral path's ripple in acquisition.
 
 The integral path is held at that value through the whole boost search. The votes still step
 the proportional path while the loop settles at each boost code, and both codes keep turning
 at the far end's rate while the votes are masked, so the scan stays on the same edge. An error
-in the integral path would move the edge by its error times the 270 words of a scan, and the
+in the integral path would move the edge by its error times the 180 words of a scan, and the
 margins would shrink with it. From LOCK on the integral path runs at its normal gain.
 
 A stray is an edge sample between two equal data bits that differs from them. A live signal
@@ -273,12 +285,13 @@ brings d0 and d1 together to within the noise, so this is not seen on the model.
 Boost search
 ~~~~~~~~~~~~
 
-For each boost code the search lets the loop settle for 32 words with votes on. It then
-masks the votes and steps the edge interpolator from 12 codes before the edge to 12 codes
-after it. At each step it waits 2 words and until ``pie`` has arrived, then counts one PRBS7
+For each boost code the search lets the loop settle for 8 words with votes on. It then
+masks the votes and steps the edge interpolator from 8 codes before the edge to 8 codes
+after it. At each step it waits 1 word and until ``pie`` has arrived, then counts one PRBS7
 period (8 words). A step at which the edge samples agree sometimes with the older and
 sometimes with the newer bit lies in the crossing region. The margin of the code is 32 codes
-less the number of such steps. The widest margin wins. When several codes share it, the middle
+less the number of such steps. The scan holds 17 steps, so a code whose crossing is wider
+reads 15, which lies well below the long channel's widest margins of 26 to 28. The widest margin wins. When several codes share it, the middle
 of the first and last of them is taken if it shares the margin too.
 Each margin is ranked in the cycle after it is written, and the pick takes two more cycles
 after the last one, so the search ends three cycles after its last window.
@@ -574,8 +587,14 @@ removal check in each domain.
 Results
 ~~~~~~~
 
-The figures below are from ``make flow`` on commit c131688, which runs the same script as the
-flow bench. The run took 9.1 minutes of wall time and 16.4 CPU minutes on two cores.
+The figures below are from ``make flow`` on commit c71143a, which runs the same script as the
+flow bench. The run took 9.8 minutes of wall time and 18.0 CPU minutes on two cores, and the
+design area is 123836 um2 at 55 % utilisation. The flow now runs its tools on eight threads,
+because in CI it starts late and its detailed route ran alone at the end for about 8 minutes.
+On a quiet machine ``make flow`` then took 305 s of wall time and 20 CPU minutes, with the same
+slack (0.018 ns setup at the slow corner, 0.059 ns hold at the fast) and no violation. That
+run was made on the tree of commit 4727694 before it was committed, whose logic and flow script
+are those of c71143a with the thread count raised to eight.
 
 .. list-table::
    :header-rows: 1
@@ -586,12 +605,12 @@ flow bench. The run took 9.1 minutes of wall time and 16.4 CPU minutes on two co
      - Fast
      - Limit
    * - setup slack (ns)
-     - 0.064
-     - 1.492
+     - 0.018
+     - 1.509
      - at least 0
    * - hold slack (ns)
-     - 0.191
-     - 0.068
+     - 0.175
+     - 0.059
      - at least 0
    * - route violations
      - 0
@@ -607,7 +626,7 @@ the word clock).
    :width: 50 %
 
 The picture was drawn by ``make logic-png LOGIC_RESULTS=build/flow/results/ihp-sg13g2/rx_logic/base``
-from ``make flow`` on commit c131688: the power ring and the Metal5 stripes of the stock grid, and the
+from ``make flow`` on commit c71143a: the power ring and the Metal5 stripes of the stock grid, and the
 routing on Metal2 and Metal3.
 
 Training on the model
@@ -630,9 +649,10 @@ time, state and codes). With ``case="retrain"`` the lane trains on the short cha
 channel is swapped to the long one after lock, and ``retrain_us`` runs from the retrain
 command to lock again.
 
-The figures below are from ``make train CHANNEL=long``, ``make train CHANNEL=short`` and
-``python3 -m benches.train --case retrain --channel long`` at commit 3b8f7a0, model time. The
-specification allows 100 us for training and 40 us for retraining.
+The figures below are from ``python3 -m benches.train --channel long --ppm 200 -200`` (the same
+with ``--channel short``, and ``--case retrain --channel long``) on commit 2fcd574 and, for
+comparison, on commit e05c6de, model time, with the seed of 1 and no noise. The specification
+allows 100 us for training and 40 us for retraining, and the design aims at 30 us and 20 us.
 
 .. list-table::
    :header-rows: 1
@@ -644,23 +664,94 @@ specification allows 100 us for training and 40 us for retraining.
      - boost, +200
      - boost, -200
    * - training, long channel
-     - 36.52 us
-     - 36.50 us
-     - 4
+     - 28.06 us
+     - 28.04 us
+     - 5
      - 4
    * - training, short channel
-     - 36.51 us
-     - 36.48 us
-     - 2
+     - 29.11 us
+     - 28.03 us
+     - 4
      - 1
    * - retraining, short to long channel
-     - 26.64 us
-     - 26.62 us
-     - 4
+     - 16.28 us
+     - 16.31 us
+     - 5
      - 4
 
-The short channel's margins lie within 2 codes of each other from boost 0 to 5 (31 at the
-widest), so its pick moves between neighbouring codes with the frequency offset.
+Each phase of the long channel's training at +200 ppm took the time below. On e05c6de the
+training took 42.2 us on both channels, because the waits are counts of words that do not
+depend on the line, and the retrain 26.8 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 48
+
+   * - State
+     - e05c6de
+     - 2fcd574
+     - Change
+   * - BIAS
+     - 2.02 us
+     - 2.02 us
+     - none; the bias wait belongs to the analog start-up, which the model does not hold
+   * - CAL
+     - 13.40 us
+     - 9.75 us
+     - 4 counted words a decision in place of 8
+   * - WAIT_DATA
+     - 0.30 us
+     - 0.24 us
+     - the check's 4 words
+   * - ACQ
+     - 6.15 us
+     - 4.10 us
+     - integral gain 2^-7 in place of 2^-8, the end tested from word 256 in place of 768
+   * - SEARCH
+     - 20.09 us
+     - 11.68 us
+     - 8 words of relock in place of 32, a scan of +-8 codes in place of +-12, and 1 word of
+       settling at each step in place of 2
+   * - LOCK
+     - 0.26 us
+     - 0.26 us
+     - none
+
+Acquisition ends on the first pair of windows whose means agree, so it takes 512 or 640 words
+(4.1 or 5.1 us), which is the spread between the runs above.
+
+The trained result is as good as before. The margins of the scan at each boost code are listed
+below. The chosen code has the widest margin in every run, and the widest margins are as wide
+as on e05c6de or one to two codes wider. A code whose crossing is wider than the scan reads 15 on 2fcd574, so only codes 0 and 1
+read differently.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Margins at boost 0 to 7 (codes), chosen boost
+   * - long channel, +200 ppm, e05c6de
+     - 7, 11, 21, 25, 27, 27, 25, 24; boost 4
+   * - long channel, +200 ppm, 2fcd574
+     - 15, 18, 23, 26, 28, 29, 27, 25; boost 5
+   * - long channel, -200 ppm, e05c6de
+     - 7, 13, 22, 25, 26, 26, 27, 25; boost 6
+   * - long channel, -200 ppm, 2fcd574
+     - 15, 20, 22, 28, 29, 28, 27, 27; boost 4
+   * - short channel, +200 ppm, e05c6de
+     - 29, 30, 30, 29, 29, 28, 27, 26; boost 1
+   * - short channel, +200 ppm, 2fcd574
+     - 28, 29, 30, 30, 31, 27, 29, 27; boost 4
+   * - short channel, -200 ppm, e05c6de
+     - 28, 30, 30, 29, 28, 26, 27, 26; boost 1
+   * - short channel, -200 ppm, 2fcd574
+     - 28, 30, 29, 30, 30, 29, 28, 27; boost 1
+
+The calibration counts half as many bits a decision. Without input offset and noise the trims
+are 31 at every boost code on both commits, and with the 40 mV input offset of the case
+``trim_reload`` they are 5, 5, 6, 6, 6, 6, 6, 7 on both (the case run alone on each commit), so
+the offset residuals are the same.
 
 In the transistor lane
 ----------------------
@@ -715,14 +806,16 @@ not of the product RTL. Once ``clk250``'s reset synchroniser has released, on th
 edge of ``clk250``, the wrapper sets the sequencer to MISSION with the trained boost and that
 boost's trim, all eight trims of the calibration table, and the CDR's phase accumulator to the
 circular mean of the trained phase (``pid_mean``) with ``pid`` and ``pie`` = ``pid`` + 16 from
-it. The integral path starts at 0, the trained value at 0 ppm. From then on the logic runs by
-itself: the CDR tracks, the codes move one step a cycle, and the PRBS checker finds the pattern
-on its own. The wrapper writes every word (data, edges, codes, state, checker) to ``words.csv``
-in the run folder.
+it. Unlike the lane bench, which runs the ``pid`` and ``pie`` that the logic ended its training
+on, the live lane does not yet start from the logic's final code, so its first ``pid`` (the
+whole part of the mean) can differ from it. The integral path starts at 0, the trained value at
+0 ppm. From then on the logic runs by itself: the CDR tracks, the codes move one step a cycle,
+and the PRBS checker finds the pattern on its own. The wrapper writes every word (data, edges,
+codes, state, checker) to ``words.csv`` in the run folder.
 
 The received bits are the logic's own 16-bit data words, oldest bit first, from the first word
-16 ns after the lane bench's first compared word (44 ns, or the channel delay and 8 ns of
-settling where that is later). One alignment with the PRBS7 period holds for the whole run, so a
+16 ns after the lane bench's first compared word (72 ns, once the CTLE has settled, or the
+channel delay and 8 ns of settling where that is later). One alignment with the PRBS7 period holds for the whole run, so a
 bit that the clock recovery slips counts as errors from there on. As a second view the logic's
 PRBS checker counts its own errors from its lock, which needs 8 clean words. A run passes with
 no error, the checker locked with no error and no loss of lock, and the logic in MISSION in
@@ -772,7 +865,7 @@ The +200 ppm run (``make lane-live CHANNEL=long PPM=200`` on commit 057f985, rec
 ``doc/sweeps/lane_live_long_tt_200ppm.csv``) starts from the codes trained at 0 ppm with the
 integral path at 0. Over the 520 ns of compared words the transmitter drifts by 104 ps (6.7
 codes), and ``pid`` followed it from 61 through the wrap to 4, a span of 9 codes with the
-dither. The proportional path carried the drift: the integral path rose to 256 of the 1638 that
+dither. The proportional path carried the drift: the integral path rose to 256 of the 1678 that
 200 ppm needs (0.1 code a word), so a longer run would show it settling.
 
 Logic bench
@@ -784,13 +877,25 @@ configuration runs the same script once. The bench closes the loop around the mo
 lines for the next rising edge. It prints ``cases`` and ``failures``. A case fails on any
 failed check in it and counts as one failure.
 
+The bench first makes the typical corner's block runs, as the model bench does, and runs its
+cases on the parameter file that they write in its run folder, so the cases see the lane of
+the same commit. A stored parameter file holds the lane of the commit that wrote it, and a
+comparison with the current block runs would cost the same runs and only report that the file
+is stale. The command bench therefore has the model bench's cells, and ``make logic`` runs it
+through signoff at tt (``signoff sim signoff/lane.toml logic --corner tt --out build/logic``).
+Outside signoff the bench stops unless ``LOGIC_PARAMS`` names a parameter file, which it then
+takes and names in its log. Inside a signoff run a ``LOGIC_PARAMS`` setting stops the bench, so
+that the rows are never judged on a stored file. The training cases require a margin of 24 codes at the chosen boost
+on the long channel, which was read from the scan at 0 ppm on the parameters of ``make params``
+(``tests/cases/params_tt.json``). Block runs that give narrower margins fail those cases.
+
 The logic is compiled once, and the cases run in four fixed groups side by side, each an Icarus
 run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group4`` of the run folder.
 Each group selects its cases by their whole names. A group that crashes or writes no results,
-or a case that is missing or run twice, fails the bench. At commit 3b8f7a0 the 20 cases take
-155 to 212 s of CPU time in all, and 81 to 129 s of wall time with the four groups sharing two
-cores (``taskset -c 2,3 python3 tests/logic/run.py``, three runs on a loaded machine). The
-groups end within 20 s of each other.
+or a case that is missing or run twice, fails the bench. On commit 2fcd574 the whole bench,
+block runs and 24 cases, took 3.5 minutes of wall time and 9.2 CPU minutes
+(``signoff sim signoff/lane.toml logic --corner tt`` under ``/usr/bin/time``, one run on a
+machine shared with other runs), and it printed ``cases = 24`` and ``failures = 0``.
 
 .. list-table::
    :header-rows: 1
@@ -802,8 +907,8 @@ groups end within 20 s of each other.
      - long channel at +200, -200 and 0 ppm: PRBS lock within 100 us of reset, no fail code,
        cal_fail clear, offset equal to the trim of the chosen boost, ``pie`` = ``pid`` + 16,
        no PRBS error after lock, the integral path held in the search within 50 (3 % of
-       200 ppm) of the far end's offset, and a margin of at least 27 codes at the chosen boost
-       (29 at 0 ppm, less one code that the interpolator's steps cost at 200 ppm and one of
+       200 ppm) of the far end's offset, and a margin of at least 24 codes at the chosen boost
+       (26 at 0 ppm, less one code that the interpolator's steps cost at 200 ppm and one of
        spread)
    * - ``train_short_plus``, ``train_short_minus``
      - the same on the short channel
@@ -845,8 +950,8 @@ groups end within 20 s of each other.
      - the watchdog fires without ``clk250``; once it runs, the retrain command clears the bit
        and it stays clear when mission is reached
    * - ``retrain_bound``
-     - long channel at -300 ppm: FAIL within 100 us of reset with fail code 9, 3 retrains
-       counted and 4 waits for data
+     - long channel at -600 ppm, beyond the frequency limit: FAIL within 100 us of reset with
+       fail code 9, 3 retrains counted and 4 waits for data
    * - ``idle_noise_loss``
      - 1 mV rms noise throughout, the far end idle after lock: mission left for CAL within 3 us,
        calibration passes and the lane waits for data, and lock again within 40 us of the far
@@ -856,6 +961,17 @@ groups end within 20 s of each other.
        later, the command in CAL restarts its 30 us time-out, and the command after that
        time-out, with the far end idle, calibrates again with cal_fail and the fail code
        cleared, then trains
+   * - ``retrain_during_trim``
+     - a retrain command while code 7 is trimmed: calibration restarts at code 0, and a
+       calibration whose boost moved returns no result
+   * - ``trim_kept_for_its_code``
+     - with a 40 mV input offset, the synchronised retrain command is pulsed so that the boost
+       steps on the decision cycle of the check at a code whose result differs from the trim
+       below it: no trim changes
+   * - ``track_plus_300``, ``track_minus_300``
+     - long channel at +300 and -300 ppm: the checks of the training cases, then 20 us of
+       mission with PRBS lock held, no error, no retrain, and the integral path's mean over
+       the last 4 us within 50 of the far end's offset
 
 Design notes
 ------------
@@ -890,7 +1006,13 @@ Endless retraining near the frequency limit
   At -300 ppm the lane retrained every 24.5 us and never stopped, because the limit was tested
   in ACQ and MISSION only and each retrain restarted every time-out. Retrains after a loss are
   now bounded at 3, the limit is tested in every tracking state, and at -300 ppm the lane stops
-  in FAIL with fail code 9 within 24 us of reset (``retrain_bound``).
+  in FAIL with fail code 9 within 24 us of reset (``retrain_bound``). The limit has since been
+  raised to 450 ppm, so that the lane tracks +-300 ppm, and the case runs at -600 ppm.
+
+Trim written to a code that was not calibrated
+  A retrain command whose boost step fell on the decision cycle of the check wrote the result
+  of one code into the trim of the next code down. The write now waits for the boost to be the
+  calibrated code (``trim_kept_for_its_code``).
 
 Idle line with noise taken for a signal
   With 1 mV rms of noise on an idle line after lock the lane stayed in MISSION with the checker

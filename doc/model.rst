@@ -106,6 +106,27 @@ Mismatch-free offset                 -0.02 mV
 These figures are from ``signoff sim signoff/lane.toml slicer_offset --corner tt`` at commit
 92cccbe (``--samples 0`` for the mismatch-free run).
 
+The model bench runs the same deck and reads it as the post script does, at its own corner.
+Because a command bench builds its decks from the corner's header, it writes a copy of that
+header for each seed, with the mismatch sections of the MOS, resistor, capacitor and HBT
+libraries (``mos_ff_mismatch``, ``res_bcs_mismatch`` and so on at ff) and ``.option seed=N``
+for seeds 1 to 20, exactly as ``signoff sim signoff/lane.toml slicer_offset --corner ff``
+writes them. A header without one of the lines it replaces fails the bench. At ss seed 3
+leaves the StrongARM 0.28 mV apart at the read for a probe 0.05 mV from the flip, because it
+regenerates slowly at 105 C, which the post script refuses. The model bench drops such a probe
+when the decided probes still bracket the flip to 0.5 mV with it inside, and fails otherwise.
+
+===================================  ========  ========  ========
+Slicer offset, 20 samples            tt        ss        ff
+===================================  ========  ========  ========
+Sigma (mV)                           14.58     15.56     14.07
+===================================  ========  ========  ========
+
+The figures are from the model bench's mismatch runs in ``make bathtub-plot`` at 2274626 (the
+same sigmas at 99ca14a). Seeds
+1 and 2 at ff give the same offsets as signoff's slicer_offset run at ff (-3.442 and
++31.177 mV), and 20 seeds at tt give its 14.6 mV.
+
 The model takes one offset for each slicer, so a study case can set them apart.
 ``python3 -m model.params --slicer-offsets-mv 0 0 43.7 -43.7 IN OUT`` writes a copy of a
 parameter file with e0 at +3 sigma and e1 at -3 sigma, and ``python3 -m benches.train --params
@@ -236,12 +257,76 @@ supply noise and no crosstalk.
 the lane's codes. Each data slicer's instant moves by the offset and keeps the bit that it
 decides at offset 0, so the curve rises into the neighbouring bits past the eye's edges, and
 the point at offset 0 is the estimate above. Each slicer's threshold comes from its own offset
-in the lane (``slicer_offset_v``), so a later study can give each data slicer its own. The
-sweep of ``make sweeps-model`` leaves both at the mismatch-free offset of the slicer ramps.
+in the lane (``slicer_offset_v``). ``model.statistical.slicer_bathtubs`` gives the curves of d0
+and d1 on their own, and the bathtub is the mean of their rates. The sweep of ``make
+sweeps-model`` leaves both slicers at the mismatch-free offset of the slicer ramps.
 ``model.statistical.bathtub_width`` takes the widest span of phases at or below a level (an
 estimated BER of 1e-12 in the sweep), each edge interpolated linearly in log10 BER. On a clean
 eye of rectangular 0.8 V bits with 0.02 UI rms jitter the width at 1e-12 is 0.7215 UI, against
 1 - 2 x 0.02 x 6.94 = 0.7225 UI by hand (64/127 Q(6.94) = 1e-12 for PRBS7).
+
+Bathtub with offsets
+--------------------
+
+The model bench prints ``bathtub_width_ui`` for the model_bathtub_width row. It takes the codes
+of its own training at 0 ppm on the long channel, the slicer offset sigma of its own 20
+mismatch runs (see Slicer offsets) and the BER estimate's noise and jitter. Each data slicer's
+offset is set to its mismatch-free offset plus or minus 3 sigma, and the curves of d0 and d1 are
+computed at both signs. Of the four pairs the one whose joint bathtub is narrowest at 1e-12 is
+taken (``model.statistical.narrowest_signs``). The bench prints the sigma, each slicer's width
+and centre at either sign, the chosen signs and the joint width before the figure.
+
+=========================  ===============  ===============  ===============
+Model bathtub, long        tt               ss               ff
+=========================  ===============  ===============  ===============
+Boost code, pid            5, 61            5, 52            5, 1
+Offset at 3 sigma (mV)     43.7             46.7             42.2
+Worse signs d0, d1         -, -             -, -             -, -
+d0 width, centre (UI)      0.506, -0.085    0.503, -0.078    0.500, -0.056
+d1 width, centre (UI)      0.506, -0.071    0.503, -0.052    0.500, -0.019
+Joint width (UI)           0.4967           0.4814           0.4684
+=========================  ===============  ===============  ===============
+
+The figures are from ``make bathtub-plot`` at 99ca14a (whose logic carries the settle-word fix
+that was taken out afterwards), which runs the block runs, the training
+at 0 ppm and the mismatch runs of the model bench at each corner and writes
+``doc/sweeps/bathtub_offsets.csv`` and the plot ``doc/bathtub_model.png``. The model bench in
+the clean-clone CI runs of 4727694 and 287d177 printed 0.495, 0.4814 and 0.4712 UI. The sign barely matters:
++3 sigma gives each slicer about 0.007 UI more than -3 sigma, because the LA's static curve is
+not quite odd.
+
+The closure from 1 UI splits as below. Each term is the loss of the mean width of d0 and d1 as it
+is added to the ones above it, and the last is the joint bathtub's loss against that mean.
+``python3 -m benches.bathtub_study`` prints it from the runs of ``make bathtub-plot`` (here those
+of 99ca14a).
+
+==================================================  =======  =======  =======
+Closure at 1e-12 (UI)                               tt       ss       ff
+==================================================  =======  =======  =======
+ISI, no noise and no jitter                         0.229    0.232    0.234
+Random jitter, 0.02 UI rms                          0.256    0.256    0.256
+Input noise, 1 mV rms at the pads                   0.007    0.005    0.006
+Offsets at 3 sigma, worse signs                     0.003    0.004    0.003
+d0 and d1 instants apart                            0.009    0.022    0.032
+Joint width                                         0.497    0.481    0.468
+==================================================  =======  =======  =======
+
+The jitter costs 0.256 UI rather than the 2 x 6.94 x 0.02 = 0.278 UI of a clean eye, because
+only the few PRBS7 patterns that set each ISI edge stand that close to it. The input noise is
+2.6 to 3.0 mV rms at the LA input, against edges of the worst ISI pattern that cross at 570 to
+790 mV/UI. On its own it would close about 2 x 7 x 2.8 / 600 = 0.065 UI, but next to the jitter
+it adds only 0.005 to 0.007 UI. An offset of 44 mV at the slicer is about 1.8 mV at the LA
+input, taken through the LA chain's small-signal gain at ss, 27.7 dB or x24 (la bench, clean-clone
+CI run of f0b9649). Against those edges it moves each crossing by 0.002 to 0.003 UI, and next to
+the jitter the offsets cost 0.003 to 0.004 UI.
+
+The widest term after ISI and jitter is the data slicers' instants. d1 samples on clkdb, which
+the data interpolator puts 18.2 ps less than half a period after clkd at pid 1 at ff (6.7 ps at
+tt, 13.0 ps at ss), so d1's eye centre sits 0.036 UI from d0's and the joint bathtub is 0.032
+UI narrower than the mean of the two. With the data clock at even duty the ff width would be
+0.500 UI. The training picks boost 5 at every corner; at ff boost 4 would give 0.372 UI, which
+is the 0.370 UI that the longer training of 2274626 picked (Design notes, Bathtub at ff under
+0.4 UI).
 
 Failures and fixes
 ------------------
@@ -257,3 +342,7 @@ lane.
 
 The BER estimate left out the slicer offsets that the bit-by-bit lane adds. It now takes each
 data slicer's threshold at the LA input from its offset.
+
+The model bench's BER estimate took one mismatch-free offset for every slicer and said
+nothing about margin. The bench now runs the slicer mismatch deck at its own corner and prints
+the bathtub width with each data slicer at 3 sigma (see Bathtub with offsets).

@@ -79,10 +79,10 @@ side by side (``-j``). Trainings start first, then the lane benches and the offs
 points, the longest first.
 
 The costs in the table above are estimates from trial runs at tt on this project's 8-core machine
-while other runs shared it (CPU time of each run, user and system). The trial of the command
-under A smaller run, on commit 60664cd, gave the trainings, the 4-word point and the offset
-samples below. The 32-word
-point at tt and the 8-word point at ss ran before that commit on the same lane deck
+while other runs shared it (CPU time of each run, user and system). The example command of A
+smaller run (below), run on commit 60664cd, gave the trainings, the 4-word point and the offset
+samples below. The 32-word point at tt and the 8-word point at ss ran before that commit on the
+same lane deck
 (``signoff sim benches/sweep_lane.toml lane_point --corner C -D codes=4,31,61,13 -D words=N``,
 with the codes of the tt training).
 
@@ -95,8 +95,8 @@ lane_point, long channel, ss    4.0 with 8 words
 offset bench, tt                1.4 for 3 samples
 =============================== =================================================
 
-A lane deck costs about 2.25 CPU minutes of start-up (its words begin at 44 ns, behind the channel
-and the offset DAC's settling) and 0.21 CPU minutes a word, and runs at ss about 5 % slower than
+A lane deck costs about 2.25 CPU minutes of start-up (measured with its words from 44 ns, where
+they now begin at 72 ns, behind the CTLE's settling, which adds about 11 % to a deck) and 0.21 CPU minutes a word, and runs at ss about 5 % slower than
 at tt. A lane bench is a training and a deck of 32 words, about 15.8 CPU minutes, against the
 15.0 measured for the lane at tt (Design notes, Run time). Taking 6.6 CPU minutes a
 training and 0.5 a sample, the whole sweep is about 430 CPU minutes, and a list schedule of
@@ -106,34 +106,38 @@ is about 194 CPU minutes. At 16 words a point (a whole PRBS7 period) it would be
 the sweep about 71 minutes, which is why the bathtub compares 40 bits a point. Each run's wall
 and CPU time are written to ``build/sweeps/jobs.csv``, and the sweep prints its total at the end.
 
-The whole sweep (``make sweeps-lane SWEEP_JOBS=7`` on commit 1ab8745) then took 61.0 minutes
-and 339.3 CPU minutes on 7 slots, while the model's sweep shared the machine on two more.
+The whole sweep (``make sweeps SWEEP_JOBS=8`` on commit 99ca14a, whose compared words begin at
+72 ns) took 78.9 minutes and 472.5 CPU minutes for its 65 transistor runs on 8 slots, after
+the model's sweep. The uncommitted changes that its CSV files name are the model sweep's own
+result files, written in the same tree before the transistor runs began.
 
 Results
 -------
 
-The last results are those of ``make sweeps-lane SWEEP_JOBS=7`` on commit 1ab8745, whose cells,
-benches and logic are those of the package model and decap, before the word logic was
-pipelined. Every point of the transistor bathtub is error-free from -12 to +10 codes at tt, with
-one error in 40 bits at +11 and at +12, and from -12 to +12 codes at ss. One code is 1/32 UI, so
-the error-free span is 0.69 UI at tt and at least 0.75 UI at ss, where the sweep's own range
-bounds it. The four PRBS31 pieces
-gave 0 errors in 2016 bits. Over the 100 offset samples at tt the offset before trim has a mean of
--0.13 mV and a sigma of 8.38 mV, and the largest residual after trim is 1.85 mV, under the 2 mV of
-the specification in every sample.
+The results are those of ``make sweeps SWEEP_JOBS=8`` on commit 99ca14a. Its logic carries the
+offset calibration's settle-word fix, which was taken out again afterwards (Design notes,
+Settle word sampled on the old code), so the trainings of the sweep are those of that logic and
+were not run again without it. Every point of the
+transistor bathtub is error-free from -12 to +12 codes at ss, and from -12 to +11 codes at tt,
+with 3 errors in 40 bits at +12. One code is 1/32 UI, so the error-free span is 0.72 UI at tt
+and at least 0.75 UI at ss, where the sweep's own range bounds it. The four PRBS31 pieces gave 0
+errors in 2016 bits. Over the 100 offset samples at tt the offset before trim has a mean of
+-0.13 mV and a sigma of 8.42 mV, and the largest residual after trim is 1.85 mV, under the 2 mV
+of the specification in every sample.
 
 At the crossed corners ff_hot_low, ss_bcs, ff_wcs and ss_high the lane gave 0 errors in 256 bits
-each, with eye heights of 956 to 1208 mVppd and widths of 0.77 to 0.88 UI. The run at ss_cold
-failed in its interpolator code sweep: the start-up code did not stand still over the three clkd
-edges before the first code step, because the supply now rises through the package over 5 ns and
-the clock tree at ss_cold settles later. That run is listed in ``signoff/pending`` until the
-code sweep's first step moves later.
+each, with eye heights of 940 to 1195 mVppd and widths of 0.77 to 0.88 UI, and the model's LA
+eye within 3.8 to 7.4 % of the transistors'. The run at ss_cold failed in its interpolator code
+sweep: the start-up code does not stand still over the three clkd edges before the first code
+step, because through the package clke at ss_cold drifts up to 50 ns. That run is listed in
+``signoff/pending``.
 
-The eye plots of that run failed, since the plot read the lane deck's waveform file with one
-column fewer than the die rail adds. The four eyes were drawn again after the fix, with the
-bathtub's zero-offset runs and the lane_short runs repeated by the smaller run
-``python3 -m benches.sweep_lane --jobs 4 --parts bathtub,eyes --offsets 0 --out build/sweeps
---doc build/eyes_doc`` on commit 09bd030, whose ``eyes.csv`` is the one in ``doc/sweeps/``.
+The LA eyes at tt and ss on both channels (``doc/la_eye_*.png``, ``doc/sweeps/eyes.csv``) come from
+the bathtub's zero-offset runs and from lane_short runs of the same sweep: 1096 and 1072 mVppd
+and 0.875 and 0.859 UI on the long channel, 1087 and 1099 mVppd and 0.969 and 0.922 UI on the
+short channel, each over 256 bits with 0 errors. The model's sweep trained the logic 40 times
+at each corner and channel (seeds 1 to 20 at +200 and -200 ppm) and locked every time, in 27.3
+to 29.4 us.
 
 A smaller run
 -------------

@@ -118,14 +118,14 @@ def mean_log10(values):
     return float(logsumexp(values * np.log(10)) / np.log(10) - np.log10(values.size))
 
 
-def bathtub(lane, phases_ui, noise_v=NOISE_V, jitter_ui=JITTER_UI):
-    """log10 BER of the data slicers against the sampling phase offset (UI) from the lane's codes.
+def slicer_bathtubs(lane, phases_ui, noise_v=NOISE_V, jitter_ui=JITTER_UI):
+    """log10 BER of d0 and d1, each on its own, against the sampling phase offset (UI).
 
     Each data slicer's instant moves by the offset and keeps the bit that it
     decides at offset 0, so the curve rises into the neighbouring bits past
-    the eye's edges. Noise, jitter and thresholds are those of ber_estimate,
-    so the point at offset 0 is that estimate. Each slicer's threshold holds
-    its own offset from the lane (Lane's slicer_offset_v).
+    the eye's edges. Noise, jitter and thresholds are those of ber_estimate.
+    Each slicer's threshold holds its own offset from the lane (Lane's
+    slicer_offset_v). Returns a dict of the two curves.
     """
     phases = np.asarray(phases_ui, dtype=float)
     if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
@@ -135,13 +135,51 @@ def bathtub(lane, phases_ui, noise_v=NOISE_V, jitter_ui=JITTER_UI):
     sigma = noise_v * bitwise.noise_gain(lane.front, lane.channel, lane.boost)
     offsets, weights = jitter_grid(jitter_ui)
     times = (phases[:, None] * bitwise.UI + offsets[None, :]).ravel()
-    curves = []
+    curves = {}
     for name, instant in zip(("d0", "d1"), data_instants(lane)):
         levels = signed_levels(lane, instant, times, threshold(lane, name))[0]
         levels = levels.reshape(levels.shape[0], phases.size, offsets.size)
-        curves.append([ber_log10_gaussian(levels[:, index, :], sigma, weights)
-                       for index in range(phases.size)])
-    return np.array([mean_log10(pair) for pair in zip(*curves)])
+        curves[name] = np.array([ber_log10_gaussian(levels[:, index, :], sigma, weights)
+                                 for index in range(phases.size)])
+    return curves
+
+
+def joint_bathtub(*curves):
+    """log10 BER of slicers that share the bits equally, point by point."""
+    rows = np.asarray(curves, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or not np.all(np.isfinite(rows)):
+        raise ValueError("curves must be equal rows of finite numbers")
+    return np.array([mean_log10(column) for column in rows.T])
+
+
+def bathtub(lane, phases_ui, noise_v=NOISE_V, jitter_ui=JITTER_UI):
+    """log10 BER of the data slicers against the sampling phase offset (UI) from the lane's codes.
+
+    The mean of the two curves of slicer_bathtubs, so the point at offset 0
+    is ber_estimate.
+    """
+    curves = slicer_bathtubs(lane, phases_ui, noise_v, jitter_ui)
+    return joint_bathtub(curves["d0"], curves["d1"])
+
+
+def narrowest_signs(phases_ui, d0_curves, d1_curves, level=-12.0):
+    """Signs of d0's and d1's offsets that give the narrowest joint bathtub.
+
+    d0_curves and d1_curves map the sign of the slicer's offset (+1, -1) to
+    its own curve. Every one of the four pairs is tried. Returns the signs,
+    the joint curve and its width; of equal widths the first pair in the
+    order (+1, +1), (+1, -1), (-1, +1), (-1, -1) is kept.
+    """
+    for curves in (d0_curves, d1_curves):
+        if set(curves) != {1, -1}:
+            raise ValueError("each slicer needs a curve at +1 and at -1")
+    best = None
+    for signs in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+        curve = joint_bathtub(d0_curves[signs[0]], d1_curves[signs[1]])
+        width = bathtub_width(phases_ui, curve, level)
+        if best is None or width < best[2]:
+            best = (signs, curve, width)
+    return best
 
 
 def bathtub_edges(phases_ui, log10_ber, level=-12.0):
@@ -188,6 +226,12 @@ def bathtub_width(phases_ui, log10_ber, level=-12.0):
     """Width (UI) of the bathtub at level, 0 where no phase reaches it."""
     edges = bathtub_edges(phases_ui, log10_ber, level)
     return 0.0 if edges is None else edges[1] - edges[0]
+
+
+def bathtub_centre(phases_ui, log10_ber, level=-12.0):
+    """Middle (UI) of the bathtub's edges at level, None where no phase reaches it."""
+    edges = bathtub_edges(phases_ui, log10_ber, level)
+    return None if edges is None else (edges[0] + edges[1]) / 2
 
 
 def inner_eye(lane, points=64):

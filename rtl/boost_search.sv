@@ -1,10 +1,10 @@
 // Boost search by edge margin
 
 module boost_search #(
-  parameter int RELOCK_WORDS = 32,
-  parameter int SETTLE_WORDS = 2,
+  parameter int RELOCK_WORDS = 8,
+  parameter int SETTLE_WORDS = 1,
   parameter int WINDOW_WORDS = 8,
-  parameter int SCAN_SPAN = 12
+  parameter int SCAN_SPAN = 8
 ) (
   input  logic              clk,
   input  logic              rst_n,

@@ -4,9 +4,9 @@ module cdr #(
   parameter int FRACTION = 14,
   parameter int KP = 1 << 13,
   parameter int KI = 16,
-  parameter int KI_FAST = 64,
+  parameter int KI_FAST = 128,
   parameter int FREQ_MAX = 8191,
-  parameter int FREQ_LIMIT = 2517,
+  parameter int FREQ_LIMIT = 3775,
   parameter int QUIET_WORDS = 64,
   parameter int LOSS_WORDS = 64,
   parameter int STRAY_LIMIT = 64,
@@ -110,9 +110,9 @@ module cdr #(
   // The vote and the phase drift are registered in the cycle after the counts, and the filter
   // loads in the next, which words every second cycle leave free.
   logic                     vote_early, vote_late;
-  logic [FRACTION+5:0]      drift;
+  logic [FRACTION+5:0]      drift, drift_edge;
   logic signed [15:0]       freq_next, gain;
-  logic [FRACTION+5:0]      push;
+  logic [FRACTION+5:0]      push, phase_next, edge_next;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -120,12 +120,14 @@ module cdr #(
       vote_early <= 1'b0;
       vote_late <= 1'b0;
       drift <= '0;
+      drift_edge <= '0;
     end else begin
       vote_valid <= count_valid;
       if (count_valid) begin
         vote_early <= early_count > late_count;
         vote_late <= late_count > early_count;
         drift <= phase + (FRACTION+6)'(freq);
+        drift_edge <= phase + (FRACTION+6)'(freq) + {6'd16 + 6'(scan), FRACTION'(0)};
       end
     end
 
@@ -140,6 +142,8 @@ module cdr #(
       freq_next = freq_next - gain;
       push = -(FRACTION+6)'(KP);
     end
+    phase_next = drift + push;
+    edge_next = drift_edge + push;
     if (freq_next > FREQ_MAX)
       freq_next = 16'(FREQ_MAX);
     else if (freq_next < -FREQ_MAX)
@@ -152,7 +156,7 @@ module cdr #(
       freq <= '0;
     end else begin
       if (vote_valid)
-        phase <= drift + push;
+        phase <= phase_next;
       if (clear_freq)
         freq <= '0;
       else if (load_freq)
@@ -237,8 +241,19 @@ module cdr #(
     return code ^ (code >> 1);
   endfunction
 
-  assign pid_target = phase[FRACTION+5:FRACTION];
-  assign pie_target = pid_target + 6'd16 + 6'(scan);
+  // Register the targets with the phase, so that each walk starts from flip-flops without a
+  // cycle of loop delay. The edge target's offset rides in its own drift register to keep
+  // the adder after the vote to one, and between phase steps the target follows the scan.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pid_target <= 6'd0;
+      pie_target <= 6'd16;
+    end else if (vote_valid) begin
+      pid_target <= phase_next[FRACTION+5:FRACTION];
+      pie_target <= edge_next[FRACTION+5:FRACTION];
+    end else
+      pie_target <= pid_target + 6'd16 + 6'(scan);
+
   assign pie_settled = pie_code == pie_target;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -2,7 +2,7 @@
 
 module offset_cal #(
   parameter int SETTLE_WORDS = 2,
-  parameter int WINDOW_WORDS = 8,
+  parameter int WINDOW_WORDS = 4,
   parameter int CHECK_STEP = 8,
   parameter bit DEFAULT_RISING = 1'b1
 ) (
@@ -252,7 +252,9 @@ module offset_cal #(
       end
 
       // Keep a trim that passed, or an end code that ran out of range
-      if (measured && step == CHECK_HIGH && calibrating && (pass || range_end))
-        table_code[boost] <= result_code;
+      // The write waits for the boost to be the calibrated code, because a retrain can move
+      // the boost on the decision cycle itself, before the drop above has taken effect.
+      if (measured && step == CHECK_HIGH && calibrating && boost == cal_at && (pass || range_end))
+        table_code[cal_at] <= result_code;
     end
 endmodule

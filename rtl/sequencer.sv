@@ -6,7 +6,7 @@ module sequencer #(
   parameter int RETRY_WORDS = 64,
   parameter int WAIT_TIMEOUT = 125000,
   parameter int PHASE_WORDS = 64,
-  parameter int ACQ_WORDS = 768,
+  parameter int ACQ_WORDS = 256,
   parameter int SETTLE_DELTA = 96,
   parameter int ACQ_TIMEOUT = 2500,
   parameter int SEARCH_TIMEOUT = 7500,

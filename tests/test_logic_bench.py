@@ -20,7 +20,7 @@ def test_every_case_in_exactly_one_group():
     check_groups(GROUPS, CASES)
     names = [name for group in GROUPS for name in group]
     assert sorted(names) == sorted(CASES)
-    assert len(names) == len(set(names)) == 21
+    assert len(names) == len(set(names)) == 24
     assert len(GROUPS) == 4
 
 
@@ -59,7 +59,7 @@ def test_merge_prints_in_bench_order_from_any_result_order():
     assert lines[:len(CASES)] == [
         f"{name}: FAIL {name} check failed" if name in ("steady_zero", "retrain")
         else f"{name}: pass" for name in CASES]
-    assert lines[len(CASES):] == ["cases = 21", "failures = 2"]
+    assert lines[len(CASES):] == ["cases = 24", "failures = 2"]
 
 
 def test_merge_fails_on_a_missing_case():
@@ -130,3 +130,60 @@ def test_case_filter_refuses_no_names():
         case_filter([])
     with pytest.raises(ValueError):
         case_filter(["retrain", ""])
+
+
+def logic_run():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_run", ROOT / "tests" / "logic" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                 "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+def test_parameters_named_in_the_environment_are_taken(monkeypatch, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{}")
+    monkeypatch.setenv("LOGIC_PARAMS", str(path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert logic_run().model_parameters() == path
+
+
+def test_parameters_named_in_a_signoff_run_fail(monkeypatch, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{}")
+    monkeypatch.setenv("LOGIC_PARAMS", str(path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(ValueError, match="signoff run"):
+        logic_run().model_parameters()
+
+
+def test_parameters_named_but_missing_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("LOGIC_PARAMS", str(tmp_path / "none.json"))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(FileNotFoundError):
+        logic_run().model_parameters()
+
+
+def test_parameters_outside_signoff_fail(monkeypatch):
+    monkeypatch.delenv("LOGIC_PARAMS", raising=False)
+    for name in SIGNOFF_NAMES:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="through signoff"):
+        logic_run().model_parameters()
+
+
+def test_parameters_at_another_corner_fail(monkeypatch, tmp_path):
+    monkeypatch.delenv("LOGIC_PARAMS", raising=False)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    values = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+              "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.14",
+              "SIGNOFF_TEMP": "105"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(ValueError, match="ss"):
+        logic_run().model_parameters()

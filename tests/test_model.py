@@ -702,3 +702,63 @@ def test_delay_after_the_pole_moves_the_la_output(after_ps):
     rise, fall = link.crossing_delays(t, base, moved)
     assert rise * 1e12 == pytest.approx(after_ps, abs=0.5)
     assert fall * 1e12 == pytest.approx(after_ps, abs=0.5)
+
+
+def test_joint_bathtub_is_the_mean_rate():
+    print("1e-12 and 1e-14 share the bits: 5.05e-13")
+    joint = statistical.joint_bathtub([-12.0, -3.0], [-14.0, -3.0])
+    assert joint == pytest.approx([np.log10(5.05e-13), -3.0])
+    for curves in (([-12.0, -3.0], [-14.0]), ([-12.0, np.nan],), ()):
+        with pytest.raises(ValueError):
+            statistical.joint_bathtub(*curves)
+
+
+def test_slicer_bathtubs_make_the_bathtub(ideal_channel):
+    lane = bitwise.Lane(linear_flat_params(), pid=4, pie=20, slicer_offset_v=(0.2, -0.1, 0, 0))
+    curves = statistical.slicer_bathtubs(lane, BATHTUB_PHASES, noise_v=0.05, jitter_ui=0.02)
+    assert sorted(curves) == ["d0", "d1"]
+    assert statistical.bathtub(lane, BATHTUB_PHASES, noise_v=0.05, jitter_ui=0.02) == \
+        pytest.approx(statistical.joint_bathtub(curves["d0"], curves["d1"]))
+    print("0.2 V off a 0.4 V level halves d0's margin against the noise on one bit value only")
+    assert curves["d0"][48] > curves["d1"][48]
+
+
+def test_bathtub_centre_of_a_known_curve():
+    phases = np.linspace(-0.5, 0.5, 41)
+    assert statistical.bathtub_centre(phases, v_curve(phases, 0.1)) == pytest.approx(0.1)
+    assert statistical.bathtub_centre(phases, v_curve(phases, -0.15)) == pytest.approx(-0.15)
+    assert statistical.bathtub_centre(phases, np.full(41, -5.0)) is None
+
+
+def test_narrowest_signs_in_both_orders():
+    phases = np.linspace(-1, 1, 81)
+    wide, narrow = v_curve(phases, 0.0), v_curve(phases, 0.0, slope=80)
+    print("the steeper curve of each slicer is its narrower one, whichever sign carries it")
+    signs, curve, width = statistical.narrowest_signs(phases, {1: narrow, -1: wide},
+                                                      {1: wide, -1: narrow})
+    assert signs == (1, -1)
+    assert width == pytest.approx(statistical.bathtub_width(phases, narrow), abs=0.01)
+    signs, _, _ = statistical.narrowest_signs(phases, {1: wide, -1: narrow}, {1: narrow, -1: wide})
+    assert signs == (-1, 1)
+
+
+def test_narrowest_signs_see_centres_apart():
+    print("curves of 0.4 UI at -0.1 and +0.1 UI share 0.2 UI; the pair centred together keeps 0.4")
+    phases = np.linspace(-1, 1, 161)
+    left, right = v_curve(phases, -0.1), v_curve(phases, 0.1)
+    signs, _, width = statistical.narrowest_signs(phases, {1: left, -1: right},
+                                                  {1: left, -1: right})
+    assert signs in ((1, -1), (-1, 1))
+    assert width == pytest.approx(0.2 + 2 * np.log10(2) / 40, abs=0.005)
+    signs, _, _ = statistical.narrowest_signs(phases, {1: right, -1: left}, {1: right, -1: right})
+    assert signs == (-1, 1)
+
+
+def test_narrowest_signs_need_both_signs():
+    phases = np.linspace(-1, 1, 81)
+    with pytest.raises(ValueError):
+        statistical.narrowest_signs(phases, {1: v_curve(phases, 0)}, {1: v_curve(phases, 0),
+                                                                      -1: v_curve(phases, 0)})
+    with pytest.raises(ValueError):
+        statistical.narrowest_signs(phases, {1: v_curve(phases, 0), -1: [np.nan] * 81},
+                                    {1: v_curve(phases, 0), -1: v_curve(phases, 0)})

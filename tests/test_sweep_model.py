@@ -68,6 +68,22 @@ def test_join_records_a_job_that_did_not_finish(tmp_path):
     assert all(row["status"].startswith("error: the job did not finish") for row in short)
 
 
+@pytest.mark.parametrize("name", ["bathtub", "ber"])
+def test_join_records_a_missing_file_no_failure_names(tmp_path, name):
+    print(f"a finished job without {name}.csv and no failure listed is a failure of the join")
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    job(runs, "tt", "long")
+    job(runs, "tt", "short")
+    (sweep_model.job_folder(runs, "tt", "short") / f"{name}.csv").unlink()
+    failures = sweep_model.join(runs, ["tt"], out, "make sweeps-model", seeds=range(1, 2))
+    reason = f"tt short: the job finished without {name}.csv, see {runs}/tt.short.log"
+    assert failures == [reason]
+    comments, _ = sweeps.read(out / "ber_model.csv", sweep_model.BER_COLUMNS)
+    assert comments[-1] == f"failed: {reason}"
+    assert sweep_model.main(["join", "--runs", str(runs), "--corners", "tt", "--out", str(out),
+                             "--seeds", "1"]) == 1
+
+
 def test_join_with_no_finished_job_fails(tmp_path):
     with pytest.raises(sweeps.SweepError):
         sweep_model.join(tmp_path / "runs", ["tt"], tmp_path / "out", "make sweeps-model")

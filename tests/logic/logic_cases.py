@@ -21,18 +21,28 @@ ACQ = STATES_BY_NAME["ACQ"]
 SEARCH = STATES_BY_NAME["SEARCH"]
 LOCK = STATES_BY_NAME["LOCK"]
 
+# calibration steps and phases of offset_cal
+CHECK_HIGH_STEP = 5
+COUNT_PHASE = 2
+DECIDE_PHASE = 3
+
 # integral path in 2^-14 code a word for 1 ppm: 16 UI a word, 32 codes a UI, slower far end positive
 FREQ_PER_PPM = -16 * 32 * 2 ** 14 * 1e-6
 FREQ_TOLERANCE = 0.03 * 200 * abs(FREQ_PER_PPM)
 
 # widest edge margin of the long channel's scan at 0 ppm on the typical corner's parameters,
 # and the loss allowed at +-200 ppm, where the interpolator's code steps widen the crossing by one;
-# read from case train_long_zero on tests/cases/params_tt.json as make params wrote it with the
-# LA's limited delay and output pole (margins 7, 11, 21, 26, 26, 26, 26, 25), whose slower limited
-# edges took 3 codes from the 29 of the parameters before
+# read from case train_long_zero on the parameters of make params with the LA's limited delay and
+# output pole (margins 7, 11, 21, 26, 26, 26, 26, 25 with a scan of +-12 codes), and the bench's
+# own block runs must still reach it; the +-8 code scan gives 15, 15, 24, 25, 27, 28, 26, 27 on
+# the same parameters, so the figure is kept
 LONG_MARGIN = 26
 MARGIN_LOSS = 2
 FAIL_FREQUENCY = 9
+# tracking range of the CDR, and an offset beyond its frequency limit of 450 ppm
+TRACK_PPM = 300
+TRACK_US = 20
+BEYOND_LIMIT_PPM = 600
 FAIL_SIGNAL = 10
 RETRAIN_LIMIT = 3
 ERROR_BURST = 80
@@ -173,6 +183,57 @@ async def train_short_plus(dut):
 async def train_short_minus(dut):
     """Training on the short channel at -200 ppm"""
     await train_case(dut, "short", -200)
+
+
+async def track_case(dut, ppm):
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=ppm, seed=35, pattern="idle")
+    loop = await boot(dut, lane)
+    seen = watch_search(loop)
+    label = f"long channel at {ppm:+g} ppm"
+    trained = await check_trained(checks, loop, label=label)
+    check_scan(checks, loop, seen, ppm, label)
+    if trained is None:
+        loop.stop()
+        checks.finish()
+
+    # stay in mission and count errors, with the integral path's mean over the last 4 us
+    mission_s = lane.time_s
+    samples = []
+
+    def sample_freq(loop, *codes):
+        if loop.lane.time_s > mission_s + (TRACK_US - 4) * 1e-6:
+            samples.append(loop.dut.loop.freq.value.to_signed())
+
+    loop.monitors.append(sample_freq)
+    await Timer(TRACK_US, unit="us")
+    loop.monitors.remove(sample_freq)
+    status = await loop.status()
+    errors = await loop.read(ERRORS)
+    retrains = await loop.read(RETRAINS)
+    freq = sum(samples) / len(samples) if samples else None
+    expected = FREQ_PER_PPM * ppm
+    checks.expect(status["mission"] and status["prbs_lock"] and not status["prbs_lost"],
+                  f"{label}: mission and PRBS lock held for {TRACK_US} us ({status})")
+    checks.expect(errors == 0 and retrains == 0 and loop.entered(WAIT_DATA, since_s=mission_s) is None,
+                  f"{label}: {errors} errors and {retrains} retrains in {TRACK_US} us of mission")
+    checks.expect(freq is not None and abs(freq - expected) <= FREQ_TOLERANCE,
+                  f"{label}: integral path {freq} in mission (mean of {len(samples)} cycles), "
+                  f"{expected:.0f} expected (within {FREQ_TOLERANCE:.0f})")
+    loop.stop()
+    checks.finish()
+
+
+@cocotb.test()
+async def track_plus_300(dut):
+    """Training and error-free tracking on the long channel at +300 ppm"""
+    await track_case(dut, TRACK_PPM)
+
+
+@cocotb.test()
+async def track_minus_300(dut):
+    """Training and error-free tracking on the long channel at -300 ppm"""
+    await track_case(dut, -TRACK_PPM)
 
 
 @cocotb.test()
@@ -531,9 +592,9 @@ async def watchdog_after_retrain(dut):
 
 @cocotb.test()
 async def retrain_bound(dut):
-    """At -300 ppm the frequency limit trips, the retrains are bounded and the lane stops in FAIL"""
+    """Beyond the frequency limit the retrains are bounded and the lane stops in FAIL"""
     checks = Checks(dut)
-    lane = bitwise.Lane(params(), channel="long", ppm=-300, seed=24, pattern="idle")
+    lane = bitwise.Lane(params(), channel="long", ppm=-BEYOND_LIMIT_PPM, seed=24, pattern="idle")
     loop = await boot(dut, lane)
     reached = await loop.wait_state({FAIL}, TRAIN_LIMIT_US)
     status = await loop.status()
@@ -674,3 +735,60 @@ async def retrain_during_trim(dut):
     checks.expect(reached == MISSION, f"mission after the calibration (state {reached})")
     loop.stop()
     checks.finish()
+
+
+@cocotb.test()
+async def trim_kept_for_its_code(dut):
+    """A boost step on the decision cycle of the check: no trim is written to another code"""
+    checks = Checks(dut)
+    lane = bitwise.Lane(params(), channel="long", ppm=50, seed=34, pattern="idle",
+                        input_offset_v=TRIM_OFFSET_V)
+    loop = await boot(dut, lane)
+    calibration = dut.calibration
+    seen = {"armed": False, "fired": None, "trims": None, "decide": []}
+
+    # a retrain pulse in the cycle before the last counted word of the check at a code whose
+    # result differs from the trim below it moves the boost on the check's decision cycle; the
+    # synchronised command is pulsed here so that it falls on that exact cycle
+    def strike(loop, boost, offset, pid, pie):
+        step, phase = int(calibration.step.value), int(calibration.phase.value)
+        if seen["fired"] is not None:
+            if step == CHECK_HIGH_STEP and phase == DECIDE_PHASE:
+                seen["decide"].append((boost, int(calibration.cal_at.value)))
+            return
+        code = int(dut.control.cal_boost.value)
+        if step != CHECK_HIGH_STEP or phase != COUNT_PHASE or code == 0 or boost != code:
+            return
+        trims = int(calibration.trims.value)
+        below = (trims >> (6 * (code - 1))) & 0x3F
+        if int(calibration.result_code.value) == below:
+            return
+        if (int(calibration.words.value) == int(calibration.WINDOW_WORDS.value) - 1
+                and not int(calibration.word_counted.value)):
+            seen["fired"] = (lane.time_s, code, below, int(calibration.result_code.value))
+            seen["trims"] = [(trims >> (6 * b)) & 0x3F for b in range(8)]
+            dut.retrain_seen.value = 1 - int(dut.retrain_synced.value)
+
+    loop.monitors.append(strike)
+    waited_us = 0.0
+    while seen["fired"] is None and waited_us < 30:
+        await Timer(100, unit="ns")
+        waited_us += 0.1
+    checks.expect(seen["fired"] is not None,
+                  "a code whose check result differs from the trim below it is reached")
+    if seen["fired"] is None:
+        loop.stop()
+        checks.finish()
+    await Timer(200, unit="ns")
+    _, code, below, result_code = seen["fired"]
+    after = [(int(calibration.trims.value) >> (6 * b)) & 0x3F for b in range(8)]
+    checks.expect(any(boost != at for boost, at in seen["decide"]),
+                  f"the boost moved on the decision cycle (boost, calibrated code: {seen['decide']})")
+    checks.expect(after == seen["trims"],
+                  f"no trim written when the boost moved at code {code} with result {result_code} "
+                  f"(trims {seen['trims']} before, {after} after)")
+    reached = await loop.wait_state({WAIT_DATA, ACQ, MISSION, FAIL}, 40)
+    checks.expect(reached in (WAIT_DATA, ACQ, MISSION), f"calibration ends after the command (state {reached})")
+    loop.stop()
+    checks.finish()
+

@@ -27,12 +27,42 @@ def run_group(connection, runner, folder, build_dir, names, params):
         connection.close()
 
 
+def model_parameters():
+    """Parameter file of the cases: the typical corner's block runs made by this run.
+
+    A file named in LOGIC_PARAMS is taken instead, for a run outside signoff.
+    """
+    named = os.environ.get("LOGIC_PARAMS")
+    if named and os.environ.get("SIGNOFF_CORNER"):
+        raise ValueError(f"LOGIC_PARAMS ({named}) is set in a signoff run, whose cases must run "
+                         "on the block runs that it makes")
+    if named:
+        path = Path(named)
+        if not path.is_file():
+            raise FileNotFoundError(f"LOGIC_PARAMS names no file: {path}")
+        print(f"model parameters from {path}, named in LOGIC_PARAMS", flush=True)
+        return path
+    from benches import corner
+    from benches.corner_env import Corner
+    try:
+        typical = Corner()
+    except RuntimeError as error:
+        raise RuntimeError(f"{error}; run the bench through signoff (make logic) or name a "
+                           "parameter file in LOGIC_PARAMS") from error
+    if typical.name != "tt":
+        raise ValueError(f"the cases hold the typical corner's margins, not those of {typical.name}")
+    print(f"block runs of the typical corner in {typical.folder}", flush=True)
+    path, _ = corner.block_runs(typical)
+    return Path(path)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params = Path(os.environ.get("LOGIC_PARAMS", ROOT / "tests" / "cases" / "params_tt.json"))
-    if not params.is_file():
-        print(f"missing model parameters {params}", file=sys.stderr)
+    try:
+        params = model_parameters()
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"no model parameters: {error}", file=sys.stderr)
         return 1
 
     # check the groups against the bench's list and the cocotb module

@@ -31,47 +31,50 @@ named in the last column, in the run of `.ci/run` (`signoff run signoff/la.toml`
 benches are those of this tree. The lane trains itself: the logic (rtl/) trains on the
 bit-by-bit model built from the same corner's block runs, at 0 ppm with the model's bits, clocks
 and bulk delay aligned to the transistor deck, and the transistor lane runs on the boost, trim
-and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
+and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. That run took 34.0 minutes and
+221 CPU minutes, over CI's budget of 30 minutes and 200 CPU minutes, and that is listed there too. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, f0b9649 |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, f0b9649 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 1044 mVppd | ff | transistors, LA extracted | lane, f0b9649 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.80 UI | ff | transistors, LA extracted | lane, f0b9649 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 9.96 pJ/bit | tt | transistors, LA extracted | lane, f0b9649 |
-| Model against transistors, eye height at the LA output | at most 20 % | 10.9 % | ff | model and transistors, LA extracted | lane, f0b9649 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, f0b9649 |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 1.2 % | tt | model and transistors, LA extracted | lane_short, f0b9649 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, f0b9649 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.077 UI | ss | model and transistors, LA extracted | lane, f0b9649 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 42.22 us | tt | model | model, f0b9649 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 42.25 us | tt | model | model, f0b9649 |
-| Retraining after a channel swap (stretch) | at most 40 us | 26.83 us | tt | model | model, f0b9649 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -160.2 | ff | model, an estimate | model, f0b9649 |
-| Logic bench failures | 0 | 0 of 21 cases |  | RTL in Icarus | logic, f0b9649 |
-| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, f0b9649 |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, f0b9649 |
-| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, f0b9649 |
-| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, f0b9649 |
-| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, f0b9649 |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, f0b9649 |
-| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, f0b9649 |
-| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, f0b9649 |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, f0b9649 |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, f0b9649 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, f0b9649 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, f0b9649 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, f0b9649 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, f0b9649 |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, f0b9649 |
-| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, f0b9649 |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, f0b9649 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.09 ns | ff | transistors, LA extracted | lane, f0b9649 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, f0b9649 |
-| Logic, detailed-route violations in the stock flow | 0 | 0 |  | routed logic, kit's slow and fast Liberty | flow, f0b9649 |
-| Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.064 ns | slow | routed logic | flow, f0b9649 |
-| Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.068 ns | fast | routed logic | flow, f0b9649 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 287d177 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 287d177 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 1059 mVppd | tt | transistors, LA extracted | lane, 287d177 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.859 UI | ss | transistors, LA extracted | lane, 287d177 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.01 pJ/bit | tt | transistors, LA extracted | lane, 287d177 |
+| Model against transistors, eye height at the LA output | at most 20 % | 7.8 % | ff | model and transistors, LA extracted | lane, 287d177 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, 287d177 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.4 % | tt | model and transistors, LA extracted | lane_short, 287d177 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 287d177 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.053 UI | ff | model and transistors, LA extracted | lane, 287d177 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 28.08 us | ff | model | model, 287d177 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 29.10 us | tt | model | model, 287d177 |
+| Retraining after a channel swap (stretch) | at most 40 us | 17.38 us | ss | model | model, 287d177 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -199.6 | ff | model, an estimate | model, 287d177 |
+| Bathtub width at 1e-12, long channel, each data slicer at 3 sigma of its mismatch runs | at least 0.4 UI | 0.4712 UI | ff | model, an estimate | model, 287d177 |
+| Logic bench failures | 0 | 0 of 24 cases |  | RTL in Icarus | logic, 287d177 |
+| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, 287d177 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, 287d177 |
+| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, 287d177 |
+| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, 287d177 |
+| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, 287d177 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, 287d177 |
+| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, 287d177 |
+| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, 287d177 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 287d177 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 287d177 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, 287d177 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 287d177 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 287d177 |
+| First edge after a code step beyond the step's own move (not met, pending) | at most 8 ps | 50.8 ps | tt | schematic | model, 287d177 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, 287d177 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, 287d177 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, 287d177 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 287d177 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, 287d177 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, 287d177 |
+| Logic, detailed-route violations in the stock flow | 0 | 0 |  | routed logic, kit's slow and fast Liberty | flow, 287d177 |
+| Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.018 ns | slow | routed logic | flow, 287d177 |
+| Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.059 ns | fast | routed logic | flow, 287d177 |
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
@@ -84,7 +87,7 @@ result.
 
 The lane's supply comes through a package model of one bond wire and its pad (1 nH, 0.2 ohm) from
 a source that rises as a raised cosine over 5 ns, and the lane holds its own decap of 170 pF of
-MIM, 146 pF of it behind 3.5 ohm of rppd, which damps the wire's 385 MHz resonance to a Q below 1.
+MIM, 146 pF of it behind 3.5 ohm of rppd, which damps the wire's 385 MHz resonance from a Q of 12 to 0.8 to 1.0.
 The lane benches print the die rail's ripple and lowest value over the compared window and its
 highest value from the rise on; these are project figures, not rows. The interpolator code sweep
 runs on the same package and decap.
@@ -97,10 +100,10 @@ printed by the model bench from its own sweep.
 
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
-The eye above was drawn by the eye part of the transistor sweeps (`python3 -m benches.sweep_lane
---jobs 4 --parts bathtub,eyes --offsets 0 --out build/sweeps --doc build/eyes_doc` on commit
-09bd030) from one lane deck of 32 words from 44 ns at the trained codes, with the package model,
-the decap and the LA chain extracted from its layout. The same run drew the eyes at ss and on the
+The eye above was drawn by the eye part of the transistor sweeps (`make sweeps SWEEP_JOBS=8` on
+commit 99ca14a, whose logic carries a calibration change taken out afterwards, `doc/sweeps.rst`) from one lane deck of 32 words from 72 ns, once the CTLE's output has settled, at
+the trained codes, with the package model, the decap and the LA chain extracted from its layout:
+1096 mVppd and 0.875 UI over 256 bits with 0 errors. The same run drew the eyes at ss and on the
 short channel (`doc/la_eye_*.png`, figures in `doc/sweeps/eyes.csv`).
 `make eye SOURCE=extracted CORNER=tt` draws the same from the last `make lane` run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
@@ -114,7 +117,7 @@ netgen against its schematic (`signoff run signoff/la.toml`).
 
 ![Training trace, long channel, tt, +200 ppm](doc/training_long_tt.png)
 
-The training trace above was drawn by `make training-plot`: the logic trains against the model
+The training trace above was drawn by `make training-plot` on commit 2fcd574: the logic trains against the model
 with the committed tt parameters on the long channel at +200 ppm, through calibration of all
 eight trims, CDR acquisition, the boost search and PRBS lock.
 
@@ -124,15 +127,16 @@ words it assembles are compared with the bits sent. At tt, on commit 71dc64b (be
 model and decap), the long and the short channel each gave 0 errors in 1024 bits, with the logic's
 own PRBS checker locked and counting 0, and pid moving over 3 and 4 codes; on commit 057f985 the
 long channel with the transmitter at +200 ppm gave 0 errors in 1024 bits while pid moved over 9
-codes across the wrap. The records are `doc/sweeps/lane_live_*.csv`. These runs are outside CI,
+codes across the wrap. The records are `doc/sweeps/lane_live_*.csv`. They predate the package
+model, the shorter training and the window from 72 ns, and were not run again. These runs are outside CI,
 and 1024 bits prove no low error rate.
 
 ![Lane logic, routed](doc/logic_layout.png)
 
-The routed logic above was drawn by `make logic-png` from `make flow` on commit c131688, whose
-word logic is pipelined in the free cycle of each word: 122708 um2 of cells at 56 % utilisation,
-routed with no violation, setup met by 0.064 ns at the kit's slow corner and 1.492 ns at the fast,
-and hold by 0.068 ns, with a 5 % derate (`doc/logic.rst`).
+The routed logic above was drawn by `make logic-png` from `make flow` on commit c71143a, whose
+word logic is pipelined in the free cycle of each word: 123836 um2 of cells at 55 % utilisation,
+routed with no violation, setup met by 0.018 ns at the kit's slow corner and 1.509 ns at the fast,
+and hold by 0.059 ns, with a 5 % derate (`doc/logic.rst`).
 
 ## Getting started
 
@@ -172,7 +176,9 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make la-variants` | the LA chain as built, with its negative capacitance out, with its active feedback out and with both, and each cell's feedback loop broken for its loop gain and phase margin, at tt, ss, ff, ss_cold and ff_hot_low, on the schematic, outside CI |
 | `make rtl` | synthesis of the logic to the kit's standard cells with Yosys, failing on a latch, a multiple driver or a warning |
 | `make train CHANNEL=short\|long` | the logic's sequencer against the model at tt (`tests/cases/params_tt.json`), at +200 and -200 ppm, printing the codes found and the training time |
-| `make logic` | the logic bench (cocotb on Icarus), every case, in four Icarus runs side by side on one build |
+| `make logic` | the logic bench through signoff at tt: the typical corner's block runs, then every case (cocotb on Icarus) in four Icarus runs side by side on one build |
+| `make startup CORNER=tt` | the lane bench's deck on the short channel from 0 to 100 ns with the bias lines, the offset DAC, the common modes and the CTLE and LA outputs saved, and the time each comes within 1 % and 0.2 % of its final value (`STARTUP_CHANNEL=long`, `STARTUP_CODES="boost offset pid pie"`, `STARTUP_STOP_NS`), outside CI, about 5 CPU minutes |
+| `make bathtub-plot` | the model's bathtub on the long channel with each data slicer's offset at 3 sigma of its corner's own 20 mismatch runs, at tt, ss and ff one after another, into `doc/sweeps/bathtub_offsets.csv` and `doc/bathtub_model.png`, outside CI |
 | `make training-plot` | a training at tt on the long channel, and its trace as `doc/training_long_tt.png` |
 | `make flow` | the logic through the kit's stock OpenROAD flow to detailed routing, then OpenSTA at the slow and fast corners with a 5 % derate, in `build/flow/` (the flow bench of `signoff/lane.toml` runs the same script) |
 | `make logic-png` | the picture of the routed logic, `doc/logic_layout.png`, from the last `make flow` (or `LOGIC_RESULTS=`) |
