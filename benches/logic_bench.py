@@ -11,17 +11,15 @@ CASES = ["train_long_plus", "train_long_minus", "train_long_zero", "train_short_
          "idle_noise_loss", "retrain_in_calibration", "retrain_during_trim",
          "trim_kept_for_its_code", "track_plus_300", "track_minus_300"]
 
-# Four Icarus runs side by side. The split is fixed and balanced by each case's run time with
-# the four groups sharing two cores.
+# Six Icarus runs side by side. The split is fixed and balanced by each case's run time on the
+# model and again with the phase detector's votes swapped, where most cases run to their limits.
 GROUPS = [
-    ["retrain", "idle_noise_loss", "train_short_minus", "cal_out_of_range", "reset_outputs",
-     "track_plus_300"],
-    ["steady_zero", "train_long_plus", "idle_then_late_far_end", "error_count",
-     "track_minus_300"],
-    ["zeros_during_search", "train_long_minus", "payload_and_prbs31", "trim_reload",
-     "retrain_during_trim", "trim_kept_for_its_code"],
-    ["train_short_plus", "watchdog_after_retrain", "cal_live_data", "train_long_zero",
-     "retrain_bound", "no_word_clock", "retrain_in_calibration"],
+    ["train_short_minus", "track_minus_300", "watchdog_after_retrain", "reset_outputs"],
+    ["retrain", "idle_noise_loss", "trim_reload", "no_word_clock"],
+    ["train_long_plus", "track_plus_300", "retrain_during_trim", "trim_kept_for_its_code"],
+    ["train_long_zero", "train_short_plus", "idle_then_late_far_end", "cal_out_of_range"],
+    ["retrain_in_calibration", "train_long_minus", "zeros_during_search", "retrain_bound"],
+    ["steady_zero", "payload_and_prbs31", "error_count", "cal_live_data"],
 ]
 
 

@@ -16,12 +16,17 @@ def passing(group):
     return [(name, True, None) for name in group]
 
 
+def holding(name):
+    """Index of the group that runs a case."""
+    return next(number for number, group in enumerate(GROUPS) if name in group)
+
+
 def test_every_case_in_exactly_one_group():
     check_groups(GROUPS, CASES)
     names = [name for group in GROUPS for name in group]
     assert sorted(names) == sorted(CASES)
     assert len(names) == len(set(names)) == 24
-    assert len(GROUPS) == 4
+    assert len(GROUPS) == 6
 
 
 def test_bench_list_matches_the_cocotb_module():
@@ -30,7 +35,7 @@ def test_bench_list_matches_the_cocotb_module():
 
 def test_group_lists_with_a_case_missing_repeated_or_unknown_fail():
     short = [list(group) for group in GROUPS]
-    short[2].remove("payload_and_prbs31")
+    short[holding("payload_and_prbs31")].remove("payload_and_prbs31")
     with pytest.raises(ValueError, match="in no group: payload_and_prbs31"):
         check_groups(short, CASES)
     twice = [list(group) for group in GROUPS]
@@ -64,22 +69,26 @@ def test_merge_prints_in_bench_order_from_any_result_order():
 
 def test_merge_fails_on_a_missing_case():
     group_results = [passing(group) for group in GROUPS]
-    group_results[1] = [result for result in group_results[1] if result[0] != "steady_zero"]
-    with pytest.raises(ValueError, match="group 2: no result for steady_zero"):
+    number = holding("steady_zero")
+    group_results[number] = [result for result in group_results[number]
+                             if result[0] != "steady_zero"]
+    with pytest.raises(ValueError, match=f"group {number + 1}: no result for steady_zero"):
         merge(CASES, GROUPS, group_results)
 
 
 def test_merge_fails_on_a_duplicated_case():
     group_results = [passing(group) for group in GROUPS]
-    group_results[0].append(("retrain", True, None))
-    with pytest.raises(ValueError, match="group 1: run more than once: retrain"):
+    number = holding("retrain")
+    group_results[number].append(("retrain", True, None))
+    with pytest.raises(ValueError, match=f"group {number + 1}: run more than once: retrain"):
         merge(CASES, GROUPS, group_results)
 
 
 def test_merge_fails_on_a_case_run_in_two_groups():
     group_results = [passing(group) for group in GROUPS]
-    group_results[3].append(("retrain", True, None))
-    with pytest.raises(ValueError, match="group 4: not of this group: retrain"):
+    number = (holding("retrain") + 1) % len(GROUPS)
+    group_results[number].append(("retrain", True, None))
+    with pytest.raises(ValueError, match=f"group {number + 1}: not of this group: retrain"):
         merge(CASES, GROUPS, group_results)
 
 
@@ -88,7 +97,7 @@ def test_merge_fails_on_an_empty_or_lost_group():
     group_results[2] = []
     with pytest.raises(ValueError, match="group 3: no result"):
         merge(CASES, GROUPS, group_results)
-    with pytest.raises(ValueError, match="3 group results for 4 groups"):
+    with pytest.raises(ValueError, match=f"3 group results for {len(GROUPS)} groups"):
         merge(CASES, GROUPS, group_results[:3])
 
 
