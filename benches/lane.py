@@ -13,7 +13,7 @@ SETTLE = 8e-9
 # The CTLE stages' own tail lines (vbl) are the slowest bias lines after the supply ramp, and the
 # CTLE output envelope follows them. On the short channel the envelope comes within 1 % of its
 # final value at 53.4 ns at tt, 70.4 ns at ss and 47.3 ns at ff (make startup CORNER=C
-# STARTUP_STOP_NS=100 on commit 9606a0a); the window starts at the slowest, rounded up to a word.
+# STARTUP_STOP_NS=100 on commit e724275); the window starts at the slowest, rounded up to a word.
 CTLE_SETTLED = 72e-9
 COMPARE_WORDS = 32
 LANE_PIECES = 1

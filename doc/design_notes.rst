@@ -3,6 +3,9 @@ Design notes
 
 Each entry records a design that did not work on the way, its cause and its fix.
 
+Commits named here between e05c6de and e724275 were folded into commit e724275 and are not in
+the repository's history. Their figures are given as those runs printed them.
+
 Channels
 --------
 
@@ -1511,7 +1514,8 @@ Compared window before the lane had settled
 
    A 60 ns run cannot give a settling time later than 52 ns, the start of its last 8 ns, and the
    first window start of 52 ns was set from those runs. The same command to 100 ns (``make startup
-   CORNER=C STARTUP_STOP_NS=100`` on commit 9606a0a) gives these 1 % and 0.2 % times. The tail
+   CORNER=C STARTUP_STOP_NS=100`` on commit 9606a0a, and again on e724275 with the same times)
+   gives these 1 % and 0.2 % times. The tail
    lines are within 1 % by 50.3 ns at every corner. The CTLE envelope at ss is still 2.5 % below
    its final value at 52 ns, 1.0 to 1.2 % below it from 60 to 70 ns, and within 1 % from 70.4 ns.
    The LA envelope's own spread over the last 8 ns is 0.7 to 1.0 %, as wide as its 1 % band, so

@@ -511,7 +511,7 @@ pi_step_excess still fails and crossed_offset stays on the pending list.
        envelope last, within 1 % at 47.3 ns at tt and ff and at 50.9 ns at ss, behind the
        CTLE's tail gate lines vbl1 and vbl2 (39.0 and 39.4 ns at tt, 45.7 and 46.7 ns at ss,
        34.4 and 35.5 ns at ff). A 60 ns run cannot tell a time past 52 ns, and the same runs
-       to 100 ns (commit 9606a0a) put the CTLE envelope within 1 % at 53.4 ns at tt, 70.4 ns
+       to 100 ns (commits 9606a0a and e724275) put the CTLE envelope within 1 % at 53.4 ns at tt, 70.4 ns
        at ss and 47.3 ns at ff, with the tail lines within 1 % by 50.3 ns. The window now
        starts at the later of the channel's delay plus 8 ns and 72 ns. The long channel's line
        starts at 0 V in the deck, and its common mode settles last there. That stays on the

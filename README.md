@@ -76,6 +76,10 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 | Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.018 ns | slow | routed logic | flow, 287d177 |
 | Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.059 ns | fast | routed logic | flow, 287d177 |
 
+Commits named in this guide and in `doc/` between e05c6de and e724275 (287d177 and 99ca14a among
+them) were folded into commit e724275 and are not in the repository's history. Their figures are
+given as those runs printed them.
+
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
 limits on its static curve from a DC block run. The crossed corners, among them the whole lane at ss_cold, are in `doc/corners.rst`.
