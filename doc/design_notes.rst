@@ -1411,15 +1411,17 @@ ctle              3              0.2          AC at eight codes and twelve opera
 la                3              0.2          AC, 486 operating points and a 6 ns transient
 offset            60             0.3          two searches and the flip brackets at two codes
 slicer_offset     20             0.05         one slicer, its flip bisected
-logic             1              9.2          block runs of tt, 24 cases in four groups
+logic             1              9.2          block runs of tt, 24 cases
 model             3              10.9         code sweep 6.9 (two pieces), six trainings, rest
 lane              3              16.5         block runs and sweep 7.5, training, deck 8.4
 lane_short        1              16.8         as lane, on the short channel
 ================= ============== ============ ===================================================
 
 The model figure was timed before the model bench took the step excess of the code sweep
-(commit ef745dd) and its 20 slicer mismatch runs with the bathtub at 3 sigma (commit f4b649b),
-and it was not timed again.
+(commit ef745dd) and its 20 slicer mismatch runs with the bathtub at 3 sigma (commit f4b649b).
+On the tree of commit e724275, ``signoff sim signoff/lane.toml BENCH --corner tt`` under
+``/usr/bin/time`` gave 5.8 CPU minutes for the model bench and 11.8 for the lane bench (its LA from the schematic), with
+the two side by side, and 8.0 for the offset bench's 20 samples beside two lane decks.
 
 The clean-clone CI run of 4727694 (words from 52 ns) passed in 28.7 minutes and 184 CPU minutes,
 with the lane benches at 808 to 895 s, the model benches at 289 to 326 s, and the logic and flow
@@ -1428,7 +1430,20 @@ of 287d177, with the words from 72 ns and two more minutes of tests, passed in 3
 221 CPU minutes (13107 s of user and 171 s of system time), over CI's 30 minutes and 200 CPU
 minutes; the rows took 24.4 minutes and the faults 7.1. The run of 965184a, with the same
 benches, showed the whole machine slower than in the run of 4727694: its model benches, which the
-window does not touch, took 354 to 404 s. The item is on the pending list.
+window does not touch, took 354 to 404 s.
+
+Signoff had started the lane benches after the model benches and the offset samples, and the
+logic and flow benches last, so the rows ended with the flow about 24 minutes in. The lane
+configuration now lists its benches longest first, and the lane benches start with the rows,
+while the logic and flow benches still start after the offset and slicer samples, 12.0 minutes
+in. The planted fault in the phase detector's votes reruns the whole logic bench, whose cases
+then mostly run to their limits (440 s of case time, four groups of about 110 s), and this was
+the last fault to end. Its 24 cases now run in six groups balanced on their run times with and
+without that fault. ``signoff run signoff/lane.toml`` under ``/usr/bin/time`` on commit 3ea2eac,
+on this project's quiet 8-core machine, took 23.8 minutes and 167 CPU minutes (9959 s of user
+and 81 s of system time): rows 1111 s, with the lane benches at 807 to 875 s, the model benches
+at 257 to 297 s, the logic bench at 205 s and the flow at 387 s, ending the rows at 18.5 minutes,
+and faults 317 s, with the logic fault at 230 s. The figures were those of the run of 287d177.
 
 Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a

@@ -594,7 +594,8 @@ because in CI it starts late and its detailed route ran alone at the end for abo
 On a quiet machine ``make flow`` then took 305 s of wall time and 20 CPU minutes, with the same
 slack (0.018 ns setup at the slow corner, 0.059 ns hold at the fast) and no violation. That
 run was made on the tree of commit 4727694 before it was committed, whose logic and flow script
-are those of c71143a with the thread count raised to eight.
+are those of c71143a with the thread count raised to eight. ``make flow`` on commit e79406f gave
+the same slack and no violation in 261 s of wall time and 17.4 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -626,7 +627,7 @@ the word clock).
    :width: 50 %
 
 The picture was drawn by ``make logic-png LOGIC_RESULTS=build/flow/results/ihp-sg13g2/rx_logic/base``
-from ``make flow`` on commit c71143a: the power ring and the Metal5 stripes of the stock grid, and the
+from ``make flow`` on commit c71143a, and drawn again unchanged from ``make flow`` on e79406f: the power ring and the Metal5 stripes of the stock grid, and the
 routing on Metal2 and Metal3.
 
 Training on the model
@@ -889,13 +890,14 @@ that the rows are never judged on a stored file. The training cases require a ma
 on the long channel, which was read from the scan at 0 ppm on the parameters of ``make params``
 (``tests/cases/params_tt.json``). Block runs that give narrower margins fail those cases.
 
-The logic is compiled once, and the cases run in four fixed groups side by side, each an Icarus
-run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group4`` of the run folder.
+The logic is compiled once, and the cases run in six fixed groups side by side, each an Icarus
+run with its own ``results.xml`` and ``sim.log`` in ``group1`` to ``group6`` of the run folder.
 Each group selects its cases by their whole names. A group that crashes or writes no results,
 or a case that is missing or run twice, fails the bench. On commit 2fcd574 the whole bench,
 block runs and 24 cases, took 3.5 minutes of wall time and 9.2 CPU minutes
 (``signoff sim signoff/lane.toml logic --corner tt`` under ``/usr/bin/time``, one run on a
-machine shared with other runs), and it printed ``cases = 24`` and ``failures = 0``.
+machine shared with other runs), and it printed ``cases = 24`` and ``failures = 0``. With
+the six groups it took 205 s in the sign-off run of commit 3ea2eac, beside the flow.
 
 .. list-table::
    :header-rows: 1

@@ -121,7 +121,8 @@ netgen against its schematic (`signoff run signoff/la.toml`).
 
 ![Training trace, long channel, tt, +200 ppm](doc/training_long_tt.png)
 
-The training trace above was drawn by `make training-plot` on commit 2fcd574: the logic trains against the model
+The training trace above was drawn by `make training-plot` on commit 2fcd574, and again unchanged
+on commit e79406f: the logic trains against the model
 with the committed tt parameters on the long channel at +200 ppm, through calibration of all
 eight trims, CDR acquisition, the boost search and PRBS lock.
 
@@ -137,7 +138,8 @@ and 1024 bits prove no low error rate.
 
 ![Lane logic, routed](doc/logic_layout.png)
 
-The routed logic above was drawn by `make logic-png` from `make flow` on commit c71143a, whose
+The routed logic above was drawn by `make logic-png` from `make flow` on commit c71143a, and again
+unchanged on commit e79406f, whose
 word logic is pipelined in the free cycle of each word: 123836 um2 of cells at 55 % utilisation,
 routed with no violation, setup met by 0.018 ns at the kit's slow corner and 1.509 ns at the fast,
 and hold by 0.059 ns, with a 5 % derate (`doc/logic.rst`).
