@@ -123,7 +123,7 @@ Sigma (mV)                           14.58     15.56     14.07
 ===================================  ========  ========  ========
 
 The figures are from the model bench's mismatch runs in ``make bathtub-plot`` at 2274626 (the
-same sigmas at 99ca14a). Seeds
+same sigmas at 99ca14a and e79406f). Seeds
 1 and 2 at ff give the same offsets as signoff's slicer_offset run at ff (-3.442 and
 +31.177 mV), and 20 seeds at tt give its 14.6 mV.
 
@@ -279,53 +279,54 @@ and centre at either sign, the chosen signs and the joint width before the figur
 =========================  ===============  ===============  ===============
 Model bathtub, long        tt               ss               ff
 =========================  ===============  ===============  ===============
-Boost code, pid            5, 61            5, 52            5, 1
+Boost code, pid            5, 60            5, 52            5, 0
 Offset at 3 sigma (mV)     43.7             46.7             42.2
 Worse signs d0, d1         -, -             -, -             -, -
-d0 width, centre (UI)      0.506, -0.085    0.503, -0.078    0.500, -0.056
-d1 width, centre (UI)      0.506, -0.071    0.503, -0.052    0.500, -0.019
-Joint width (UI)           0.4967           0.4814           0.4684
+d0 width, centre (UI)      0.506, -0.058    0.503, -0.078    0.500, -0.018
+d1 width, centre (UI)      0.506, -0.043    0.503, -0.052    0.500, +0.016
+Joint width (UI)           0.4950           0.4814           0.4712
 =========================  ===============  ===============  ===============
 
-The figures are from ``make bathtub-plot`` at 99ca14a (whose logic carries the settle-word fix
-that was taken out afterwards), which runs the block runs, the training
+The figures are from ``make bathtub-plot`` at e79406f, which runs the block runs, the training
 at 0 ppm and the mismatch runs of the model bench at each corner and writes
 ``doc/sweeps/bathtub_offsets.csv`` and the plot ``doc/bathtub_model.png``. The model bench in
-the clean-clone CI runs of 4727694 and 287d177 printed 0.495, 0.4814 and 0.4712 UI. The sign barely matters:
+the clean-clone CI runs of 4727694 and 287d177 printed the same joint widths. The run at 99ca14a,
+whose logic carried a settle-word change that was taken out afterwards, trained pid 61 at tt and 1
+at ff and gave 0.4967 and 0.4684 UI there. The sign barely matters:
 +3 sigma gives each slicer about 0.007 UI more than -3 sigma, because the LA's static curve is
 not quite odd.
 
 The closure from 1 UI splits as below. Each term is the loss of the mean width of d0 and d1 as it
 is added to the ones above it, and the last is the joint bathtub's loss against that mean.
 ``python3 -m benches.bathtub_study`` prints it from the runs of ``make bathtub-plot`` (here those
-of 99ca14a).
+of e79406f).
 
 ==================================================  =======  =======  =======
 Closure at 1e-12 (UI)                               tt       ss       ff
 ==================================================  =======  =======  =======
-ISI, no noise and no jitter                         0.229    0.232    0.234
+ISI, no noise and no jitter                         0.230    0.232    0.234
 Random jitter, 0.02 UI rms                          0.256    0.256    0.256
-Input noise, 1 mV rms at the pads                   0.007    0.005    0.006
+Input noise, 1 mV rms at the pads                   0.005    0.005    0.006
 Offsets at 3 sigma, worse signs                     0.003    0.004    0.003
-d0 and d1 instants apart                            0.009    0.022    0.032
-Joint width                                         0.497    0.481    0.468
+d0 and d1 instants apart                            0.011    0.022    0.029
+Joint width                                         0.495    0.481    0.471
 ==================================================  =======  =======  =======
 
 The jitter costs 0.256 UI rather than the 2 x 6.94 x 0.02 = 0.278 UI of a clean eye, because
 only the few PRBS7 patterns that set each ISI edge stand that close to it. The input noise is
 2.6 to 3.0 mV rms at the LA input, against edges of the worst ISI pattern that cross at 570 to
 790 mV/UI. On its own it would close about 2 x 7 x 2.8 / 600 = 0.065 UI, but next to the jitter
-it adds only 0.005 to 0.007 UI. An offset of 44 mV at the slicer is about 1.8 mV at the LA
+it adds only 0.005 to 0.006 UI. An offset of 44 mV at the slicer is about 1.8 mV at the LA
 input, taken through the LA chain's small-signal gain at ss, 27.7 dB or x24 (la bench, clean-clone
 CI run of f0b9649). Against those edges it moves each crossing by 0.002 to 0.003 UI, and next to
 the jitter the offsets cost 0.003 to 0.004 UI.
 
 The widest term after ISI and jitter is the data slicers' instants. d1 samples on clkdb, which
-the data interpolator puts 18.2 ps less than half a period after clkd at pid 1 at ff (6.7 ps at
-tt, 13.0 ps at ss), so d1's eye centre sits 0.036 UI from d0's and the joint bathtub is 0.032
+the data interpolator puts 16.6 ps less than half a period after clkd at pid 0 at ff (7.6 ps at
+tt, 13.0 ps at ss), so d1's eye centre sits 0.033 UI from d0's and the joint bathtub is 0.029
 UI narrower than the mean of the two. With the data clock at even duty the ff width would be
-0.500 UI. The training picks boost 5 at every corner; at ff boost 4 would give 0.372 UI, which
-is the 0.370 UI that the longer training of 2274626 picked (Design notes, Bathtub at ff under
+0.500 UI. The training picks boost 5 at every corner; at ff boost 4 would give 0.375 UI, near
+the 0.370 UI that the longer training of 2274626 picked (Design notes, Bathtub at ff under
 0.4 UI).
 
 Failures and fixes
