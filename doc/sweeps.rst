@@ -108,36 +108,38 @@ and CPU time are written to ``build/sweeps/jobs.csv``, and the sweep prints its 
 
 The whole sweep (``make sweeps SWEEP_JOBS=8`` on commit 99ca14a, whose compared words begin at
 72 ns) took 78.9 minutes and 472.5 CPU minutes for its 65 transistor runs on 8 slots, after
-the model's sweep. The uncommitted changes that its CSV files name are the model sweep's own
-result files, written in the same tree before the transistor runs began.
+the model's sweep. The same command on commit e79406f took 58.6 minutes in all, the model's
+sweep about 11 minutes of it with ``make bathtub-plot`` beside it, and 47.6 minutes and 343.8
+CPU minutes for the 65 transistor runs. The uncommitted changes that the transistor sweep's CSV
+files name are the model sweep's and the bathtub plot's own result files, written in the same
+tree before the transistor runs began.
 
 Results
 -------
 
-The results are those of ``make sweeps SWEEP_JOBS=8`` on commit 99ca14a. Its logic carries the
-offset calibration's settle-word fix, which was taken out again afterwards (Design notes,
-Settle word sampled on the old code), so the trainings of the sweep are those of that logic and
-were not run again without it. Every point of the
-transistor bathtub is error-free from -12 to +12 codes at ss, and from -12 to +11 codes at tt,
-with 3 errors in 40 bits at +12. One code is 1/32 UI, so the error-free span is 0.72 UI at tt
-and at least 0.75 UI at ss, where the sweep's own range bounds it. The four PRBS31 pieces gave 0
+The results are those of ``make sweeps SWEEP_JOBS=8`` on commit e79406f. Every point of the
+transistor bathtub is error-free from -12 to +12 codes at tt and at ss. One code is 1/32 UI, so
+the error-free span is at least 0.75 UI at both corners, where the sweep's own range bounds it.
+The run on commit 99ca14a, whose logic carried a settle-word change of the offset calibration
+that was taken out afterwards (Design notes, Settle word sampled on the old code), trained pid 61
+at tt and had 3 errors in 40 bits at +12 there. The four PRBS31 pieces gave 0
 errors in 2016 bits. Over the 100 offset samples at tt the offset before trim has a mean of
 -0.13 mV and a sigma of 8.42 mV, and the largest residual after trim is 1.85 mV, under the 2 mV
 of the specification in every sample.
 
 At the crossed corners ff_hot_low, ss_bcs, ff_wcs and ss_high the lane gave 0 errors in 256 bits
-each, with eye heights of 940 to 1195 mVppd and widths of 0.77 to 0.88 UI, and the model's LA
-eye within 3.8 to 7.4 % of the transistors'. The run at ss_cold failed in its interpolator code
+each, with eye heights of 941 to 1250 mVppd and widths of 0.77 to 0.88 UI, and the model's LA
+eye within 2.6 to 7.1 % of the transistors'. The run at ss_cold failed in its interpolator code
 sweep: the start-up code does not stand still over the three clkd edges before the first code
 step, because through the package clke at ss_cold drifts up to 50 ns. That run is listed in
 ``signoff/pending``.
 
 The LA eyes at tt and ss on both channels (``doc/la_eye_*.png``, ``doc/sweeps/eyes.csv``) come from
-the bathtub's zero-offset runs and from lane_short runs of the same sweep: 1096 and 1072 mVppd
-and 0.875 and 0.859 UI on the long channel, 1087 and 1099 mVppd and 0.969 and 0.922 UI on the
+the bathtub's zero-offset runs and from lane_short runs of the same sweep: 1059 and 1072 mVppd
+and 0.875 and 0.859 UI on the long channel, 1087 and 1125 mVppd and 0.969 and 0.922 UI on the
 short channel, each over 256 bits with 0 errors. The model's sweep trained the logic 40 times
-at each corner and channel (seeds 1 to 20 at +200 and -200 ppm) and locked every time, in 27.3
-to 29.4 us.
+at each corner and channel (seeds 1 to 20 at +200 and -200 ppm) and locked every time, in 27.1
+to 29.2 us.
 
 A smaller run
 -------------

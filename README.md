@@ -105,9 +105,9 @@ printed by the model bench from its own sweep.
 ![LA output eye, long channel, tt](doc/la_eye_long_tt.png)
 
 The eye above was drawn by the eye part of the transistor sweeps (`make sweeps SWEEP_JOBS=8` on
-commit 99ca14a, whose logic carries a calibration change taken out afterwards, `doc/sweeps.rst`) from one lane deck of 32 words from 72 ns, once the CTLE's output has settled, at
+commit e79406f, `doc/sweeps.rst`) from one lane deck of 32 words from 72 ns, once the CTLE's output has settled, at
 the trained codes, with the package model, the decap and the LA chain extracted from its layout:
-1096 mVppd and 0.875 UI over 256 bits with 0 errors. The same run drew the eyes at ss and on the
+1059 mVppd and 0.875 UI over 256 bits with 0 errors. The same run drew the eyes at ss and on the
 short channel (`doc/la_eye_*.png`, figures in `doc/sweeps/eyes.csv`).
 `make eye SOURCE=extracted CORNER=tt` draws the same from the last `make lane` run. The channel loss plot
 (`doc/channel_loss.png`) is drawn by `make plots`.
