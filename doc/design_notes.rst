@@ -1443,7 +1443,10 @@ without that fault. ``signoff run signoff/lane.toml`` under ``/usr/bin/time`` on
 on this project's quiet 8-core machine, took 23.8 minutes and 167 CPU minutes (9959 s of user
 and 81 s of system time): rows 1111 s, with the lane benches at 807 to 875 s, the model benches
 at 257 to 297 s, the logic bench at 205 s and the flow at 387 s, ending the rows at 18.5 minutes,
-and faults 317 s, with the logic fault at 230 s. The figures were those of the run of 287d177.
+and faults 317 s, with the logic fault at 230 s. The figures were those of the run of 287d177. The
+clean-clone CI run of 6253be8 (``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time``) then
+passed in 23.8 minutes and 156 CPU minutes (9250 s of user and 121 s of system time), within CI's
+30 minutes and 200 CPU minutes, with 533 tests in 96 s, rows in 1028 s and faults in 290 s.
 
 Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a

@@ -290,7 +290,7 @@ Joint width (UI)           0.4950           0.4814           0.4712
 The figures are from ``make bathtub-plot`` at e79406f, which runs the block runs, the training
 at 0 ppm and the mismatch runs of the model bench at each corner and writes
 ``doc/sweeps/bathtub_offsets.csv`` and the plot ``doc/bathtub_model.png``. The model bench in
-the clean-clone CI runs of 4727694 and 287d177 printed the same joint widths. The run at 99ca14a,
+the clean-clone CI runs of 4727694, 287d177 and 6253be8 printed the same joint widths. The run at 99ca14a,
 whose logic carried a settle-word change that was taken out afterwards, trained pid 61 at tt and 1
 at ff and gave 0.4967 and 0.4684 UI there. The sign barely matters:
 +3 sigma gives each slicer about 0.007 UI more than -3 sigma, because the LA's static curve is

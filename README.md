@@ -31,50 +31,50 @@ named in the last column, in the run of `.ci/run` (`signoff run signoff/la.toml`
 benches are those of this tree. The lane trains itself: the logic (rtl/) trains on the
 bit-by-bit model built from the same corner's block runs, at 0 ppm with the model's bits, clocks
 and bulk delay aligned to the transistor deck, and the transistor lane runs on the boost, trim
-and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. That run took 34.0 minutes and
-221 CPU minutes, over CI's budget of 30 minutes and 200 CPU minutes, and that is listed there too. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
+and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. That run took 23.8 minutes and
+156 CPU minutes, within CI's budget of 30 minutes and 200 CPU minutes. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 287d177 |
-| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 287d177 |
-| Eye height at the LA output, long channel | at least 150 mVppd | 1059 mVppd | tt | transistors, LA extracted | lane, 287d177 |
-| Eye width at the LA output, long channel | at least 0.5 UI | 0.859 UI | ss | transistors, LA extracted | lane, 287d177 |
-| Lane energy on the analog supply | at most 30 pJ/bit | 10.01 pJ/bit | tt | transistors, LA extracted | lane, 287d177 |
-| Model against transistors, eye height at the LA output | at most 20 % | 7.8 % | ff | model and transistors, LA extracted | lane, 287d177 |
-| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, 287d177 |
-| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.4 % | tt | model and transistors, LA extracted | lane_short, 287d177 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 287d177 |
-| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.053 UI | ff | model and transistors, LA extracted | lane, 287d177 |
-| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 28.08 us | ff | model | model, 287d177 |
-| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 29.10 us | tt | model | model, 287d177 |
-| Retraining after a channel swap (stretch) | at most 40 us | 17.38 us | ss | model | model, 287d177 |
-| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -199.6 | ff | model, an estimate | model, 287d177 |
-| Bathtub width at 1e-12, long channel, each data slicer at 3 sigma of its mismatch runs | at least 0.4 UI | 0.4712 UI | ff | model, an estimate | model, 287d177 |
-| Logic bench failures | 0 | 0 of 24 cases |  | RTL in Icarus | logic, 287d177 |
-| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, 287d177 |
-| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, 287d177 |
-| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, 287d177 |
-| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, 287d177 |
-| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, 287d177 |
-| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, 287d177 |
-| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, 287d177 |
-| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, 287d177 |
-| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 287d177 |
-| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 287d177 |
-| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, 287d177 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 287d177 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 287d177 |
-| First edge after a code step beyond the step's own move (not met, pending) | at most 8 ps | 50.8 ps | tt | schematic | model, 287d177 |
-| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, 287d177 |
-| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, 287d177 |
-| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, 287d177 |
-| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 287d177 |
-| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, 287d177 |
-| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, 287d177 |
-| Logic, detailed-route violations in the stock flow | 0 | 0 |  | routed logic, kit's slow and fast Liberty | flow, 287d177 |
-| Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.018 ns | slow | routed logic | flow, 287d177 |
-| Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.059 ns | fast | routed logic | flow, 287d177 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 6253be8 |
+| PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 6253be8 |
+| Eye height at the LA output, long channel | at least 150 mVppd | 1059 mVppd | tt | transistors, LA extracted | lane, 6253be8 |
+| Eye width at the LA output, long channel | at least 0.5 UI | 0.859 UI | ss | transistors, LA extracted | lane, 6253be8 |
+| Lane energy on the analog supply | at most 30 pJ/bit | 10.01 pJ/bit | tt | transistors, LA extracted | lane, 6253be8 |
+| Model against transistors, eye height at the LA output | at most 20 % | 7.8 % | ff | model and transistors, LA extracted | lane, 6253be8 |
+| Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, 6253be8 |
+| Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.4 % | tt | model and transistors, LA extracted | lane_short, 6253be8 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 6253be8 |
+| Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.053 UI | ff | model and transistors, LA extracted | lane, 6253be8 |
+| Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 28.08 us | ff | model | model, 6253be8 |
+| Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 29.10 us | tt | model | model, 6253be8 |
+| Retraining after a channel swap (stretch) | at most 40 us | 17.38 us | ss | model | model, 6253be8 |
+| BER estimate, long channel, 1 mV rms and 0.02 UI rms (stretch) | log10 at most -12 | log10 -199.6 | ff | model, an estimate | model, 6253be8 |
+| Bathtub width at 1e-12, long channel, each data slicer at 3 sigma of its mismatch runs | at least 0.4 UI | 0.4712 UI | ff | model, an estimate | model, 6253be8 |
+| Logic bench failures | 0 | 0 of 24 cases |  | RTL in Icarus | logic, 6253be8 |
+| LA gain | at least 20 dB | 27.7 dB | ss | extracted | la, 6253be8 |
+| LA -3 dB bandwidth | at least 1.6 GHz | 2.07 GHz | ss | extracted | la, 6253be8 |
+| LA -3 dB bandwidth, the chain alone into the slicers (signoff/la.toml) | at least 1.6 GHz | 2.11 GHz | ss | extracted | la of signoff/la.toml, 6253be8 |
+| LA peaking | at most 1.5 dB | 0.30 dB | ff | extracted | la, 6253be8 |
+| LA limited swing | at least 300 mVppd | 908 mVppd | ss | extracted | la, 6253be8 |
+| LA margin above saturation, tails and feedback and negative-capacitance pairs (project row) | at least 50 mV | 79.0 mV | ss | extracted (node voltages), with saturation replicas | la, 6253be8 |
+| CTLE boost, lowest code | at most 3 dB | 0.63 dB | ss | schematic | ctle, 6253be8 |
+| CTLE boost, highest code | at least 12 dB | 16.7 dB | ff | schematic | ctle, 6253be8 |
+| CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 6253be8 |
+| CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 6253be8 |
+| Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, 6253be8 |
+| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 6253be8 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 6253be8 |
+| First edge after a code step beyond the step's own move (not met, pending) | at most 8 ps | 50.8 ps | tt | schematic | model, 6253be8 |
+| Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, 6253be8 |
+| Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, 6253be8 |
+| Offset before trim at the LA input, sigma (stretch) | reported | 6.1 to 7.1 mV | every corner | LA extracted | offset, 6253be8 |
+| Slicer input offset, sigma, 20 mismatch samples (stretch) | reported | 14.6 mV | tt | schematic | slicer_offset, 6253be8 |
+| Demux lines to clk250 rising edge, setup | at least 1 ns | 2.08 ns | ff | transistors, LA extracted | lane, 6253be8 |
+| Demux lines to clk250 rising edge, hold | at least 1 ns | 1.84 ns | ss | transistors, LA extracted | lane, 6253be8 |
+| Logic, detailed-route violations in the stock flow | 0 | 0 |  | routed logic, kit's slow and fast Liberty | flow, 6253be8 |
+| Logic, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.018 ns | slow | routed logic | flow, 6253be8 |
+| Logic, worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.059 ns | fast | routed logic | flow, 6253be8 |
 
 Commits named in this guide and in `doc/` between e05c6de and e724275 (287d177 and 99ca14a among
 them) were folded into commit e724275 and are not in the repository's history. Their figures are
