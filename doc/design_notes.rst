@@ -1420,8 +1420,9 @@ lane_short        1              16.8         as lane, on the short channel
 The model figure was timed before the model bench took the step excess of the code sweep
 (commit ef745dd) and its 20 slicer mismatch runs with the bathtub at 3 sigma (commit f4b649b).
 On the tree of commit e724275, ``signoff sim signoff/lane.toml BENCH --corner tt`` under
-``/usr/bin/time`` gave 5.8 CPU minutes for the model bench and 11.8 for the lane bench (its LA from the schematic), with
-the two side by side, and 8.0 for the offset bench's 20 samples beside two lane decks.
+``/usr/bin/time`` gave 5.8 CPU minutes for the model bench and 11.8 for the lane bench (its LA
+from the schematic), with the two side by side, and 8.0 for the offset bench's 20 samples beside
+two lane decks.
 
 The clean-clone CI run of 4727694 (words from 52 ns) passed in 28.7 minutes and 184 CPU minutes,
 with the lane benches at 808 to 895 s, the model benches at 289 to 326 s, and the logic and flow
@@ -1432,21 +1433,21 @@ minutes; the rows took 24.4 minutes and the faults 7.1. The run of 965184a, with
 benches, showed the whole machine slower than in the run of 4727694: its model benches, which the
 window does not touch, took 354 to 404 s.
 
-Signoff had started the lane benches after the model benches and the offset samples, and the
-logic and flow benches last, so the rows ended with the flow about 24 minutes in. The lane
-configuration now lists its benches longest first, and the lane benches start with the rows,
-while the logic and flow benches still start after the offset and slicer samples, 12.0 minutes
-in. The planted fault in the phase detector's votes reruns the whole logic bench, whose cases
-then mostly run to their limits (440 s of case time, four groups of about 110 s), and this was
-the last fault to end. Its 24 cases now run in six groups balanced on their run times with and
-without that fault. ``signoff run signoff/lane.toml`` under ``/usr/bin/time`` on commit 3ea2eac,
-on this project's quiet 8-core machine, took 23.8 minutes and 167 CPU minutes (9959 s of user
-and 81 s of system time): rows 1111 s, with the lane benches at 807 to 875 s, the model benches
-at 257 to 297 s, the logic bench at 205 s and the flow at 387 s, ending the rows at 18.5 minutes,
-and faults 317 s, with the logic fault at 230 s. The figures were those of the run of 287d177. The
-clean-clone CI run of 6253be8 (``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time``) then
-passed in 23.8 minutes and 156 CPU minutes (9250 s of user and 121 s of system time), within CI's
-30 minutes and 200 CPU minutes, with 533 tests in 96 s, rows in 1028 s and faults in 290 s.
+In the runs of 4727694 and 287d177 the logic and flow benches started last and the flow ended the
+rows. The lane configuration now lists its benches longest first. In the run below the lane
+benches started with the rows, and the logic and flow benches 12.0 minutes in, after the offset
+and slicer samples. The planted fault in the phase detector's votes reruns the whole logic bench,
+whose cases then mostly run to their limits (440 s of case time, four groups of about 110 s), and
+this was the last fault to end. Its 24 cases now run in six groups balanced on their run times
+with and without that fault. ``signoff run signoff/lane.toml`` under ``/usr/bin/time`` on commit
+3ea2eac, on this project's quiet 8-core machine, took 23.8 minutes and 167 CPU minutes (9959 s of
+user and 81 s of system time): rows 1111 s, with the lane benches at 807 to 875 s, the model
+benches at 257 to 297 s, the logic bench at 205 s and the flow at 387 s, ending the rows at 18.5
+minutes, and faults 317 s, with the logic fault at 230 s. Its figures were those of the run of
+287d177. The clean-clone CI run of 6253be8 (``env -u HOME CI=true bash .ci/run`` under
+``/usr/bin/time``) then passed in 23.8 minutes and 156 CPU minutes (9250 s of user and 121 s of
+system time), within CI's 30 minutes and 200 CPU minutes, with 533 tests in 96 s, rows in 1028 s
+and faults in 290 s.
 
 Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
