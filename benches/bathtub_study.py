@@ -67,15 +67,8 @@ def even_duty(values):
 def width_at(values, codes, sigma_mv, noise_v=statistical.NOISE_V):
     """Joint width (UI) with the offsets at OFFSET_SIGMAS and the narrowest signs, as
     corner.offset_bathtub takes it, at the given input noise."""
-    boost, offset, pid, pie = codes
     step = corner_runs.OFFSET_SIGMAS * sigma_mv * 1e-3
-    curves = {"d0": {}, "d1": {}}
-    for sign in (1, -1):
-        lane = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid,
-                            pie=pie, slicer_offset_v=(sign * step, sign * step, 0, 0))
-        for name, curve in statistical.slicer_bathtubs(
-                lane, corner_runs.BATHTUB_PHASES_UI, noise_v).items():
-            curves[name][sign] = curve
+    curves = corner_runs.offset_curves(values, codes, step, noise_v=noise_v)
     return statistical.narrowest_signs(corner_runs.BATHTUB_PHASES_UI, curves["d0"],
                                        curves["d1"], corner_runs.BATHTUB_LEVEL)[2]
 

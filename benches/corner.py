@@ -185,13 +185,7 @@ def offset_bathtub(values, codes, sigma_mv, phases=BATHTUB_PHASES_UI):
           f"at {OFFSET_SIGMAS:g} sigma ({step * 1e3:.1f} mV) beside its mismatch-free offset",
           flush=True)
 
-    # each slicer's own curve at either sign
-    curves = {"d0": {}, "d1": {}}
-    for sign in (1, -1):
-        model = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie,
-                             slicer_offset_v=(sign * step, sign * step, 0, 0))
-        for name, curve in statistical.slicer_bathtubs(model, phases).items():
-            curves[name][sign] = curve
+    curves = offset_curves(values, codes, step, phases)
     for name in ("d0", "d1"):
         for sign in (1, -1):
             describe(f"{name} at {sign * step * 1e3:+.1f} mV", phases, curves[name][sign])
@@ -203,6 +197,18 @@ def offset_bathtub(values, codes, sigma_mv, phases=BATHTUB_PHASES_UI):
     show("bathtub_width_ui", width)
     return signs, width, {"d0": curves["d0"][signs[0]], "d1": curves["d1"][signs[1]],
                           "joint": curve}
+
+
+def offset_curves(values, codes, step, phases=BATHTUB_PHASES_UI, noise_v=statistical.NOISE_V):
+    """Curves of d0 and d1 on the long channel with both data slicers step (V) off, by sign."""
+    boost, offset, pid, pie = codes
+    curves = {"d0": {}, "d1": {}}
+    for sign in (1, -1):
+        model = bitwise.Lane(values, channel="long", boost=boost, offset=offset, pid=pid, pie=pie,
+                             slicer_offset_v=(sign * step, sign * step, 0, 0))
+        for name, curve in statistical.slicer_bathtubs(model, phases, noise_v).items():
+            curves[name][sign] = curve
+    return curves
 
 
 def describe(what, phases, curve):

@@ -20,6 +20,8 @@ SEEDS = range(1, 21)
 PHASES_UI = np.arange(-48, 49) / 64
 LEVEL = -12.0
 BENCH = "sweep_model"
+# start of a job's failure line when its bathtub and BER estimate were not made
+BATHTUB_FAILURE = "bathtub and BER"
 
 BATHTUB_COLUMNS = ("corner", "channel", "phase_offset_ui", "log10_ber")
 BER_COLUMNS = ("corner", "channel", "boost", "pid", "ber_log10", "bathtub_width_ui")
@@ -127,7 +129,7 @@ def run(channel, seeds):
         save(corner.folder, "ber", ber)
     except Exception as error:  # the trainings over seeds still run
         reason = f"{type(error).__name__}: {error}".replace("\n", " ")
-        job["failures"].append(f"bathtub and BER: {reason}")
+        job["failures"].append(f"{BATHTUB_FAILURE}: {reason}")
         print(f"no bathtub: {reason}", flush=True)
 
     save(corner.folder, "training", training_job(corner, channel, path, seeds))
@@ -165,7 +167,7 @@ def join(runs, corners, out, command, seeds=SEEDS):
             if condition not in conditions:
                 conditions.append(condition)
             failures += [f"{corner} {channel}: {reason}" for reason in job["failures"]]
-            listed = any(reason.startswith("bathtub and BER") for reason in job["failures"])
+            listed = any(reason.startswith(BATHTUB_FAILURE + ":") for reason in job["failures"])
             for name in FILES:
                 path = folder / f"{name}.csv"
                 if name != "training" and not path.is_file():

@@ -228,12 +228,6 @@ def bathtub_width(phases_ui, log10_ber, level=-12.0):
     return 0.0 if edges is None else edges[1] - edges[0]
 
 
-def bathtub_centre(phases_ui, log10_ber, level=-12.0):
-    """Middle (UI) of the bathtub's edges at level, None where no phase reaches it."""
-    edges = bathtub_edges(phases_ui, log10_ber, level)
-    return None if edges is None else (edges[0] + edges[1]) / 2
-
-
 def inner_eye(lane, points=64):
     """Inner eye at the LA input across one UI about the d0 instant: (phase in UI, height in V)."""
     instant = data_instants(lane)[0]

@@ -723,13 +723,6 @@ def test_slicer_bathtubs_make_the_bathtub(ideal_channel):
     assert curves["d0"][48] > curves["d1"][48]
 
 
-def test_bathtub_centre_of_a_known_curve():
-    phases = np.linspace(-0.5, 0.5, 41)
-    assert statistical.bathtub_centre(phases, v_curve(phases, 0.1)) == pytest.approx(0.1)
-    assert statistical.bathtub_centre(phases, v_curve(phases, -0.15)) == pytest.approx(-0.15)
-    assert statistical.bathtub_centre(phases, np.full(41, -5.0)) is None
-
-
 def test_narrowest_signs_in_both_orders():
     phases = np.linspace(-1, 1, 81)
     wide, narrow = v_curve(phases, 0.0), v_curve(phases, 0.0, slope=80)
