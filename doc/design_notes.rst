@@ -1447,7 +1447,9 @@ minutes, and faults 317 s, with the logic fault at 230 s. Its figures were those
 287d177. The clean-clone CI run of 6253be8 (``env -u HOME CI=true bash .ci/run`` under
 ``/usr/bin/time``) then passed in 23.8 minutes and 156 CPU minutes (9250 s of user and 121 s of
 system time), within CI's 30 minutes and 200 CPU minutes, with 533 tests in 96 s, rows in 1028 s
-and faults in 290 s.
+and faults in 290 s. The clean-clone CI run of 6fff7b4 (``CI=true bash .ci/run`` in a clone
+beside the project) passed in 26.4 minutes and 173 CPU minutes, rows in 1170 s and faults in
+306 s, with the same figures.
 
 Interpolator code sweep at 4.25 ns a code
    The clock tree with its slicers, demuxes and divider simulates at about 3 CPU seconds a
