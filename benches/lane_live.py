@@ -2,6 +2,7 @@
 
 import csv
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ from channel import prbs
 RTL = ["sync.sv", "deser2.sv", "cdr.sv", "prbs_check.sv", "offset_cal.sv", "boost_search.sv",
        "sequencer.sv", "rx_logic.sv"]
 TOP = ROOT / "benches" / "lane_live_top.sv"
+LOGIC_IMAGE = "lane_live.vvp"
 WORD_BITS = 16
 WORD = WORD_BITS * lane.UI
 WORDS = 64
@@ -82,7 +84,7 @@ def build_logic(folder, boost, trims, phase):
     folder = Path(folder)
     commands = folder / "logic.f"
     commands.write_text("+timescale+1ns/1ps\n")
-    target = folder / "lane_live.vvp"
+    target = folder / LOGIC_IMAGE
     trim_word = sum(int(code) << (6 * index) for index, code in enumerate(trims))
     command = (["iverilog", "-g2012", "-o", str(target), "-c", str(commands), "-s", "lane_live_top",
                 f"-Plane_live_top.BOOST=3'd{boost}", f"-Plane_live_top.TRIMS=48'h{trim_word:012x}",
@@ -95,7 +97,31 @@ def build_logic(folder, boost, trims, phase):
     return target
 
 
-def logic(vdd, vvp, release=bench.RESET_RELEASE):
+def place_logic(vvp, folder):
+    """Put the compiled logic in the run folder and return the name that d_cosim opens it by.
+
+    ngspice lower-cases the sim_args of d_cosim, so a path with a capital
+    letter anywhere in it would not open, and Icarus would run nothing.
+    The logic is therefore opened by a lower-case name relative to the run
+    folder, which is where ngspice runs, so no parent folder's name reaches
+    ngspice at all. A copy rather than a link keeps the run folder whole
+    when the build folder is cleaned.
+    """
+    vvp, folder = Path(vvp), Path(folder)
+    if not vvp.is_file():
+        raise FileNotFoundError(f"no compiled logic {vvp}")
+    target = folder / LOGIC_IMAGE
+    if not (target.exists() and target.samefile(vvp)):
+        shutil.copyfile(vvp, target)
+    return LOGIC_IMAGE
+
+
+def cosim_model(name, image, delay=LOGIC_DELAY):
+    """d_cosim model that runs the compiled logic image in Icarus."""
+    return f".model {name} d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay={delay:.3e}"
+
+
+def logic(vdd, folder, image, release=bench.RESET_RELEASE):
     """The logic in Icarus, its bridges and its clk_cfg and rst_n sources.
 
     The logic's rst_n starts high and falls at RESET_ASSERT. Icarus starts
@@ -103,14 +129,13 @@ def logic(vdd, vvp, release=bench.RESET_RELEASE):
     has no falling edge, and since clk250 only runs after the release, no
     flip-flop of the logic would ever be reset.
     """
-    folder = Path(vvp).parent
+    folder = Path(folder)
     (folder / "rst_n.txt").write_text(f"0 1s\n{RESET_ASSERT:.4e} 0s\n{release:.4e} 1s\n")
     inputs = " ".join(f"{net}_d" for net in LOGIC_INPUTS)
     outputs = " ".join(f"{net}_d" for net in CODE_NETS)
     lines = [
         "* lane logic in Icarus, and its bridges",
-        f".model logic_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] "
-        f"delay={LOGIC_DELAY:.3e}",
+        cosim_model("logic_cosim", image),
         f".model line_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
         f"rise_delay={LINE_DELAY:.1e} fall_delay={LINE_DELAY:.1e}",
         f".model code_out dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
@@ -153,7 +178,7 @@ def write_deck(corner, options, vvp):
     deck += bench.supply(corner.vdd, ramp=True, package=True)
     deck += bench.clocks()
     deck += bench.reset()
-    deck += logic(corner.vdd, vvp)
+    deck += logic(corner.vdd, corner.folder, place_logic(vvp, corner.folder))
     deck += bench.pads("transmit", "txp", "txn", "vddtx")
     deck += (f"* channel legs\nxchp txp rxp channel_{options.channel}\n"
              f"xchn txn rxn channel_{options.channel}\n")

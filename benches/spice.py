@@ -71,12 +71,28 @@ def side_by_side(jobs):
     return outcomes
 
 
+# Co-simulation and XSPICE source load failures. ngspice reports each one and then runs on
+# with the device's outputs held at their initial state, so the run looks complete.
+LOAD_FAILURES = (
+    "Unable to open input file",
+    "Unable to find module file",
+    "module on the search path",
+    "failed to open using dlopen()",
+    "mismatched XSPICE/co-simulator",
+    "Cannot open shared library",
+    "d_cosim failed to load simulation binary",
+    "ERROR: no entry function",
+    "Icarus shim failed",
+    "file was not read successfully",
+)
+
+
 def check_log(text, returncode, label, log):
     """Raise on a non-zero exit or an error that ngspice only reports in its output."""
     if returncode != 0:
         raise SpiceError(f"ngspice exited {returncode} on {label}; see {log}")
     for marker in ("Error:", "error:", "no such vector", "Transient solution failed",
-                   "simulation(s) aborted", "doAnalyses: "):
+                   "simulation(s) aborted", "doAnalyses: ") + LOAD_FAILURES:
         if marker in text:
             raise SpiceError(f"ngspice reported '{marker.strip()}' on {label}; see {log}")
 
