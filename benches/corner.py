@@ -44,9 +44,11 @@ def block_runs(corner, swept=None):
           + ", ".join(f"{step * 1e3:.3f}" for step in values["dac"]["step_v"]), flush=True)
     table = values["pi"]
     print(f"slicer aperture {values['slicer']['aperture_s'][0] * 1e12:.1f} ps, offset "
-          f"{values['slicer']['offset_v'][0] * 1e3:.2f} mV; interpolator latency data "
-          f"{table['data_latency_s'] * 1e9:.2f} ns, edge {table['edge_latency_s'] * 1e9:.2f} ns",
-          flush=True)
+          f"{values['slicer']['offset_v'][0] * 1e3:.2f} mV; interpolator latency over the codes "
+          f"data {min(table['data_latency_s']) * 1e9:.2f} to "
+          f"{max(table['data_latency_s']) * 1e9:.2f} ns, edge "
+          f"{min(table['edge_latency_s']) * 1e9:.2f} to "
+          f"{max(table['edge_latency_s']) * 1e9:.2f} ns", flush=True)
     return path, values
 
 
@@ -348,8 +350,9 @@ def pi_figures(values):
         show(f"pi_{name}", value)
     show("pi_delay_ps", table["data_rise_s"][0] * 1e12)
     show("pi_clkdb_delay_ps", table["data_fall_s"][0] * 1e12)
-    show("pi_data_latency_ns", table["data_latency_s"] * 1e9)
-    show("pi_edge_latency_ns", table["edge_latency_s"] * 1e9)
+    for name in ("data", "edge"):
+        show(f"pi_{name}_latency_min_ns", min(table[f"{name}_latency_s"]) * 1e9)
+        show(f"pi_{name}_latency_max_ns", max(table[f"{name}_latency_s"]) * 1e9)
 
 
 def percent(model, reference):

@@ -269,37 +269,75 @@ def launches_of(table, arrivals, vdd):
     return clkd[index]
 
 
-def latency_edges(edges, phase, period, firsts):
-    """Edges from a code's launch to the first edge that shows it (the first after it is 0).
+def show_edges(edges, phase, period, firsts):
+    """Edge that shows each step and edge that each code is read on, as indices into the edges.
 
-    The codes reach the interpolator at one phase of its own clock, so the
-    latency is the same for every step. It is taken from the piece's first
-    step, before which the start-up code stands still: the first edge that
-    moves later by a quarter of a nominal code from the standing phase
-    shows it. Where the weights switch just before a crossing, that edge
-    moves by only part of the step and the next edge by the rest, so the
-    first edge that moves at all is taken, not the one that moves most.
+    A step shows on the first edge at or after its launch's first edge that
+    moves later by a quarter of a nominal code from the old code's standing
+    phase, or earlier by as much on two edges in a row. Where the weights
+    switch just before a crossing, that edge moves by only part of the step
+    and the next edge by the rest, so the first edge that moves at all is
+    taken, not the one that moves most. A code is
+    read on the edge after it shows, or on the one after that where the
+    phase still moves more into that edge than out of it (the 8-unit group
+    can switch late at slow corners and overshoot), but never on an edge at
+    which the next code can show. The piece's first code has stood since
+    start-up and is read on the edge before the first step shows.
     """
+    firsts = np.asarray(firsts, dtype=int)
     first = int(firsts[0])
     if first < 4 or firsts[-1] + STEP_PERIODS >= edges.size:
         raise measure.MeasureError("the run does not hold the edges around every step")
+    if STEP_PERIODS < 3:
+        raise measure.MeasureError("a code needs three edges to be read clear of both switchings")
     threshold = 0.25 * period / CODES
     standing = phase[first - 1]
     if np.any(np.abs(wrap(phase[first - 3:first] - standing, period)) > threshold):
         raise measure.MeasureError("the start-up code does not stand still over the three edges "
                                    "before the first step")
-    for latency in range(3 * STEP_PERIODS + 2):
-        if wrap(phase[first + latency] - standing, period) > threshold:
-            return latency
-    raise measure.MeasureError("the first step never shows on the edges")
+
+    # Bound each step by the earliest that the next can show, which is the piece's shortest
+    # show after a launch. A first search without the bound finds it; the bound then keeps a
+    # step that never shows from taking the next step's edge.
+    shows, _ = search_shows(phase, period, firsts, threshold, None)
+    earliest = int(np.min(shows - firsts))
+    return search_shows(phase, period, firsts, threshold, earliest)
 
 
-def read_codes(edges, reference, codes, arrivals, launches):
-    """Settled phase of every code of a piece, its latency from arrival to the edge (s), and
-    the number of edges from launch to show."""
-    found = read_edges(edges, reference, launches)
-    delay = float(np.median(found.edges[found.shows] - np.asarray(arrivals[1:])))
-    return [float(found.phase[read]) for read in found.reads], delay, found.latency
+def search_shows(phase, period, firsts, threshold, earliest):
+    """Show and read edges of every step, each show searched up to earliest edges past the next
+    step's launch, or 3 * STEP_PERIODS + 2 edges past its own where earliest is None."""
+    shows, reads = [], [int(firsts[0]) - 1]
+    for index, launch in enumerate(firsts):
+        launch = int(launch)
+        standing = phase[reads[-1]]
+        start = max(launch, reads[-1] + 1)
+        following = int(firsts[index + 1]) if index + 1 < len(firsts) else launch + STEP_PERIODS
+        stop = launch + 3 * STEP_PERIODS + 2 if earliest is None else following + earliest
+        stop = min(stop, phase.size)
+
+        # An edge can come early just before a change, so an edge that moves back shows a step
+        # only where the edge after it stays back too.
+        move = wrap(phase[start:stop + 1] - standing, period)
+        moved = [start + place for place in range(stop - start)
+                 if move[place] > threshold
+                 or (move[place] < -threshold and place + 1 < move.size
+                     and move[place + 1] < -threshold)]
+        if not moved:
+            raise measure.MeasureError(f"step {index + 1} of the piece does not show before the "
+                                       "next step can")
+        show = moved[0]
+        if show + 2 >= phase.size:
+            raise measure.MeasureError("the run ends before the last code has settled")
+        shows.append(show)
+
+        # read one edge later only where that edge is clear of the next step
+        into = abs(wrap(phase[show + 1] - phase[show], period))
+        out = abs(wrap(phase[show + 2] - phase[show + 1], period))
+        clear = index + 1 == len(firsts) or show + 2 < following + (earliest or 0)
+        reads.append(show + 1 + int(into > out and clear))
+    reads[0] = shows[0] - 1
+    return np.asarray(shows), np.asarray(reads)
 
 
 class Reads(NamedTuple):
@@ -312,32 +350,16 @@ class Reads(NamedTuple):
     firsts: np.ndarray
     shows: np.ndarray
     reads: np.ndarray
-    latency: int
 
 
 def read_edges(edges, reference, launches):
-    """Where each code of a piece shows and is read, as indices into the output's edges.
-
-    A code shows on the edge latency_edges gives, and is read on the edge
-    after it, which is clear of the next code's switching at every corner.
-    Where the phase still moves more into that edge than out of it into the
-    last edge before the next code shows, the weights switched late (as the
-    8-unit group can at slow corners, overshooting on that edge), and the
-    code is read on the last edge instead. The first code has stood since
-    start-up and is read on the edge before the first step shows.
-    """
+    """Where each code of a piece shows and is read, as indices into the output's edges."""
     edges, phase, period = edge_phases(edges, reference)
     firsts = launched(edges, launches)
-    latency = latency_edges(edges, phase, period, firsts)
-    shows = firsts + latency
+    shows, reads = show_edges(edges, phase, period, firsts)
     if shows[-1] + STEP_PERIODS - 1 >= edges.size:
         raise measure.MeasureError("the run ends before the last code has settled")
-    if STEP_PERIODS < 3:
-        raise measure.MeasureError("a code needs three edges to be read clear of both switchings")
-    into = np.abs(wrap(phase[shows + 1] - phase[shows], period))
-    out = np.abs(wrap(phase[shows + 2] - phase[shows + 1], period))
-    reads = np.concatenate(([shows[0] - 1], shows + 1 + (into > out)))
-    return Reads(edges, phase, period, firsts, shows, reads, latency)
+    return Reads(edges, phase, period, firsts, shows, reads)
 
 
 def tables(pieces, vdd):
@@ -345,31 +367,35 @@ def tables(pieces, vdd):
 
     Every code is read after a one-code step. The code a piece starts on
     has stood since start-up and is read at the end of the piece before.
-    A latency is the time from a code's arrival to the first clkd or clke
+    A code's latency is the time from its arrival to the first clkd or clke
     edge that shows it, less half a period: the model applies a code on the
     first edge at least that long after it arrives, so an arrival up to half
-    a period either side of the bench's takes effect on the same edge. Every
-    piece must find the same number of edges for an output.
+    a period either side of the bench's takes effect on the same edge. The
+    edges from launch to show may differ between codes by less than a step,
+    or a step's show could be the next step's.
     """
     result = {}
     for output, column, key, offset in OUTPUTS:
-        phases, delays, counts = {}, [], set()
+        phases, latencies, counts = {}, {}, []
         for part in pieces:
             own = [(code + offset) % CODES for code in part.codes]
             edges = measure.rising_crossings(part.table["x"], part.table[column], vdd / 2)
-            read, delay, count = read_codes(edges, part.reference, own, part.arrivals,
-                                            part.launches)
-            phases.update(zip(own[1:], read[1:]))
-            delays.append(delay)
-            counts.add(count)
-        if len(counts) != 1:
-            raise measure.MeasureError(f"{output}: the pieces show their codes {sorted(counts)} "
-                                       "edges after arrival, not one latency")
+            found = read_edges(edges, part.reference, part.launches)
+            delays = found.edges[found.shows] - np.asarray(part.arrivals[1:], dtype=float)
+            phases.update((code, float(found.phase[read]))
+                          for code, read in zip(own[1:], found.reads[1:]))
+            latencies.update((code, float(delay) - bench.CLOCK_PERIOD / 2)
+                             for code, delay in zip(own[1:], delays))
+            counts += list(found.shows - found.firsts)
+        if counts and max(counts) - min(counts) >= STEP_PERIODS:
+            raise measure.MeasureError(f"{output}: codes show {min(counts)} to {max(counts)} "
+                                       f"edges after their launch, a spread of a whole step of "
+                                       f"{STEP_PERIODS} edges")
         missing = sorted(set(range(CODES)) - set(phases))
         if missing:
             raise measure.MeasureError(f"{output}: no phase for codes {missing}")
         result[key + "_s"] = [phases[code] for code in range(CODES)]
-        result[key + "_latency_s"] = min(delays) - bench.CLOCK_PERIOD / 2
+        result[key + "_latency_s"] = [latencies[code] for code in range(CODES)]
     return result
 
 

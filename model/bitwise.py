@@ -96,7 +96,11 @@ class Lane:
         self.data_fall = np.asarray(table["data_fall_s"])
         self.edge_rise = np.asarray(table["edge_rise_s"])
         self.edge_fall = np.asarray(table["edge_fall_s"])
-        self.latency = {"data": table["data_latency_s"], "edge": table["edge_latency_s"]}
+        self.latency = {"data": np.asarray(table["data_latency_s"], dtype=float),
+                        "edge": np.asarray(table["edge_latency_s"], dtype=float)}
+        for name, latency in self.latency.items():
+            if latency.shape != (64,):
+                raise ParamsError(f"pi.{name}_latency_s needs one latency for each of 64 codes")
         self.clk250_delay = params["word"]["clk250_delay_s"]
 
         # channel and pulse responses
@@ -263,7 +267,7 @@ class Lane:
         return CLOCK_START + edge * PERIOD + self.data_phase
 
     def _apply_codes(self, when):
-        """Take the codes whose latency has passed by when."""
+        """Take the codes whose own latency has passed by when, in their order of arrival."""
         for name in ("data", "edge"):
             queue = self.pending[name]
             while queue and queue[0][0] <= when:
@@ -320,7 +324,7 @@ class Lane:
             queue = self.pending[name]
             last = queue[-1][1] if queue else (self.pid if name == "data" else self.pie)
             if code != last:
-                queue.append((arrival + self.latency[name], code))
+                queue.append((arrival + float(self.latency[name][code]), code))
 
         # word of the cycles up to this edge, then four more cycles
         newest = self.edge - 1

@@ -37,8 +37,8 @@ SHAPE = {
     ("pi", "data_fall_s"): 64,
     ("pi", "edge_rise_s"): 64,
     ("pi", "edge_fall_s"): 64,
-    ("pi", "data_latency_s"): 1,
-    ("pi", "edge_latency_s"): 1,
+    ("pi", "data_latency_s"): 64,
+    ("pi", "edge_latency_s"): 64,
     ("word", "clk250_delay_s"): 1,
     ("word", "clk250_phase"): 1,
 }
@@ -117,7 +117,8 @@ def check(params):
             if array.shape != (shape[1], len(params["ac"]["freqs_hz"])):
                 raise ParamsError(f"{group}.{name} must be {shape[1]} rows over ac.freqs_hz")
         elif array.shape != (shape,):
-            raise ParamsError(f"{group}.{name} must hold {shape} numbers")
+            found = "one number" if array.ndim == 0 else f"shape {array.shape}"
+            raise ParamsError(f"{group}.{name} must hold {shape} numbers, not {found}")
         if name == "freqs_hz":
             freqs = array
     if np.any(np.diff(freqs) <= 0) or np.any(np.diff(params["la_static"]["x_v"]) <= 0):
@@ -130,8 +131,9 @@ def check(params):
         if np.any(table < 0) or np.any(table >= period):
             raise ParamsError(f"pi.{name} must lie within one clock period")
     for name in ("data_latency_s", "edge_latency_s"):
-        if not 0 < params["pi"][name] < 20e-9:
-            raise ParamsError(f"pi.{name} out of range")
+        latency = np.asarray(params["pi"][name])
+        if np.any(latency <= 0) or np.any(latency >= 20e-9):
+            raise ParamsError(f"pi.{name} must lie between 0 and 20 ns at every code")
     if has_la_delay(params):
         for name in ("limited_delay_s", "output_delay_s"):
             if not abs(params["la_delay"][name]) < 1e-9:

@@ -33,7 +33,7 @@ def flat_params():
         "dac": {"step_v": [1.5e-3] * 8, "zero_v": [0.0] * 8},
         "pi": {"data_rise_s": rise, "data_fall_s": (rise + 0.5e-9) % 1e-9,
                "edge_rise_s": rise, "edge_fall_s": (rise + 0.5e-9) % 1e-9,
-               "data_latency_s": 4.3e-9, "edge_latency_s": 4.3e-9},
+               "data_latency_s": [4.3e-9] * 64, "edge_latency_s": [4.3e-9] * 64},
         "word": {"clk250_delay_s": 0.15e-9, "clk250_phase": 0},
     }))
 
@@ -127,6 +127,52 @@ def test_code_takes_effect_after_latency(ideal_channel):
     lane.step(0, 32, bench.gray(9), bench.gray(25))
     assert lane.data_phase == pytest.approx(phase + CODE)
     assert lane.time_s - start > 4.3e-9
+
+
+def effect_after_arrival(values, code):
+    """Time from a pid step's arrival, from code 8 to code, to the clkd edge it takes effect on."""
+    lane = bitwise.Lane(values, pattern="zeros", pid=8, pie=24)
+    changes = []
+    apply_codes = lane._apply_codes
+
+    def watched(when):
+        before = lane.pid
+        apply_codes(when)
+        if lane.pid != before:
+            changes.append(when)
+    lane._apply_codes = watched
+    arrival = lane.time_s + bitwise.CODE_ARRIVAL
+    for _ in range(4):
+        lane.step(0, 32, bench.gray(code), bench.gray(24))
+    assert lane.pid == code and len(changes) == 1
+    return changes[0] - arrival
+
+
+@pytest.mark.parametrize("long_code, short_code", [(9, 7), (7, 9)])
+def test_each_code_takes_its_own_latency(ideal_channel, long_code, short_code):
+    print(f"code {long_code} with a 5.3 ns latency takes effect three clkd edges after code "
+          f"{short_code} with 2.3 ns, whatever the latency of the code that stood (7.3 ns)")
+    values = params._plain(flat_params())
+    latencies = [4.3e-9] * 64
+    latencies[long_code], latencies[short_code], latencies[8] = 5.3e-9, 2.3e-9, 7.3e-9
+    values["pi"]["data_latency_s"] = latencies
+    values = params.check(values)
+    late = effect_after_arrival(values, long_code)
+    early = effect_after_arrival(values, short_code)
+    assert 5.3e-9 <= late < 5.3e-9 + bitwise.PERIOD
+    assert 2.3e-9 <= early < 2.3e-9 + bitwise.PERIOD
+    assert late - early == pytest.approx(3 * bitwise.PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("latency", [4.3e-9, [4.3e-9] * 63, [[4.3e-9] * 64]])
+def test_latency_not_one_a_code_fails(latency):
+    print(f"a latency of shape {np.shape(latency)} is rejected, not spread over the codes")
+    values = params._plain(flat_params())
+    values["pi"]["edge_latency_s"] = latency
+    with pytest.raises(params.ParamsError, match="edge_latency_s must hold 64 numbers"):
+        params.check(values)
+    with pytest.raises(params.ParamsError, match="edge_latency_s needs one latency"):
+        bitwise.Lane(values)
 
 
 @pytest.mark.parametrize("ppm, slip", [(200.0, 1), (-200.0, -1)])
@@ -274,13 +320,14 @@ def test_garbled_bathtub_fails(phases, values):
 def test_params_round_trip(tmp_path):
     path = params.save_params(tmp_path / "p.json", flat_params())
     loaded = params.load_params(path)
-    assert loaded["pi"]["data_latency_s"] == 4.3e-9
+    assert loaded["pi"]["data_latency_s"] == [4.3e-9] * 64
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "no_key", "nan", "short_table",
                                     "wrong_format", "phase_outside", "ctle_rows", "ctle_order",
                                     "no_la_delay", "la_delay_text", "la_delay_huge", "no_pole",
-                                    "pole_negative", "pole_huge", "pole_delay_huge"])
+                                    "pole_negative", "pole_huge", "pole_delay_huge",
+                                    "latency_scalar", "latency_short", "latency_zero"])
 def test_garbled_params_fail(tmp_path, damage):
     path = tmp_path / "p.json"
     values = params._plain(flat_params())
@@ -310,6 +357,12 @@ def test_garbled_params_fail(tmp_path, damage):
         values["la_delay"]["output_tau_s"] = 5e-9
     elif damage == "pole_delay_huge":
         values["la_delay"]["output_delay_s"] = -2e-9
+    elif damage == "latency_scalar":
+        values["pi"]["data_latency_s"] = 4.3e-9
+    elif damage == "latency_short":
+        values["pi"]["edge_latency_s"] = values["pi"]["edge_latency_s"][:63]
+    elif damage == "latency_zero":
+        values["pi"]["data_latency_s"][40] = 0.0
     text = json.dumps(values)
     if damage == "nan":
         text = text.replace('"c_tx_f": 0.0', '"c_tx_f": NaN')

@@ -11,7 +11,7 @@ PS = 1e-12
 
 def reads(phase, firsts, reads_at):
     return pi_sweep.Reads(np.zeros(len(phase)), np.asarray(phase, dtype=float), PERIOD,
-                          np.asarray(firsts), np.asarray(reads_at) - 1, np.asarray(reads_at), 1)
+                          np.asarray(firsts), np.asarray(reads_at) - 1, np.asarray(reads_at))
 
 
 def table():

@@ -26,7 +26,8 @@ def swapped(code):
     return 0.2e-9 + {20: 21, 21: 20}.get(code, code) * CODE
 
 
-def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0, late=None):
+def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0, late=None,
+         own=None, stuck=()):
     """Rising edges of an output that shows code k on the latency-th edge after its arrival.
 
     Edge 0 is the first edge after the arrival. The edge that first shows a
@@ -36,10 +37,13 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0,
     arrivals, past the piece's last code as the bench logic does. drift
     moves every edge later by that much (s) until the first step shows.
     late maps a code to an overshoot (s): that code shows one edge late, and
-    its first edge lands that much past its phase.
+    its first edge lands that much past its phase. own maps a code to a
+    latency of its own, and a code in stuck never moves the edges.
     """
     late = late or {}
+    own = own or {}
     edges, shown, phase, n, after, counted = [], 0, phase_of(codes[0]), 0, {}, 0
+    standing = codes[0]
     while True:
         nominal = bench.CLOCK_START + n * PERIOD + phase
         if nominal > stop - PERIOD:
@@ -53,11 +57,14 @@ def emit(phase_of, codes, arrivals, stop, latency, share, start=None, drift=0.0,
         time = nominal
         following = shown + 1
         delay = 1 if following < len(codes) and codes[following] in late else 0
-        if following < len(codes) and after.get(following) == n - latency - delay:
-            moved = phase + pi_sweep.wrap(phase_of(codes[following]) - phase_of(codes[shown]),
-                                          PERIOD)
-            time = nominal + share * (moved - phase) + late.get(codes[following], 0.0)
-            phase, shown = moved, following
+        wait = own.get(codes[following], latency) if following < len(codes) else latency
+        if following < len(codes) and after.get(following) == n - wait - delay:
+            if codes[following] not in stuck:
+                moved = phase + pi_sweep.wrap(phase_of(codes[following]) - phase_of(standing),
+                                              PERIOD)
+                time = nominal + share * (moved - phase) + late.get(codes[following], 0.0)
+                phase, standing = moved, codes[following]
+            shown = following
         if start is not None and time > start:
             counted += 1
             if counted % pi_sweep.STEP_PERIODS == 1:
@@ -90,16 +97,20 @@ def code_pins(t, codes, arrivals):
 
 
 def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=None, drift=0.0,
-              late=None):
+              late=None, code_latencies=None, stuck=None):
     """Synthetic runs of every piece of the sweep: phases maps an output to its phase(code).
 
     lose drops the rising edge of (output, piece) nearest to the middle of
     its run; glitch adds a 100 ps pulse there instead. latencies gives an
     (output, piece) a latency of its own, drift the start-up drift of
     every output of piece 0, and late the codes of clkeb that show late.
+    code_latencies maps an output to {code: latency} and stuck an output to
+    the codes that never move it.
     """
     pieces = []
     latencies = latencies or {}
+    code_latencies = code_latencies or {}
+    stuck = stuck or {}
     for index, (first, last) in enumerate(pi_sweep.PIECES):
         start = pi_sweep.START
         codes = pi_sweep.schedule(first, last)
@@ -117,7 +128,8 @@ def pieces_of(phases, latency=3, share=1.0, lose=None, glitch=None, latencies=No
                 phase_of = (lambda base: lambda code: (base(code) + PERIOD / 2) % PERIOD)(phase_of)
             rises = emit(phase_of, own, arrivals, stop, latencies.get((output, index), latency),
                          share, start if column == "cd" else None, drift if index == 0 else 0.0,
-                         late if column == "ceb" else None)
+                         late if column == "ceb" else None, code_latencies.get(output),
+                         stuck.get(output, ()))
             falls = rises + PERIOD / 2
             middle = int(np.argmin(np.abs(rises - (start + stop) / 2)))
             if lose == (output, index):
@@ -164,17 +176,22 @@ def test_ideal_turn(ideal):
 
 def test_tables_and_latency_known(ideal_pieces):
     print("every code read at its settled phase; clkd shows a code 3 edges after the first "
-          "edge that follows its arrival")
+          "edge that follows its arrival, and each code has its own latency")
     tables = pi_sweep.tables(ideal_pieces, VDD)
     for code in (0, 1, 31, 32, 33, 63):
         assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
         assert tables["edge_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
         assert tables["data_fall_s"][code] == pytest.approx(
             (line(code) + PERIOD / 2) % PERIOD, abs=0.5e-12)
-    # from the arrival 200 ps after a clkd edge to the third edge after the next, which has
-    # moved on meanwhile, less half a period
+
+    # From the arrival 200 ps after a clkd edge to the third edge after the next, less half a
+    # period. clkd has moved on by two codes since that launch, or by one on a piece's first step.
     delay = 4 * PERIOD - ARRIVAL - PERIOD / 2
-    assert delay < tables["data_rise_latency_s"] < delay + 4 * CODE
+    latencies = tables["data_rise_latency_s"]
+    assert len(latencies) == 64
+    for code in range(64):
+        moved = 1 if code in (1, 33) else 2
+        assert latencies[code] == pytest.approx(delay + moved * CODE, abs=2e-12)
 
 
 @pytest.mark.parametrize("latency", [2, 3, 4])
@@ -184,9 +201,53 @@ def test_latency_found_whatever_its_parity(latency):
     tables = pi_sweep.tables(pieces_of({}, latency=latency), VDD)
     for code in (1, 2, 40, 63):
         assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
-    # the edges move on by a few codes while the code passes the pipeline
+    # the edges move on by a code or two while the code passes the pipeline
     delay = (latency + 1) * PERIOD - ARRIVAL - PERIOD / 2
-    assert delay < tables["data_rise_latency_s"] < delay + 4 * CODE
+    for value in tables["data_rise_latency_s"]:
+        assert delay + 0.5 * CODE < value < delay + 2.5 * CODE
+
+
+@pytest.mark.parametrize("slow, fast", [(10, 20), (20, 10)])
+def test_codes_show_after_their_own_number_of_edges(slow, fast):
+    print(f"clkd shows code {slow} four edges after arrival and code {fast} two, the others "
+          "three; each is read settled and has its own latency")
+    tables = pi_sweep.tables(pieces_of({}, code_latencies={"clkd": {slow: 4, fast: 2}}), VDD)
+    base = pi_sweep.tables(pieces_of({}), VDD)["data_rise_latency_s"]
+    for code in (9, 10, 11, 19, 20, 21):
+        assert tables["data_rise_s"][code] == pytest.approx(line(code), abs=0.5e-12)
+    latencies = tables["data_rise_latency_s"]
+    # clkd itself steps the codes, so the phase it has moved by at a launch can differ by a code
+    assert latencies[slow] - base[slow] == pytest.approx(PERIOD, abs=CODE + 2e-12)
+    assert latencies[fast] - base[fast] == pytest.approx(-PERIOD, abs=CODE + 2e-12)
+    for code in (5, 30, 40):
+        assert latencies[code] == pytest.approx(base[code], abs=2e-12)
+    assert tables["edge_rise_latency_s"] == pytest.approx(
+        pi_sweep.tables(pieces_of({}), VDD)["edge_rise_latency_s"], abs=CODE + 2e-12)
+
+
+def test_pieces_keep_their_own_latency():
+    print("clke showing its codes one edge later in the last piece gives those codes a latency "
+          "one period longer")
+    tables = pi_sweep.tables(pieces_of({}, latencies={("clke", LAST): 4}), VDD)
+    base = pi_sweep.tables(pieces_of({}), VDD)["edge_rise_latency_s"]
+    first, last = pi_sweep.PIECES[LAST]
+    for code in range(first + 1, last + 1):
+        own = (code + 16) % 64
+        assert tables["edge_rise_latency_s"][own] - base[own] == pytest.approx(PERIOD, abs=2e-12)
+    assert tables["edge_rise_latency_s"][16 + 5] == pytest.approx(base[16 + 5], abs=2e-12)
+
+
+@pytest.mark.parametrize("output, code", [("clkd", 12), ("clkd", 1), ("clkeb", 50)])
+def test_step_that_never_shows_fails(output, code):
+    print(f"{output} never moves for code {code}, so its next step cannot stand in for it")
+    with pytest.raises(measure.MeasureError, match="does not show|spread"):
+        pi_sweep.tables(pieces_of({}, stuck={output: {code}}), VDD)
+
+
+def test_latencies_a_step_apart_fail():
+    print("clkd showing codes two edges after arrival in one piece and five in the other fails")
+    with pytest.raises(measure.MeasureError, match="spread"):
+        pi_sweep.tables(pieces_of({}, latencies={("clkd", 0): 2, ("clkd", LAST): 5}), VDD)
 
 
 @pytest.mark.parametrize("share", [0.3, 0.6])
@@ -245,11 +306,6 @@ def test_start_up_drift_fails():
     print("a start-up code still drifting 2 ps an edge when the first step comes fails the run")
     with pytest.raises(measure.MeasureError, match="stand still"):
         pi_sweep.tables(pieces_of({}, drift=2e-12), VDD)
-
-
-def test_pieces_must_agree_on_the_latency():
-    with pytest.raises(measure.MeasureError, match="not one latency"):
-        pi_sweep.tables(pieces_of({}, latencies={("clke", LAST): 4}), VDD)
 
 
 def test_run_ending_early_fails(ideal_pieces):
