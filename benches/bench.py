@@ -1,9 +1,12 @@
 """Bench around the lane: supply, reference, clocks, codes and pads"""
 
 import math
+import pathlib
 
 import numpy as np
 
+from benches import spice
+from channel import prbs
 from model.codes import gray  # noqa: F401
 
 CLOCK_PERIOD = 1e-9
@@ -30,6 +33,14 @@ TRAN_OPTIONS = ".options reltol=3e-3 klu\n"
 LINE_CM = 0.85
 LINE_LOAD = "sg13g2_dlygate4sd1_1"
 CLOCK_LOAD = "sg13g2_inv_1"
+
+# receive termination at DC for the line's start: 50 ohm legs to the centre tap, whose divider
+# draws 0.1 mA from 1.2 V with the tap at 0.85 V
+TERM_LEG = 50.0
+TAP_TOP = 3.5e3
+TAP_BOTTOM = 8.5e3
+# channel legs: instance, transmit end and receive end
+LEGS = (("xchp", "txp", "rxp"), ("xchn", "txn", "rxn"))
 
 LANE_PORTS = (
     "rxp rxn ckip ckin ckqp ckqn iref rst_n boost2 boost1 boost0 "
@@ -143,3 +154,81 @@ def lane():
         lines.append(f"xd_{line} {line}_q {line} vdd 0 {LINE_LOAD}")
         lines.append(f"xck_{line} {line}_ck clk250 vdd 0 {CLOCK_LOAD}")
     return "\n".join(lines) + "\n"
+
+
+def line_start_deck(channel_name, channel_file, vdd, table):
+    """Operating point of both channel legs with the transmitter idle at its common mode."""
+    lines = [f"flatgain_rx line start, {channel_name} channel", f".include {channel_file}",
+             "* transmitter idle"]
+    for _, transmit, _ in LEGS:
+        lines.append(f"v{transmit} {transmit}_s 0 {prbs.COMMON_MODE:g}")
+        lines.append(f"r{transmit} {transmit}_s {transmit} {prbs.SOURCE_RESISTANCE:g}")
+    lines.append("* channel legs")
+    lines += [f"{leg} {transmit} {receive} channel_{channel_name}"
+              for leg, transmit, receive in LEGS]
+    lines += ["* receive termination and its tap divider",
+              f"rtermp rxp tap {TERM_LEG:g}", f"rtermn rxn tap {TERM_LEG:g}",
+              f"rtaptop vdd tap {TAP_TOP:g}", f"rtapbottom tap 0 {TAP_BOTTOM:g}",
+              f"vdd vdd 0 {vdd:g}"]
+    lines += [".control", "set numdgt=12", "op", f"print all > {table}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_line_start(text):
+    """Node voltages of the channel legs and their ends, and each leg's line state.
+
+    Reads the `print all` of the operating point. Returns the nodes as
+    {name: volts} and the lines as {leg: (vline, iline)}. A lossless line has
+    one DC voltage, that of its receive end.
+    """
+    values = {}
+    for line in text.splitlines():
+        name, equals, number = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip()] = float(number)
+        except ValueError:
+            raise spice.SpiceError(f"line start: unreadable value in {line.strip()!r}") from None
+    ends = [end for _, transmit, receive in LEGS for end in (transmit, receive)]
+    nodes = {end: values.get(end) for end in ends}
+    lines = {}
+    for leg, _, receive in LEGS:
+        inside = {name: value for name, value in values.items()
+                  if name.startswith(f"{leg}.") and "#" not in name}
+        if not inside:
+            raise spice.SpiceError(f"line start: no node of {leg}")
+        nodes.update(inside)
+        lines[leg] = (values.get(receive), values.get(f"t.{leg}.t1#i1"))
+    found = list(nodes.values()) + [value for pair in lines.values() for value in pair]
+    if any(value is None or not math.isfinite(value) for value in found):
+        raise spice.SpiceError("line start: a line end, line current or node is missing or "
+                               "not finite")
+    return nodes, lines
+
+
+def channel_legs(folder, channel_name, channel_file, vdd):
+    """Both channel legs, started at their operating point with the transmitter idle.
+
+    A transient with uic would start the line at 0 V, and the long channel
+    then charges its common mode for tens of ns. Only the legs' own nodes and
+    their ends get an .ic, so the rail and the decap still rise from zero
+    through the package.
+    """
+    folder = pathlib.Path(folder)
+    table = folder / f"line_start_{channel_name}.txt"
+    table.unlink(missing_ok=True)
+    deck = folder / f"line_start_{channel_name}.sp"
+    deck.write_text(line_start_deck(channel_name, channel_file, vdd, table.name))
+    spice.run(deck, folder)
+    if not table.is_file():
+        raise spice.SpiceError(f"line start: ngspice wrote no {table.name}")
+    nodes, lines = read_line_start(table.read_text())
+
+    text = ["* channel legs, started at their operating point with the transmitter idle"]
+    for leg, transmit, receive in LEGS:
+        vline, iline = lines[leg]
+        text.append(f"{leg} {transmit} {receive} channel_{channel_name} vline={vline:.10e} "
+                    f"iline={iline:.10e}")
+    text += [f".ic v({node})={value:.10e}" for node, value in nodes.items()]
+    return "\n".join(text) + "\n"

@@ -60,14 +60,14 @@ def write_deck(corner, channel_name, boost, offset, pid, pie, piece=0,
 
     deck = corner.preamble(f"flatgain_rx lane, {channel_name} channel, piece {piece}")
     deck += f".include {tx_file}\n"
-    deck += f".include {ROOT / 'build/channel' / (channel_name + '.sp')}\n"
+    channel_file = ROOT / "build/channel" / (channel_name + ".sp")
+    deck += f".include {channel_file}\n"
     deck += bench.supply(corner.vdd, ramp=True, package=True)
     deck += bench.clocks()
     deck += bench.codes(boost, offset, pid, pie)
     deck += bench.reset()
     deck += bench.pads("transmit", "txp", "txn", "vddtx")
-    deck += (f"* channel legs\nxchp txp rxp channel_{channel_name}\n"
-             f"xchn txn rxn channel_{channel_name}\n")
+    deck += bench.channel_legs(corner.folder, channel_name, channel_file, corner.vdd)
     deck += bench.pads("receive", "rxp", "rxn", "vdd")
     deck += bench.lane()
     deck += bench.TRAN_OPTIONS

@@ -124,6 +124,36 @@ def settling_table(table, bands=BANDS, signals=SIGNALS):
     return sorted(rows, key=lambda row: row["times"], reverse=True)
 
 
+def window_spans(table, first, signals=SIGNALS, window=AVERAGE_WINDOW):
+    """Span of each averaged level over the compared words, from first to the end of the run.
+
+    Only the averages whose window lies wholly at or after first count.
+    Returns {name: (span, final value)}.
+    """
+    spans = {}
+    for name, _, kind, _ in signals:
+        if kind != "level":
+            continue
+        if name not in table:
+            raise measure.MeasureError(f"no waveform {name}")
+        t, v = average(table["x"], table[name], window)
+        inside = t >= first + window - (t[1] - t[0]) / 2
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"the run ends before {window * 1e9:g} ns into the "
+                                       f"compared words from {first * 1e9:g} ns")
+        spans[name] = (float(np.ptp(v[inside])), final_value(t, v))
+    return spans
+
+
+def show_spans(spans, first):
+    """Print each level's span over the compared words as a figure."""
+    print(f"span of the levels over the compared words from {first * 1e9:.1f} ns to the end of "
+          f"the run, averaged over {AVERAGE_WINDOW * 1e9:.0f} ns:", flush=True)
+    for name, (span, _) in spans.items():
+        unit, scale = ("na", 1e9) if name == "dac_current" else ("mv", 1e3)
+        print(f"{name}_window_span_{unit} = {span * scale:.3g}", flush=True)
+
+
 def write_deck(corner, channel, boost, offset, pid, pie, stop=STOP):
     """The lane deck as the lane bench writes it, run to stop with the start-up saves."""
     path, _, _ = lane.write_deck(corner, channel, boost, offset, pid, pie)
@@ -213,6 +243,14 @@ def main(argv=None):
           f"the final spread is their span over the last {FINAL_SPAN * 1e9:.0f} ns", flush=True)
     show_table(rows)
     report(rows)
+
+    # span over the compared words
+    first = lane.compare_window(args.channel)[0]
+    if stop >= first + 2 * AVERAGE_WINDOW:
+        show_spans(window_spans(table, first), first)
+    else:
+        print(f"no span over the compared words: the run stops before "
+              f"{(first + 2 * AVERAGE_WINDOW) * 1e9:.0f} ns", flush=True)
     return 0
 
 

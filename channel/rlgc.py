@@ -273,9 +273,13 @@ def write_subcircuit(name, path):
         handle.write(f"* {sections}\n")
         handle.write(f"* {loss_db(name):.2f} dB at 1 GHz, bulk delay {delay(name) * 1e9:.4f} ns, "
                      f"fit order {fit_order(model)}, rms error {error:.1e}\n")
-        handle.write(f".subckt channel_{name} in out\n")
+        # The line's initial condition (its DC voltage and the current into its near end)
+        # applies only in a transient with uic, because ngspice takes a T line's history
+        # from IC there and not from the .ic of its nodes.
+        handle.write(f".subckt channel_{name} in out vline=0 iline=0\n")
         handle.write(f"xfit in mid channel_{name}_fit\n")
-        handle.write(f"t1 mid 0 out 0 z0={Z0:g} td={delay(name):.6e} rel=10\n")
+        handle.write(f"t1 mid 0 out 0 z0={Z0:g} td={delay(name):.6e} rel=10 "
+                     "ic={vline},{iline},{vline},{-iline}\n")
         handle.write(f".ends channel_{name}\n\n")
         handle.write(fit_text)
     return model

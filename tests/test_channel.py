@@ -77,8 +77,8 @@ def test_unknown_channel_fails():
 def test_fit_size(written):
     for name in rlgc.CHANNELS:
         text = (written / f"{name}.sp").read_text()
-        assert f".subckt channel_{name} in out" in text
-        assert "rel=10" in text
+        assert f".subckt channel_{name} in out vline=0 iline=0\n" in text
+        assert "rel=10 ic={vline},{iline},{vline},{-iline}\n" in text
         assert not any(" eq " in f" {line} " for line in text.lower().splitlines())
     model = rlgc.fit("long")
     assert rlgc.fit_order(model) <= 40

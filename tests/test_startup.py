@@ -1,12 +1,14 @@
 """Settling measurements of the lane's start-up"""
 
 import math
+import subprocess
 import types
 
 import numpy as np
 import pytest
 
-from benches import measure, startup
+from benches import bench, measure, spice, startup
+from benches.corner_env import ROOT
 
 TAU = 5e-9
 STEP = 20e-12
@@ -198,6 +200,17 @@ def test_deck_saves_the_dac_and_runs_to_the_stop(tmp_path):
     assert control[-4:] == ["linearize " + " ".join(names),
                             "wrdata startup.txt " + " ".join(names), ".endc", ".end"]
 
+    # the line starts at its operating point, the rail and the decap from zero
+    legs = [line for line in lines if line.startswith("xch")]
+    assert [line.split()[:4] for line in legs] == [["xchp", "txp", "rxp", "channel_short"],
+                                                   ["xchn", "txn", "rxn", "channel_short"]]
+    assert all("vline=8.4" in line and "iline=" in line for line in legs)
+    started = [line.split("(")[1].split(")")[0] for line in lines if line.startswith(".ic")]
+    print(f"{len(started)} nodes started, for example {started[:5]}")
+    assert {"txp", "txn", "rxp", "rxn"} < set(started)
+    assert all(node in ("txp", "txn", "rxp", "rxn") or node.startswith(("xchp.", "xchn."))
+               for node in started)
+
 
 @pytest.mark.parametrize("stop_ns, passes", [(16.0, False), (16.5, True), (204.0, True),
                                              (204.5, False)])
@@ -211,3 +224,118 @@ def test_main_bounds_the_stop(monkeypatch, stop_ns, passes):
     argv = ["--codes", "1", "31", "17", "33", "--stop-ns", str(stop_ns)]
     with pytest.raises(RuntimeError if passes else SystemExit):
         startup.main(argv)
+
+
+PRINTED = """in = 1.0
+rxp = 8.0e-01
+rxn = 7.0e-01
+txp = 8.5e-01
+txn = 8.4e-01
+vdd = 1.2
+xchp.mid = 8.0e-01
+xchp.xfit.x1_a1 = 2.5e-09
+xchn.mid = 7.0e-01
+xchn.xfit.x1_a1 = 1.5e-09
+t.xchp.t1#i1 = -3.0e-04
+t.xchp.t1#i2 = 3.0e-04
+t.xchn.t1#i1 = -2.0e-04
+t.xchn.t1#i2 = 2.0e-04
+v.xchp.xfit.v1#branch = 3.0e-04
+"""
+
+
+def test_line_start_reads_each_leg_apart():
+    print("two legs at different levels: each keeps its own voltage and current")
+    nodes, lines = bench.read_line_start(PRINTED)
+    assert lines == {"xchp": (0.8, -3.0e-4), "xchn": (0.7, -2.0e-4)}
+    assert nodes == {"txp": 0.85, "rxp": 0.8, "txn": 0.84, "rxn": 0.7, "xchp.mid": 0.8,
+                     "xchp.xfit.x1_a1": 2.5e-9, "xchn.mid": 0.7, "xchn.xfit.x1_a1": 1.5e-9}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("t.xchn.t1#i1 = -2.0e-04\n", ""),
+    lambda text: text.replace("rxp = 8.0e-01\n", ""),
+    lambda text: text.replace("xchn.", "xchq."),
+    lambda text: text.replace("xchp.xfit.x1_a1 = 2.5e-09", "xchp.xfit.x1_a1 = 2.5e-0x"),
+    lambda text: text.replace("txn = 8.4e-01", "txn = nan"),
+    lambda text: ""])
+def test_garbled_line_start_fails(garble):
+    with pytest.raises(spice.SpiceError):
+        bench.read_line_start(garble(PRINTED))
+
+
+def line_transient(folder, legs, stop=40e-9):
+    """The channel legs between the idle transmitter and the termination, from t = 0 with uic."""
+    deck = bench.line_start_deck("long", ROOT / "build/channel/long.sp", 1.2, "unused.txt")
+    body = [line for line in deck.splitlines()
+            if not line.startswith(("xch", ".control", "set", "op", "print", ".endc", ".end"))]
+    path = folder / "line_transient.sp"
+    path.write_text("\n".join(body) + "\n" + legs + ".control\nset wr_singlescale\n"
+                    f"tran 20p {stop:g} uic\nwrdata line.txt v(rxp) v(txn)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", path.name], cwd=folder, check=True, capture_output=True)
+    data = np.loadtxt(folder / "line.txt")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def test_long_line_holds_its_operating_point(tmp_path):
+    print("the long channel's legs started at their operating point stay there; from 0 V the "
+          "far end waits for the 31 ns delay")
+    legs = bench.channel_legs(tmp_path, "long", ROOT / "build/channel/long.sp", 1.2)
+    _, lines = bench.read_line_start((tmp_path / "line_start_long.txt").read_text())
+    vline, iline = lines["xchp"]
+    print(f"line at {vline * 1e3:.2f} mV, {iline * 1e6:.2f} uA into its near end")
+    assert 0.80 < vline < 0.85 and lines["xchn"] == lines["xchp"]
+    assert abs(iline) < 50e-6
+
+    t, far, near = line_transient(tmp_path, legs)
+    print(f"started: far end from {far.min() * 1e3:.2f} to {far.max() * 1e3:.2f} mV")
+    assert np.ptp(far) < 0.5e-3 and abs(far.mean() - vline) < 0.5e-3
+    assert np.ptp(near[t > 1e-9]) < 0.5e-3
+
+    cold = "\n".join(line.split(" vline=")[0] for line in legs.splitlines()
+                     if not line.startswith(".ic")) + "\n"
+    t, far, _ = line_transient(tmp_path, cold)
+    at_20ns = float(np.interp(20e-9, t, far))
+    print(f"from 0 V: far end {at_20ns * 1e3:.1f} mV at 20 ns")
+    assert at_20ns < vline - 0.3
+
+
+def test_line_start_of_a_missing_channel_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        bench.channel_legs(tmp_path, "long", tmp_path / "long.sp", 1.2)
+
+
+def test_window_span_of_two_ramps_in_both_orders():
+    print("ramps of 1 and 2 mV/ns: averaged over 4 ns from 72 ns to 100 ns they span 24 and 48 mV")
+    t = time_axis()
+    listed = [("slow", "", "level", "slow"), ("fast", "", "level", "fast"),
+              ("swing", "", "envelope", "not a level")]
+    table = {"x": t, "slow": 0.5 + 1e6 * t, "fast": 0.5 + 2e6 * t, "swing": np.sin(t * 1e9)}
+    spans = startup.window_spans(table, 72e-9, signals=listed)
+    print({name: f"{span * 1e3:.2f} mV" for name, (span, _) in spans.items()})
+    assert list(spans) == ["slow", "fast"]
+    assert spans["slow"][0] == pytest.approx(24e-3, abs=0.1e-3)
+    assert spans["fast"][0] == pytest.approx(48e-3, abs=0.1e-3)
+    # the final value is the mean of the last 8 ns of averages, each 2 ns behind its time
+    assert spans["fast"][1] == pytest.approx(0.5 + 2e6 * 94e-9, abs=0.1e-3)
+    swapped = startup.window_spans({**table, "slow": table["fast"], "fast": table["slow"]},
+                                   72e-9, signals=listed)
+    assert swapped["slow"][0] == pytest.approx(48e-3, abs=0.1e-3)
+
+
+def test_window_span_refuses_a_short_run_or_missing_level():
+    t = time_axis()
+    listed = [("level", "", "level", "level")]
+    with pytest.raises(measure.MeasureError):
+        startup.window_spans({"x": t, "level": np.ones(t.size)}, 97e-9, signals=listed)
+    with pytest.raises(measure.MeasureError):
+        startup.window_spans({"x": t}, 72e-9, signals=listed)
+
+
+def test_spans_print_as_figures_in_their_units(capsys):
+    startup.show_spans({"vcm": (19.6e-3, 0.8), "dac_current": (1.41e-6, 250e-6)}, 72e-9)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "from 72.0 ns to the end of the run" in printed
+    assert "vcm_window_span_mv = 19.6\n" in printed
+    assert "dac_current_window_span_na = 1.41e+03\n" in printed
