@@ -111,12 +111,12 @@ signoff: all
 	signoff run signoff/lane.toml
 
 # every block's bench at the crossed corners, outside CI: the model bench holds the interpolator
-# rows, the offset bench takes CROSSED_OFFSET_SAMPLES mismatch samples, and the lane runs where
-# the interpolator was weakest (ss_cold); CROSSED_JOBS runs go side by side, each in a folder of
-# its own
-CROSSED_CORNERS = ss_cold ff_hot_low ss_bcs ff_wcs ss_high
+# rows, the offset bench takes CROSSED_OFFSET_SAMPLES mismatch samples, and the lane runs with
+# slow transistors and fast passives (ss_bcs); CROSSED_JOBS runs go side by side, each in a folder
+# of its own. ss_cold is a corner of the lane configuration itself.
+CROSSED_CORNERS = ff_hot_low ss_bcs ff_wcs ss_high
 CROSSED_BENCHES = ctle la model offset
-CROSSED_LANE = ss_cold
+CROSSED_LANE = ss_bcs
 CROSSED_JOBS = 4
 CROSSED_OFFSET_SAMPLES = 20
 

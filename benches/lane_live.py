@@ -174,14 +174,14 @@ def write_deck(corner, options, vvp):
     deck = corner.preamble(f"flatgain_rx lane with its logic live, {options.channel} channel, "
                            f"transmitter at {options.ppm:+.0f} ppm")
     deck += f".include {tx_file}\n"
-    deck += f".include {ROOT / 'build/channel' / (options.channel + '.sp')}\n"
+    channel_file = ROOT / "build/channel" / (options.channel + ".sp")
+    deck += f".include {channel_file}\n"
     deck += bench.supply(corner.vdd, ramp=True, package=True)
     deck += bench.clocks()
     deck += bench.reset()
     deck += logic(corner.vdd, corner.folder, place_logic(vvp, corner.folder))
     deck += bench.pads("transmit", "txp", "txn", "vddtx")
-    deck += (f"* channel legs\nxchp txp rxp channel_{options.channel}\n"
-             f"xchn txn rxn channel_{options.channel}\n")
+    deck += bench.channel_legs(corner.folder, options.channel, channel_file, corner.vdd)
     deck += bench.pads("receive", "rxp", "rxn", "vdd")
     deck += bench.lane()
     deck += bench.TRAN_OPTIONS
