@@ -93,7 +93,7 @@ def test_pending_keys_match_by_configuration_and_row(tmp_path):
 
 def test_results_rows_of_the_lane_configuration():
     corners, specs = datasheet.load_config(ROOT / "signoff" / "lane.toml")
-    assert [corner["name"] for corner in corners] == ["tt", "ss", "ff"]
+    assert [corner["name"] for corner in corners] == ["tt", "ss", "ff", "ss_cold"]
     pending = {"lane:spec:pi_step_excess": "not built yet"}
     rows = datasheet.results_rows("lane", ["tt", "ss", "ff"], specs,
                                   datasheet.read_values(CASES / "values_lane.csv"), pending)
