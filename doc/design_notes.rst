@@ -830,6 +830,35 @@ Weight update near the mixer's crossing
      (8.2, 2.9 and 13.8 ps on the falling edges), so the two-register design was better at tt
      but worse at ss (``signoff sim signoff/lane.toml model --corner C`` on commit 7f5fd92).
 
+Binary weights on the interpolator's own clock
+   The interpolator of the lane has binary weight groups of 8, 4, 2 and 1 units on TSPC
+   registers clocked from its own output. At each major carry the groups turning to Q moved
+   45 ps (tt) to 85 ps (ss_cold) before those turning to I, so for that time the mixer held a
+   code 7 steps away, and where that stood across a rising crossing the first edge came 49 to
+   51 ps early (pi_step_excess_ps 50.8 at tt). At ss_cold the registers powered up undefined,
+   the mixer was starved, the converter behind it could not clock the registers, and the lane
+   could not start. The four-high stack (tail, weight switch, sign switch, mixing pair) left
+   the unit tails 30 to 50 mV in triode there.
+
+   The rebuilt interpolator moves one unit a code step: 16 unit cells steer 50 uA each to the
+   I or Q mixing pair, the sign sits in each input buffer (tail, sign pair, two input pairs),
+   and every register is a static flip-flop with a clear, clocked from the I input clock
+   through its own AC-coupled converter. The Gray code is synchronised, the units take a
+   thermometer of the code folded to 0..15 (the lower four Gray bits) with unit 15 on the
+   half-turn parity, so no XOR chain lies in the decode, and one flip-flop a unit drives its
+   switch pair. The sign registers change only while their pair carries no weight, on the
+   falling register clock, half a period or more ahead of the units. Its tails keep 137, 72,
+   188 and 93 mV above saturation at tt, ss, ff and ss_cold (pi_tail bench, registers in
+   reset, input clocks held at 16 phases), and the first piece of the code sweep ran at tt and
+   ss_cold with every step advancing. With the kit's reset flip-flops one piece took 537 s at
+   ss_cold, with the 18- and 20-transistor flip-flops 305 s (tt 323 s), against 160 s for the
+   binary design. After its pairs were widened for headroom, the model bench at tt stopped in
+   the sweep (a step that shows only after the next one can), and at ss_cold in the slicer's
+   block run (slicer undecided at 12.5 mV). The rebuilt interpolator is kept on the branch
+   interpolator-unary, with its tail bench, until its sweep reads at every corner and the
+   benches find the CPU time it costs; the lane keeps the binary design, and the rows that do
+   not hold at ss_cold stand on the pending list.
+
 Sweep piece started before the clock settled
    The second piece of the sweep started stepping at 12 ns. At ss_cold the interpolators'
    phase was still moving by 14 ps an edge there, and the first step could not be told from

@@ -550,3 +550,102 @@ pi_step_excess still fails and crossed_offset stays on the pending list.
      - Logic cases trim_kept_for_its_code, track_plus_300 and
        track_minus_300, rows training_long, training_short and retrain_time on the model
        bench, and the flow's slack rows.
+
+Review of the interpolator and the fourth corner
+------------------------------------------------
+
+The interpolator was probed in the model bench's code-sweep decks at tt and ss_cold, and the
+plan's second round read the fourth corner, the rebuilt interpolator and the CPU budget. The
+rebuilt interpolator is not in the lane yet, so most lines below name a fix that is built and
+a run that does not cover it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Binary weight groups of 8, 4, 2 and 1 units: at each major carry one 8-unit group turns
+       one way and 7 units the other, the groups turning to Q move 45 ps (tt) to 85 ps
+       (ss_cold) before those turning to I, and the first edge lands 49 to 51 ps early.
+     - serious
+     - Sixteen identical unit cells, one unit moved a code step, their weights a thermometer
+       of the code folded to 0..15 (unit 15 carries the half-turn parity), held in one
+       flip-flop a unit that drives its switch pair directly.
+     - Row pi_step_excess at four corners. Not covered yet: the rebuilt interpolator's code
+       sweep at tt stopped with a step that shows after the next one can (model bench on
+       the schematic of the rebuilt interpolator), so the lane keeps the binary design and
+       the row stays pending at 50.8 ps.
+   * - P2
+     - The weight and sign registers were clocked from the interpolator's own output, about
+       0.45 ns after the falling crossing at tt, right on the rising one.
+     - serious
+     - Every register is clocked from the I input clock through its own AC-coupled
+       converter, never from the output or from clk250.
+     - The first piece of the code sweep (codes 0 to 32) run alone at tt and ss_cold on the
+       rebuilt schematic before its pairs were widened: every step advanced by 15 to 23 ps
+       and the clocks settled by about 12 ns. Not yet in a bench run of the lane.
+   * - P3
+     - TSPC registers are dynamic with no reset: outputs that hold a 1 dip to 0.65 V at each
+       clock edge, and float when the clock stops.
+     - serious
+     - Static master-slave flip-flops (18 and 20 transistors) with a clear from rst_n.
+     - pi_tail bench (registers held in reset) and the piece at ss_cold named under P2.
+   * - P4
+     - At ss_cold the registers powered up undefined, starved the mixer (0.10 Vppd), and the
+       converter could not toggle the register clock: the lane could not start.
+     - serious
+     - Reset state code 0, register clock independent of the mixer.
+     - The same piece at ss_cold (both outputs toggle from about 9 ns).
+       Rows at ss_cold stand pending until the rebuilt interpolator is in the lane.
+   * - P5
+     - Four devices high under 500 ohm on 1.14 V: unit tails 30 to 50 mV in triode at
+       ss_cold, 12 to 15 of 16 units delivered.
+     - serious
+     - The sign moves into each input buffer (tail, sign pair, input pair), the mixer is
+       three high (tail, unit switch, mixing pair), and the pairs are widened (16 um inputs,
+       24 um mixing pairs, 4 um unit switches).
+     - pi_tail bench: 137, 72, 188 and 93 mV at tt, ss, ff and ss_cold against 50 mV
+       (``signoff sim signoff/lane.toml pi_tail --corner C`` on the rebuilt schematic); the
+       row pi_tail_margin comes into the lane with that interpolator.
+   * - P6
+     - A sign flip and a unit entering the same pair at once show the unit with the wrong
+       sign while the buffer's slow output turns.
+     - moderate
+     - Sign registers change only while their pair's weight is zero, on the falling register
+       clock, so they lead the units by at least half a period.
+     - Not covered yet (code sweep of the rebuilt interpolator).
+   * - P7
+     - `make lane-live` ran without its logic from a path with a capital letter, and the run
+       looked fine.
+     - moderate
+     - The logic image sits in the run folder under a lower-case name; co-simulator load
+       failures fail the run.
+     - tests/test_lane_cosim.py (a d_cosim deck run from a folder with capitals).
+   * - P8
+     - The long channel's line started at 0 V, so the input common mode still rose over the
+       compared words.
+     - minor
+     - The line and its legs start at their operating point with the transmitter idle.
+     - ``make startup STARTUP_CHANNEL=long`` at tt: centre tap within 1 % at 4.4 ns (was
+       105.4 ns), 0.016 mV of movement from 72 ns; lane at tt 0 errors in 256 bits.
+   * - R9
+     - A fourth corner and the drawn blocks over the 200 CPU-minute budget.
+     - serious
+     - Not yet found: the rebuilt interpolator has about three times the devices of the
+       binary one, and one piece of its code sweep takes 305 s at ss_cold and 323 s at tt
+       against 160 s.
+     - The clean-clone CI run of this change (README, Run time).
+   * - R10
+     - A register clock that is the interpolator's own output again (clk250), a decode after
+       the last register, one latency for every code.
+     - serious
+     - Input-clock registers, decode before the weight bank, latency measured per code in
+       the sweep and applied per code in the model.
+     - Per-code latency: tests/test_pi_sweep.py, tests/test_model.py and the model bench at
+       tt on the binary interpolator (data 2.23 to 3.34 ns, edge 2.48 to 3.54 ns). The rest
+       waits for the rebuilt interpolator in the lane.
