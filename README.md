@@ -21,7 +21,7 @@ vdd - package (1 nH, 0.2 ohm) - decap (170 pF cmim, 146 pF behind 3.5 ohm rppd) 
 ## Results
 
 Every figure below is from transistor-level netlists of every block, at the corners tt (1.2 V,
-27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. The LA chain is
+27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. The lane configuration also holds ss_cold (ss, 1.14 V, 0 C, slow passives), the slowest corner of the CMOS logic. The CTLE, LA and offset rows hold there, but the interpolator of the lane cannot start at ss_cold, so the model bench and the lane bench stop in their code sweep there, and every row that they print at ss_cold stands on the pending list. The rebuilt interpolator (unary weights, static registers on the I input clock) is described in the design notes under Phase interpolator and is not in the lane yet. The LA chain is
 drawn (`layout/la.tcl`), and every run of signoff/lane.toml simulates it extracted from its
 layout (capacitance only); the other blocks are their schematics. Rows marked extracted in the
 Source column are judged on the extracted chain; signoff's own table calls every row of the lane
@@ -32,7 +32,7 @@ benches are those of this tree. The lane trains itself: the logic (rtl/) trains 
 bit-by-bit model built from the same corner's block runs, at 0 ppm with the model's bits, clocks
 and bulk delay aligned to the transistor deck, and the transistor lane runs on the boost, trim
 and phases that it found. Rows not met or not built yet are listed in `signoff/pending`. That run took 23.8 minutes and
-156 CPU minutes, within CI's budget of 30 minutes and 200 CPU minutes. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
+156 CPU minutes, within CI's budget of 30 minutes and 200 CPU minutes. With the fourth corner the clean-clone CI run of ce99e2c took 43.5 minutes and 296 CPU minutes, over that budget, and the pending list says so. The datasheet (`doc/datasheet.md`, written by `make datasheet`) gives every row at each corner, the long sweeps' results and the plots.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
@@ -143,6 +143,26 @@ unchanged on commit e79406f, whose
 word logic is pipelined in the free cycle of each word: 123836 um2 of cells at 55 % utilisation,
 routed with no violation, setup met by 0.018 ns at the kit's slow corner and 1.509 ns at the fast,
 and hold by 0.059 ns, with a 5 % derate (`doc/logic.rst`).
+
+## Run time by bench
+
+The clean-clone CI run of ce99e2c, the first with the fourth corner, gave the times below: each
+bench's run folder from its start to its last file, in seconds, with every bench sharing the 8
+cores, so a figure is wall time under load and not the bench's own CPU time. The lane and model
+benches at ss_cold stop in the interpolator code sweep. The whole run took 43.5 minutes and 296
+CPU minutes, over CI's budget of 30 minutes and 200 CPU minutes (pending row ci_run_time).
+
+| Bench | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| lane (block runs, code sweep, training, long-channel deck) | 1368 | 1305 | 1411 | 373, stopped |
+| lane_short | 1352 | | | |
+| model (block runs, code sweep, slicer mismatch, trainings) | 507 | 455 | 463 | 375, stopped |
+| offset (20 samples, summed) | 860 | 726 | 670 | 818 |
+| ctle | 112 | 107 | 145 | 141 |
+| la | 154 | 148 | 153 | 126 |
+| slicer_offset (20 samples, summed) | 77 | | | |
+| logic, flow (once) | 285, 481 | | | |
+| faults (three, their rows' corners) | 499 in all | | | |
 
 ## Getting started
 
