@@ -1,16 +1,19 @@
 Crossed corners
 ===============
 
-The lane is signed off at three corners: tt (1.2 V, 27 C, typical passives), ss (1.14 V,
-105 C, slow passives) and ff (1.26 V, 0 C, fast passives). The specification's ranges also
-allow the crossings of those corners, so each block's bench was run once at five more corners,
-outside CI. They are defined in ``benches/crossed.toml``, and ``make crossed`` runs the ctle,
-la, model and offset benches at every one of them and the whole lane at ss_cold.
+The lane configuration (``signoff/lane.toml``) holds four corners: tt (1.2 V, 27 C, typical
+passives), ss (1.14 V, 105 C, slow passives), ff (1.26 V, 0 C, fast passives) and ss_cold (ss,
+1.14 V, 0 C, slow passives). The lane fails at ss_cold, because the interpolator does not start
+there, so the lane cannot lock (signoff/pending). The specification's ranges also allow other
+crossings of those corners, so each block's bench was run once at more corners, outside CI.
+They are defined in ``benches/crossed.toml``, and ``make crossed`` runs the ctle, la, model and
+offset benches at every one of them and the whole lane at ss_bcs. The ss_cold figures below are
+from runs made when ss_cold was one of the crossed corners.
 
 ============ ======= ======== ======= ===========
 Corner       Process Supply   Temp    Passives
 ============ ======= ======== ======= ===========
-ss_cold      ss      1.14 V   0 C     slow (wcs)
+ss_cold      ss      1.14 V   0 C     slow (wcs), in the lane configuration
 ff_hot_low   ff      1.14 V   105 C   fast (bcs)
 ss_bcs       ss      1.14 V   105 C   fast (bcs)
 ff_wcs       ff      1.26 V   0 C     slow (wcs)
@@ -148,6 +151,9 @@ ff_wcs       5.27 / 4.96 / 5.64 / 4.60 0          0           479        337
 ss_high      6.73 / 4.47 / 6.82 / 4.57 0          0           457        447
 ============ ========================= ========== =========== ========== ========
 
+The ss_cold figures in this table are of commit 8e01189. Today's interpolator does not start at
+ss_cold, so they no longer hold.
+
 Before commit e31c3cc, at ss_cold, clkdb and clkeb each lost two rising edges a turn at the
 steps where the eight-unit weight group turns from I to Q, so the phase tables could not be
 read there. The register of the eight-unit group drove eight times the load of the one-unit
@@ -162,7 +168,8 @@ The whole lane then ran at ss_cold on those codes (``signoff sim benches/crossed
 --corner ss_cold``, commit 8e01189): trained at 0 ppm to boost 4 and pid 7, it carried 256 bits
 of PRBS7 on transistors with no error, an eye of 491 mVppd and 0.83 UI at the LA output, 8.4
 pJ/bit, and every other lane row met (model eye agreement 8.0 %, sampling point 0.080 UI from
-the eye centre, 2.12 ns of setup and 1.86 ns of hold on clk250).
+the eye centre, 2.12 ns of setup and 1.86 ns of hold on clk250). These figures are of commit
+8e01189. Today's interpolator does not start at ss_cold, so they no longer hold.
 
 Where the weights switch, from a probe of the steps 7, 8, 7, 8, 7, 8, 9 and 8 in the lane's clock
 tree, measured on the data interpolator as the time from the mixer's rising crossing to the select

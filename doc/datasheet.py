@@ -626,6 +626,24 @@ ckip/ckin/ckqp/ckqn -+- pi data - clkd/clkdb - d0, d1, demuxes, clkdiv - clk250
                      +- pi edge - clke/clkeb - e0, e1
 iref - bias - every tail current"""
 
+# the lane inside the specification's ranges where it does not work yet
+SS_COLD_FAILS = ("The lane fails at ss_cold (ss, 1.14 V, 0 C), because the interpolator does not "
+                 "start there (signoff/pending).")
+
+# what fails in the lane when a crossed-corner run stops with a recorded message
+CROSSED_CAUSES = {
+    "the start-up code does not stand still": "the interpolator does not start",
+}
+
+
+def crossed_status(status):
+    """Status of a crossed-corner lane run: a failure with a known cause names what fails."""
+    if not status.startswith("failed:"):
+        return status
+    causes = [cause for message, cause in CROSSED_CAUSES.items() if message in status]
+    return f"fails: {causes[0]}" if len(causes) == 1 else status
+
+
 CHANNELS = [
     ["short", "30 cm FR4 trace", "4 dB"],
     ["long", "two 15 cm FR4 traces, two connectors and 6 m of 32 AWG twinax", "16 dB"],
@@ -686,8 +704,9 @@ def conditions_lines(corners):
                    for corner in corners]
     return [
         "## Operating conditions", "",
-        "You must run the lane within the conditions below. Every result in this datasheet is "
-        "from one of the corners in the second table, unless a sweep names a crossed corner.", "",
+        "You must run the lane within the conditions below. " + SS_COLD_FAILS + " Every result "
+        "in this datasheet is from one of the corners in the second table, unless a sweep names "
+        "a crossed corner.", "",
         markdown_table(["Condition", "Value"], table), "",
         markdown_table(["Corner", "Process", "vdd", "Temperature", "Resistors, capacitors, HBT"],
                        corner_rows), "",
@@ -767,7 +786,7 @@ def sweeps_lines(args, draw_folder):
               "" if row["eye_height_mvppd"] is None else fmt(row["eye_height_mvppd"]),
               "" if row["eye_width_ui"] is None else fmt(row["eye_width_ui"]),
               "" if row["model_eye_error_pct"] is None else fmt(row["model_eye_error_pct"]),
-              row["status"]] for row in rows]
+              crossed_status(row["status"])] for row in rows]
     lines += sweep_section(
         "Lane at the crossed corners", comments,
         "The whole transistor lane on the long channel at the crossed corners, on the codes "

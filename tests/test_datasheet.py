@@ -281,6 +281,24 @@ def inputs(tmp_path):
         out=str(tmp_path / "out" / "datasheet.md"))
 
 
+def test_crossed_status_names_the_cause_of_a_known_failure():
+    failed = ("failed: printed no errors, bits; model.eye.MeasureError: the start-up code does "
+              "not stand still over the three edges before the first step")
+    assert datasheet.crossed_status(failed) == "fails: the interpolator does not start"
+    assert datasheet.crossed_status("ok") == "ok"
+    other = "failed: printed no errors; the run timed out"
+    assert datasheet.crossed_status(other) == other
+
+
+def test_conditions_say_that_the_lane_fails_at_ss_cold():
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27},
+               {"name": "ss", "process": "ss", "vdd": 1.14, "temp": 105}]
+    text = "\n".join(datasheet.conditions_lines(corners))
+    assert ("You must run the lane within the conditions below. The lane fails at ss_cold "
+            "(ss, 1.14 V, 0 C), because the interpolator does not start there "
+            "(signoff/pending).") in text
+
+
 def test_datasheet_of_the_cases(tmp_path):
     args = inputs(tmp_path)
     text = datasheet.build(args).read_text()

@@ -21,7 +21,7 @@ vdd - package (1 nH, 0.2 ohm) - decap (170 pF cmim, 146 pF behind 3.5 ohm rppd) 
 ## Results
 
 Every figure below is from transistor-level netlists of every block, at the corners tt (1.2 V,
-27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. The lane configuration also holds ss_cold (ss, 1.14 V, 0 C, slow passives), the slowest corner of the CMOS logic. The CTLE, LA and offset rows hold there, but the interpolator of the lane cannot start at ss_cold, so the model bench and the lane bench stop in their code sweep there, and every row that they print at ss_cold stands on the pending list. The rebuilt interpolator (unary weights, static registers on the I input clock) is described in the design notes under Phase interpolator and is not in the lane yet. The LA chain is
+27 C), ss (1.14 V, 105 C) and ff (1.26 V, 0 C), and the worst corner is given. The lane configuration also holds ss_cold (ss, 1.14 V, 0 C, slow passives), the slowest corner of the CMOS logic, and the lane fails there: its interpolator does not start at ss_cold, so the lane cannot lock, the model bench and the lane bench stop in their code sweep, and every row that they print at ss_cold stands on the pending list. The CTLE, LA and offset rows hold at ss_cold. The rebuilt interpolator (unary weights, static registers on the I input clock) is described in the design notes under Phase interpolator and is not in the lane yet. The LA chain is
 drawn (`layout/la.tcl`), and every run of signoff/lane.toml simulates it extracted from its
 layout (capacitance only); the other blocks are their schematics. Rows marked extracted in the
 Source column are judged on the extracted chain; signoff's own table calls every row of the lane
@@ -36,7 +36,7 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | every corner | transistors, LA extracted | lane, 6253be8 |
+| PRBS7 errors, long channel | 0 | 0 errors in 256 bits | tt, ss and ff | transistors, LA extracted | lane, 6253be8 |
 | PRBS7 errors, short channel | 0 | 0 errors in 256 bits | tt | transistors, LA extracted | lane_short, 6253be8 |
 | Eye height at the LA output, long channel | at least 150 mVppd | 1059 mVppd | tt | transistors, LA extracted | lane, 6253be8 |
 | Eye width at the LA output, long channel | at least 0.5 UI | 0.859 UI | ss | transistors, LA extracted | lane, 6253be8 |
@@ -44,7 +44,7 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 | Model against transistors, eye height at the LA output | at most 20 % | 7.8 % | ff | model and transistors, LA extracted | lane, 6253be8 |
 | Model against transistors, eye height at the CTLE output (project row) | at most 20 % | 0.7 % | ss | model and transistors, LA extracted | lane, 6253be8 |
 | Model against transistors, CTLE eye height, short channel (project row) | at most 20 % | 0.4 % | tt | model and transistors, LA extracted | lane_short, 6253be8 |
-| Model's data lines against the lane's (project row) | 0 | 0 lines | every corner | model and transistors, LA extracted | lane, 6253be8 |
+| Model's data lines against the lane's (project row) | 0 | 0 lines | tt, ss and ff | model and transistors, LA extracted | lane, 6253be8 |
 | Sampling point from the eye centre (stretch) | at most 0.15 UI | 0.053 UI | ff | model and transistors, LA extracted | lane, 6253be8 |
 | Training from reset to PRBS lock, long channel, +-200 ppm | at most 100 us | 28.08 us | ff | model | model, 6253be8 |
 | Training from reset to PRBS lock, short channel, +-200 ppm | at most 100 us | 29.10 us | tt | model | model, 6253be8 |
@@ -63,8 +63,8 @@ and phases that it found. Rows not met or not built yet are listed in `signoff/p
 | CTLE boost steps that do not rise | 0 | 0 | every corner | schematic | ctle, 6253be8 |
 | CTLE tail margin above saturation (project row) | at least 50 mV | 66 mV | ss | schematic | ctle, 6253be8 |
 | Interpolator INL, rising edges of both interpolators' outputs | at most 15 deg | 7.79 deg | tt | schematic | model, 6253be8 |
-| Interpolator steps that do not advance | 0 | 0 | every corner | schematic | model, 6253be8 |
-| Clock edges gained or lost while stepping codes | 0 | 0 | every corner | schematic | model, 6253be8 |
+| Interpolator steps that do not advance | 0 | 0 | tt, ss and ff | schematic | model, 6253be8 |
+| Clock edges gained or lost while stepping codes | 0 | 0 | tt, ss and ff | schematic | model, 6253be8 |
 | First edge after a code step beyond the step's own move (not met, pending) | at most 8 ps | 50.8 ps | tt | schematic | model, 6253be8 |
 | Residual offset after trim, LA input, 20 mismatch samples | at most 2 mV | 1.72 mV | ff | LA extracted | offset, 6253be8 |
 | Offset before trim over the DAC half range, mean +-3 sigma | within +-0.75 | 0.46 | tt | LA extracted | offset, 6253be8 |
@@ -82,7 +82,7 @@ given as those runs printed them.
 
 The BER is a model estimate with PRBS7 intersymbol interference, 1 mV rms of input noise and
 0.02 UI rms of random jitter, and nothing else. On the short channel each CTLE stage of the model
-limits on its static curve from a DC block run. The crossed corners, among them the whole lane at ss_cold, are in `doc/corners.rst`.
+limits on its static curve from a DC block run. The crossed corners are in `doc/corners.rst`.
 
 Each lane run carries PRBS7 from the bench transmitter through pads, ESD and channel, and
 compares 256 bits (32 words) after the channel delay and settling, in one deck. A short transient
@@ -216,7 +216,7 @@ signed off. What is not met yet is listed in `signoff/pending`, which CI prints.
 | `make test` | the project's own tests |
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner (CI also runs `signoff/la.toml`) |
 | `make plots` | the channel loss plot |
-| `make crossed` | the ctle, la, model and offset benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors, slow at high supply), and the whole lane at ss_cold, outside CI, several runs side by side (`CROSSED_JOBS=4`) |
+| `make crossed` | the ctle, la, model and offset benches at the crossed corners (fast and hot at low supply, passives against transistors, slow at high supply), and the whole lane at ss_bcs, outside CI, several runs side by side (`CROSSED_JOBS=4`) |
 
 ## Layout of the project
 
